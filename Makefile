@@ -1,0 +1,45 @@
+# runfabricclock
+
+VENV    ?= build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: all check test signoff pending tables behavioural ring divider dtc pump loop clean
+
+# Run the typical-corner loop
+all: loop
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+# Tests, then sign-off on every configuration
+check: test signoff
+
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Build the gm/ID and delay tables
+tables: $(PYTHON)
+	$(PYTHON) -m sizing.tables
+
+# Close the loop on behavioural blocks
+behavioural: $(PYTHON)
+	$(PYTHON) -m pll.benches.loop_behavioural
+
+# Run one bench at one corner
+ring divider dtc pump loop: $(PYTHON)
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

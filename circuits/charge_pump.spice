@@ -1,0 +1,156 @@
+* charge pump, current steering
+.subckt charge_pump vdd vss ibias up upb dn dnb hold vout
+
+* bias mirrors
+xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, gm/ID 10 at 10 uA, L 1 for output resistance
+xmpn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the servoed nfet diode
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, gm/ID 12 at 10 uA
+xmpt vbnt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the tail diode
+xmnt vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, fixed bias for the amplifier tails
+
+* cascode bias for the amplifiers
+xmpc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
+xmnc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode puts vcn a vdsat above the cascode VGS
+xmnk vcp vbnt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 5 uA
+xmpk vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow diode, as xmnc
+
+* up source, 3 units
+xmp0a px pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 3 x 10 uA
+xmp0b px pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xmp0c px pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+
+* down sink, 3 units
+xmn0a nx ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 3 x 10 uA
+xmn0b nx ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xmn0c nx ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+
+* steering switches
+xmsuo vout gupo px vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 40 mV drop at 30 uA
+xmsud dummy gupd px vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmsuo
+xmsdo vout gdno nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 mV drop at 30 uA
+xmsdd dummy gdnd nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmsdo
+
+* switch drive
+* Each transition turns the incoming switch on before the outgoing one turns off, so px and nx never float.
+* A switch pair hands the current over on the late input of its own gates, which both see the same
+* edge type, so the pump pulse widths follow the PFD edges and not the pump gates.
+xdup1 up vss vss vdd vdd up_n sky130_fd_sc_hd__inv_1 $ overlap delay, two kit inverters
+xdup2 up_n vss vss vdd vdd up_d sky130_fd_sc_hd__inv_1 $ overlap delay
+xdupb1 upb vss vss vdd vdd upb_n sky130_fd_sc_hd__inv_1 $ as xdup1
+xdupb2 upb_n vss vss vdd vdd upb_d sky130_fd_sc_hd__inv_1 $ as xdup2
+xddn1 dn vss vss vdd vdd dn_n sky130_fd_sc_hd__inv_1 $ as xdup1
+xddn2 dn_n vss vss vdd vdd dn_d sky130_fd_sc_hd__inv_1 $ as xdup2
+xddnb1 dnb vss vss vdd vdd dnb_n sky130_fd_sc_hd__inv_1 $ as xdup1
+xddnb2 dnb_n vss vss vdd vdd dnb_d sky130_fd_sc_hd__inv_1 $ as xdup2
+xgupo up up_d vss vss vdd vdd gupo sky130_fd_sc_hd__nor2_1 $ low from up rising to up_d falling
+xgupd upb upb_d vss vss vdd vdd gupd sky130_fd_sc_hd__nor2_1 $ high from up_d rising to up falling
+xgdno dnb dnb_d vss vss vdd vdd gdno sky130_fd_sc_hd__nand2_1 $ high from dn rising to dn_d falling
+xgdnd dn dn_d vss vss vdd vdd gdnd sky130_fd_sc_hd__nand2_1 $ low from dn_d rising to dn falling
+
+* hold, cuts the output sources off at their gates
+xhinv hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1 $ kit cell
+xmpg pg holdb ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the bias, static
+xmpo pg holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the up source off
+xmng ng holdb vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the bias, static
+xmno ng hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the down sink off
+
+* replica, switches held on
+xmpra rpx ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xmp0a
+xmprb rpx ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xmp0b
+xmprc rpx ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xmp0c
+xmrsu rep vss rpx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmsuo
+xmrsd rep vdd rnx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmsdo
+xmnra rnx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmn0a
+xmnrb rnx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmn0b
+xmnrc rnx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmn0c
+xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, dominant pole of the servo loop
+
+* servo, holds rep at vout by trimming the sink bias
+xservo vdd vss rep vout vbn vbnt ibias vcn vcp pump_ota
+
+* dummy buffer, follower
+xbuffer vdd vss vout dummy dummy vbnt ibias vcn vcp pump_ota
+xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, absorbs one-sided steering pulses
+
+* hold divider, legs off unless hold
+xmhp htop holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 200 Ohm on, small next to the divider
+xrht htop hmid vss sky130_fd_pr__res_high_po_0p35 l=10 $ 10 kOhm
+xrhb hmid hbot vss sky130_fd_pr__res_high_po_0p35 l=10 $ 10 kOhm
+xmhn hbot hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the top leg resistance
+xmtn vout hold hmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both halves are weak near vdd/2, so wide
+xmtp vout holdb hmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmtn
+
+* wire loads
+cw_ibias ibias vss 3f $ wire estimate
+cw_vbn vbn vss 3f $ wire estimate
+cw_vbnt vbnt vss 2f $ wire estimate
+cw_vcn vcn vss 2f $ wire estimate
+cw_vcp vcp vss 2f $ wire estimate
+cw_px px vss 1f $ wire estimate
+cw_nx nx vss 1f $ wire estimate
+cw_rpx rpx vss 1f $ wire estimate
+cw_rnx rnx vss 1f $ wire estimate
+cw_rep rep vss 2f $ wire estimate
+cw_dummy dummy vss 2f $ wire estimate
+cw_pg pg vss 2f $ wire estimate
+cw_gupo gupo vss 1f $ wire estimate
+cw_gupd gupd vss 1f $ wire estimate
+cw_ng ng vss 2f $ wire estimate
+cw_gdno gdno vss 1f $ wire estimate
+cw_gdnd gdnd vss 1f $ wire estimate
+cw_up_n up_n vss 0.5f $ wire estimate
+cw_up_d up_d vss 0.5f $ wire estimate
+cw_upb_n upb_n vss 0.5f $ wire estimate
+cw_upb_d upb_d vss 0.5f $ wire estimate
+cw_dn_n dn_n vss 0.5f $ wire estimate
+cw_dn_d dn_d vss 0.5f $ wire estimate
+cw_dnb_n dnb_n vss 0.5f $ wire estimate
+cw_dnb_d dnb_d vss 0.5f $ wire estimate
+cw_holdb holdb vss 2f $ wire estimate
+cw_htop htop vss 0.5f $ wire estimate
+cw_hmid hmid vss 1f $ wire estimate
+cw_hbot hbot vss 0.5f $ wire estimate
+.ends charge_pump
+
+* rail-to-rail amplifier, current output
+.subckt pump_ota vdd vss inp inn out vbnt vbpt vcn vcp
+
+* nfet pair half, covers the upper input range
+xmtn tn vbnt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 5 uA tail
+xm1 da inp tn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gm/ID 18 at 2.5 uA, lvt for headroom
+xm2 db inn tn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xm1
+xma da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10 at 2.5 uA, lvt keeps da high
+xmb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xma
+xmao src da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sources I(xm1)
+xmbx dx db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copies I(xm2)
+xmdx dx dx vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 12 at 2.5 uA, L 2 for matching
+xmdo snk dx vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks I(xm2)
+
+* pfet pair half, covers the lower input range
+xmtp tp vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA tail
+xm7 dc inp tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 15 at 2.5 uA, body at source
+xm8 dd inn tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xm7
+xmc dc dc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdx
+xmd dd dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmdx
+xmco snk dc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks I(xm7)
+xmdy dy dd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies I(xm8)
+xmpy dy dy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xma
+xmpo src dy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sources I(xm8)
+
+* output cascodes, shared by both halves
+xmsc out vcp src vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm/ID 15 at 5 uA, raises the gain past 1000
+xmkc out vcn snk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15 at 5 uA
+
+* wire loads
+cw_tn tn vss 0.5f $ wire estimate
+cw_tp tp vss 0.5f $ wire estimate
+cw_da da vss 0.5f $ wire estimate
+cw_db db vss 0.5f $ wire estimate
+cw_dc dc vss 0.5f $ wire estimate
+cw_dd dd vss 0.5f $ wire estimate
+cw_dx dx vss 0.5f $ wire estimate
+cw_dy dy vss 0.5f $ wire estimate
+cw_src src vss 0.5f $ wire estimate
+cw_snk snk vss 0.5f $ wire estimate
+cw_out out vss 1f $ wire estimate
+.ends pump_ota

@@ -1,0 +1,317 @@
+Multi-modulus divider
+=====================
+
+The divider counts the oscillator edges on ``fin`` and gives one rising edge on ``out`` every M input
+periods. You set M = 8 + 4·p2 + 2·p1 + p0 (8 to 15) on the three modulus bits. It is a Vaucher chain of three divide-by-2/3
+cells. Each cell is a two-state-bit counter of JK flip-flops in complementary pass-transistor logic
+(CPL), derived from the divide-by-3 counter published in "Design of 1/3 and 1/5 frequency dividers
+using a proposed JK flip-flop in complementary pass-transistor logic" (section 2.1, Table 1), with a
+modulus input added. The schematic is ``circuits/divider.spice``.
+
+.. list-table:: Ports of ``divider``
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - fin
+     - input
+     - Oscillator clock from the ring buffer, rail to rail, counted on its rising edges
+   * - p0, p1, p2
+     - input
+     - Modulus bits from kit drivers, M = 8 + 4·p2 + 2·p1 + p0
+   * - out
+     - output
+     - Divided clock, rises a fixed latency after an input edge and stays high for 4 input periods
+
+The cell
+--------
+
+Divide by 3
+~~~~~~~~~~~
+
+Read row by row, Table 1 of the paper gives the states (QA QB) 00, 01, 10 and back to 00, with
+KA = KB = 1, JA = QA + QB and JB = not(QA + QB) (equations 3 and 4 of section 2.1). The cell keeps this
+sequence when it divides by 3 and leaves out state 00 when it divides by 2. The mode input is
+m = p·modin, where modin comes from the next, slower cell.
+
+.. list-table:: Transition table with the modulus input
+   :header-rows: 1
+
+   * - QA QB
+     - m
+     - Next QA QB
+     - JA
+     - KA
+     - JB
+     - KB
+   * - 0 0
+     - x
+     - 0 1
+     - 0
+     - x
+     - 1
+     - x
+   * - 0 1
+     - x
+     - 1 0
+     - 1
+     - x
+     - x
+     - 1
+   * - 1 0
+     - 0
+     - 0 1
+     - x
+     - 1
+     - 1
+     - x
+   * - 1 0
+     - 1
+     - 0 0
+     - x
+     - 1
+     - 0
+     - x
+   * - 1 1
+     - x
+     - 0 0
+     - x
+     - 1
+     - x
+     - 1
+
+State 11 is never reached in operation. It is sent to 00 so that the cell starts by itself.
+
+Karnaugh maps
+~~~~~~~~~~~~~
+
+Rows are QA, columns are QB m in Gray order.
+
+.. list-table:: JA
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - QA \\ QB m
+     - 00
+     - 01
+     - 11
+     - 10
+   * - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 1
+     - x
+     - x
+     - x
+     - x
+
+.. list-table:: JB
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - QA \\ QB m
+     - 00
+     - 01
+     - 11
+     - 10
+   * - 0
+     - 1
+     - 1
+     - x
+     - x
+   * - 1
+     - 1
+     - 0
+     - x
+     - x
+
+KA and KB are 1 in every cell where they are not a don't-care. The equations as built are:
+
+* JA = QA + QB, KA = 1 (the paper's cover, taking the QA = 1 row as ones)
+* JB = not(m·QA), KB = 1
+* modout = modin·QA
+* fout = QB
+
+With m = 1, JB = not(QA) agrees with the paper's not(QA + QB) in every state where JB matters,
+because J is a don't-care whenever Q = 1 and K = 1. The two-input form is used because the late
+``modin`` then passes a single gate level.
+
+CPL circuit
+~~~~~~~~~~~
+
+The JK flip-flop (``cpl_jkff``) follows the paper's structure of a 2:1 multiplexer followed by
+storage. A CPL multiplexer selected by Q passes J while Q is low and not(K) while Q is high, on both
+rails, so it forms the next state J·not(Q) + not(K)·Q. A master latch transparent while ``fin`` is low
+and a slave latch transparent while it is high make the flip-flop rising-edge triggered. The slave is
+clocked by ``fin`` itself and the master by a local inverter, so the two latches overlap only at the
+rising edge, where the path back through the JK logic is longer than the overlap.
+
+Each latch is a pair of nfet_01v8_lvt pass devices writing the two rails, two cross-coupled pfets as
+level keepers and two restoring inverters. The pass devices bring a high level only to about
+vdd − Vth. The keeper on the rising rail turns on as soon as the other rail falls and restores the
+full level. The master keepers are 0.42/0.3 µm, weak enough to lose to the three series pass devices
+(J gate, multiplexer, clock) that write the master, four counting the modulus gate. The slave is
+written through one device, so its keepers are at minimum length for a faster rise.
+
+Note that the low rail of an opaque latch is held only by its own capacitance against the leakage of
+the pass device. A latch of the slowest cell holds for up to about 6 input periods (7.5 ns at
+0.8 GHz). A run at ss_hot with a 0.4 GHz input still counted 15 right.
+
+The cell gates are CPL as well, every one with nfet_01v8_lvt devices of W ≥ 0.42 µm:
+
+* JA, a CPL OR of QA and QB
+* JB, a CPL NAND of QA and m, where m is formed with p on the pass gates so that ``modin`` goes
+  through one device
+* modout, a CPL AND of modin and QA with keepers and restoring inverters, because it drives the next
+  faster cell
+* fout, two inverters from the QB rail of the slave, which rises early because its own latch rail
+  falls through the pass device
+
+The inverters have a pfet 1.5 times the nfet, which lowers their threshold for the pass high level.
+A cell holds 70 devices, 32 of them lvt pass devices.
+
+The chain
+---------
+
+Cell 0 is clocked by ``fin``, cell 1 by fout of cell 0 and cell 2 by fout of cell 1. The modout of each
+cell drives modin of the faster cell, and modin of cell 2 is tied high. ``out`` is QB of cell 2
+through a two-stage buffer sized for the DTC input.
+
+Each cell divides by 2 except in the one output cycle of its own in which modin is high, when it
+divides by 2 + p. Cell i swallows one period of its own input, which is 2^i input periods of the
+divider, so the modulus is 8 + 4·p2 + 2·p1 + p0. The out pulse is cell 2 in state 01, during which
+cells 0 and 1 divide by 2, so it is always 4 input periods wide.
+
+Capturing p
+-----------
+
+Each bit of p is captured by the B flip-flop of its own cell, on the one edge per division cycle at
+which that cell is in state 10 with modin high. Counted in input edges after the edge that launches
+``out`` (edge 0):
+
+.. list-table:: Capture edges
+   :header-rows: 1
+
+   * - Bit
+     - Captured at edge
+     - Sets
+   * - p0
+     - 8
+     - one extra input period
+   * - p1
+     - 8 + p0
+     - two extra input periods
+   * - p2
+     - 8 + p0 + 2·p1
+     - four extra input periods
+
+All three captures fall in the same cycle, after edge 8, so the p written after a rising edge of
+``out`` sets the count of the cycle that this edge begins (the one ending at the next rising edge of
+``out``). The last capture is at most the edge that launches the next ``out``, so you may change p
+at any time from the rising edge of ``out`` until 8 input periods less the latency from ``fin`` to
+``out`` less the setup time. A change inside the captures of one cycle can give that cycle a
+modulus mixed from the old and new bits.
+
+With the loop locked, out cycles are 10 ns and M is at most 13, so edge 8 comes at least 6.1 ns after
+the launching edge. Less the latency of 0.85 ns at ss_hot and the setup of 0.4 ns, the window for p
+closes about 4.9 ns after the rising edge of ``out``, which clears the latest p change of the
+fractional logic (3.5 ns) at every corner. At the bench input of 1.35 GHz it closes 4.7 ns after the
+rising edge of ``out`` at ss_hot.
+
+Measured figures
+----------------
+
+All figures are from the schematic with wire estimates. The bench run is
+``signoff sim build/dev/divider.toml divider --corner <corner>``: 1.35 GHz input through a 100 Ω
+source and a kit inverter, out loaded by 5 fF and a kit inverter, p changed through kit inverters
+1.5 ns after each rising edge of ``out``, 30 output cycles (every modulus three times, then
+8, 15, 9, 14, 8, 13).
+
+.. list-table:: Divider bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - tt
+     - ff_cold
+   * - moduli_counted (of 8)
+     - 8
+     - 8
+     - 8
+   * - Narrowest out pulse (ns)
+     - 2.96
+     - 2.98
+     - 2.98
+   * - Divider power at 1.35 GHz (mW)
+     - 0.56
+     - 0.59
+     - 0.64
+   * - Bench CPU time (s)
+     - 64 to 68
+     - 70 to 81
+     - 75 to 163
+
+Power at 1.35 GHz bounds the 3 mW budget at 1.2 GHz. The CPU time of a run varies with the load of
+the machine, so two runs each are given.
+
+The latency and window figures come from a sweep of the p change time in separate runs (schematic,
+models from ``kit_header``). p was switched from 8 to 15 and from 15 to 8 after a rising edge of
+``out``, and the latest switch time that still set the current cycle was found to within 50 ps.
+
+.. list-table:: Capture window at 1.35 GHz (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - tt
+     - ff_cold
+   * - Latency from fin to out (ns)
+     - 0.85
+     - 0.60
+     - 0.46
+   * - Latest p change after out rises, 8 to 15 (ns)
+     - 4.93
+     - 5.16
+     - 5.31
+   * - Latest p change after out rises, 15 to 8 (ns)
+     - 4.69
+     - 5.00
+     - 5.23
+   * - p change at the rising edge of out sets the current cycle
+     - yes
+     - yes
+     - yes
+
+The test ``tests/test_divide_by_3.py`` runs the cell alone in divide-by-3 mode at tt (1 GHz
+input), samples QA and QB before each input edge and finds 00, 01, 10 repeating, the sequence of
+Table 1. Short separate runs at ss_hot counted moduli 9 and 15 right for a few output cycles at
+1.6, 1.8 and 2.0 GHz input, so you can expect about 50 % speed margin at the binding corner. These
+runs are not part of the bench.
+
+Porting note
+------------
+
+The published divider was designed for 65 nm at 0.7 V. None of its figures is a target here, and the
+following was changed for SKY130 at 1.8 V.
+
+* Supply. At 1.71 to 1.89 V the pass devices see a large gate drive, so the CPL gates are fast
+  enough for 1.35 GHz at ss_hot with three or four series devices. A pass device still loses a
+  threshold voltage and its body effect from the high level, which the keepers restore.
+* Low-threshold pass devices. Every pass device is nfet_01v8_lvt, which loses less of the high
+  level and conducts harder than the standard nfet. The kit has no lvt model under W = 0.42 µm, which
+  sets the smallest pass device.
+* Restoring stages. A pass high level near vdd − Vth would leave the next inverter's pfet partly on,
+  costing speed and static current. Cross-coupled pfet keepers restore every latch and modout node,
+  and inverters restore each rail before it drives further pass networks. The flip-flop is
+  master-slave so that it is edge triggered at any input rate.
+* Modulus control. The published counters divide by a fixed 3 or 5. Here the mode input m = p·modin
+  enters the Karnaugh map of JB, the cell divides by 2 with m low, and modin and modout join three
+  cells into a Vaucher chain for moduli 8 to 15, with p captured inside at a fixed edge of each
+  cycle.

@@ -1,0 +1,1 @@
+"""runfabricclock benches, measurements and model"""

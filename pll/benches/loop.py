@@ -1,0 +1,166 @@
+"""Closed loop on transistors"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from pll import cosim, kitcells, measure, spice
+from pll.benches import dtc as dtc_bench
+from pll.benches import ring as ring_bench
+
+N = 10
+F = 0x3333
+F_REF = 100e6
+T_REF = 1 / F_REF
+RUN_S = 1.4e-6
+FIRST_S = 25e-9
+STEPS_PER_CYCLE = 50
+START_ERROR_S = 1.3e-9
+BBPD_TRIM = 32
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def target_hz():
+    return (N + F / 65536) * F_REF
+
+
+def gain_word(t_vco, lsb):
+    """The fracn gain word: DTC codes a VCO period, with 10 fractional bits, capped at 127.0."""
+    return min(round(t_vco / lsb * 1024), 127 * 1024)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes):
+    """The whole loop: reference, pll_analog, and fracn in d_cosim."""
+    band, vctrl, s_trim, word = preset["band"], preset["vctrl"], preset["s_trim"], preset["gain_word"]
+    statics = {f"b{k}": v for k, v in enumerate(bits(band, 4))}
+    statics |= {f"s{k}": v for k, v in enumerate(bits(s_trim, 2))}
+    statics |= {f"t{k}": v for k, v in enumerate(bits(BBPD_TRIM, 6))}
+    statics["hold"] = 0
+    step = 1 / (target_hz() * STEPS_PER_CYCLE)
+    harness = cosim.harness(folder, n=N, f=F, gain=word / 1024, relative=True)
+    pins = ["ref", "b0", "b1", "b2", "b3", "hold", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
+            "s0", "s1", *[f"t{k}" for k in range(6)], "fb", "sign", "clk"]
+    lines = [
+        "* runfabricclock closed loop",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{extra}"',
+        "vdd vdd 0 {vdd}",
+        "* reference through its source resistance",
+        f"vref ref_s 0 pulse(0 {{vdd}} {t_ref0:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "rref ref_s ref 50",
+        "* static controls",
+        *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in statics.items()],
+        "* logic reset",
+        "vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})",
+        *harness,
+        f"xpll vdd 0 {' '.join(pins)} pll_analog",
+        "* clock output load, a fabric clock root",
+        "xload clk 0 0 vdd vdd clk_l sky130_fd_sc_hd__clkinv_4",
+        "cload clk_l 0 20f",
+        "* A ring at rest sits at mid-rail, which would leave the divider, DTC and PFD at mid-rail too.",
+        "* Start one ring node low so that every stage starts from a logic level.",
+        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xfilter.vz)={vctrl:.4f} v(xpll.osc)=0",
+        "* KLU and device bypass keep the whole loop under 30 minutes a corner",
+        ".options method=trap klu bypass=1",
+        ".control",
+        f"save {' '.join(probes)}",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        f"wrdata waves.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edges(path, vdd):
+    """Rising edges of ref and fb at the PFD inputs, and the vctrl waveform."""
+    time_s, (ref, fb, vctrl) = spice.read_columns(path)
+    return (measure.crossings(time_s, ref, vdd / 2), measure.crossings(time_s, fb, vdd / 2), vctrl)
+
+
+def first_fb_edge(path, vdd, lead):
+    """The first fb edge of a run without reference, checking that the PFD is clear before it."""
+    time_s, (fb, up, down) = spice.read_columns(path)
+    if fb[0] > vdd / 4:
+        raise measure.MeasureError(f"fb starts at {fb[0]:.2f} V, not low")
+    first = measure.crossings(time_s, fb, vdd / 2)[0]
+    before = time_s <= first - lead
+    if first - lead < 0.5e-9 or np.max(up[before]) > vdd / 2 or np.max(down[before]) > vdd / 2:
+        raise measure.MeasureError(f"the PFD is not clear {lead * 1e9:.1f} ns before the first fb edge at {first * 1e9:.2f} ns")
+    return first
+
+
+def settle_ns(ref_edges, fb_edges, limit_ps=50):
+    """Time after which every edge pair stays within the limit."""
+    paired, error = measure.phase_errors(ref_edges, fb_edges)
+    outside = [t for t, e in zip(paired, error) if abs(e) >= limit_ps]
+    return (outside[-1] if outside else paired[0]) * 1e9
+
+
+def main():
+    corner, conditions = spice.corner()
+    header, netlist = spice.signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build/loop" / corner))
+    vdd = conditions["vdd"]
+    started = time.time()
+
+    # Measure the presets at this corner
+    log(f"loop: presets at {corner} for {target_hz() / 1e9:.4f} GHz")
+    band, vctrl = ring_bench.preset(header, netlist, folder / "ring", target_hz())
+    s_trim, lsb, span, delay0 = dtc_bench.dtc_gain(header, netlist, folder / "dtc", 1 / target_hz())
+    word = gain_word(1 / target_hz(), lsb)
+    preset = {"band": band, "vctrl": vctrl, "s_trim": s_trim, "gain_word": word}
+    log(f"loop: band {band}, vctrl {vctrl:.4f} V, span trim {s_trim}, LSB {lsb * 1e12:.2f} ps, gain word {word}")
+
+    # Collect the top level and the kit cells it uses
+    top = (spice.ROOT / "circuits/pll_analog.spice").read_text()
+    cells = Path(netlist).read_text()
+    extra = folder / "top.spice"
+    extra.write_text(top + kitcells.extract(kitcells.missing_cells([cells, top, "xload clk 0 0 vdd vdd clk_l sky130_fd_sc_hd__clkinv_4"])))
+    probes = ["v(xpll.ref_i)", "v(xpll.fb)", "v(xpll.vctrl)"]
+    first_probes = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)"]
+
+    # Find the first fb edge with the reference held off
+    run = folder / "first"
+    run.mkdir(parents=True, exist_ok=True)
+    spice.run(deck(header, netlist, extra, preset, 1.0, FIRST_S, run, first_probes), run, "first")
+    fb_first = first_fb_edge(run / "waves.txt", vdd, START_ERROR_S)
+    t_ref0 = fb_first - START_ERROR_S
+    log(f"loop: first fb edge at {fb_first * 1e9:.3f} ns, reference starts at {t_ref0 * 1e9:.3f} ns")
+
+    # Run the loop from the preset
+    run = folder / "lock"
+    run.mkdir(parents=True, exist_ok=True)
+    spice.run(deck(header, netlist, extra, preset, t_ref0, RUN_S, run, probes), run, "lock", timeout=3 * 3600)
+    ref_edges, fb_edges, vctrl_wave = edges(run / "waves.txt", vdd)
+
+    print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
+    print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
+    print(f"settle_ns = {settle_ns(ref_edges, fb_edges):.1f}")
+    print(f"fb_mhz = {measure.frequency_hz(fb_edges[-21:]) / 1e6:.5f}")
+    print(f"vctrl_end_v = {vctrl_wave[-1]:.4f}")
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_gain_word = {word}")
+    print(f"dtc_span_trim = {s_trim}")
+    print(f"cpu_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        log(f"loop: {error}")
+        sys.exit(1)

@@ -1,0 +1,240 @@
+"""Charge pump bench"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from pll import kitcells, spice
+
+MARGIN = 0.5
+PERIOD = 10e-9
+EDGE = 50e-12
+ENDS = ("lo", "hi")
+
+# Locked pulse train
+CLEAR = 10e-9
+TRAIN_START = 30e-9
+TRAIN_CYCLES = 22
+TRAIN_SKIP = 6
+TRAIN_STEP = 10e-12
+
+# Hold run
+HOLD_START = 20e-9
+HOLD_STOP = 1.2e-6
+HOLD_LEAD = 2e-9
+HOLD_STEP = 100e-12
+
+
+def log(message):
+    print(f"pump: {message}", file=sys.stderr, flush=True)
+
+
+def window(vdd):
+    return {"lo": MARGIN, "hi": vdd - MARGIN}
+
+
+def pwl(rises, vdd, width=PERIOD / 2):
+    points = [(0.0, 0.0)]
+    for t in rises:
+        points += [(t, 0.0), (t + EDGE, vdd), (t + width, vdd), (t + width + EDGE, 0.0)]
+    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+
+
+def driver(name, source, out, vdd_node="vdd"):
+    """A source resistance and two kit inverters, as the top level drives a block."""
+    return [f"r{name} {source} {name}_r 200",
+            f"x{name}1 {name}_r 0 0 {vdd_node} {vdd_node} {name}_n sky130_fd_sc_hd__inv_1",
+            f"x{name}2 {name}_n 0 0 {vdd_node} {vdd_node} {out} sky130_fd_sc_hd__inv_2"]
+
+
+def head(title, header, netlist, cells):
+    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', cells, "vsup vdd 0 {vdd}",
+            "vlow low 0 0", "vhigh high 0 {vdd}"]
+
+
+def tail(measures, analysis, probes):
+    names = [m.split()[2] for m in measures]
+    lines = [".options method=trap", ".control", "set num_threads=1", "save " + " ".join(probes), analysis, *measures,
+             "print " + " ".join(names), ".endc", ".end"]
+    return lines, names
+
+
+def static_deck(header, netlist, cells, vdd):
+    """Up and down currents with the output held at each window end."""
+    lines = head("charge pump static currents", header, netlist, cells)
+    lines += ["xbias_a vdd 0 ib_lo_up ib_lo_dn ib_spare_a bias",
+              "xbias_b vdd 0 ib_hi_up ib_hi_dn ib_spare_b bias",
+              "xspare_a ib_spare_a ib_spare_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+              "xspare_b ib_spare_b ib_spare_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
+    lets = []
+    for end, level in window(vdd).items():
+        for side in ("up", "dn"):
+            key = f"{end}_{side}"
+            up, dn = ("high", "low") if side == "up" else ("low", "high")
+            lines += driver(f"du_{key}", up, f"up_{key}")
+            lines += [f"xdub_{key} up_{key} 0 0 vdd vdd upb_{key} sky130_fd_sc_hd__inv_1"]
+            lines += driver(f"dd_{key}", dn, f"dn_{key}")
+            lines += [f"xddb_{key} dn_{key} 0 0 vdd vdd dnb_{key} sky130_fd_sc_hd__inv_1"]
+            lines += driver(f"dh_{key}", "low", f"hold_{key}")
+            lines += [f"xpump_{key} vdd 0 ib_{key} up_{key} upb_{key} dn_{key} dnb_{key} hold_{key} out_{key} charge_pump",
+                      f"vout_{key} out_{key} 0 {level:.4f}"]
+            lets.append(f"let i_{key} = i(vout_{key})")
+    lines += [".options method=trap", ".control", "set num_threads=1", "op", *lets,
+              "print " + " ".join(f"i_{end}_{side}" for end in ENDS for side in ("up", "dn")), ".endc", ".end"]
+    return "\n".join(lines) + "\n", [f"i_{end}_{side}" for end in ENDS for side in ("up", "dn")]
+
+
+def pumped(end, lines, ref, fb, hold):
+    """One PFD, pump and filter at a window end, fed like the top level."""
+    lines += driver(f"dr_{end}", ref, f"ref_{end}")
+    lines += driver(f"df_{end}", fb, f"fb_{end}")
+    lines += driver(f"dh_{end}", hold, f"hold_{end}")
+    lines += [f"xpfd_{end} vdd 0 ref_{end} fb_{end} up_{end} upb_{end} dn_{end} dnb_{end} pfd",
+              f"vpump_{end} vdd vdd_{end} 0",
+              f"xpump_{end} vdd_{end} 0 ibias_{end} up_{end} upb_{end} dn_{end} dnb_{end} hold_{end} out_{end} charge_pump",
+              f"vm_{end} out_{end} vctrl_{end} 0",
+              f"xfilter_{end} vdd 0 vctrl_{end} loop_filter",
+              f"cw_vctrl_{end} vctrl_{end} 0 10f",
+              *[f"cw_{net}_{end} {net}_{end} 0 3f" for net in ("up", "upb", "dn", "dnb")]]
+
+
+def dynamic_head(title, header, netlist, cells, vdd):
+    lines = head(title, header, netlist, cells)
+    lines += ["xbias vdd 0 ibias_lo ibias_hi ibias_spare bias",
+              "xspare ibias_spare ibias_spare vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
+    return lines
+
+
+def initial(vdd):
+    return ".ic " + " ".join(f"v(vctrl_{e})={v:.4f} v(xfilter_{e}.vz)={v:.4f}" for e, v in window(vdd).items())
+
+
+def train_deck(header, netlist, cells, vdd):
+    """Aligned ref and fb edges, as in lock: the PFD overlap and the net charge per cycle."""
+    edges = [CLEAR] + [TRAIN_START + k * PERIOD for k in range(TRAIN_CYCLES)]
+    lines = dynamic_head("charge pump locked train", header, netlist, cells, vdd)
+    lines += [f"vref ref_s 0 pwl({pwl(edges, vdd)})", f"vfb fb_s 0 pwl({pwl(edges, vdd)})"]
+    for end in ENDS:
+        pumped(end, lines, "ref_s", "fb_s", "low")
+    lines.append(initial(vdd))
+
+    start = TRAIN_START + TRAIN_SKIP * PERIOD
+    stop = TRAIN_START + TRAIN_CYCLES * PERIOD
+    half = vdd / 2
+    measures = []
+    for end in ENDS:
+        measures += [
+            f"meas tran q_{end} integ i(vm_{end}) from={start:.5e} to={stop:.5e}",
+            f"meas tran wup_{end} trig v(up_{end}) val={half:.4g} rise=1 td={start:.5e}"
+            f" targ v(up_{end}) val={half:.4g} fall=1 td={start:.5e}",
+            f"meas tran wdn_{end} trig v(dn_{end}) val={half:.4g} rise=1 td={start:.5e}"
+            f" targ v(dn_{end}) val={half:.4g} fall=1 td={start:.5e}",
+            f"meas tran ipump_{end} avg i(vpump_{end}) from={start:.5e} to={stop:.5e}",
+        ]
+    probes = [f"{kind}({net}_{end})" for end in ENDS
+              for kind, net in (("i", "vm"), ("v", "up"), ("v", "dn"), ("i", "vpump"))]
+    body, names = tail(measures, f"tran {TRAIN_STEP:.3e} {stop + 1e-9:.5e} 0 {TRAIN_STEP:.3e}", probes)
+    return "\n".join(lines + body) + "\n", names
+
+
+def hold_deck(header, netlist, cells, vdd):
+    """Hold asserted while ref leads fb: vctrl must settle at the divider, not follow the pump."""
+    count = int((HOLD_STOP - HOLD_START) / PERIOD) - 1
+    ref = [CLEAR] + [HOLD_START + k * PERIOD for k in range(count)]
+    fb = [CLEAR] + [HOLD_START + HOLD_LEAD + k * PERIOD for k in range(count)]
+    lines = dynamic_head("charge pump hold", header, netlist, cells, vdd)
+    lines += [f"vref ref_s 0 pwl({pwl(ref, vdd)})", f"vfb fb_s 0 pwl({pwl(fb, vdd)})",
+              f"vhold hold_s 0 pwl(0 0 {HOLD_START - 5e-9:.5e} 0 {HOLD_START - 5e-9 + EDGE:.5e} {vdd:g})"]
+    for end in ENDS:
+        pumped(end, lines, "ref_s", "fb_s", "hold_s")
+    lines.append(initial(vdd))
+    measures = []
+    for end in ENDS:
+        measures += [f"meas tran vhold_{end} find v(vctrl_{end}) at={HOLD_STOP:.5e}",
+                     f"meas tran vmid_{end} find v(xpump_{end}.hmid) at={HOLD_STOP:.5e}"]
+    probes = [f"v(vctrl_{end})" for end in ENDS] + [f"v(xpump_{end}.hmid)" for end in ENDS]
+    body, names = tail(measures, f"tran {HOLD_STEP:.3e} {HOLD_STOP + 1e-9:.5e} 0 {HOLD_STEP:.3e}", probes)
+    return "\n".join(lines + body) + "\n", names
+
+
+def mismatch_pct(up, down):
+    """Up less down as a share of their mean, both given as magnitudes."""
+    if up <= 0 or down <= 0:
+        raise ValueError(f"pump currents must be positive magnitudes, got {up} and {down}")
+    return 100.0 * (up - down) / ((up + down) / 2)
+
+
+def offset_ps(charge, current):
+    """Phase offset that cancels a net charge per cycle, in ps."""
+    if current <= 0:
+        raise ValueError("pump current must be positive")
+    return charge / current * 1e12
+
+
+def simulate(make, header, netlist, vdd, folder, name):
+    text, names = make(header, netlist, "", vdd)
+    missing = kitcells.missing_cells([Path(header).read_text(), Path(netlist).read_text(), text])
+    if missing:
+        text, names = make(header, netlist, kitcells.extract(missing), vdd)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = spice.values(spice.run(text, folder, name))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{name} run took {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s CPU")
+    lost = [n for n in names if n not in found]
+    if lost:
+        raise spice.SimulationError(f"{name}: measures failed: {', '.join(lost)}")
+    return found
+
+
+def main():
+    header, netlist = spice.signoff_inputs()
+    name, corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/pump"))
+    log(f"corner {name}, vctrl {MARGIN:.2f} V and {vdd - MARGIN:.2f} V")
+
+    # Static currents, locked train and hold
+    static = simulate(static_deck, header, netlist, vdd, folder, "pump_static")
+    train = simulate(train_deck, header, netlist, vdd, folder, "pump_train")
+    hold = simulate(hold_deck, header, netlist, vdd, folder, "pump_hold")
+
+    # Report each window end
+    worst = {"mismatch": 0.0, "estimate": 0.0, "pulsed": 0.0, "overlap": 0.0, "hold": 0.0}
+    cycles = TRAIN_CYCLES - TRAIN_SKIP
+    for end in ENDS:
+        up, down = static[f"i_{end}_up"], -static[f"i_{end}_dn"]
+        overlap = (train[f"wup_{end}"] + train[f"wdn_{end}"]) / 2
+        mismatch = mismatch_pct(up, down)
+        estimate = abs(mismatch) / 100 * overlap * 1e12
+        pulsed = offset_ps(train[f"q_{end}"] / cycles, (up + down) / 2)
+        hold_error = (hold[f"vhold_{end}"] - hold[f"vmid_{end}"]) * 1e3
+        print(f"up_ua_{end} = {up * 1e6:.4f}")
+        print(f"dn_ua_{end} = {down * 1e6:.4f}")
+        print(f"mismatch_pct_{end} = {mismatch:.4f}")
+        print(f"overlap_ns_{end} = {overlap * 1e9:.4f}")
+        print(f"offset_estimate_ps_{end} = {estimate:.3f}")
+        print(f"offset_pulsed_ps_{end} = {pulsed:.3f}")
+        print(f"hold_vctrl_{end} = {hold[f'vhold_{end}']:.4f}")
+        print(f"hold_error_mv_{end} = {hold_error:.2f}")
+        print(f"power_uw_{end} = {train[f'ipump_{end}'] * vdd * 1e6:.2f}")
+        worst["mismatch"] = max(worst["mismatch"], abs(mismatch))
+        worst["estimate"] = max(worst["estimate"], estimate)
+        worst["pulsed"] = max(worst["pulsed"], abs(pulsed))
+        worst["overlap"] = max(worst["overlap"], overlap)
+        worst["hold"] = max(worst["hold"], abs(hold_error))
+
+    print(f"mismatch_pct = {worst['mismatch']:.4f}")
+    print(f"overlap_ns = {worst['overlap'] * 1e9:.4f}")
+    print(f"static_offset_ps = {worst['estimate']:.3f}")
+    print(f"pulsed_offset_ps = {worst['pulsed']:.3f}")
+    print(f"hold_error_mv = {worst['hold']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, OSError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,142 @@
+"""DTC and BBPD measurement tests"""
+
+import numpy as np
+import pytest
+
+from pll import inl
+
+LSB = 12e-12
+CODES = np.arange(128)
+
+
+def line(delay0=0.5e-9, lsb=LSB):
+    return delay0 + lsb * CODES
+
+
+# transfer
+
+def test_straight_line():
+    print("straight line: span, lsb and delay at code 0")
+    result = inl.transfer(line())
+    assert result.span == pytest.approx(127 * LSB, rel=1e-9)
+    assert result.lsb == pytest.approx(LSB, rel=1e-9)
+    assert result.delay0 == pytest.approx(0.5e-9, rel=1e-9)
+    assert result.inl_lsb < 1e-6 and result.dnl_lsb < 1e-6
+
+
+def test_bow():
+    print("parabolic bow of 1.5 LSB: best-fit INL is 0.6614 of the bow")
+    bow = 1.5 * LSB * 4 * CODES * (127 - CODES) / 127 ** 2
+    result = inl.transfer(line() + bow)
+    assert result.lsb == pytest.approx(LSB, rel=1e-9)
+    assert result.inl_lsb == pytest.approx(1.5 * 0.6614, rel=0.01)
+    # the middle lies above the fitted line for an upward bow
+    assert result.residual_lsb[64] > 0 > result.residual_lsb[0]
+
+
+def test_downward_bow_sign():
+    print("downward bow: same size, middle below the line")
+    bow = -1.5 * LSB * 4 * CODES * (127 - CODES) / 127 ** 2
+    result = inl.transfer(line() + bow)
+    assert result.inl_lsb == pytest.approx(1.5 * 0.6614, rel=0.01)
+    assert result.residual_lsb[64] < 0 < result.residual_lsb[0]
+
+
+def test_step():
+    print("step of 2 LSB at code 64: INL 0.988 / 1.0234 LSB, DNL 1.954")
+    delays = line() + 2 * LSB * (CODES >= 64)
+    result = inl.transfer(delays)
+    slope = LSB * (1 + 2 * 16 / 1365.25)
+    assert result.lsb == pytest.approx(slope, rel=1e-6)
+    assert result.inl_lsb == pytest.approx(0.988 / 1.0234, rel=0.01)
+    assert result.dnl_lsb == pytest.approx(3 * LSB / slope - 1, rel=1e-6)
+    assert result.span == pytest.approx(129 * LSB, rel=1e-9)
+
+
+def test_span_of_short_transfer():
+    print("span is last minus first, not the fitted range")
+    result = inl.transfer([1e-9, 2e-9, 2.5e-9, 4e-9])
+    assert result.span == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("delays", [[], [1e-9, 2e-9], [1e-9, np.nan, 3e-9], [1e-9, None, 3e-9], [[1e-9, 2e-9, 3e-9]]])
+def test_missing_or_garbled_delays_fail(delays):
+    print(f"garbled delays {delays!r} must raise")
+    with pytest.raises((ValueError, TypeError)):
+        inl.transfer(delays)
+
+
+def test_falling_transfer_fails():
+    print("a delay that falls with code is a swapped sign and must raise")
+    with pytest.raises(ValueError):
+        inl.transfer(line()[::-1])
+
+
+# edge pairing
+
+def test_edge_delays():
+    print("each start edge pairs with the next end edge")
+    starts = np.array([1e-9, 11e-9, 21e-9])
+    ends = starts + np.array([0.5e-9, 1.5e-9, 2.0e-9])
+    np.testing.assert_allclose(inl.edge_delays(starts, ends), [0.5e-9, 1.5e-9, 2.0e-9])
+
+
+def test_edge_delays_missing_or_extra_edge_fails():
+    print("a missing or doubled output edge must raise")
+    starts = np.array([1e-9, 11e-9, 21e-9])
+    with pytest.raises(ValueError):
+        inl.edge_delays(starts, starts[:2] + 1e-9)
+    with pytest.raises(ValueError):
+        inl.edge_delays(starts, np.sort(np.concatenate([starts + 1e-9, [12e-9]])))
+
+
+# trim choice
+
+def test_choose_trim_lowest_that_reaches():
+    print("lowest trim whose span reaches 1.4 ns, in both orders")
+    spans = {0: 1.2e-9, 1: 1.45e-9, 2: 1.7e-9, 3: 2.0e-9}
+    assert inl.choose_trim(spans, 1.4e-9) == 1
+    assert inl.choose_trim(dict(reversed(spans.items())), 1.4e-9) == 1
+    assert inl.choose_trim({0: 1.5e-9, 1: 1.8e-9}, 1.4e-9) == 0
+
+
+def test_choose_trim_none_reaches():
+    print("no trim reaches: the widest is taken")
+    assert inl.choose_trim({0: 1.1e-9, 1: 1.3e-9, 2: 1.2e-9}, 1.4e-9) == 1
+
+
+def test_choose_trim_garbled_fails():
+    with pytest.raises(ValueError):
+        inl.choose_trim({}, 1.4e-9)
+    with pytest.raises(ValueError):
+        inl.choose_trim({0: np.nan, 1: 1.5e-9}, 1.4e-9)
+
+
+# decision point
+
+def test_decision_point():
+    print("sign high while ref leads, turning between -40 and -35 ps")
+    offsets = np.arange(-100e-12, 101e-12, 5e-12)
+    signs = (offsets < -37e-12).astype(int)
+    assert inl.decision_point(offsets, signs) == pytest.approx(-37.5e-12)
+    shuffled = np.random.default_rng(1).permutation(offsets.size)
+    assert inl.decision_point(offsets[shuffled], signs[shuffled]) == pytest.approx(-37.5e-12)
+
+
+def test_decision_point_swapped_sign_fails():
+    print("a sign that turns from low to high is swapped and must raise")
+    offsets = np.arange(-100e-12, 101e-12, 5e-12)
+    with pytest.raises(ValueError):
+        inl.decision_point(offsets, (offsets > 0).astype(int))
+
+
+def test_decision_point_garbled_fails():
+    offsets = np.arange(-20e-12, 21e-12, 5e-12)
+    with pytest.raises(ValueError):
+        inl.decision_point(offsets, np.ones(offsets.size, dtype=int))
+    with pytest.raises(ValueError):
+        inl.decision_point(offsets, np.array([1, 0, 1, 0, 1, 0, 0, 0, 0]))
+    with pytest.raises(ValueError):
+        inl.decision_point(offsets[:-1], (offsets < 0).astype(int))
+    with pytest.raises(ValueError):
+        inl.decision_point(offsets, np.full(offsets.size, 0.5))

@@ -1,0 +1,153 @@
+"""fracn in Icarus and in ngspice"""
+
+import re
+import resource
+import subprocess
+import time
+
+import numpy as np
+import pytest
+
+from pll import cosim, spice
+
+ROOT = cosim.ROOT
+VDD = 1.8
+N, F, GAIN = 10, 0x3333, 80.3
+FIRST_EDGE, PERIOD, EDGES = 20e-9, 10e-9, 30
+
+
+def test_testbench(tmp_path):
+    image = tmp_path / "fracn_tb.vvp"
+    command = ["iverilog", "-g2012", "-s", "fracn_tb", "-o", str(image),
+               str(ROOT / "tests/cases/fracn_tb.sv"), str(ROOT / "rtl/fracn.sv")]
+    print("compiling the testbench:", " ".join(command))
+    built = subprocess.run(command, capture_output=True, text=True)
+    assert built.returncode == 0 and not built.stderr.strip(), built.stderr
+
+    print("running the testbench")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    print(done.stdout)
+    counts = dict(re.findall(r"(?m)^(checks|errors) = (\d+)$", done.stdout))
+    assert done.returncode == 0, done.stderr
+    assert set(counts) == {"checks", "errors"}, "the testbench did not finish"
+    assert int(counts["checks"]) > 35000
+    assert int(counts["errors"]) == 0
+
+
+def test_sequence_known_answer():
+    # f = 1/2 at g = 64 alternates residue 1/2 with carry 0 and residue 0 with carry 1
+    assert cosim.sequence(10, 0x8000, 64 << 10, 4) == [(2, 32), (3, 0), (2, 32), (3, 0)]
+
+    # f = 1/4 at g = 3 asks for 0.75, 1.5, 2.25, 0 and the error feedback keeps the sum
+    assert cosim.sequence(8, 0x4000, 3 << 10, 8) == [(0, 1), (0, 1), (0, 3), (1, 0), (0, 0), (0, 2), (0, 2), (1, 0)]
+
+    # the gain above 127.0 is clamped, so r near 1 never wraps
+    codes = [code for _, code in cosim.sequence(8, 0xFFFF, 131051, 300)]
+    assert min(codes) >= 125 and max(codes) == 127
+
+
+def test_harness_lines(tmp_path):
+    lines = cosim.harness(tmp_path, N, F, GAIN)
+    model = [line for line in lines if line.startswith(".model fracn_logic")]
+    assert len(model) == 1
+    found = re.match(r'\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*"(/[^"]+)"', model[0])
+    assert found and (tmp_path / found[1]).is_file()
+    assert "delay=" in model[0]
+    assert any("adc_bridge" in line and "rise_delay" in line and "fall_delay" in line for line in lines)
+    assert any("dac_bridge" in line and "t_rise" in line and "t_fall" in line for line in lines)
+
+    with pytest.raises(cosim.CosimError):
+        cosim.harness(tmp_path, 7, F, GAIN)
+    with pytest.raises(cosim.CosimError):
+        cosim.harness(tmp_path, N, F, 128.5)
+    with pytest.raises(cosim.CosimError):
+        cosim.harness(tmp_path / "Upper", N, F, GAIN)
+    relative = cosim.harness(tmp_path / "Upper", N, F, GAIN, relative=True)
+    assert any('sim_args=["./fracn_' in line for line in relative)
+
+
+@pytest.fixture(scope="module")
+def waveforms(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fracn_cosim")
+    stop = FIRST_EDGE + EDGES * PERIOD
+    outputs = ["p0", "p1", "p2"] + [f"c{bit}" for bit in range(7)]
+    deck = "\n".join([
+        "fracn d_cosim check",
+        f".param vdd={VDD}",
+        "vdd vdd 0 {vdd}",
+        f"vfb fb 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
+        "vrst rst_n 0 pwl(0 0 10n 0 10.05n {vdd})",
+        "vsign sign 0 0",
+        *cosim.harness(folder, N, F, GAIN),
+        *(f"cl_{net} {net} 0 2f" for net in outputs),
+        ".options method=trap",
+        ".control",
+        f"tran 5p {stop + 5e-9}",
+        "wrdata fracn.txt v(fb) " + " ".join(f"v({net})" for net in outputs),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+    print(f"running ngspice in {folder}")
+    start, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, folder, "fracn_cosim")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice took {time.time() - start:.1f} s, {used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime:.1f} s CPU")
+    times, columns = spice.read_columns(folder / "fracn.txt")
+    assert len(columns) == 1 + len(outputs)
+    return times, columns[0], dict(zip(outputs, columns[1:]))
+
+
+def bits(times, nets, names, at):
+    value = 0
+    for weight, name in enumerate(names):
+        level = np.interp(at, times, nets[name])
+        assert min(level, VDD - level) < 0.1 * VDD, f"{name} at {level:.2f} V at {at * 1e9:.1f} ns"
+        value += (level > VDD / 2) << weight
+    return value
+
+
+def read_back(waveforms):
+    times, _, nets = waveforms
+    words = []
+    for k in range(EDGES):
+        at = FIRST_EDGE + k * PERIOD + 8e-9
+        words.append((bits(times, nets, ["p0", "p1", "p2"], at), bits(times, nets, [f"c{b}" for b in range(7)], at)))
+    return words
+
+
+def mismatches(measured, expected):
+    return sum(a != b for a, b in zip(measured, expected, strict=True))
+
+
+def test_cosim_matches_reference(waveforms):
+    times, _, nets = waveforms
+    before = bits(times, nets, ["p0", "p1", "p2"], FIRST_EDGE - 2e-9), bits(times, nets, [f"c{b}" for b in range(7)], FIRST_EDGE - 2e-9)
+    assert before == (N - 8, 0)
+
+    measured = read_back(waveforms)
+    expected = cosim.sequence(N, F, cosim.gain_word(GAIN), EDGES)
+    print("edge  p  code  (expected)")
+    for k, (got, want) in enumerate(zip(measured, expected)):
+        print(f"{k + 1:4d}  {got[0]}  {got[1]:4d}  ({want[0]}, {want[1]})")
+    assert mismatches(measured, expected) == 0
+
+    # a code one cycle late must be seen
+    late = [(p, expected[k - 1][1] if k else 0) for k, (p, _) in enumerate(expected)]
+    assert mismatches(measured, late) > EDGES // 2
+
+
+def test_cosim_output_timing(waveforms):
+    times, fb, nets = waveforms
+    rising = times[1:][(fb[:-1] < VDD / 2) & (fb[1:] >= VDD / 2)]
+    assert len(rising) == EDGES + 1
+
+    lags = []
+    for name, wave in nets.items():
+        above = wave >= VDD / 2
+        for at in times[1:][above[1:] != above[:-1]]:
+            if at > FIRST_EDGE - 1e-9:
+                lags.append(at - rising[rising <= at].max())
+    print(f"{len(lags)} output edges, lag {min(lags) * 1e12:.0f} to {max(lags) * 1e12:.0f} ps after fb")
+    assert len(lags) > 50
+    assert 50e-12 < min(lags) and max(lags) < 500e-12
