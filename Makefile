@@ -2,6 +2,7 @@
 
 VENV    ?= build/venv
 PYTHON  := $(VENV)/bin/python
+STAMP   := $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
@@ -11,18 +12,18 @@ CORNER  ?= tt
 # Run the typical-corner loop
 all: loop
 
-$(PYTHON): requirements.txt
+$(STAMP): requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
-	touch $(PYTHON)
+	touch $(STAMP)
 
 # Tests, then sign-off on every configuration
 check: test signoff
 
-test: $(PYTHON)
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(STAMP)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -30,15 +31,15 @@ pending:
 	@cat signoff/pending
 
 # Build the gm/ID and delay tables
-tables: $(PYTHON)
+tables: $(STAMP)
 	$(PYTHON) -m sizing.tables
 
 # Close the loop on behavioural blocks
-behavioural: $(PYTHON)
+behavioural: $(STAMP)
 	$(PYTHON) -m pll.benches.loop_behavioural
 
 # Run one bench at one corner
-ring divider dtc pump loop: $(PYTHON)
+ring divider dtc pump loop: $(STAMP)
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 clean:

@@ -4,6 +4,60 @@ Design notes
 Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures are from
 schematic runs of the block's own bench unless an entry says otherwise.
 
+Ring oscillator
+---------------
+
+Gain too high
+   Plain starving gave a 2:1 frequency swing across the control window. Always-on bypass devices
+   (gate at the rail, L 0.5 um) beside the starvers set a floor current and bring the local gain near
+   0.35 times f per volt at mid-window.
+
+Bank ratio too high
+   The switch and wiring load alone gave 6.4:1 between all-on and all-off. A 40 fF fixed MIM on each
+   stage brings the span back near the plan.
+
+Span wider than planned
+   ff_cold runs 1.6 times and ss_hot 0.70 times the tt frequency, so tt needs about 3.8:1, not 3.4:1.
+   The bands span 4.15:1 at tt, with a bank ratio near 3.5 because the lower gain leaves a window ratio
+   of only 1.19.
+
+Start-up at ss_hot
+   The operating point did not converge at ss_hot with the divider as load, and a run started from an
+   initial-condition kick stalled for minutes. The ring bench ramps its supply from 0 V in 0.5 ns.
+
+Bias settling and the last time step
+   The starving bias node settles with a time constant near 1.5 ns after a vctrl step, which skewed
+   mid-window points by up to 1.5 %, so each step now settles for 8 ns. One ss_hot run stopped with
+   "timestep too small" at its very end, so the stop time is now a whole number of steps with no source
+   breakpoint near it.
+
+Gain at the window ends
+   The local gain falls to 0.02 to 0.07 f per volt from 0.5 to 0.7 V, where the nfet starver is below
+   threshold, and to 0.10 to 0.21 f per volt above 1.1 V. The overlap row holds over the whole window,
+   but the usable gain window is about 0.65 to 1.2 V. This is still open.
+
+Closed loop
+-----------
+
+Mid-rail start
+   At the operating point a three-stage ring sits at mid-rail, and so did the buffer, divider, DTC and
+   PFD behind it. fb rose from mid-rail at the start of the first tt run, the PFD took it as an edge,
+   and dn stayed high until the first reference edge, so the PFD later paired each fb edge with the
+   wrong reference edge. The loop bench now starts one ring node low (.ic), which gives every stage a
+   logic level at tt.
+
+PFD left set at ss_hot and ff_cold
+   At ss_hot and ff_cold the operating point needs true gmin stepping and leaves both PFD flops at
+   mid-rail, and they resolve with dn set. The loop bench first runs 25 ns without reference to read the
+   PFD state. Where dn is set it clears the PFD with one reference pulse at 2 ns, runs again, and starts
+   the reference 1.3 ns before the first fb edge that finds the PFD clear.
+
+CPU time of the transistor loop
+   The loop has 817 MOSFETs and 4552 circuit equations. The first 20 ns took 63 s of transient time
+   with the default sparse solver and 35 s with KLU, so a 2 us run would have exceeded 30 minutes.
+   With KLU and device bypass the steady rate is about 1.3 s a nanosecond, and the run is 1.4 us long,
+   because a 1.2 ns start error settles within 50 ps in about 200 ns at tt.
+
 Charge pump
 -----------
 

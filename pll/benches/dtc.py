@@ -37,7 +37,9 @@ def deck(header, netlist, schedule, vdd):
     stop = FIRST_EDGE + len(schedule) * PERIOD - 1e-9
     lines = ["* dtc bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
              "vdd vdd 0 {vdd}", "vdut vdd_dut 0 {vdd}",
-             "ibias ibias 0 dc 10u",
+             "xbias vdd 0 ibias_cp ibias_buf ibias bias",
+             "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "xload_buf ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
              f"vclock clock 0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})",
              "rsource clock clock_r 1k",
              "xbuffer1 clock_r 0 0 vdd vdd in_n sky130_fd_sc_hd__inv_1",

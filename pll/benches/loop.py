@@ -17,6 +17,8 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 RUN_S = 1.4e-6
 FIRST_S = 25e-9
+SETTLE_S = 2e-9
+CLEAR_S = 1e-9
 STEPS_PER_CYCLE = 50
 START_ERROR_S = 1.3e-9
 BBPD_TRIM = 32
@@ -39,7 +41,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes):
+def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=None):
     """The whole loop: reference, pll_analog, and fracn in d_cosim."""
     band, vctrl, s_trim, word = preset["band"], preset["vctrl"], preset["s_trim"], preset["gain_word"]
     statics = {f"b{k}": v for k, v in enumerate(bits(band, 4))}
@@ -57,7 +59,10 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes):
         f'.include "{extra}"',
         "vdd vdd 0 {vdd}",
         "* reference through its source resistance",
-        f"vref ref_s 0 pulse(0 {{vdd}} {t_ref0:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        f"vref ref_a 0 pulse(0 {{vdd}} {t_ref0:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "* one early pulse that clears a PFD left set by the operating point",
+        f"vclear ref_s ref_a pwl(0 0 {clear:.4e} 0 {clear + 50e-12:.4e} {{vdd}} {clear + CLEAR_S:.4e} {{vdd}} {clear + CLEAR_S + 50e-12:.4e} 0)"
+        if clear is not None else "vclear ref_s ref_a 0",
         "rref ref_s ref 50",
         "* static controls",
         *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in statics.items()],
@@ -90,16 +95,27 @@ def edges(path, vdd):
     return (measure.crossings(time_s, ref, vdd / 2), measure.crossings(time_s, fb, vdd / 2), vctrl)
 
 
-def first_fb_edge(path, vdd, lead):
-    """The first fb edge of a run without reference, checking that the PFD is clear before it."""
+def pfd_state(path, vdd, at):
+    """Whether up and dn are high at a time of a run without reference."""
+    time_s, (_, up, down) = spice.read_columns(path)
+    return np.interp(at, time_s, up) > vdd / 2, np.interp(at, time_s, down) > vdd / 2
+
+
+def first_clear_edge(path, vdd, lead, after):
+    """The first fb edge whose lead time finds the PFD clear, in a run without reference."""
     time_s, (fb, up, down) = spice.read_columns(path)
-    if fb[0] > vdd / 4:
-        raise measure.MeasureError(f"fb starts at {fb[0]:.2f} V, not low")
-    first = measure.crossings(time_s, fb, vdd / 2)[0]
-    before = time_s <= first - lead
-    if first - lead < 0.5e-9 or np.max(up[before]) > vdd / 2 or np.max(down[before]) > vdd / 2:
-        raise measure.MeasureError(f"the PFD is not clear {lead * 1e9:.1f} ns before the first fb edge at {first * 1e9:.2f} ns")
-    return first
+    for edge in measure.crossings(time_s, fb, vdd / 2):
+        start = edge - lead
+        window = (time_s >= start - 1e-9) & (time_s <= start)
+        if start >= after and np.max(up[window]) < vdd / 2 and np.max(down[window]) < vdd / 2:
+            return edge
+    raise measure.MeasureError(f"no fb edge finds the PFD clear {lead * 1e9:.1f} ns before it")
+
+
+def regular(ref_edges, fb_edges, t_ref0):
+    """Edges from the first regular reference edge on, leaving out the clearing pulse."""
+    ref_edges = ref_edges[ref_edges >= t_ref0 - 0.1e-9]
+    return ref_edges, fb_edges[fb_edges > t_ref0 - T_REF / 2]
 
 
 def settle_ns(ref_edges, fb_edges, limit_ps=50):
@@ -136,15 +152,27 @@ def main():
     run = folder / "first"
     run.mkdir(parents=True, exist_ok=True)
     spice.run(deck(header, netlist, extra, preset, 1.0, FIRST_S, run, first_probes), run, "first")
-    fb_first = first_fb_edge(run / "waves.txt", vdd, START_ERROR_S)
+    clear = None
+    up, down = pfd_state(run / "waves.txt", vdd, SETTLE_S)
+    log(f"loop: PFD at {SETTLE_S * 1e9:.0f} ns has up {int(up)} and dn {int(down)}")
+
+    # Clear a dn left set by the operating point with one early reference pulse, and look again
+    if down and not up:
+        clear = SETTLE_S
+        run = folder / "cleared"
+        run.mkdir(parents=True, exist_ok=True)
+        spice.run(deck(header, netlist, extra, preset, 1.0, FIRST_S, run, first_probes, clear), run, "cleared")
+    after = SETTLE_S + CLEAR_S + 0.5e-9 if clear is not None else 0.5e-9
+    fb_first = first_clear_edge(run / "waves.txt", vdd, START_ERROR_S, after)
     t_ref0 = fb_first - START_ERROR_S
-    log(f"loop: first fb edge at {fb_first * 1e9:.3f} ns, reference starts at {t_ref0 * 1e9:.3f} ns")
+    log(f"loop: first clear fb edge at {fb_first * 1e9:.3f} ns, reference starts at {t_ref0 * 1e9:.3f} ns")
 
     # Run the loop from the preset
     run = folder / "lock"
     run.mkdir(parents=True, exist_ok=True)
-    spice.run(deck(header, netlist, extra, preset, t_ref0, RUN_S, run, probes), run, "lock", timeout=3 * 3600)
+    spice.run(deck(header, netlist, extra, preset, t_ref0, RUN_S, run, probes, clear), run, "lock", timeout=3 * 3600)
     ref_edges, fb_edges, vctrl_wave = edges(run / "waves.txt", vdd)
+    ref_edges, fb_edges = regular(ref_edges, fb_edges, t_ref0)
 
     print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
     print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
