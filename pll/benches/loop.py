@@ -1,6 +1,7 @@
 """Closed loop on transistors"""
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -183,7 +184,9 @@ def main():
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_gain_word = {word}")
     print(f"dtc_span_trim = {s_trim}")
-    print(f"cpu_s = {time.time() - started:.0f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":
