@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff pending tables behavioural ring divider dtc pump loop clean
+.PHONY: all check test signoff pending tables behavioural plots ring divider dtc pump loop clean
 
 # Run the typical-corner loop
 all: loop
@@ -37,6 +37,11 @@ tables: $(STAMP)
 # Close the loop on behavioural blocks
 behavioural: $(STAMP)
 	$(PYTHON) -m pll.benches.loop_behavioural
+
+# Redraw the lock transient from the last sign-off run
+plots: $(STAMP)
+	$(PYTHON) -m pll.plots doc/plots/lock_transient.png $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/pll/spec/loop/$(c)) \
+		--title "Lock transient, N = 10, F = 0x3333, loop bench on the schematic (CI run)"
 
 # Run one bench at one corner
 ring divider dtc pump loop: $(STAMP)

@@ -1,31 +1,44 @@
 """Plots for the documents"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from pll import measure, spice
+from pll.benches import loop
 
 
-def lock_transient(waves, out, title):
-    """Phase error at the PFD and vctrl against time, from a loop run's waveform file."""
+def reference_start(log):
+    """The first regular reference edge that the loop bench logged, in seconds."""
+    found = re.search(r"reference starts at ([-\d.]+) ns", Path(log).read_text())
+    if not found:
+        raise measure.MeasureError(f"{log} names no reference start")
+    return float(found[1]) * 1e-9
+
+
+def lock_transient(runs, out, title):
+    """Phase error at the PFD and vctrl against time, one trace for each loop run folder."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    time_s, (ref, fb, vctrl) = spice.read_columns(waves)
-    vdd = max(ref.max(), fb.max())
-    paired, error = measure.phase_errors(measure.crossings(time_s, ref, vdd / 2), measure.crossings(time_s, fb, vdd / 2))
-
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(paired * 1e6, error, ".-", markersize=3, linewidth=0.8)
+    for label, folder in runs:
+        time_s, (ref, fb, vctrl) = spice.read_columns(folder / "lock/waves.txt")
+        vdd = max(ref.max(), fb.max())
+        ref_edges, fb_edges = loop.regular(measure.crossings(time_s, ref, vdd / 2),
+                                           measure.crossings(time_s, fb, vdd / 2),
+                                           reference_start(folder / "command.log"))
+        paired, error = measure.phase_errors(ref_edges, fb_edges)
+        top.plot(paired * 1e6, error, ".-", markersize=2, linewidth=0.7, label=label)
+        bottom.plot(time_s * 1e6, vctrl, linewidth=0.7, label=label)
+
     top.axhline(50, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(-50, color="grey", linewidth=0.6, linestyle="--")
     top.set_ylabel("fb − ref (ps)")
     top.set_title(title, fontsize=9)
-    bottom.plot(time_s * 1e6, vctrl, linewidth=0.8)
+    top.legend(fontsize=7)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (µs)")
     for axis in (top, bottom):
@@ -36,17 +49,18 @@ def lock_transient(waves, out, title):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the lock transient of a loop run")
-    parser.add_argument("waves", type=Path, help="waves.txt of the loop bench's lock run")
+    parser = argparse.ArgumentParser(description="Draw the lock transient of loop bench runs")
     parser.add_argument("out", type=Path)
+    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a loop bench run folder (spec/loop/CORNER)")
     parser.add_argument("--title", default="Closed loop on transistors")
     options = parser.parse_args()
-    lock_transient(options.waves, options.out, options.title)
+    runs = [(run.split("=", 1)[0], Path(run.split("=", 1)[1])) for run in options.runs]
+    lock_transient(runs, options.out, options.title)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, measure.MeasureError, spice.SimulationError) as error:
+    except (OSError, IndexError, measure.MeasureError, spice.SimulationError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

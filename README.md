@@ -31,7 +31,52 @@ divide-by-3 counter of "Design of 1/3 and 1/5 frequency dividers using a propose
 complementary pass-transistor logic" (section 2.1, Table 1), with a modulus input added; see
 [doc/divider.rst](doc/divider.rst).
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the CI run of `signoff run signoff/pll.toml` on a clean clone of this
+landing, on the schematic (transistors with junction areas and estimated wire loads, no layout yet).
+Nothing is extracted yet, and the phase-domain model is not built yet, so no figure comes from either.
+The whole table, with the rows not yet measured, is in `build/signoff/pll/spec/table.md` after a run.
+
+| Row (limit) | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.448 GHz | 0.308 GHz | 0.712 GHz | ring |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.869 GHz | 1.309 GHz | 2.898 GHz | ring |
+| Least overlap of adjacent bands (at least 10 %) | 28.9 % | 25.7 % | 31.1 % | ring |
+| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | divider |
+| DTC span, code 0 to 127 (at least 1.4 ns) | 1.451 ns (trim 0) | 1.587 ns (trim 0) | 1.457 ns (trim 1) | dtc |
+| DTC INL before calibration (at most 1 LSB) | 0.26 LSB | 0.15 LSB | 0.47 LSB | dtc |
+| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.20 to 0.31 LSB | | | dtc |
+| Start error of the locking run (at least 1000 ps) | 1197 ps | 1174 ps | 1209 ps | loop |
+| Locked phase error, last 20 reference cycles (at most 50 ps) | 16.7 ps | 19.6 ps | 21.5 ps | loop |
+
+The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with
+`rtl/fracn.sv` acting through ngspice's d_cosim on Icarus. The DTC gain word is preset from the DTC's
+own measured LSB at that corner and held, so the sign-LMS is frozen in this run (the LMS logic is not
+built yet). Band and vctrl are preset from ring measurements that the same script makes at that
+corner. The run then settles from a start error above 1 ns, as the plot shows.
+
+![Lock transient at three corners](doc/plots/lock_transient.png)
+
+The plot is drawn by `pll/plots.py` from the same CI run's waveforms (`make plots` after a sign-off run).
+
+| Loop run at | Settled within 50 ps after | CPU time in CI | Wall time in CI |
+|---|---|---|---|
+| tt | 131 ns | 1771 s | 1795 s |
+| ss_hot | 460 ns | 1402 s | 1426 s |
+| ff_cold | 638 ns | 2090 s | 2116 s |
+
+CPU times are the bench's whole run (presets, two short start-up runs and the 1.4 us locking run),
+with the three corners and the other benches sharing eight cores. Run alone, the tt bench took about
+18 minutes. The ff_cold run exceeded 30 minutes in CI, so that corner still owes the specification's
+two-run stand-in (listed in `signoff/pending`). The whole sign-off run took 46 minutes on eight cores.
+
+Block figures that no row holds yet, from the blocks' own schematic benches (not from the CI run):
+the PFD's up/down overlap is 0.44, 0.61 and 0.33 ns at tt, ss_hot and ff_cold with no dead zone; the
+charge pump's up/down mismatch is under 0.06 % across the window at every corner, and the offset it
+gives with real switching is 4.5 to 19.8 ps (over the 15 ps budget at ss_hot); the DTC draws about
+1.06 mW against its 0.8 mW budget; the bias gives 9.94, 10.49 and 9.92 uA. Reference spur, power,
+bandwidth, phase margin, jitter, fractional spur and calibration are not measured yet.
 
 ## Using it
 
@@ -47,9 +92,14 @@ on this machine. The project's benches and limits are judged by `signoff`, and o
 | `make check` | Runs the tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
 `make check` is the test command that CI runs. Other targets: `make tables` builds the gm/ID and delay
-tables, `make behavioural` closes the loop on behavioural blocks, and `make ring`, `make divider`,
-`make dtc`, `make pump` or `make loop` run one bench, with `CORNER=ss_hot` or `CORNER=ff_cold` for
-another corner.
+tables, `make behavioural` closes the loop on behavioural blocks (the stand-in for a corner whose
+transistor loop would take over 30 minutes), `make plots` redraws the lock transient from a sign-off
+run, and `make ring`, `make divider`, `make dtc`, `make pump` or `make loop` run one bench, with
+`CORNER=ss_hot` or `CORNER=ff_cold` for another corner.
+
+What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design review
+table is [doc/design_review.rst](doc/design_review.rst), and the failures met on the way are in
+[doc/design_notes.rst](doc/design_notes.rst).
 
 ## Layout of the repository
 
