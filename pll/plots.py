@@ -1,7 +1,6 @@
 """Plots for the documents"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +9,11 @@ from pll.benches import loop
 
 
 def reference_start(log):
-    """The first regular reference edge that the loop bench logged, in seconds."""
-    found = re.search(r"reference starts at ([-\d.]+) ns", Path(log).read_text())
-    if not found:
-        raise measure.MeasureError(f"{log} names no reference start")
-    return float(found[1]) * 1e-9
+    """The first regular reference edge that the loop bench printed, in seconds."""
+    figures = spice.values(Path(log).read_text())
+    if "reference_start_ns" not in figures:
+        raise measure.MeasureError(f"{log} prints no reference_start_ns")
+    return figures["reference_start_ns"] * 1e-9
 
 
 def lock_transient(runs, out, title):

@@ -33,11 +33,6 @@ def target_hz():
     return (N + F / 65536) * F_REF
 
 
-def gain_word(t_vco, lsb):
-    """The fracn gain word: DTC codes a VCO period, with 10 fractional bits, capped at 127.0."""
-    return min(round(t_vco / lsb * 1024), 127 * 1024)
-
-
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
@@ -50,7 +45,7 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
     statics |= {f"t{k}": v for k, v in enumerate(bits(BBPD_TRIM, 6))}
     statics["hold"] = 0
     step = 1 / (target_hz() * STEPS_PER_CYCLE)
-    harness = cosim.harness(folder, n=N, f=F, gain=word / 1024, relative=True)
+    harness = cosim.harness(folder, n=N, f=F, gain=word / (1 << cosim.GAIN_BITS), relative=True)
     pins = ["ref", "b0", "b1", "b2", "b3", "hold", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
             "s0", "s1", *[f"t{k}" for k in range(6)], "fb", "sign", "clk"]
     lines = [
@@ -102,15 +97,15 @@ def pfd_state(path, vdd, at):
     return np.interp(at, time_s, up) > vdd / 2, np.interp(at, time_s, down) > vdd / 2
 
 
-def first_clear_edge(path, vdd, lead, after):
-    """The first fb edge whose lead time finds the PFD clear, in a run without reference."""
+def first_clear_edge(path, vdd, advance, after):
+    """The first fb edge that finds the PFD clear for the reference's advance on it, in a run without reference."""
     time_s, (fb, up, down) = spice.read_columns(path)
     for edge in measure.crossings(time_s, fb, vdd / 2):
-        start = edge - lead
+        start = edge - advance
         window = (time_s >= start - 1e-9) & (time_s <= start)
         if start >= after and np.max(up[window]) < vdd / 2 and np.max(down[window]) < vdd / 2:
             return edge
-    raise measure.MeasureError(f"no fb edge finds the PFD clear {lead * 1e9:.1f} ns before it")
+    raise measure.MeasureError(f"no fb edge finds the PFD clear {advance * 1e9:.1f} ns before it")
 
 
 def regular(ref_edges, fb_edges, t_ref0):
@@ -137,7 +132,8 @@ def main():
     log(f"loop: presets at {corner} for {target_hz() / 1e9:.4f} GHz")
     band, vctrl = ring_bench.preset(header, netlist, folder / "ring", target_hz())
     s_trim, lsb, span, delay0 = dtc_bench.dtc_gain(header, netlist, folder / "dtc", 1 / target_hz())
-    word = gain_word(1 / target_hz(), lsb)
+    # DTC codes in one VCO period, capped at 127.0 as in fracn
+    word = cosim.gain_word(min(1 / (target_hz() * lsb), 127.0))
     preset = {"band": band, "vctrl": vctrl, "s_trim": s_trim, "gain_word": word}
     log(f"loop: band {band}, vctrl {vctrl:.4f} V, span trim {s_trim}, LSB {lsb * 1e12:.2f} ps, gain word {word}")
 
@@ -178,6 +174,7 @@ def main():
     print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
     print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
     print(f"settle_ns = {settle_ns(ref_edges, fb_edges):.1f}")
+    print(f"reference_start_ns = {t_ref0 * 1e9:.4f}")
     print(f"fb_mhz = {measure.frequency_hz(fb_edges[-21:]) / 1e6:.5f}")
     print(f"vctrl_end_v = {vctrl_wave[-1]:.4f}")
     print(f"preset_band = {band}")

@@ -71,12 +71,13 @@ with the three corners and the other benches sharing eight cores. Run alone, the
 18 minutes. The ff_cold run exceeded 30 minutes in CI, so that corner still owes the specification's
 two-run stand-in (listed in `signoff/pending`). The whole sign-off run took 46 minutes on eight cores.
 
-Block figures that no row holds yet, from the blocks' own schematic benches (not from the CI run):
-the PFD's up/down overlap is 0.44, 0.61 and 0.33 ns at tt, ss_hot and ff_cold with no dead zone; the
-charge pump's up/down mismatch is under 0.06 % across the window at every corner, and the offset it
-gives with real switching is 4.5 to 19.8 ps (over the 15 ps budget at ss_hot); the DTC draws about
-1.06 mW against its 0.8 mW budget; the bias gives 9.94, 10.49 and 9.92 uA. Reference spur, power,
-bandwidth, phase margin, jitter, fractional spur and calibration are not measured yet.
+Figures that no row holds yet, printed by the pump and dtc benches in the same CI run (schematic):
+the PFD's up/down overlap is 0.44, 0.61 and 0.33 ns at tt, ss_hot and ff_cold, the pump's largest
+up/down mismatch is 0.03, 0.05 and 0.04 %, the offset it gives with real switching is at most 10.6,
+19.8 and 4.1 ps (over the 15 ps budget at ss_hot), and the DTC draws 1.07, 1.06 and 1.04 mW against
+its 0.8 mW budget. From the blocks' own schematic runs outside CI: the PFD has no dead zone at
+ff_cold, and the bias gives 9.94, 10.49 and 9.92 uA. Reference spur, power, bandwidth, phase margin,
+jitter, fractional spur and calibration are not measured yet.
 
 ## Using it
 
@@ -92,8 +93,9 @@ on this machine. The project's benches and limits are judged by `signoff`, and o
 | `make check` | Runs the tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
 `make check` is the test command that CI runs. Other targets: `make tables` builds the gm/ID and delay
-tables, `make behavioural` closes the loop on behavioural blocks (the stand-in for a corner whose
-transistor loop would take over 30 minutes), `make plots` redraws the lock transient from a sign-off
+tables, `make behavioural` closes the loop on behavioural blocks (at nominal
+parameters, not yet fitted to each corner's benches, so it is not yet the stand-in that a corner over
+30 minutes needs), `make plots` redraws the lock transient from a sign-off
 run, and `make ring`, `make divider`, `make dtc`, `make pump` or `make loop` run one bench, with
 `CORNER=ss_hot` or `CORNER=ff_cold` for another corner.
 
