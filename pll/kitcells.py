@@ -1,10 +1,10 @@
 """Kit standard cells for decks"""
 
-import os
 import re
-from pathlib import Path
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+from pll.spice import kit_path
+
+LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*")
 
 
@@ -17,9 +17,15 @@ def defined(text):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
 
 
-def extract(names, library=LIBRARY):
+def library():
+    """The kit's standard-cell SPICE library."""
+    return kit_path(LIBRARY)
+
+
+def extract(names, path=None):
     """The kit's subcircuits of the given cells, as one text; an unknown cell raises."""
-    found = {match[1].lower(): match[0] for match in SUBCKT.finditer(library.read_text())}
+    path = library() if path is None else path
+    found = {match[1].lower(): match[0] for match in SUBCKT.finditer(path.read_text())}
     missing = [name for name in names if name.lower() not in found]
     if missing:
         raise KeyError(f"not kit cells: {', '.join(missing)}")

@@ -6,7 +6,6 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
@@ -19,6 +18,17 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_path(part):
+    """A path inside the sky130A kit under $PDK_ROOT; an unset root or a missing path raises."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    path = Path(root) / "sky130A" / part
+    if not path.exists():
+        raise SimulationError(f"{path} does not exist; PDK_ROOT must hold sky130A")
+    return path
 
 
 def corner():
@@ -45,7 +55,8 @@ def kit_header(name):
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{c['process']}.spice", f"corners/{c['process']}/specialized_cells.spice",
              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    lines += [f'.include "{KIT / f}"' for f in files]
+    kit = kit_path("libs.tech/combined")
+    lines += [f'.include "{kit / f}"' for f in files]
     lines += [f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n"
 

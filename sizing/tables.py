@@ -5,15 +5,13 @@ Run it from the repository root with `python3 -m sizing.tables`.
 """
 
 import csv
-import os
 import sys
 import time
-from pathlib import Path
 
+from pll import kitcells
 from pll.spice import CORNERS, ROOT, kit_header, run, values
 
 OUT = ROOT / "build" / "sizing"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 DEVICES = {
     "nfet_01v8": (0.15, 0.3, 0.5, 1.0),
@@ -119,7 +117,7 @@ def delay_deck(corner):
     """FO4 delay of kit inverters and the starved inverter grid at one corner."""
     vdd = CORNERS[corner]["vdd"]
     half = vdd / 2
-    lines = [f"Delay sweep {corner}", kit_header(corner), f'.include "{CELLS}"',
+    lines = [f"Delay sweep {corner}", kit_header(corner), f'.include "{kitcells.library()}"',
              f"vsupply vdd 0 {vdd:g}",
              f"vpulse src 0 pulse(0 {vdd:g} 2n 50p 50p 20n 40n)",
              "xshape src 0 0 vdd vdd in sky130_fd_sc_hd__inv_2"]

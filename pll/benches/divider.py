@@ -1,21 +1,19 @@
 """Divider bench"""
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pll import spice
+from pll import kitcells, spice
 
 F_IN = 1.35e9
 P_DELAY = 1.5e-9
 CYCLES_EACH = 3
 SEQUENCE = [m for m in range(8, 16) for _ in range(CYCLES_EACH)] + [8, 15, 9, 14, 8, 13]
 DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class MeasureError(RuntimeError):
@@ -90,15 +88,12 @@ def high_times(time, wave, level):
 
 def kit_cells(folder):
     """Kit inverters for the drivers, copied from the kit library."""
-    text = KIT_CELLS.read_text()
-    found = []
-    for name in DRIVERS:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise MeasureError(f"{name} is not in {KIT_CELLS}")
-        found.append(match[0])
+    try:
+        cells = kitcells.extract(list(DRIVERS))
+    except KeyError as error:
+        raise MeasureError(str(error)) from None
     path = Path(folder) / "drivers.spice"
-    path.write_text("* kit drivers\n" + "\n\n".join(found) + "\n")
+    path.write_text("* kit drivers\n" + cells)
     return path
 
 
