@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from pll.benches.divider import MeasureError, count_between, crossings, high_times
+from pll.benches.divider import count_between, high_times
+from pll.measure import MeasureError, crossings
 
 PERIOD = 1e-9
 
@@ -29,7 +30,7 @@ def test_crossings_find_rising_edges():
 def test_crossings_tell_rising_from_falling():
     edges = np.arange(5) * PERIOD + 0.3e-9
     time, wave = square(edges, 0.3 * PERIOD)
-    falling = crossings(time, wave, 0.5, rising=False)
+    falling = crossings(time, wave, 0.5, "falling")
     assert np.allclose(falling, edges + 0.3 * PERIOD, atol=2e-12)
     assert not np.allclose(falling, edges, atol=0.1 * PERIOD)
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import kitcells, spice
+from pll.measure import MeasureError, crossings
 
 F_IN = 1.35e9
 P_DELAY = 1.5e-9
@@ -16,33 +17,10 @@ SEQUENCE = [m for m in range(8, 16) for _ in range(CYCLES_EACH)] + [8, 15, 9, 14
 DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 def bits(modulus):
     if not 8 <= modulus <= 15:
         raise ValueError(f"modulus {modulus} is outside 8 to 15")
     return [(modulus - 8) >> k & 1 for k in range(3)]
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which a sampled wave crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 3:
-        raise MeasureError("a wave needs matching time and value vectors of three samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasureError("the wave holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def count_between(input_edges, output_edges, period):
@@ -74,8 +52,8 @@ def count_between(input_edges, output_edges, period):
 
 
 def high_times(time, wave, level):
-    rises = crossings(time, wave, level, True)
-    falls = crossings(time, wave, level, False)
+    rises = crossings(time, wave, level)
+    falls = crossings(time, wave, level, "falling")
     widths = []
     for start in rises:
         after = falls[falls > start]
@@ -187,8 +165,8 @@ def main():
     # check where p really changed
     lags = []
     for bit in range(3):
-        for rising in (True, False):
-            for t in crossings(time_w, p_bits[bit], vdd / 2, rising):
+        for edge in ("rising", "falling"):
+            for t in crossings(time_w, p_bits[bit], vdd / 2, edge):
                 before = out_edges[out_edges < t]
                 if len(before):
                     lags.append(t - before[-1])
