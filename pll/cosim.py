@@ -9,7 +9,8 @@ TOP = "fracn_loop"
 
 GAIN_BITS = 10
 GAIN_CAP = 127 << GAIN_BITS
-ERROR_BITS = 16 + GAIN_BITS
+ERROR_BITS = 12
+PRODUCT_SHIFT = 16 + GAIN_BITS - ERROR_BITS
 
 
 class CosimError(RuntimeError):
@@ -79,19 +80,35 @@ def harness(folder, n, f, gain, name="fracn", delay="100p", edge="50p", relative
     ]
 
 
+LEAD_STEPS = 5
+
+
 def sequence(n, f, word, edges):
-    """(p, code) after each of the first rising fb edges that follow reset."""
+    """(p, code) after each of the first rising fb edges that follow reset.
+
+    After edge k, p sets the count that ends at edge k + 1 and code is the one the
+    DTC register takes at edge k + 1 to delay edge k + 2. The accumulator starts
+    LEAD_STEPS steps ahead of p, so the first five steps have residue 0 and no carry.
+    """
     check_setting(n, f, word)
     gain = min(word, GAIN_CAP)
-    acc, error = 0, 0
-    out = []
-    for _ in range(edges):
-        total = acc + f
-        carry, acc = total >> 16, total & 0xFFFF
 
-        # round half up with the previous rounding error fed back
-        level = gain * acc + error
+    # residue and carry of steps 1, 2, ...
+    residues, carries, acc = [], [], 0
+    for step in range(1, edges + 3):
+        carry = 0
+        if step > LEAD_STEPS:
+            total = acc + f
+            carry, acc = total >> 16, total & 0xFFFF
+        residues.append(acc)
+        carries.append(carry)
+
+    # round the product to ERROR_BITS fractional bits, then round half up with the previous error fed back
+    codes, error = [], 0
+    for residue in residues:
+        level = ((gain * residue + (1 << (PRODUCT_SHIFT - 1))) >> PRODUCT_SHIFT) + error
         code = (level + (1 << (ERROR_BITS - 1))) >> ERROR_BITS
         error = level - (code << ERROR_BITS)
-        out.append((n + carry - 8, min(code, 127)))
-    return out
+        codes.append(min(code, 127))
+
+    return [(n + carries[k] - 8, codes[k + 1]) for k in range(1, edges + 1)]

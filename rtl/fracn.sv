@@ -15,57 +15,80 @@ module fracn (
 );
 
     localparam logic [16:0] GAIN_MAX = 17'd130048;  // 127.0 in 7.10
-    localparam logic [25:0] HALF = 26'h2000000;
+    localparam logic [11:0] HALF = 12'h800;
 
+    // The accumulator runs five steps ahead of p. Its residue waits one edge as the
+    // multiplier operand, then one edge each in the partial products and the product,
+    // and the code leaves one edge ahead of the DTC register that takes it.
     logic [15:0] acc;
-    logic        carry;
-    logic [25:0] error;
-    logic [15:0] residue_prev;
+    logic [4:0]  carry;
+    logic [15:0] residue_1, residue_2, residue_3, residue_4, residue_5;
+    logic [16:0] gain_q;
+    logic [20:0] partial [4];
+    logic [18:0] product;
+    logic [11:0] error;
     logic        seeded;
     logic        paired;
 
     logic [16:0] sum;
-    logic [16:0] gain_used;
-    logic [33:0] level;
+    logic [33:0] product_sum;
+    logic [19:0] level;
 
     // step the accumulator
     assign sum = {1'b0, acc} + {1'b0, f};
 
-    // Clamp the gain at 127.0. The clamp alone keeps the code below 128, and the
-    // saturation further down stays as a guard against a later change of the clamp.
-    assign gain_used = (gain > GAIN_MAX) ? GAIN_MAX : gain;
+    // Round the product to 12 fractional bits, and keep the rounding error plus one
+    // half in the error register, so rounding half up is a plain truncation of level.
+    assign product_sum = 34'({partial[3], 12'd0}) + 34'({partial[2], 8'd0}) + 34'({partial[1], 4'd0})
+                       + 34'(partial[0]) + 34'h2000;
+    assign level = 20'(product) + 20'(error);
 
-    // Keep the rounding error plus one half in the error register (units of 2^-26),
-    // so rounding half up is a plain truncation of level.
-    assign level = 34'(gain_used) * 34'(sum[15:0]) + 34'(error);
+    // Decode p from the oldest carry, so it reads n - 8 during reset.
+    assign p = 3'(n + 4'(carry[0]) - 4'd8);
 
-    // Decode p from the registered carry, so it reads n - 8 during reset and
-    // settles just after each rising edge, long before the divider samples it.
-    assign p = 3'(n + 4'(carry) - 4'd8);
-
-    // round the scaled residue and keep its error
+    // pipeline the residue, the product and the rounding
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
             acc          <= '0;
-            carry        <= 1'b0;
+            carry        <= '0;
+            residue_1    <= '0;
+            residue_2    <= '0;
+            residue_3    <= '0;
+            residue_4    <= '0;
+            residue_5    <= '0;
+            gain_q       <= '0;
+            partial[0]   <= '0;
+            partial[1]   <= '0;
+            partial[2]   <= '0;
+            partial[3]   <= '0;
+            product      <= '0;
             error        <= HALF;
             code         <= '0;
-            residue_prev <= '0;
             seeded       <= 1'b0;
             paired       <= 1'b0;
         end else begin
             acc          <= sum[15:0];
-            carry        <= sum[16];
-            error        <= level[25:0];
-            code         <= (level[33:26] > 8'd127) ? 7'd127 : level[32:26];
-            residue_prev <= acc;
+            carry        <= {sum[16], carry[4:1]};
+            residue_1    <= acc;
+            residue_2    <= residue_1;
+            residue_3    <= residue_2;
+            residue_4    <= residue_3;
+            residue_5    <= residue_4;
+            gain_q       <= (gain > GAIN_MAX) ? GAIN_MAX : gain;
+            partial[0]   <= 21'(gain_q) * 21'(acc[3:0]);
+            partial[1]   <= 21'(gain_q) * 21'(acc[7:4]);
+            partial[2]   <= 21'(gain_q) * 21'(acc[11:8]);
+            partial[3]   <= 21'(gain_q) * 21'(acc[15:12]);
+            product      <= product_sum[32:14];
+            error        <= level[11:0];
+            code         <= (level[19:12] > 8'd127) ? 7'd127 : level[18:12];
             seeded       <= 1'b1;
             paired       <= seeded;
         end
     end
 
     // Capture the bbpd sign on the falling edge, clear of its clock-to-output time.
-    // residue_prev then holds the residue whose code delayed the edge the bbpd sampled.
+    // residue_5 then holds the residue whose code delayed the edge the bbpd sampled.
     always_ff @(negedge fb or negedge rst_n) begin
         if (!rst_n) begin
             sign_q    <= 1'b0;
@@ -73,7 +96,7 @@ module fracn (
             valid     <= 1'b0;
         end else begin
             sign_q    <= sign;
-            residue_q <= residue_prev;
+            residue_q <= residue_5;
             valid     <= paired;
         end
     end

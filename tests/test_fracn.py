@@ -33,17 +33,35 @@ def test_testbench(tmp_path):
     assert int(counts["checks"]) > 35000
     assert int(counts["errors"]) == 0
 
+    # the first run must follow the Python reference edge by edge
+    edges = [tuple(map(int, found)) for found in re.findall(r"(?m)^edge (\d+) p (\d+) code (\d+)$", done.stdout)]
+    assert [k for k, _, _ in edges] == list(range(1, 203))
+    expected = cosim.sequence(N, F, cosim.gain_word(GAIN), len(edges))
+    assert [(p, code) for _, p, code in edges] == expected
+
 
 def test_sequence_known_answer():
-    # f = 1/2 at g = 64 alternates residue 1/2 with carry 0 and residue 0 with carry 1
-    assert cosim.sequence(10, 0x8000, 64 << 10, 4) == [(2, 32), (3, 0), (2, 32), (3, 0)]
+    # After edge k, p carries step k + 1 and code rounds step k + 2. The accumulator
+    # starts five steps ahead of p, so steps 1 to 5 hold residue 0 and no carry.
 
-    # f = 1/4 at g = 3 asks for 0.75, 1.5, 2.25, 0 and the error feedback keeps the sum
-    assert cosim.sequence(8, 0x4000, 3 << 10, 8) == [(0, 1), (0, 1), (0, 3), (1, 0), (0, 0), (0, 2), (0, 2), (1, 0)]
+    # f = 1/2 at g = 64: steps 6, 7, 8 are residue 1/2, residue 0 with a carry, residue 1/2
+    assert cosim.sequence(10, 0x8000, 64 << 10, 8) == [
+        (2, 0), (2, 0), (2, 0), (2, 32), (2, 0), (3, 32), (2, 0), (3, 32)]
+
+    # f = 1/4 at g = 3 asks for 0.75, 1.5, 2.25, 0 from step 6, and the error feedback keeps the sum
+    assert cosim.sequence(8, 0x4000, 3 << 10, 10) == [
+        (0, 0), (0, 0), (0, 0), (0, 1), (0, 1), (0, 3), (0, 0), (1, 0), (0, 2), (0, 2)]
+
+    # f = 3/4 at g = 100: the step without a carry has residue 3/4, and its code leaves one edge before its p
+    steps = cosim.sequence(11, 0xC000, 100 << 10, 40)
+    no_carry = [k for k, (p, _) in enumerate(steps) if p == 3 and k > 3]
+    assert len(no_carry) == 9
+    assert all(steps[k - 1][1] == 75 for k in no_carry)
+    assert all(steps[k][1] != 75 for k in no_carry)
 
     # the gain above 127.0 is clamped, so r near 1 never wraps
     codes = [code for _, code in cosim.sequence(8, 0xFFFF, 131051, 300)]
-    assert min(codes) >= 125 and max(codes) == 127
+    assert codes[:3] == [0, 0, 0] and min(codes[3:]) >= 125 and max(codes) == 127
 
 
 def test_harness_lines(tmp_path):

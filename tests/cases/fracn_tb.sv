@@ -5,7 +5,7 @@
 module fracn_tb;
 
     localparam int PERIOD = 10000;
-    localparam longint HALF = 64'd1 << 25;
+    localparam longint HALF = 64'd1 << 11;
     localparam longint GAIN_MAX = 130048;
 
     logic        fb = 1'b0;
@@ -22,12 +22,17 @@ module fracn_tb;
 
     int checks = 0;
     int errors = 0;
+    bit dump = 1'b0;
 
-    // reference state
+    // reference steps, indexed from 1 after each reset
+    localparam int LEAD = 5;
+    localparam int STEPS = 4096;
+    longint residue_ref [STEPS];
+    int     carry_ref [STEPS];
+    int     code_ref [STEPS];
     longint acc_ref;
     longint error_ref;
-    int     carry_ref;
-    int     code_ref;
+    int     edge_count;
 
     fracn dut (.*);
 
@@ -51,15 +56,19 @@ module fracn_tb;
     endfunction
 
     // The reference keeps a signed error, where the RTL keeps it offset by one half.
-    task automatic reference_step();
+    task automatic reference_step(input int step);
         longint total, level, rounded;
-        total = acc_ref + f;
-        carry_ref = int'(total >> 16);
-        acc_ref = total & 64'hFFFF;
-        level = gain_used() * acc_ref + error_ref;
-        rounded = (level + HALF) >>> 26;
-        error_ref = level - (rounded <<< 26);
-        code_ref = (rounded > 127) ? 127 : int'(rounded);
+        carry_ref[step] = 0;
+        if (step > LEAD) begin
+            total = acc_ref + f;
+            carry_ref[step] = int'(total >> 16);
+            acc_ref = total & 64'hFFFF;
+        end
+        residue_ref[step] = acc_ref;
+        level = ((gain_used() * acc_ref + (64'd1 << 13)) >>> 14) + error_ref;
+        rounded = (level + HALF) >>> 12;
+        error_ref = level - (rounded <<< 12);
+        code_ref[step] = (rounded > 127) ? 127 : int'(rounded);
     endtask
 
     task automatic reset_all();
@@ -67,7 +76,8 @@ module fracn_tb;
         #(PERIOD / 4);
         acc_ref = 0;
         error_ref = 0;
-        carry_ref = 0;
+        edge_count = 0;
+        for (int step = 1; step <= LEAD; step++) reference_step(step);
         verify(p == 3'(n - 8), "p after reset");
         verify(code == 7'd0, "code after reset");
         verify(sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0, "sign capture after reset");
@@ -77,20 +87,24 @@ module fracn_tb;
     endtask
 
     // Run one fb cycle and check the update, then the sign capture on the falling edge.
+    // After edge k the accumulator holds step k + 5, p the carry of step k + 1 and code
+    // the rounding of step k + 2, and the falling edge pairs the sign with step k.
     task automatic cycle(output int code_now, output longint residue_now);
-        longint residue_before;
-        logic   sign_sent;
+        int   k;
+        logic sign_sent;
 
-        residue_before = acc_ref;
         fb = 1'b1;
-        reference_step();
+        edge_count++;
+        k = edge_count;
+        reference_step(k + LEAD);
         #100;
-        verify(p == 3'(n + carry_ref - 8), $sformatf("p %0d, expected %0d", p, n + carry_ref - 8));
+        verify(p == 3'(n + carry_ref[k + 1] - 8), $sformatf("p %0d, expected %0d", p, n + carry_ref[k + 1] - 8));
         verify(dut.acc == acc_ref[15:0], $sformatf("acc %h, expected %h", dut.acc, acc_ref[15:0]));
-        verify(code == 7'(code_ref), $sformatf("code %0d, expected %0d", code, code_ref));
+        verify(code == 7'(code_ref[k + 2]), $sformatf("code %0d, expected %0d", code, code_ref[k + 2]));
         verify_known();
         code_now = code;
-        residue_now = acc_ref;
+        residue_now = residue_ref[k + 2];
+        if (dump) $display("edge %0d p %0d code %0d", k, p, code);
 
         // answer like the bbpd, a few hundred ps after the edge
         #200;
@@ -100,8 +114,8 @@ module fracn_tb;
         fb = 1'b0;
         #100;
         verify(sign_q == sign_sent, "sign_q is not the sign of this edge");
-        verify(residue_q == residue_before[15:0],
-               $sformatf("residue_q %h, expected %h", residue_q, residue_before[15:0]));
+        verify(residue_q == residue_ref[k][15:0],
+               $sformatf("residue_q %h, expected %h", residue_q, residue_ref[k][15:0]));
         verify_known();
         #(PERIOD / 2 - 100);
     endtask
@@ -147,11 +161,13 @@ module fracn_tb;
         // check the accumulator, the carry and the sign pairing
         gain = 17'd82227;
         reset_all();
+        dump = 1'b1;
         cycle(code_now, residue_now);
         verify(valid == 1'b0, "valid on the first falling edge");
         cycle(code_now, residue_now);
         verify(valid == 1'b1, "valid missing on the second falling edge");
         run_codes(200, 1.0, "n 10, f 3333, g 80.30");
+        dump = 1'b0;
         $display("accumulator, carry and sign pairing checked");
 
         // round with error feedback over many residues
@@ -170,14 +186,15 @@ module fracn_tb;
         f = 16'hFFFF;
         gain = 17'd131051;
         reset_all();
+        for (int k = 0; k < 3; k++) cycle(code_now, residue_now);
         for (int k = 0; k < 600; k++) begin
             cycle(code_now, residue_now);
             verify(code_now >= 125, $sformatf("code %0d at residue %0d, gain 127.98", code_now, residue_now));
         end
-        verify(dut.gain_used == 17'd130048, "gain 127.98 not clamped to 127.0");
+        verify(dut.gain_q == 17'd130048, "gain 127.98 not clamped to 127.0");
         gain = 17'h1FFFF;
-        #1;
-        verify(dut.gain_used == 17'd130048, "largest gain word not clamped");
+        cycle(code_now, residue_now);
+        verify(dut.gain_q == 17'd130048, "largest gain word not clamped");
         reset_all();
         run_codes(400, 1.0, "n 10, f ffff, g 127.999 clamped");
 
@@ -204,7 +221,7 @@ module fracn_tb;
         #10;
         verify(p == 3'd3 && code == 7'd0 && sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0,
                "outputs after mid-cycle reset");
-        verify(dut.acc == 16'd0 && dut.error == 26'h2000000, "accumulator and error after mid-cycle reset");
+        verify(dut.acc == 16'd0 && dut.error == 12'h800, "accumulator and error after mid-cycle reset");
         verify_known();
         fb = 1'b0;
         #2000;
