@@ -2,21 +2,9 @@
 
 import numpy as np
 
+from pll import measure
 
-class MeasurementError(ValueError):
-    pass
-
-
-def _checked(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise MeasurementError("waveform is empty or its time and value columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError("waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("waveform time does not increase")
-    return time, signal
+MeasurementError = measure.MeasureError
 
 
 def rising_edges(time, signal, low, high):
@@ -27,29 +15,26 @@ def rising_edges(time, signal, low, high):
     """
     if not low < high:
         raise MeasurementError("low threshold must lie below high threshold")
-    time, signal = _checked(time, signal)
     middle = 0.5 * (low + high)
 
-    # find middle crossings
-    above = signal >= middle
-    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    # list the crossings of all three levels in time order
+    events = [(t, "low") for t in measure.crossings(time, signal, low, "falling")]
+    events += [(t, "middle") for t in measure.crossings(time, signal, middle, "rising")]
+    events += [(t, "high") for t in measure.crossings(time, signal, high, "rising")]
+    events.sort()
 
-    # keep those with full swings on both sides
-    below_low = np.nonzero(signal < low)[0]
-    above_high = np.nonzero(signal > high)[0]
+    # arm below low, take the middle crossing, confirm above high
+    armed = float(np.asarray(signal, dtype=float)[0]) < low
+    pending = None
     found = []
-    last = -1
-    for k in starts:
-        armed = below_low[(below_low > last) & (below_low <= k)]
-        reached = above_high[above_high > k]
-        if armed.size == 0 or reached.size == 0:
-            continue
-        falls = below_low[below_low > k]
-        if falls.size and falls[0] < reached[0]:
-            continue
-        last = k
-        fraction = (middle - signal[k]) / (signal[k + 1] - signal[k])
-        found.append(time[k] + fraction * (time[k + 1] - time[k]))
+    for moment, level in events:
+        if level == "low":
+            armed, pending = True, None
+        elif level == "middle" and armed:
+            armed, pending = False, moment
+        elif level == "high" and pending is not None:
+            found.append(pending)
+            pending = None
     return np.array(found)
 
 
@@ -73,26 +58,14 @@ def frequency(time, signal, low, high, start=None, stop=None, cycles=4, spread=0
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def crossings(time, signal, level, rising=True):
-    """Times at which the signal crosses a level in one direction, interpolated linearly."""
-    time, signal = _checked(time, signal)
-    above = signal >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def transitions(time, signal, low, high, start=None, stop=None):
     """Mean rise and fall times in seconds between the low and high levels."""
     if not low < high:
         raise MeasurementError("low threshold must lie below high threshold")
     result = []
-    for rising in (True, False):
-        first = crossings(time, signal, low if rising else high, rising)
-        last = crossings(time, signal, high if rising else low, rising)
+    for edge in ("rising", "falling"):
+        first = measure.crossings(time, signal, low if edge == "rising" else high, edge)
+        last = measure.crossings(time, signal, high if edge == "rising" else low, edge)
         if start is not None:
             first, last = first[first >= start], last[last >= start]
         if stop is not None:
@@ -107,6 +80,6 @@ def transitions(time, signal, low, high, start=None, stop=None):
             if begun.size:
                 durations.append(end - begun[-1])
         if len(durations) < 2:
-            raise MeasurementError(f"found {len(durations)} full {'rising' if rising else 'falling'} transitions")
+            raise MeasurementError(f"found {len(durations)} full {edge} transitions")
         result.append(float(np.mean(durations)))
     return tuple(result)

@@ -134,3 +134,118 @@ def test_control_for_target():
         ring.control_for(levels, found, 1.4e9)
     with pytest.raises(ValueError):
         ring.control_for(levels, found[::-1], 1.2e9)
+
+
+def test_overlap_inside_the_segment():
+    print("checking band overlap between vdd/3 and 2*vdd/3 in both orders")
+    levels = ring.window(VDD)
+    assert levels[0] == pytest.approx(0.5) and levels[-1] == pytest.approx(1.3)
+    assert any(abs(levels - 0.6) < 1e-9) and any(abs(levels - 1.2) < 1e-9)
+
+    # points outside the segment are wide apart and must not count
+    fast = np.array([0.50, 1.00, 1.05, 1.10, 1.20, 1.90]) * 1e9
+    slow = np.array([0.40, 0.95, 1.01, 1.07, 1.15, 1.80]) * 1e9
+    slower = np.array([0.30, 0.90, 0.92, 0.94, 0.96, 1.70]) * 1e9
+    curves = [fast, slow, slower]
+    assert ring.segment_spans(levels, curves, VDD)[0] == (pytest.approx(1.0e9), pytest.approx(1.2e9))
+    first = 100 * (1.15 - 1.00) / 0.20
+    second = 100 * (0.96 - 0.95) / 0.06
+    assert ring.overlap_segment_min_pct(levels, curves, VDD) == pytest.approx(second)
+    assert ring.overlap_segment_min_pct(levels, curves[::-1], VDD) == pytest.approx(second)
+    assert ring.overlap_segment_min_pct(levels, curves[:2], VDD) == pytest.approx(first)
+    assert ring.overlap_min_pct([(c.min(), c.max()) for c in curves]) > second
+
+    # bracket ends missing from the control points
+    with pytest.raises(ValueError):
+        ring.overlap_segment_min_pct(np.linspace(0.5, 1.3, 6), curves, VDD)
+    with pytest.raises(ValueError):
+        ring.overlap_segment_min_pct(levels, [fast[:3], slow[:3]], VDD)
+
+
+def test_local_gain():
+    print("checking the local gain of an exponential tuning curve")
+    levels = ring.window(VDD)
+    found = 1e9 * np.exp(0.3 * levels)
+    assert ring.local_gains(levels, found)[1:-1] == pytest.approx(np.full(4, 0.3), rel=0.02)
+
+
+def test_table_round_trip(tmp_path):
+    print("writing and reading a ring table")
+    levels = ring.window(VDD)
+    curves = [np.linspace(1.0e9, 1.3e9, levels.size), np.linspace(0.9e9, 1.2e9, levels.size)]
+    path = tmp_path / "ring_table.csv"
+    ring.write_table(path, "tt", levels, curves)
+    text = path.read_text().splitlines()
+    assert text[0] == "# written by the ring bench at tt"
+    assert text[1] == "band,vctrl_v,f_hz"
+    assert text[2] == "0,0.5000,1.000000e+09"
+    assert len(text) == 2 + 2 * levels.size
+    corner, read_levels, read_curves = ring.read_table(path)
+    assert corner == "tt"
+    assert read_levels == pytest.approx(levels, abs=1e-4)
+    assert read_curves[1] == pytest.approx(curves[1])
+    with pytest.raises(ValueError):
+        ring.write_table(path, "tt", levels, [curves[0][:-1]])
+
+
+@pytest.mark.parametrize("damage", ["no corner line", "bad header", "text value", "short row", "missing band",
+                                    "missing point", "negative frequency", "empty"])
+def test_garbled_table_fails(tmp_path, damage):
+    print(f"reading a ring table with {damage}")
+    levels = ring.window(VDD)
+    curves = [np.linspace(1.0e9, 1.3e9, levels.size) / (1 + 0.1 * k) for k in range(3)]
+    path = tmp_path / "ring_table.csv"
+    ring.write_table(path, "ss_hot", levels, curves)
+    rows = path.read_text().splitlines()
+    if damage == "no corner line":
+        rows = rows[1:]
+    elif damage == "bad header":
+        rows[1] = "band,vctrl,f"
+    elif damage == "text value":
+        rows[4] = "0,0.9000,fast"
+    elif damage == "short row":
+        rows[4] = "0,0.9000"
+    elif damage == "missing band":
+        rows = [r for r in rows if not r.startswith("1,")]
+    elif damage == "missing point":
+        del rows[-1]
+    elif damage == "negative frequency":
+        rows[4] = rows[4].split(",")[0] + "," + rows[4].split(",")[1] + ",-1e9"
+    elif damage == "empty":
+        rows = []
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        ring.read_table(path)
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        ring.read_table(path)
+
+
+def test_tuning_plot_reads_every_table(tmp_path):
+    print("drawing tuning curves from two tables, then from a garbled one")
+    from pll import plot_tuning
+    tables = []
+    for corner, vdd in (("tt", 1.8), ("ss_hot", 1.71)):
+        levels = ring.window(vdd)
+        path = tmp_path / f"{corner}.csv"
+        ring.write_table(path, corner, levels, [np.linspace(1.0e9, 1.3e9, levels.size) / (1 + 0.1 * k) for k in range(4)])
+        tables.append(path)
+    out = tmp_path / "tuning.png"
+    plot_tuning.tuning_curves(tables, out, "test")
+    assert out.stat().st_size > 1000
+
+    tables[1].write_text(tables[1].read_text().replace("band,vctrl_v,f_hz", "band,f_hz,vctrl_v"))
+    out.unlink()
+    with pytest.raises(ValueError):
+        plot_tuning.tuning_curves(tables, out, "test")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_window_holds_the_bracket_ends(vdd):
+    print(f"checking the control points at vdd {vdd} V")
+    levels = ring.window(vdd)
+    assert levels[0] == pytest.approx(0.5) and levels[-1] == pytest.approx(vdd - 0.5)
+    assert np.all(np.diff(levels) > 0)
+    for end in ring.segment(vdd):
+        assert np.min(np.abs(levels - end)) < 1e-9

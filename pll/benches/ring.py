@@ -11,21 +11,34 @@ import numpy as np
 from pll import edges, kitcells, spice
 
 MARGIN = 0.5
-POINTS = 5
 BANDS = 16
 START = 2e-9
-SETTLE = 8e-9
-CYCLES = 6
+SETTLE = 3.5e-9
+CYCLES = 5
+STARTUP_CYCLES = 3
 STEPS_PER_CYCLE = 50
-FASTEST = 3.0e9
+FASTEST = 3.4e9
 SLOWEST = 0.29e9
-BANK_RATIO = 3.5
+BANK_RATIO = 3.0
+NEIGHBOUR_RATIO = 1.3
+FIRST_SLOWEST = 0.78e9
 RAMP = 0.2e-9
 MODULUS = 10
 
+# solve as the loop bench does, so that the preset vctrl it takes from here matches its lock
+OPTIONS = "method=trap klu bypass=1"
+TABLE = "ring_table.csv"
+COLUMNS = ("band", "vctrl_v", "f_hz")
+
 
 def window(vdd):
-    return np.linspace(MARGIN, vdd - MARGIN, POINTS)
+    """Control points: the window ends, the bracket ends vdd/3 and 2*vdd/3, and two points between them."""
+    return np.concatenate([[MARGIN], np.linspace(vdd / 3, 2 * vdd / 3, 4), [vdd - MARGIN]])
+
+
+def segment(vdd):
+    """The band-search bracket, between the two held voltages."""
+    return vdd / 3, 2 * vdd / 3
 
 
 def guess(band, fastest):
@@ -33,31 +46,37 @@ def guess(band, fastest):
     return fastest / (1 + (BANK_RATIO - 1) * band / (BANDS - 1))
 
 
-def time_step(band):
-    return 1 / (STEPS_PER_CYCLE * guess(band, FASTEST))
+def time_step(band, fastest=None):
+    return 1 / (STEPS_PER_CYCLE * (fastest or guess(band, FASTEST)))
 
 
-def measure_time(band):
-    """Long enough for CYCLES periods at the band's slowest over every corner."""
-    return CYCLES / guess(band, SLOWEST * BANK_RATIO)
+def measure_time(band, slowest=None):
+    """Long enough for CYCLES periods at the band's slowest."""
+    return (CYCLES + 0.5) / (slowest or guess(band, SLOWEST * BANK_RATIO))
 
 
-def deck(header, netlist, band, levels, data):
+def start_time(band, slowest=None):
+    """Supply ramp and a few start-up periods before the first step."""
+    return START + STARTUP_CYCLES / (slowest or guess(band, SLOWEST * BANK_RATIO))
+
+
+def deck(header, netlist, band, levels, data, fastest=None, slowest=None):
     bits = [(band >> k) & 1 for k in range(4)]
     pdiv = [((MODULUS - 8) >> k) & 1 for k in range(3)]
-    dwell = SETTLE + measure_time(band)
+    dwell = SETTLE + measure_time(band, slowest)
+    start = start_time(band, slowest)
 
     # build the vctrl staircase
     points = [(0.0, levels[0])]
     for k, level in enumerate(levels):
-        begin = START + k * dwell
+        begin = start + k * dwell
         if k:
             points.append((begin, levels[k - 1]))
             points.append((begin + RAMP, level))
 
     # stop on a whole number of steps with no breakpoint near the end, since ngspice has failed with a tiny last step
-    step = time_step(band)
-    stop = math.ceil((START + len(levels) * dwell) / step) * step
+    step = time_step(band, fastest)
+    stop = math.ceil((start + len(levels) * dwell) / step) * step
     pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
     # ramp the supply so that the operating point is all zero and the ring starts from rest
@@ -75,26 +94,32 @@ def deck(header, netlist, band, levels, data):
         "rctl vctl_src vctrl 200",
         "cctl vctrl vss 2.2p",
         "",
-        "* band and modulus drivers",
+        "* band and modulus drivers, routed as in pll_analog",
     ]
     for name, level in [(f"b{k}", bit) for k, bit in enumerate(bits)] + [(f"p{k}", bit) for k, bit in enumerate(pdiv)]:
         lines += [
             f"v{name} {name}_in 0 {'{vdd}' if level else 0}",
             f"xd{name}a {name}_in vss vss vdd vdd {name}_n sky130_fd_sc_hd__inv_1",
             f"xd{name}b {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_2",
+            f"cw_{name}_n {name}_n vss 1f",
+            f"cw_{name} {name} vss 5f",
         ]
     lines += [
         "",
-        "* ring, buffer and loads",
+        "* ring, buffer and loads as in pll_analog",
         "xring vdd_ring vss vctrl b0 b1 b2 b3 osc ring_osc",
         "xbuf vdd_buf vss osc fout ring_buffer",
         "xdiv vdd vss fout p0 p1 p2 div_out divider",
         "xclk fout vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
         "cw_osc osc vss 2f",
         "cw_fout fout vss 10f",
-        "cw_clk clk vss 20f",
+        "cw_div_out div_out vss 3f",
         "",
-        ".options method=trap",
+        "* clock output load, a fabric clock root",
+        "xload clk vss vss vdd vdd clk_l sky130_fd_sc_hd__clkinv_4",
+        "cload clk_l vss 20f",
+        "",
+        f".options {OPTIONS}",
         ".control",
         "set num_threads=1",
         f"tran {step:.6e} {stop:.9e} 0 {step:.6e}",
@@ -111,15 +136,19 @@ def deck(header, netlist, band, levels, data):
     return text
 
 
-def staircase(header, netlist, folder, band, levels, vdd):
-    """Frequency (Hz), ring and buffer power (W), and output rise and fall (s) at each vctrl level."""
+def staircase(header, netlist, folder, band, levels, vdd, fastest=None, slowest=None):
+    """Frequency (Hz), ring and buffer power (W), and output rise and fall (s) at each vctrl level.
+
+    fastest and slowest bound the band's frequency at this corner and set the time step and the
+    measuring time; without them the bounds cover every corner.
+    """
     folder = Path(folder)
     name = f"ring_band{band:02d}"
     data = folder / f"{name}.dat"
 
     # remove the last waveform so that a run that writes none fails
     data.unlink(missing_ok=True)
-    text = deck(header, netlist, band, list(levels), data.name)
+    text = deck(header, netlist, band, list(levels), data.name, fastest, slowest)
 
     # run and time the deck
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -131,11 +160,15 @@ def staircase(header, netlist, folder, band, levels, vdd):
     # measure each step after it settles
     time, (fout, iring, ibuf) = spice.read_columns(data)
     results = []
-    measure = measure_time(band)
+    measure = measure_time(band, slowest)
+    start = start_time(band, slowest)
     for k in range(len(levels)):
-        begin = START + k * (SETTLE + measure) + SETTLE
+        begin = start + k * (SETTLE + measure) + SETTLE
         end = begin + measure
         frequency = edges.frequency(time, fout, 0.2 * vdd, 0.8 * vdd, begin, end)
+        if fastest and frequency > fastest:
+            raise edges.MeasurementError(f"band {band} runs at {frequency / 1e9:.3f} GHz, above its "
+                                         f"{fastest / 1e9:.3f} GHz bound, so the time step is too coarse")
         inside = (time >= begin) & (time <= end)
         ring_power = vdd * np.trapezoid(iring[inside], time[inside]) / (time[inside][-1] - time[inside][0])
         buffer_power = vdd * np.trapezoid(ibuf[inside], time[inside]) / (time[inside][-1] - time[inside][0])
@@ -205,55 +238,144 @@ def overlap_min_pct(spans):
     return min(overlap_pct(spans[k], spans[k + 1]) for k in range(len(spans) - 1))
 
 
+def segment_spans(levels, curves, vdd):
+    """Each band's (fmin, fmax) between vdd/3 and 2*vdd/3, both of which must be control points."""
+    levels = np.asarray(levels, dtype=float)
+    ends = []
+    for end in segment(vdd):
+        match = np.nonzero(np.abs(levels - end) < 1e-6)[0]
+        if match.size != 1:
+            raise ValueError(f"{end:.4f} V is not one of the control points")
+        ends.append(int(match[0]))
+    spans = []
+    for found in curves:
+        inside = np.asarray(found, dtype=float)[ends[0]:ends[1] + 1]
+        if inside.size != ends[1] - ends[0] + 1:
+            raise ValueError("a band has fewer frequencies than control points")
+        spans.append((float(inside.min()), float(inside.max())))
+    return spans
+
+
+def overlap_segment_min_pct(levels, curves, vdd):
+    """Least overlap of neighbouring bands between vdd/3 and 2*vdd/3, as a share of the narrower."""
+    return overlap_min_pct(segment_spans(levels, curves, vdd))
+
+
+def local_gains(levels, found):
+    """Local gain (df/dV)/f at each control point, in 1/V."""
+    levels = np.asarray(levels, dtype=float)
+    found = np.asarray(found, dtype=float)
+    return np.gradient(found, levels) / found
+
+
+def write_table(path, corner, levels, curves):
+    """The frequency of every band at every control point, one row a point."""
+    lines = [f"# written by the ring bench at {corner}", ",".join(COLUMNS)]
+    for band, found in enumerate(curves):
+        if len(found) != len(levels):
+            raise ValueError(f"band {band} has {len(found)} frequencies for {len(levels)} control points")
+        lines += [f"{band},{level:.4f},{frequency:.6e}" for level, frequency in zip(levels, found)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Corner line, control points and band curves of a ring table; a garbled table raises ValueError."""
+    rows = Path(path).read_text().splitlines()
+    if len(rows) < 3 or not rows[0].startswith("# written by the ring bench at "):
+        raise ValueError(f"{path} does not begin with the ring bench's corner line")
+    if rows[1].split(",") != list(COLUMNS):
+        raise ValueError(f"{path}: columns are {rows[1]!r}, not {','.join(COLUMNS)}")
+
+    # parse every row, no blank or short line allowed
+    points = {}
+    for number, row in enumerate(rows[2:], start=3):
+        fields = row.split(",")
+        try:
+            band, level, frequency = int(fields[0]), float(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path} line {number}: cannot read {row!r}") from None
+        if len(fields) != 3 or not (np.isfinite(level) and np.isfinite(frequency)) or frequency <= 0:
+            raise ValueError(f"{path} line {number}: bad row {row!r}")
+        points.setdefault(band, []).append((level, frequency))
+
+    # insist on every band at the same control points
+    if sorted(points) != list(range(len(points))):
+        raise ValueError(f"{path}: bands are {sorted(points)}, not 0 to {len(points) - 1}")
+    levels = [level for level, _ in points[0]]
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError(f"{path}: control points of band 0 do not rise")
+    for band, pairs in points.items():
+        if [level for level, _ in pairs] != levels:
+            raise ValueError(f"{path}: band {band} is not given at the control points of band 0")
+    return rows[0][len("# written by the ring bench at "):].strip(), np.array(levels), \
+        [np.array([f for _, f in points[band]]) for band in range(len(points))]
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     name, corner = spice.corner()
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/ring"))
     levels = window(vdd)
-    print(f"ring: corner {name}, vctrl {levels[0]:.2f} to {levels[-1]:.2f} V", file=sys.stderr)
+    low, high = segment(vdd)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ring: corner {name}, vctrl " + " ".join(f"{v:.3f}" for v in levels) + " V", file=sys.stderr)
 
-    # step every band across the window
+    # step every band across the window, each band bounded by the one before
     table = {}
+    fastest, slowest = FASTEST, FIRST_SLOWEST
     for band in range(BANDS):
-        table[band] = staircase(header, netlist, folder, band, levels, vdd)
-        found = [r[0] / 1e9 for r in table[band]]
-        print(f"ring: band {band}: " + " ".join(f"{f:.3f}" for f in found) + " GHz", file=sys.stderr)
+        table[band] = staircase(header, netlist, folder, band, levels, vdd, fastest, slowest)
+        found = [r[0] for r in table[band]]
+        fastest, slowest = max(found), min(found) / NEIGHBOUR_RATIO
+        print(f"ring: band {band}: " + " ".join(f"{f / 1e9:.3f}" for f in found) + " GHz", file=sys.stderr)
+    curves = [np.array([r[0] for r in table[band]]) for band in range(BANDS)]
+    write_table(folder / TABLE, name, levels, curves)
 
     # report each band
     spans = []
     gains = []
-    for band in range(BANDS):
-        found = np.array([r[0] for r in table[band]])
+    ends = [int(np.argmin(np.abs(levels - v))) for v in (low, high)]
+    middle = int(np.argmin(np.abs(levels - 0.5 * vdd)))
+    for band, found in enumerate(curves):
         slopes = np.gradient(found, levels)
-        gains.extend(slopes / found)
-        middle = POINTS // 2
+        gains.append(slopes / found)
         spans.append((found.min(), found.max()))
         print(f"band{band:02d}_fmin_ghz = {found[0] / 1e9:.4f}")
         print(f"band{band:02d}_fmax_ghz = {found[-1] / 1e9:.4f}")
         print(f"band{band:02d}_kvco_ghz_per_v = {slopes[middle] / 1e9:.4f}")
-        print(f"band{band:02d}_kvco_norm_per_v = {slopes[middle] / found[middle]:.4f}")
+        print(f"band{band:02d}_kvco_norm_per_v = {gains[-1][middle]:.4f}")
+    gains = np.array(gains)
 
-    print(f"f_lowest_ghz = {table[BANDS - 1][0][0] / 1e9:.4f}")
-    print(f"f_highest_ghz = {table[0][-1][0] / 1e9:.4f}")
+    print(f"f_lowest_ghz = {curves[BANDS - 1][0] / 1e9:.4f}")
+    print(f"f_highest_ghz = {curves[0][-1] / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap_min_pct(spans):.2f}")
-    print(f"kvco_norm_min_per_v = {min(gains):.4f}")
-    print(f"kvco_norm_max_per_v = {max(gains):.4f}")
+    print(f"overlap_segment_min_pct = {overlap_segment_min_pct(levels, curves, vdd):.2f}")
+    print(f"kvco_norm_min_per_v = {gains.min():.4f}")
+    print(f"kvco_norm_max_per_v = {gains.max():.4f}")
+    print(f"kvco_norm_third_min_per_v = {gains[:, ends[0]].min():.4f}")
+    print(f"kvco_norm_third_max_per_v = {gains[:, ends[0]].max():.4f}")
+    print(f"kvco_norm_two_thirds_min_per_v = {gains[:, ends[1]].min():.4f}")
+    print(f"kvco_norm_two_thirds_max_per_v = {gains[:, ends[1]].max():.4f}")
 
     # report power at 1.2 GHz in the band nearest mid-window
     target = 1.2e9
     candidates = [b for b in range(BANDS) if spans[b][0] <= target <= spans[b][1]]
     if candidates:
-        band = min(candidates, key=lambda b: abs(np.log(table[b][POINTS // 2][0] / target)))
-        found = np.array([r[0] for r in table[band]])
-        ring = np.interp(target, found, [r[1] for r in table[band]])
-        buffer = np.interp(target, found, [r[2] for r in table[band]])
+        band = min(candidates, key=lambda b: abs(np.log(curves[b][middle] / target)))
+        ring = np.interp(target, curves[band], [r[1] for r in table[band]])
+        buffer = np.interp(target, curves[band], [r[2] for r in table[band]])
         print(f"ring_mw_1g2 = {ring * 1e3:.4f}")
         print(f"buffer_mw_1g2 = {buffer * 1e3:.4f}")
 
     # report the slowest output edges, 20 to 80 %
     print(f"buffer_rise_max_ps = {max(r[3] for b in table.values() for r in b) * 1e12:.2f}")
     print(f"buffer_fall_max_ps = {max(r[4] for b in table.values() for r in b) * 1e12:.2f}")
+
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    print(f"ring: {used:.0f} s CPU at {name}", file=sys.stderr)
+    print(f"cpu_s = {used:.1f}")
 
 
 if __name__ == "__main__":
