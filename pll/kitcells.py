@@ -10,7 +10,7 @@ SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*")
 
 def used(text):
     """Kit cell names that a netlist instantiates."""
-    return sorted(set(re.findall(r"(?im)\b(sky130_fd_sc_hd__\w+)\s*$", text)))
+    return sorted(set(re.findall(r"(?im)\b(sky130_fd_sc_hd__\w+)\s*(?:\$.*)?$", text)))
 
 
 def defined(text):

@@ -1,0 +1,152 @@
+"""Bias start-up bench"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pll import spice
+
+RAMPS = (1e-6, 100e-6)
+START = 0.1e-6
+AFTER = 5e-6
+SETTLE_LIMIT = 2e-6
+TOLERANCE = 0.1
+FLOOR = 5e-6
+POINTS_PER_RAMP = 400
+OUTPUTS = ("ibias_cp", "ibias_buf", "ibias_dtc")
+
+# pfet diode and the gate width it mirrors into, as each taking block has it
+LOADS = {"ibias_cp": (8, 20), "ibias_buf": (8, 0), "ibias_dtc": (2, 7.3)}
+
+
+def log(message):
+    print(f"bias: {message}", file=sys.stderr, flush=True)
+
+
+def pfet(name, drain, gate, width):
+    area = 0.29 * width
+    return (f"{name} {drain} {gate} vdd vdd sky130_fd_pr__pfet_01v8 w={width:g} l=1 ad={area:.4g} as={area:.4g} "
+            f"pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}")
+
+
+def deck(header, netlist, ramp, vdd, data):
+    """Supply ramped from 0 V over ramp, then held; each output into its block's pfet diode."""
+    stop = START + ramp + AFTER
+    # the large step keeps the slow ramp cheap, and ngspice cuts it wherever a node moves
+    largest = min(ramp, AFTER) / POINTS_PER_RAMP
+    lines = ["* bias start-up bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+             f"vsup vdd 0 pwl(0 0 {START:.6g} 0 {START + ramp:.6g} {vdd:.4g})",
+             "xbias vdd 0 out_cp out_buf out_dtc bias"]
+
+    # outputs through zero-volt probes into the loads
+    for output in OUTPUTS:
+        short = output.split("_")[1]
+        diode, mirror = LOADS[output]
+        lines += [f"vprobe_{short} out_{short} load_{short} 0", pfet(f"xdiode_{short}", f"load_{short}", f"load_{short}", diode),
+                  f"cw_{short} out_{short} 0 5f"]
+        if mirror:
+            lines.append(pfet(f"xmirror_{short}", "vdd", f"load_{short}", mirror))
+    probes = " ".join(f"i(vprobe_{output.split('_')[1]})" for output in OUTPUTS)
+    lines += [".control", "set num_threads=1", f"tran {largest / 10:.4g} {stop:.6g} 0 {largest:.4g}",
+              f"wrdata {data} {probes} i(vsup)", "echo bench_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling(time, current, ramp_end, tolerance=TOLERANCE, floor=FLOOR):
+    """Time after the ramp's end at which the current enters tolerance of its final value for good.
+
+    The final value is the last sample. A final value under floor means the core never started, and
+    the result is infinite.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("need equal one-dimensional time and current records of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time or current holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase strictly")
+    if not time[0] <= ramp_end < time[-1]:
+        raise ValueError(f"the ramp ends at {ramp_end:g} s, outside the record")
+
+    final = abs(current[-1])
+    if final < floor:
+        return np.inf, final
+    outside = np.nonzero(np.abs(np.abs(current) - final) > tolerance * final)[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last == time.size - 1:
+        return np.inf, final
+    return max(0.0, float(time[last + 1] - ramp_end)), final
+
+
+def judge(time, currents, ramp_end):
+    """Worst settling time over the outputs, and each output's final current."""
+    if not currents:
+        raise ValueError("no output current to judge")
+    worst, finals = 0.0, {}
+    for output, current in currents.items():
+        settle, finals[output] = settling(time, current, ramp_end)
+        worst = max(worst, settle)
+    return worst, finals
+
+
+def startup(header, netlist, folder, ramp, vdd):
+    """Settling time after the ramp's end and after its start (worst output), final currents (A), supply power (W)
+    and the number of time points."""
+    name = f"bias_ramp{ramp * 1e6:g}us"
+    data = Path(folder) / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    text = spice.run(deck(header, netlist, ramp, vdd, data.name), folder, name)
+    if spice.values(text).get("bench_done") != 1:
+        raise spice.SimulationError(f"{name} did not finish")
+    time, columns = spice.read_columns(data)
+    *currents, supply = columns
+
+    # judge each output against its own final value, from the ramp's end and from its start
+    worst, finals = judge(time, dict(zip(OUTPUTS, currents)), START + ramp)
+    rise, _ = judge(time, dict(zip(OUTPUTS, currents)), START)
+    log(f"{name}: " + ", ".join(f"{output} {final * 1e6:.3f} uA" for output, final in finals.items())
+        + f"; settled {rise * 1e6:.3f} us after the ramp began, {worst * 1e6:.3f} us after it ended")
+    return worst, rise, finals, abs(supply[-1]) * vdd, time.size
+
+
+def main():
+    header, netlist = spice.signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bias"))
+    name, corner = spice.corner()
+    vdd = corner["vdd"]
+    log(f"corner {name}, supply ramps of {', '.join(f'{r * 1e6:g} us' for r in RAMPS)}")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # one run for each ramp
+    results = {}
+    for ramp in RAMPS:
+        results[ramp] = startup(header, netlist, folder, ramp, vdd)
+        log(f"ramp {ramp * 1e6:g} us: {results[ramp][-1]} time points")
+
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
+    for ramp in RAMPS:
+        settle, rise = results[ramp][:2]
+        print(f"startup_{ramp * 1e6:g}us = {int(settle <= SETTLE_LIMIT)}")
+        print(f"settle_{ramp * 1e6:g}us_us = {settle * 1e6:.4f}")
+        print(f"rise_{ramp * 1e6:g}us_us = {rise * 1e6:.4f}")
+    _, _, finals, power, _ = results[RAMPS[0]]
+    for output in OUTPUTS:
+        print(f"{output}_ua = {finals[output] * 1e6:.4f}")
+    print(f"settle_limit_us = {SETTLE_LIMIT * 1e6:g}")
+    print(f"power_uw = {power * 1e6:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
