@@ -146,7 +146,10 @@ def load_corner(name, folder=DATA):
         raise TableError(f"{path}: missing {', '.join(sorted(missing))}")
     numbers = {}
     for key in names:
-        if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]) or values[key] < 0:
+        if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]):
+            raise TableError(f"{path}: {key} must be a finite number")
+        # a decision offset may lie either side of the lock point
+        if values[key] < 0 and key != "bbpd_offset":
             raise TableError(f"{path}: {key} must be a number not below zero")
         numbers[key] = float(values[key])
     ring = read_ring(folder / f"ring_{name}.csv")

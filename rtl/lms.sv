@@ -30,7 +30,9 @@ module lms (
     localparam int WINDOW = 1024;
     localparam int FAIL_COUNT = 768;
     localparam int CENTRE_SAMPLES = 256;
-    localparam int CENTRE_BAND = 16;
+    localparam int CENTRE_QUICK = 64;
+    localparam int CENTRE_QUICK_BAND = 24;
+    localparam logic [9:0] TRIM_TOP = {6'd63, 4'd0};
 
     logic        sign_late;
     logic [15:0] residue;
@@ -52,6 +54,11 @@ module lms (
     logic signed [15:0] highpass;
     logic [8:0]  centre_count;
     logic [8:0]  ones;
+    logic [9:0]  trim_fine;
+    logic signed [11:0] lean;
+    logic signed [11:0] trim_next;
+    logic [3:0]  dither;
+    logic [4:0]  dither_sum;
 
     logic        near_integer;
     logic        update;
@@ -175,24 +182,41 @@ module lms (
         end
     end
 
-    // centre the bbpd on the mean sign
+    // Centre the bbpd on the mean sign. The trim keeps four fractional bits, and a first-order
+    // dither of the fraction from edge to edge sets the decision point between two codes, because
+    // a sign-LMS stalls where its gain-error pattern no longer spans the leftover offset, and
+    // a whole trim step (5 to 9 ps) leaves more than the gain limit allows.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            trim         <= 6'd32;
+            trim_fine    <= {6'd32, 4'd0};
             trim_seen    <= '0;
             centre_count <= '0;
             ones         <= '0;
         end else if (trim_tag != trim_seen) begin
             trim_seen    <= trim_tag;
-            trim         <= trim_load;
+            trim_fine    <= {trim_load, 4'd0};
             centre_count <= '0;
             ones         <= '0;
         end else if (centre && paired) begin
-            if (centre_count == 9'(CENTRE_SAMPLES - 1)) begin
-                if (ones + 9'(sign_late) > 9'(CENTRE_SAMPLES / 2 + CENTRE_BAND) && trim != 6'd63)
-                    trim <= trim + 6'd1;
-                else if (ones + 9'(sign_late) < 9'(CENTRE_SAMPLES / 2 - CENTRE_BAND) && trim != 6'd0)
-                    trim <= trim - 6'd1;
+            // Step a whole code after a quarter of the count while the signs lean hard one way,
+            // so a large offset is taken out within the centring time.
+            if (centre_count == 9'(CENTRE_QUICK - 1)
+                    && (ones + 9'(sign_late) > 9'(CENTRE_QUICK / 2 + CENTRE_QUICK_BAND)
+                        || ones + 9'(sign_late) < 9'(CENTRE_QUICK / 2 - CENTRE_QUICK_BAND))) begin
+                if (ones + 9'(sign_late) > 9'(CENTRE_QUICK / 2))
+                    trim_fine <= (trim_fine > TRIM_TOP - 10'd16) ? TRIM_TOP : trim_fine + 10'd16;
+                else
+                    trim_fine <= (trim_fine < 10'd16) ? 10'd0 : trim_fine - 10'd16;
+                centre_count <= '0;
+                ones         <= '0;
+            end else if (centre_count == 9'(CENTRE_SAMPLES - 1)) begin
+                // step by an eighth of the count's lean, in sixteenths of a code
+                if (trim_next < 0)
+                    trim_fine <= '0;
+                else if (trim_next > 12'(TRIM_TOP))
+                    trim_fine <= TRIM_TOP;
+                else
+                    trim_fine <= 10'(trim_next);
                 centre_count <= '0;
                 ones         <= '0;
             end else begin
@@ -202,6 +226,22 @@ module lms (
         end else if (!centre) begin
             centre_count <= '0;
             ones         <= '0;
+        end
+    end
+
+    assign lean = 12'(ones + 9'(sign_late)) - 12'(CENTRE_SAMPLES / 2);
+    assign trim_next = 12'(signed'({2'b0, trim_fine})) + (lean >>> 3);
+
+    // dither the trim fraction
+    assign dither_sum = {1'b0, dither} + {1'b0, trim_fine[3:0]};
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            dither <= '0;
+            trim   <= 6'd32;
+        end else begin
+            dither <= dither_sum[3:0];
+            trim   <= (dither_sum[4] && trim_fine[9:4] != 6'd63) ? trim_fine[9:4] + 6'd1 : trim_fine[9:4];
         end
     end
 

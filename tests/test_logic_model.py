@@ -142,8 +142,11 @@ def test_loop_locks_and_swapped_pump_is_caught():
 
 def test_bbpd_decision_threshold():
     corner = quiet_corner()
-    for trim, lead, expected in [(32, 44e-12, 0), (32, 46e-12, 1), (22, 12e-12, 1), (22, 10e-12, 0),
-                                 (42, 78e-12, 0), (42, 80e-12, 1)]:
+    step = corner.trim_step
+    print(f"trim step {step * 1e12:.2f} ps")
+    for trim, lead, expected in [(32, 44e-12, 0), (32, 46e-12, 1), (22, 45e-12 - 10 * step + 1e-12, 1),
+                                 (22, 45e-12 - 10 * step - 1e-12, 0), (42, 45e-12 + 10 * step - 1e-12, 0),
+                                 (42, 45e-12 + 10 * step + 1e-12, 1)]:
         loop = timeloop.Loop(corner, bbpd_offset=45e-12, bbpd_trim=trim)
         loop.last_reference = 0.0
         loop.time = lead

@@ -19,28 +19,30 @@ FIGURES = {
         "dtc_span0": (1.451e-9, "dtc bench at tt in CI, span at trim 0"),
         "dtc_inl_lsb": (0.26, "dtc bench at tt in CI, INL before calibration"),
         "dtc_delay0": (1.86e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),
-        "bbpd_offset": (45e-12, "kit flop decision offset at tt, setup 57 ps and hold -32 ps"),
+        "bbpd_offset": (11.0e-12, "bbpd bench at tt, decision offset at the mid trim code about aligned edges"),
+        "trim_step": (7.06e-12, "bbpd bench at tt, mean trim step"),
     },
     "ss_hot": {
         "icp": (31.6e-6, "tt pump current scaled by the bias bench's 10.49 against 9.94 uA"),
         "dtc_span0": (1.587e-9, "dtc bench at ss_hot in CI, span at trim 0"),
         "dtc_inl_lsb": (0.15, "dtc bench at ss_hot in CI, INL before calibration"),
         "dtc_delay0": (2.03e-9, "DTC output rise after its input at code 0, first closed loop at ss_hot"),
-        "bbpd_offset": (100e-12, "kit flop decision offset at the slow library corner, 73 to 128 ps"),
+        "bbpd_offset": (29.0e-12, "bbpd bench at ss_hot, decision offset at the mid trim code about aligned edges"),
+        "trim_step": (8.81e-12, "bbpd bench at ss_hot, mean trim step"),
     },
     "ff_cold": {
         "icp": (29.0e-6, "tt pump current scaled by the bias bench's 9.92 against 9.94 uA"),
         "dtc_span0": (1.256e-9, "dtc bench at ff_cold in CI, 1.457 ns at trim 1 taken back to trim 0"),
         "dtc_inl_lsb": (0.47, "dtc bench at ff_cold in CI, INL before calibration"),
         "dtc_delay0": (1.61e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),
-        "bbpd_offset": (30e-12, "kit flop decision offset scaled from tt by the fast library corner"),
+        "bbpd_offset": (-0.24e-12, "bbpd bench at ff_cold, decision offset at the mid trim code about aligned edges"),
+        "trim_step": (5.37e-12, "bbpd bench at ff_cold, mean trim step"),
     },
 }
 
 # the same at every corner
 COMMON = {
     "dtc_noise": (1.5e-12, "seeded edge noise, the thermal budget of DTC, divider, PFD and bbpd"),
-    "trim_step": (3.4e-12, "bbpd trim step"),
     "hold_tau": (100e-9, "settling of vctrl to the hold level"),
     "fall_delay": (0.3e-9, "DTC output fall after the divider pulse ends"),
 }
