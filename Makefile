@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff pending tables behavioural plots ring divider dtc pump loop clean
+.PHONY: all check test signoff pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic clean
 
 # Run the typical-corner loop
 all: loop
@@ -44,8 +44,20 @@ plots: $(STAMP)
 		--title "Lock transient, N = 10, F = 0x3333, loop bench on the schematic (sign-off run)"
 
 # Run one bench at one corner
-ring divider dtc pump loop: $(STAMP)
+ring divider dtc dtc_timing bbpd pfd pump power bias model loop: $(STAMP)
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# Run the logic bench, which no corner bears on
+logic: $(STAMP)
+	signoff sim signoff/pll.toml logic
+
+# Run each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
+CROSSING_BENCHES := ring divider dtc bbpd pfd pump bias
+crossings: $(STAMP)
+	@failed=""; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $$corner"; signoff sim benches/crossings.toml $$bench --corner $$corner || failed="$$failed $$bench@$$corner"; \
+	done; done; [ -z "$$failed" ] || { echo "crossings failed:$$failed"; exit 1; }
 
 clean:
 	rm -rf build

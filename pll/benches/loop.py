@@ -8,21 +8,26 @@ from pathlib import Path
 
 import numpy as np
 
+from model import step as model_step
+from model.loop import ModelError, Stepper
 from pll import cosim, kitcells, measure, spice
 from pll.benches import dtc as dtc_bench
+from pll.benches import model as model_bench
 from pll.benches import ring as ring_bench
 
 N = 10
 F = 0x3333
 F_REF = 100e6
 T_REF = 1 / F_REF
-RUN_S = 1.4e-6
+RUN_S = 1.0e-6
 FIRST_S = 25e-9
 SETTLE_S = 2e-9
 CLEAR_S = 1e-9
 STEPS_PER_CYCLE = 50
 START_ERROR_S = 1.3e-9
 BBPD_TRIM = 32
+KVCO_STEP_V = 0.04
+START_EDGES = 10
 
 
 def log(message):
@@ -33,20 +38,11 @@ def target_hz():
     return (N + F / 65536) * F_REF
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
 def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=None):
-    """The whole loop: reference, pll_analog, and fracn in d_cosim."""
-    band, vctrl, s_trim, word = preset["band"], preset["vctrl"], preset["s_trim"], preset["gain_word"]
-    statics = {f"b{k}": v for k, v in enumerate(bits(band, 4))}
-    statics |= {f"s{k}": v for k, v in enumerate(bits(s_trim, 2))}
-    statics |= {f"t{k}": v for k, v in enumerate(bits(BBPD_TRIM, 6))}
-    statics["hold"] = 0
+    """The whole loop: reference, pll_analog, and pll_ctrl in d_cosim started in run from the preset."""
     step = 1 / (target_hz() * STEPS_PER_CYCLE)
-    harness = cosim.harness(folder, n=N, f=F, gain=word / (1 << cosim.GAIN_BITS), relative=True)
-    pins = ["ref", "b0", "b1", "b2", "b3", "hold", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
+    harness = cosim.ctrl_harness(folder, preset)
+    pins = ["ref", "b0", "b1", "b2", "b3", "hold", "hsel", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
             "s0", "s1", *[f"t{k}" for k in range(6)], "fb", "sign", "clk"]
     lines = [
         "* runfabricclock closed loop",
@@ -60,18 +56,19 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
         f"vclear ref_s ref_a pwl(0 0 {clear:.4e} 0 {clear + 50e-12:.4e} {{vdd}} {clear + CLEAR_S:.4e} {{vdd}} {clear + CLEAR_S + 50e-12:.4e} 0)"
         if clear is not None else "vclear ref_s ref_a 0",
         "rref ref_s ref 50",
-        "* static controls",
-        *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in statics.items()],
         "* logic reset",
         "vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})",
         *harness,
         f"xpll vdd 0 {' '.join(pins)} pll_analog",
+        "* status outputs, loaded as fabric inputs",
+        "clocked locked 0 2f",
+        "ccal_fail cal_fail 0 2f",
         "* clock output load, a fabric clock root",
         "xload clk 0 0 vdd vdd clk_l sky130_fd_sc_hd__clkinv_4",
         "cload clk_l 0 20f",
         "* A ring at rest sits at mid-rail, which would leave the divider, DTC and PFD at mid-rail too.",
         "* Start one ring node low so that every stage starts from a logic level.",
-        f".ic v(xpll.vctrl)={vctrl:.4f} v(xpll.xfilter.vz)={vctrl:.4f} v(xpll.osc)=0",
+        f".ic v(xpll.vctrl)={preset['vctrl']:.4f} v(xpll.xfilter.vz)={preset['vctrl']:.4f} v(xpll.osc)=0",
         "* KLU and device bypass keep the whole loop under 30 minutes a corner",
         ".options method=trap klu bypass=1",
         ".control",
@@ -86,9 +83,18 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
 
 
 def edges(path, vdd):
-    """Rising edges of ref and fb at the PFD inputs, and the vctrl waveform."""
-    time_s, (ref, fb, vctrl) = spice.read_columns(path)
-    return (measure.crossings(time_s, ref, vdd / 2), measure.crossings(time_s, fb, vdd / 2), vctrl)
+    """Rising edges of ref and fb at the PFD inputs, and the filter's two capacitor voltages with their time."""
+    time_s, (ref, fb, vctrl, vz) = spice.read_columns(path)
+    return (measure.crossings(time_s, ref, vdd / 2), measure.crossings(time_s, fb, vdd / 2), time_s,
+            vctrl, vz)
+
+
+def settled_vctrl(time_s, vctrl, ref_edges, cycles=20):
+    """Mean vctrl over the last reference cycles of a run."""
+    if len(ref_edges) < cycles + 1:
+        raise measure.MeasureError(f"only {len(ref_edges)} reference edges, {cycles + 1} needed")
+    inside = time_s >= ref_edges[-cycles - 1]
+    return float(np.trapezoid(vctrl[inside], time_s[inside]) / (time_s[inside][-1] - time_s[inside][0]))
 
 
 def pfd_state(path, vdd, at):
@@ -121,6 +127,57 @@ def settle_ns(ref_edges, fb_edges, limit_ps=50):
     return (outside[-1] if outside else paired[0]) * 1e9
 
 
+def model_loop(header, netlist, folder, vdd, band, vctrl):
+    """The phase-domain loop at the preset, from this corner's ring, pump and filter."""
+    low, high = vctrl - KVCO_STEP_V, vctrl + KVCO_STEP_V
+    found = ring_bench.staircase(header, netlist, folder / "kvco", band, [low, high], vdd)
+    kvco = (found[1][0] - found[0][0]) / (high - low)
+    r, c1, c2 = model_bench.filter_values(header, netlist, folder / "filter", vdd)
+    icp, offset = model_bench.pump_at(model_bench.pump_figures(header, netlist, folder / "pump", vdd), vctrl)
+    log(f"loop: model Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp * 1e6:.2f} uA, R {r / 1e3:.2f} kOhm, "
+        f"C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    return model_step.loop_from(kvco, icp, r, c1, c2, target_hz() / F_REF, offset=offset, f_ref=F_REF)
+
+
+def compare(loop, ref_edges, fb_edges, time_s, vctrl, vz, lock_vctrl, folder):
+    """The model's phase-step response against the transistor run's, as printed figures.
+
+    The model starts from the run's own state at the edge of the largest error among the first ten:
+    the phase error and both filter voltages against the lock vctrl. The operating point and the PFD
+    clear pulse move vctrl before the reference starts, and the DTC register starts clear, so the
+    codes' mean delay adds to the start error over the first edges.
+    """
+    paired, errors_ps = measure.phase_errors(ref_edges, fb_edges)
+
+    # start at the largest error of the first edges, once the DTC register holds live codes
+    first = int(np.argmax(np.abs(errors_ps[:START_EDGES])))
+    paired, errors_ps = paired[first:], errors_ps[first:]
+    print(f"model_start_edge = {first}")
+    steps = np.rint((paired - paired[0]) / T_REF).astype(int)
+    if np.any(np.diff(steps) != 1):
+        raise measure.MeasureError("the transistor run misses a reference cycle, so the responses can't be aligned")
+    errors = errors_ps * 1e-12
+    times_s = steps * T_REF
+    start = (np.interp(paired[0], time_s, vz) - lock_vctrl, np.interp(paired[0], time_s, vctrl) - lock_vctrl)
+    print(f"model_start_vz_mv = {start[0] * 1e3:.2f}")
+    print(f"model_start_vctrl_mv = {start[1] * 1e3:.2f}")
+    stepper = Stepper(loop, (*start, errors[0]))
+    modelled = [errors[0]]
+    for _ in range(len(errors) - 1):
+        modelled.append(stepper.step(modelled[-1]))
+    modelled = np.array(modelled)
+    np.savetxt(Path(folder) / "step_response.txt", np.column_stack([times_s, errors, modelled]),
+               header="time_s transistor_error_s model_error_s")
+    ours, theirs = model_step.features(times_s, modelled), model_step.features(times_s, errors)
+    for key in ours:
+        scale = 1e9 if key.endswith("time_s") or key in ("zero_crossing_s", "settle_s") else 1e12
+        unit = "ns" if scale == 1e9 else "ps"
+        print(f"model_{key[:-2]}_{unit} = {ours[key] * scale:.3f}")
+        print(f"transistor_{key[:-2]}_{unit} = {theirs[key] * scale:.3f}")
+    print(f"model_rms_difference_pct = {model_step.rms_difference_pct(modelled, errors, errors[0]):.2f}")
+    return model_step.agreement(ours, theirs)
+
+
 def main():
     corner, conditions = spice.corner()
     header, netlist = spice.signoff_inputs()
@@ -134,7 +191,8 @@ def main():
     s_trim, lsb, span, delay0 = dtc_bench.dtc_gain(header, netlist, folder / "dtc", 1 / target_hz())
     # DTC codes in one VCO period, capped at 127.0 as in fracn
     word = cosim.gain_word(min(1 / (target_hz() * lsb), 127.0))
-    preset = {"band": band, "vctrl": vctrl, "s_trim": s_trim, "gain_word": word}
+    preset = {"n": N, "f": F, "band": band, "vctrl": vctrl, "s_trim": s_trim, "gain_word": word,
+              "bbpd_trim": BBPD_TRIM}
     log(f"loop: band {band}, vctrl {vctrl:.4f} V, span trim {s_trim}, LSB {lsb * 1e12:.2f} ps, gain word {word}")
 
     # Collect the top level and the kit cells it uses
@@ -142,7 +200,7 @@ def main():
     cells = Path(netlist).read_text()
     extra = folder / "top.spice"
     extra.write_text(top + kitcells.extract(kitcells.missing_cells([cells, top, "xload clk 0 0 vdd vdd clk_l sky130_fd_sc_hd__clkinv_4"])))
-    probes = ["v(xpll.ref_i)", "v(xpll.fb)", "v(xpll.vctrl)"]
+    probes = ["v(xpll.ref_i)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.xfilter.vz)"]
     first_probes = ["v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)"]
 
     # Find the first fb edge with the reference held off
@@ -167,28 +225,44 @@ def main():
     # Run the loop from the preset
     run = folder / "lock"
     run.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(header, netlist, extra, preset, t_ref0, RUN_S, run, probes, clear), run, "lock", timeout=3 * 3600)
-    ref_edges, fb_edges, vctrl_wave = edges(run / "waves.txt", vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lock_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    ref_edges, fb_edges, time_s, vctrl_wave, vz_wave = edges(run / "waves.txt", vdd)
     ref_edges, fb_edges = regular(ref_edges, fb_edges, t_ref0)
+    vctrl_end = settled_vctrl(time_s, vctrl_wave, ref_edges)
 
     print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
     print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
     print(f"settle_ns = {settle_ns(ref_edges, fb_edges):.1f}")
     print(f"reference_start_ns = {t_ref0 * 1e9:.4f}")
     print(f"fb_mhz = {measure.frequency_hz(fb_edges[-21:]) / 1e6:.5f}")
-    print(f"vctrl_end_v = {vctrl_wave[-1]:.4f}")
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
+    print(f"preset_vctrl_error_mv = {(vctrl - vctrl_end) * 1e3:.2f}")
     print(f"preset_gain_word = {word}")
     print(f"dtc_span_trim = {s_trim}")
+
+    # Compare with the model from the same corner's blocks. A comparison that can't be made
+    # leaves model_error_pct out, so its row fails while the lock figures stand.
+    try:
+        loop = model_loop(header, netlist, folder, vdd, band, vctrl)
+        agreement = compare(loop, ref_edges, fb_edges, time_s, vctrl_wave, vz_wave, vctrl_end, run)
+        print(f"model_error_pct = {agreement:.2f}")
+    except (ModelError, measure.MeasureError) as error:
+        log(f"loop: no model comparison: {error}")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    print(f"lock_run_cpu_s = {lock_cpu:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasureError, ModelError, OSError, ValueError) as error:
         log(f"loop: {error}")
         sys.exit(1)
