@@ -1,4 +1,4 @@
-"""fracn in the transistor loop"""
+"""Control logic in the transistor loop"""
 
 import subprocess
 from pathlib import Path
@@ -76,6 +76,52 @@ def harness(folder, n, f, gain, name="fracn", delay="100p", edge="50p", relative
         f"a{name}_out [{digital_out}] [{' '.join(outputs)}] {name}_dac",
         f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p",
         f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay}',
+        f".model {name}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={edge} t_fall={edge}",
+    ]
+
+
+CTRL_SOURCES = [ROOT / "benches/cosim/pll_ctrl_loop.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+CTRL_TOP = "pll_ctrl_loop"
+CTRL_INPUTS = ["ref", "fb", "rst_n", "sign"]
+CTRL_OUTPUTS = ["b3", "b2", "b1", "b0", "hold", "hsel", "p2", "p1", "p0", *[f"c{bit}" for bit in range(6, -1, -1)],
+                "s1", "s0", *[f"t{bit}" for bit in range(5, -1, -1)], "locked", "cal_fail"]
+
+
+def compile_ctrl(folder, preset):
+    """Compile pll_ctrl with its loop wrapper for one preset into folder and return the .vvp file."""
+    n, f, word = preset["n"], preset["f"], preset["gain_word"]
+    check_setting(n, f, word)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"pll_ctrl_n{n}_f{f:04x}_g{word:05x}_b{preset['band']}.vvp"
+    values = {"N": n, "F": f, "BAND": preset["band"], "GAIN": word, "BBPD_TRIM": preset["bbpd_trim"],
+              "SPAN_TRIM": preset["s_trim"]}
+    command = ["iverilog", "-g2012", "-s", CTRL_TOP, *[f"-P{CTRL_TOP}.{key}={value}" for key, value in values.items()],
+               "-o", str(target), *map(str, CTRL_SOURCES)]
+    print(f"cosim: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip() or not target.exists():
+        raise CosimError(f"iverilog failed for {target.name}: {(done.stderr or done.stdout).strip()}")
+    return target
+
+
+def ctrl_harness(folder, preset, name="ctrl", delay="100p", edge="50p"):
+    """SPICE lines that put pll_ctrl between nets ref, fb, rst_n, sign and the analog controls.
+
+    The deck runs ngspice in folder, since ngspice lowers the case of the sim_args path. Hold rst_n
+    low for the first nanosecond; the wrapper then writes the preset registers on a clock of its own
+    and starts pll_ctrl in run, holding the analog controls at the preset meanwhile.
+    """
+    vvp = compile_ctrl(folder, preset)
+    digital_in = " ".join(f"{name}_{net}_d" for net in CTRL_INPUTS)
+    digital_out = " ".join(f"{name}_{net}_d" for net in CTRL_OUTPUTS)
+    return [
+        f"* {name}: pll_ctrl preset {preset}",
+        f"a{name}_in [{' '.join(CTRL_INPUTS)}] [{digital_in}] {name}_adc",
+        f"a{name} [{digital_in}] [{digital_out}] {name}_logic",
+        f"a{name}_out [{digital_out}] [{' '.join(CTRL_OUTPUTS)}] {name}_dac",
+        f".model {name}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p",
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["./{vvp.name}"] delay={delay}',
         f".model {name}_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={edge} t_fall={edge}",
     ]
 
