@@ -1,5 +1,5 @@
 * charge pump, current steering
-.subckt charge_pump vdd vss ibias up upb dn dnb hold vout
+.subckt charge_pump vdd vss ibias up upb dn dnb hold hsel vout
 
 * bias mirrors
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, gm/ID 10 at 10 uA, L 1 for output resistance
@@ -72,13 +72,26 @@ xservo vdd vss rep vout vbn vbnt ibias vcn vcp pump_ota
 xbuffer vdd vss vout dummy dummy vbnt ibias vcn vcp pump_ota
 xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, absorbs one-sided steering pulses
 
-* hold divider, legs off unless hold
-xmhp htop holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 200 Ohm on, small next to the divider
-xrht htop hmid vss sky130_fd_pr__res_high_po_0p35 l=10 $ 10 kOhm
-xrhb hmid hbot vss sky130_fd_pr__res_high_po_0p35 l=10 $ 10 kOhm
-xmhn hbot hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the top leg resistance
-xmtn vout hold hmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both halves are weak near vdd/2, so wide
-xmtp vout holdb hmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xmtn
+* hold levels, string off unless hold
+xhsw hold vss vss vdd vdd stringb sky130_fd_sc_hd__inv_4 $ drives the wide top switch
+* The filter resistor lets C1 relax only slowly, so vout holds to within 5 mV of a tap in 32 reference
+* cycles only if the string and gate together stay near 150 Ohm. The string draws about 4 mA while hold is high.
+xmhp htop stringb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.58 ps=400.58 $ about 18 Ohm on, as the bottom switch
+xrht htop hhi vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
+xrhm hhi hlo vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
+xrhb hlo hbot vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
+xmhn hbot hold vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 18 Ohm on, keeps the taps near vdd/3 and 2vdd/3
+
+* tap select
+xhsinv hsel vss vss vdd vdd hselb sky130_fd_sc_hd__inv_1 $ kit cell
+xslon hold hselb vss vss vdd vdd sellob sky130_fd_sc_hd__nand2_1 $ low tap while hold and not hsel
+xslo sellob vss vss vdd vdd sello sky130_fd_sc_hd__inv_2 $ drives the wide gate
+xshin hold hsel vss vss vdd vdd selhib sky130_fd_sc_hd__nand2_1 $ high tap while hold and hsel
+xshi selhib vss vss vdd vdd selhi sky130_fd_sc_hd__inv_2 $ as xslo
+xmtln vout sello hlo vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 40 Ohm at vdd/3
+xmtlp vout sellob hlo vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ about 60 Ohm at 2vdd/3 with its body at vdd, where the nfet is off
+xmthn vout selhi hhi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmtln
+xmthp vout selhib hhi vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmtlp
 
 * wire loads
 cw_ibias ibias vss 3f $ wire estimate
@@ -107,9 +120,16 @@ cw_dn_d dn_d vss 0.5f $ wire estimate
 cw_dnb_n dnb_n vss 0.5f $ wire estimate
 cw_dnb_d dnb_d vss 0.5f $ wire estimate
 cw_holdb holdb vss 2f $ wire estimate
-cw_htop htop vss 0.5f $ wire estimate
-cw_hmid hmid vss 1f $ wire estimate
-cw_hbot hbot vss 0.5f $ wire estimate
+cw_htop htop vss 2f $ wire estimate
+cw_hhi hhi vss 2f $ wire estimate
+cw_hlo hlo vss 2f $ wire estimate
+cw_hbot hbot vss 2f $ wire estimate
+cw_hselb hselb vss 0.5f $ wire estimate
+cw_stringb stringb vss 2f $ wire estimate
+cw_sello sello vss 2f $ wire estimate
+cw_sellob sellob vss 2f $ wire estimate
+cw_selhi selhi vss 2f $ wire estimate
+cw_selhib selhib vss 2f $ wire estimate
 .ends charge_pump
 
 * rail-to-rail amplifier, current output

@@ -1,5 +1,5 @@
 * PLL analog top
-.subckt pll_analog vdd vss ref b0 b1 b2 b3 hold p0 p1 p2 c0 c1 c2 c3 c4 c5 c6 s0 s1 t0 t1 t2 t3 t4 t5 fb_out sign_out clk
+.subckt pll_analog vdd vss ref b0 b1 b2 b3 hold hsel p0 p1 p2 c0 c1 c2 c3 c4 c5 c6 s0 s1 t0 t1 t2 t3 t4 t5 fb_out sign_out clk
 
 * Digital input drivers
 xdrv_b0a b0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
@@ -22,6 +22,10 @@ xdrv_holda hold vss vss vdd vdd hold_n sky130_fd_sc_hd__inv_1
 xdrv_holdb hold_n vss vss vdd vdd hold_i sky130_fd_sc_hd__inv_2
 cw_hold_n hold_n vss 1f $ wire estimate
 cw_hold_i hold_i vss 5f $ wire estimate, route to the block
+xdrv_hsela hsel vss vss vdd vdd hsel_n sky130_fd_sc_hd__inv_1
+xdrv_hselb hsel_n vss vss vdd vdd hsel_i sky130_fd_sc_hd__inv_2
+cw_hsel_n hsel_n vss 1f $ wire estimate
+cw_hsel_i hsel_i vss 5f $ wire estimate, route to the block
 xdrv_p0a p0 vss vss vdd vdd p0_n sky130_fd_sc_hd__inv_1
 xdrv_p0b p0_n vss vss vdd vdd p0_i sky130_fd_sc_hd__inv_2
 cw_p0_n p0_n vss 1f $ wire estimate
@@ -117,7 +121,7 @@ cw_dnb dnb vss 3f $ wire estimate
 cw_sign sign vss 2f $ wire estimate
 
 * Pump and filter
-xpump vdd vss ibias_cp up upb dn dnb hold_i vctrl charge_pump
+xpump vdd vss ibias_cp up upb dn dnb hold_i hsel_i vctrl charge_pump
 xfilter vdd vss vctrl loop_filter
 cw_vctrl vctrl vss 10f $ wire estimate, filter and ring
 

@@ -1,5 +1,6 @@
 """Charge pump bench arithmetic and decks"""
 
+import numpy as np
 import pytest
 
 from pll.benches import pump
@@ -51,3 +52,52 @@ def test_static_deck_holds_each_window_end():
     assert "vout_lo_up out_lo_up 0 0.5000" in deck
     assert "vout_hi_dn out_hi_dn 0 1.2100" in deck
     assert names == ["i_lo_up", "i_lo_dn", "i_hi_up", "i_hi_dn"]
+
+
+def test_hold_deck_selects_each_tap_from_each_end():
+    deck, names = pump.hold_deck("header.sp", "netlist.sp", "", 1.8)
+    pumps = [line.split() for line in deck.splitlines() if line.startswith("xpump_")]
+    assert len(pumps) == 4
+    assert {p[0] for p in pumps} == {"xpump_lo_third", "xpump_lo_two_thirds", "xpump_hi_third", "xpump_hi_two_thirds"}
+    assert all(p[9] == "hsel_" + p[0][len("xpump_"):] for p in pumps)
+    assert "rds_lo_third low ds_lo_third_r 200" in deck
+    assert "rds_hi_two_thirds high ds_hi_two_thirds_r 200" in deck
+    assert "vtap_hi_third" in names and "vhold_lo_two_thirds" in names
+
+
+def test_settle_time_of_a_decay():
+    print("0.7 V decaying with 50 ns from 10 ns on, 5 mV band")
+    time = np.linspace(0, 600e-9, 6001)
+    wave = 0.6 + 0.7 * np.exp(-np.clip(time - 10e-9, 0, None) / 50e-9)
+    expected = 50e-9 * np.log(0.7 / 5e-3)
+    assert pump.settle_time(time, wave, 0.6, 5e-3, 10e-9) == pytest.approx(expected, abs=0.2e-9)
+    assert pump.settle_time(time, 1.2 - wave, 0.6, 5e-3, 10e-9) == pytest.approx(expected, abs=0.2e-9)
+    assert pump.settle_time(time, wave, 0.6, 10e-3, 10e-9) < expected
+
+
+def test_settle_time_refuses_an_unsettled_or_garbled_wave():
+    time = np.linspace(0, 600e-9, 601)
+    wave = 0.6 + 0.7 * np.exp(-time / 500e-9)
+    with pytest.raises(ValueError):
+        pump.settle_time(time, wave, 0.6, 5e-3, 0)
+    wave = np.full_like(time, 0.6)
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        pump.settle_time(time, wave, 0.6, 5e-3, 0)
+    with pytest.raises(ValueError):
+        pump.settle_time(time, wave[:-1], 0.6, 5e-3, 0)
+
+
+def test_spur_deck_moves_fb_by_each_ends_lead():
+    leads = {"lo": 12e-12, "hi": -20e-12}
+    deck, names = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, bands={"lo": 2, "hi": 9}, leads=leads)
+    sources = {}
+    for line in deck.splitlines():
+        if line.startswith(("vref ", "vfb_lo ", "vfb_hi ")):
+            sources[line.split()[0]] = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+    for end, lead in leads.items():
+        assert sources["vref"][9] - sources[f"vfb_{end}"][9] == pytest.approx(lead, abs=1e-15)
+    assert "rdb1_lo high db1_lo_r 200" in deck and "rdb0_lo low db0_lo_r 200" in deck
+    assert "rdb0_hi high db0_hi_r 200" in deck and "rdb3_hi high db3_hi_r 200" in deck
+    assert "xring_hi vdd 0 vctrl_hi b0_hi b1_hi b2_hi b3_hi osc_hi ring_osc" in deck
+    assert names == ["qspur_lo", "qspur_hi"]

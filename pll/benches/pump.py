@@ -1,11 +1,16 @@
 """Charge pump bench"""
 
+import functools
+import math
 import os
 import resource
 import sys
 from pathlib import Path
 
-from pll import kitcells, spice
+import numpy as np
+
+from pll import kitcells, measure, spice, spur
+from pll.benches import ring
 
 MARGIN = 0.5
 PERIOD = 10e-9
@@ -21,9 +26,22 @@ TRAIN_STEP = 10e-12
 
 # Hold run
 HOLD_START = 20e-9
-HOLD_STOP = 1.2e-6
+HOLD_STOP = 0.5e-6
 HOLD_LEAD = 2e-9
 HOLD_STEP = 100e-12
+HOLD_EDGE = HOLD_START - 5e-9
+HOLD_BAND = 5e-3
+HOLD_DATA = "pump_hold.dat"
+LEVELS = ("third", "two_thirds")
+
+# Locked ripple with the ring as load
+SPUR_TARGET = 1.2e9
+SPUR_SPAN = 0.1
+SPUR_START = 30e-9
+SPUR_CYCLES = 20
+SPUR_SKIP = 8
+SPUR_HARMONICS = 3
+SPUR_DATA = "pump_spur.dat"
 
 
 def log(message):
@@ -53,9 +71,9 @@ def head(title, header, netlist, cells):
             "vlow low 0 0", "vhigh high 0 {vdd}"]
 
 
-def tail(measures, analysis, probes):
+def tail(measures, analysis, probes, options="method=trap"):
     names = [m.split()[2] for m in measures]
-    lines = [".options method=trap", ".control", "set num_threads=1", "save " + " ".join(probes), analysis, *measures,
+    lines = [f".options {options}", ".control", "set num_threads=1", "save " + " ".join(probes), analysis, *measures,
              "print " + " ".join(names), ".endc", ".end"]
     return lines, names
 
@@ -77,7 +95,7 @@ def static_deck(header, netlist, cells, vdd):
             lines += driver(f"dd_{key}", dn, f"dn_{key}")
             lines += [f"xddb_{key} dn_{key} 0 0 vdd vdd dnb_{key} sky130_fd_sc_hd__inv_1"]
             lines += driver(f"dh_{key}", "low", f"hold_{key}")
-            lines += [f"xpump_{key} vdd 0 ib_{key} up_{key} upb_{key} dn_{key} dnb_{key} hold_{key} out_{key} charge_pump",
+            lines += [f"xpump_{key} vdd 0 ib_{key} up_{key} upb_{key} dn_{key} dnb_{key} hold_{key} low out_{key} charge_pump",
                       f"vout_{key} out_{key} 0 {level:.4f}"]
             lets.append(f"let i_{key} = i(vout_{key})")
     lines += [".options method=trap", ".control", "set num_threads=1", "op", *lets,
@@ -85,14 +103,16 @@ def static_deck(header, netlist, cells, vdd):
     return "\n".join(lines) + "\n", [f"i_{end}_{side}" for end in ENDS for side in ("up", "dn")]
 
 
-def pumped(end, lines, ref, fb, hold):
+def pumped(end, lines, ref, fb, hold, hsel="low"):
     """One PFD, pump and filter at a window end, fed like the top level."""
     lines += driver(f"dr_{end}", ref, f"ref_{end}")
     lines += driver(f"df_{end}", fb, f"fb_{end}")
     lines += driver(f"dh_{end}", hold, f"hold_{end}")
+    lines += driver(f"ds_{end}", hsel, f"hsel_{end}")
     lines += [f"xpfd_{end} vdd 0 ref_{end} fb_{end} up_{end} upb_{end} dn_{end} dnb_{end} pfd",
               f"vpump_{end} vdd vdd_{end} 0",
-              f"xpump_{end} vdd_{end} 0 ibias_{end} up_{end} upb_{end} dn_{end} dnb_{end} hold_{end} out_{end} charge_pump",
+              f"xpump_{end} vdd_{end} 0 ibias_{end} up_{end} upb_{end} dn_{end} dnb_{end} hold_{end} hsel_{end} out_{end}"
+              " charge_pump",
               f"vm_{end} out_{end} vctrl_{end} 0",
               f"xfilter_{end} vdd 0 vctrl_{end} loop_filter",
               f"cw_vctrl_{end} vctrl_{end} 0 10f",
@@ -139,23 +159,125 @@ def train_deck(header, netlist, cells, vdd):
 
 
 def hold_deck(header, netlist, cells, vdd):
-    """Hold asserted while ref leads fb: vctrl must settle at the divider, not follow the pump."""
+    """Hold asserted while ref leads fb: vctrl must settle at the selected tap, not follow the pump."""
     count = int((HOLD_STOP - HOLD_START) / PERIOD) - 1
     ref = [CLEAR] + [HOLD_START + k * PERIOD for k in range(count)]
     fb = [CLEAR] + [HOLD_START + HOLD_LEAD + k * PERIOD for k in range(count)]
-    lines = dynamic_head("charge pump hold", header, netlist, cells, vdd)
+    lines = head("charge pump hold", header, netlist, cells)
     lines += [f"vref ref_s 0 pwl({pwl(ref, vdd)})", f"vfb fb_s 0 pwl({pwl(fb, vdd)})",
-              f"vhold hold_s 0 pwl(0 0 {HOLD_START - 5e-9:.5e} 0 {HOLD_START - 5e-9 + EDGE:.5e} {vdd:g})"]
+              f"vhold hold_s 0 pwl(0 0 {HOLD_EDGE:.5e} 0 {HOLD_EDGE + EDGE:.5e} {vdd:g})"]
+
+    # one pump for each window end and tap, two to a bias block
     for end in ENDS:
-        pumped(end, lines, "ref_s", "fb_s", "hold_s")
-    lines.append(initial(vdd))
+        lines += [f"xbias_{end} vdd 0 ibias_{end}_{LEVELS[0]} ibias_{end}_{LEVELS[1]} ibias_{end}_spare bias",
+                  f"xspare_{end} ibias_{end}_spare ibias_{end}_spare vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1"
+                  " ad=2.32 as=2.32 pd=16.58 ps=16.58"]
+        for level, hsel in zip(LEVELS, ("low", "high")):
+            pumped(f"{end}_{level}", lines, "ref_s", "fb_s", "hold_s", hsel)
+    lines.append(".ic " + " ".join(f"v(vctrl_{end}_{level})={v:.4f} v(xfilter_{end}_{level}.vz)={v:.4f}"
+                                   for end, v in window(vdd).items() for level in LEVELS))
+
     measures = []
+    waves = []
+    taps = []
     for end in ENDS:
-        measures += [f"meas tran vhold_{end} find v(vctrl_{end}) at={HOLD_STOP:.5e}",
-                     f"meas tran vmid_{end} find v(xpump_{end}.hmid) at={HOLD_STOP:.5e}"]
-    probes = [f"v(vctrl_{end})" for end in ENDS] + [f"v(xpump_{end}.hmid)" for end in ENDS]
-    body, names = tail(measures, f"tran {HOLD_STEP:.3e} {HOLD_STOP + 1e-9:.5e} 0 {HOLD_STEP:.3e}", probes)
+        for level, tap in zip(LEVELS, ("hlo", "hhi")):
+            key = f"{end}_{level}"
+            measures += [f"meas tran vhold_{key} find v(vctrl_{key}) at={HOLD_STOP:.5e}",
+                         f"meas tran vtap_{key} find v(xpump_{key}.{tap}) at={HOLD_STOP:.5e}"]
+            waves.append(f"v(vctrl_{key})")
+            taps.append(f"v(xpump_{key}.{tap})")
+    # Device bypass halves this run. It moves the train's charge by a few ps, but hold figures are in mV.
+    body, names = tail(measures, f"tran {HOLD_STEP:.3e} {HOLD_STOP + 1e-9:.5e} 0 {HOLD_STEP:.3e}", waves + taps,
+                       "method=trap klu bypass=1")
+    body.insert(body.index(".endc"), f"wrdata {HOLD_DATA} " + " ".join(waves))
     return "\n".join(lines + body) + "\n", names
+
+
+def settle_time(time, wave, level, band, start):
+    """Time from start until the wave last lies outside level +- band; a wave that ends outside raises."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise ValueError("need a finite wave and its time points, of one length")
+    after = time >= start
+    if not after.any():
+        raise ValueError("the wave ends before the start")
+    outside = np.abs(wave[after] - level) > band
+    if outside[-1]:
+        raise ValueError(f"the wave ends {abs(wave[-1] - level) * 1e3:.2f} mV from its level, outside the band")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[after][last + 1] - start)
+
+
+def ring_gain(header, netlist, folder, vdd):
+    """Band nearest the top rate at each window end, its frequency there, and the ring's gain (Hz/V)."""
+    found = {}
+    for end, level in window(vdd).items():
+        points = [level, level + SPUR_SPAN] if end == "lo" else [level - SPUR_SPAN, level]
+        at_end = 0 if end == "lo" else 1
+        curves = {}
+
+        # search bands at the window end, frequency falls as the code rises
+        def frequencies(band):
+            if band not in curves:
+                steps = ring.staircase(header, netlist, folder / f"ring_{end}", band, points, vdd)
+                curves[band] = [step[0] for step in steps]
+            return curves[band]
+
+        low, high = 0, ring.BANDS - 1
+        while low <= high:
+            band = (low + high) // 2
+            if frequencies(band)[at_end] > SPUR_TARGET:
+                low = band + 1
+            else:
+                high = band - 1
+        for band in (low - 1, low):
+            if 0 <= band < ring.BANDS:
+                frequencies(band)
+        band = min(curves, key=lambda b: abs(math.log(curves[b][at_end] / SPUR_TARGET)))
+        low_f, high_f = curves[band]
+        if high_f <= low_f:
+            raise ValueError(f"band {band} does not rise with vctrl near the {end} window end")
+        found[end] = (band, curves[band][at_end], (high_f - low_f) / (points[1] - points[0]))
+        log(f"ring at the {end} end: band {band}, {curves[band][at_end] / 1e9:.4f} GHz, "
+            f"{found[end][2] / 1e9:.4f} GHz/V")
+    return found
+
+
+def spur_deck(header, netlist, cells, vdd, bands, leads):
+    """PFD, pump, filter and running ring at each window end, fb leading ref by the pump's own offset."""
+    rises = [SPUR_START + k * PERIOD for k in range(SPUR_CYCLES)]
+    lines = dynamic_head("charge pump locked ripple", header, netlist, cells, vdd)
+    lines += [f"vref ref_s 0 pwl({pwl([CLEAR] + rises, vdd)})"]
+    for end in ENDS:
+        lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - leads[end] for t in rises], vdd)})"]
+        pumped(end, lines, "ref_s", f"fb_{end}_s", "low")
+        for k in range(4):
+            lines += driver(f"db{k}_{end}", "high" if (bands[end] >> k) & 1 else "low", f"b{k}_{end}")
+        lines += [f"xring_{end} vdd 0 vctrl_{end} b0_{end} b1_{end} b2_{end} b3_{end} osc_{end} ring_osc",
+                  f"xbuf_{end} vdd 0 osc_{end} fout_{end} ring_buffer",
+                  f"xclk_{end} fout_{end} 0 0 vdd vdd clk_{end} sky130_fd_sc_hd__clkbuf_4",
+                  f"cw_osc_{end} osc_{end} 0 2f", f"cw_fout_{end} fout_{end} 0 10f", f"cw_clk_{end} clk_{end} 0 20f"]
+
+    # start one ring node low so that each ring starts from logic levels
+    lines.append(initial(vdd) + " " + " ".join(f"v(osc_{end})=0" for end in ENDS))
+
+    start, periods = spur_window()
+    stop = SPUR_START + SPUR_CYCLES * PERIOD
+    measures = [f"meas tran qspur_{end} integ i(vm_{end}) from={start:.5e} to={start + periods * PERIOD:.5e}"
+                for end in ENDS]
+    probes = [f"v(vctrl_{end})" for end in ENDS] + [f"i(vm_{end})" for end in ENDS]
+    body, names = tail(measures, f"tran {TRAIN_STEP:.3e} {stop:.5e} 0 {TRAIN_STEP:.3e}", probes)
+    body.insert(body.index(".endc"), f"wrdata {SPUR_DATA} " + " ".join(f"v(vctrl_{end})" for end in ENDS))
+    return "\n".join(lines + body) + "\n", names
+
+
+def spur_window():
+    """Start and periods of the ripple analysis, clear of the start-up transient."""
+    return SPUR_START + SPUR_SKIP * PERIOD - PERIOD / 2, SPUR_CYCLES - SPUR_SKIP - 1
 
 
 def mismatch_pct(up, down):
@@ -199,6 +321,13 @@ def main():
     train = simulate(train_deck, header, netlist, vdd, folder, "pump_train")
     hold = simulate(hold_deck, header, netlist, vdd, folder, "pump_hold")
 
+    # Ring gain near each window end, then the locked ripple with fb moved by the pump's offset
+    gains = ring_gain(header, netlist, folder, vdd)
+    currents = {end: (static[f"i_{end}_up"] - static[f"i_{end}_dn"]) / 2 for end in ENDS}
+    leads = {end: offset_ps(train[f"q_{end}"] / (TRAIN_CYCLES - TRAIN_SKIP), currents[end]) * 1e-12 for end in ENDS}
+    make = functools.partial(spur_deck, bands={end: gains[end][0] for end in ENDS}, leads=leads)
+    ripple = simulate(make, header, netlist, vdd, folder, "pump_spur")
+
     # Report each window end
     worst = {"mismatch": 0.0, "estimate": 0.0, "pulsed": 0.0, "overlap": 0.0, "hold": 0.0}
     cycles = TRAIN_CYCLES - TRAIN_SKIP
@@ -208,33 +337,73 @@ def main():
         mismatch = mismatch_pct(up, down)
         estimate = abs(mismatch) / 100 * overlap * 1e12
         pulsed = offset_ps(train[f"q_{end}"] / cycles, (up + down) / 2)
-        hold_error = (hold[f"vhold_{end}"] - hold[f"vmid_{end}"]) * 1e3
         print(f"up_ua_{end} = {up * 1e6:.4f}")
         print(f"dn_ua_{end} = {down * 1e6:.4f}")
         print(f"mismatch_pct_{end} = {mismatch:.4f}")
         print(f"overlap_ns_{end} = {overlap * 1e9:.4f}")
         print(f"offset_estimate_ps_{end} = {estimate:.3f}")
         print(f"offset_pulsed_ps_{end} = {pulsed:.3f}")
-        print(f"hold_vctrl_{end} = {hold[f'vhold_{end}']:.4f}")
-        print(f"hold_error_mv_{end} = {hold_error:.2f}")
         print(f"power_uw_{end} = {train[f'ipump_{end}'] * vdd * 1e6:.2f}")
         worst["mismatch"] = max(worst["mismatch"], abs(mismatch))
         worst["estimate"] = max(worst["estimate"], estimate)
         worst["pulsed"] = max(worst["pulsed"], abs(pulsed))
         worst["overlap"] = max(worst["overlap"], overlap)
-        worst["hold"] = max(worst["hold"], abs(hold_error))
 
     print(f"mismatch_pct = {worst['mismatch']:.4f}")
     print(f"overlap_ns = {worst['overlap'] * 1e9:.4f}")
     print(f"static_offset_ps = {worst['estimate']:.3f}")
     print(f"pulsed_offset_ps = {worst['pulsed']:.3f}")
+
+    # Report each hold level, settling from the opposite window end
+    time, waves = spice.read_columns(folder / HOLD_DATA)
+    keys = [f"{end}_{level}" for end in ENDS for level in LEVELS]
+    if len(waves) != len(keys):
+        raise spice.SimulationError(f"{HOLD_DATA} holds {len(waves)} waves, not {len(keys)}")
+    settle = []
+    for key, wave in zip(keys, waves):
+        error = (hold[f"vhold_{key}"] - hold[f"vtap_{key}"]) * 1e3
+        print(f"hold_vctrl_{key} = {hold[f'vhold_{key}']:.4f}")
+        print(f"hold_error_mv_{key} = {error:.2f}")
+        worst["hold"] = max(worst["hold"], abs(error))
+    for end, level in zip(("hi", "lo"), LEVELS):
+        key = f"{end}_{level}"
+        wave = waves[keys.index(key)]
+        settle.append(settle_time(time, wave, hold[f"vtap_{key}"], HOLD_BAND, HOLD_EDGE))
+        print(f"hold_settle_ns_{level} = {settle[-1] * 1e9:.1f}")
     print(f"hold_error_mv = {worst['hold']:.2f}")
+    print(f"hold_settle_ns = {max(settle) * 1e9:.1f}")
+
+    # Report the reference spur at each window end
+    time, waves = spice.read_columns(folder / SPUR_DATA)
+    if len(waves) != len(ENDS):
+        raise spice.SimulationError(f"{SPUR_DATA} holds {len(waves)} waves, not {len(ENDS)}")
+    start, periods = spur_window()
+    levels = []
+    for end, wave in zip(ENDS, waves):
+        band, frequency, kvco = gains[end]
+        inside = time <= start + periods * PERIOD + TRAIN_STEP
+        amplitudes = spur.ripple_amplitudes(time[inside], wave[inside], 1 / PERIOD, start, SPUR_HARMONICS)
+        level, harmonic = spur.worst_spur_dbc(kvco, amplitudes, 1 / PERIOD)
+        residual = offset_ps(ripple[f"qspur_{end}"] / periods, currents[end])
+        print(f"spur_band_{end} = {band}")
+        print(f"spur_fvco_ghz_{end} = {frequency / 1e9:.4f}")
+        print(f"spur_kvco_ghz_per_v_{end} = {kvco / 1e9:.4f}")
+        print(f"spur_fb_lead_ps_{end} = {leads[end] * 1e12:.3f}")
+        print(f"spur_residual_offset_ps_{end} = {residual:.3f}")
+        for h, amplitude in enumerate(amplitudes, start=1):
+            print(f"ripple_uv_h{h}_{end} = {amplitude * 1e6:.4f}")
+        print(f"spur_worst_harmonic_{end} = {harmonic}")
+        print(f"ref_spur_dbc_{end} = {level:.2f}")
+        levels.append(level)
+    print(f"ref_spur_dbc = {max(levels):.2f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         log(f"failed: {error}")
         sys.exit(1)
