@@ -1,0 +1,207 @@
+"""DTC path, sign-LMS calibration and fractional spurs"""
+
+import math
+import random
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import spur
+from model.loop import ModelError, Stepper
+
+MODULUS = 65536
+TOP = 127
+GAIN_CAP = 127.0
+GAIN_RESET = 64.0
+COARSE_STEP = 2.0 ** -5
+FINE_STEP = 2.0 ** -10
+COARSE_UPDATES = 4096
+MEAN_WEIGHT = 2.0 ** -8
+HIGH_PASS = 1 - 2.0 ** -3
+# near integer words only the edges just after a wrap update the gain, as in the logic
+HIGH_PASS_DEAD = 0.25
+NEAR_INTEGER = 1800
+CENTRING_WINDOW = 256
+CENTRING_DEAD = 16
+
+
+def near_integer(word):
+    return word < NEAR_INTEGER or MODULUS - word < NEAR_INTEGER
+
+
+@dataclass(frozen=True)
+class Dtc:
+    """Measured DTC: best-fit LSB (s) and INL (LSB) of each code 0 to 127."""
+
+    lsb: float
+    inl: tuple
+
+    def __post_init__(self):
+        if not (isinstance(self.lsb, (int, float)) and math.isfinite(self.lsb) and self.lsb > 0):
+            raise ModelError(f"DTC LSB must be positive, not {self.lsb!r}")
+        try:
+            inl = np.asarray(self.inl, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("DTC INL is not numeric") from None
+        if inl.shape != (TOP + 1,) or not np.all(np.isfinite(inl)):
+            raise ModelError(f"DTC INL needs {TOP + 1} finite values, one a code")
+        object.__setattr__(self, "inl", tuple(inl))
+
+    def delay(self, code):
+        """Delay above code 0's line intercept, in s."""
+        return self.lsb * (code + self.inl[code])
+
+    def ideal_gain(self, t_vco, word=None):
+        """Codes a period, from the line fitted through the codes that a period uses.
+
+        Given a word, the fit takes only the codes that the word's residues use, each weighted by how
+        often error feedback picks it, because calibration at that word can see no other codes.
+        """
+        guess = t_vco / self.lsb
+        if word is None:
+            used = np.arange(min(TOP, int(math.ceil(guess))) + 1)
+            weight = np.ones(used.size)
+        else:
+            wanted = np.minimum(guess * residues(word, 4096), TOP)
+            low = np.floor(wanted).astype(int)
+            share = wanted - low
+            weight = np.bincount(low, 1 - share, TOP + 2) + np.bincount(np.minimum(low + 1, TOP + 1), share, TOP + 2)
+            used = np.nonzero(weight[:TOP + 1] > 1e-9)[0]
+            weight = weight[used]
+            if used.size < 2:
+                raise ModelError(f"word {word} uses fewer than two codes")
+        delays = self.lsb * (used + np.asarray(self.inl)[used])
+        return t_vco / np.polyfit(used, delays, 1, w=np.sqrt(weight))[0]
+
+
+def residues(word, count, start=0):
+    """Accumulator residue of each fb edge as a fraction of a period."""
+    if not 0 <= word < MODULUS:
+        raise ModelError(f"fractional word {word} lies outside 0 to {MODULUS - 1}")
+    return ((start + word * np.arange(count, dtype=np.int64)) % MODULUS) / MODULUS
+
+
+def rounded_codes(gain, residue):
+    """Codes round(g r) with first-order error feedback, saturating at 127."""
+    codes = np.empty(len(residue), dtype=int)
+    carried = 0.0
+    for n, r in enumerate(residue):
+        wanted = gain * r + carried
+        code = min(TOP, max(0, int(math.floor(wanted + 0.5))))
+        carried = wanted - code
+        codes[n] = code
+    return codes
+
+
+def dtc_errors(dtc, gain, residue, t_vco):
+    """Time error that the DTC leaves on each fb edge (s, late positive)."""
+    codes = rounded_codes(gain, residue)
+    inl = np.asarray(dtc.inl)
+    return dtc.lsb * (codes + inl[codes]) - np.asarray(residue) * t_vco
+
+
+def output_deviation(loop, errors):
+    """Steady-state output time deviation of a periodic PFD error record, through the sampled loop."""
+    errors = np.asarray(errors, dtype=float)
+    spectrum = np.fft.rfft(errors - errors.mean())
+    freq = np.fft.rfftfreq(errors.size, loop.t_ref)
+    transfer = loop.sampled_error_transfer(freq[1:])
+    spectrum[1:] *= transfer
+    return np.fft.irfft(spectrum, errors.size)
+
+
+def fractional_spur(loop, dtc, word, gain_error, count=MODULUS):
+    """Worst output spur (dBc, Hz) at one word with a fixed gain word off its ideal by gain_error."""
+    t_vco = 1 / loop.f_out
+    gain = min(GAIN_CAP, dtc.ideal_gain(t_vco) * (1 + gain_error))
+    errors = dtc_errors(dtc, gain, residues(word, count), t_vco)
+    deviation = output_deviation(loop, errors)
+    return spur.worst_spur(spur.time_to_phase(deviation, loop.f_out), loop.f_ref)
+
+
+@dataclass
+class Calibration:
+    gains: np.ndarray
+    deviation: np.ndarray
+    errors: np.ndarray
+    ideal: float
+
+    @property
+    def gain_error(self):
+        return self.gains[-1] / self.ideal - 1
+
+
+def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN_RESET, updates_done=0,
+              lsb_scale=None, trim_step=0.0):
+    """Sign-LMS on the sampled loop, one reference cycle a step.
+
+    decision is the bbpd's decision point as fb minus ref (s), jitter the rms edge noise (s) that both
+    the PFD and the bbpd see. With a trim step (s) the centring loop moves the decision point one step
+    after each window whose share of late signs is off one half. lsb_scale, when given, maps the cycle
+    number to a factor on the DTC LSB, for drifts after calibration.
+    """
+    if cycles <= 0:
+        raise ModelError("cycles must be positive")
+    t_vco = 1 / loop.f_out
+    noise = random.Random(seed)
+    stepper = Stepper(loop, (0.0, 0.0, loop.offset))
+    inl = dtc.inl
+    filtered = near_integer(word)
+    accumulator = 0
+    carried = mean = high = previous = 0.0
+    gains = np.empty(cycles)
+    deviation = np.empty(cycles)
+    errors = np.empty(cycles)
+    tau = stepper.tau
+    late_count = 0
+    for n in range(cycles):
+        r = accumulator / MODULUS
+        lsb = dtc.lsb * (lsb_scale(n) if lsb_scale else 1.0)
+
+        # code with first-order error feedback
+        wanted = gain * r + carried
+        code = min(TOP, max(0, int(math.floor(wanted + 0.5))))
+        carried = wanted - code
+        error = lsb * (code + inl[code]) - r * t_vco
+
+        # PFD error and bbpd sign (1 when fb is late)
+        phase = tau + error + noise.gauss(0.0, jitter)
+        late = phase > decision
+        late_count += late
+
+        # centring: more late signs than early ones moves the decision point later
+        if trim_step and n % CENTRING_WINDOW == CENTRING_WINDOW - 1:
+            excess = late_count - CENTRING_WINDOW // 2
+            if abs(excess) > CENTRING_DEAD:
+                decision += trim_step if excess > 0 else -trim_step
+            late_count = 0
+
+        # regressor: residue less its running mean, or high-passed near integer words
+        if filtered:
+            high = HIGH_PASS * (high + r - previous)
+            regressor = high if abs(high) >= HIGH_PASS_DEAD else 0.0
+        else:
+            regressor = r - mean
+            mean += MEAN_WEIGHT * (r - mean)
+        previous = r
+
+        # sign-sign update, held while F = 0
+        if word and regressor:
+            step = COARSE_STEP if updates_done < COARSE_UPDATES else FINE_STEP
+            gain -= step if late == (regressor > 0) else -step
+            gain = min(GAIN_CAP, max(0.0, gain))
+            updates_done += 1
+
+        tau = stepper.step(phase)
+        gains[n], deviation[n], errors[n] = gain, tau, error
+        accumulator = (accumulator + word) % MODULUS
+    return Calibration(gains, deviation, errors, dtc.ideal_gain(t_vco, word or None))
+
+
+def worst(values):
+    """Largest value and its index; a missing or NaN value raises."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise ModelError("a value to compare is missing or not finite")
+    k = max(range(len(values)), key=values.__getitem__)
+    return values[k], k

@@ -1,0 +1,594 @@
+"""Phase-domain model bench"""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from model import bands, fractional, jitter, spur, step
+from model.loop import Loop, ModelError
+from pll import inl, spice
+from pll.benches import bbpd as bbpd_bench
+from pll.benches import dtc as dtc_bench
+from pll.benches import pump as pump_bench
+from pll.benches import ring as ring_bench
+
+F_REF = 100e6
+FINE_TARGETS = {"ss_hot": np.arange(1.10e9, 1.13e9 + 1, 1e6)}
+
+# A ring drift after lock that the loop must follow in its band. The ring moves by 0.07 to 0.09 %/C at a
+# fixed vctrl (ring_tc_pct_per_c), so 3 % is 33 to 45 C of drift after band search.
+DRIFT = 0.03
+DRIFT_DEGREES = 20.0
+
+FIRST_BAND = 5
+EDGE_RATIO = 1.15
+TRIM_CODES = (0, 16, 32, 48, 63)
+OVERLAP_START = 20e-9
+OVERLAP_CYCLES = 4
+LOOP_WORD = (10, 0x3333)
+START_ERROR = 1.2e-9
+STEP_CYCLES = 200
+COLD_CYCLES = 3000
+CAL_WORDS = [(10, 0x3333), (8, 0x8000), (11, 0x8000), (11, 0x5555), (9, 0x2345), (11, 0x9ABC)]
+CAL_SEEDS = (1, 2, 3, 4, 5)
+CAL_CYCLES = 20000
+SPUR_WORDS = ([(10, f) for f in (16, 600, 65536 - 600, 0x0800, 0x1999, 0x3333, 0x4000, 0x5555, 0x7FF0, 0x8010,
+                                 0xAAAA, 0xC000, 0xE666, 0xF800)]
+              + [(8, 16), (8, 600), (8, 0x3333), (9, 0x8000), (11, 65499), (11, 65536 - 600), (11, 0xF000),
+                 (11, 0xE000), (11, 0xFFF0)])
+# The DTC gain follows the bias current at about 0.33 %/C, so 5 % is a 15 C move after calibration.
+# It is taken over 3 ms, a fast thermal transient, because near an integer word only the edges after
+# each wrap update the gain.
+DRIFT_WORD = (10, 600)
+DRIFT_STEP = 0.05
+DRIFT_CYCLES = 300000
+GRID = np.logspace(4, math.log10(50e6), 400)
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# Filter at this corner
+
+def filter_values(header, netlist, folder, vdd):
+    """R, C1 and C2 fitted to the filter's admittance from an .ac run of the kit devices."""
+    folder = Path(folder)
+    data = folder / "filter.dat"
+    data.unlink(missing_ok=True)
+    deck = "\n".join([
+        "* loop filter admittance", f'.include "{header}"', f'.include "{netlist}"',
+        "vdd vdd 0 {vdd}", f"vin vctrl 0 dc {vdd / 2:.4f} ac 1", "xfilter vdd 0 vctrl loop_filter",
+        ".control", "set num_threads=1", "ac dec 10 1k 1g", "let yre = -real(i(vin))", "let yim = -imag(i(vin))",
+        f"wrdata {data.name} yre yim", ".endc", ".end"]) + "\n"
+    spice.run(deck, folder, "filter")
+    freq, (real, imag) = spice.read_columns(data)
+    admittance = real + 1j * imag
+    w = 2 * math.pi * freq
+
+    # Y = s C2 + s C1 / (1 + s R C1), fitted on a log scale from a start read off both ends
+    start = np.array([1 / real[-1], imag[0] / w[0] - imag[-1] / w[-1], imag[-1] / w[-1]])
+    if not np.all(np.isfinite(start)) or np.any(start <= 0):
+        raise ModelError(f"filter admittance gives no starting point: R, C1, C2 = {start}")
+
+    def residual(logs):
+        r, c1, c2 = np.exp(logs)
+        model = 1j * w * c2 + 1j * w * c1 / (1 + 1j * w * r * c1)
+        ratio = np.log(model / admittance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = optimize.least_squares(residual, np.log(start))
+    r, c1, c2 = np.exp(fit.x)
+    worst = np.max(np.abs(residual(fit.x)))
+    if worst > 0.05:
+        raise ModelError(f"filter does not fit R in series with C1, C2 in parallel (worst log error {worst:.3f})")
+    return r, c1, c2
+
+
+# Ring tuning curves
+
+def ring_curves(header, netlist, folder, vdd, targets):
+    """Bracket frequencies of every band and the tuning curves of the bands that band search keeps."""
+    low, high = bands.bracket_levels(vdd)
+    brackets = {}
+
+    # bound each band by its measured neighbour, as the ring bench does, to set the time step and window
+    def count(band, fastest=None, slowest=None):
+        found = ring_bench.staircase(header, netlist, folder, band, [low, high], vdd, fastest, slowest)
+        brackets[band] = (found[0][0], found[1][0])
+        log(f"band {band}: {found[0][0] / 1e9:.4f} and {found[1][0] / 1e9:.4f} GHz at {low:.3f} and {high:.3f} V")
+
+    # Walk out from a middle band. Frequency falls as the code rises at every vctrl, so once a band's
+    # slow end lies above every target the faster bands can bracket none, and the same the other way.
+    ratio = ring_bench.NEIGHBOUR_RATIO
+    start = FIRST_BAND
+    count(start)
+    band = start
+    while band > 0 and brackets[band][0] <= max(targets):
+        band -= 1
+        count(band, ratio * brackets[band + 1][1], brackets[band + 1][0])
+    band = start
+    while band < ring_bench.BANDS - 1 and brackets[band][1] >= min(targets):
+        band += 1
+        count(band, brackets[band - 1][1], brackets[band - 1][0] / ratio)
+    skipped = sorted(set(range(ring_bench.BANDS)) - set(brackets))
+    log(f"bands {skipped} lie wholly above or below the targets and are not run")
+
+    # fill in the bands that band search keeps, out to the window ends
+    kept = sorted({b for b in (bands.search(brackets, t) for t in targets) if b is not None})
+    extra = [ring_bench.MARGIN, (low + high) / 2, vdd - ring_bench.MARGIN]
+    curves = {}
+    for band in kept:
+        slow, fast = brackets[band]
+        found = ring_bench.staircase(header, netlist, folder, band, extra, vdd, fast * EDGE_RATIO, slow / EDGE_RATIO)
+        levels = [extra[0], low, extra[1], high, extra[2]]
+        freq = [found[0][0], slow, found[1][0], fast, found[2][0]]
+        curves[band] = bands.Curve(band, tuple(levels), tuple(freq))
+        log(f"band {band} curve: " + " ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in zip(levels, freq)) + " GHz")
+    return brackets, curves
+
+
+def ring_drift(header, netlist, folder, vdd, curve, temperature, shift):
+    """Fractional change of a band's frequency at mid-window for a temperature shift (per degree)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(header).read_text()
+    if text.count(".temp ") != 1:
+        raise ModelError(f"{header} does not set the temperature exactly once")
+    moved = folder / "header_drift.spice"
+    moved.write_text("\n".join(f".temp {temperature + shift:g}" if line.startswith(".temp ") else line
+                               for line in text.splitlines()) + "\n")
+    base = curve.frequency(vdd / 2)
+    hot = ring_bench.staircase(moved, netlist, folder, curve.band, [vdd / 2], vdd, base * 1.1, base / 1.1)[0][0]
+    return (hot / base - 1) / shift
+
+
+# Pump, DTC and bbpd
+
+def overlap_deck(header, netlist, cells, vdd):
+    """A short locked train: the PFD's up and dn widths with ref and fb aligned, at both window ends."""
+    edges = [pump_bench.CLEAR] + [OVERLAP_START + k * pump_bench.PERIOD for k in range(OVERLAP_CYCLES)]
+    lines = pump_bench.dynamic_head("pfd overlap", header, netlist, cells, vdd)
+    lines += [f"vref ref_s 0 pwl({pump_bench.pwl(edges, vdd)})", f"vfb fb_s 0 pwl({pump_bench.pwl(edges, vdd)})"]
+    for end in pump_bench.ENDS:
+        pump_bench.pumped(end, lines, "ref_s", "fb_s", "low")
+    lines.append(pump_bench.initial(vdd))
+
+    # measure the last edge pair, the earlier ones clear the start-up state
+    start = OVERLAP_START + (OVERLAP_CYCLES - 2) * pump_bench.PERIOD
+    stop = OVERLAP_START + OVERLAP_CYCLES * pump_bench.PERIOD
+    half = vdd / 2
+    measures = []
+    for end in pump_bench.ENDS:
+        measures += [f"meas tran wup_{end} trig v(up_{end}) val={half:.4g} rise=1 td={start:.5e}"
+                     f" targ v(up_{end}) val={half:.4g} fall=1 td={start:.5e}",
+                     f"meas tran wdn_{end} trig v(dn_{end}) val={half:.4g} rise=1 td={start:.5e}"
+                     f" targ v(dn_{end}) val={half:.4g} fall=1 td={start:.5e}"]
+    probes = [f"v({net}_{end})" for end in pump_bench.ENDS for net in ("up", "dn")]
+    step = pump_bench.TRAIN_STEP
+    body, names = pump_bench.tail(measures, f"tran {step:.3e} {stop:.5e} 0 {step:.3e}", probes)
+    return "\n".join(lines + body) + "\n", names
+
+
+def pump_figures(header, netlist, folder, vdd):
+    static = pump_bench.simulate(pump_bench.static_deck, header, netlist, vdd, folder, "pump_static")
+    train = pump_bench.simulate(overlap_deck, header, netlist, vdd, folder, "pfd_overlap")
+    ends = pump_bench.window(vdd)
+    figures = {}
+    for end in pump_bench.ENDS:
+        up, down = static[f"i_{end}_up"], -static[f"i_{end}_dn"]
+        overlap = (train[f"wup_{end}"] + train[f"wdn_{end}"]) / 2
+        mismatch = pump_bench.mismatch_pct(up, down) / 100
+        figures[end] = {"vctrl": ends[end], "icp": (up + down) / 2, "mismatch": mismatch, "overlap": overlap}
+    return figures
+
+
+def pump_at(figures, vctrl):
+    """Icp and the lock offset (fb minus ref, s) at a vctrl, interpolated between the window ends."""
+    lo, hi = figures["lo"], figures["hi"]
+    share = (vctrl - lo["vctrl"]) / (hi["vctrl"] - lo["vctrl"])
+    icp = lo["icp"] + share * (hi["icp"] - lo["icp"])
+    # more up than down during the overlap must be balanced by fb leading ref
+    offset = -(lo["mismatch"] * lo["overlap"] + share * (hi["mismatch"] * hi["overlap"] - lo["mismatch"] * lo["overlap"]))
+    return icp, offset
+
+
+CHECK_CODE = 71
+
+
+def segmented_codes():
+    """Codes whose delays give every code's: the binary codes 0 to 15, both ends of each thermometer
+    step, and one code kept back as a check."""
+    top = dtc_bench.TOP
+    return sorted(set(range(16)) | set(range(16, top + 1, 16)) | set(range(31, top + 1, 16)) | {CHECK_CODE})
+
+
+def segmented_delays(measured):
+    """Delay of every code from its thermometer step and its binary remainder, and the error at the check code.
+
+    delay(16 m + l) = d(16 m) + d(l) - d(0) + (l / 15) e(m), where e(m) is what the sum misses at l = 15.
+    The correction is needed because the binary banks' switch lags depend on the load already switched in.
+    """
+    missing = [code for code in segmented_codes() if code not in measured]
+    if missing:
+        raise ModelError(f"DTC delays missing for codes {missing}")
+
+    def build(code):
+        step, rest = code & ~15, code & 15
+        base = measured[step] + measured[rest] - measured[0]
+        if step == 0:
+            return base
+        missed = measured[step + 15] - (measured[step] + measured[15] - measured[0])
+        return base + rest / 15 * missed
+
+    every = np.array([build(code) for code in range(dtc_bench.TOP + 1)])
+    return every, every[CHECK_CODE] - measured[CHECK_CODE]
+
+
+def dtc_figures(header, netlist, folder):
+    # take the lowest trim whose span reaches the minimum, as the dtc bench does, with a shorter warm-up
+    spans = {}
+    for trim in dtc_bench.TRIMS:
+        schedule = [(trim, code) for code in (0, dtc_bench.TOP, 0, 64, dtc_bench.TOP)]
+        rise, _, _ = dtc_bench.delays(header, netlist, folder, schedule, f"dtc_span{trim}")
+        spans[trim] = rise[4] - rise[2]
+        if spans[trim] >= dtc_bench.SPAN_MIN:
+            break
+    trim = inl.choose_trim(spans, dtc_bench.SPAN_MIN)
+
+    # measure the segment codes in a scrambled order after a short warm-up
+    codes = segmented_codes()
+    order = [codes[(7 * k) % len(codes)] for k in range(len(codes))]
+    warm = [(trim, code) for code in (0, dtc_bench.TOP)]
+    rise, _, _ = dtc_bench.delays(header, netlist, folder, warm + [(trim, code) for code in order], "dtc_segments")
+    measured = dict(zip(order, rise[len(warm):]))
+    every, closure = segmented_delays(measured)
+    return trim, inl.transfer(every), closure
+
+
+def bbpd_points(header, netlist, folder):
+    """Decision point (fb minus ref, s) at a few trim codes: the middle code swept, the others moved by
+    their ref-path delay, as the bbpd bench does for every code."""
+    codes = TRIM_CODES
+    schedule = [(codes[0], 0.0)] + [(code, 0.0) for code in codes]
+    run = bbpd_bench.cycles(header, netlist, folder, schedule, "bbpd_trims")
+    delays = dict(zip(codes, run["ref_delay"][1:]))
+    fb_delay = float(np.mean(run["fb_delay"][1:]))
+    middle = bbpd_bench.MID
+
+    (point,) = bbpd_bench.locate(header, netlist, folder, [middle], [delays[middle] - fb_delay], "mid")
+    return {code: float(point + delays[code] - delays[middle]) for code in codes}
+
+
+def centred_decision(points, lock_offset):
+    """Decision point left after the centring loop puts the nearest trim code on the lock point."""
+    codes = np.array(sorted(points))
+    values = np.array([points[c] for c in codes])
+    every = np.interp(np.arange(codes[0], codes[-1] + 1), codes, values)
+    return float(every[np.argmin(np.abs(every - lock_offset))])
+
+
+# Loop rows
+
+def loop_rows(points, pump, r, c1, c2):
+    rows = []
+    for point in points:
+        icp, offset = pump_at(pump, point.vctrl)
+        loop = Loop(kvco=point.kvco, icp=icp, r=r, c1=c1, c2=c2, n_eff=point.target / F_REF, offset=offset)
+        rows.append((point, loop, loop.bandwidth_hz(), loop.phase_margin_deg()))
+    return rows
+
+
+def extremes(rows):
+    """Rows of least and greatest bandwidth and of least phase margin; a NaN figure raises."""
+    if not rows:
+        raise ModelError("no lock point to judge")
+    _, low = fractional.worst([-row[2] for row in rows])
+    _, high = fractional.worst([row[2] for row in rows])
+    _, least = fractional.worst([-row[3] for row in rows])
+    return rows[low], rows[high], rows[least]
+
+
+def noise_sources(header, netlist, folder, vdd, point, trim):
+    """Ring, pump, filter and DTC noise from device noise and simulated sensitivities."""
+    from pll import noise
+    return {
+        "ring": noise.ring_noise(header, netlist, folder / "ring_noise", point.band, point.vctrl, vdd),
+        "pump": noise.pump_noise(header, netlist, folder / "pump_noise", vdd, point.vctrl),
+        "filter": noise.filter_noise(header, netlist, folder / "filter_noise", vdd),
+        "dtc": noise.dtc_noise(header, netlist, folder / "dtc_noise", vdd, trim, 64),
+    }
+
+
+def lms_density(calibration, skip):
+    """Output-referred density of the timing error that the wandering gain leaves, s^2/Hz at the PFD."""
+    from scipy import signal
+    gains = calibration.gains[skip:]
+    wander = (gains - calibration.ideal) / calibration.ideal
+    freq, density = signal.welch(wander - wander.mean(), fs=F_REF, nperseg=4096)
+    return freq, density
+
+
+def jitter_budget(loop, measured, duty, lsb, calibration):
+    """Output time-deviation density of each source on GRID and the rms of each, from the noise runs."""
+    try:
+        ring = measured["ring"]
+        offsets, level = jitter.extend(ring["offsets_hz"], ring["l_dbc_hz"], GRID[0], GRID[-1])
+        pump = jitter.on_grid(measured["pump"]["freq_hz"], measured["pump"]["i_a2_hz"], GRID)
+        resistor = jitter.on_grid(measured["filter"]["freq_hz"], measured["filter"]["v_v2_hz"], GRID)
+        sigma = float(measured["dtc"]["jitter_s"])
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"noise figures incomplete: {error!r}") from None
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise ModelError(f"DTC jitter {sigma} is not a finite, non-negative time")
+    ring_level = jitter.on_grid(offsets, level, GRID, log_values=False)
+
+    # the gain wander multiplies a residue of mean square 1/3 of a period squared
+    if calibration is None:
+        lms = np.zeros(GRID.size)
+    else:
+        lms_freq, lms_psd = lms_density(calibration, 2 * fractional.COARSE_UPDATES)
+        lms = np.interp(GRID, lms_freq, lms_psd) * (1 / loop.f_out) ** 2 / 3
+
+    densities = jitter.sources(loop, GRID, ring_level, pump, duty, resistor, sigma, lsb, lms)
+    densities["ring_free"] = jitter.phase_to_time(ring_level, loop.f_out)
+    shares = jitter.budget(GRID, {k: v for k, v in densities.items() if k != "ring_free"})
+    return densities, shares
+
+
+def main():
+    header, netlist = spice.signoff_inputs()
+    name, corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build/model" / name))
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = bands.targets(0.8e9, 1.2e9, 9, FINE_TARGETS.get(name, ()))
+    log(f"corner {name}, {len(targets)} targets from {targets[0] / 1e9:.3f} to {targets[-1] / 1e9:.3f} GHz")
+    spent = {}
+
+    # Measure the blocks at this corner
+    before = cpu()
+    r, c1, c2 = filter_values(header, netlist, folder / "filter", vdd)
+    spent["filter"] = cpu() - before
+    log(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    before = cpu()
+    brackets, curves = ring_curves(header, netlist, folder / "ring", vdd, targets)
+    spent["ring"] = cpu() - before
+
+    before = cpu()
+    pump = pump_figures(header, netlist, folder / "pump", vdd)
+    spent["pump"] = cpu() - before
+    for end, figures in pump.items():
+        log(f"pump at {figures['vctrl']:.2f} V: Icp {figures['icp'] * 1e6:.2f} uA, mismatch "
+            f"{figures['mismatch'] * 100:.3f} %, overlap {figures['overlap'] * 1e9:.3f} ns")
+
+    before = cpu()
+    trim, transfer, closure = dtc_figures(header, netlist, folder / "dtc")
+    dtc = fractional.Dtc(lsb=float(transfer.lsb), inl=tuple(transfer.residual_lsb))
+    spent["dtc"] = cpu() - before
+    log(f"dtc: trim {trim}, LSB {transfer.lsb * 1e12:.3f} ps, INL {transfer.inl_lsb:.3f} LSB, code {CHECK_CODE} from its "
+        f"segments off by {closure / transfer.lsb:+.3f} LSB")
+
+    before = cpu()
+    decisions = bbpd_points(header, netlist, folder / "bbpd")
+    spent["bbpd"] = cpu() - before
+    log(f"bbpd decision points: {decisions[0] * 1e12:.1f} ps at code 0 to {decisions[max(decisions)] * 1e12:.1f} ps "
+        f"at code {max(decisions)}")
+
+    # Ring drift with temperature, toward the middle of the range
+    before = cpu()
+    shift = -DRIFT_DEGREES if corner["temp"] > 50 else DRIFT_DEGREES
+    loop_band = bands.search(brackets, (LOOP_WORD[0] + LOOP_WORD[1] / 65536) * F_REF)
+    coefficient = ring_drift(header, netlist, folder / "drift", vdd, curves[loop_band], corner["temp"], shift)
+    spent["ring"] += cpu() - before
+    print(f"ring_tc_pct_per_c = {coefficient * 100:.4f}")
+    log(f"ring moves {coefficient * 100:+.3f} %/C in band {loop_band}, so a {DRIFT * 100:.0f} % drift is "
+        f"{DRIFT / abs(coefficient):.0f} C")
+
+    # Keep the block figures beside the run
+    np.savez(folder / "blocks.npz", filter_rc=[r, c1, c2], dtc_inl_lsb=np.asarray(dtc.inl), dtc_lsb=dtc.lsb,
+             bbpd_codes=list(decisions), bbpd_points=list(decisions.values()),
+             bracket_bands=list(brackets), brackets=list(brackets.values()),
+             **{f"curve_{band}": np.array([curve.vctrl, curve.freq]) for band, curve in curves.items()})
+
+    # Bandwidth and phase margin at every lock point
+    points, misses = bands.lock_points(curves, brackets, targets, DRIFT)
+    for target, reason in misses:
+        log(f"{target / 1e9:.4f} GHz: {reason}")
+    if not points:
+        raise ModelError("band search gives no lock point")
+    rows = loop_rows(points, pump, r, c1, c2)
+    for point, loop, bandwidth, margin in rows:
+        log(f"{point.target / 1e9:.4f} GHz drift {point.drift * 100:+.0f} %: band {point.band}, vctrl "
+            f"{point.vctrl:.3f} V, Kvco {point.kvco / 1e6:.0f} MHz/V, bandwidth {bandwidth / 1e6:.3f} MHz, "
+            f"margin {margin:.1f} deg")
+    low, high, least = extremes(rows)
+    print(f"bw_min_mhz = {low[2] / 1e6:.4f}")
+    print(f"bw_max_mhz = {high[2] / 1e6:.4f}")
+    print(f"pm_min_deg = {least[3]:.3f}")
+    print(f"bw_min_at_ghz = {low[0].target / 1e9:.4f}")
+    print(f"bw_max_at_ghz = {high[0].target / 1e9:.4f}")
+    print(f"pm_min_at_ghz = {least[0].target / 1e9:.4f}")
+    print(f"lock_points = {len(rows)}")
+    print(f"lock_misses = {len(misses)}")
+    print(f"drift_pct = {DRIFT * 100:.1f}")
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"dtc_lsb_ps = {dtc.lsb * 1e12:.4f}")
+    print(f"dtc_span_trim = {trim}")
+    print(f"dtc_inl_lsb = {transfer.inl_lsb:.4f}")
+    print(f"dtc_segment_check_lsb = {closure / transfer.lsb:.4f}")
+
+    # Loop at each word, from the lock point that band search gives
+    def loop_for(n, word):
+        target = (n + word / 65536) * F_REF
+        band = bands.search(brackets, target)
+        if band is None or band not in curves or curves[band].control_for(target) is None:
+            return None
+        vctrl = curves[band].control_for(target)
+        icp, offset = pump_at(pump, vctrl)
+        return Loop(kvco=curves[band].gain(vctrl), icp=icp, r=r, c1=c1, c2=c2, n_eff=target / F_REF, offset=offset)
+
+    # Phase step at the transistor loop's word
+    loop = loop_for(*LOOP_WORD)
+    if loop is None:
+        raise ModelError("no lock point for the transistor loop's word")
+    errors = step.response(loop, START_ERROR, STEP_CYCLES)
+    found = step.features(step.times(loop, STEP_CYCLES), errors)
+    print(f"step_zero_ns = {found['zero_crossing_s'] * 1e9:.2f}")
+    print(f"step_undershoot_ps = {found['undershoot_s'] * 1e12:.2f}")
+    print(f"step_undershoot_ns = {found['undershoot_time_s'] * 1e9:.2f}")
+    print(f"step_settle_ns = {found['settle_s'] * 1e9:.2f}")
+
+    # Cold start from each held level of band search, with the ring's own curve
+    target = loop.f_out
+    curve = curves[bands.search(brackets, target)]
+    settles = []
+    for held in bands.bracket_levels(vdd):
+        cold_errors, controls = step.cold_start(loop, curve, held, COLD_CYCLES)
+        settles.append(step.settle_time(step.times(loop, COLD_CYCLES), cold_errors))
+        log(f"cold start from {held:.3f} V: within 50 ps after {settles[-1] * 1e6:.2f} us, vctrl "
+            f"{controls[-1]:.4f} V against {curve.control_for(target):.4f} V from the curve")
+    print(f"cold_start_settle_us = {max(settles) * 1e6:.3f}")
+
+    # Noise of each block at the lock point with the least bandwidth
+    noise_error = None
+    before = cpu()
+    try:
+        measured = noise_sources(header, netlist, folder, vdd, low[0], trim)
+    except (ImportError, AttributeError) as error:
+        noise_error = f"noise extraction is missing ({error})"
+        measured = None
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        noise_error = f"noise extraction failed ({error})"
+        measured = None
+    spent["noise"] = cpu() - before
+
+    # Random edge noise at the PFD, which also dithers the bbpd
+    duty = pump["lo"]["overlap"] * F_REF
+    dither = 0.0
+    if measured:
+        _, random_shares = jitter_budget(low[1], measured, duty, dtc.lsb, None)
+        dither = math.sqrt(float(measured["dtc"]["jitter_s"]) ** 2 + sum(
+            random_shares[source] ** 2 for source in ("ring", "pump", "filter")))
+    print(f"pfd_noise_ps = {dither * 1e12:.4f}")
+
+    # Sign-LMS calibration over seeds and words, with the centring loop running
+    trim_step = (decisions[max(decisions)] - decisions[min(decisions)]) / (max(decisions) - min(decisions))
+    print(f"bbpd_trim_step_ps = {trim_step * 1e12:.4f}")
+    gain_errors = []
+    calibrations = {}
+    for n, word in CAL_WORDS:
+        cal_loop = loop_for(n, word)
+        if cal_loop is None:
+            raise ModelError(f"no lock point for calibration at N = {n}, F = {word}")
+        decision = centred_decision(decisions, cal_loop.offset)
+        for seed in CAL_SEEDS:
+            result = fractional.calibrate(cal_loop, dtc, word, CAL_CYCLES, seed, decision=decision, jitter=dither,
+                                          trim_step=trim_step)
+            gain_errors.append(abs(result.gain_error) * 100)
+            calibrations[(n, word, seed)] = result
+            log(f"LMS at N {n}, F {word:#06x}, seed {seed}: gain error {result.gain_error * 100:+.3f} %")
+    gain_error, where = fractional.worst(gain_errors)
+    n, word, seed = list(calibrations)[where]
+    log(f"worst gain error {gain_error:.3f} % at N {n}, F {word:#06x}, seed {seed}")
+    print(f"dtc_gain_error_pct = {gain_error:.4f}")
+
+    # Gain word after calibration as the sequencer runs it: a balanced word from reset, a near-integer
+    # word from the gain calibrated at F = 0x8000, scaled by the period ratio, with the LMS kept running
+    balanced = {}
+
+    def calibrated_gain(n, word):
+        spur_loop = loop_for(n, word)
+        if spur_loop is None:
+            raise ModelError(f"no lock point at N = {n}, F = {word}")
+        decision = centred_decision(decisions, spur_loop.offset)
+        if not fractional.near_integer(word):
+            result = fractional.calibrate(spur_loop, dtc, word, CAL_CYCLES, 1, decision=decision, jitter=dither,
+                                          trim_step=trim_step)
+            return spur_loop, result.gains[-1]
+        base = n if n < 12 else n - 1
+        if base not in balanced:
+            balanced[base] = calibrated_gain(base, 0x8000)[1]
+        start = balanced[base] * (base + 0.5) / (n + word / 65536)
+        result = fractional.calibrate(spur_loop, dtc, word, CAL_CYCLES, 1, decision=decision, jitter=dither,
+                                      gain=start, updates_done=fractional.COARSE_UPDATES, trim_step=trim_step)
+        return spur_loop, result.gains[-1]
+
+    # Fractional spurs over the words, each with the gain word that calibration leaves
+    spurs = []
+    for n, word in SPUR_WORDS:
+        spur_loop, gain = calibrated_gain(n, word)
+        error = gain / dtc.ideal_gain(1 / spur_loop.f_out) - 1
+        level, at = fractional.fractional_spur(spur_loop, dtc, word, error)
+        spurs.append(level)
+        log(f"spur at N {n}, F {word:#06x}, gain {error * 100:+.3f} % off the line: {level:.2f} dBc at "
+            f"{at / 1e6:.4f} MHz")
+
+    # Temperature and supply drift after calibration at a near-integer word, LMS running
+    n, word = DRIFT_WORD
+    drift_loop = loop_for(n, word)
+    decision = centred_decision(decisions, drift_loop.offset)
+
+    def drifted(cycle):
+        return 1 + DRIFT_STEP * min(1.0, cycle / DRIFT_CYCLES)
+
+    _, start = calibrated_gain(n, word)
+    result = fractional.calibrate(drift_loop, dtc, word, DRIFT_CYCLES, 1, decision=decision, jitter=dither,
+                                  gain=start, updates_done=fractional.COARSE_UPDATES,
+                                  lsb_scale=drifted, trim_step=trim_step)
+    tail = result.deviation[-fractional.MODULUS:]
+    level, at = spur.worst_spur(spur.time_to_phase(tail, drift_loop.f_out), F_REF)
+    log(f"over a {DRIFT_STEP * 100:.0f} % DTC gain drift in {DRIFT_CYCLES / F_REF * 1e3:.0f} ms at N {n}, F {word}: "
+        f"{level:.2f} dBc at {at / 1e6:.4f} MHz at the end, gain "
+        f"{(result.gains[-1] / result.ideal * (1 + DRIFT_STEP) - 1) * 100:+.3f} % off the drifted DTC's ideal")
+    print(f"drift_spur_dbc = {level:.3f}")
+    spurs.append(level)
+    print(f"frac_spur_dbc = {fractional.worst(spurs)[0]:.3f}")
+
+    # Jitter by source at the lock point with the least bandwidth
+    if measured:
+        jitter_loop = low[1]
+        cal = calibrations[(CAL_WORDS[0][0], CAL_WORDS[0][1], CAL_SEEDS[0])]
+        densities, shares = jitter_budget(jitter_loop, measured, duty, dtc.lsb, cal)
+        for source, value in shares.items():
+            if source != "total":
+                print(f"jitter_{source}_ps = {value * 1e12:.4f}")
+        print(f"jitter_ps = {shares['total'] * 1e12:.4f}")
+        log("jitter and phase noise are estimates from simulated sensitivities and device noise (model)")
+        print(f"jitter_at_ghz = {low[0].target / 1e9:.4f}")
+        np.savez(folder / "phase_noise.npz", freq=GRID, f_out=jitter_loop.f_out, corner=name,
+                 **{f"psd_{k}": v for k, v in densities.items()},
+                 step_times=step.times(loop, STEP_CYCLES), step_errors=errors,
+                 cold_times=step.times(loop, COLD_CYCLES), cold_errors=cold_errors, cold_vctrl=controls)
+    else:
+        np.savez(folder / "phase_noise.npz", step_times=step.times(loop, STEP_CYCLES), step_errors=errors,
+                 corner=name)
+
+    for part, seconds in spent.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_model_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {cpu() + own.ru_utime + own.ru_stime:.0f}")
+    if noise_error:
+        raise ModelError(f"jitter not computed: {noise_error}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ModelError, ValueError, OSError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)

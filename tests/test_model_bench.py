@@ -1,0 +1,136 @@
+"""Model bench helper tests, with stand-in noise figures"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import fractional, jitter
+from model.loop import Loop, ModelError
+from pll.benches import model as bench
+
+LOOP = Loop(kvco=300e6, icp=30e-6, r=12e3, c1=33e-12, c2=2.2e-12, n_eff=10.2)
+PUMP = {"lo": {"vctrl": 0.5, "icp": 28e-6, "mismatch": 0.01, "overlap": 0.4e-9},
+        "hi": {"vctrl": 1.3, "icp": 32e-6, "mismatch": -0.02, "overlap": 0.6e-9}}
+
+
+def stand_in(ring_1mhz=-95.0, pump=1e-24, resistor=1e-16, sigma=0.5e-12):
+    """Noise figures of the shape that the noise extraction returns, made up for the test."""
+    offsets = np.logspace(4, 8, 41)
+    freq = np.logspace(2, 9, 71)
+    return {"ring": {"offsets_hz": offsets, "l_dbc_hz": ring_1mhz - 20 * np.log10(offsets / 1e6), "f_osc_hz": 1.02e9},
+            "pump": {"freq_hz": freq, "i_a2_hz": np.full(freq.size, pump)},
+            "filter": {"freq_hz": freq, "v_v2_hz": np.full(freq.size, resistor)},
+            "dtc": {"jitter_s": sigma}}
+
+
+def calibration():
+    dtc = fractional.Dtc(lsb=11.5e-12, inl=tuple(np.zeros(128)))
+    return dtc, fractional.calibrate(LOOP, dtc, 0x3333, 20000, seed=1, gain=dtc.ideal_gain(1 / LOOP.f_out))
+
+
+def test_pump_figures_between_the_window_ends():
+    print("Icp and the lock offset are interpolated between the window ends, the offset with the sign that cancels")
+    icp, offset = bench.pump_at(PUMP, 0.9)
+    assert icp == pytest.approx(30e-6)
+    assert offset == pytest.approx(-(0.01 * 0.4e-9 - 0.02 * 0.6e-9) / 2)
+    icp, offset = bench.pump_at(PUMP, 0.5)
+    assert offset == pytest.approx(-4e-12)
+
+
+@pytest.mark.parametrize("lock", [-3e-12, 12e-12])
+def test_centring_picks_the_nearest_trim(lock):
+    print(f"the centring loop takes the trim code whose decision point lies nearest {lock * 1e12:.0f} ps")
+    points = {0: -100e-12, 32: 0.0, 63: 100e-12}
+    found = bench.centred_decision(points, lock)
+    assert abs(found - lock) <= 100e-12 / 31 / 2 + 1e-15
+
+
+def test_ring_share_of_a_known_spectrum():
+    print("a 1/f^2 ring at -95 dBc/Hz at 1 MHz: its share lies below the free-running jitter and above its part "
+          "outside three bandwidths")
+    dtc, cal = calibration()
+    _, shares = bench.jitter_budget(LOOP, stand_in(), 0.04, dtc.lsb, cal)
+    level = 10 ** (-95 / 10) * 1e12
+    free = math.sqrt(2 * level * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * LOOP.f_out)
+    outside = math.sqrt(2 * level * (1 / (3 * LOOP.bandwidth_hz()) - 1 / 50e6)) / (2 * math.pi * LOOP.f_out)
+    assert outside < shares["ring"] < free
+    assert shares["total"] >= shares["ring"]
+
+
+def test_dtc_thermal_share():
+    print("a white 1 ps edge jitter passes the loop's noise bandwidth, so its share is sqrt(ENBW / 50 MHz) ps")
+    dtc, cal = calibration()
+    _, shares = bench.jitter_budget(LOOP, stand_in(sigma=1e-12), 0.04, dtc.lsb, cal)
+    grid = bench.GRID
+    enbw = jitter.integrate(grid, np.abs(LOOP.closed_loop(grid)) ** 2)
+    assert shares["dtc_thermal"] == pytest.approx(1e-12 * math.sqrt(enbw / 50e6), rel=1e-6)
+    doubled = bench.jitter_budget(LOOP, stand_in(sigma=2e-12), 0.04, dtc.lsb, cal)[1]
+    assert doubled["dtc_thermal"] == pytest.approx(2 * shares["dtc_thermal"])
+
+
+def test_pump_share_scales_with_duty():
+    print("pump noise counts only while the pump conducts: four times the duty doubles its share")
+    dtc, cal = calibration()
+    one = bench.jitter_budget(LOOP, stand_in(), 0.04, dtc.lsb, cal)[1]["pump"]
+    four = bench.jitter_budget(LOOP, stand_in(), 0.16, dtc.lsb, cal)[1]["pump"]
+    assert four == pytest.approx(2 * one)
+
+
+@pytest.mark.parametrize("broken", ["ring", "pump", "dtc"])
+def test_missing_noise_figure_fails(broken):
+    print(f"noise figures without {broken} must be refused")
+    dtc, cal = calibration()
+    measured = stand_in()
+    del measured[broken]
+    with pytest.raises(ModelError):
+        bench.jitter_budget(LOOP, measured, 0.04, dtc.lsb, cal)
+
+
+def test_garbled_noise_figure_fails():
+    dtc, cal = calibration()
+    measured = stand_in(sigma=float("nan"))
+    with pytest.raises(ModelError):
+        bench.jitter_budget(LOOP, measured, 0.04, dtc.lsb, cal)
+    measured = stand_in()
+    measured["pump"]["i_a2_hz"] = measured["pump"]["i_a2_hz"][:-1]
+    with pytest.raises(ModelError):
+        bench.jitter_budget(LOOP, measured, 0.04, dtc.lsb, cal)
+
+
+def test_segmented_delays_rebuild_every_code():
+    print("a DTC with a 0.5 LSB step at each thermometer unit, a bowed binary part and a binary gain that falls "
+          "with the load switched in is rebuilt code by code")
+    lsb = 11e-12
+
+    def delay(code):
+        step, rest = code >> 4, code & 15
+        return 1e-9 + lsb * (code + 0.5 * step + 0.2 * math.sin(math.pi * rest / 15) - 0.04 * step * rest / 15)
+
+    measured = {code: delay(code) for code in bench.segmented_codes()}
+    every, closure = bench.segmented_delays(measured)
+    assert np.allclose(every, [delay(code) for code in range(128)], atol=1e-16)
+    assert closure == pytest.approx(0.0, abs=1e-16)
+
+
+def test_segmented_delays_need_every_segment():
+    measured = {code: 1e-9 + code * 11e-12 for code in bench.segmented_codes() if code != 48}
+    with pytest.raises(ModelError):
+        bench.segmented_delays(measured)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extremes_in_both_orders(reverse):
+    print("least and greatest bandwidth and least margin are found whichever row comes first")
+    rows = [("a", None, 1.6e6, 62.0), ("b", None, 4.2e6, 51.0), ("c", None, 2.5e6, 58.0)]
+    if reverse:
+        rows = rows[::-1]
+    low, high, least = bench.extremes(rows)
+    assert (low[0], high[0], least[0]) == ("a", "b", "b")
+
+
+def test_extremes_refuse_nan():
+    with pytest.raises(ModelError):
+        bench.extremes([("a", None, float("nan"), 60.0), ("b", None, 2e6, 55.0)])
+    with pytest.raises(ModelError):
+        bench.extremes([])
