@@ -30,26 +30,47 @@ xmlc tail nbias sc vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.
 xmsc sc enc vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ leg c switch, W equal to its leg
 
 * starved inverter
-xib1 in vss vss vdd vdd inb sky130_fd_sc_hd__inv_1 $ keeps the large pull-up off the input pin
+xib1 in vss vss vdd vdd inb sky130_fd_sc_hd__inv_1 $ keeps the large pull-up off the input pin, and clocks the miss flop
 xib2 inb vss vss vdd vdd inp sky130_fd_sc_hd__inv_4 $ drives 32 um of pfet gate
 xmpi x inp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ settles the full bank to within 1 mV of vdd before the next edge at ss_hot; 12 um left 20 mV and bent the top codes 3 LSB
 xmni x in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drop under 0.2 V at 1.06 mA, the s = 0 leg current
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF fixed load, dilutes the switch lag that bows the transfer (INL 0.8 to 0.5 LSB at ff_cold)
 
-* thermometer decode of c6 c5 c4
-xt1 c4 c5 c6 vss vss vdd vdd t1 sky130_fd_sc_hd__or3_1 $ code >= 16
-xt2 c5 c6 vss vss vdd vdd t2 sky130_fd_sc_hd__or2_1 $ code >= 32
-xt3 c5 c4 c6 vss vss vdd vdd t3 sky130_fd_sc_hd__a21o_1 $ code >= 48
-xt4 c6 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_1 $ code >= 64
-xt5 c5 c4 c6 vss vss vdd vdd t5 sky130_fd_sc_hd__o21a_1 $ code >= 80
-xt6 c5 c6 vss vss vdd vdd t6 sky130_fd_sc_hd__and2_1 $ code >= 96
-xt7 c4 c5 c6 vss vss vdd vdd t7 sky130_fd_sc_hd__and3_1 $ code >= 112
+* code register
+* The register loads on the rising edge of out, so the banks change while x rests on the tail floor
+* or has barely left it. The code at its inputs belongs to the edge after the one that loads it.
+xck1 out vss vss vdd vdd out_n sky130_fd_sc_hd__inv_1 $ about 2 fF on out, a few ps on delay0
+xck2 out_n vss vss vdd vdd clk_code sky130_fd_sc_hd__inv_2 $ seven flop clocks, the miss flop input and their route, about 25 fF
+
+* missed-edge clear
+* A code whose delay outlasts the input pulse never lets out rise, so the register would keep it
+* and swallow every later edge. The miss flop samples clk_code as in falls and clears the register
+* when out has not risen. Clearing only switches banks out, which is safe while x recharges.
+xmiss inb clk_code vss vss vdd vdd passed sky130_fd_sc_hd__dfxtp_1 $ clocked one inverter after in falls, out falls several hundred ps later
+xrq0 clk_code c0 passed vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1 $ bank c0
+xrq1 clk_code c1 passed vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1 $ bank c1
+xrq2 clk_code c2 passed vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1 $ bank c2
+xrq3 clk_code c3 passed vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1 $ bank c3
+xrq4 clk_code c4 passed vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1 $ thermometer select
+xrq5 clk_code c5 passed vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1 $ thermometer select
+xrq6 clk_code c6 passed vss vss vdd vdd q6 sky130_fd_sc_hd__dfrtp_1 $ thermometer select
+
+* thermometer decode of the registered c6 c5 c4
+* A decode glitch reaches the banks only while x rests on the tail floor, where a bank switched
+* either way leaves no trace once in falls and x is recharged.
+xt1 q4 q5 q6 vss vss vdd vdd t1 sky130_fd_sc_hd__or3_1 $ code >= 16
+xt2 q5 q6 vss vss vdd vdd t2 sky130_fd_sc_hd__or2_1 $ code >= 32
+xt3 q5 q4 q6 vss vss vdd vdd t3 sky130_fd_sc_hd__a21o_1 $ code >= 48
+xt4 q6 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_1 $ code >= 64
+xt5 q5 q4 q6 vss vss vdd vdd t5 sky130_fd_sc_hd__o21a_1 $ code >= 80
+xt6 q5 q6 vss vss vdd vdd t6 sky130_fd_sc_hd__and2_1 $ code >= 96
+xt7 q4 q5 q6 vss vss vdd vdd t7 sky130_fd_sc_hd__and3_1 $ code >= 112
 
 * switch complements
-xic0 c0 vss vss vdd vdd c0b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
-xic1 c1 vss vss vdd vdd c1b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
-xic2 c2 vss vss vdd vdd c2b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
-xic3 c3 vss vss vdd vdd c3b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
+xic0 q0 vss vss vdd vdd c0b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
+xic1 q1 vss vss vdd vdd c1b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
+xic2 q2 vss vss vdd vdd c2b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
+xic3 q3 vss vss vdd vdd c3b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
 xit1 t1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
 xit2 t2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
 xit3 t3 vss vss vdd vdd t3b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
@@ -62,15 +83,16 @@ xit7 t7 vss vss vdd vdd t7b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
 * The switch sits between x and the caps. A bottom-plate nfet switch lets an idle bottom plate
 * fall below vss and forward-bias its drain on the first edge after turn-off, adding half a unit.
 * The pull-down holds an idle bank at vss, so a bank switched in while in is high only pulls x
-* further down. The code must therefore change while in is high, after out has risen.
-xmnc0 x c0 b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, so every bank has the same lag
+* further down. Switched in once x has climbed back above the restoring threshold after in falls,
+* it can pull x through it and send a false edge out, so the banks must switch before out falls.
+xmnc0 x q0 b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, so every bank has the same lag
 xmpc0 x c0b b0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc0 b0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc0_0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
 cw_b0 b0 vss 0.2f $ wire estimate
 
 * bank c1, 2 units
-xmnc1 x c1 b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc1 x q1 b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, so every bank has the same lag
 xmpc1 x c1b b1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc1 b1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc1_0 b1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -78,7 +100,7 @@ xcc1_1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built
 cw_b1 b1 vss 0.4f $ wire estimate
 
 * bank c2, 4 units
-xmnc2 x c2 b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc2 x q2 b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, so every bank has the same lag
 xmpc2 x c2b b2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc2 b2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc2_0 b2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -88,7 +110,7 @@ xcc2_3 b2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built
 cw_b2 b2 vss 0.8f $ wire estimate
 
 * bank c3, 8 units
-xmnc3 x c3 b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc3 x q3 b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, so every bank has the same lag
 xmpc3 x c3b b3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc3 b3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc3_0 b3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -287,6 +309,16 @@ cw_t4 t4 vss 2f $ wire estimate
 cw_t5 t5 vss 2f $ wire estimate
 cw_t6 t6 vss 2f $ wire estimate
 cw_t7 t7 vss 2f $ wire estimate
+cw_q0 q0 vss 1f $ wire estimate
+cw_q1 q1 vss 1f $ wire estimate
+cw_q2 q2 vss 1f $ wire estimate
+cw_q3 q3 vss 1f $ wire estimate
+cw_q4 q4 vss 2f $ wire estimate
+cw_q5 q5 vss 2f $ wire estimate
+cw_q6 q6 vss 2f $ wire estimate
+cw_out_n out_n vss 0.5f $ wire estimate
+cw_clk_code clk_code vss 8f $ wire estimate
+cw_passed passed vss 6f $ wire estimate
 cw_c0b c0b vss 1f $ wire estimate
 cw_c1b c1b vss 1f $ wire estimate
 cw_c2b c2b vss 1f $ wire estimate

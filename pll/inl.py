@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from pll import measure
+
 
 @dataclass
 class Transfer:
@@ -27,6 +29,11 @@ def edge_delays(starts, ends):
             raise ValueError(f"edge {k} at {start:.4e} s is followed by {found.size} output edges, not one")
         delays.append(found[0] - start)
     return np.array(delays)
+
+
+def wave_delays(time, start, end, level, edge="rising"):
+    """Delay from each crossing of the start wave to the crossing of the end wave that follows it."""
+    return edge_delays(measure.crossings(time, start, level, edge), measure.crossings(time, end, level, edge))
 
 
 def transfer(delays):

@@ -90,6 +90,39 @@ def test_edge_delays_missing_or_extra_edge_fails():
         inl.edge_delays(starts, np.sort(np.concatenate([starts + 1e-9, [12e-9]])))
 
 
+def trapezoid(time, starts, stops, rise=40e-12):
+    wave = np.zeros_like(time)
+    for up, down in zip(starts, stops):
+        wave = np.maximum(wave, np.clip((time - up) / rise + 0.5, 0, 1) * np.clip((down - time) / rise + 0.5, 0, 1))
+    return 1.8 * wave
+
+
+def test_wave_delays_rising_and_falling():
+    print("delays read from waveforms: 0.5 and 1.5 ns on rising edges, 0.3 ns on falling edges")
+    time = np.arange(0.0, 30e-9, 2e-12)
+    starts = np.array([1e-9, 11e-9])
+    v_in = trapezoid(time, starts, starts + 5e-9)
+    v_out = trapezoid(time, starts + [0.5e-9, 1.5e-9], starts + 5.3e-9)
+    np.testing.assert_allclose(inl.wave_delays(time, v_in, v_out, 0.9, "rising"), [0.5e-9, 1.5e-9], atol=0.1e-12)
+    np.testing.assert_allclose(inl.wave_delays(time, v_in, v_out, 0.9, "falling"), [0.3e-9, 0.3e-9], atol=0.1e-12)
+
+
+def test_wave_delays_flat_or_garbled_fails():
+    print("a flat output, a swapped pair or NaN samples must raise")
+    time = np.arange(0.0, 30e-9, 2e-12)
+    starts = np.array([1e-9, 11e-9])
+    v_in = trapezoid(time, starts, starts + 5e-9)
+    v_out = trapezoid(time, starts + 0.5e-9, starts + 5.3e-9)
+    with pytest.raises(ValueError):
+        inl.wave_delays(time, v_in, np.zeros_like(v_in), 0.9)
+    with pytest.raises(ValueError):
+        inl.wave_delays(time, v_out, v_in, 0.9)
+    bad = v_out.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        inl.wave_delays(time, v_in, bad, 0.9)
+
+
 # trim choice
 
 def test_choose_trim_lowest_that_reaches():
@@ -140,3 +173,14 @@ def test_decision_point_garbled_fails():
         inl.decision_point(offsets[:-1], (offsets < 0).astype(int))
     with pytest.raises(ValueError):
         inl.decision_point(offsets, np.full(offsets.size, 0.5))
+
+
+# code timing of the dtc bench
+
+def test_code_moves_one_cycle_ahead():
+    print("the code of cycle k reaches the register inputs after output edge k-2 and before input edge k-1")
+    from pll.benches import dtc
+    for k in range(2, 12):
+        latest_output_edge = dtc.FIRST_EDGE + (k - 2) * dtc.PERIOD + dtc.PERIOD / 2
+        assert latest_output_edge < dtc.code_time(k) < dtc.FIRST_EDGE + (k - 1) * dtc.PERIOD
+        assert dtc.FIRST_EDGE + (k - 1) * dtc.PERIOD < dtc.trim_time(k) < dtc.FIRST_EDGE + k * dtc.PERIOD

@@ -1,7 +1,6 @@
 """DTC bench"""
 
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -12,21 +11,34 @@ from pll import inl, kitcells, measure, spice
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
-CODE_CHANGE = 4.4e-9
+LEAD = 3e-9
+HOLD = 0.3e-9
 SPAN_MIN = 1.4e-9
 TRIMS = (0, 1, 2, 3)
 TOP = 127
 ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
 
 
-def driven(node, levels, vdd):
-    """A PWL source and kit inverter that drive node through each cycle's level."""
-    points = [(0.0, vdd * (1 - levels[0]))]
-    for n in range(1, len(levels)):
-        if levels[n] != levels[n - 1]:
-            # change while in is high, far from both edges
-            at = FIRST_EDGE + (n - 1) * PERIOD + CODE_CHANGE
-            points += [(at, vdd * (1 - levels[n - 1])), (at + 50e-12, vdd * (1 - levels[n]))]
+def code_time(cycle):
+    """When the code inputs take the code of a cycle.
+
+    The DTC register loads on the output edge of the cycle before, so the inputs move during the
+    low time ahead of that cycle's input edge, after the output edge of the cycle before it.
+    """
+    return FIRST_EDGE + (cycle - 1) * PERIOD - LEAD
+
+
+def trim_time(cycle):
+    """When the unregistered span trim takes the trim of a cycle, in the low time just before it."""
+    return FIRST_EDGE + cycle * PERIOD - LEAD
+
+
+def driven(node, changes, vdd):
+    """A PWL source and kit inverter that drive node through (time, level) changes, the first at 0."""
+    points = [(0.0, vdd * (1 - changes[0][1]))]
+    for (_, before), (at, level) in zip(changes, changes[1:]):
+        if level != before:
+            points += [(at, vdd * (1 - before)), (at + 50e-12, vdd * (1 - level))]
     pwl = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
     return (f"v{node}_n {node}_n 0 pwl({pwl})\n"
             f"xdrive_{node} {node}_n 0 0 vdd vdd {node} sky130_fd_sc_hd__inv_1\n")
@@ -45,12 +57,15 @@ def deck(header, netlist, schedule, vdd):
              "xbuffer1 clock_r 0 0 vdd vdd in_n sky130_fd_sc_hd__inv_1",
              "xbuffer2 in_n 0 0 vdd vdd in sky130_fd_sc_hd__inv_2"]
 
-    # codes and trim through kit inverters
+    # codes one cycle ahead and trim through kit inverters
+    # The first cycle runs on whatever the register held at the operating point.
+    codes = [(0.0, schedule[1][1])] + [(code_time(k), schedule[k][1]) for k in range(2, len(schedule))]
+    trims = [(0.0, schedule[0][0])] + [(trim_time(k), schedule[k][0]) for k in range(1, len(schedule))]
     body = ""
     for bit in range(7):
-        body += driven(f"c{bit}", [(code >> bit) & 1 for _, code in schedule], vdd)
+        body += driven(f"c{bit}", [(at, (code >> bit) & 1) for at, code in codes], vdd)
     for bit in range(2):
-        body += driven(f"s{bit}", [(trim >> bit) & 1 for trim, _ in schedule], vdd)
+        body += driven(f"s{bit}", [(at, (trim >> bit) & 1) for at, trim in trims], vdd)
     lines.append(body.rstrip())
 
     # device and its loads (pfd and bbpd flop clocks)
@@ -63,8 +78,7 @@ def deck(header, netlist, schedule, vdd):
     text = "\n".join(lines) + "\n"
 
     # add kit cells that the netlist does not carry
-    both = Path(netlist).read_text() + text
-    missing = sorted(set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", both)) - kitcells.defined(both))
+    missing = kitcells.missing_cells([Path(netlist).read_text(), text])
     if missing:
         text = text.replace(".control", kitcells.extract(missing) + ".control", 1)
     return text
@@ -83,14 +97,19 @@ def delays(header, netlist, folder, schedule, name):
     rises = measure.crossings(times, v_in, vdd / 2, "rising")
     if len(rises) != len(schedule):
         raise spice.SimulationError(f"{name}: {len(rises)} input edges for {len(schedule)} cycles")
-    rise_delays = inl.edge_delays(rises, measure.crossings(times, v_out, vdd / 2, "rising"))
-    fall_delays = inl.edge_delays(measure.crossings(times, v_in, vdd / 2, "falling"),
-                                  measure.crossings(times, v_out, vdd / 2, "falling"))
-    # a code that changes before out has risen corrupts that cycle
-    changes = FIRST_EDGE + np.arange(len(schedule)) * PERIOD + CODE_CHANGE
-    late = np.nonzero(rises + rise_delays > changes)[0]
+    rise_delays = inl.wave_delays(times, v_in, v_out, vdd / 2, "rising")
+    fall_delays = inl.wave_delays(times, v_in, v_out, vdd / 2, "falling")
+
+    # out must rise while in is high, so the register loads before the banks are recharged
+    late = np.nonzero(rise_delays > PERIOD / 2)[0]
     if late.size:
-        raise spice.SimulationError(f"{name}: out rose after the code changed in cycle {late[0]}")
+        raise spice.SimulationError(f"{name}: out rose after in fell in cycle {late[0]}")
+
+    # the code inputs must move clear of the register's clock edge
+    changes = np.array([code_time(k) for k in range(2, len(schedule))])
+    early = np.nonzero(rises[:-2] + rise_delays[:-2] + HOLD > changes)[0]
+    if early.size:
+        raise spice.SimulationError(f"{name}: the code moved within the register hold after cycle {early[0]}")
 
     window = times >= rises[0]
     power = -np.trapezoid(i_dut[window], times[window]) / (times[-1] - rises[0]) * vdd
@@ -152,6 +171,8 @@ def main():
     print(f"delay0_ns = {result.delay0 * 1e9:.4f}")
     print(f"fall_ns = {fall.max() * 1e9:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     np.savetxt(folder / "dtc_delays.txt", np.column_stack([np.arange(TOP + 1), by_code, result.residual_lsb]),
                header="code delay_s inl_lsb")
 

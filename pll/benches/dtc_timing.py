@@ -1,0 +1,337 @@
+"""DTC code timing bench"""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pll import kitcells, measure, spice
+from pll.benches import dtc as dtc_bench
+
+RATES = (("1g2", 1.2e9, 12), ("0g8", 0.8e9, 8))
+RESIDUE_TOP = 1 - 2 ** -16
+START = 1e-9
+LOGIC_DELAY = 1e-9
+STEP_TOLERANCE = 50e-12
+# Four cycles at code 0 let the DTC bias settle from the operating point before the held reference
+PATTERN = ("low", "low", "low", "low", "top", "top", "low", "low")
+HELD = {"low": 3, "top": 5}
+WARM = 3
+PULSE_PERIODS = 4
+STEP_MAX = 20e-12
+
+# Span trim and LSB that the dtc bench gives at each corner
+TRIM = {"tt": 0, "ss_hot": 0, "ff_cold": 1}
+LSB = {"tt": 11.4e-12, "ss_hot": 12.5e-12, "ff_cold": 11.5e-12}
+
+# Band 0 at 2 vdd / 3, from the ring bench at each corner
+FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9}
+FAST_MODULUS = 12
+SWEEP_BELOW = 3
+SWEEP_ABOVE = 3
+SWEEP_AFTER = 2
+FAST_WARM = 2
+
+
+class TimingError(ValueError):
+    pass
+
+
+def output_edges(time, wave, level, edge):
+    """Crossings of a clean output, none when it never crosses that way (every edge swallowed)."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim == 1 and wave.size == np.size(time) and wave.size > 1 and np.all(np.isfinite(wave)):
+        before, after = wave[:-1], wave[1:]
+        hit = (before < level) & (after >= level) if edge == "rising" else (before > level) & (after <= level)
+        if not np.any(hit):
+            return np.array([])
+    return measure.crossings(time, wave, level, edge)
+
+
+def cycles(time, v_in, v_out, level, first):
+    """Input rise, input fall, output rise and output fall of every input pulse from the first rise at or after first.
+
+    A pulse with no output rise before the next input rise gets NaN. Two output rises in one pulse
+    are a false edge and raise.
+    """
+    rises = measure.crossings(time, v_in, level, "rising")
+    falls = measure.crossings(time, v_in, level, "falling")
+    outs = output_edges(time, v_out, level, "rising")
+    downs = output_edges(time, v_out, level, "falling")
+    rises = rises[rises >= first]
+    if rises.size == 0:
+        raise TimingError(f"no input rise after {first * 1e9:.3f} ns")
+
+    table = []
+    for k, rise in enumerate(rises):
+        stop = rises[k + 1] if k + 1 < rises.size else time[-1]
+        fall = falls[(falls > rise) & (falls < stop)]
+        if fall.size != 1:
+            raise TimingError(f"input pulse {k} at {rise * 1e9:.3f} ns has {fall.size} falling edges")
+        found = outs[(outs > rise) & (outs < stop)]
+        if found.size > 1:
+            raise TimingError(f"input pulse {k} at {rise * 1e9:.3f} ns has {found.size} output rises")
+        if found.size == 0:
+            table.append((rise, fall[0], np.nan, np.nan))
+            continue
+        drop = downs[(downs > found[0]) & (downs < stop)]
+        table.append((rise, fall[0], found[0], drop[0] if drop.size else np.nan))
+    return np.array(table)
+
+
+def step_errors(delays, codes, held, lsb):
+    """Error in LSB of each delay against the delay of its code held in the same run.
+
+    held maps a code to the index of the cycle whose delay stands for that code held still.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size != len(codes):
+        raise TimingError(f"{delays.size} delays for {len(codes)} codes")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise TimingError(f"LSB {lsb!r} is not a positive number")
+    reference = {}
+    for code, index in held.items():
+        if not 0 <= index < len(codes):
+            raise TimingError(f"held cycle {index} lies outside the {len(codes)} cycles")
+        if codes[index] != code:
+            raise TimingError(f"cycle {index} holds code {codes[index]}, not {code}")
+        reference[code] = delays[index]
+    missing = set(codes) - set(reference)
+    if missing:
+        raise TimingError(f"no held reference for codes {sorted(missing)}")
+    if not np.all(np.isfinite(delays)):
+        raise TimingError(f"output edge missing in cycle {int(np.nonzero(~np.isfinite(delays))[0][0])}")
+    return np.array([(delay - reference[code]) / lsb for delay, code in zip(delays, codes)])
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise TimingError("no finite values to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def largest_passing(codes, table):
+    """Largest code of an ascending sweep whose output rises before the input falls, -1 when code 0 misses.
+
+    Only the cycles up to the first miss count, because after a miss the register is cleared.
+    """
+    codes = list(codes)
+    if len(codes) != len(table):
+        raise TimingError(f"{len(table)} pulses for {len(codes)} codes")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise TimingError("sweep codes must rise")
+    passed = [bool(np.isfinite(row[2]) and row[2] < row[1]) for row in table]
+    if all(passed):
+        raise TimingError(f"every code up to {codes[-1]} passed; the sweep must reach a miss")
+    miss = passed.index(False)
+    if miss == 0 and codes[0] != 0:
+        raise TimingError(f"the lowest code {codes[0]} already missed; the sweep must start lower")
+    return (codes[miss - 1] if miss else -1), miss
+
+
+def top_code(t_vco, lsb):
+    """Largest code in use: the ideal gain T_vco / LSB times the largest residue, capped at 127."""
+    return min(dtc_bench.TOP, math.ceil(t_vco / lsb * RESIDUE_TOP))
+
+
+def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
+    period = 1 / f_in
+    lines = ["* dtc timing bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+             "vdd vdd 0 {vdd}",
+             f"vclock clock 0 pulse(0 {{vdd}} {START} 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
+             "rclock clock clock_r 100",
+             "xclock1 clock_r 0 0 vdd vdd clock_n sky130_fd_sc_hd__inv_2",
+             "xclock2 clock_n 0 0 vdd vdd osc sky130_fd_sc_hd__inv_4",
+             "xbuf vdd 0 osc fin ring_buffer",
+             "xclk fin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
+             "cclk clk 0 10f",
+             "xdiv vdd 0 fin p0 p1 p2 div_out divider"]
+    body = ""
+    for bit in range(3):
+        body += dtc_bench.driven(f"p{bit}", [(0.0, ((modulus - 8) >> bit) & 1)], vdd)
+
+    # DTC with its bias, code drivers and the loads of fb
+    lines += ["vdut vdd_dut 0 {vdd}",
+              "xbias vdd 0 ibias_cp ibias_buf ibias bias",
+              "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xload_buf ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xdut vdd_dut 0 ibias div_out c0 c1 c2 c3 c4 c5 c6 s0 s1 fb dtc",
+              "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1",
+              "xbbpd fb vdd 0 0 vdd vdd bbpd_q sky130_fd_sc_hd__dfxtp_1",
+              "xfb fb 0 0 vdd vdd fb_out sky130_fd_sc_hd__buf_2",
+              "croute fb 0 10f"]
+    for bit in range(2):
+        body += dtc_bench.driven(f"s{bit}", [(0.0, (trim >> bit) & 1)], vdd)
+    for bit in range(7):
+        body += dtc_bench.driven(f"c{bit}", [(at, (code >> bit) & 1) for at, code in changes], vdd)
+    lines.append(body.rstrip())
+
+    # 50 steps an input cycle, no coarser than the delays need
+    step = min(STEP_MAX, period / 50)
+    lines += [".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} v(div_out) v(fb) v(xdut.t1b)",
+              "echo bench_done = 1", ".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+    missing = kitcells.missing_cells([Path(netlist).read_text(), text])
+    if missing:
+        text = text.replace(".control", kitcells.extract(missing) + ".control", 1)
+    return text
+
+
+def simulate(header, netlist, folder, name, stop, *settings):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = f"{name}.txt"
+    text = spice.run(deck(header, netlist, *settings, stop, data), folder, name)
+    if spice.values(text).get("bench_done") != 1:
+        raise spice.SimulationError(f"{name} did not finish")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+    print(f"{name}: {stop * 1e9:.0f} ns in {cpu:.0f} s of ngspice CPU", file=sys.stderr)
+    return spice.read_columns(Path(folder) / data)
+
+
+def first_pulse(header, netlist, folder, name, vdd, f_in, modulus, trim):
+    """Rise time and width of the first divider pulse of the nominal width, with code 0.
+
+    The deck is the timed run's own up to its first code change, because the operating point, and
+    with it the divider's phase, depends on the whole deck.
+    """
+    fb_period = modulus / f_in
+    nominal = PULSE_PERIODS / f_in
+    for length in (1.2, 2.2):
+        time, (div_out, _, _) = simulate(header, netlist, folder, name, START + length * fb_period + nominal, vdd,
+                                         f_in, modulus, trim, [(0.0, 0)])
+        rises = measure.crossings(time, div_out, vdd / 2, "rising")
+        falls = measure.crossings(time, div_out, vdd / 2, "falling")
+        for rise in rises:
+            fall = falls[falls > rise]
+            if fall.size and abs(fall[0] - rise - nominal) < 0.15 * nominal:
+                return rise, fall[0] - rise
+    raise TimingError(f"{name}: no divider pulse of about {nominal * 1e9:.2f} ns")
+
+
+def schedule(anchor, fb_period, width, codes):
+    """Code changes that present the code of cycle s once divider pulse s-2 has ended.
+
+    The change comes later than fb-clocked logic makes it, so the register's setup before edge s-1
+    has less slack than in the loop. Cycle 0 starts at anchor; the cycles before it keep codes[0].
+    """
+    changes = [(0.0, codes[0])]
+    for cycle in range(2, len(codes)):
+        if codes[cycle] != changes[-1][1]:
+            changes.append((anchor + (cycle - 2) * fb_period + width + LOGIC_DELAY, codes[cycle]))
+    return changes
+
+
+def timed_run(header, netlist, folder, name, vdd, f_in, modulus, trim, codes):
+    """Pulse table of a run that applies one code to each divider pulse from the anchor on."""
+    fb_period = modulus / f_in
+    anchor, width = first_pulse(header, netlist, folder, f"{name}_start", vdd, f_in, modulus, trim)
+    stop = anchor + (len(codes) - 1) * fb_period + (width + fb_period) / 2
+    time, (div_out, fb, t1b) = simulate(header, netlist, folder, name, stop, vdd, f_in, modulus, trim,
+                                        schedule(anchor, fb_period, width, codes))
+    rises = measure.crossings(time, div_out, vdd / 2, "rising")
+    rises = rises[rises >= anchor - fb_period / 4][:len(codes)]
+    expected = anchor + fb_period * np.arange(len(codes))
+    if rises.size < len(codes) or np.max(np.abs(rises - expected)) > STEP_TOLERANCE:
+        raise TimingError(f"{name}: divider pulses at {np.round(rises * 1e9, 3)} ns, not where the start-up run "
+                          f"puts them ({np.round(expected * 1e9, 3)} ns)")
+    table = cycles(time, div_out, fb, vdd / 2, anchor - fb_period / 4)
+    return table[:len(codes)], time, t1b, width
+
+
+def step_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
+    """Delay errors and margins of code steps between 0 and the top code at one rate."""
+    top = top_code(1 / f_in, lsb)
+    if top < 16:
+        raise TimingError(f"top code {top} switches no thermometer bank")
+    codes = [top if level == "top" else 0 for level in PATTERN]
+    fb_period = modulus / f_in
+    table, time, t1b, width = timed_run(header, netlist, folder, f"timing_{label}", vdd, f_in, modulus, trim, codes)
+    print(f"{label}: code 0 to {top}, divider pulse {width * 1e9:.3f} ns every {fb_period * 1e9:.2f} ns",
+          file=sys.stderr)
+
+    # errors against the held codes, in the LSB that they give
+    delays = table[:, 2] - table[:, 0]
+    held = {0: HELD["low"] - WARM, top: HELD["top"] - WARM}
+    measured_lsb = (delays[HELD["top"]] - delays[HELD["low"]]) / top
+    errors = step_errors(delays[WARM:], codes[WARM:], held, measured_lsb)
+    margins = table[:, 1] - table[:, 2]
+
+    # time the bank lines on every cycle whose edge loads a new code
+    # The banks must have switched before x climbs back through the restoring threshold, which out
+    # marks by falling about 1 ns after in falls.
+    switches = []
+    for cycle in range(WARM, len(codes) - 1):
+        if codes[cycle + 1] != codes[cycle]:
+            moved = measure.crossings(time, t1b, vdd / 2, "rising" if codes[cycle + 1] < 16 else "falling")
+            moved = moved[(moved > table[cycle, 2]) & (moved < table[cycle, 0] + fb_period)]
+            if moved.size != 1 or not np.isfinite(table[cycle, 3]):
+                raise TimingError(f"{label}: bank line t1 moved {moved.size} times after edge {cycle}")
+            switches.append(table[cycle, 3] - moved[0])
+
+    for cycle in range(WARM, len(codes)):
+        print(f"{label}: cycle {cycle} code {codes[cycle]:3d} delay {delays[cycle] * 1e9:.4f} ns "
+              f"error {errors[cycle - WARM]:+.3f} LSB margin {margins[cycle] * 1e9:.3f} ns", file=sys.stderr)
+    return {"top": top, "error": worst(errors), "margin": float(np.min(margins[WARM:])),
+            "switch": float(np.min(switches)), "lsb": measured_lsb, "delay0": float(delays[HELD["low"]])}
+
+
+def fast_band(header, netlist, folder, corner, trim, delay0, lsb, vdd):
+    """Largest code that passes a 4-period pulse at the fastest trial band, and whether a miss clears."""
+    f_in = FAST_BAND[corner]
+    width = PULSE_PERIODS / f_in
+    guess = int(round((width - delay0) / lsb))
+    low = min(dtc_bench.TOP - SWEEP_ABOVE - SWEEP_BELOW, max(0, guess - SWEEP_BELOW))
+    high = low + SWEEP_BELOW + SWEEP_ABOVE
+    sweep = list(range(low, high + 1))
+    codes = [0] * FAST_WARM + sweep + [high] * SWEEP_AFTER
+    print(f"fast band {f_in / 1e9:.2f} GHz: codes {low} to {high}", file=sys.stderr)
+    table, _, _, _ = timed_run(header, netlist, folder, "timing_fast", vdd, f_in, FAST_MODULUS, trim, codes)
+    largest, miss = largest_passing(sweep, table[FAST_WARM:FAST_WARM + len(sweep)])
+
+    # a miss must clear the register, so edges come back within two pulses
+    after = table[FAST_WARM + miss + 1:FAST_WARM + miss + 3, 2]
+    recovered = int(after.size == 2 and bool(np.all(np.isfinite(after))))
+    return f_in, largest, recovered
+
+
+def main():
+    header, netlist = spice.signoff_inputs()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_timing"))
+    corner, conditions = spice.corner()
+    vdd = conditions["vdd"]
+    if corner not in FAST_BAND:
+        raise TimingError(f"no trim, LSB or fastest band frequency for corner {corner}")
+    print(f"dtc timing bench at {corner}", file=sys.stderr)
+
+    # step the code at each rate
+    steps = {}
+    for label, f_in, modulus in RATES:
+        steps[label] = step_run(header, netlist, folder, label, f_in, modulus, TRIM[corner], LSB[corner], vdd)
+        print(f"top_code_{label} = {steps[label]['top']}")
+        print(f"delay_error_lsb_{label} = {abs(steps[label]['error']):.4f}")
+        print(f"margin_ns_{label} = {steps[label]['margin'] * 1e9:.4f}")
+        print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
+
+    # sweep codes at the fastest trial band, from the gain of the fastest rate's pulses
+    first = steps[RATES[0][0]]
+    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, TRIM[corner], first["delay0"],
+                                           first["lsb"], vdd)
+    print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
+    print(f"largest_code_fast_band = {largest}")
+    print(f"fast_band_recovered = {recovered}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, TimingError, OSError, ValueError) as error:
+        print(f"dtc timing bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,217 @@
+"""DTC code timing measurement tests"""
+
+import numpy as np
+import pytest
+
+from pll.benches import dtc_timing
+from pll.benches.dtc_timing import TimingError
+
+VDD = 1.8
+PERIOD = 10e-9
+WIDTH = 3.33e-9
+LSB = 12e-12
+
+
+def trapezoid(time, starts, stops, rise=40e-12):
+    """0 to VDD pulses with linear edges centred on the given times."""
+    wave = np.zeros_like(time)
+    for up, down in zip(starts, stops):
+        wave = np.maximum(wave, np.clip((time - up) / rise + 0.5, 0, 1) * np.clip((down - time) / rise + 0.5, 0, 1))
+    return VDD * wave
+
+
+def pair(delays, count=None, width=WIDTH, out_width=2e-9, step=2e-12):
+    """A divider pulse train and the DTC output that rises the given delays after each pulse."""
+    count = len(delays) if count is None else count
+    starts = 1e-9 + PERIOD * np.arange(count)
+    time = np.arange(0.0, starts[-1] + PERIOD, step)
+    v_in = trapezoid(time, starts, starts + width)
+    live = [(s + d, s + d + out_width) for s, d in zip(starts, delays) if np.isfinite(d)]
+    v_out = trapezoid(time, [a for a, _ in live], [b for _, b in live])
+    return time, v_in, v_out, starts
+
+
+# pulse table
+
+def test_cycles_known_delay_and_margin():
+    print("pulse table: known delays 2.0 to 2.9 ns, margin is the width less the delay")
+    delays = np.array([2.0e-9, 2.5e-9, 2.9e-9])
+    time, v_in, v_out, starts = pair(delays)
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    np.testing.assert_allclose(table[:, 0], starts, atol=0.1e-12)
+    np.testing.assert_allclose(table[:, 1], starts + WIDTH, atol=0.1e-12)
+    np.testing.assert_allclose(table[:, 2] - table[:, 0], delays, atol=0.1e-12)
+    np.testing.assert_allclose(table[:, 1] - table[:, 2], WIDTH - delays, atol=0.1e-12)
+    np.testing.assert_allclose(table[:, 3] - table[:, 2], 2e-9, atol=0.1e-12)
+
+
+def test_cycles_swallowed_edge_is_nan():
+    print("a pulse whose output never rises reads NaN, the others keep their delays")
+    time, v_in, v_out, _ = pair([2.0e-9, np.nan, 2.2e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert np.isnan(table[1, 2])
+    assert table[2, 2] - table[2, 0] == pytest.approx(2.2e-9, abs=0.1e-12)
+
+
+def test_cycles_late_output_has_negative_margin():
+    print("an output that rises after the input falls gives a negative margin, not a swap")
+    time, v_in, v_out, _ = pair([2.0e-9, 3.6e-9], out_width=1e-9)
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert table[1, 1] - table[1, 2] == pytest.approx(WIDTH - 3.6e-9, abs=0.1e-12)
+
+
+def test_cycles_false_edge_fails():
+    print("two output rises in one pulse must raise")
+    time, v_in, v_out, starts = pair([2.0e-9, 2.0e-9], out_width=0.5e-9)
+    v_out = np.maximum(v_out, trapezoid(time, [starts[0] + 3e-9], [starts[0] + 3.5e-9]))
+    with pytest.raises(TimingError):
+        dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+
+
+def test_cycles_missing_or_garbled_fails():
+    print("a flat input, a short record or NaN samples must raise")
+    time, v_in, v_out, _ = pair([2.0e-9, 2.0e-9])
+    with pytest.raises(ValueError):
+        dtc_timing.cycles(time, np.zeros_like(v_in), v_out, VDD / 2, 0.0)
+    with pytest.raises(ValueError):
+        dtc_timing.cycles(time[:1], v_in[:1], v_out[:1], VDD / 2, 0.0)
+    bad = v_out.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        dtc_timing.cycles(time, v_in, bad, VDD / 2, 0.0)
+    with pytest.raises(TimingError):
+        dtc_timing.cycles(time, v_in, v_out, VDD / 2, time[-1])
+
+
+# step errors
+
+def test_step_errors_known_answer():
+    print("a step 1.5 LSB late and one 0.5 LSB early against the held delays")
+    codes = [0, 0, 70, 70, 0]
+    delays = np.array([2.0e-9, 2.0e-9, 2.84e-9 + 1.5 * LSB, 2.84e-9, 2.0e-9 - 0.5 * LSB])
+    errors = dtc_timing.step_errors(delays, codes, {0: 1, 70: 3}, LSB)
+    np.testing.assert_allclose(errors, [0, 0, 1.5, 0, -0.5], atol=1e-9)
+
+
+def test_step_errors_lsb_scales():
+    print("twice the LSB halves the error, so a factor of two is caught")
+    codes = [0, 70, 70]
+    delays = np.array([2.0e-9, 2.84e-9 + 24e-12, 2.84e-9])
+    assert dtc_timing.step_errors(delays, codes, {0: 0, 70: 2}, 24e-12)[1] == pytest.approx(1.0)
+    assert dtc_timing.step_errors(delays, codes, {0: 0, 70: 2}, 12e-12)[1] == pytest.approx(2.0)
+
+
+def test_step_errors_garbled_fails():
+    print("a missing edge, a wrong reference, an unheld code or a bad LSB must raise")
+    codes = [0, 70, 70]
+    good = np.array([2.0e-9, 2.9e-9, 2.84e-9])
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(np.array([2.0e-9, np.nan, 2.84e-9]), codes, {0: 0, 70: 2}, LSB)
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(good, codes, {0: 0, 70: 0}, LSB)
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(good, codes, {0: 0}, LSB)
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(good[:2], codes, {0: 0, 70: 2}, LSB)
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(good, codes, {0: 0, 70: 2}, 0.0)
+    with pytest.raises(TimingError):
+        dtc_timing.step_errors(good, codes, {0: -3, 70: 2}, LSB)
+
+
+# worst of several
+
+def test_worst_in_both_orders():
+    print("the largest magnitude wins whatever its sign or place")
+    assert dtc_timing.worst([0.1, -0.4, 0.3]) == pytest.approx(-0.4)
+    assert dtc_timing.worst([0.3, -0.4, 0.1][::-1]) == pytest.approx(-0.4)
+    assert dtc_timing.worst([0.2, 0.45]) == pytest.approx(0.45)
+    assert dtc_timing.worst([0.45, 0.2]) == pytest.approx(0.45)
+
+
+def test_worst_garbled_fails():
+    with pytest.raises(TimingError):
+        dtc_timing.worst([])
+    with pytest.raises(TimingError):
+        dtc_timing.worst([0.1, np.nan])
+
+
+def test_least_margin_over_steps():
+    print("the least margin is taken over every pulse, in both orders")
+    for delays in ([2.0e-9, 3.0e-9, 2.5e-9], [2.5e-9, 3.0e-9, 2.0e-9]):
+        time, v_in, v_out, _ = pair(delays)
+        table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+        assert np.min(table[:, 1] - table[:, 2]) == pytest.approx(WIDTH - 3.0e-9, abs=0.1e-12)
+
+
+# largest passing code
+
+def test_largest_passing_code():
+    print("delays of 2 ns + code x 12 ps in a 3.33 ns pulse: code 110 is the last to pass")
+    sweep = list(range(104, 118))
+    delays = [2.0e-9 + code * LSB for code in sweep]
+    delays = [d if d < WIDTH else np.nan for d in delays]
+    time, v_in, v_out, _ = pair(delays)
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    largest, miss = dtc_timing.largest_passing(sweep, table)
+    assert largest == 110 and miss == 7
+
+
+def test_largest_passing_stops_at_first_miss():
+    print("a pass after the first miss, with the register cleared, is left out")
+    time, v_in, v_out, _ = pair([2.0e-9, 3.0e-9, np.nan, 2.0e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert dtc_timing.largest_passing([50, 60, 70, 80], table) == (60, 2)
+
+
+def test_largest_passing_late_edge_is_a_miss():
+    print("an output that rises after the input falls counts as a miss")
+    time, v_in, v_out, _ = pair([2.0e-9, 3.5e-9, np.nan], out_width=1e-9)
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert dtc_timing.largest_passing([50, 60, 70], table) == (50, 1)
+
+
+def test_largest_passing_undecided_fails():
+    print("a sweep with no miss, a first miss, or codes out of order is undecided and must raise")
+    time, v_in, v_out, _ = pair([2.0e-9, 2.1e-9, 2.2e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    with pytest.raises(TimingError):
+        dtc_timing.largest_passing([50, 60, 70], table)
+    with pytest.raises(TimingError):
+        dtc_timing.largest_passing([70, 60, 50], table)
+    with pytest.raises(TimingError):
+        dtc_timing.largest_passing([50, 60], table)
+    time, v_in, v_out, _ = pair([np.nan, 2.1e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    with pytest.raises(TimingError):
+        dtc_timing.largest_passing([50, 60], table)
+
+
+def test_no_code_passes():
+    print("an output that never rises reads NaN everywhere, and code 0 missing gives -1")
+    time, v_in, _, _ = pair([2.0e-9, 2.0e-9, 2.0e-9])
+    table = dtc_timing.cycles(time, v_in, np.zeros_like(v_in), VDD / 2, 0.0)
+    assert np.all(np.isnan(table[:, 2]))
+    assert dtc_timing.largest_passing([0, 1, 2], table) == (-1, 0)
+    print("an output high from the operating point that falls once and never rises reads the same")
+    stuck = np.where(time < 0.5e-9, VDD, 0.0)
+    table = dtc_timing.cycles(time, v_in, stuck, VDD / 2, 0.0)
+    assert np.all(np.isnan(table[:, 2]))
+
+
+# top code and code schedule
+
+def test_top_code():
+    print("T_vco / LSB at 1.2 and 0.8 GHz with an 11.4 ps LSB, capped at 127")
+    assert dtc_timing.top_code(1 / 1.2e9, 11.4e-12) == 74
+    assert dtc_timing.top_code(1 / 0.8e9, 11.4e-12) == 110
+    assert dtc_timing.top_code(1 / 0.8e9, 8e-12) == 127
+
+
+def test_schedule_one_cycle_ahead():
+    print("the code of cycle s moves 1 ns after divider pulse s-2 ends")
+    changes = dtc_timing.schedule(5e-9, PERIOD, WIDTH, [0, 0, 0, 70, 70, 0])
+    assert changes[0] == (0.0, 0)
+    assert changes[1][1] == 70 and changes[1][0] == pytest.approx(5e-9 + PERIOD + WIDTH + 1e-9)
+    assert changes[2][1] == 0 and changes[2][0] == pytest.approx(5e-9 + 3 * PERIOD + WIDTH + 1e-9)
+    assert len(changes) == 3
