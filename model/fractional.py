@@ -22,7 +22,10 @@ HIGH_PASS = 1 - 2.0 ** -3
 HIGH_PASS_DEAD = 0.25
 NEAR_INTEGER = 1800
 CENTRING_WINDOW = 256
-CENTRING_DEAD = 16
+CENTRING_QUICK = 64
+CENTRING_QUICK_BAND = 24
+CENTRING_FRACTION = 16
+DITHER_SEED = 0x5A
 
 
 def near_integer(word):
@@ -136,8 +139,10 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
     """Sign-LMS on the sampled loop, one reference cycle a step.
 
     decision is the bbpd's decision point as fb minus ref (s), jitter the rms edge noise (s) that both
-    the PFD and the bbpd see. With a trim step (s) the centring loop moves the decision point one step
-    after each window whose share of late signs is off one half. lsb_scale, when given, maps the cycle
+    the PFD and the bbpd see. With a trim step (s) the centring loop moves the trim as the logic does:
+    a whole code after a quarter window whose signs lean hard one way, else by an eighth of the
+    window's lean in sixteenths of a code, with the fraction dithered by a pseudo-random sequence. lsb_scale,
+    when given, maps the cycle
     number to a factor on the DTC LSB, for drifts after calibration.
     """
     if cycles <= 0:
@@ -154,6 +159,9 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
     errors = np.empty(cycles)
     tau = stepper.tau
     late_count = 0
+    counted = 0
+    fine = 0
+    dither = DITHER_SEED
     for n in range(cycles):
         r = accumulator / MODULUS
         lsb = dtc.lsb * (lsb_scale(n) if lsb_scale else 1.0)
@@ -164,17 +172,26 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
         carried = wanted - code
         error = lsb * (code + inl[code]) - r * t_vco
 
+        # trim in sixteenths of a code, the fraction dithered by the logic's 7-bit sequence
+        whole, fraction = divmod(fine, CENTRING_FRACTION)
+        carry = (dither & 0xF) < fraction
+        dither = ((dither << 1) | (((dither >> 6) ^ (dither >> 5)) & 1)) & 0x7F
+
         # PFD error and bbpd sign (1 when fb is late)
         phase = tau + error + noise.gauss(0.0, jitter)
-        late = phase > decision
+        late = phase > decision + trim_step * (whole + carry)
         late_count += late
+        counted += 1
 
         # centring: more late signs than early ones moves the decision point later
-        if trim_step and n % CENTRING_WINDOW == CENTRING_WINDOW - 1:
-            excess = late_count - CENTRING_WINDOW // 2
-            if abs(excess) > CENTRING_DEAD:
-                decision += trim_step if excess > 0 else -trim_step
-            late_count = 0
+        if trim_step:
+            excess = late_count - counted / 2
+            if counted == CENTRING_QUICK and abs(excess) > CENTRING_QUICK_BAND:
+                fine += CENTRING_FRACTION if excess > 0 else -CENTRING_FRACTION
+                late_count = counted = 0
+            elif counted == CENTRING_WINDOW:
+                fine += int(excess / 8)
+                late_count = counted = 0
 
         # regressor: residue less its running mean, or high-passed near integer words
         if filtered:

@@ -57,8 +57,7 @@ module lms (
     logic [9:0]  trim_fine;
     logic signed [11:0] lean;
     logic signed [11:0] trim_next;
-    logic [3:0]  dither;
-    logic [4:0]  dither_sum;
+    logic [6:0]  dither;
 
     logic        near_integer;
     logic        update;
@@ -210,7 +209,7 @@ module lms (
                 centre_count <= '0;
                 ones         <= '0;
             end else if (centre_count == 9'(CENTRE_SAMPLES - 1)) begin
-                // step by an eighth of the count's lean, in sixteenths of a code
+                // step by an eighth of the count's lean, in sixteenths of a code, rounded toward zero
                 if (trim_next < 0)
                     trim_fine <= '0;
                 else if (trim_next > 12'(TRIM_TOP))
@@ -230,18 +229,19 @@ module lms (
     end
 
     assign lean = 12'(ones + 9'(sign_late)) - 12'(CENTRE_SAMPLES / 2);
-    assign trim_next = 12'(signed'({2'b0, trim_fine})) + (lean >>> 3);
+    assign trim_next = 12'(signed'({2'b0, trim_fine})) + ((lean < 0) ? -((-lean) >>> 3) : (lean >>> 3));
 
-    // dither the trim fraction
-    assign dither_sum = {1'b0, dither} + {1'b0, trim_fine[3:0]};
-
+    // Dither the trim fraction against a pseudo-random sequence. A first-order dither would repeat
+    // with a short period, and at a word such as F = 0x8000 that period lines up with the residues
+    // and biases the gain.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            dither <= '0;
+            dither <= 7'h5A;
             trim   <= 6'd32;
         end else begin
-            dither <= dither_sum[3:0];
-            trim   <= (dither_sum[4] && trim_fine[9:4] != 6'd63) ? trim_fine[9:4] + 6'd1 : trim_fine[9:4];
+            dither <= {dither[5:0], dither[6] ^ dither[5]};
+            trim   <= (dither[3:0] < trim_fine[3:0] && trim_fine[9:4] != 6'd63) ? trim_fine[9:4] + 6'd1
+                                                                              : trim_fine[9:4];
         end
     end
 

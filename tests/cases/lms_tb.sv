@@ -31,6 +31,7 @@ module lms_tb;
     // synthetic DTC and loop
     real    ideal_gain = 80.0;
     real    offset_ps = 0.0;
+    real    trim_sum;
     real    noise_ps = 6.0;
     real    loop_pole = 0.83;
     real    tracked = 0.0;
@@ -206,17 +207,26 @@ module lms_tb;
         run_edges(100);
         verify(cal_fail, "failure window not resumed after f = 0");
 
-        // centre the bbpd on offsets of either sign
+        // Centre the bbpd on offsets of either sign. The gain is made ideal first, because a large
+        // gain-error pattern moves the point where the signs balance away from the offset itself.
         run = 1'b0;
         f = 16'h3333;
         noise_ps = 10.0;
+        ideal_gain = gain_now();
         for (int side = 0; side < 2; side++) begin
             offset_ps = side ? -45.0 : 45.0;
             centre = 1'b1;
-            run_edges(256 * 40);
-            $display("bbpd offset %.0f ps: trim %0d", offset_ps, trim);
-            verify(trim >= 6'(32 + (side ? -15 : 11)) && trim <= 6'(32 + (side ? -11 : 15)),
-                   $sformatf("trim %0d for an offset of %.0f ps", trim, offset_ps));
+            run_edges(256 * 39);
+
+            // the trim fraction is dithered, so judge the mean code over a window
+            trim_sum = 0;
+            repeat (256) begin
+                edge_pair();
+                trim_sum += trim;
+            end
+            $display("bbpd offset %.0f ps: mean trim %.2f", offset_ps, trim_sum / 256.0);
+            verify(trim_sum / 256.0 >= 32.0 + (side ? -15.0 : 11.0) && trim_sum / 256.0 <= 32.0 + (side ? -11.0 : 15.0),
+                   $sformatf("mean trim %.2f for an offset of %.0f ps", trim_sum / 256.0, offset_ps));
         end
         centre = 1'b0;
         offset_ps = 80.0;
