@@ -15,7 +15,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 # code-0 delay is known at ss_hot only and is scaled to the other corners by the span.
 FIGURES = {
     "tt": {
-        "icp": (29.1e-6, "pump bench at tt inside the model bench: 29.28 and 28.85 uA at the window ends"),
+        "icp": (38.8e-6, "three-unit pump's 29.28 and 28.85 uA at the window ends (model bench at tt) scaled by 4/3 for four units"),
         "dtc_span0": (1.451e-9, "dtc bench at tt in CI, span at trim 0"),
         "dtc_inl_lsb": (0.26, "dtc bench at tt in CI, INL before calibration"),
         "dtc_delay0": (1.86e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),
@@ -23,7 +23,7 @@ FIGURES = {
         "trim_step": (7.06e-12, "bbpd bench at tt, mean trim step"),
     },
     "ss_hot": {
-        "icp": (31.6e-6, "tt pump current scaled by the bias bench's 10.49 against 9.94 uA"),
+        "icp": (40.75e-6, "model bench at ss_hot with four pump units: 41.12 and 40.38 uA at the window ends"),
         "dtc_span0": (1.587e-9, "dtc bench at ss_hot in CI, span at trim 0"),
         "dtc_inl_lsb": (0.15, "dtc bench at ss_hot in CI, INL before calibration"),
         "dtc_delay0": (2.03e-9, "DTC output rise after its input at code 0, first closed loop at ss_hot"),
@@ -31,7 +31,7 @@ FIGURES = {
         "trim_step": (8.81e-12, "bbpd bench at ss_hot, mean trim step"),
     },
     "ff_cold": {
-        "icp": (29.0e-6, "tt pump current scaled by the bias bench's 9.92 against 9.94 uA"),
+        "icp": (38.7e-6, "tt figure scaled by the bias bench's 9.92 against 9.94 uA"),
         "dtc_span0": (1.256e-9, "dtc bench at ff_cold in CI, 1.457 ns at trim 1 taken back to trim 0"),
         "dtc_inl_lsb": (0.47, "dtc bench at ff_cold in CI, INL before calibration"),
         "dtc_delay0": (1.61e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),

@@ -47,7 +47,7 @@ def driven(node, changes, vdd):
 def deck(header, netlist, schedule, vdd):
     """One transient that applies (trim, code) to each reference cycle in turn."""
     stop = FIRST_EDGE + len(schedule) * PERIOD - 1e-9
-    lines = ["* dtc bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+    lines = ["* dtc bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu",
              "vdd vdd 0 {vdd}", "vdut vdd_dut 0 {vdd}",
              "xbias vdd 0 ibias_cp ibias_buf ibias bias",
              "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
