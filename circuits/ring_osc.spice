@@ -13,8 +13,14 @@ cw_vbp vbp vss 3f $ wire estimate
 * Starving mirrors, one to five
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ diode, gm/ID 3 to 4 at 23 uA/um (L 0.35 tables); lvt leaves xmv in saturation at vdd-0.5
 xmbq vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copies the bias into the nfet diode
-xmbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.3 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ diode, gm/ID 4 to 5.5 at 54 uA/um (L 0.3 tables)
+xmbn1 vbn vbn vbn1 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, four in series at the starver length and 0.8 of its width, so the mirror stays 1:5 with 16 times the gate area against flicker that reaches every stage at once
+xmbn2 vbn1 vbn vbn2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, second of four
+xmbn3 vbn2 vbn vbn3 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, third of four
+xmbn4 vbn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, fourth of four
 cw_vbn vbn vss 3f $ wire estimate
+cw_vbn1 vbn1 vss 1f $ wire estimate
+cw_vbn2 vbn2 vss 1f $ wire estimate
+cw_vbn3 vbn3 vss 1f $ wire estimate
 
 * Stages
 xs1 vdd vss vbn vbp osc n1 b0 b1 b2 b3 ring_stage
@@ -31,7 +37,7 @@ cw_osc osc vss 2f $ wire estimate
 xmps sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ starver, five times xmbp; the lvt minimum L, since at L 0.5 the bias took 5 ns to follow a step
 xmp out in sp vdd sky130_fd_pr__pfet_01v8 w=12.3 l=0.15 ad=3.567 as=3.567 pd=25.18 ps=25.18 $ Lmin, 2.2 times the nfet for equal edges (kit FO4 at 1.5 times: tplh 87 against tphl 43 ps)
 xmn out in sn vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ Lmin, band 0 at 1.85 GHz needs 90 ps a stage against the kit FO4 of 65 ps
-xmns sn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ starver, five times xmbn, twice Lmin for flicker
+xmns sn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ starver, five times the diode, twice Lmin for flicker
 cw_sp sp vss 1f $ wire estimate
 cw_sn sn vss 1f $ wire estimate
 
