@@ -233,13 +233,15 @@ module sequencer #(
                         end
                     end
 
-                    // Calibrate a near-integer word first at the balanced word beside it.
+                    // Calibrate a near-integer word first at a balanced word beside it. F = 0x9E37
+                    // (0.618) spreads the residues over every code, so the gain fits the DTC's line,
+                    // where F = 0x8000 would fit only the chord to its middle code.
                     BIAS: begin
                         timer <= timer + 16'd1;
                         if (timer == 16'(BIAS_WAIT - 1)) begin
                             if (program_near && !calibrated) begin
                                 work_n <= (program_n == 4'd12) ? 4'd11 : program_n;
-                                work_f <= 16'h8000;
+                                work_f <= 16'h9E37;
                             end else begin
                                 work_n <= program_n;
                                 work_f <= program_f;

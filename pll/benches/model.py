@@ -36,6 +36,7 @@ STEP_CYCLES = 200
 COLD_CYCLES = 3000
 CAL_WORDS = [(10, 0x3333), (8, 0x8000), (11, 0x8000), (11, 0x5555), (9, 0x2345), (11, 0x9ABC)]
 CAL_SEEDS = (1, 2, 3, 4, 5)
+SUBSTITUTE = 0x9E37
 CAL_CYCLES = 20000
 SPUR_WORDS = ([(10, f) for f in (16, 600, 65536 - 600, 0x0800, 0x1999, 0x3333, 0x4000, 0x5555, 0x7FF0, 0x8010,
                                  0xAAAA, 0xC000, 0xE666, 0xF800)]
@@ -507,7 +508,7 @@ def main():
     print(f"dtc_gain_error_pct = {gain_error:.4f}")
 
     # Gain word after calibration as the sequencer runs it: a balanced word from reset, a near-integer
-    # word from the gain calibrated at F = 0x8000, scaled by the period ratio, with the LMS kept running
+    # word from the gain calibrated at F = SUBSTITUTE, scaled by the period ratio, with the LMS kept running
     balanced = {}
 
     def calibrated_gain(n, word):
@@ -521,8 +522,8 @@ def main():
             return spur_loop, result.gains[-1]
         base = n if n < 12 else n - 1
         if base not in balanced:
-            balanced[base] = calibrated_gain(base, 0x8000)[1]
-        start = balanced[base] * (base + 0.5) / (n + word / 65536)
+            balanced[base] = calibrated_gain(base, SUBSTITUTE)[1]
+        start = balanced[base] * (base + SUBSTITUTE / 65536) / (n + word / 65536)
         result = fractional.calibrate(spur_loop, dtc, word, CAL_CYCLES, 1, decision=decision, jitter=dither,
                                       gain=start, updates_done=fractional.COARSE_UPDATES, trim_step=trim_step)
         return spur_loop, result.gains[-1]

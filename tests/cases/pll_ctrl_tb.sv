@@ -270,7 +270,7 @@ module pll_ctrl_tb;
         start_cycle = cycle;
         while (dut.state != 4'd6 && cycle - start_cycle < 30000) @(posedge ref_clk);
         read(4'd10, value);
-        verify(value == 16'h8000 && dut.fb_n == 4'd8, $sformatf("calibrating at ACTIVE_F %h", value));
+        verify(value == 16'h9E37 && dut.fb_n == 4'd8, $sformatf("calibrating at ACTIVE_F %h", value));
         check_lock("near-integer 8.0 from reset", 0.8e9, 40000, 2.0);
 
         // fall back from the cap by raising the span trim
