@@ -273,8 +273,9 @@ async def test_loss_of_lock(dut):
     if case.check(await bench.wait_locked(RELOCK_LIMIT) is not None, "locked from the preset"):
         await bench.cycles(1000)
 
-        # drift the ring 15 % slow, beyond what its band can follow
-        bench.loop.frequency_scale = 0.85
+        # Drift the ring 40 % slow, beyond what its band can follow. A band of the present ring
+        # tunes about 25 % across the window, so the loop rides out a drift of 15 %.
+        bench.loop.frequency_scale = 0.6
         bench.excuse(8 * WINDOW)
         begin = bench.cycle
         while int(dut.locked.value) and bench.cycle - begin < 8 * WINDOW:
