@@ -1,0 +1,609 @@
+Crossing corners
+================
+
+The sign-off corners pair slow devices with the hot end and low supply (ss_hot), and fast devices with
+the cold end and high supply (ff_cold). The specification's ranges (1.8 V ±5 %, −40 to 125 °C) also
+allow the opposite pairings, and a block can fail there although it passes at both sign-off corners.
+Slow devices are slower still at the cold end, fast devices run with their lowest threshold at the
+hot end and low supply, and a bias current set by a kit resistor moves against the transistors when
+the resistor corner does. Each block's shortest testbench is therefore run once at
+the four crossings below, outside CI. Every figure on this page comes from the schematic (transistors
+with junction areas and estimated wire loads), not from the model or an extracted layout.
+
+.. list-table:: Crossing corners (``benches/crossings.toml``)
+   :header-rows: 1
+   :widths: 16 12 12 12 16 32
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Case
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - −40 °C
+     - typical
+     - Slow devices at the cold end and low supply
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 125 °C
+     - typical
+     - Fast devices at the hot end and low supply
+   * - ff_rc_high
+     - ff
+     - 1.89 V
+     - −40 °C
+     - high
+     - High R and C against fast devices
+   * - ss_rc_low
+     - ss
+     - 1.71 V
+     - 125 °C
+     - low
+     - Low R and C against slow devices
+
+You run all of them with ``make crossings``, or one bench at one corner with
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings.BENCH.CORNER
+
+which leaves the run's decks, logs and waveforms in ``build/signoff/crossings.BENCH.CORNER/spec/``.
+The limits are the specification's and apply at every corner. The rows marked as the project's own
+are the design targets that the blocks' own benches hold at tt, ss_hot and ff_cold. The CPU time is
+that of the whole ``signoff sim`` command, one ngspice thread, with another run beside it on the
+machine.
+
+Results
+-------
+
+.. list-table:: Outcome of each block's bench at the crossings
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Block
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+   * - ring
+     - met
+     - met
+     - met
+     - met
+   * - divider
+     - met
+     - met
+     - met
+     - met
+   * - bbpd
+     - bench fails
+     - met
+     - met
+     - met
+   * - pfd
+     - met
+     - met
+     - met
+     - met
+   * - bias
+     - met
+     - met
+     - met
+     - met
+   * - pump
+     - bench fails, hold 5 mV off
+     - spur met, 127 ps offset
+     - met
+     - met
+   * - dtc
+     - INL 1.11 LSB, misses
+     - met
+     - bench fails, delay over 5 ns
+     - met
+
+Every bench was run once at every crossing, with nominal devices. The fixed-seed mismatch samples of
+the DTC's INL row were not run here. A bench that fails prints no figures, so its table says
+failed and the text under it gives the error from its log. Each miss is described under its block and stays open
+until the block is mended and the case is kept as a row of its own.
+
+Ring oscillator
+---------------
+
+The ring bench steps every band across the control window (0.5 V to vdd − 0.5 V), with the ring
+loaded by its buffer and the divider input.
+
+.. list-table:: Ring bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Slowest band at 0.5 V (``f_lowest_ghz``)
+     - 0.344 GHz
+     - 0.543 GHz
+     - 0.451 GHz
+     - 0.518 GHz
+     - at most 0.8 GHz
+   * - Fastest band at vdd − 0.5 V (``f_highest_ghz``)
+     - 1.358 GHz
+     - 1.924 GHz
+     - 2.107 GHz
+     - 1.615 GHz
+     - at least 1.2 GHz
+   * - Least overlap of adjacent bands (``overlap_min_pct``)
+     - 60.0 %
+     - 29.5 %
+     - 54.4 %
+     - 37.6 %
+     - at least 10 %
+   * - Least overlap inside the steep segment (``overlap_segment_min_pct``)
+     - 52.9 %
+     - 13.6 %
+     - 37.5 %
+     - 24.7 %
+     - at least 10 % (project)
+   * - CPU time
+     - 230 s
+     - 220 s
+     - 273 s
+     - 207 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml ring --corner ss_cold --out build/signoff/crossings.ring.ss_cold
+   signoff sim benches/crossings.toml ring --corner ff_hot --out build/signoff/crossings.ring.ff_hot
+   signoff sim benches/crossings.toml ring --corner ff_rc_high --out build/signoff/crossings.ring.ff_rc_high
+   signoff sim benches/crossings.toml ring --corner ss_rc_low --out build/signoff/crossings.ring.ss_rc_low
+
+Every row is met. The fastest band has the least margin at ss_cold (1.358 GHz, 13 % above the
+highest rate), close to the 1.309 GHz of the sign-off corner ss_hot. The overlap inside the steep
+segment is smallest at ff_hot (13.6 %), 3.6 points above its target.
+
+Divider
+-------
+
+The divider bench counts moduli 8 to 15 with a 1.35 GHz input, changing the modulus where the logic
+changes it.
+
+.. list-table:: Divider bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Moduli 8 to 15 counted right (``moduli_counted``)
+     - 8
+     - 8
+     - 8
+     - 8
+     - at least 8
+   * - Narrowest output pulse (``out_width_min_ns``)
+     - 2.80 ns
+     - 2.98 ns
+     - 2.98 ns
+     - 2.96 ns
+     -
+   * - CPU time
+     - 89 s
+     - 107 s
+     - 94 s
+     - 83 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml divider --corner ss_cold --out build/signoff/crossings.divider.ss_cold
+   signoff sim benches/crossings.toml divider --corner ff_hot --out build/signoff/crossings.divider.ff_hot
+   signoff sim benches/crossings.toml divider --corner ff_rc_high --out build/signoff/crossings.divider.ff_rc_high
+   signoff sim benches/crossings.toml divider --corner ss_rc_low --out build/signoff/crossings.divider.ss_rc_low
+
+Every modulus is counted right at every crossing.
+
+Bang-bang phase detector
+------------------------
+
+The bbpd bench measures the ref-path delay at all 64 trim codes, locates the flop's decision point at
+the middle code with a coarse and then a fine sweep of the fb edge, and checks the end codes with a
+fine sweep.
+
+.. list-table:: BBPD bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Lowest decision point (``trim_min_ps``)
+     - failed
+     - −202.8 ps
+     - −243.3 ps
+     - −208.6 ps
+     - at most −150 ps (project)
+   * - Highest decision point (``trim_max_ps``)
+     - failed
+     - +229.0 ps
+     - +337.5 ps
+     - +154.4 ps
+     - at least +150 ps (project)
+   * - Every step rises (``monotonic``)
+     - failed
+     - 1
+     - 1
+     - 1
+     - 1 (project)
+   * - Largest step (``trim_step_max_ps``)
+     - failed
+     - 7.6 ps
+     - 12.5 ps
+     - 7.3 ps
+     -
+   * - Decision point at code 32 (``offset_mid_ps``)
+     - failed
+     - +17.5 ps
+     - +64.6 ps
+     - −19.4 ps
+     -
+   * - CPU time
+     - 238 s
+     - 218 s
+     - 277 s
+     - 221 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml bbpd --corner ss_cold --out build/signoff/crossings.bbpd.ss_cold
+   signoff sim benches/crossings.toml bbpd --corner ff_hot --out build/signoff/crossings.bbpd.ff_hot
+   signoff sim benches/crossings.toml bbpd --corner ff_rc_high --out build/signoff/crossings.bbpd.ff_rc_high
+   signoff sim benches/crossings.toml bbpd --corner ss_rc_low --out build/signoff/crossings.bbpd.ss_rc_low
+
+The bench fails at ss_cold, so no trim figure exists there. Its last step, the fine sweep of the end
+codes, ends with "output does not turn once from high to low (0 turns, first sign 1)". The sign stayed
+high through the whole fine run, in all three windows, with the delayed ref leading the delayed fb at
+the flop's pins by 40 to 62 ps. The coarse sweep before it had placed the decision point of code 32
+near +31 ps (fb late), which is a lead of about 52 ps at the pins, so the two sweeps disagree by more
+than the coarse step. The coarse sweep approaches the decision point from a low sign, while every fine
+window began with the sign already high. A decision that follows the flop's previous output
+(hysteresis in a flop that resolves slowly at ss_cold) would explain this, but the logs do not show it.
+The trim scan before both sweeps completed. Its ref-path delay runs from 416 ps at code 0 through
+745 ps at code 32 to 1006 ps at code 63, against a fb-path delay of 766 ps, so the trim still moves the
+ref edge by about ±300 ps about the middle code.
+Until the bench passes at ss_cold, the bbpd's trim range is open at that crossing.
+
+At ss_rc_low the highest decision point (+154.4 ps) clears the +150 ps target by 4.4 ps only.
+
+Phase-frequency detector
+------------------------
+
+The pfd bench drives ten reference cycles with fb offsets of 0, ±1 ns, ±5 ps and ±2 ps, and loads the
+outputs as the pump switches do. A dead zone would show as a wrong order of the up and dn edges at the
+small offsets, a gain (width difference over twice the offset) falling below 1 there, or pulses that do
+not reach the rail.
+
+.. list-table:: PFD bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Gain at ±5 ps (``gain_5ps``)
+     - 1.038
+     - 1.036
+     - 1.040
+     - 1.029
+     - no dead zone (project)
+   * - Gain at ±2 ps (``gain_2ps``)
+     - 1.037
+     - 1.035
+     - 1.040
+     - 1.028
+     - no dead zone (project)
+   * - Wrong edge order at ±5 and ±2 ps (``small_order_errors``)
+     - 0
+     - 0
+     - 0
+     - 0
+     - no dead zone (project)
+   * - Lowest pulse height at ±5 and ±2 ps (``small_pulse_height_min_pct``)
+     - 100 %
+     - 100 %
+     - 100 %
+     - 100 %
+     - no dead zone (project)
+   * - Up and dn overlap, largest (``overlap_ps``)
+     - 598 ps
+     - 413 ps
+     - 330 ps
+     - 614 ps
+     -
+   * - Reset delay (``reset_delay_ps``)
+     - 363 ps
+     - 257 ps
+     - 198 ps
+     - 360 ps
+     -
+   * - CPU time
+     - 29 s
+     - 36 s
+     - 28 s
+     - 25 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml pfd --corner ss_cold --out build/signoff/crossings.pfd.ss_cold
+   signoff sim benches/crossings.toml pfd --corner ff_hot --out build/signoff/crossings.pfd.ff_hot
+   signoff sim benches/crossings.toml pfd --corner ff_rc_high --out build/signoff/crossings.pfd.ff_rc_high
+   signoff sim benches/crossings.toml pfd --corner ss_rc_low --out build/signoff/crossings.pfd.ss_rc_low
+
+The PFD has no dead zone at any crossing. Its overlap is longest at ss_rc_low (614 ps), which sets the
+offset that the pump's up and dn mismatch gives there.
+
+Bias
+----
+
+The bias bench ramps the supply from 0 V over 1 µs and over 100 µs and loads each output with the pfet
+diode of the block that takes it. A start-up figure of 1 means every output settles within 10 % of its
+final current within 2 µs of the ramp's end.
+
+.. list-table:: Bias bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Start-up from a 1 µs ramp (``startup_1us``)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1 (project)
+   * - Start-up from a 100 µs ramp (``startup_100us``)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1 (project)
+   * - Pump reference current (``ibias_cp_ua``)
+     - 8.25 µA
+     - 11.33 µA
+     - 6.86 µA
+     - 15.48 µA
+     -
+   * - DTC reference current (``ibias_dtc_ua``)
+     - 8.08 µA
+     - 11.11 µA
+     - 6.77 µA
+     - 14.96 µA
+     -
+   * - CPU time
+     - 2 s
+     - 3 s
+     - 3 s
+     - 3 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml bias --corner ss_cold --out build/signoff/crossings.bias.ss_cold
+   signoff sim benches/crossings.toml bias --corner ff_hot --out build/signoff/crossings.bias.ff_hot
+   signoff sim benches/crossings.toml bias --corner ff_rc_high --out build/signoff/crossings.bias.ff_rc_high
+   signoff sim benches/crossings.toml bias --corner ss_rc_low --out build/signoff/crossings.bias.ss_rc_low
+
+The bias starts from both ramps at every crossing. Its current follows the kit resistor, so the
+crossings that set R against the transistors spread it from 6.86 µA (ff_rc_high) to 15.48 µA
+(ss_rc_low), more than twice the 9.9 to 10.5 µA seen at the sign-off corners. The DTC and the pump
+take this spread, and their own benches below show what it does to them.
+
+Charge pump
+-----------
+
+The pump bench measures the up and dn currents with the output held at each end of the control window
+(0.5 V and vdd − 0.5 V), the net charge per cycle of a locked pulse train with ref and fb aligned, the
+hold levels for band search, and the reference spur with the PFD, pump, filter and a running ring
+locked near 1.2 GHz at each window end. The pulsed offset is the phase offset at which the loop
+cancels the net charge of real switching. The spur run moves fb by that offset, as the loop would.
+
+.. list-table:: Pump bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Reference spur, worse window end (``ref_spur_dbc``)
+     - failed
+     - −60.8 dBc
+     - −94.9 dBc
+     - −87.2 dBc
+     - at most −35 dBc
+   * - Up current at 0.5 V (``up_ua_lo``)
+     - 32.1 µA
+     - 45.3 µA
+     - 27.0 µA
+     - 60.6 µA
+     -
+   * - Largest up and dn mismatch (``mismatch_pct``)
+     - 0.05 %
+     - 2.78 %
+     - 0.04 %
+     - 0.20 %
+     -
+   * - Up and dn overlap (``overlap_ns``)
+     - 0.593 ns
+     - 0.411 ns
+     - 0.327 ns
+     - 0.611 ns
+     -
+   * - Offset from static mismatch (``static_offset_ps``)
+     - 0.3 ps
+     - 11.4 ps
+     - 0.1 ps
+     - 1.2 ps
+     -
+   * - Offset with real switching (``pulsed_offset_ps``)
+     - 23.7 ps
+     - 126.7 ps
+     - 3.9 ps
+     - 17.4 ps
+     -
+   * - Largest hold level error (``hold_error_mv``)
+     - 4.95 mV
+     - 1.42 mV
+     - 1.19 mV
+     - 1.59 mV
+     -
+   * - Hold settling within 5 mV (``hold_settle_ns``)
+     - failed
+     - 167.7 ns
+     - 165.8 ns
+     - 247.9 ns
+     -
+   * - CPU time
+     - 520 s
+     - 462 s
+     - 530 s
+     - 455 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml pump --corner ss_cold --out build/signoff/crossings.pump.ss_cold
+   signoff sim benches/crossings.toml pump --corner ff_hot --out build/signoff/crossings.pump.ff_hot
+   signoff sim benches/crossings.toml pump --corner ff_rc_high --out build/signoff/crossings.pump.ff_rc_high
+   signoff sim benches/crossings.toml pump --corner ss_rc_low --out build/signoff/crossings.pump.ss_rc_low
+
+The pump misses at two crossings. The figures at ss_cold in the table are those it printed before it
+stopped.
+
+At ss_cold the bench stops with "the wave ends 5.06 mV from its level, outside the band". With hold
+asserted from the low end of the window, vctrl comes to rest 4.95 mV below the higher tap (2vdd/3),
+at the edge of the 5 mV band that the bench allows, and is still outside it when the 500 ns hold run
+ends. The other three hold levels lie within 1.5 mV of their taps. The bench stops before it reports
+the spur, so no spur figure exists there.
+
+At ff_hot the reference spur meets its limit, but the pump's matching fails. Its up current exceeds
+its dn current by 2.78 % at 0.5 V (45.27 against 44.03 µA) and by 1.99 % at 1.21 V, against 0.2 % or
+less at every other crossing, although the bias gives its two pump outputs equal currents there.
+With real switching the net charge per cycle equals fb leading ref by 127 ps at 0.5 V and by 91 ps
+at 1.21 V. A loop locked at ff_hot would settle that far from ref, well over the 50 ps that the
+specification's lock rows allow, and the bbpd would have to be trimmed as far to centre on it (its
+trim reaches −203 ps there). The spur stays low only because the spur run moves fb by the same
+offset. The pulsed offset at ss_cold (23.7 ps) and ss_rc_low (17.4 ps) also exceeds the 15 ps that
+the locked phase error budget gives the pump.
+
+The pump current follows the bias, from 27 µA at ff_rc_high to 61 µA at ss_rc_low. At ss_rc_low the
+filter resistor is at its low corner as well, which offsets part of the higher current in the loop
+gain. Bandwidth and phase margin at the crossings are the model's to show and are not given here.
+
+Digital-to-time converter
+-------------------------
+
+The dtc bench picks the lowest span trim whose span from code 0 to code 127 reaches 1.4 ns, then
+sweeps all 128 codes once, in a scrambled order, on 100 MHz input edges. The DTC output must rise
+while its input is still high, because the code register loads on that edge.
+
+.. list-table:: DTC bench at the crossings
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ff_rc_high
+     - ss_rc_low
+     - Limit
+   * - Span, code 0 to 127 (``span_ns``)
+     - 1.668 ns
+     - 1.456 ns
+     - failed
+     - 1.508 ns
+     - at least 1.4 ns
+   * - INL before calibration (``inl_lsb``)
+     - 1.11 LSB
+     - 0.36 LSB
+     - failed
+     - 0.21 LSB
+     - at most 1 LSB
+   * - Span trim chosen (``s_trim``)
+     - 0
+     - 2
+     - failed
+     - 3
+     -
+   * - LSB (``lsb_ps``)
+     - 13.17 ps
+     - 11.45 ps
+     - failed
+     - 11.89 ps
+     -
+   * - DNL (``dnl_lsb``)
+     - 0.52 LSB
+     - 0.18 LSB
+     - failed
+     - 0.32 LSB
+     -
+   * - Power (``power_mw``)
+     - 0.94 mW
+     - 0.89 mW
+     - failed
+     - 0.99 mW
+     -
+   * - CPU time
+     - 653 s
+     - 661 s
+     - 28 s
+     - 629 s
+     -
+
+.. code-block:: console
+
+   signoff sim benches/crossings.toml dtc --corner ss_cold --out build/signoff/crossings.dtc.ss_cold
+   signoff sim benches/crossings.toml dtc --corner ff_hot --out build/signoff/crossings.dtc.ff_hot
+   signoff sim benches/crossings.toml dtc --corner ff_rc_high --out build/signoff/crossings.dtc.ff_rc_high
+   signoff sim benches/crossings.toml dtc --corner ss_rc_low --out build/signoff/crossings.dtc.ss_rc_low
+
+The DTC misses at two crossings. At ss_rc_low it meets both rows, but only with the widest trim
+(1.508 ns), so no trim is left in reserve there.
+
+At ss_cold the INL is 1.11 LSB, over the specification's 1 LSB. The shortest trim already spans
+1.668 ns there, and the error is a bow: +1.11 LSB at code 0, −0.48 LSB near code 64 and +0.88 LSB at
+code 127. The largest DNL steps (up to 0.52 LSB) fall where a thermometer MSB unit switches in the
+upper half of the range (codes 79 to 80, 95 to 96, 111 to 112), so each added unit delays the edge a
+little more than the one before it.
+
+At ff_rc_high the bench stops in its first trim scan with "dtc_scan0: out rose after in fell in
+cycle 1". At the shortest trim the delay is 2.62 ns at code 0 and 5.02 ns at code 127, so the edge
+at code 127 comes after the 5 ns high half of the input and the register misses its load. The bias
+gives the DTC only 6.77 µA there, because the high resistor corner lowers the beta multiplier's
+current while the high capacitor corner raises the load, and the delay grows with both. The span at
+the shortest trim is about 2.5 ns, so no trim setting brings it back near 1.4 to 1.8 ns. In the loop
+the divider's output is high for four oscillator periods (3.3 ns at 1.2 GHz), so at that rate the
+DTC would miss its load from about code 36 upward.
