@@ -20,7 +20,7 @@ ENDS = ("lo", "hi")
 # Locked pulse train
 CLEAR = 10e-9
 TRAIN_START = 30e-9
-TRAIN_CYCLES = 22
+TRAIN_CYCLES = 16
 TRAIN_SKIP = 6
 TRAIN_STEP = 10e-12
 
@@ -38,8 +38,8 @@ LEVELS = ("third", "two_thirds")
 SPUR_TARGET = 1.2e9
 SPUR_SPAN = 0.1
 SPUR_START = 30e-9
-SPUR_CYCLES = 20
-SPUR_SKIP = 8
+SPUR_CYCLES = 15
+SPUR_SKIP = 6
 SPUR_HARMONICS = 3
 SPUR_DATA = "pump_spur.dat"
 
