@@ -41,7 +41,7 @@ behavioural: $(STAMP)
 # Redraw the lock transient from the last sign-off run
 plots: $(STAMP)
 	$(PYTHON) -m pll.plots doc/plots/lock_transient.png $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/pll/spec/loop/$(c)) \
-		--title "Lock transient, N = 10, F = 0x3333, loop bench on the schematic (sign-off run)"
+		--title "Lock at N = 10, F = 0x3333, schematic, sign-off run (dashed: model)"
 
 # Run one bench at one corner
 ring divider dtc dtc_timing bbpd pfd pump power bias model loop: $(STAMP)

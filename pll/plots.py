@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from pll import measure, spice
 from pll.benches import loop
 
@@ -24,14 +26,21 @@ def lock_transient(runs, out, title):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     for label, folder in runs:
-        time_s, (ref, fb, vctrl) = spice.read_columns(folder / "lock/waves.txt")
-        vdd = max(ref.max(), fb.max())
-        ref_edges, fb_edges = loop.regular(measure.crossings(time_s, ref, vdd / 2),
-                                           measure.crossings(time_s, fb, vdd / 2),
-                                           reference_start(folder / "command.log"))
+        _, (ref, fb, *_) = spice.read_columns(folder / "lock/waves.txt")
+        ref_edges, fb_edges, time_s, vctrl, _ = loop.edges(folder / "lock/waves.txt", max(ref.max(), fb.max()))
+        ref_edges, fb_edges = loop.regular(ref_edges, fb_edges, reference_start(folder / "command.log"))
         paired, error = measure.phase_errors(ref_edges, fb_edges)
-        top.plot(paired * 1e6, error, ".-", markersize=2, linewidth=0.7, label=label)
+        line, = top.plot(paired * 1e6, error, ".-", markersize=2, linewidth=0.7, label=label)
         bottom.plot(time_s * 1e6, vctrl, linewidth=0.7, label=label)
+
+        # Draw the model's response where the bench made one. It starts on the transistor run's own
+        # error at one edge, which finds that edge.
+        model = folder / "lock/step_response.txt"
+        if model.is_file():
+            times, transistor, modelled = np.loadtxt(model, unpack=True)
+            start = paired[np.argmin(np.abs(error * 1e-12 - transistor[0]))]
+            top.plot((start + times) * 1e6, modelled * 1e12, "--", color=line.get_color(), linewidth=0.8,
+                     label=f"{label}, model")
 
     top.axhline(50, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(-50, color="grey", linewidth=0.6, linestyle="--")
