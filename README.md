@@ -12,16 +12,16 @@ each divider edge by the accumulator's residue, so the phase detector sees almos
             +-----+  up, dn  +-------------+  vctrl  +----------+     +-------------+
  ref --+--->| pfd |--------->| charge_pump |----+--->| ring_osc |---->| ring_buffer |--+--> clk
        |    +-----+          +-------------+    |    +----------+     +-------------+  |
-       |       ^ fb                 ^ hold  loop_filter   ^ band[3:0]                  | fin
-       |       |                    |                     |                            v
+       |       ^ fb            ^ hold, hsel  loop_filter  ^ band[3:0]                  | fin
+       |       |               |                          |                            v
        |    +------+   sign  +-----------------------------------+  p[2:0]   +-------------------+
-       +--->| bbpd |-------->|        pll_ctrl (logic)           |---------->| divider, 8 to 15  |
-            +------+         +-----------------------------------+           | 3 x div23_cell    |
-               ^ fb             ^ fb             | code[6:0]                 +-------------------+
-               |                |                v                                    | div_out
-               +----------------+----------+---------+ <------------------------------+
-                                           |   dtc   |
-                                           +---------+
+       +--->| bbpd |-------->|  pll_ctrl: fracn, lms, sequencer, |---------->| divider, 8 to 15  |
+            +------+         |  band_search, lock_detect, regs   |           | 3 x div23_cell    |
+               ^ fb          +-----------------------------------+           +-------------------+
+               |                ^ fb   | code[6:0] (one fb cycle ahead)                 | div_out
+               +----------------+------+--+---------+ <---------------------------------+
+                                          |   dtc   |  (code register on its own output edge)
+                                          +---------+
  bias (beta multiplier) feeds the charge pump and the DTC
 ```
 
@@ -31,73 +31,118 @@ divide-by-3 counter of "Design of 1/3 and 1/5 frequency dividers using a propose
 complementary pass-transistor logic" (section 2.1, Table 1), with a modulus input added; see
 [doc/divider.rst](doc/divider.rst).
 
+## Control logic
+
+pll_ctrl (rtl/) runs on the 100 MHz reference and on the feedback clock. After reset you write N and
+F, set LOAD and START, and wait for `locked`. The sequencer waits for the bias, searches the 16 bands
+with the pump holding vctrl at vdd/3 and 2 vdd/3 (a band is kept when its two counts bracket the
+target), closes the loop, waits for lock, centres the bbpd, calibrates the DTC gain by sign-LMS and
+then runs. A near-integer word (F or 65536 − F below 1800) is first calibrated at F = 0x9E37 beside it.
+`locked` rises only once the programmed word itself has held lock for four 256-cycle windows. During a
+band search the clock output runs at trial-band frequencies (about 0.35 to 2.7 GHz over the corners),
+so gate the fabric's clock on `locked`.
+
+| Addr | Register | Bits |
+|---|---|---|
+| 0 | CONTROL | [0] LOAD applies the staged N and F together (self-clearing), [1] START, [2] PRESET starts from the preset registers straight into run, [3] CAL_OFF freezes the LMS and centring |
+| 1 | N | [3:0] staged N; a write outside 8 to 12 is refused |
+| 2 | F | [15:0] staged F; a LOAD with N + F/65536 above 12 is refused |
+| 3 | BAND | write: preset; read: band in use |
+| 4 | GAIN | gain word bits 16:1 (7.9); write: preset; read: word in use |
+| 5 | MU | [3:0] fine step exponent (10), [7:4] coarse step exponent (5) |
+| 6 | BBPD_TRIM | [5:0] write: preset; read: trim in use |
+| 7 | SPAN_TRIM | [1:0] write: preset; read: trim in use |
+| 8 | STATUS | [0] locked, [1] cal_fail, [2] write error, [3] watchdog, [4] internal lock, [5] band search failed, [11:8] state; write 1 to clear bits 2, 3 and 5 |
+| 9, 10 | ACTIVE_N, ACTIVE_F | the pair in use in the feedback domain |
+
+A rate change is a write of N and F followed by LOAD. The pair crosses into the feedback domain
+through a shadow register, `locked` drops and the gain is rescaled by the period ratio. Within 2 % and
+inside the present band's bracket the loop slews there; otherwise band search runs again.
+
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/pll.toml` on a clean clone of this
-landing, on the schematic (transistors with junction areas and estimated wire loads, no layout yet).
-Nothing is extracted yet, and the phase-domain model is not built yet, so no figure comes from either.
-The whole table, with the rows not yet measured, is in `build/signoff/pll/spec/table.md` after a run.
+Every figure below names its run and says where it comes from: the schematic (transistors with
+junction areas and estimated wire loads, no layout yet) or the phase-domain model, whose parameters
+come from block benches on the schematic at the same corner. Nothing is extracted yet. Jitter and
+phase noise are estimates from simulated sensitivities and device noise. The runs are `signoff sim`
+runs of one bench at one corner, named by their output folders under `build/signoff/`, made on the
+circuits of this landing unless a row says otherwise. The whole table with its limits is in
+`build/signoff/pll/spec/table.md` after `make check`.
 
-| Row (limit) | tt | ss_hot | ff_cold | Bench |
+| Row (limit) | tt | ss_hot | ff_cold | Source, run |
 |---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.448 GHz | 0.308 GHz | 0.712 GHz | ring |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.869 GHz | 1.309 GHz | 2.898 GHz | ring |
-| Least overlap of adjacent bands (at least 10 %) | 28.9 % | 25.7 % | 31.1 % | ring |
-| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | divider |
-| DTC span, code 0 to 127 (at least 1.4 ns) | 1.451 ns (trim 0) | 1.587 ns (trim 0) | 1.457 ns (trim 1) | dtc |
-| DTC INL before calibration (at most 1 LSB) | 0.26 LSB | 0.15 LSB | 0.47 LSB | dtc |
-| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.20 to 0.31 LSB | | | dtc |
-| Start error of the locking run (at least 1000 ps) | 1197 ps | 1174 ps | 1209 ps | loop |
-| Locked phase error, last 20 reference cycles (at most 50 ps) | 16.7 ps | 19.6 ps | 21.5 ps | loop |
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | schematic, ring bench (h_ringnoise.ring_a3_*) |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | schematic, ring bench (same runs) |
+| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 58.9 % | schematic, ring bench (same runs) |
+| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | schematic, divider bench (lead.sim.divider at tt; earlier CI runs) |
+| DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench (h_dtc.sim.dtc) |
+| DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench (same runs) |
+| Reference spur (at most −35 dBc) | −99.7 dBc | −88.4 dBc | −92.6 dBc | schematic, pump bench with three pump units (h_pump.sim.pump) |
+| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model, model bench (lead.model2.*) |
+| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.94 MHz | 3.51 MHz | model (same runs) |
+| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model (same runs) |
+| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate (same runs) |
+| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL (same runs) |
+| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds (same runs) |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.52 mW | | | schematic, power bench with three pump units (h_pump.sim.power) |
+| Start error of the locking run (at least 1000 ps) | 1202 ps | 1180 ps | 1214 ps | schematic, loop bench (lead.loop.*) |
+| Locked phase error, last 20 cycles (at most 50 ps) | 18.1 ps | 16.3 ps | 29.2 ps | schematic, loop bench (same runs) |
+| Model against transistors, phase step (at most 20 %) | 23.0 % | no figure | 14.7 % | model and schematic, loop bench (same runs) |
+| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model (logic bench, build/logic) |
 
-The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with
-`rtl/fracn.sv` acting through ngspice's d_cosim on Icarus. The DTC gain word is preset from the DTC's
-own measured LSB at that corner and held, so the sign-LMS is frozen in this run (the LMS logic is not
-built yet). Band and vctrl are preset from ring measurements that the same script makes at that
-corner. The run then settles from a start error above 1 ns, as the plot shows.
+The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
+itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
+(band and vctrl from ring runs at that corner, the gain word from DTC runs) with the LMS at its fine
+step. It runs 1 µs from a start error above 1 ns. The model then starts from the run's own phase error
+and filter voltages and is compared on the zero crossing, the undershoot and its time, and the last
+exit from ±50 ps. At ss_hot the transistor loop approaches zero from above without an undershoot, and
+the model's response does not cross zero within the run, so that corner gives no figure. The
+model-agreement row misses at tt and stands in `signoff/pending` with its attempts.
 
-![Lock transient at three corners](doc/plots/lock_transient.png)
+![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
-The plot is drawn by `pll/plots.py` from the same CI run's waveforms (`make plots` after a sign-off run).
+![Ring bands at every corner](doc/plots/tuning_curves.png)
 
-| Loop run at | Settled within 50 ps after | CPU time in CI | Wall time in CI |
+![Phase noise by source](doc/plots/phase_noise.png)
+
+![Cold start in the model, with pll_ctrl](doc/plots/cold_start.png)
+
+| Loop run at | Last exit from ±50 ps | Locking run CPU | Whole bench CPU |
 |---|---|---|---|
-| tt | 131 ns | 1771 s | 1795 s |
-| ss_hot | 460 ns | 1402 s | 1426 s |
-| ff_cold | 638 ns | 2090 s | 2116 s |
+| tt | 449 ns | 1244 s | 1441 s |
+| ss_hot | 599 ns | 1004 s | 1225 s |
+| ff_cold | 737 ns | 1587 s | 1828 s |
 
-CPU times are the bench's whole run (presets, two short start-up runs and the 1.4 us locking run),
-with the three corners and the other benches sharing eight cores. Run alone, the tt bench took about
-18 minutes. The ff_cold run exceeded 30 minutes in CI, so that corner still owes the specification's
-two-run stand-in (listed in `signoff/pending`). The whole sign-off run took 46 minutes on eight cores.
-
-Figures that no row holds yet, printed by the pump and dtc benches in the same CI run (schematic):
-the PFD's up/down overlap is 0.44, 0.61 and 0.33 ns at tt, ss_hot and ff_cold, the pump's largest
-up/down mismatch is 0.03, 0.05 and 0.04 %, the offset it gives with real switching is at most 10.6,
-19.8 and 4.1 ps (over the 15 ps budget at ss_hot), and the DTC draws 1.07, 1.06 and 1.04 mW against
-its 0.8 mW budget. From the blocks' own schematic runs outside CI: the PFD has no dead zone at
-ff_cold, and the bias gives 9.94, 10.49 and 9.92 uA. Reference spur, power, bandwidth, phase margin,
-jitter, fractional spur and calibration are not measured yet.
+Figures that no locked row holds, from the same kinds of runs: the pump's pulsed offset is at most
+13.6 ps (ss_hot, top of the window), the bbpd trim spans −179 to +159 ps about aligned edges at ff_cold
+and more elsewhere, the bias starts from 1 µs and 100 µs supply ramps at every corner, and the DTC
+timing bench shows the code register settling within 0.31 LSB of its static delay at 1.2 GHz at every
+corner and at 0.8 GHz at tt and ss_hot (0.55 LSB at ff_cold, listed as open). The ring's phase noise is
+−88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz (estimate). Each block's bench was also run once
+at the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three
+blocks miss there and are listed in `signoff/pending`.
 
 ## Using it
 
 You need the machine's EDA tools: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus
-Verilog, Python 3.11, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed
-on this machine. The project's benches and limits are judged by `signoff`, and only its last line
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in
-[signoff/pending](signoff/pending).
+Verilog, Python 3.11, the sky130A PDK under `$PDK_ROOT` (required; nothing falls back to a default
+folder), and `signoff`, the sign-off command installed on this machine. The project's benches and
+limits are judged by `signoff`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed stands in [signoff/pending](signoff/pending). The Python packages
+(numpy, scipy, control, matplotlib, pytest, cocotb) are installed into `build/venv` from
+`requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make` | Runs the closed loop on transistors at the typical corner and prints its figures |
 | `make check` | Runs the tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`make check` is the test command that CI runs. Other targets: `make tables` builds the gm/ID and delay
-tables, `make behavioural` closes the loop on behavioural blocks (at nominal
-parameters, not yet fitted to each corner's benches, so it is not yet the stand-in that a corner over
-30 minutes needs), `make plots` redraws the lock transient from a sign-off
-run, and `make ring`, `make divider`, `make dtc`, `make pump` or `make loop` run one bench, with
-`CORNER=ss_hot` or `CORNER=ff_cold` for another corner.
+`make check` is the test command that CI runs. `make ring`, `divider`, `dtc`, `dtc_timing`, `bbpd`,
+`pfd`, `pump`, `power`, `bias`, `model` or `loop` runs one bench, with `CORNER=ss_hot` or
+`CORNER=ff_cold` for another corner, and `make logic` the logic bench. `make tables` builds the gm/ID
+and delay tables, `make plots` redraws the lock transient from a sign-off run, `make crossings` runs
+each block's bench at the crossing corners of `benches/crossings.toml`, and `make behavioural` closes
+the loop on behavioural blocks at nominal parameters (not fitted to the corners, and not part of CI).
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design review
 table is [doc/design_review.rst](doc/design_review.rst), and the failures met on the way are in
@@ -108,9 +153,10 @@ table is [doc/design_review.rst](doc/design_review.rst), and the failures met on
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and `pll_analog.spice`, which joins them with kit drivers |
-| `rtl/` | Synthesisable SystemVerilog (`fracn.sv`) |
-| `pll/` | Bench scripts (`pll/benches/`), measurements, the ngspice and d_cosim helpers |
-| `benches/` | The behavioural loop deck and the simulation-only wrapper of `fracn` for d_cosim |
+| `rtl/` | Synthesisable SystemVerilog, one module a file: `pll_ctrl` and `fracn`, `lms`, `sequencer`, `band_search`, `lock_detect`, `regs` |
+| `model/` | The phase-domain model (loop, band search, jitter, spurs, LMS, phase step) and the time-domain loop of the logic bench, with its per-corner tables in `model/data/` |
+| `pll/` | Bench scripts (`pll/benches/`), measurements, noise extraction, plots, the ngspice and d_cosim helpers |
+| `benches/` | The logic bench (cocotb), the d_cosim wrappers, the crossing corners and the behavioural loop deck |
 | `sizing/` | The script that builds gm/ID and delay tables from ngspice sweeps of the kit devices |
 | `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
 | `tests/` | pytest tests; test inputs the project writes are in `tests/cases/` |
