@@ -253,6 +253,7 @@ def main():
         log(f"code {code}: ref delay {delays[code] * 1e12:.1f} ps, decision {points[code] * 1e12:+.1f} ps")
     log(f"fb delay {fb_delay * 1e12:.1f} ps")
     print(f"trim_min_ps = {low * 1e12:.2f}")
+    print(f"trim_early_ps = {-low * 1e12:.2f}")
     print(f"trim_max_ps = {high * 1e12:.2f}")
     print(f"trim_step_max_ps = {step * 1e12:.3f}")
     print(f"trim_step_mean_ps = {(points[-1] - points[0]) / (len(CODES) - 1) * 1e12:.3f}")
