@@ -42,6 +42,7 @@ SPUR_CYCLES = 15
 SPUR_SKIP = 6
 SPUR_HARMONICS = 3
 SPUR_DATA = "pump_spur.dat"
+SPUR_SUPPLY = "vsup vdd 0 pwl(0 0 0.5n {vdd})"
 
 
 def log(message):
@@ -251,6 +252,12 @@ def spur_deck(header, netlist, cells, vdd, bands, leads):
     """PFD, pump, filter and running ring at each window end, fb leading ref by the pump's own offset."""
     rises = [SPUR_START + k * PERIOD for k in range(SPUR_CYCLES)]
     lines = dynamic_head("charge pump locked ripple", header, netlist, cells, vdd)
+
+    # Ramp the supply, as the ring bench does, because the operating point of two running rings
+    # beside the pump failed to converge at tt and the transient operating point stalled.
+    lines = [SPUR_SUPPLY if line == "vsup vdd 0 {vdd}" else line for line in lines]
+    if SPUR_SUPPLY not in lines:
+        raise ValueError("the spur deck has no supply line to ramp")
     lines += [f"vref ref_s 0 pwl({pwl([CLEAR] + rises, vdd)})"]
     for end in ENDS:
         lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - leads[end] for t in rises], vdd)})"]
