@@ -61,34 +61,41 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 
 ## Results
 
-Every figure below names its run and says where it comes from: the schematic (transistors with
-junction areas and estimated wire loads, no layout yet) or the phase-domain model, whose parameters
-come from block benches on the schematic at the same corner. Nothing is extracted yet. Jitter and
-phase noise are estimates from simulated sensitivities and device noise. The runs are `signoff sim`
-runs of one bench at one corner, named by their output folders under `build/signoff/`, made on the
-circuits of this landing unless a row says otherwise. The whole table with its limits is in
-`build/signoff/pll/spec/table.md` after `make check`.
+Every figure below says where it comes from: the schematic (transistors with junction areas and
+estimated wire loads, no layout yet) or the phase-domain model, whose parameters come from block
+benches on the schematic at the same corner. Nothing is extracted yet. Jitter and phase noise are
+estimates from simulated sensitivities and device noise. Unless a row names another run, each figure
+comes from one run of `.ci/run` on a clean clone of commit d1b21e3 (the circuits of this landing; the
+later commits change the pump's spur run, documents and the project's own rows), which took 51
+minutes on eight cores. In that run the pump bench timed out at tt, so its reference spur at tt comes
+from an earlier pump bench run with three pump units (h_pump.sim.pump). The whole table with its limits
+is in `build/signoff/pll/spec/table.md` after `make check`.
 
-| Row (limit) | tt | ss_hot | ff_cold | Source, run |
+| Row (limit) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | schematic, ring bench (h_ringnoise.ring_a3_*) |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | schematic, ring bench (same runs) |
-| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 58.9 % | schematic, ring bench (same runs) |
-| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | schematic, divider bench (lead.sim.divider at tt; earlier CI runs) |
-| DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench (h_dtc.sim.dtc) |
-| DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench (same runs) |
-| Reference spur (at most −35 dBc) | −99.7 dBc | −88.4 dBc | −92.6 dBc | schematic, pump bench with three pump units (h_pump.sim.pump) |
-| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model, model bench (lead.model2.*) |
-| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.94 MHz | 3.51 MHz | model (same runs) |
-| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model (same runs) |
-| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate (same runs) |
-| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL (same runs) |
-| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds (same runs) |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.52 mW | | | schematic, power bench with three pump units (h_pump.sim.power) |
-| Start error of the locking run (at least 1000 ps) | 1202 ps | 1180 ps | 1214 ps | schematic, loop bench (lead.loop.*) |
-| Locked phase error, last 20 cycles (at most 50 ps) | 18.1 ps | 16.3 ps | 29.2 ps | schematic, loop bench (same runs) |
-| Model against transistors, phase step (at most 20 %) | 23.0 % | no figure | 14.7 % | model and schematic, loop bench (same runs) |
-| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model (logic bench, build/logic) |
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | schematic, ring bench |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | schematic, ring bench |
+| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 58.9 % | schematic, ring bench |
+| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | schematic, divider bench |
+| DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench |
+| DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench |
+| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | schematic, dtc bench |
+| Reference spur (at most −35 dBc) | −99.7 dBc (three units) | −88.1 dBc | −90.9 dBc | schematic, pump bench with the ring's gain |
+| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model |
+| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.94 MHz | 3.51 MHz | model |
+| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model |
+| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate |
+| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL |
+| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.56 mW | | | schematic, power bench |
+| Start error of the locking run (at least 1000 ps) | 1202 ps | 1180 ps | 1214 ps | schematic, loop bench |
+| Locked phase error, last 20 cycles (at most 50 ps) | 18.1 ps | 16.3 ps | 29.2 ps | schematic, loop bench |
+| Model against transistors, phase step (at most 20 %) | 23.0 % | no figure | 14.7 % | model and schematic, loop bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model |
+| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | schematic, ring bench |
+| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench (lead.bbpd.*) |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.28, 0.11 LSB | 0.21, 0.30 LSB | 0.14, 0.55 LSB | schematic, dtc_timing bench (lead.dtct.*) |
+| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench (lead.bias.*) |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
@@ -109,18 +116,19 @@ model-agreement row misses at tt and stands in `signoff/pending` with its attemp
 
 | Loop run at | Last exit from ±50 ps | Locking run CPU | Whole bench CPU |
 |---|---|---|---|
-| tt | 449 ns | 1244 s | 1441 s |
-| ss_hot | 599 ns | 1004 s | 1225 s |
-| ff_cold | 737 ns | 1587 s | 1828 s |
+| tt | 449 ns | 1299 s | 1491 s |
+| ss_hot | 599 ns | 1033 s | 1219 s |
+| ff_cold | 737 ns | 1523 s | 1740 s |
 
-Figures that no locked row holds, from the same kinds of runs: the pump's pulsed offset is at most
-13.6 ps (ss_hot, top of the window), the bbpd trim spans −179 to +159 ps about aligned edges at ff_cold
-and more elsewhere, the bias starts from 1 µs and 100 µs supply ramps at every corner, and the DTC
-timing bench shows the code register settling within 0.31 LSB of its static delay at 1.2 GHz at every
-corner and at 0.8 GHz at tt and ss_hot (0.55 LSB at ff_cold, listed as open). The ring's phase noise is
-−88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz (estimate). Each block's bench was also run once
-at the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three
-blocks miss there and are listed in `signoff/pending`.
+The whole `.ci/run` took 51 minutes on eight cores and about 4.1 CPU-hours, over the 3 CPU-hour aim
+(listed in `signoff/pending`); the pump bench's time-out at tt took 30 minutes of that.
+
+Figures that no row holds: the pump's pulsed offset is at most 17.2 ps (ss_hot, top of the window,
+from the clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
+ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
+charge-kick ISF and .noise (noise runs h_ringnoise.noise_a3_*). Each block's bench was also run once at
+the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
+miss there and are listed in `signoff/pending`.
 
 ## Using it
 
