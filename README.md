@@ -68,7 +68,7 @@ estimates from simulated sensitivities and device noise. Unless a row names anot
 comes from one run of `.ci/run` on a clean clone of commit d1b21e3 (the circuits of this landing; the
 later commits change the pump's spur run, documents and the project's own rows), which took 51
 minutes on eight cores. In that run the pump bench timed out at tt, so its reference spur at tt comes
-from an earlier pump bench run with three pump units (h_pump.sim.pump). The whole table with its limits
+from an earlier pump bench run with three pump units outside CI. The whole table with its limits
 is in `build/signoff/pll/spec/table.md` after `make check`.
 
 | Row (limit) | tt | ss_hot | ff_cold | Source |
@@ -93,9 +93,9 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | Model against transistors, phase step (at most 20 %) | 23.0 % | no figure | 14.7 % | model and schematic, loop bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | schematic, ring bench |
-| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench (lead.bbpd.*) |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.28, 0.11 LSB | 0.21, 0.30 LSB | 0.14, 0.55 LSB | schematic, dtc_timing bench (lead.dtct.*) |
-| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench (lead.bias.*) |
+| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench run with signoff sim outside CI on these circuits |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.28, 0.11 LSB | 0.21, 0.30 LSB | 0.14, 0.55 LSB | schematic, dtc_timing bench run with signoff sim outside CI on these circuits |
+| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench run with signoff sim outside CI on these circuits |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
@@ -126,7 +126,7 @@ The whole `.ci/run` took 51 minutes on eight cores and about 4.1 CPU-hours, over
 Figures that no row holds: the pump's pulsed offset is at most 17.2 ps (ss_hot, top of the window,
 from the clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
 ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
-charge-kick ISF and .noise (noise runs h_ringnoise.noise_a3_*). Each block's bench was also run once at
+charge-kick ISF and .noise (noise bench runs with signoff sim outside CI). Each block's bench was also run once at
 the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
 miss there and are listed in `signoff/pending`.
 
