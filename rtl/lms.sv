@@ -181,10 +181,10 @@ module lms (
         end
     end
 
-    // Centre the bbpd on the mean sign. The trim keeps four fractional bits, and a first-order
-    // dither of the fraction from edge to edge sets the decision point between two codes, because
-    // a sign-LMS stalls where its gain-error pattern no longer spans the leftover offset, and
-    // a whole trim step (5 to 9 ps) leaves more than the gain limit allows.
+    // Centre the bbpd on the mean sign. The trim keeps four fractional bits, and a dither of the
+    // fraction from edge to edge sets the decision point between two codes, because a sign-LMS
+    // stalls where its gain-error pattern no longer spans the leftover offset, and a whole trim
+    // step (5 to 9 ps) leaves more than the gain limit allows.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
             trim_fine    <= {6'd32, 4'd0};
