@@ -67,8 +67,10 @@ benches on the schematic at the same corner. Nothing is extracted yet. Jitter an
 estimates from simulated sensitivities and device noise. Unless a row names another run, each figure
 comes from one run of `.ci/run` on a clean clone of commit d1b21e3 (the circuits of this landing; the
 later commits change the pump's spur run, documents and the project's own rows), which took 51
-minutes on eight cores. In that run the pump bench timed out at tt, so its reference spur at tt comes
-from an earlier pump bench run with three pump units outside CI. The whole table with its limits
+minutes on eight cores. In that run the pump bench timed out at tt, so the reference spur comes from a
+second clean-clone run on commit 1134b36, whose spur run ramps its supply. Its analysis window still
+holds the tail of that start-up, so the spur figures (−48 to −52 dBc) are upper bounds; with a constant
+supply they were −88 to −100 dBc where the operating point converged. The whole table with its limits
 is in `build/signoff/pll/spec/table.md` after `make check`.
 
 | Row (limit) | tt | ss_hot | ff_cold | Source |
@@ -80,7 +82,7 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench |
 | DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench |
 | DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | schematic, dtc bench |
-| Reference spur (at most −35 dBc) | −99.7 dBc (three units) | −88.1 dBc | −90.9 dBc | schematic, pump bench with the ring's gain |
+| Reference spur (at most −35 dBc) | −48.1 dBc | −48.9 dBc | −51.7 dBc | schematic, pump bench with the ring's gain (second clean-clone run, commit 1134b36) |
 | Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model |
 | Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.94 MHz | 3.51 MHz | model |
 | Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model |
