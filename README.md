@@ -122,8 +122,9 @@ model-agreement row misses at tt and stands in `signoff/pending` with its attemp
 | ss_hot | 599 ns | 1033 s | 1219 s |
 | ff_cold | 737 ns | 1523 s | 1740 s |
 
-The whole `.ci/run` took 51 minutes on eight cores and about 4.1 CPU-hours, over the 3 CPU-hour aim
-(listed in `signoff/pending`); the pump bench's time-out at tt took 30 minutes of that.
+The first clean-clone `.ci/run` took 51 minutes on eight cores and about 4.1 CPU-hours, with the pump
+bench's 30-minute time-out at tt. The second, on commit 1134b36, passed with `SIGNOFF OPEN` in 46
+minutes and about 4.4 CPU-hours, over the 3 CPU-hour aim (listed in `signoff/pending`).
 
 Figures that no row holds: the pump's pulsed offset is at most 17.2 ps (ss_hot, top of the window,
 from the clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
