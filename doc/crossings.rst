@@ -277,7 +277,7 @@ The bench fails at ss_cold, so no trim figure exists there. Its last step, the f
 codes, ends with "output does not turn once from high to low (0 turns, first sign 1)". The sign stayed
 high through the whole fine run, in all three windows, with the delayed ref leading the delayed fb at
 the flop's pins by 40 to 62 ps. The coarse sweep before it had placed the decision point of code 32
-near +31 ps (fb late), which is a lead of about 52 ps at the pins, so the two sweeps disagree by more
+near +31 ps (fb late), which puts ref about 52 ps ahead of fb at the pins, so the two sweeps disagree by more
 than the coarse step. The coarse sweep approaches the decision point from a low sign, while every fine
 window began with the sign already high. A decision that follows the flop's previous output
 (hysteresis in a flop that resolves slowly at ss_cold) would explain this, but the logs do not show it.

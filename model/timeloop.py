@@ -161,7 +161,7 @@ class Edge:
     """One feedback edge as the loop saw it."""
 
     time: float
-    lead: float
+    advance: float
     sign: int
     modulus: int
     code: int
@@ -300,16 +300,16 @@ class Loop:
         """The DTC's own register, loaded on its output edge."""
         self.dtc_code, self.dtc_trim = int(code), int(span_trim)
 
-    def reference_lead(self):
+    def reference_advance(self):
         """Time by which the nearest reference edge leads this instant."""
-        lead = self.time - self.last_reference
-        return lead if lead <= REFERENCE_PERIOD / 2 else lead - REFERENCE_PERIOD
+        advance = self.time - self.last_reference
+        return advance if advance <= REFERENCE_PERIOD / 2 else advance - REFERENCE_PERIOD
 
     def feedback_edge(self):
-        lead = self.reference_lead()
+        advance = self.reference_advance()
         threshold = self.offset + (self.bbpd_trim - TRIM_MIDDLE) * self.corner.trim_step
-        sign = int(lead > threshold)
-        self.edges.append(Edge(self.time, lead, sign, self.modulus, self.dtc_code, self.dtc_trim, self.band,
+        sign = int(advance > threshold)
+        self.edges.append(Edge(self.time, advance, sign, self.modulus, self.dtc_code, self.dtc_trim, self.band,
                                self.v2, self.frequency()))
 
         # the PFD resets as soon as both inputs have risen

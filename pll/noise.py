@@ -156,11 +156,11 @@ def integrate_psd(frequency, psd, low, high):
 
 # impulse sensitivity
 
-def phase_shifts(crossings, kick_times, settle, lead=0.0):
+def phase_shifts(crossings, kick_times, settle, guard=0.0):
     """Time shift of the edge train caused by each kick (s, positive when edges come later).
 
     One line t = a + T n is fitted to the edges between each pair of kicks with one period T for
-    the whole record, leaving out the edges from lead before a kick (its current starts early) to
+    the whole record, leaving out the edges from guard before a kick (its current starts early) to
     settle after it; each shift is the step in a between the segments on either side of its kick.
     """
     crossings = np.asarray(crossings, dtype=float)
@@ -177,7 +177,7 @@ def phase_shifts(crossings, kick_times, settle, lead=0.0):
     segment = np.searchsorted(kick_times, crossings)
     previous = np.concatenate([[-np.inf], kick_times])[segment]
     following = np.concatenate([kick_times, [np.inf]])[segment]
-    keep = (crossings > previous + settle) & (crossings < following - lead)
+    keep = (crossings > previous + settle) & (crossings < following - guard)
     count = kick_times.size + 1
     for k in range(count):
         if np.count_nonzero(keep & (segment == k)) < 2:

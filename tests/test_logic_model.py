@@ -131,8 +131,8 @@ def integer_lock(pump_sign):
 def test_loop_locks_and_swapped_pump_is_caught():
     loop, target, edges = integer_lock(1)
     last = edges[-20:]
-    print(f"last lead {last[-1].lead * 1e12:.2f} ps, f {last[-1].frequency / 1e9:.5f} GHz")
-    assert max(abs(e.lead) for e in last) < 5e-12
+    print(f"last advance {last[-1].advance * 1e12:.2f} ps, f {last[-1].frequency / 1e9:.5f} GHz")
+    assert max(abs(e.advance) for e in last) < 5e-12
     assert last[-1].frequency == pytest.approx(target, rel=1e-4)
 
     swapped, target, edges = integer_lock(-1)
@@ -144,13 +144,13 @@ def test_bbpd_decision_threshold():
     corner = quiet_corner()
     step = corner.trim_step
     print(f"trim step {step * 1e12:.2f} ps")
-    for trim, lead, expected in [(32, 44e-12, 0), (32, 46e-12, 1), (22, 45e-12 - 10 * step + 1e-12, 1),
+    for trim, advance, expected in [(32, 44e-12, 0), (32, 46e-12, 1), (22, 45e-12 - 10 * step + 1e-12, 1),
                                  (22, 45e-12 - 10 * step - 1e-12, 0), (42, 45e-12 + 10 * step - 1e-12, 0),
                                  (42, 45e-12 + 10 * step + 1e-12, 1)]:
         loop = timeloop.Loop(corner, bbpd_offset=45e-12, bbpd_trim=trim)
         loop.last_reference = 0.0
-        loop.time = lead
-        assert loop.feedback_edge() == expected, (trim, lead)
+        loop.time = advance
+        assert loop.feedback_edge() == expected, (trim, advance)
 
 
 def test_ring_table_values():

@@ -277,7 +277,7 @@ class Bench:
     def phase_error(self, count=WINDOW):
         """Largest |fb - ref| at the PFD over the last fb edges."""
         edges = self.recent_edges(count)
-        return max(abs(e.lead) for e in edges) if edges else math.inf
+        return max(abs(e.advance) for e in edges) if edges else math.inf
 
     async def check_lock(self, target_hz, hold_cycles=4 * WINDOW, label=""):
         """Lock held for some windows at the target, with the fractional error cancelled."""

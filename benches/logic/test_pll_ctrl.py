@@ -350,7 +350,7 @@ async def test_calibration_cannot_succeed(dut):
 
         # a wrapped code would pull an edge most of a period early
         tail = bench.recent_edges(8 * WINDOW)
-        worst = max((abs(e.lead) for e in tail), default=float("inf"))
+        worst = max((abs(e.advance) for e in tail), default=float("inf"))
         top = max((e.code for e in tail), default=0)
         case.check(top == 127, f"the code reached 127 ({top})")
         case.check(worst < 0.5 * period, f"no wrapped code: last edges within half a period ({worst * 1e12:.0f} ps)")
