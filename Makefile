@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic clean
+.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic clean
 
 # Run the typical-corner loop
 all: loop
@@ -23,8 +23,14 @@ check: test signoff
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# Draw the divider layout, never committed
+layout: build/layout/divider.gds
+
+build/layout/divider.gds: layout/divider.py circuits/divider.spice $(STAMP)
+	$(PYTHON) layout/divider.py $@
 
 pending:
 	@echo "== signoff/pending"

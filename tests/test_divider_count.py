@@ -107,3 +107,19 @@ def test_flat_wave_has_no_pulse():
     time = np.arange(0, 10e-9, 5e-12)
     with pytest.raises(MeasureError):
         high_times(time, np.zeros_like(time), 0.5)
+
+
+def test_high_time_leaves_out_early_pulses():
+    time, wave = square(np.arange(5) * 4 * PERIOD + 0.3e-9, 2.2 * PERIOD)
+    runt = (time > 0.05e-9) & (time < 0.15e-9)
+    wave[runt] = 1.0
+    assert high_times(time, wave, 0.5).min() < 0.2 * PERIOD
+    widths = high_times(time, wave, 0.5, 0.3e-9 - 0.1 * PERIOD)
+    assert len(widths) == 4
+    assert np.allclose(widths, 2.2 * PERIOD, atol=2e-12)
+
+
+def test_high_time_after_the_last_pulse_fails():
+    time, wave = square(np.arange(5) * 4 * PERIOD + 0.3e-9, 2.2 * PERIOD)
+    with pytest.raises(MeasureError):
+        high_times(time, wave, 0.5, 40 * PERIOD)
