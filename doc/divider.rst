@@ -156,7 +156,7 @@ rising edge, where the path back through the JK logic is longer than the overlap
 Each latch is a pair of nfet_01v8_lvt pass devices writing the two rails, two cross-coupled pfets as
 level keepers and two restoring inverters. The pass devices bring a high level only to about
 vdd − Vth. The keeper on the rising rail turns on as soon as the other rail falls and restores the
-full level. The master keepers are 0.42/0.3 µm, weak enough to lose to the three series pass devices
+full level. The master keepers are 1.26/0.3 µm, weak enough to lose to the three series pass devices
 (J gate, multiplexer, clock) that write the master, four counting the modulus gate. The slave is
 written through one device, so its keepers are at minimum length for a faster rise.
 
@@ -175,7 +175,7 @@ The cell gates are CPL as well, every one with nfet_01v8_lvt devices of W ≥ 0.
   falls through the pass device
 
 The inverters have a pfet 1.5 times the nfet, which lowers their threshold for the pass high level.
-A cell holds 70 devices, 32 of them lvt pass devices.
+Cross-coupled pfet keepers also hold the two mux outputs of each flip-flop, JA, JB and m at the rails, because wire coupling could flip these pass levels a threshold below vdd. A cell holds 80 devices, 32 of them lvt pass devices.
 
 The chain
 ---------
@@ -225,10 +225,76 @@ closes about 4.9 ns after the rising edge of ``out``, which clears the latest p 
 fractional logic (3.5 ns) at every corner. At the bench input of 1.35 GHz it closes 4.7 ns after the
 rising edge of ``out`` at ss_hot.
 
+Layout
+------
+
+``layout/divider.py`` draws the block with gdstk. The three cells are stacked, the output buffer sits
+above them, and metal3 straps on the left carry vdd and vss to the metal2 buses of every row. Each cell
+has two rows of devices facing one channel of metal2 tracks. The lower row reaches the tracks through
+metal1 columns and the upper row, which is mirrored, through a via band and metal3 columns, so the two
+rows never compete for a column. Within a row the devices stand in n and p groups, one finger each
+(fingers of at most 6 µm), gate contacts toward the channel and every device ending at the row's top,
+with a tap strip and a metal1 rail under each group. Pass devices carry the lvtn implant in runs. Each
+net has one track, placed nearest the row that holds most of its terminals, shortest spans first.
+Port nets run on to via2 pads right of the rows, and metal3 columns with metal4 jogs join the cells.
+
+.. list-table:: Layout
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Size
+     - 85.6 × 108.4 µm (9,267 µm² as signoff measures it)
+   * - Lower row
+     - ffa, the J gates, the clock inverter, the modulus gate and their keepers (1.5 µm a device)
+   * - Upper row
+     - ffb, the modout gate and inverters, the output inverters (1.95 µm a device, the metal3 pitch)
+   * - Layers
+     - li and metal1 at the devices, metal2 tracks, metal3 columns and straps, metal4 jogs and pins
+
+The extracted wiring (``signoff extract signoff/divider.toml divider``, capacitance only, reported by
+``layout/wiring.py``) is well above the 1 to 3 fF that the first sizing assumed:
+
+.. list-table:: Extracted wiring capacitance by node class
+   :header-rows: 1
+
+   * - Class
+     - Mean (fF)
+     - Largest (fF)
+   * - Clocks (fin, f1 to f3, clk_n)
+     - 18.4
+     - 21.2
+   * - Flip-flop outputs
+     - 22.2
+     - 24.1
+   * - Latch nodes
+     - 5.9
+     - 8.5
+   * - Mux outputs
+     - 6.4
+     - 8.0
+   * - J gate, m and modout nodes
+     - 12.5
+     - 18.4
+   * - Modulus lines
+     - 11.3
+     - 21.2
+
+Every width in the cells is therefore three times the first sizing, and keepers were added (see
+the design notes, Divider layout). On the extracted netlist the divider bench counts all eight moduli
+at 1.35 GHz at tt, ss_hot and ff_cold (``signoff run signoff/divider.toml``, SIGNOFF PASS). Its sweep
+(``python3 -m pll.benches.divider --sweep``, 25 MHz steps) counts right up to 1.350 GHz at ss_hot and
+misses at 1.375 GHz, against 1.875 GHz for the schematic with its wire estimates, so the drawn divider
+has no speed margin at the binding corner. The out pulse is 2.97, 2.91 and 2.97 ns at tt, ss_hot and
+ff_cold and rises 0.84 to 0.86, 1.16 to 1.25 and 0.64 to 0.66 ns after the fin edge that launches it,
+which the DTC's timing rule (design review L3) accepts: the DTC loads its code on its own output edge,
+and the dtc_timing bench on the extracted divider keeps 0.49 ns from output rise to input fall at
+1.2 GHz at ss_hot. The divider draws 2.97 mW at 1.35 GHz at tt.
+
 Measured figures
 ----------------
 
-All figures are from the schematic with wire estimates. The bench run is
+The figures below are from the schematic with wire estimates, before the layout and the resizing. The bench run is
 ``signoff sim build/dev/divider.toml divider --corner <corner>``: 1.35 GHz input through a 100 Ω
 source and a kit inverter, out loaded by 5 fF and a kit inverter, p changed through kit inverters
 1.5 ns after each rising edge of ``out``, 30 output cycles (every modulus three times, then

@@ -62,8 +62,11 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 ## Results
 
 Every figure below says where it comes from: the schematic (transistors with junction areas and
-estimated wire loads, no layout yet) or the phase-domain model, whose parameters come from block
-benches on the schematic at the same corner. Nothing is extracted yet. Jitter and phase noise are
+estimated wire loads), the extracted layout (the divider, the one block drawn so far) or the
+phase-domain model, whose parameters come from block benches at the same corner. Since the divider
+was drawn, every bench runs its extracted netlist. Rows marked "extracted divider" come from
+`signoff sim` runs on this landing's circuits at each corner; the rest come from the earlier clean-clone
+runs named below, on the schematic divider with its wire estimates. Jitter and phase noise are
 estimates from simulated sensitivities and device noise. Unless a row names another run, each figure
 comes from one run of `.ci/run` on a clean clone of commit d1b21e3 (the circuits of this landing; the
 later commits change the pump's spur run, documents and the project's own rows), which took 51
@@ -78,7 +81,8 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | schematic, ring bench |
 | Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | schematic, ring bench |
 | Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 58.9 % | schematic, ring bench |
-| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | schematic, divider bench |
+| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | extracted divider, `signoff run signoff/divider.toml` (SIGNOFF PASS) |
+| Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | extracted divider, divider bench `--sweep`, 25 MHz steps |
 | DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench |
 | DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench |
 | DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | schematic, dtc bench |
@@ -89,14 +93,14 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate |
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.56 mW | | | schematic, power bench |
-| Start error of the locking run (at least 1000 ps) | 1202 ps | 1180 ps | 1214 ps | schematic, loop bench |
-| Locked phase error, last 20 cycles (at most 50 ps) | 18.1 ps | 16.3 ps | 29.2 ps | schematic, loop bench |
-| Model against transistors, phase step (at most 20 %) | 23.0 % | no figure | 14.7 % | model and schematic, loop bench |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.56 mW | | | schematic divider, power bench; the resized, extracted divider alone draws 2.97 mW at 1.35 GHz (divider bench, tt), against 0.59 mW before |
+| Start error of the locking run (at least 1000 ps) | 1202 ps | 1181 ps | 1215 ps | extracted divider, loop bench |
+| Locked phase error, last 20 cycles (at most 50 ps) | 15.3 ps | 17.2 ps | 30.9 ps | extracted divider, loop bench |
+| Model against transistors, phase step (at most 20 %) | 33.4 % | no figure | 14.7 % | model and extracted divider, loop bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench run with signoff sim outside CI on these circuits |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.28, 0.11 LSB | 0.21, 0.30 LSB | 0.14, 0.55 LSB | schematic, dtc_timing bench run with signoff sim outside CI on these circuits |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | no figure (bench stops, see pending) | 0.06, 0.32 LSB | 0.12, 0.57 LSB | extracted divider, dtc_timing bench run with signoff sim |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench run with signoff sim outside CI on these circuits |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
@@ -140,7 +144,7 @@ Verilog, Python 3.11, the sky130A PDK under `$PDK_ROOT` (required; nothing falls
 folder), and `signoff`, the sign-off command installed on this machine. The project's benches and
 limits are judged by `signoff`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed stands in [signoff/pending](signoff/pending). The Python packages
-(numpy, scipy, control, matplotlib, pytest, cocotb) are installed into `build/venv` from
+(numpy, scipy, control, matplotlib, pytest, cocotb, gdstk) are installed into `build/venv` from
 `requirements.txt`.
 
 | Command | What it does |
@@ -159,6 +163,22 @@ What is not built or not met yet is listed in `signoff/pending`, which CI prints
 table is [doc/design_review.rst](doc/design_review.rst), and the failures met on the way are in
 [doc/design_notes.rst](doc/design_notes.rst).
 
+## Divider layout
+
+The divider is drawn by `layout/divider.py` (gdstk): one `div23_cell` drawn once and placed three
+times, the output buffer, rails, well and substrate ties, and a label on metal for every port.
+`make layout` writes `build/layout/divider.gds`, which is never committed, and `make check` builds it
+before sign-off. `signoff/divider.toml` (kind analog) checks it with the kit's KLayout deck and Magic's
+full rules, matches it against `circuits/divider.spice`, extracts its capacitance and runs the divider
+bench on the extracted netlist, and `signoff/pll.toml` gives the divider's layout to every bench of
+the loop. Its last run outside CI gave SIGNOFF PASS: zero DRC errors, 214 devices and 7 ports matched,
+9,267 um² and divider_moduli met at tt, ss_hot and ff_cold. The planted fault
+`tests/faults/divider_rail_via.patch` removes the vias from the rail stubs, and LVS catches it. The
+layout, its wiring and the resizing it forced are in [doc/divider.rst](doc/divider.rst); the picture is
+`doc/plots/divider_layout.png` (`$PYTHON_EXE layout/plot.py build/layout/divider.gds doc/plots/divider_layout.png`).
+The extracted divider counts right only up to 1.35 GHz at ss_hot, so its speed margin is listed in
+`signoff/pending`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -169,7 +189,8 @@ table is [doc/design_review.rst](doc/design_review.rst), and the failures met on
 | `pll/` | Bench scripts (`pll/benches/`), measurements, noise extraction, plots, the ngspice and d_cosim helpers |
 | `benches/` | The logic bench (cocotb), the d_cosim wrappers, the crossing corners and the behavioural loop deck |
 | `sizing/` | The script that builds gm/ID and delay tables from ngspice sweeps of the kit devices |
-| `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
+| `layout/` | The divider's layout script, its picture script and the wiring report of the extracted netlist |
+| `signoff/` | The sign-off configurations (`pll.toml`, `divider.toml`), their copies of the locked limits, and the pending list |
 | `tests/` | pytest tests; test inputs the project writes are in `tests/cases/` |
 | `doc/` | The divider, the design review table and the design notes |
 
