@@ -265,7 +265,7 @@ The extracted wiring (``signoff extract signoff/divider.toml divider``, capacita
      - 18.4
      - 21.2
    * - Flip-flop outputs
-     - 22.2
+     - 22.3
      - 24.1
    * - Latch nodes
      - 5.9

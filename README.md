@@ -171,7 +171,7 @@ times, the output buffer, rails, well and substrate ties, and a label on metal f
 before sign-off. `signoff/divider.toml` (kind analog) checks it with the kit's KLayout deck and Magic's
 full rules, matches it against `circuits/divider.spice`, extracts its capacitance and runs the divider
 bench on the extracted netlist, and `signoff/pll.toml` gives the divider's layout to every bench of
-the loop. Its last run outside CI gave SIGNOFF PASS: zero DRC errors, 214 devices and 7 ports matched,
+the loop. A whole `.ci/run` on a clean clone of commit f56bc02 (empty HOME, shared files beside it) passed with exit 0: 369 pytest tests, SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop with every failing item listed. The divider's sign-off gave zero DRC errors, 214 devices and 7 ports matched,
 9,267 um² and divider_moduli met at tt, ss_hot and ff_cold. The planted fault
 `tests/faults/divider_rail_via.patch` removes the vias from the rail stubs, and LVS catches it. The
 layout, its wiring and the resizing it forced are in [doc/divider.rst](doc/divider.rst); the picture is
