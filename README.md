@@ -93,7 +93,7 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate |
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 3.56 mW | | | schematic divider, power bench; the resized, extracted divider alone draws 2.97 mW at 1.35 GHz (divider bench, tt), against 0.59 mW before |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.83 mW | | | extracted divider, power bench, clean-clone run of commit f56bc02 (3.56 mW with the first divider sizing) |
 | Start error of the locking run (at least 1000 ps) | 1202 ps | 1181 ps | 1215 ps | extracted divider, loop bench |
 | Locked phase error, last 20 cycles (at most 50 ps) | 15.3 ps | 17.2 ps | 30.9 ps | extracted divider, loop bench |
 | Model against transistors, phase step (at most 20 %) | 33.4 % | no figure | 14.7 % | model and extracted divider, loop bench |
