@@ -1,8 +1,6 @@
 # Divider layout
 
 import argparse
-import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -320,7 +318,8 @@ def build_cell(name, lower_groups, upper_groups, ports):
         if net not in spans:
             raise ValueError(f"{name}: port {net} has no device")
         spans[net] = (spans[net][0], xp)
-    tracks, count = assign_tracks(spans, {net: up / (low + up) for net, (low, up) in counts.items()})
+    lean = {net: up / (low + up) for net, (low, up) in counts.items()}
+    tracks, count = assign_tracks(spans, lean)
     base = low_tallest + 1.0
 
     def track_y(net):
@@ -470,7 +469,7 @@ def build(path):
     # rails
     for x in (VSS_STRAP_X, VDD_STRAP_X):
         box(top, "met3", x - STRAP / 2, CELL_BOTTOM, x + STRAP / 2, height)
-    rows = [(y, built) for y in origins for built in [stage]] + [(buffer_y, buffer)]
+    rows = [(y, stage) for y in origins] + [(buffer_y, buffer)]
     for y, built in rows:
         for vss_y, vdd_y in built.buses:
             for x, bus_y in ((VSS_STRAP_X, vss_y), (VDD_STRAP_X, vdd_y)):

@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 # Layers drawn, bottom up, with fill colours

@@ -126,7 +126,7 @@ def ctrl_harness(folder, preset, name="ctrl", delay="100p", edge="50p"):
     ]
 
 
-LEAD_STEPS = 5
+STEPS_AHEAD = 5
 
 
 def sequence(n, f, word, edges):
@@ -134,7 +134,7 @@ def sequence(n, f, word, edges):
 
     After edge k, p sets the count that ends at edge k + 1 and code is the one the
     DTC register takes at edge k + 1 to delay edge k + 2. The accumulator starts
-    LEAD_STEPS steps ahead of p, so the first five steps have residue 0 and no carry.
+    STEPS_AHEAD steps ahead of p, so the first five steps have residue 0 and no carry.
     """
     check_setting(n, f, word)
     gain = min(word, GAIN_CAP)
@@ -143,7 +143,7 @@ def sequence(n, f, word, edges):
     residues, carries, acc = [], [], 0
     for step in range(1, edges + 3):
         carry = 0
-        if step > LEAD_STEPS:
+        if step > STEPS_AHEAD:
             total = acc + f
             carry, acc = total >> 16, total & 0xFFFF
         residues.append(acc)

@@ -68,10 +68,10 @@ def high_times(time, wave, level, start=-np.inf):
     rises = rises[rises >= start]
     falls = crossings(time, wave, level, "falling")
     widths = []
-    for start in rises:
-        after = falls[falls > start]
+    for rise in rises:
+        after = falls[falls > rise]
         if len(after):
-            widths.append(after[0] - start)
+            widths.append(after[0] - rise)
     if not widths:
         raise MeasureError("no complete high pulse")
     return np.array(widths)

@@ -11,7 +11,7 @@ from pll import inl, kitcells, measure, spice
 
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
-LEAD = 3e-9
+SETUP_AHEAD = 3e-9
 HOLD = 0.3e-9
 SPAN_MIN = 1.4e-9
 TRIMS = (0, 1, 2, 3)
@@ -25,12 +25,12 @@ def code_time(cycle):
     The DTC register loads on the output edge of the cycle before, so the inputs move during the
     low time ahead of that cycle's input edge, after the output edge of the cycle before it.
     """
-    return FIRST_EDGE + (cycle - 1) * PERIOD - LEAD
+    return FIRST_EDGE + (cycle - 1) * PERIOD - SETUP_AHEAD
 
 
 def trim_time(cycle):
     """When the unregistered span trim takes the trim of a cycle, in the low time just before it."""
-    return FIRST_EDGE + cycle * PERIOD - LEAD
+    return FIRST_EDGE + cycle * PERIOD - SETUP_AHEAD
 
 
 def driven(node, changes, vdd):

@@ -25,7 +25,7 @@ module fracn_tb;
     bit dump = 1'b0;
 
     // reference steps, indexed from 1 after each reset
-    localparam int LEAD = 5;
+    localparam int STEPS_AHEAD = 5;
     localparam int STEPS = 4096;
     longint residue_ref [STEPS];
     int     carry_ref [STEPS];
@@ -59,7 +59,7 @@ module fracn_tb;
     task automatic reference_step(input int step);
         longint total, level, rounded;
         carry_ref[step] = 0;
-        if (step > LEAD) begin
+        if (step > STEPS_AHEAD) begin
             total = acc_ref + f;
             carry_ref[step] = int'(total >> 16);
             acc_ref = total & 64'hFFFF;
@@ -77,7 +77,7 @@ module fracn_tb;
         acc_ref = 0;
         error_ref = 0;
         edge_count = 0;
-        for (int step = 1; step <= LEAD; step++) reference_step(step);
+        for (int step = 1; step <= STEPS_AHEAD; step++) reference_step(step);
         verify(p == 3'(n - 8), "p after reset");
         verify(code == 7'd0, "code after reset");
         verify(sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0, "sign capture after reset");
@@ -96,7 +96,7 @@ module fracn_tb;
         fb = 1'b1;
         edge_count++;
         k = edge_count;
-        reference_step(k + LEAD);
+        reference_step(k + STEPS_AHEAD);
         #100;
         verify(p == 3'(n + carry_ref[k + 1] - 8), $sformatf("p %0d, expected %0d", p, n + carry_ref[k + 1] - 8));
         verify(dut.acc == acc_ref[15:0], $sformatf("acc %h, expected %h", dut.acc, acc_ref[15:0]));
