@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic clean
+.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic flow clean
 
 # Run the typical-corner loop
 all: loop
@@ -56,6 +56,10 @@ ring divider dtc dtc_timing bbpd pfd pump power bias model loop: $(STAMP)
 # Run the logic bench, which no corner bears on
 logic: $(STAMP)
 	signoff sim signoff/pll.toml logic
+
+# Take pll_ctrl through the OpenROAD flow
+flow: $(STAMP)
+	signoff sim signoff/pll.toml flow
 
 # Run each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low

@@ -61,9 +61,9 @@ module lms (
 
     logic        near_integer;
     logic        update;
-    logic [3:0]  mu;
-    logic [16:0] step;
+    logic [16:0] fine_step;
     logic [16:0] coarse_step;
+    logic [16:0] step;
     logic signed [16:0] deviation;
     logic signed [15:0] highpass_next;
     logic signed [12:0] residue_step;
@@ -73,12 +73,9 @@ module lms (
 
     assign near_integer = (f < NEAR_INTEGER) || (f > 16'(17'd65536 - 17'(NEAR_INTEGER)));
     assign update = run && paired_used && (f != 16'd0);
-    assign settled = (updates == 13'(COARSE_UPDATES));
 
-    // pick the step, never below one LSB of the 7.10 word
-    assign mu = settled ? mu_fine : mu_coarse;
-    assign step = 17'd1 << ((mu > 4'd10) ? 4'd0 : 4'd10 - mu);
-    assign coarse_step = 17'd1 << ((mu_coarse > 4'd10) ? 4'd0 : 4'd10 - mu_coarse);
+    // pick the step
+    assign step = settled ? fine_step : coarse_step;
 
     // regressor: residue less its running mean
     assign deviation = 17'(signed'({1'b0, residue})) - 17'(signed'({1'b0, mean[23:8]}));
@@ -96,6 +93,19 @@ module lms (
                                          : (deviation_used == 0);
 
     assign at_limit = (gain <= coarse_step) || (gain >= GAIN_MAX - coarse_step);
+
+    // Decode both steps, never below one LSB of the 7.10 word. A new MU reaches the steps one
+    // edge late, which no one outside can see, because MU crosses through a synchroniser.
+    // Reset gives the steps of the reset MU (10 and 5).
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_step   <= 17'd1;
+            coarse_step <= 17'd32;
+        end else begin
+            fine_step   <= 17'd1 << ((mu_fine > 4'd10) ? 4'd0 : 4'd10 - mu_fine);
+            coarse_step <= 17'd1 << ((mu_coarse > 4'd10) ? 4'd0 : 4'd10 - mu_coarse);
+        end
+    end
 
     // Retime the pair taken on the falling edge, so every path below has a whole cycle.
     always_ff @(posedge fb or negedge rst_n) begin
@@ -148,6 +158,7 @@ module lms (
             gain         <= GAIN_RESET;
             gain_seen    <= '0;
             updates      <= '0;
+            settled      <= 1'b0;
             window_count <= '0;
             limit_count  <= '0;
             cal_fail     <= 1'b0;
@@ -155,6 +166,7 @@ module lms (
             gain_seen    <= gain_tag;
             gain         <= (gain_load > GAIN_MAX) ? GAIN_MAX : gain_load;
             updates      <= coarse ? 13'd0 : 13'(COARSE_UPDATES);
+            settled      <= !coarse;
             window_count <= '0;
             limit_count  <= '0;
             if (coarse) cal_fail <= 1'b0;
@@ -167,16 +179,22 @@ module lms (
                 else
                     gain <= (gain < GAIN_MAX - step) ? gain + step : GAIN_MAX;
             end
-            if (!settled) updates <= updates + 13'd1;
 
-            // judge the gain once a window
+            // settled is a flop that equals updates == COARSE_UPDATES, so the step waits for no compare
+            if (!settled) begin
+                updates <= updates + 13'd1;
+                settled <= (updates == 13'(COARSE_UPDATES - 1));
+            end
+
+            // Judge the gain once a window. Both counts are compared before at_limit
+            // picks one, to keep the gain compare off the end of the path.
             if (window_count == 11'(WINDOW - 1)) begin
-                cal_fail     <= (limit_count + 11'(at_limit)) >= 11'(FAIL_COUNT);
+                cal_fail     <= at_limit ? (limit_count >= 11'(FAIL_COUNT - 1)) : (limit_count >= 11'(FAIL_COUNT));
                 window_count <= '0;
                 limit_count  <= '0;
             end else begin
                 window_count <= window_count + 11'd1;
-                limit_count  <= limit_count + 11'(at_limit);
+                limit_count  <= at_limit ? limit_count + 11'd1 : limit_count;
             end
         end
     end

@@ -73,7 +73,7 @@ module sequencer #(
     localparam logic [15:0] NEAR_INTEGER = 16'd1800;
 
     typedef enum logic [2:0] {
-        PRODUCT, MULTIPLY, DIVIDE, DECIDE, SEND, WAIT_SENT
+        PRODUCT, MULTIPLY, DIVIDE, COMPARE, DECIDE, SEND, WAIT_SENT
     } rate_step_t;
 
     typedef enum logic [1:0] {SCALE, LOW_EDGE, HIGH_EDGE} product_t;
@@ -102,18 +102,20 @@ module sequencer #(
     logic [37:0] high_edge;
     logic [16:0] gain_scaled;
     logic        slew;
+    logic        word_above;
+    logic [25:0] program_scaled;
+    logic [25:0] work_high;
+    logic [25:0] work_low;
 
     logic [19:0] work_word;
     logic [19:0] program_word;
     logic        program_near;
-    logic [19:0] word_step;
     logic [37:0] target_edge;
     logic [20:0] remainder_next;
 
     assign work_word = {work_n, work_f};
     assign program_word = {program_n, program_f};
     assign program_near = (program_f < NEAR_INTEGER) || (program_f > 16'(17'd65536 - 17'(NEAR_INTEGER)));
-    assign word_step = (program_word > work_word) ? program_word - work_word : work_word - program_word;
     assign target_edge = {program_word, 8'd0};
     assign remainder_next = {remainder[19:0], accumulator[37]};
 
@@ -160,6 +162,10 @@ module sequencer #(
             high_edge      <= '0;
             gain_scaled    <= '0;
             slew           <= 1'b0;
+            word_above     <= 1'b0;
+            program_scaled <= '0;
+            work_high      <= '0;
+            work_low       <= '0;
         end else begin
             search_start   <= 1'b0;
             lock_restart   <= 1'b0;
@@ -396,7 +402,7 @@ module sequencer #(
                                         end
                                         default: begin
                                             high_edge <= accumulator;
-                                            rate_step <= DECIDE;
+                                            rate_step <= COMPARE;
                                         end
                                     endcase
                                 end
@@ -423,8 +429,18 @@ module sequencer #(
                                 end
                             end
 
+                            // The 2 % test, 50 |P - W| <= W, is taken as 50 P <= 51 W above the old word
+                            // and 49 W <= 50 P below it, with the products registered a cycle ahead.
+                            COMPARE: begin
+                                word_above     <= program_word > work_word;
+                                program_scaled <= 26'(program_word) * 26'd50;
+                                work_high      <= 26'(work_word) * 26'd51;
+                                work_low       <= 26'(work_word) * 26'd49;
+                                rate_step      <= DECIDE;
+                            end
                             DECIDE: begin
-                                slew <= bracket_valid && (40'(word_step) * 40'd50 <= 40'(work_word))
+                                slew <= bracket_valid
+                                        && (word_above ? program_scaled <= work_high : work_low <= program_scaled)
                                         && (low_edge <= target_edge) && (target_edge <= high_edge);
                                 rate_step <= SEND;
                             end
