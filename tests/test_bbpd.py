@@ -105,6 +105,15 @@ def test_sweep_schedule_is_ref_minus_fb():
     assert len(schedule) == bbpd.WARM + 5
 
 
+def test_sweep_warms_up_with_fb_early():
+    print("each block of a sweep starts with fb early, below its first point")
+    schedule, blocks = bbpd.sweep([3, 40], [10e-12, -20e-12], 2e-12, 1e-12)
+    for block, first in zip(blocks, (8e-12, -22e-12)):
+        warm = schedule[block.start - bbpd.WARM:block.start]
+        assert [offset for _, offset in warm] == pytest.approx([bbpd.APPROACH - first] * bbpd.WARM)
+        assert all(offset > -first for _, offset in warm)
+
+
 def test_stop_on_a_whole_step_away_from_edges():
     print("stop time of a 65-cycle run")
     stop = bbpd.stop_time(65)

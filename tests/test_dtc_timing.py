@@ -215,3 +215,44 @@ def test_schedule_one_cycle_ahead():
     assert changes[1][1] == 70 and changes[1][0] == pytest.approx(5e-9 + PERIOD + WIDTH + 1e-9)
     assert changes[2][1] == 0 and changes[2][0] == pytest.approx(5e-9 + 3 * PERIOD + WIDTH + 1e-9)
     assert len(changes) == 3
+
+
+# anchor pulse
+
+def test_steady_pulse_skips_the_first():
+    print("the anchor is the second pulse of nominal width, not the one out of the operating point")
+    starts = np.array([1.0e-9, 1.0e-9 + PERIOD + 74e-12, 1.0e-9 + 2 * PERIOD + 74e-12])
+    time = np.arange(0.0, starts[-1] + PERIOD, 2e-12)
+    wave = trapezoid(time, starts, starts + WIDTH)
+    rise, width = dtc_timing.steady_pulse(time, wave, VDD / 2, WIDTH)
+    assert rise == pytest.approx(starts[1], abs=0.1e-12)
+    assert width == pytest.approx(WIDTH, abs=0.1e-12)
+
+
+def test_steady_pulse_ignores_runts():
+    print("pulses far from the nominal width do not count, and one good pulse is not enough")
+    starts = np.array([1.0e-9, 1.0e-9 + PERIOD, 1.0e-9 + 2 * PERIOD])
+    time = np.arange(0.0, starts[-1] + PERIOD, 2e-12)
+    wave = trapezoid(time, starts, starts + np.array([0.5e-9, WIDTH, WIDTH]))
+    rise, _ = dtc_timing.steady_pulse(time, wave, VDD / 2, WIDTH)
+    assert rise == pytest.approx(starts[2], abs=0.1e-12)
+    assert dtc_timing.steady_pulse(time[time < starts[2]], wave[time < starts[2]], VDD / 2, WIDTH) is None
+
+
+# held references
+
+def test_settled_accepts_a_still_delay():
+    print("a held code whose delay moved 0.05 LSB from the cycle before is static")
+    delays = np.array([1.80e-9, 1.8006e-9, 2.6e-9, 2.6006e-9])
+    dtc_timing.settled(delays, [1, 3], LSB, "case")
+
+
+def test_settled_rejects_drift_and_garbage():
+    print("a held delay still drifting 0.25 LSB a cycle, a NaN or a first cycle must raise")
+    delays = np.array([1.800e-9, 1.803e-9, 2.6e-9, 2.6e-9])
+    with pytest.raises(TimingError):
+        dtc_timing.settled(delays, [1, 3], LSB, "case")
+    with pytest.raises(TimingError):
+        dtc_timing.settled(np.array([1.8e-9, np.nan]), [1], LSB, "case")
+    with pytest.raises(TimingError):
+        dtc_timing.settled(delays, [0], LSB, "case")

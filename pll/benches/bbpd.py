@@ -20,6 +20,10 @@ CODES = tuple(range(64))
 MID = 32
 WARM = 1
 
+# The flop keeps its last decision over a few ps near its balance point (about 8 ps at ss_cold), so
+# every sweep starts this far with fb early and meets the decision point from a low sign.
+APPROACH = 50e-12
+
 # decision sweeps, fb minus ref
 COARSE_SPAN = 150e-12
 COARSE_STEP = 10e-12
@@ -140,11 +144,11 @@ def decisions(header, netlist, folder, schedule, name):
 
 
 def sweep(codes, centres, span, step):
-    """Schedule that steps fb across each centre (fb minus ref) at its code, warmed up at the first point."""
+    """Schedule that steps fb across each centre (fb minus ref) at its code, warmed up with fb early."""
     schedule, blocks = [], []
     for code, centre in zip(codes, centres):
         offsets = centre + np.arange(-span, span + step / 2, step)
-        schedule += [(code, -offsets[0])] * WARM
+        schedule += [(code, APPROACH - offsets[0])] * WARM
         blocks.append(slice(len(schedule), len(schedule) + len(offsets)))
         schedule += [(code, -offset) for offset in offsets]
     return schedule, blocks

@@ -16,10 +16,13 @@ RESIDUE_TOP = 1 - 2 ** -16
 START = 1e-9
 LOGIC_DELAY = 1e-9
 STEP_TOLERANCE = 50e-12
-# Four cycles at code 0 let the DTC bias settle from the operating point before the held reference
-PATTERN = ("low", "low", "low", "low", "top", "top", "low", "low")
-HELD = {"low": 3, "top": 5}
-WARM = 3
+# Hold each code until its delay is static, so the held cycles stand for the static delays.
+# nbias settles from the operating point over about 60 ns, and four code-0 cycles still left the
+# delay moving 2.5 ps a cycle.
+PATTERN = ("low",) * 8 + ("top",) * 4 + ("low",) * 3
+HELD = {"low": 7, "top": 11}
+WARM = 7
+SETTLED = 0.1
 PULSE_PERIODS = 4
 STEP_MAX = 20e-12
 
@@ -105,6 +108,17 @@ def step_errors(delays, codes, held, lsb):
     if not np.all(np.isfinite(delays)):
         raise TimingError(f"output edge missing in cycle {int(np.nonzero(~np.isfinite(delays))[0][0])}")
     return np.array([(delay - reference[code]) / lsb for delay, code in zip(delays, codes)])
+
+
+def settled(delays, held, lsb, label):
+    """Raise unless each held cycle's delay lies within SETTLED LSB of the cycle before it."""
+    delays = np.asarray(delays, dtype=float)
+    for index in held:
+        if not 1 <= index < delays.size:
+            raise TimingError(f"{label}: held cycle {index} has no cycle before it")
+        drift = (delays[index] - delays[index - 1]) / lsb
+        if not abs(drift) < SETTLED:
+            raise TimingError(f"{label}: the delay of held cycle {index} still moves {drift:+.3f} LSB a cycle")
 
 
 def worst(values):
@@ -194,24 +208,38 @@ def simulate(header, netlist, folder, name, stop, *settings):
     return spice.read_columns(Path(folder) / data)
 
 
+def steady_pulse(time, div_out, level, nominal):
+    """Rise time and width of the second divider pulse of about the nominal width, None before it.
+
+    The first pulse comes out of the divider's operating-point state, and its rise can sit tens of
+    ps off the train that follows (74 ps at 1.7 GHz at tt with the extracted divider), so the anchor
+    is taken one divider cycle later.
+    """
+    rises = measure.crossings(time, div_out, level, "rising")
+    falls = measure.crossings(time, div_out, level, "falling")
+    found = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        if fall.size and abs(fall[0] - rise - nominal) < 0.15 * nominal:
+            found.append((rise, fall[0] - rise))
+    return found[1] if len(found) > 1 else None
+
+
 def first_pulse(header, netlist, folder, name, vdd, f_in, modulus, trim):
-    """Rise time and width of the first divider pulse of the nominal width, with code 0.
+    """Rise time and width of the first steady divider pulse of the nominal width, with code 0.
 
     The deck is the timed run's own up to its first code change, because the operating point, and
     with it the divider's phase, depends on the whole deck.
     """
     fb_period = modulus / f_in
     nominal = PULSE_PERIODS / f_in
-    for length in (1.2, 2.2):
+    for length in (2.2, 3.2):
         time, (div_out, _, _) = simulate(header, netlist, folder, name, START + length * fb_period + nominal, vdd,
                                          f_in, modulus, trim, [(0.0, 0)])
-        rises = measure.crossings(time, div_out, vdd / 2, "rising")
-        falls = measure.crossings(time, div_out, vdd / 2, "falling")
-        for rise in rises:
-            fall = falls[falls > rise]
-            if fall.size and abs(fall[0] - rise - nominal) < 0.15 * nominal:
-                return rise, fall[0] - rise
-    raise TimingError(f"{name}: no divider pulse of about {nominal * 1e9:.2f} ns")
+        found = steady_pulse(time, div_out, vdd / 2, nominal)
+        if found is not None:
+            return found
+    raise TimingError(f"{name}: no second divider pulse of about {nominal * 1e9:.2f} ns")
 
 
 def schedule(anchor, fb_period, width, codes):
@@ -259,6 +287,7 @@ def step_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
     delays = table[:, 2] - table[:, 0]
     held = {0: HELD["low"] - WARM, top: HELD["top"] - WARM}
     measured_lsb = (delays[HELD["top"]] - delays[HELD["low"]]) / top
+    settled(delays, HELD.values(), measured_lsb, label)
     errors = step_errors(delays[WARM:], codes[WARM:], held, measured_lsb)
     margins = table[:, 1] - table[:, 2]
 
