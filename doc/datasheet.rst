@@ -1,0 +1,1165 @@
+runfabricclock datasheet
+========================
+
+runfabricclock is a fractional-N clock generator for the fabric of a network-on-chip switch, in
+SKY130 at 1.8 V ±5 % from −40 to 125 °C. It multiplies a 100 MHz reference to any rate from 0.8 to
+1.2 GHz, so the fabric can run at the rate that its traffic and supply allow. A three-stage
+current-starved ring oscillator is locked by a charge-pump loop. The feedback passes through a
+multi-modulus divider of complementary pass-transistor (CPL) JK flip-flop cells and a 7-bit
+digital-to-time converter (DTC). A first-order accumulator swings the modulus between N and N+1,
+and the DTC delays each divider edge by the accumulator's residue, so the phase detector sees almost
+no fractional error. A sign-LMS loop keeps the DTC gain equal to one oscillator period.
+
+The IP has two parts. ``pll_analog`` (``circuits/pll_analog.spice``) is the analog top, a SPICE
+netlist of transistors and kit cells. ``pll_ctrl`` (``rtl/pll_ctrl.sv``) is synthesisable
+SystemVerilog that runs on the reference and on the feedback clock.
+
+Features
+--------
+
+* 100 MHz reference, output from 0.8 to 1.2 GHz in steps of 100 MHz / 65536 (1.53 kHz)
+* Integer part N from 8 to 12 and a 16-bit fractional word F
+* Divider of three divide-by-2/3 CPL JK cells, moduli 8 to 15, drawn and signed off on its extracted
+  layout
+* DTC cancellation of the fractional error, with a 2-bit span trim and a code register loaded on the
+  DTC's own output edge
+* Sign-LMS calibration of the DTC gain, with a trimmed bang-bang phase detector (bbpd) centred on the
+  loop's lock point
+* Band search over 16 ring bands by counting, lock and loss-of-lock detection, a feedback watchdog
+* A 16-bit register port on the reference clock, and a ``locked`` output on which you gate the
+  fabric's clock
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                                       pll_analog
+   +------------------------------------------------------------------------------------+
+   |         +-----+ up, dn +-------------+ vctrl +----------+    +-------------+  fout |
+   | ref -+->| pfd |------->| charge_pump |--+--->| ring_osc |--->| ring_buffer |---+---|--> clk
+   |      |  +-----+        +-------------+  |    +----------+    +-------------+   |   |
+   |      |     ^ fb         ^ hold, hsel  loop_filter   ^ b3..b0                   v   |
+   |      |  +------+                                              +----------------+   |
+   |      +->| bbpd |--> sign_out                       p2..p0 --> |  divider 8..15 |   |
+   |         +------+                                              | 3 x div23_cell |   |
+   |            ^ fb, t5..t0                                       +----------------+   |
+   |            |                                                           | div_out   |
+   |            +------ fb <------------- +-----+ <-------------------------+           |
+   |                   |                  | dtc | <-- c6..c0, s1, s0                    |
+   |                   +--> fb_out        +-----+                                       |
+   | bias (beta multiplier) feeds the charge pump and the dtc                           |
+   +------------------------------------------------------------------------------------+
+        ^ ref           | fb_out, sign_out              ^ b, hold, hsel, p, c, s, t
+        |               v                               |
+   +------------------------------------------------------------------------------------+
+   | pll_ctrl   ref_clk domain: regs, sequencer, band_search, lock_detect               |
+   |            fb domain: fracn (accumulator, DTC code), lms (gain, bbpd centring)     |
+   +------------------------------------------------------------------------------------+
+        ^ ref_clk, rst_n, addr, wdata, we                      rdata, locked, cal_fail v
+
+The output clock ``clk`` is the ring buffer's output through a kit clock buffer
+(sky130_fd_sc_hd__clkbuf_4), so it runs at the output rate itself. The logic takes the feedback
+clock from ``fb_out`` and the bbpd decision from ``sign_out``.
+
+.. list-table:: Blocks of ``pll_analog``
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Circuit
+   * - ring_osc
+     - Three current-starved inverters at minimum length, a degenerated nfet_01v8_lvt transconductor
+       from vctrl, and a 4-bit binary cap_mim_m3_1 bank on each stage (16 bands). Control window
+       0.5 V to vdd − 0.5 V.
+   * - ring_buffer
+     - Inverter chain, tapered by three, to rail-to-rail edges for the divider and the clock output
+   * - divider
+     - Vaucher chain of three divide-by-2/3 cells, each a counter of two CPL JK flip-flops with
+       nfet_01v8_lvt pass devices, restoring inverters and level keepers (see the porting note)
+   * - dtc
+     - Inverter starved from the bias into a switched cap_mim_m3_1 load (four binary banks of 1 to 8
+       units and seven thermometer banks of 16 units), a restoring inverter and a buffer. The code is
+       registered on the DTC's own output edge, and a missed edge clears the register.
+   * - bbpd
+     - Kit flip-flop (sky130_fd_sc_hd__dfxtp_1) sampling the delayed ref on the delayed fb, with a
+       6-bit RC trim of the ref delay
+   * - pfd
+     - Two kit reset flip-flops (sky130_fd_sc_hd__dfrtp_1) and a NAND with a kit delay cell in the reset
+   * - charge_pump
+     - Current steering, four units (about 40 µA), a replica branch servoed to vout, a rail-to-rail
+       unity-gain buffer on the dummy branch, and a resistor string that holds vctrl at vdd/3 or
+       2 vdd/3 while hold is high
+   * - loop_filter
+     - 12 kΩ high-po resistor in series with 33 pF, and 2.2 pF in parallel, both capacitors MIM
+   * - bias
+     - Beta multiplier with a start-up branch, 10 µA outputs
+
+Frequency plan
+--------------
+
+The output rate is f = (N + F/65536) × 100 MHz. Each feedback cycle the accumulator adds F, and its
+carry c sets the modulus M = N + c, so the divider counts from 8 to 13 in use. The divider accepts
+M = 8 + 4·p2 + 2·p1 + p0 from 8 to 15. Settings above 1.2 GHz (N = 12 with F ≠ 0) are refused by the
+registers.
+
+Pins
+----
+
+``pll_analog``
+~~~~~~~~~~~~~~
+
+Every digital input passes through a kit inverter pair (inv_1, then inv_2) inside ``pll_analog``, so
+you can drive it from any standard cell.
+
+.. list-table:: Pins of ``pll_analog``
+   :header-rows: 1
+   :widths: 16 10 16 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - vdd, vss
+     - supply
+     - analog
+     - 1.71 to 1.89 V
+   * - ref
+     - input
+     - reference
+     - 100 MHz reference clock, rail to rail
+   * - b3 … b0
+     - input
+     - ref_clk
+     - Ring band, 0 the fastest and 15 the slowest
+   * - hold, hsel
+     - input
+     - ref_clk
+     - While hold is high the pump's sources are off and vctrl is held at vdd/3 (hsel low) or
+       2 vdd/3 (hsel high)
+   * - p2 … p0
+     - input
+     - fb
+     - Modulus, M = 8 + 4·p2 + 2·p1 + p0
+   * - c6 … c0
+     - input
+     - fb
+     - DTC code, loaded on the DTC's output edge for the edge after
+   * - s1, s0
+     - input
+     - ref_clk
+     - DTC span trim
+   * - t5 … t0
+     - input
+     - fb
+     - bbpd trim of the ref delay
+   * - clk
+     - output
+     - output clock
+     - Output clock at (N + F/65536) × 100 MHz once locked, from a clkbuf_4
+   * - fb_out
+     - output
+     - fb
+     - Feedback clock (the DTC output) for ``pll_ctrl``, from a buf_2
+   * - sign_out
+     - output
+     - fb
+     - bbpd decision for ``pll_ctrl``, from a buf_1
+
+``pll_ctrl``
+~~~~~~~~~~~~
+
+.. list-table:: Ports of ``pll_ctrl``
+   :header-rows: 1
+   :widths: 16 10 12 62
+
+   * - Port
+     - Direction
+     - Domain
+     - Description
+   * - ref_clk
+     - input
+     - ref_clk
+     - 100 MHz reference, the same clock as ``ref``
+   * - fb
+     - input
+     - fb
+     - Feedback clock from ``fb_out``
+   * - rst_n
+     - input
+     - asynchronous
+     - Active-low reset. It is released in each domain through two flops on that domain's clock, so
+       the fb domain leaves reset only once fb has run two edges.
+   * - sign
+     - input
+     - fb
+     - bbpd decision from ``sign_out``, captured on the falling edge of fb
+   * - addr[3:0], wdata[15:0], we
+     - input
+     - ref_clk
+     - Register write port, sampled on the rising edge of ref_clk
+   * - rdata[15:0]
+     - output
+     - ref_clk
+     - Register read data, combinational from addr
+   * - band[3:0]
+     - output
+     - ref_clk
+     - To b3 … b0
+   * - hold, hsel
+     - output
+     - ref_clk
+     - To hold and hsel
+   * - p[2:0]
+     - output
+     - fb
+     - To p2 … p0
+   * - code[6:0]
+     - output
+     - fb
+     - To c6 … c0, one fb cycle ahead of the edge it delays. It is forced to 0 from the ref domain
+       while hold is high and until the loop closes.
+   * - span_trim[1:0]
+     - output
+     - ref_clk
+     - To s1, s0
+   * - bbpd_trim[5:0]
+     - output
+     - fb
+     - To t5 … t0
+   * - locked
+     - output
+     - ref_clk
+     - High while the programmed word is in use and locked (STATUS bit 0). Gate the fabric's clock on it.
+   * - cal_fail
+     - output
+     - ref_clk
+     - The DTC gain has sat near a limit (STATUS bit 1)
+
+Registers
+---------
+
+Registers are 16 bits wide on the synchronous port above. A write takes effect on the rising edge of
+ref_clk that sees ``we``, and a read returns the addressed register combinationally. GAIN,
+BBPD_TRIM, ACTIVE_N, ACTIVE_F and cal_fail are copied from the fb domain through a handshake, so they
+lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 6 13 9 9 9 54
+
+   * - Addr
+     - Register
+     - Field
+     - Reset
+     - Access
+     - Meaning
+   * - 0
+     - CONTROL
+     - [0] LOAD
+     - 0
+     - W, reads 0
+     - Applies the staged N and F together. Refused, with the write error set, when the staged
+       N is 12 and the staged F is not 0.
+   * -
+     -
+     - [1] START
+     - 0
+     - RW
+     - Runs the sequencer. Writing 0 returns it to idle.
+   * -
+     -
+     - [2] PRESET
+     - 0
+     - RW
+     - With START, goes straight to run from the BAND, GAIN, BBPD_TRIM and SPAN_TRIM presets
+   * -
+     -
+     - [3] CAL_OFF
+     - 0
+     - RW
+     - Freezes the LMS and the bbpd centring
+   * - 1
+     - N
+     - [3:0]
+     - 10
+     - RW
+     - Staged integer part. A write of any value outside 8 to 12 is refused and sets the write error.
+   * - 2
+     - F
+     - [15:0]
+     - 0
+     - RW
+     - Staged fractional word
+   * - 3
+     - BAND
+     - [3:0]
+     - 8
+     - W preset, R in use
+     - Write sets the preset band. Read returns the band in use.
+   * - 4
+     - GAIN
+     - [15:0]
+     - 0x8000
+     - W preset, R in use
+     - DTC gain in codes per oscillator period, 7 integer and 9 fractional bits (64.0 after reset).
+       Write sets the preset. Read returns bits 16:1 of the 7.10 word in use, which is capped at 127.0.
+   * - 5
+     - MU
+     - [3:0], [7:4]
+     - 10, 5
+     - RW
+     - Exponents of the fine and the coarse LMS step, 2\ :sup:`−MU` codes. Values above 10 act as 10.
+       The coarse step serves the first 4096 updates of a calibration.
+   * - 6
+     - BBPD_TRIM
+     - [5:0]
+     - 32
+     - W preset, R in use
+     - Write sets the preset trim. Read returns the trim code in use, which the centring loop dithers
+       between two neighbouring codes.
+   * - 7
+     - SPAN_TRIM
+     - [1:0]
+     - 0
+     - W preset, R in use
+     - Write sets the preset span trim. Read returns the trim in use, which the sequencer may step
+       once after the first calibration.
+   * - 8
+     - STATUS
+     - [0] locked
+     - 0
+     - R
+     - As the ``locked`` output
+   * -
+     -
+     - [1] cal_fail
+     - 0
+     - R
+     - As the ``cal_fail`` output, see Calibration failure
+   * -
+     -
+     - [2] write error
+     - 0
+     - R, write 1 to clear
+     - A write of N or a LOAD was refused
+   * -
+     -
+     - [3] watchdog
+     - 0
+     - R, write 1 to clear
+     - The fb count stopped for 16 reference cycles, and band search was restarted
+   * -
+     -
+     - [4] internal lock
+     - 0
+     - R
+     - The lock detector's flag, which the sequencer uses
+   * -
+     -
+     - [5] search failed
+     - 0
+     - R, write 1 to clear
+     - No band bracketed the target, so the nearest band was kept
+   * -
+     -
+     - [11:8] state
+     - 0
+     - R
+     - Sequencer state, see below
+   * - 9
+     - ACTIVE_N
+     - [3:0]
+     - 10
+     - R
+     - N in use in the fb domain
+   * - 10
+     - ACTIVE_F
+     - [15:0]
+     - 0
+     - R
+     - F in use in the fb domain
+
+.. list-table:: Sequencer states (STATUS[11:8])
+   :header-rows: 1
+   :widths: 8 14 78
+
+   * - Value
+     - State
+     - What happens
+   * - 0
+     - IDLE
+     - START low. hold is high, the code is 0 and the presets are followed.
+   * - 1
+     - BIAS
+     - 128 reference cycles for the bias to settle, then the word to search for is chosen
+   * - 2
+     - SEARCH
+     - Band search with hold high, each band counted at both hold levels
+   * - 3
+     - CLOSE
+     - hold low and the code live, 32 reference cycles
+   * - 4
+     - LOCK_WAIT
+     - Waits for the internal lock, or searches again after 32 windows of 256 cycles
+   * - 5
+     - CENTRE
+     - The bbpd trim is centred on the lock point for 8 windows
+   * - 6
+     - CALIBRATE
+     - Sign-LMS from the coarse step, 32 windows for each span trim tried
+   * - 7
+     - RUN
+     - The programmed word runs, with the LMS at its fine step
+   * - 8
+     - RATE
+     - The gain word is rescaled by the period ratio and the new pair is sent to the fb domain
+   * - 9
+     - SLEW
+     - The loop slews to a new rate within its present band, or searches again after 16 windows
+
+Programming
+-----------
+
+Start-up
+~~~~~~~~
+
+#. Hold ``rst_n`` low until the supply and the reference are stable, then release it. ``pll_ctrl``
+   then idles with hold high and the DTC code at 0.
+#. Write N (address 1) and F (address 2).
+#. Write CONTROL = 0x0003 (LOAD and START).
+#. Wait for ``locked`` (or STATUS bit 0). Keep the fabric's clock gated until it rises.
+
+After START the sequencer waits 128 reference cycles for the bias, searches the bands, closes the
+loop and waits for lock. It then centres the bbpd trim, calibrates the DTC gain from the GAIN preset
+with the coarse step, picks the span trim from the calibrated gain, and enters run. ``locked`` rises
+once the programmed word is in use and the internal lock has held for four windows of 256
+reference cycles. In the logic bench's cold start at 1.02 GHz and tt (model, see Plots) this takes
+just under 150 µs. Every START from idle calibrates again, while a rate change keeps the calibrated
+gain and rescales it.
+
+Band search counts feedback edges against 256 reference cycles with hold high, once with vctrl at
+vdd/3 and once at 2 vdd/3, after 32 cycles of settling each. A band whose two counts bracket the
+target is kept, and of two such bands the one that centres the target better. A binary search over
+the four band bits is followed by a count of the two bands at the boundary it found, where not yet
+counted, so a search counts up to six bands. When no band brackets the target, the nearest is kept
+and STATUS bit 5 is set.
+
+A near-integer word (F or 65536 − F below 1800) is first calibrated at F = 0x9E37 beside it (on
+N = 11 when N is 12), because at such a word the loop itself tracks out most of the phase error that
+the bbpd sees. The sequencer then rescales the gain, moves to the programmed word and searches the
+bands again. At the programmed word the LMS keeps running on the residue passed through a
+high-pass at the loop bandwidth, so the gain follows temperature and supply.
+
+What the clock output does
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring runs whenever the supply is up, so ``clk`` is never stopped. Note that it is not at the
+programmed rate until ``locked`` is high:
+
+* In idle it runs in the preset band (BAND, 8 after reset) with vctrl held at vdd/3.
+* During band search it runs at the trial bands' frequencies, about 0.35 to 2.7 GHz over the
+  corners, which reaches well above the highest rate.
+* During lock wait, centring and calibration it runs near the word in use. For a near-integer word
+  that is the calibration word, (N + 0.618) × 100 MHz (11.618 × 100 MHz when N is 12), not the
+  programmed rate.
+* In run it runs at the programmed rate.
+
+While hold is high the pump's hold string draws about 4 mA (1.8 V across 450 Ω) on top of the
+analog power in the results below.
+
+Rate change
+~~~~~~~~~~~
+
+#. Write N and F. They are only staged, so the order does not matter and the output does not move.
+#. Write CONTROL = 0x0003 (LOAD and START).
+#. Wait for ``locked``.
+
+``locked`` falls in the reference cycle after the LOAD. The pair crosses into the fb domain through
+a shadow register, and the gain word is rescaled by the ratio of the old word to the new. When the
+new word lies within 2 % of the old one and inside the bracket that band search measured for the
+present band, the loop slews there in its band. Otherwise, or when lock has not returned within 16
+windows, band search runs again and the output runs at trial frequencies meanwhile.
+
+Note that every write of CONTROL sets START, PRESET and CAL_OFF from its data. A write of LOAD alone
+(0x0001) clears START and returns the sequencer to idle, so always write LOAD together with START.
+
+Refused settings
+~~~~~~~~~~~~~~~~
+
+A write of N outside 8 to 12 is refused. A LOAD whose staged N is 12 with a staged F other than 0
+(above 1.2 GHz) is refused, and the whole CONTROL write is then ignored, START included. Either sets
+STATUS bit 2 and changes nothing else. Write 0x0004 to STATUS to clear it.
+
+Loss of lock and the watchdog
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock detector keeps one running difference between the fb and ref edge counts. Lock is declared
+when it has stayed within one count of its starting value over four successive windows of 256
+reference cycles, and lost as soon as it moves more than two counts from its value at lock, so a
+steady 0.3 % frequency error drops lock within four windows. A loss in run lowers ``locked`` and
+starts band search again.
+
+When the fb count stops for 16 reference cycles the code is forced to 0, STATUS bit 3 is set and
+band search starts again. This recovers from a DTC code whose delay outlasts the divider pulse.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+``cal_fail`` is judged once every 1024 LMS updates. It is set when the gain word lay within one
+coarse step of 0 or 127.0 on at least 768 of them, and cleared by a later window that does not, or
+by the next coarse calibration. The loop stays locked, but the fractional error is then not
+cancelled and the fractional spur is not held to its limit. The LMS holds while F = 0.
+
+Test starts
+~~~~~~~~~~~
+
+PRESET with START (CONTROL = 0x0006) skips the bias wait, band search and calibration, and enters
+run from the BAND, GAIN, BBPD_TRIM and SPAN_TRIM presets with the LMS at its fine step. It serves the
+transistor loop bench, which presets vctrl as well. If lock is not seen within 32 windows, band
+search runs. CAL_OFF freezes the LMS and the bbpd centring, so the gain and the trim keep their
+presets. Neither is needed in normal operation.
+
+Electrical characteristics
+--------------------------
+
+Conditions
+~~~~~~~~~~
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - 1.8 V ±5 %
+   * - Temperature
+     - −40 to 125 °C
+     -
+   * - Reference
+     - 100 MHz
+     - Rail to rail
+   * - Output rate
+     - 0.8 to 1.2 GHz
+     - (N + F/65536) × 100 MHz
+   * - N
+     - 8 to 12
+     - F must be 0 when N is 12
+   * - F
+     - 0 to 65535
+     -
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+   :widths: 14 14 14 18 40
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 °C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.71 V
+     - 125 °C
+     - high
+   * - ff_cold
+     - fast
+     - 1.89 V
+     - −40 °C
+     - low
+
+Runs
+~~~~
+
+Every figure below names its run and its source. *Schematic* means transistors with junction areas
+and estimated wire loads. *Extracted* means the divider's extracted layout (capacitance only), the one
+block drawn so far, with every other block as schematic. *Model* means the phase-domain loop model,
+whose parameters come from the block benches of the same run at the same corner.
+
+.. list-table:: Runs named in this datasheet
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - CI-1
+     - ``.ci/run`` on a clean clone of commit d1b21e3, with the schematic divider and its wire estimates
+       (51 minutes on eight cores, the pump bench timed out at tt)
+   * - CI-2
+     - ``.ci/run`` on a clean clone of commit 1134b36, schematic divider (46 minutes, SIGNOFF OPEN)
+   * - CI-3
+     - ``.ci/run`` on a clean clone of commit f56bc02, extracted divider. It exited 0 after 369
+       pytest tests, with SIGNOFF PASS for the divider's configuration and SIGNOFF OPEN for the
+       loop's. Its figures are recorded for the divider and the analog power only.
+   * - SIM-X
+     - Runs outside CI on the circuits of commit f56bc02 with the extracted divider: ``signoff sim``
+       of single benches at each corner, and ``signoff run`` of the divider's configuration
+   * - SIM-S
+     - ``signoff sim`` at each corner outside CI on the circuits of commit d1b21e3, schematic divider
+       (bbpd, bias and dtc_timing benches). No block but the divider has changed since.
+
+SIGNOFF OPEN means that every item that failed stands in the project's pending list
+(``signoff/pending``). Every binding row and project row below that is not marked unmet was
+therefore met in CI-3 at each corner it applies to, although CI-3's figures for most of them are not
+recorded. Stretch rows gate nothing, so CI-3 says nothing of them. The figures shown come from
+the runs named beside them.
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient.
+
+.. list-table:: Binding and stretch rows of the specification
+   :header-rows: 1
+   :widths: 22 11 10 10 10 25 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source and run
+     - Status
+   * - Slowest band at vctrl 0.5 V (band_low_edge)
+     - ≤ 0.8 GHz
+     - 0.478 GHz
+     - 0.354 GHz
+     - 0.703 GHz
+     - Schematic, ring bench, CI-1
+     - met
+   * - Fastest band at vdd − 0.5 V (band_high_edge)
+     - ≥ 1.2 GHz
+     - 1.815 GHz
+     - 1.351 GHz
+     - 2.619 GHz
+     - Schematic, ring bench, CI-1
+     - met
+   * - Least overlap of adjacent bands (band_overlap)
+     - ≥ 10 %
+     - 49.8 %
+     - 33.0 %
+     - 58.9 %
+     - Schematic, ring bench, CI-1
+     - met
+   * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
+     - 8
+     - 8
+     - 8
+     - 8
+     - Extracted, divider bench, CI-3
+     - met
+   * - DTC span, code 0 to 127 (dtc_span)
+     - ≥ 1.4 ns
+     - 1.450 ns (trim 0)
+     - 1.585 ns (trim 0)
+     - 1.455 ns (trim 1)
+     - Schematic, dtc bench, CI-1
+     - met
+   * - DTC INL before calibration (dtc_inl)
+     - ≤ 1 LSB
+     - 0.27 LSB
+     - 0.16 LSB
+     - 0.44 LSB
+     - Schematic, dtc bench, CI-1
+     - met
+   * - DTC INL under mismatch, 10 fixed-seed samples (dtc_inl_mismatch)
+     - ≤ 1 LSB
+     - 0.23 to 0.29 LSB
+     - tt only
+     - tt only
+     - Schematic, dtc bench, CI-1
+     - met
+   * - Reference spur (reference_spur)
+     - ≤ −35 dBc
+     - −48.1 dBc
+     - −48.9 dBc
+     - −51.7 dBc
+     - Schematic, pump bench with the ring's gain, CI-2. An upper bound, see below.
+     - met
+   * - Least closed-loop bandwidth over the tuning range (bandwidth_low)
+     - ≥ 1.5 MHz
+     - 3.45 MHz
+     - 2.88 MHz
+     - 3.10 MHz
+     - Model, CI-1
+     - met
+   * - Greatest closed-loop bandwidth over the tuning range (bandwidth_high)
+     - ≤ 5 MHz
+     - 3.76 MHz
+     - 3.94 MHz
+     - 3.51 MHz
+     - Model, CI-1
+     - met
+   * - Least phase margin over the tuning range (phase_margin)
+     - ≥ 50°
+     - 56.8°
+     - 53.4°
+     - 58.2°
+     - Model, CI-1
+     - met
+   * - Integrated jitter, 10 kHz to 50 MHz (jitter)
+     - ≤ 12 ps rms
+     - 6.4 ps
+     - 7.2 ps
+     - 7.0 ps
+     - Model estimate from simulated sensitivities and device noise, CI-1
+     - met
+   * - Integrated jitter at tt (jitter_typical, stretch)
+     - ≤ 9 ps rms
+     - 6.4 ps
+     - tt only
+     - tt only
+     - Model estimate, CI-1
+     - met
+   * - Worst fractional spur after calibration (fractional_spur)
+     - ≤ −30 dBc
+     - −43.0 dBc
+     - −48.9 dBc
+     - −42.7 dBc
+     - Model with the DTC INL of the schematic dtc bench, CI-1
+     - met
+   * - Worst fractional spur after calibration, stretch (fractional_spur_stretch)
+     - ≤ −35 dBc
+     - −43.0 dBc
+     - −48.9 dBc
+     - −42.7 dBc
+     - Model, CI-1
+     - met
+   * - DTC gain error after 20,000 cycles (dtc_gain_error)
+     - ≤ 0.5 %
+     - 0.41 %
+     - 0.34 %
+     - 0.24 %
+     - Model, five fixed seeds, CI-1
+     - met
+   * - Analog power at 1.2 GHz (analog_power)
+     - ≤ 14 mW
+     - 5.83 mW
+     - tt only
+     - tt only
+     - Extracted, power bench, CI-3
+     - met
+   * - Start error of the locking run (lock_start)
+     - ≥ 1000 ps
+     - 1202 ps
+     - 1181 ps
+     - 1215 ps
+     - Extracted, loop bench, SIM-X
+     - met
+   * - Locked phase error at tt, last 20 cycles (lock_typical)
+     - ≤ 50 ps
+     - 15.3 ps
+     - tt only
+     - tt only
+     - Extracted, loop bench, SIM-X
+     - met
+   * - Locked phase error, last 20 cycles (lock_corners)
+     - ≤ 50 ps
+     - 15.3 ps
+     - 17.2 ps
+     - 30.9 ps
+     - Extracted, loop bench, SIM-X
+     - met
+   * - Model against transistors, phase step (model_agreement)
+     - ≤ 20 %
+     - 33.4 %
+     - no figure
+     - 14.7 %
+     - Model and extracted, loop bench, SIM-X. Best at tt 23.0 % (schematic divider, CI-1).
+     - unmet
+   * - Logic bench failures (logic_failures)
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - RTL in Icarus around the time-domain model, CI-1
+     - met
+   * - Logic bench cases completed (logic_cases)
+     - ≥ 6
+     - 19
+     - no corner
+     - no corner
+     - RTL in Icarus around the time-domain model, CI-1
+     - met
+   * - Outputs unknown after reset (logic_reset)
+     - 0
+     - 0
+     - no corner
+     - no corner
+     - RTL in Icarus, CI-1
+     - met
+
+The flow rows (flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route_drc and
+flow_antenna) are given under Logic implementation.
+
+The reference spur run ramps its supply because its operating point did not converge at tt, and its
+analysis window still holds the tail of that start-up, so the figures are upper bounds. With a
+constant supply, where the operating point converged, the spur was −88 to −100 dBc.
+
+The model-agreement row compares the model's response to the locking run's phase step with the
+transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
+loop approaches zero from above without an undershoot and the model's response does not cross zero
+within the run, so no figure is made. The row stands in the pending list with three recorded
+attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
+CI-1.
+
+Project rows
+~~~~~~~~~~~~
+
+These rows are the project's own, added by the design review of the first closed loop. They are held
+by the loop's sign-off configuration like the specification's rows.
+
+.. list-table:: Project rows
+   :header-rows: 1
+   :widths: 22 11 10 10 10 25 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source and run
+     - Status
+   * - Band overlap between the hold levels vdd/3 and 2 vdd/3 (band_overlap_segment)
+     - ≥ 10 %
+     - 35.4 %
+     - 18.5 %
+     - 44.7 %
+     - Schematic, ring bench, CI-1
+     - met
+   * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
+     - ≥ 150 ps each way
+     - −221 / +224 ps
+     - −260 / +295 ps
+     - −179 / +159 ps
+     - Schematic, bbpd bench, SIM-S
+     - met
+   * - bbpd decision point monotonic in the trim code (bbpd_trim_monotonic)
+     - 1
+     - 1
+     - 1
+     - 1
+     - Schematic, bbpd bench, SIM-S
+     - met
+   * - Bias start-up from 1 µs and 100 µs supply ramps (bias_startup_1us, bias_startup_100us)
+     - both
+     - both
+     - both
+     - both
+     - Schematic, bias bench, SIM-S
+     - met
+   * - DTC step error at 1.2 GHz with the divider's real pulse (dtc_step_1g2)
+     - ≤ 0.5 LSB
+     - no figure
+     - 0.06 LSB
+     - 0.12 LSB
+     - Extracted, dtc_timing bench, SIM-X. Best at tt 0.28 LSB (schematic divider, SIM-S).
+     - unmet
+   * - DTC step error at 0.8 GHz with the divider's real pulse (dtc_step_0g8)
+     - ≤ 0.5 LSB
+     - no figure
+     - 0.32 LSB
+     - 0.565 LSB
+     - Extracted, dtc_timing bench, SIM-X. Best at ff_cold 0.55 LSB (schematic divider, SIM-S).
+     - unmet
+
+At tt the dtc_timing bench stops in its fast-band run (1.7 GHz, modulus 12), because the extracted
+divider's second pulse comes 74 ps later than the bench's start-up run puts it, over the bench's
+50 ps check, so neither step row has a figure at tt. At ff_cold a step from code 0 to 109 at 0.8 GHz
+lands 0.565 LSB from the static delay, because each delay depends on the previous cycle's code by
+about 0.05 ps a code through the bias.
+
+Other figures
+~~~~~~~~~~~~~
+
+.. list-table:: Figures that no row holds
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source and run
+   * - Highest input at which all eight moduli count right (25 MHz steps)
+     - not recorded
+     - 1.350 GHz
+     - not recorded
+     - Extracted, divider bench ``--sweep``, SIM-X. The schematic reached 1.875 GHz.
+   * - Divider out pulse width
+     - 2.97 ns
+     - 2.91 ns
+     - 2.97 ns
+     - Extracted, divider bench, SIM-X
+   * - Divider latency from fin to out
+     - 0.84 to 0.86 ns
+     - 1.16 to 1.25 ns
+     - 0.64 to 0.66 ns
+     - Extracted, divider bench, SIM-X
+   * - Divider power at 1.35 GHz
+     - 2.97 mW
+     - not recorded
+     - not recorded
+     - Extracted, divider bench, SIM-X
+   * - Last exit of the locking run from ±50 ps
+     - 449 ns
+     - 599 ns
+     - 737 ns
+     - Schematic, loop bench, CI-1
+   * - Pump pulsed offset, worse window end
+     - not recorded
+     - 17.2 ps
+     - not recorded
+     - Schematic, pump bench, CI-1, the largest figure that run printed
+   * - Free-running ring phase noise at 1 MHz near 1.2 GHz
+     - −88.9 dBc/Hz
+     - −89.8 dBc/Hz
+     - −88.1 dBc/Hz
+     - Schematic, an estimate from the charge-kick ISF and .noise, noise bench runs with
+       ``signoff sim`` outside CI
+   * - DTC delay jitter from device noise from 10 kHz, code 127, trim 0
+     - 8.2 ps rms
+     - 3.1 ps rms
+     - 9.1 ps rms
+     - Schematic, an estimate from .noise. The run is not recorded.
+
+The divider occupies 85.6 × 108.4 µm (9,267 µm² as signoff measures it). Its layout has zero DRC
+errors under the kit's KLayout deck and Magic's full rules, and LVS matches its 214 devices and 7
+ports to the schematic (CI-3).
+
+Crossing corners
+~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was also run once outside CI at the crossings of the specification's
+ranges (slow devices cold, fast devices hot at low supply, and resistors and capacitors against the
+transistors). Every figure there is from the schematic, and the document Crossing corners gives them
+all. Three blocks miss at some crossing, and each miss stands in the pending list:
+
+* The bbpd bench finds no decision point at slow devices, −40 °C and 1.71 V.
+* The charge pump's up current exceeds its down current by 2.78 % at fast devices, 125 °C and 1.71 V,
+  which gives a 127 ps pulsed offset and would break the lock rows there. At slow devices, −40 °C and
+  1.71 V its 500 ns hold run ends 5.06 mV from the tap, outside the bench's 5 mV band.
+* The DTC's INL is 1.11 LSB at slow devices, −40 °C and 1.71 V, and with fast devices and high
+  resistors and capacitors its code 127 outlasts the input pulse.
+
+Plots
+-----
+
+.. figure:: plots/tuning_curves.png
+
+   Ring bands at tt, ss_hot and ff_cold, frequency against vctrl for every band. Schematic, ring
+   bench runs with ``signoff sim`` at each corner, before the divider was drawn. Drawn by
+   ``pll/plot_tuning.py`` from the ring bench's tables.
+
+.. figure:: plots/lock_transient.png
+
+   Lock at N = 10, F = 0x3333 (1.02 GHz) at each corner, with every analog block as transistors and
+   ``pll_ctrl`` in the loop. The upper panel shows the phase error at the PFD and the lower one vctrl. Schematic, loop bench
+   runs with the schematic divider, before the divider was drawn. The dashed traces are the model's
+   response started from the state of each run. Drawn by ``pll/plots.py`` (``make plots``).
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source at each corner and the model's response to a 1.2 ns phase step. Model, CI-1
+   (model bench at each corner). Phase noise is an estimate from simulated sensitivities and device
+   noise. Drawn by ``pll/plot_noise.py``.
+
+.. figure:: plots/cold_start.png
+
+   Cold start at 1.02 GHz at tt, showing the ring frequency and band, vctrl, the gain word and the
+   rise of ``locked``. Model, the logic bench's run of the ``pll_ctrl`` RTL in Icarus around the
+   time-domain loop model. Drawn by ``pll/plot_cold_start.py``.
+
+.. figure:: plots/divider_layout.png
+
+   Divider layout, three ``div23_cell`` rows and the output buffer. Drawn by ``layout/plot.py`` from
+   the GDS that ``layout/divider.py`` writes (``make layout``).
+
+Logic implementation
+--------------------
+
+``pll_ctrl`` goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one short script, the
+flow bench (``pll/benches/flow.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``). The flow
+times the ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the
+product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns
+and fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). Every
+clock-domain crossing is bounded to one fb cycle with no hold check, at the synchronisers' first
+stages. The routed block's LVS is not run, because the flow's ``make lvs`` fails as installed.
+
+The figures below come from one run of the flow bench with ``signoff sim`` on these sources,
+routed, with the flow's own RC extraction. The block has 13,734 cells (taps included, fill left
+out) in a 245,936 um² core, and the flow took 1,635 s wall and 3,636 s CPU on a loaded machine.
+
+.. list-table:: Flow rows
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - Worst setup slack, slow corner (flow_setup_slow)
+     - ≥ 0 ns
+     - −0.071 ns
+     - unmet, pending
+   * - Worst hold slack, slow corner (flow_hold_slow)
+     - ≥ 0 ns
+     - 0.305 ns
+     - met
+   * - Worst setup slack, fast corner (flow_setup_fast)
+     - ≥ 0 ns
+     - 2.402 ns
+     - met
+   * - Worst hold slack, fast corner (flow_hold_fast)
+     - ≥ 0 ns
+     - 0.107 ns
+     - met
+   * - Detailed-route DRC violations (flow_route_drc)
+     - 0
+     - 0
+     - met
+   * - Antenna violations after routing (flow_antenna)
+     - 0
+     - 0
+     - met
+
+The slow-corner setup miss is on the bbpd centring trim in ``lms``, the sum of the window's count
+and the present sign, an eighth of its lean rounded toward zero, added to the trim and clamped.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the
+project, and the named row must fail on that copy. Each reruns its row at every corner, except the
+logic row, which has none. The figures come from one ``signoff run --only faults`` on a copy of
+commit 951d3a2 (schematic blocks, extracted divider).
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``divider_rail_via.patch``
+     - The rail stubs of the divider layout lose their via1, so no row's rail reaches its bus
+     - LVS of the divider
+   * - ``filter_resistor_long.patch``
+     - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
+     - phase_margin: 37.0, 31.4 and 42.7 degrees at tt, ss_hot and ff_cold (model bench)
+   * - ``ring_lsb_capacitor.patch``
+     - The least band capacitor of each ring stage keeps its width from before the bank unit was
+       shrunk, so it is 1.7 units in place of one
+     - band_overlap_segment: −1.4 % at tt and −13.6 % at ss_hot (ring bench)
+   * - ``lms_sign_reversed.patch``
+     - The sign-LMS update compares the bbpd sign with the regressor the wrong way round
+     - logic_failures: 65 failed checks (logic bench)
+
+Open items
+----------
+
+The pending list holds the rows that are not met and the known shortfalls. Those that bear on your
+use of the IP are these:
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - What it means for you
+   * - Divider speed margin
+     - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz, so
+       the divider row holds with no margin at the slow corner.
+   * - DTC at the fastest trial band
+     - At ff_cold the fastest trial band gives a divider pulse shorter than the DTC's code-0 delay, so
+       a trial count there reads zero. The code held at 0 during search and the DTC's missed-edge
+       clear keep band search working.
+   * - DTC noise
+     - The DTC's delay jitter (above) is over the 1.5 ps line of the jitter budget, most of it the
+       bias block's noise. The model takes the DTC's jitter at code 64 as white edge noise, and the
+       jitter row is met.
+   * - Block power
+     - The DTC and the bbpd draw more than their shares of the plan's power budget. The analog power
+       row is met.
+   * - DTC step error
+     - At ff_cold the timing bench finds the DTC's delay after a step to the top code still moving
+       0.108 LSB a cycle at 0.8 GHz, so the step rows have no figure there. At tt and ss_hot the
+       step errors are 0.09 to 0.42 LSB against the 0.5 LSB limit.
+   * - Logic timing
+     - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.071 ns on the bbpd
+       centring trim (see Logic implementation).
+   * - Crossing corners
+     - The pump misses its offset budget at ff_rc_high and ss_rc_low, and the DTC at ss_cold and
+       ff_rc_high (see Crossing corners above).
+
+Porting note
+------------
+
+The divider's cells derive from "Design of 1/3 and 1/5 frequency dividers using a proposed JK
+flip-flop in complementary pass-transistor logic" (65 nm CMOS, 0.7 V). Section 2 of that paper builds
+a JK flip-flop from a CPL 2:1 multiplexer followed by buffer gates, and section 2.1 derives a
+divide-by-3 counter of two such flip-flops from its transition table (Table 1) and Karnaugh maps,
+with JA = QA + QB, JB = not(QA + QB) and KA = KB = 1. The paper's 65 nm figures (Tables 3 and 4) are
+not targets here, and every divider figure in this datasheet is this design's own.
+
+The cell keeps the paper's state sequence 00, 01, 10 in divide-by-3. The test
+``tests/test_divide_by_3.py`` runs the transistor cell alone in divide-by-3 at tt, samples QA and QB
+before each input edge and checks that sequence, and a swapped state fails it. The following changed
+for SKY130 at 1.8 V, and for use inside a fractional-N loop.
+
+Supply
+   The paper works at 0.7 V with a threshold it gives as 0.021 V (section 3.1). In SKY130 the
+   low-threshold nfet at L = 0.15 µm has a threshold of 0.52 to 0.60 V over the sign-off corners
+   (schematic device sweep of the sizing tables, ``make tables``, VDS = 0.9 V, source at the bulk).
+   At 0.7 V a pass device would pass almost no high level, so the cell runs from the IP's 1.71 to
+   1.89 V supply. There the pass devices have a large gate drive, and three or four of them in series
+   are fast enough for 1.35 GHz at ss_hot.
+
+Low-threshold pass devices
+   Every pass device is nfet_01v8_lvt, which loses less of the high level and conducts harder than
+   nfet_01v8. The kit has no lvt model under W = 0.42 µm, which sets the smallest pass device. The
+   drawn cell's wiring (5 to 25 fF a node) required all widths to be three times the first sizing.
+
+Restoring stages and level keepers
+   A pass device brings a high level only to about vdd − Vth, raised further by the body effect. That
+   level would leave the next inverter's pfet partly on, costing speed and static current. Each latch
+   has cross-coupled pfet keepers that restore the rising rail as soon as the other rail falls, and
+   restoring inverters with the pfet 1.5 times the nfet. The master keepers are long (L = 0.3 µm) so
+   that the three or four series pass devices that write the master overpower them. The layout
+   needed more keepers. In the drawn cell, wire coupling flipped the mux outputs, the J gates and the
+   modulus node, which sat a threshold below vdd with nothing to hold them, so cross-coupled keepers
+   now hold all of them at the rails.
+
+Edge triggering
+   The paper's flip-flop is a multiplexer followed by buffers. Here the CPL multiplexer forms the
+   next state J·not(Q) + not(K)·Q and feeds a master latch and a slave latch on opposite clock
+   phases, so the flip-flop is rising-edge triggered at any input rate. An opaque latch holds its low
+   rail on its own capacitance for up to about six input periods, which the slowest cell needs at
+   0.8 GHz.
+
+Modulus control
+   The paper's counters divide by a fixed 3 (section 2.1) or 5 (section 2.2, Table 2). Here the mode
+   input m = p·modin enters the Karnaugh map of JB, which becomes JB = not(m·QA). The cell divides by
+   3 in an output cycle in which m is high, and by 2 otherwise. The modulus bit p sits on
+   the pass gates, so the late modin goes through a single device.
+
+Vaucher chain
+   Three divide-by-2/3 cells are chained, each clocked by the one before. The modout = modin·QA of
+   each cell drives modin of the faster cell, so cell i swallows 2\ :sup:`i` input periods and
+   M = 8 + 4·p2 + 2·p1 + p0 covers 8 to 15. The paper's divide-by-5 counter (three flip-flops with an
+   XNOR and an AND) is not used. Each bit of p is captured inside its cell once per division
+   cycle, no earlier than input edge 8 counted from the edge that launches ``out``, so the logic may
+   change p from the rising edge of ``out`` until shortly before that edge.
+
+The document Multi-modulus divider gives the transition table with the modulus input, the Karnaugh
+maps, the capture window and the layout in full.

@@ -140,7 +140,7 @@ miss there and are listed in `signoff/pending`.
 ## Using it
 
 You need the machine's EDA tools: ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus
-Verilog, Python 3.11, the sky130A PDK under `$PDK_ROOT` (required; nothing falls back to a default
+Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, the sky130A PDK under `$PDK_ROOT` (required; nothing falls back to a default
 folder), and `signoff`, the sign-off command installed on this machine. The project's benches and
 limits are judged by `signoff`, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed stands in [signoff/pending](signoff/pending). The Python packages
@@ -151,6 +151,7 @@ means that everything that failed stands in [signoff/pending](signoff/pending). 
 |---|---|
 | `make` | Runs the closed loop on transistors at the typical corner and prints its figures |
 | `make check` | Runs the tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make flow` | Takes `pll_ctrl` through the OpenROAD flow and prints its slack and violations |
 
 `make check` is the test command that CI runs. `make ring`, `divider`, `dtc`, `dtc_timing`, `bbpd`,
 `pfd`, `pump`, `power`, `bias`, `model` or `loop` runs one bench, with `CORNER=ss_hot` or
@@ -158,6 +159,10 @@ means that everything that failed stands in [signoff/pending](signoff/pending). 
 and delay tables, `make plots` redraws the lock transient from a sign-off run, `make crossings` runs
 each block's bench at the crossing corners of `benches/crossings.toml`, and `make behavioural` closes
 the loop on behavioural blocks at nominal parameters (not fitted to the corners, and not part of CI).
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, programming
+sequence, every row's figures with their runs, the plots and a porting note on what changed from the
+65 nm, 0.7 V dividers of the reference paper.
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints. The design review
 table is [doc/design_review.rst](doc/design_review.rst), and the failures met on the way are in
@@ -179,6 +184,29 @@ layout, its wiring and the resizing it forced are in [doc/divider.rst](doc/divid
 The extracted divider counts right only up to 1.35 GHz at ss_hot, so its speed margin is listed in
 `signoff/pending`.
 
+## Logic through the OpenROAD flow
+
+`pll/benches/flow.py` takes `pll_ctrl` through the kit's stock OpenROAD flow on sky130_fd_sc_hd
+(`flow/config.mk`, `flow/constraint.sdc`) as the sign-off configuration's `flow` bench. It times the
+ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the product's slow
+and fast corners, with a 5 % derate, ref_clk at 10 ns and fb at 8.889 ns, its shortest cycle in run.
+The bench prints the worst setup and hold slack at each corner and the route DRC and antenna counts
+from the flow's own reports, and fails where a report or a line can't be read. In a `signoff sim`
+run on these sources the routed block (13,734 cells, 245,936 um² core) met hold at both corners
+(0.305 and 0.107 ns), setup at the fast corner (2.402 ns), and had no route DRC or antenna
+violation, but missed setup at the slow corner by 0.071 ns on the bbpd centring trim, which stands
+in `signoff/pending` with its attempts. The flow took 1,635 s wall and 3,636 s CPU. The routed
+block's LVS is not run, because the flow's `make lvs` fails as installed.
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test
+bug, and sign-off applies it to a copy of the project and must see the named row fail.
+`signoff/divider.toml` plants `divider_rail_via.patch` (caught by LVS), and `signoff/pll.toml` plants
+three more: a loop filter resistor drawn twice as long (caught by phase_margin in the model bench),
+an oversized least band capacitor in the ring (band_overlap_segment in the ring bench) and a
+reversed sign-LMS update (logic_failures in the logic bench).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -192,7 +220,8 @@ The extracted divider counts right only up to 1.35 GHz at ss_hot, so its speed m
 | `layout/` | The divider's layout script, its picture script and the wiring report of the extracted netlist |
 | `signoff/` | The sign-off configurations (`pll.toml`, `divider.toml`), their copies of the locked limits, and the pending list |
 | `tests/` | pytest tests; test inputs the project writes are in `tests/cases/` |
-| `doc/` | The divider, the design review table and the design notes |
+| `flow/` | The OpenROAD flow's configuration, constraints and the scripts it runs after the clock tree and at the end |
+| `doc/` | The datasheet, the divider, the crossing corners, the design review table and the design notes |
 
 ## Sizing tables
 
