@@ -413,7 +413,8 @@ lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
      - The programmed word runs, with the LMS at its fine step
    * - 8
      - RATE
-     - The gain word is rescaled by the period ratio and the new pair is sent to the fb domain
+     - The gain word is rescaled by the period ratio, the new word is compared with the old one in a
+       registered step, and the new pair is sent to the fb domain
    * - 9
      - SLEW
      - The loop slews to a new rate within its present band, or searches again after 16 windows
@@ -605,12 +606,23 @@ whose parameters come from the block benches of the same run at the same corner.
        of single benches at each corner, and ``signoff run`` of the divider's configuration
    * - SIM-S
      - ``signoff sim`` at each corner outside CI on the circuits of commit d1b21e3, schematic divider
-       (bbpd, bias and dtc_timing benches). No block but the divider has changed since.
+       (bbpd and bias benches, with the bbpd sweeps as they were before their early-fb warm-up). No
+       block but the divider has changed since.
+   * - SIM-D
+     - ``signoff sim`` of the dtc_timing bench at each corner outside CI on commit 60c4ef1, whose
+       circuits are those of commit f56bc02, extracted divider
+   * - CI-4
+     - ``.ci/run`` on a clean clone of commit 60c4ef1, whose analog circuits are those of commit
+       f56bc02, extracted divider. It exited 0 after 383 pytest tests, with SIGNOFF PASS for the
+       divider and SIGNOFF OPEN for the loop, in 69 minutes on eight cores. Its figures agree with those
+       shown within their rounding, the flow rows and the DTC step rows exactly, except three model
+       figures from CI-1, each within its limit: the greatest bandwidth at ff_cold (3.53 against
+       3.51 MHz), the fractional spur at ss_hot (−50.1 against −48.9 dBc) and the gain error at
+       ff_cold (0.27 against 0.24 %). Its four planted faults were each caught.
 
 SIGNOFF OPEN means that every item that failed stands in the project's pending list
 (``signoff/pending``). Every binding row and project row below that is not marked unmet was
-therefore met in CI-3 at each corner it applies to, although CI-3's figures for most of them are not
-recorded. Stretch rows gate nothing, so CI-3 says nothing of them. The figures shown come from
+therefore met in CI-3 and in CI-4 at each corner it applies to. Stretch rows gate nothing, but CI-4 printed them as met (jitter 6.38 ps at tt, fractional spur −42.7 dBc at worst). The figures shown come from
 the runs named beside them.
 
 Specification rows
@@ -860,24 +872,27 @@ by the loop's sign-off configuration like the specification's rows.
      - met
    * - DTC step error at 1.2 GHz with the divider's real pulse (dtc_step_1g2)
      - ≤ 0.5 LSB
+     - 0.120 LSB
+     - 0.092 LSB
      - no figure
-     - 0.06 LSB
-     - 0.12 LSB
-     - Extracted, dtc_timing bench, SIM-X. Best at tt 0.28 LSB (schematic divider, SIM-S).
+     - Extracted, dtc_timing bench, SIM-D. The ff_cold run printed 0.312 LSB before it stopped.
      - unmet
    * - DTC step error at 0.8 GHz with the divider's real pulse (dtc_step_0g8)
      - ≤ 0.5 LSB
+     - 0.333 LSB
+     - 0.421 LSB
      - no figure
-     - 0.32 LSB
-     - 0.565 LSB
-     - Extracted, dtc_timing bench, SIM-X. Best at ff_cold 0.55 LSB (schematic divider, SIM-S).
+     - Extracted, dtc_timing bench, SIM-D
      - unmet
 
-At tt the dtc_timing bench stops in its fast-band run (1.7 GHz, modulus 12), because the extracted
-divider's second pulse comes 74 ps later than the bench's start-up run puts it, over the bench's
-50 ps check, so neither step row has a figure at tt. At ff_cold a step from code 0 to 109 at 0.8 GHz
-lands 0.565 LSB from the static delay, because each delay depends on the previous cycle's code by
-about 0.05 ps a code through the bias.
+The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
+eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
+from the last held cycle, and stops when a held delay still moves 0.1 LSB or more a cycle. Its
+fast-band run passes code 50 at 1.7 GHz at tt and code 107 at 1.2 GHz at ss_hot, and the DTC recovers
+after the missed edge. At ff_cold the bench stops in its 0.8 GHz run, where the delay in the last
+cycle held at the largest code still moves 0.108 LSB a cycle, so neither row has a figure at ff_cold
+and both stay unmet. The delay remembers earlier codes because the bias kick of each edge bleeds off nbias over a
+time that grows with the code.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -943,9 +958,10 @@ Crossing corners
 Each block's shortest bench was also run once outside CI at the crossings of the specification's
 ranges (slow devices cold, fast devices hot at low supply, and resistors and capacitors against the
 transistors). Every figure there is from the schematic, and the document Crossing corners gives them
-all. Three blocks miss at some crossing, and each miss stands in the pending list:
+all. The bbpd bench was run again at slow devices, −40 °C and 1.71 V after its sweeps were given a
+warm-up with fb early, and it now passes there. Two blocks miss at some crossing, and each miss stands
+in the pending list:
 
-* The bbpd bench finds no decision point at slow devices, −40 °C and 1.71 V.
 * The charge pump's up current exceeds its down current by 2.78 % at fast devices, 125 °C and 1.71 V,
   which gives a 127 ps pulsed offset and would break the lock rows there. At slow devices, −40 °C and
   1.71 V its 500 ns hold run ends 5.06 mV from the tap, outside the bench's 5 mV band.
@@ -1068,8 +1084,8 @@ commit 951d3a2 (schematic blocks, extracted divider).
 Open items
 ----------
 
-The pending list holds the rows that are not met and the known shortfalls. Those that bear on your
-use of the IP are these:
+The pending list holds the rows that are not met and the known shortfalls. Every item in it is
+given below, except the CPU time of the sign-off run, which does not bear on your use of the IP.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1077,6 +1093,27 @@ use of the IP are these:
 
    * - Item
      - What it means for you
+   * - Model agreement
+     - The phase-domain model's response to the locking run's phase step misses the extracted-divider
+       loop by 33.4 % at tt, and at ss_hot it never crosses zero within the run. The loop figures
+       taken from the model carry that uncertainty.
+   * - Preset vctrl
+     - The loop locks 12.0, 22.8 and 4.0 mV above the ring bench's vctrl preset at tt, ss_hot and
+       ff_cold, against the 10 mV of the design review. A test start from the presets therefore
+       begins slightly off the lock point.
+   * - Ring phase noise
+     - The free-running ring's phase noise (above) is up to 0.9 dB over the −89 dBc/Hz that the
+       jitter budget gives the ring. The jitter row is met.
+   * - Pump offset
+     - The pump's pulsed offset is 17.2 ps at ss_hot against the 15 ps of the locked-error budget.
+       The lock rows hold.
+   * - Reference spur
+     - The spur figures are upper bounds, because the spur run still holds the tail of its supply
+       ramp (see Specification rows).
+   * - bbpd trim step
+     - The bbpd trim's largest step is 6.2 to 13.1 ps against the design target of 5 ps. The logic
+       centres the trim in sixteenths of a code with a dithered fraction, so the step does not limit
+       the centring.
    * - Divider speed margin
      - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz, so
        the divider row holds with no margin at the slow corner.
@@ -1091,6 +1128,9 @@ use of the IP are these:
    * - Block power
      - The DTC and the bbpd draw more than their shares of the plan's power budget. The analog power
        row is met.
+   * - DTC bias output
+     - The bias block's ``ibias_buf`` output is left open, because the pump derives its follower bias
+       from ``ibias_cp``.
    * - DTC step error
      - At ff_cold the timing bench finds the DTC's delay after a step to the top code still moving
        0.108 LSB a cycle at 0.8 GHz, so the step rows have no figure there. At tt and ss_hot the
@@ -1099,8 +1139,9 @@ use of the IP are these:
      - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.071 ns on the bbpd
        centring trim (see Logic implementation).
    * - Crossing corners
-     - The pump misses its offset budget at ff_rc_high and ss_rc_low, and the DTC at ss_cold and
-       ff_rc_high (see Crossing corners above).
+     - The pump misses at ff_hot (2.78 % up and dn mismatch, 127 ps pulsed offset) and at ss_cold
+       (hold 5.06 mV off its tap), and the DTC at ss_cold (INL 1.11 LSB) and ff_rc_high (code 127
+       outlasts the input pulse). See Crossing corners above.
 
 Porting note
 ------------

@@ -63,18 +63,14 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 
 Every figure below says where it comes from: the schematic (transistors with junction areas and
 estimated wire loads), the extracted layout (the divider, the one block drawn so far) or the
-phase-domain model, whose parameters come from block benches at the same corner. Since the divider
-was drawn, every bench runs its extracted netlist. Rows marked "extracted divider" come from
-`signoff sim` runs on this landing's circuits at each corner; the rest come from the earlier clean-clone
-runs named below, on the schematic divider with its wire estimates. Jitter and phase noise are
-estimates from simulated sensitivities and device noise. Unless a row names another run, each figure
-comes from one run of `.ci/run` on a clean clone of commit d1b21e3 (the circuits of this landing; the
-later commits change the pump's spur run, documents and the project's own rows), which took 51
-minutes on eight cores. In that run the pump bench timed out at tt, so the reference spur comes from a
-second clean-clone run on commit 1134b36, whose spur run ramps its supply. Its analysis window still
-holds the tail of that start-up, so the spur figures (−48 to −52 dBc) are upper bounds; with a constant
-supply they were −88 to −100 dBc where the operating point converged. The whole table with its limits
-is in `build/signoff/pll/spec/table.md` after `make check`.
+phase-domain model, whose parameters come from block benches at the same corner. Every bench runs the
+divider's extracted netlist. Unless a row names another run, each figure comes from one `.ci/run` on a
+clean clone of commit 60c4ef1 (empty HOME, shared files beside it), which exited 0 with SIGNOFF PASS
+for the divider and SIGNOFF OPEN for the loop. Its analog circuits are those of commit f56bc02. Jitter and phase noise are estimates from simulated
+sensitivities and device noise. The reference spur (−48 to −52 dBc) is an upper bound, because the
+pump bench's spur run ramps its supply and its analysis window still holds the tail of that start-up;
+with a constant supply it was −88 to −100 dBc where the operating point converged. The whole table
+with its limits is in `build/signoff/pll/spec/table.md` after `make check`.
 
 | Row (limit) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
@@ -86,22 +82,24 @@ is in `build/signoff/pll/spec/table.md` after `make check`.
 | DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench |
 | DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench |
 | DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | schematic, dtc bench |
-| Reference spur (at most −35 dBc) | −48.1 dBc | −48.9 dBc | −51.7 dBc | schematic, pump bench with the ring's gain (second clean-clone run, commit 1134b36) |
+| Reference spur (at most −35 dBc) | −48.1 dBc | −48.9 dBc | −51.7 dBc | schematic, pump bench with the ring's gain, an upper bound |
 | Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model |
-| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.94 MHz | 3.51 MHz | model |
+| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.95 MHz | 3.53 MHz | model |
 | Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model |
 | Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate |
-| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −48.9 dBc | −42.7 dBc | model with the transistor DTC INL |
-| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.41 % | 0.34 % | 0.24 % | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.83 mW | | | extracted divider, power bench, clean-clone run of commit f56bc02 (3.56 mW with the first divider sizing) |
+| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −50.1 dBc | −42.7 dBc | model with the transistor DTC INL |
+| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.42 % | 0.34 % | 0.27 % | model, five fixed seeds |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.83 mW | | | extracted divider, power bench (3.56 mW with the first divider sizing) |
 | Start error of the locking run (at least 1000 ps) | 1202 ps | 1181 ps | 1215 ps | extracted divider, loop bench |
 | Locked phase error, last 20 cycles (at most 50 ps) | 15.3 ps | 17.2 ps | 30.9 ps | extracted divider, loop bench |
 | Model against transistors, phase step (at most 20 %) | 33.4 % | no figure | 14.7 % | model and extracted divider, loop bench |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model |
+| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | routed `pll_ctrl`, flow bench |
+| Flow: route DRC and antenna violations (none) | 0, 0 | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | schematic, ring bench |
-| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench run with signoff sim outside CI on these circuits |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | no figure (bench stops, see pending) | 0.06, 0.32 LSB | 0.12, 0.57 LSB | extracted divider, dtc_timing bench run with signoff sim |
-| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench run with signoff sim outside CI on these circuits |
+| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops (see pending) | extracted divider, dtc_timing bench |
+| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
@@ -122,20 +120,30 @@ model-agreement row misses at tt and stands in `signoff/pending` with its attemp
 
 | Loop run at | Last exit from ±50 ps | Locking run CPU | Whole bench CPU |
 |---|---|---|---|
-| tt | 449 ns | 1299 s | 1491 s |
-| ss_hot | 599 ns | 1033 s | 1219 s |
-| ff_cold | 737 ns | 1523 s | 1740 s |
+| tt | 489 ns | 1313 s | 1486 s |
+| ss_hot | 600 ns | 901 s | 1056 s |
+| ff_cold | 718 ns | 1594 s | 1799 s |
 
-The first clean-clone `.ci/run` took 51 minutes on eight cores and about 4.1 CPU-hours, with the pump
-bench's 30-minute time-out at tt. The second, on commit 1134b36, passed with `SIGNOFF OPEN` in 46
-minutes and about 4.4 CPU-hours, over the 3 CPU-hour aim (listed in `signoff/pending`).
+The clean-clone `.ci/run` of commit 60c4ef1 took 69 minutes on eight cores and about 6.3 CPU-hours
+(374 min user), over the 60-minute limit and the 3 CPU-hour aim. The loop's spec runs took 50
+minutes, the flow bench about 1 CPU-hour on four cores, and the three planted faults 16 minutes after
+them (listed in `signoff/pending` as ci_cpu).
 
 Figures that no row holds: the pump's pulsed offset is at most 17.2 ps (ss_hot, top of the window,
-from the clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
+from a clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
 ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
 charge-kick ISF and .noise (noise bench runs with signoff sim outside CI). Each block's bench was also run once at
 the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
 miss there and are listed in `signoff/pending`.
+
+## Release check
+
+`signoff run --release` applies the release bars, under which nothing may stay open. On a clean clone
+of commit 60c4ef1, `signoff run signoff/divider.toml --release` gave SIGNOFF PASS (DRC, LVS,
+extraction, divider_moduli at three corners and the layout fault), in 3 minutes. The loop's
+configuration, `signoff/pll.toml`, was not run with `--release`, because a whole run takes over an
+hour. It can't pass while `signoff/pending` holds its four open items (model_agreement,
+flow_setup_slow, dtc_step_0g8 and dtc_step_1g2), which the clean-clone CI run above reported as open.
 
 ## Using it
 
