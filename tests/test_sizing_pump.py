@@ -88,15 +88,15 @@ def test_settle_time_refuses_an_unsettled_or_garbled_wave():
         pump.settle_time(time, wave[:-1], 0.6, 5e-3, 0)
 
 
-def test_spur_deck_moves_fb_by_each_ends_lead():
-    leads = {"lo": 12e-12, "hi": -20e-12}
-    deck, names = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, bands={"lo": 2, "hi": 9}, leads=leads)
+def test_spur_deck_moves_fb_by_each_ends_advance():
+    advances = {"lo": 12e-12, "hi": -20e-12}
+    deck, names = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, bands={"lo": 2, "hi": 9}, advances=advances)
     sources = {}
     for line in deck.splitlines():
         if line.startswith(("vref ", "vfb_lo ", "vfb_hi ")):
             sources[line.split()[0]] = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
-    for end, lead in leads.items():
-        assert sources["vref"][9] - sources[f"vfb_{end}"][9] == pytest.approx(lead, abs=1e-15)
+    for end, advance in advances.items():
+        assert sources["vref"][9] - sources[f"vfb_{end}"][9] == pytest.approx(advance, abs=1e-15)
     assert "rdb1_lo high db1_lo_r 200" in deck and "rdb0_lo low db0_lo_r 200" in deck
     assert "rdb0_hi high db0_hi_r 200" in deck and "rdb3_hi high db3_hi_r 200" in deck
     assert "xring_hi vdd 0 vctrl_hi b0_hi b1_hi b2_hi b3_hi osc_hi ring_osc" in deck

@@ -248,7 +248,7 @@ def ring_gain(header, netlist, folder, vdd):
     return found
 
 
-def spur_deck(header, netlist, cells, vdd, bands, leads):
+def spur_deck(header, netlist, cells, vdd, bands, advances):
     """PFD, pump, filter and running ring at each window end, fb leading ref by the pump's own offset."""
     rises = [SPUR_START + k * PERIOD for k in range(SPUR_CYCLES)]
     lines = dynamic_head("charge pump locked ripple", header, netlist, cells, vdd)
@@ -260,7 +260,7 @@ def spur_deck(header, netlist, cells, vdd, bands, leads):
         raise ValueError("the spur deck has no supply line to ramp")
     lines += [f"vref ref_s 0 pwl({pwl([CLEAR] + rises, vdd)})"]
     for end in ENDS:
-        lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - leads[end] for t in rises], vdd)})"]
+        lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - advances[end] for t in rises], vdd)})"]
         pumped(end, lines, "ref_s", f"fb_{end}_s", "low")
         for k in range(4):
             lines += driver(f"db{k}_{end}", "high" if (bands[end] >> k) & 1 else "low", f"b{k}_{end}")
@@ -331,8 +331,8 @@ def main():
     # Ring gain near each window end, then the locked ripple with fb moved by the pump's offset
     gains = ring_gain(header, netlist, folder, vdd)
     currents = {end: (static[f"i_{end}_up"] - static[f"i_{end}_dn"]) / 2 for end in ENDS}
-    leads = {end: offset_ps(train[f"q_{end}"] / (TRAIN_CYCLES - TRAIN_SKIP), currents[end]) * 1e-12 for end in ENDS}
-    make = functools.partial(spur_deck, bands={end: gains[end][0] for end in ENDS}, leads=leads)
+    advances = {end: offset_ps(train[f"q_{end}"] / (TRAIN_CYCLES - TRAIN_SKIP), currents[end]) * 1e-12 for end in ENDS}
+    make = functools.partial(spur_deck, bands={end: gains[end][0] for end in ENDS}, advances=advances)
     ripple = simulate(make, header, netlist, vdd, folder, "pump_spur")
 
     # Report each window end
@@ -395,7 +395,7 @@ def main():
         print(f"spur_band_{end} = {band}")
         print(f"spur_fvco_ghz_{end} = {frequency / 1e9:.4f}")
         print(f"spur_kvco_ghz_per_v_{end} = {kvco / 1e9:.4f}")
-        print(f"spur_fb_lead_ps_{end} = {leads[end] * 1e12:.3f}")
+        print(f"spur_fb_advance_ps_{end} = {advances[end] * 1e12:.3f}")
         print(f"spur_residual_offset_ps_{end} = {residual:.3f}")
         for h, amplitude in enumerate(amplitudes, start=1):
             print(f"ripple_uv_h{h}_{end} = {amplitude * 1e6:.4f}")
