@@ -184,3 +184,44 @@ def test_code_moves_one_cycle_ahead():
         latest_output_edge = dtc.FIRST_EDGE + (k - 2) * dtc.PERIOD + dtc.PERIOD / 2
         assert latest_output_edge < dtc.code_time(k) < dtc.FIRST_EDGE + (k - 1) * dtc.PERIOD
         assert dtc.FIRST_EDGE + (k - 1) * dtc.PERIOD < dtc.trim_time(k) < dtc.FIRST_EDGE + k * dtc.PERIOD
+
+
+# fine time grid of the dtc sweep
+
+def test_predicted_delay_follows_the_parabola():
+    print("the expected delay passes through the three scanned codes and bends as they do")
+    from pll.benches import dtc
+    curve = dtc.predicted([1.8e-9, 2.5e-9, 3.3e-9])
+    assert curve(0) == pytest.approx(1.8e-9)
+    assert curve(64) == pytest.approx(2.5e-9)
+    assert curve(127) == pytest.approx(3.3e-9)
+    assert curve(32) < (1.8e-9 + 2.5e-9) / 2
+
+
+def test_first_cycle_may_take_any_code():
+    print("the cycle after the operating point gets a window over every code's delay")
+    from pll.benches import dtc
+    curve = dtc.predicted([1.8e-9, 2.5e-9, 3.3e-9])
+    expected = dtc.expected_delays([(0, 5), (0, 0), (0, 127)], curve, 0.15e-9)
+    assert expected[0] == pytest.approx((1.95e-9, 3.45e-9))
+    assert expected[1] == pytest.approx((1.95e-9, 1.95e-9))
+    assert expected[2] == pytest.approx((3.45e-9, 3.45e-9))
+
+
+def test_grid_breakpoints_lie_in_the_windows():
+    print("the grid source puts a corner every grid step inside each window and none outside")
+    from pll.benches import dtc
+    windows = dtc.edge_windows([(2.0e-9, 2.0e-9), (2.5e-9, 3.0e-9)])
+    assert windows[0] == pytest.approx((dtc.FIRST_EDGE - 0.05e-9, dtc.FIRST_EDGE + 0.45e-9))
+    assert windows[3] == pytest.approx((dtc.FIRST_EDGE + dtc.PERIOD + 2.05e-9, dtc.FIRST_EDGE + dtc.PERIOD + 3.25e-9))
+    text = dtc.grid_source(windows)
+    words = text.split("pwl(")[1].split(")")[0].replace("+", " ").split()
+    times = np.array([float(w) for w in words[0::2]])[1:]
+    assert np.all(np.diff(times) > 0)
+    inside = np.zeros(times.size, dtype=bool)
+    for start, end in windows:
+        inside |= (times >= start - 1e-15) & (times < end)
+    assert inside.all()
+    steps = np.diff(times)
+    assert steps.min() == pytest.approx(dtc.GRID, rel=1e-3)
+    assert np.sum(steps < 1.5 * dtc.GRID) >= times.size - len(windows)

@@ -18,6 +18,18 @@ TRIMS = (0, 1, 2, 3)
 TOP = 127
 ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
 
+# Time steps of the long sweeps
+# A 10 ps ceiling everywhere cost 490 s of CPU at tt. Breakpoints every 30 ps over each input edge and
+# over the stretch before each expected output edge keep the delays within 0.5 ps of that run, while
+# the quiet rest of each cycle is taken in steps of up to 200 ps.
+FINE_STEP = 10e-12
+GRID = 30e-12
+COARSE_STEP = 200e-12
+IN_WINDOW = (-0.05e-9, 0.45e-9)
+OUT_WINDOW = (-0.45e-9, 0.25e-9)
+OUT_SLACK = 0.1e-9
+EARLIEST = 1e-9
+
 
 def code_time(cycle):
     """When the code inputs take the code of a cycle.
@@ -44,8 +56,43 @@ def driven(node, changes, vdd):
             f"xdrive_{node} {node}_n 0 0 vdd vdd {node} sky130_fd_sc_hd__inv_1\n")
 
 
-def deck(header, netlist, schedule, vdd):
-    """One transient that applies (trim, code) to each reference cycle in turn."""
+def predicted(points):
+    """Delay of every code from the delays of codes 0, 64 and 127, by the parabola through them."""
+    return np.poly1d(np.polyfit([0, 64, TOP], points, 2))
+
+
+def source_edges(cycles):
+    """Rising edges of the clock source, ahead of the input buffers."""
+    return FIRST_EDGE + np.arange(cycles) * PERIOD
+
+
+def edge_windows(expected):
+    """Time spans that take the fine grid: each input edge and the stretch before its output edge."""
+    windows = []
+    for edge, (least, greatest) in zip(source_edges(len(expected)), expected):
+        windows.append((edge + IN_WINDOW[0], edge + IN_WINDOW[1]))
+        windows.append((edge + least + OUT_WINDOW[0], edge + greatest + OUT_WINDOW[1]))
+    return windows
+
+
+def grid_source(windows):
+    """A PWL source whose corners are breakpoints every GRID through the windows.
+
+    It drives only its own resistor. ngspice must land on every corner, so its step can't pass GRID there.
+    """
+    times = sorted({round(t, 14) for start, end in windows for t in np.arange(start, end, GRID)})
+    words = [f"{t:.5e} {(k % 2) * 1e-3:g}" for k, t in enumerate(times)]
+    rows = ["+ " + " ".join(words[k:k + 10]) for k in range(0, len(words), 10)]
+    return "vgrid grid 0 pwl(0 0\n" + "\n".join(rows) + ")\nrgrid grid 0 1meg\n"
+
+
+def deck(header, netlist, schedule, vdd, expected=None):
+    """One transient that applies (trim, code) to each reference cycle in turn.
+
+    expected holds, for each cycle, the (least, greatest) time from the clock source's rising edge to
+    the output's that it may have. With it the run
+    takes the fine grid about the edges and coarse steps elsewhere, and without it 10 ps steps throughout.
+    """
     stop = FIRST_EDGE + len(schedule) * PERIOD - 1e-9
     lines = ["* dtc bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu",
              "vdd vdd 0 {vdd}", "vdut vdd_dut 0 {vdd}",
@@ -72,8 +119,16 @@ def deck(header, netlist, schedule, vdd):
     lines += ["xdut vdd_dut 0 ibias in c0 c1 c2 c3 c4 c5 c6 s0 s1 out dtc",
               "xpfd out vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1",
               "xbbpd out vdd 0 0 vdd vdd bbpd_q sky130_fd_sc_hd__dfxtp_1",
-              "croute out 0 10f",
-              ".control", f"tran 10p {stop:.6g} 0 10p",
+              "croute out 0 10f"]
+
+    # fine grid about the edges
+    ceiling = FINE_STEP
+    if expected is not None:
+        lines.append(grid_source(edge_windows(expected)).rstrip())
+        ceiling = COARSE_STEP
+
+    # keep only the vectors read back
+    lines += [".control", "save v(in) v(out) i(vdut)", f"tran {FINE_STEP:.3g} {stop:.6g} 0 {ceiling:.3g}",
               "wrdata dtc_wave.txt v(in) v(out) i(vdut)", "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
 
@@ -84,12 +139,16 @@ def deck(header, netlist, schedule, vdd):
     return text
 
 
-def delays(header, netlist, folder, schedule, name):
-    """Rising delay of each cycle, falling delays, and mean dtc power."""
+def delays(header, netlist, folder, schedule, name, expected=None):
+    """Rising delay of each cycle, falling delays, mean dtc power, and the input buffers' mean lag.
+
+    With expected, as in deck, an output edge that lands outside its fine window raises. The falling
+    edges then lie in the coarse steps, so their delays are good to tens of ps only.
+    """
     _, corner = spice.corner()
     vdd = corner["vdd"]
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    text = spice.run(deck(header, netlist, schedule, vdd), folder, name)
+    text = spice.run(deck(header, netlist, schedule, vdd, expected), folder, name)
     if spice.values(text).get("bench_done") != 1:
         raise spice.SimulationError(f"{name} did not finish")
     times, (v_in, v_out, i_dut) = spice.read_columns(Path(folder) / "dtc_wave.txt")
@@ -111,11 +170,26 @@ def delays(header, netlist, folder, schedule, name):
     if early.size:
         raise spice.SimulationError(f"{name}: the code moved within the register hold after cycle {early[0]}")
 
+    # each input and output edge must fall well inside its fine window
+    lag = rises - source_edges(len(rises))
+    if expected is not None:
+        if lag.min() < IN_WINDOW[0] + OUT_SLACK / 2 or lag.max() > IN_WINDOW[1] - OUT_SLACK:
+            raise spice.SimulationError(f"{name}: in rose {lag.min() * 1e9:.3f} to {lag.max() * 1e9:.3f} ns after "
+                                        f"the clock edge, outside its fine window")
+        arrival = lag + rise_delays
+        least = np.array([pair[0] for pair in expected]) + OUT_WINDOW[0] + OUT_SLACK
+        greatest = np.array([pair[1] for pair in expected]) + OUT_WINDOW[1] - OUT_SLACK
+        outside = np.nonzero((arrival < least) | (arrival > greatest))[0]
+        if outside.size:
+            cycle = outside[0]
+            raise spice.SimulationError(f"{name}: the output edge of cycle {cycle} came {arrival[cycle] * 1e9:.3f} ns "
+                                        f"after the clock edge, outside its fine window")
+
     window = times >= rises[0]
     power = -np.trapezoid(i_dut[window], times[window]) / (times[-1] - rises[0]) * vdd
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"{name}: {len(schedule)} cycles in {used:.0f} s of ngspice CPU", file=sys.stderr)
-    return rise_delays, fall_delays, power
+    return rise_delays, fall_delays, power, float(lag.mean())
 
 
 def scan(header, netlist, folder, minimum):
@@ -127,16 +201,30 @@ def scan(header, netlist, folder, minimum):
     points = {}
     for trim in TRIMS:
         schedule = [(trim, code) for code in warm + (0, 64, TOP)]
-        rise, _, _ = delays(header, netlist, folder, schedule, f"dtc_scan{trim}")
+        rise, _, _, lag = delays(header, netlist, folder, schedule, f"dtc_scan{trim}", anywhere(len(schedule)))
         points[trim] = tuple(rise[len(warm):])
         if points[trim][2] - points[trim][0] >= minimum:
             break
-    return points
+    return points, lag
+
+
+def anywhere(cycles):
+    """Output edges expected anywhere in the high half of in, for runs with no delays to go by."""
+    return [(EARLIEST, PERIOD / 2 + IN_WINDOW[1])] * cycles
+
+
+def expected_delays(schedule, curve, lag):
+    """(least, greatest) time from the clock source's edge to the output's for each cycle.
+
+    The first cycle runs on whatever the register starts with, so it may take any code.
+    """
+    every = curve(np.arange(TOP + 1)) + lag
+    return [(every.min(), every.max())] + [(curve(code) + lag,) * 2 for _, code in schedule[1:]]
 
 
 def dtc_gain(header, netlist, folder, t_vco):
     """Trim, LSB, span and code-0 delay for a loop preset, in seconds."""
-    points = scan(header, netlist, folder, max(SPAN_MIN, t_vco))
+    points, _ = scan(header, netlist, folder, max(SPAN_MIN, t_vco))
     spans = {trim: d[2] - d[0] for trim, d in points.items()}
     trim = inl.choose_trim(spans, max(SPAN_MIN, t_vco))
     d0, _, d127 = points[trim]
@@ -150,7 +238,7 @@ def main():
     print(f"dtc bench at {name}", file=sys.stderr)
 
     # pick the span trim
-    points = scan(header, netlist, folder, SPAN_MIN)
+    points, lag = scan(header, netlist, folder, SPAN_MIN)
     spans = {trim: d[2] - d[0] for trim, d in points.items()}
     for trim in spans:
         print(f"span{trim}_ns = {spans[trim] * 1e9:.4f}")
@@ -159,7 +247,9 @@ def main():
 
     # sweep every code once, in a scrambled order
     warm = [(trim, code) for code in (0, TOP, 0, 64, TOP, 32, 96, 0)]
-    rise, fall, power = delays(header, netlist, folder, warm + [(trim, code) for code in ORDER], "dtc_sweep")
+    schedule = warm + [(trim, code) for code in ORDER]
+    expected = expected_delays(schedule, predicted(points[trim]), lag)
+    rise, _, power, _ = delays(header, netlist, folder, schedule, "dtc_sweep", expected)
     by_code = np.empty(TOP + 1)
     by_code[ORDER] = rise[len(warm):]
     result = inl.transfer(by_code)
@@ -169,10 +259,10 @@ def main():
     print(f"dnl_lsb = {result.dnl_lsb:.4f}")
     print(f"lsb_ps = {result.lsb * 1e12:.3f}")
     print(f"delay0_ns = {result.delay0 * 1e9:.4f}")
-    print(f"fall_ns = {fall.max() * 1e9:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    print(f"peak_mb = {used.ru_maxrss / 1024:.0f}")
     np.savetxt(folder / "dtc_delays.txt", np.column_stack([np.arange(TOP + 1), by_code, result.residual_lsb]),
                header="code delay_s inl_lsb")
 

@@ -27,11 +27,11 @@ PULSE_PERIODS = 4
 STEP_MAX = 20e-12
 
 # Span trim and LSB that the dtc bench gives at each corner
-TRIM = {"tt": 0, "ss_hot": 0, "ff_cold": 1}
-LSB = {"tt": 11.4e-12, "ss_hot": 12.5e-12, "ff_cold": 11.5e-12}
+TRIM = {"tt": 0, "ss_hot": 0, "ff_cold": 1, "ff_hot": 3}
+LSB = {"tt": 11.4e-12, "ss_hot": 12.5e-12, "ff_cold": 11.5e-12, "ff_hot": 9.9e-12}
 
 # Band 0 at 2 vdd / 3, from the ring bench at each corner
-FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9}
+FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9, "ff_hot": 2.43e9}
 FAST_MODULUS = 12
 SWEEP_BELOW = 3
 SWEEP_ABOVE = 3
@@ -187,7 +187,8 @@ def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
 
     # 50 steps an input cycle, no coarser than the delays need
     step = min(STEP_MAX, period / 50)
-    lines += [".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} v(div_out) v(fb) v(xdut.t1b)",
+    lines += [".control", "save v(div_out) v(fb) v(xdut.t1b)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+              f"wrdata {data} v(div_out) v(fb) v(xdut.t1b)",
               "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
     missing = kitcells.missing_cells([Path(netlist).read_text(), text])

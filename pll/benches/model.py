@@ -239,9 +239,12 @@ def segmented_delays(measured):
 def dtc_figures(header, netlist, folder):
     # take the lowest trim whose span reaches the minimum, as the dtc bench does, with a shorter warm-up
     spans = {}
+    points = {}
     for trim in dtc_bench.TRIMS:
         schedule = [(trim, code) for code in (0, dtc_bench.TOP, 0, 64, dtc_bench.TOP)]
-        rise, _, _ = dtc_bench.delays(header, netlist, folder, schedule, f"dtc_span{trim}")
+        rise, _, _, lag = dtc_bench.delays(header, netlist, folder, schedule, f"dtc_span{trim}",
+                                           dtc_bench.anywhere(len(schedule)))
+        points[trim] = rise[2:5]
         spans[trim] = rise[4] - rise[2]
         if spans[trim] >= dtc_bench.SPAN_MIN:
             break
@@ -251,7 +254,9 @@ def dtc_figures(header, netlist, folder):
     codes = segmented_codes()
     order = [codes[(7 * k) % len(codes)] for k in range(len(codes))]
     warm = [(trim, code) for code in (0, dtc_bench.TOP)]
-    rise, _, _ = dtc_bench.delays(header, netlist, folder, warm + [(trim, code) for code in order], "dtc_segments")
+    schedule = warm + [(trim, code) for code in order]
+    expected = dtc_bench.expected_delays(schedule, dtc_bench.predicted(points[trim]), lag)
+    rise, _, _, _ = dtc_bench.delays(header, netlist, folder, schedule, "dtc_segments", expected)
     measured = dict(zip(order, rise[len(warm):]))
     every, closure = segmented_delays(measured)
     return trim, inl.transfer(every), closure
