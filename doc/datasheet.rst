@@ -577,6 +577,21 @@ Conditions
      - 1.89 V
      - −40 °C
      - low
+   * - ss_cold
+     - slow
+     - 1.71 V
+     - −40 °C
+     - high
+   * - ff_hot
+     - fast
+     - 1.89 V
+     - 125 °C
+     - low
+
+Every block row and model row is signed off at all five corners, and the transistor loop's rows
+(lock_start, lock_corners, model_agreement) at tt, ss_hot and ff_cold, because a transistor loop costs
+25 to 45 CPU minutes a corner. The tables below give tt, ss_hot and ff_cold, and the section on the
+two cold and hot corners gives ss_cold and ff_hot.
 
 Runs
 ~~~~
