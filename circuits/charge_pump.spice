@@ -1,15 +1,18 @@
 * charge pump, current steering
-.subckt charge_pump vdd vss ibias up upb dn dnb hold hsel vout
+.subckt charge_pump vdd vss ibias ibias_buf up upb dn dnb hold hsel vout
 
 * bias mirrors
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, gm/ID 10 at 10 uA, L 1 for output resistance
 xmpn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the servoed nfet diode
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, gm/ID 12 at 10 uA
-xmpt vbnt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the tail diode
+
+* amplifier bias from ibias_buf
+xmpa ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, as xmpd, so the tail and cascode currents stay as they were
+xmpt vbnt ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the tail diode
 xmnt vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, fixed bias for the amplifier tails
 
 * cascode bias for the amplifiers
-xmpc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
+xmpc vcn ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
 xmnc vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow diode puts vcn a vdsat above the cascode VGS
 xmnk vcp vbnt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 5 uA
 xmpk vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow diode, as xmnc
@@ -70,10 +73,10 @@ xmnrd rnx vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, dominant pole of the servo loop
 
 * servo, holds rep at vout by trimming the sink bias
-xservo vdd vss rep vout vbn vbnt ibias vcn vcp pump_ota
+xservo vdd vss rep vout vbn vbnt ibias_buf vcn vcp pump_ota
 
 * dummy buffer, follower
-xbuffer vdd vss vout dummy dummy vbnt ibias vcn vcp pump_ota
+xbuffer vdd vss vout dummy dummy vbnt ibias_buf vcn vcp pump_ota
 xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, absorbs one-sided steering pulses
 
 * hold levels, string off unless hold
@@ -99,6 +102,7 @@ xmthp vout selhib hhi vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 p
 
 * wire loads
 cw_ibias ibias vss 3f $ wire estimate
+cw_ibias_buf ibias_buf vss 2f $ wire estimate
 cw_vbn vbn vss 3f $ wire estimate
 cw_vbnt vbnt vss 2f $ wire estimate
 cw_vcn vcn vss 2f $ wire estimate

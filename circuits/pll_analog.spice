@@ -121,7 +121,7 @@ cw_dnb dnb vss 3f $ wire estimate
 cw_sign sign vss 2f $ wire estimate
 
 * Pump and filter
-xpump vdd vss ibias_cp up upb dn dnb hold_i hsel_i vctrl charge_pump
+xpump vdd vss ibias_cp ibias_buf up upb dn dnb hold_i hsel_i vctrl charge_pump
 xfilter vdd vss vctrl loop_filter
 cw_vctrl vctrl vss 10f $ wire estimate, filter and ring
 

@@ -1128,9 +1128,6 @@ given below, except the CPU time of the sign-off run, which does not bear on you
    * - Block power
      - The DTC and the bbpd draw more than their shares of the plan's power budget. The analog power
        row is met.
-   * - DTC bias output
-     - The bias block's ``ibias_buf`` output is left open, because the pump derives its follower bias
-       from ``ibias_cp``.
    * - DTC step error
      - At ff_cold the timing bench finds the DTC's delay after a step to the top code still moving
        0.108 LSB a cycle at 0.8 GHz, so the step rows have no figure there. At tt and ss_hot the

@@ -585,12 +585,12 @@ def _logic(name, source, out):
 
 def pump_deck(header, netlist, vdd, vctrl, stem):
     """Bias and charge pump with the output held at vctrl: up, down and both-on currents, then .noise."""
-    pins = _pins(netlist, "charge_pump", {"vdd": "vdd", "vss": "vss", "ibias": "ibias_cp", "up": "up", "upb": "upb",
-                                          "dn": "dn", "dnb": "dnb", "hold": "hold", "hsel": "vss", "vout": "out"})
+    pins = _pins(netlist, "charge_pump", {"vdd": "vdd", "vss": "vss", "ibias": "ibias_cp", "ibias_buf": "ibias_buf",
+                                          "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "hold": "hold",
+                                          "hsel": "vss", "vout": "out"})
     lines = ["* charge pump noise", *_includes(header, netlist),
              f"vsup vdd 0 {vdd}", "vss vss 0 0", "vup_src up_src 0 0", "vdn_src dn_src 0 0", "vhold_src hold_src 0 0",
              "xbias vdd vss ibias_cp ibias_buf ibias_dtc bias",
-             "xload_buf ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              "xload_dtc ibias_dtc ibias_dtc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     lines += _logic("dup", "up_src", "up") + ["xdupb up vss vss vdd vdd upb sky130_fd_sc_hd__inv_1"]
     lines += _logic("ddn", "dn_src", "dn") + ["xddnb dn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_1"]

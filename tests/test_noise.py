@@ -7,6 +7,8 @@ import pytest
 
 from pll import noise, spice
 
+PUMP = spice.ROOT / "circuits/charge_pump.spice"
+
 PERIOD = 0.84e-9
 
 
@@ -257,3 +259,15 @@ def test_filter_noise_of_a_plain_rc(tmp_path):
     pole = 1 / (2 * math.pi * 10e3 * 33e-12 * 2.2e-12 / 35.2e-12)
     above = found["v_v2_hz"][found["freq_hz"] > 30 * pole]
     assert np.all(above < 0.01 * low)
+
+
+def test_pump_noise_deck_feeds_both_pump_references(tmp_path, monkeypatch):
+    print("the noise deck's pump takes ibias_cp and ibias_buf, and no other load sits on ibias_buf")
+    monkeypatch.setattr(noise, "_with_kit_cells", lambda text, header, netlist: text)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    deck = noise.pump_deck(header, PUMP, 1.8, 0.9, "pump_noise")
+    pump = next(line.split() for line in deck.splitlines() if line.startswith("xpump "))
+    assert pump[3:5] == ["ibias_cp", "ibias_buf"]
+    users = [line.split()[0] for line in deck.splitlines() if " ibias_buf " in f" {line} "]
+    assert sorted(users) == ["xbias", "xpump"]

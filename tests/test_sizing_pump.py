@@ -59,10 +59,29 @@ def test_hold_deck_selects_each_tap_from_each_end():
     pumps = [line.split() for line in deck.splitlines() if line.startswith("xpump_")]
     assert len(pumps) == 4
     assert {p[0] for p in pumps} == {"xpump_lo_third", "xpump_lo_two_thirds", "xpump_hi_third", "xpump_hi_two_thirds"}
-    assert all(p[9] == "hsel_" + p[0][len("xpump_"):] for p in pumps)
+    assert all(p[10] == "hsel_" + p[0][len("xpump_"):] for p in pumps)
     assert "rds_lo_third low ds_lo_third_r 200" in deck
     assert "rds_hi_two_thirds high ds_hi_two_thirds_r 200" in deck
     assert "vtap_hi_third" in names and "vhold_lo_two_thirds" in names
+
+
+@pytest.mark.parametrize("make", [pump.static_deck, pump.train_deck, pump.hold_deck])
+def test_each_pump_takes_both_references_from_its_own_bias(make):
+    print(f"{make.__name__}: ibias from ibias_cp and ibias_buf from ibias_buf of one bias block a pump")
+    deck = make("header.sp", "netlist.sp", "", 1.8)[0]
+    outputs = {}
+    for words in (line.split() for line in deck.splitlines() if line.startswith("xbias_")):
+        assert words[-1] == "bias"
+        outputs[words[3]] = ("ibias_cp", words[0])
+        outputs[words[4]] = ("ibias_buf", words[0])
+    pumps = [line.split() for line in deck.splitlines() if line.startswith("xpump_")]
+    assert pumps
+    for words in pumps:
+        assert words[-1] == "charge_pump"
+        (cp, source), (buffer, other) = outputs[words[3]], outputs[words[4]]
+        assert (cp, buffer) == ("ibias_cp", "ibias_buf")
+        assert source == other
+    assert len(outputs) == 2 * len(pumps)
 
 
 def test_settle_time_of_a_decay():

@@ -19,7 +19,7 @@ POINTS_PER_RAMP = 400
 OUTPUTS = ("ibias_cp", "ibias_buf", "ibias_dtc")
 
 # pfet diode and the gate width it mirrors into, as each taking block has it
-LOADS = {"ibias_cp": (8, 20), "ibias_buf": (8, 0), "ibias_dtc": (2, 7.3)}
+LOADS = {"ibias_cp": (8, 20), "ibias_buf": (8, 20), "ibias_dtc": (2, 7.3)}
 
 
 def log(message):

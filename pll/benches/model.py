@@ -159,7 +159,7 @@ def ring_drift(header, netlist, folder, vdd, curve, temperature, shift):
 def overlap_deck(header, netlist, cells, vdd):
     """A short locked train: the PFD's up and dn widths with ref and fb aligned, at both window ends."""
     edges = [pump_bench.CLEAR] + [OVERLAP_START + k * pump_bench.PERIOD for k in range(OVERLAP_CYCLES)]
-    lines = pump_bench.dynamic_head("pfd overlap", header, netlist, cells, vdd)
+    lines = pump_bench.head("pfd overlap", header, netlist, cells)
     lines += [f"vref ref_s 0 pwl({pump_bench.pwl(edges, vdd)})", f"vfb fb_s 0 pwl({pump_bench.pwl(edges, vdd)})"]
     for end in pump_bench.ENDS:
         pump_bench.pumped(end, lines, "ref_s", "fb_s", "low")

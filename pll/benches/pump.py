@@ -72,6 +72,13 @@ def head(title, header, netlist, cells):
             "vlow low 0 0", "vhigh high 0 {vdd}"]
 
 
+def bias(key):
+    """A bias block for one pump, wired as at the top level: ibias_cp and ibias_buf to the pump."""
+    return [f"xbias_{key} vdd 0 ibias_{key} ibuf_{key} ispare_{key} bias",
+            f"xspare_{key} ispare_{key} ispare_{key} vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32"
+            " pd=16.58 ps=16.58"]
+
+
 def tail(measures, analysis, probes, options="method=trap"):
     names = [m.split()[2] for m in measures]
     lines = [f".options {options}", ".control", "set num_threads=1", "save " + " ".join(probes), analysis, *measures,
@@ -82,10 +89,6 @@ def tail(measures, analysis, probes, options="method=trap"):
 def static_deck(header, netlist, cells, vdd):
     """Up and down currents with the output held at each window end."""
     lines = head("charge pump static currents", header, netlist, cells)
-    lines += ["xbias_a vdd 0 ib_lo_up ib_lo_dn ib_spare_a bias",
-              "xbias_b vdd 0 ib_hi_up ib_hi_dn ib_spare_b bias",
-              "xspare_a ib_spare_a ib_spare_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-              "xspare_b ib_spare_b ib_spare_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
     lets = []
     for end, level in window(vdd).items():
         for side in ("up", "dn"):
@@ -96,7 +99,9 @@ def static_deck(header, netlist, cells, vdd):
             lines += driver(f"dd_{key}", dn, f"dn_{key}")
             lines += [f"xddb_{key} dn_{key} 0 0 vdd vdd dnb_{key} sky130_fd_sc_hd__inv_1"]
             lines += driver(f"dh_{key}", "low", f"hold_{key}")
-            lines += [f"xpump_{key} vdd 0 ib_{key} up_{key} upb_{key} dn_{key} dnb_{key} hold_{key} low out_{key} charge_pump",
+            lines += bias(key)
+            lines += [f"xpump_{key} vdd 0 ibias_{key} ibuf_{key} up_{key} upb_{key} dn_{key} dnb_{key} hold_{key} low"
+                      f" out_{key} charge_pump",
                       f"vout_{key} out_{key} 0 {level:.4f}"]
             lets.append(f"let i_{key} = i(vout_{key})")
     lines += [".options method=trap", ".control", "set num_threads=1", "op", *lets,
@@ -105,26 +110,20 @@ def static_deck(header, netlist, cells, vdd):
 
 
 def pumped(end, lines, ref, fb, hold, hsel="low"):
-    """One PFD, pump and filter at a window end, fed like the top level."""
+    """One bias, PFD, pump and filter at a window end, fed like the top level."""
+    lines += bias(end)
     lines += driver(f"dr_{end}", ref, f"ref_{end}")
     lines += driver(f"df_{end}", fb, f"fb_{end}")
     lines += driver(f"dh_{end}", hold, f"hold_{end}")
     lines += driver(f"ds_{end}", hsel, f"hsel_{end}")
     lines += [f"xpfd_{end} vdd 0 ref_{end} fb_{end} up_{end} upb_{end} dn_{end} dnb_{end} pfd",
               f"vpump_{end} vdd vdd_{end} 0",
-              f"xpump_{end} vdd_{end} 0 ibias_{end} up_{end} upb_{end} dn_{end} dnb_{end} hold_{end} hsel_{end} out_{end}"
-              " charge_pump",
+              f"xpump_{end} vdd_{end} 0 ibias_{end} ibuf_{end} up_{end} upb_{end} dn_{end} dnb_{end} hold_{end}"
+              f" hsel_{end} out_{end} charge_pump",
               f"vm_{end} out_{end} vctrl_{end} 0",
               f"xfilter_{end} vdd 0 vctrl_{end} loop_filter",
               f"cw_vctrl_{end} vctrl_{end} 0 10f",
               *[f"cw_{net}_{end} {net}_{end} 0 3f" for net in ("up", "upb", "dn", "dnb")]]
-
-
-def dynamic_head(title, header, netlist, cells, vdd):
-    lines = head(title, header, netlist, cells)
-    lines += ["xbias vdd 0 ibias_lo ibias_hi ibias_spare bias",
-              "xspare ibias_spare ibias_spare vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
-    return lines
 
 
 def initial(vdd):
@@ -134,7 +133,7 @@ def initial(vdd):
 def train_deck(header, netlist, cells, vdd):
     """Aligned ref and fb edges, as in lock: the PFD overlap and the net charge per cycle."""
     edges = [CLEAR] + [TRAIN_START + k * PERIOD for k in range(TRAIN_CYCLES)]
-    lines = dynamic_head("charge pump locked train", header, netlist, cells, vdd)
+    lines = head("charge pump locked train", header, netlist, cells)
     lines += [f"vref ref_s 0 pwl({pwl(edges, vdd)})", f"vfb fb_s 0 pwl({pwl(edges, vdd)})"]
     for end in ENDS:
         pumped(end, lines, "ref_s", "fb_s", "low")
@@ -168,11 +167,8 @@ def hold_deck(header, netlist, cells, vdd):
     lines += [f"vref ref_s 0 pwl({pwl(ref, vdd)})", f"vfb fb_s 0 pwl({pwl(fb, vdd)})",
               f"vhold hold_s 0 pwl(0 0 {HOLD_EDGE:.5e} 0 {HOLD_EDGE + EDGE:.5e} {vdd:g})"]
 
-    # one pump for each window end and tap, two to a bias block
+    # one pump for each window end and tap
     for end in ENDS:
-        lines += [f"xbias_{end} vdd 0 ibias_{end}_{LEVELS[0]} ibias_{end}_{LEVELS[1]} ibias_{end}_spare bias",
-                  f"xspare_{end} ibias_{end}_spare ibias_{end}_spare vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1"
-                  " ad=2.32 as=2.32 pd=16.58 ps=16.58"]
         for level, hsel in zip(LEVELS, ("low", "high")):
             pumped(f"{end}_{level}", lines, "ref_s", "fb_s", "hold_s", hsel)
     lines.append(".ic " + " ".join(f"v(vctrl_{end}_{level})={v:.4f} v(xfilter_{end}_{level}.vz)={v:.4f}"
@@ -251,7 +247,7 @@ def ring_gain(header, netlist, folder, vdd):
 def spur_deck(header, netlist, cells, vdd, bands, advances):
     """PFD, pump, filter and running ring at each window end, fb leading ref by the pump's own offset."""
     rises = [SPUR_START + k * PERIOD for k in range(SPUR_CYCLES)]
-    lines = dynamic_head("charge pump locked ripple", header, netlist, cells, vdd)
+    lines = head("charge pump locked ripple", header, netlist, cells)
 
     # Ramp the supply, as the ring bench does, because the operating point of two running rings
     # beside the pump failed to converge at tt and the transient operating point stalled.
