@@ -233,8 +233,8 @@ reversed sign-LMS update (logic_failures in the logic bench).
 
 ## Sizing tables
 
-The gm/ID and delay tables are generated from ngspice sweeps of the kit devices at tt, ss_hot and
-ff_cold, and are not committed. Run `python3 -m sizing.tables` (about 35 s). It writes
+The gm/ID and delay tables are generated from ngspice sweeps of the kit devices at the five sign-off
+corners, and are not committed. Run `python3 -m sizing.tables` (about a minute). It writes
 `build/sizing/gmid.csv`, `fo4.csv` and `starved.csv`. `gmid.csv` holds gm/ID, ID/W, vdsat, vth,
 gds/W, gm/gds, cgg/W and ft against VGS at VDS 0.2 to 1.2 V for nfet_01v8, pfet_01v8,
 nfet_01v8_lvt and pfet_01v8_lvt. `sizing.lookup` reads them, for example
