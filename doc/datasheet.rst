@@ -626,6 +626,14 @@ whose parameters come from the block benches of the same run at the same corner.
    * - SIM-D
      - ``signoff sim`` of the dtc_timing bench at each corner outside CI on commit 60c4ef1, whose
        circuits are those of commit f56bc02, extracted divider
+   * - CI-5
+     - ``.ci/run`` on a clean clone of commit 5088fe5 with the five-corner limits, the pump's
+       amplifiers biased from ``ibias_buf`` and the DTC bench on its fine time grid, extracted
+       divider. It exited 0 with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (21 of
+       36 items met, the rest in the pending list). Figures tagged CI-5 are from it.
+   * - SIM-N
+     - ``signoff sim`` of every block bench and the model bench at ss_cold and ff_hot outside CI on
+       commit 4c7082b, extracted divider, before the pump's amplifier bias changed
    * - CI-4
      - ``.ci/run`` on a clean clone of commit 60c4ef1, whose analog circuits are those of commit
        f56bc02, extracted divider. It exited 0 after 383 pytest tests, with SIGNOFF PASS for the
@@ -637,7 +645,8 @@ whose parameters come from the block benches of the same run at the same corner.
 
 SIGNOFF OPEN means that every item that failed stands in the project's pending list
 (``signoff/pending``). Every binding row and project row below that is not marked unmet was
-therefore met in CI-3 and in CI-4 at each corner it applies to. Stretch rows gate nothing, but CI-4 printed them as met (jitter 6.38 ps at tt, fractional spur −42.7 dBc at worst). The figures shown come from
+therefore met in CI-3 and in CI-4 at each corner it applies to, and in CI-5 at tt, ss_hot and
+ff_cold. Several of them miss at ss_cold or ff_hot (see the section on those corners). Stretch rows gate nothing, but CI-4 printed them as met (jitter 6.38 ps at tt, fractional spur −42.7 dBc at worst). The figures shown come from
 the runs named beside them.
 
 Specification rows
@@ -662,168 +671,168 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - 0.478 GHz
      - 0.354 GHz
      - 0.703 GHz
-     - Schematic, ring bench, CI-1
+     - Schematic, ring bench, CI-5
      - met
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
      - 1.815 GHz
      - 1.351 GHz
      - 2.619 GHz
-     - Schematic, ring bench, CI-1
+     - Schematic, ring bench, CI-5
      - met
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
      - 49.8 %
      - 33.0 %
-     - 58.9 %
-     - Schematic, ring bench, CI-1
+     - 59.0 %
+     - Schematic, ring bench, CI-5
      - met
    * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
      - 8
      - 8
      - 8
      - 8
-     - Extracted, divider bench, CI-3
+     - Extracted, divider bench, CI-5
      - met
    * - DTC span, code 0 to 127 (dtc_span)
      - ≥ 1.4 ns
-     - 1.450 ns (trim 0)
+     - 1.449 ns (trim 0)
      - 1.585 ns (trim 0)
      - 1.455 ns (trim 1)
-     - Schematic, dtc bench, CI-1
+     - Schematic, dtc bench, CI-5
      - met
    * - DTC INL before calibration (dtc_inl)
      - ≤ 1 LSB
-     - 0.27 LSB
+     - 0.25 LSB
      - 0.16 LSB
      - 0.44 LSB
-     - Schematic, dtc bench, CI-1
+     - Schematic, dtc bench, CI-5
      - met
    * - DTC INL under mismatch, 10 fixed-seed samples (dtc_inl_mismatch)
      - ≤ 1 LSB
      - 0.23 to 0.29 LSB
      - tt only
      - tt only
-     - Schematic, dtc bench, CI-1
+     - Schematic, dtc bench, CI-5
      - met
    * - Reference spur (reference_spur)
      - ≤ −35 dBc
-     - −48.1 dBc
-     - −48.9 dBc
-     - −51.7 dBc
-     - Schematic, pump bench with the ring's gain, CI-2. An upper bound, see below.
+     - −57.6 dBc
+     - −57.4 dBc
+     - −65.6 dBc
+     - Schematic, pump bench with the ring's gain, CI-5. An upper bound, see below.
      - met
    * - Least closed-loop bandwidth over the tuning range (bandwidth_low)
      - ≥ 1.5 MHz
      - 3.45 MHz
      - 2.88 MHz
      - 3.10 MHz
-     - Model, CI-1
+     - Model, CI-5
      - met
    * - Greatest closed-loop bandwidth over the tuning range (bandwidth_high)
      - ≤ 5 MHz
      - 3.76 MHz
-     - 3.94 MHz
-     - 3.51 MHz
-     - Model, CI-1
+     - 3.95 MHz
+     - 3.53 MHz
+     - Model, CI-5
      - met
    * - Least phase margin over the tuning range (phase_margin)
      - ≥ 50°
      - 56.8°
      - 53.4°
      - 58.2°
-     - Model, CI-1
+     - Model, CI-5
      - met
    * - Integrated jitter, 10 kHz to 50 MHz (jitter)
      - ≤ 12 ps rms
      - 6.4 ps
      - 7.2 ps
      - 7.0 ps
-     - Model estimate from simulated sensitivities and device noise, CI-1
+     - Model estimate from simulated sensitivities and device noise, CI-5
      - met
    * - Integrated jitter at tt (jitter_typical, stretch)
      - ≤ 9 ps rms
      - 6.4 ps
      - tt only
      - tt only
-     - Model estimate, CI-1
+     - Model estimate, CI-5
      - met
    * - Worst fractional spur after calibration (fractional_spur)
      - ≤ −30 dBc
-     - −43.0 dBc
-     - −48.9 dBc
-     - −42.7 dBc
-     - Model with the DTC INL of the schematic dtc bench, CI-1
+     - −43.2 dBc
+     - −50.6 dBc
+     - −43.1 dBc
+     - Model with the DTC INL of the schematic dtc bench, CI-5
      - met
    * - Worst fractional spur after calibration, stretch (fractional_spur_stretch)
      - ≤ −35 dBc
-     - −43.0 dBc
-     - −48.9 dBc
-     - −42.7 dBc
-     - Model, CI-1
+     - −43.2 dBc
+     - −50.6 dBc
+     - −43.1 dBc
+     - Model, CI-5
      - met
    * - DTC gain error after 20,000 cycles (dtc_gain_error)
      - ≤ 0.5 %
-     - 0.41 %
-     - 0.34 %
-     - 0.24 %
-     - Model, five fixed seeds, CI-1
+     - 0.38 %
+     - 0.28 %
+     - 0.33 %
+     - Model, five fixed seeds, CI-5
      - met
    * - Analog power at 1.2 GHz (analog_power)
      - ≤ 14 mW
-     - 5.83 mW
+     - 5.88 mW
      - tt only
      - tt only
-     - Extracted, power bench, CI-3
+     - Extracted, power bench, CI-5
      - met
    * - Start error of the locking run (lock_start)
      - ≥ 1000 ps
-     - 1202 ps
+     - 1201 ps
      - 1181 ps
-     - 1215 ps
-     - Extracted, loop bench, SIM-X
+     - 1214 ps
+     - Extracted, loop bench, CI-5
      - met
    * - Locked phase error at tt, last 20 cycles (lock_typical)
      - ≤ 50 ps
-     - 15.3 ps
+     - 18.3 ps
      - tt only
      - tt only
-     - Extracted, loop bench, SIM-X
+     - Extracted, loop bench, CI-5
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
-     - 15.3 ps
-     - 17.2 ps
-     - 30.9 ps
-     - Extracted, loop bench, SIM-X
+     - 18.3 ps
+     - 27.6 ps
+     - 34.2 ps
+     - Extracted, loop bench, CI-5
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
-     - 33.4 %
-     - no figure
-     - 14.7 %
-     - Model and extracted, loop bench, SIM-X. Best at tt 23.0 % (schematic divider, CI-1).
+     - 32.0 %
+     - 73.0 %
+     - 13.7 %
+     - Model and extracted, loop bench, CI-5. Best at tt 23.0 % (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
      - 0
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model, CI-1
+     - RTL in Icarus around the time-domain model, CI-5
      - met
    * - Logic bench cases completed (logic_cases)
      - ≥ 6
      - 19
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model, CI-1
+     - RTL in Icarus around the time-domain model, CI-5
      - met
    * - Outputs unknown after reset (logic_reset)
      - 0
      - 0
      - no corner
      - no corner
-     - RTL in Icarus, CI-1
+     - RTL in Icarus, CI-5
      - met
 
 The flow rows (flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route_drc and
@@ -835,8 +844,9 @@ constant supply, where the operating point converged, the spur was −88 to −1
 
 The model-agreement row compares the model's response to the locking run's phase step with the
 transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
-loop approaches zero from above without an undershoot and the model's response does not cross zero
-within the run, so no figure is made. The row stands in the pending list with three recorded
+loop approaches zero from above with a small undershoot, and the figure there moves widely with small
+changes of the preset (34.7 % in a loop bench run before the DTC scan took its fine time grid,
+73.0 % in CI-5). The row stands in the pending list with three recorded
 attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
 CI-1.
 
@@ -862,7 +872,7 @@ by the loop's sign-off configuration like the specification's rows.
      - 35.4 %
      - 18.5 %
      - 44.7 %
-     - Schematic, ring bench, CI-1
+     - Schematic, ring bench, CI-5
      - met
    * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps each way
@@ -876,7 +886,7 @@ by the loop's sign-off configuration like the specification's rows.
      - 1
      - 1
      - 1
-     - Schematic, bbpd bench, SIM-S
+     - Schematic, bbpd bench, CI-5
      - met
    * - Bias start-up from 1 µs and 100 µs supply ramps (bias_startup_1us, bias_startup_100us)
      - both
@@ -966,6 +976,90 @@ Other figures
 The divider occupies 85.6 × 108.4 µm (9,267 µm² as signoff measures it). Its layout has zero DRC
 errors under the kit's KLayout deck and Magic's full rules, and LVS matches its 214 devices and 7
 ports to the schematic (CI-3).
+
+Slow cold and fast hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two corners added to sign-off, ss_cold and ff_hot, are not yet held. At ss_cold the DTC's code-127
+edge comes after its input pulse has ended at the shortest trim, so the DTC passes no edge, and the
+dtc, dtc_timing and model benches give no value. At ff_hot the model bench stops on the near-integer
+calibration word at N = 8, whose band curve it does not measure. No value means the bench stopped at
+that corner. Every figure is from CI-5, schematic, with the extracted divider.
+
+.. list-table:: Rows at ss_cold and ff_hot
+   :header-rows: 1
+   :widths: 40 12 14 18 16
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot
+     - Status
+   * - Slowest band at vctrl 0.5 V (band_low_edge)
+     - ≤ 0.8 GHz
+     - 0.276 GHz
+     - 0.759 GHz
+     - met at both
+   * - Fastest band at vdd − 0.5 V (band_high_edge)
+     - ≥ 1.2 GHz
+     - 1.198 GHz
+     - 2.481 GHz
+     - unmet at ss_cold
+   * - Least overlap of adjacent bands (band_overlap)
+     - ≥ 10 %
+     - 54.3 %
+     - 38.2 %
+     - met at both
+   * - Moduli counted right at 1.35 GHz (divider_moduli)
+     - 8
+     - 7
+     - 8
+     - unmet at ss_cold
+   * - DTC span (dtc_span)
+     - ≥ 1.4 ns
+     - no value
+     - 1.256 ns (trim 3)
+     - unmet at both
+   * - DTC INL (dtc_inl)
+     - ≤ 1 LSB
+     - no value
+     - 0.50 LSB
+     - unmet at ss_cold
+   * - Reference spur (reference_spur)
+     - ≤ −35 dBc
+     - no value
+     - −60.7 dBc
+     - unmet at ss_cold
+   * - Bandwidth, phase margin, jitter and fractional spur (model rows)
+     - as above
+     - no value
+     - no value
+     - unmet at both
+   * - DTC gain error (dtc_gain_error)
+     - ≤ 0.5 %
+     - no value
+     - 0.71 %, then the bench stops
+     - unmet at both
+   * - Band overlap between vdd/3 and 2 vdd/3 (band_overlap_segment)
+     - ≥ 10 %
+     - 46.1 %
+     - 14.9 %
+     - met at both
+   * - bbpd trim reach early and late (bbpd_trim_early, bbpd_trim_late)
+     - ≥ 150 ps
+     - 348, 387 ps
+     - 174, 167 ps
+     - met at both
+   * - DTC step error at 1.2 and 0.8 GHz (dtc_step_1g2, dtc_step_0g8)
+     - ≤ 0.5 LSB
+     - no value
+     - 0.13, 0.61 LSB
+     - unmet at both
+   * - Bias start-up from 1 µs and 100 µs ramps
+     - both
+     - both
+     - both
+     - met at both
 
 Crossing corners
 ~~~~~~~~~~~~~~~~
@@ -1110,8 +1204,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - What it means for you
    * - Model agreement
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
-       loop by 33.4 % at tt, and at ss_hot it never crosses zero within the run. The loop figures
-       taken from the model carry that uncertainty.
+       loop by 32.0 % at tt and 73.0 % at ss_hot, and agrees within 13.7 % at ff_cold (CI-5). The
+       loop figures taken from the model carry that uncertainty.
    * - Preset vctrl
      - The loop locks 12.0, 22.8 and 4.0 mV above the ring bench's vctrl preset at tt, ss_hot and
        ff_cold, against the 10 mV of the design review. A test start from the presets therefore
@@ -1126,9 +1220,9 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - The spur figures are upper bounds, because the spur run still holds the tail of its supply
        ramp (see Specification rows).
    * - bbpd trim step
-     - The bbpd trim's largest step is 6.2 to 13.1 ps against the design target of 5 ps. The logic
-       centres the trim in sixteenths of a code with a dithered fraction, so the step does not limit
-       the centring.
+     - The bbpd trim's largest step is 6.1 to 17.2 ps over the five corners against the design target
+       of 5 ps, and with six trim bits no weighting reaches it. The logic centres the trim in
+       sixteenths of a code with a dithered fraction, so the step does not limit the centring.
    * - Divider speed margin
      - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz, so
        the divider row holds with no margin at the slow corner.
@@ -1150,6 +1244,15 @@ given below, except the CPU time of the sign-off run, which does not bear on you
    * - Logic timing
      - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.071 ns on the bbpd
        centring trim (see Logic implementation).
+   * - Slow cold and fast hot corners
+     - At ss_cold (slow devices, 1.71 V, −40 °C, high R and C) the DTC passes no edge at its shortest
+       trim, so the DTC rows and every row of the model have no figure there. The fastest band also
+       tops out at 1.198 GHz, the pump's hold ends 5.54 mV from its level, and the extracted divider
+       counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
+       DTC spans 1.256 ns at its widest trim, the model's gain error after calibration is 0.71 %, the
+       model bench stops on a band whose curve it did not measure, and the pump's pulsed offset is
+       105 ps. Until these are mended, fractional operation is not signed off at these two corners,
+       and the loop has not been run on transistors there.
    * - Crossing corners
      - The pump misses at ff_hot (2.78 % up and dn mismatch, 127 ps pulsed offset) and at ss_cold
        (hold 5.06 mV off its tap), and the DTC at ss_cold (INL 1.11 LSB) and ff_rc_high (code 127

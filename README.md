@@ -65,50 +65,59 @@ Every figure below says where it comes from: the schematic (transistors with jun
 estimated wire loads), the extracted layout (the divider, the one block drawn so far) or the
 phase-domain model, whose parameters come from block benches at the same corner. Every bench runs the
 divider's extracted netlist. Unless a row names another run, each figure comes from one `.ci/run` on a
-clean clone of commit 60c4ef1 (empty HOME, shared files beside it), which exited 0 with SIGNOFF PASS
-for the divider and SIGNOFF OPEN for the loop. Its analog circuits are those of commit f56bc02. Jitter and phase noise are estimates from simulated
-sensitivities and device noise. The reference spur (−48 to −52 dBc) is an upper bound, because the
-pump bench's spur run ramps its supply and its analysis window still holds the tail of that start-up;
-with a constant supply it was −88 to −100 dBc where the operating point converged. The whole table
-with its limits is in `build/signoff/pll/spec/table.md` after `make check`.
+clean clone of commit 5088fe5 (empty HOME, shared files beside it), which exited 0 with SIGNOFF PASS
+for the divider and SIGNOFF OPEN for the loop (21 of 36 items met, every other one listed in
+`signoff/pending`). Jitter and phase noise are estimates from simulated sensitivities and device
+noise.
 
-| Row (limit) | tt | ss_hot | ff_cold | Source |
-|---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | schematic, ring bench |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | schematic, ring bench |
-| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 58.9 % | schematic, ring bench |
-| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | extracted divider, `signoff run signoff/divider.toml` (SIGNOFF PASS) |
-| Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | extracted divider, divider bench `--sweep`, 25 MHz steps |
-| DTC span, code 0 to 127 (at least 1.4 ns) | 1.450 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | schematic, dtc bench |
-| DTC INL before calibration (at most 1 LSB) | 0.27 LSB | 0.16 LSB | 0.44 LSB | schematic, dtc bench |
-| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | schematic, dtc bench |
-| Reference spur (at most −35 dBc) | −48.1 dBc | −48.9 dBc | −51.7 dBc | schematic, pump bench with the ring's gain, an upper bound |
-| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | model |
-| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.95 MHz | 3.53 MHz | model |
-| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | model |
-| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | model estimate |
-| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.0 dBc | −50.1 dBc | −42.7 dBc | model with the transistor DTC INL |
-| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.42 % | 0.34 % | 0.27 % | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.83 mW | | | extracted divider, power bench (3.56 mW with the first divider sizing) |
-| Start error of the locking run (at least 1000 ps) | 1202 ps | 1181 ps | 1215 ps | extracted divider, loop bench |
-| Locked phase error, last 20 cycles (at most 50 ps) | 15.3 ps | 17.2 ps | 30.9 ps | extracted divider, loop bench |
-| Model against transistors, phase step (at most 20 %) | 33.4 % | no figure | 14.7 % | model and extracted divider, loop bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | RTL in Icarus around the model |
-| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | routed `pll_ctrl`, flow bench |
-| Flow: route DRC and antenna violations (none) | 0, 0 | | | routed `pll_ctrl`, flow bench |
-| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | schematic, ring bench |
-| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | schematic, bbpd bench |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops (see pending) | extracted divider, dtc_timing bench |
-| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | schematic, bias bench |
+Sign-off runs every block row and every model row at five corners: tt, ss_hot and ff_cold, and the
+two added with the five-corner limits, ss_cold (slow devices, 1.71 V, −40 °C, high R and C) and
+ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The transistor loop's rows run at the first three.
+The design does not yet hold at the two new corners. At ss_cold the DTC passes no edge at its
+shortest trim, so the dtc, dtc_timing and model benches give no value there, the fastest band tops
+out at 1.198 GHz, the pump bench's hold ends 5.5 mV from its level and the extracted divider counts 7
+of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
+bench stops on a band whose curve it does not measure. "no value" in the table marks a bench that
+stopped at that corner. The reference spur (−57 to −66 dBc) is an upper bound, because the pump
+bench's spur run ramps its supply and its analysis window still holds the tail of that start-up. The
+whole table with its limits is in `build/signoff/pll/spec/table.md` after `make check`.
+
+| Row (limit) | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | 0.276 GHz | 0.759 GHz | schematic, ring bench |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | 1.198 GHz (unmet) | 2.481 GHz | schematic, ring bench |
+| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 59.0 % | 54.3 % | 38.2 % | schematic, ring bench |
+| Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | 7 (unmet) | 8 | extracted divider, divider bench |
+| Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | | | extracted divider, divider bench `--sweep`, 25 MHz steps, outside CI |
+| DTC span, code 0 to 127 (at least 1.4 ns) | 1.449 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | no value | 1.256 ns (trim 3, unmet) | schematic, dtc bench |
+| DTC INL before calibration (at most 1 LSB) | 0.25 LSB | 0.16 LSB | 0.44 LSB | no value | 0.50 LSB | schematic, dtc bench |
+| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | | | schematic, dtc bench |
+| Reference spur (at most −35 dBc) | −57.6 dBc | −57.4 dBc | −65.6 dBc | no value | −60.7 dBc | schematic, pump bench with the ring's gain, an upper bound |
+| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | no value | no value | model |
+| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.95 MHz | 3.53 MHz | no value | no value | model |
+| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | no value | no value | model |
+| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | no value | no value | model estimate |
+| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.2 dBc | −50.6 dBc | −43.1 dBc | no value | no value | model with the transistor DTC INL |
+| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.38 % | 0.28 % | 0.33 % | no value | 0.71 % printed, then the bench stops | model, five fixed seeds |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.88 mW | | | | | extracted divider, power bench |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1214 ps | not run | not run | extracted divider, loop bench |
+| Locked phase error, last 20 cycles (at most 50 ps) | 18.3 ps | 27.6 ps | 34.2 ps | not run | not run | extracted divider, loop bench |
+| Model against transistors, phase step (at most 20 %) | 32.0 % | 73.0 % | 13.7 % | not run | not run | model and extracted divider, loop bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the model |
+| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
+| Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
+| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | 46.1 % | 14.9 % | schematic, ring bench |
+| bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops | no value | 0.13, 0.61 LSB | extracted divider, dtc_timing bench |
+| Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
 (band and vctrl from ring runs at that corner, the gain word from DTC runs) with the LMS at its fine
 step. It runs 1 µs from a start error above 1 ns. The model then starts from the run's own phase error
 and filter voltages and is compared on the zero crossing, the undershoot and its time, and the last
-exit from ±50 ps. At ss_hot the transistor loop approaches zero from above without an undershoot, and
-the model's response does not cross zero within the run, so that corner gives no figure. The
-model-agreement row misses at tt and stands in `signoff/pending` with its attempts.
+exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
+with its attempts.
 
 ![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
@@ -120,17 +129,34 @@ model-agreement row misses at tt and stands in `signoff/pending` with its attemp
 
 | Loop run at | Last exit from ±50 ps | Locking run CPU | Whole bench CPU |
 |---|---|---|---|
-| tt | 489 ns | 1313 s | 1486 s |
-| ss_hot | 600 ns | 901 s | 1056 s |
-| ff_cold | 718 ns | 1594 s | 1799 s |
+| tt | 549 ns | 1502 s | 1739 s |
+| ss_hot | 206 ns | 1068 s | 1246 s |
+| ff_cold | 678 ns | 1812 s | 2101 s |
 
-The clean-clone `.ci/run` of commit 60c4ef1 took 69 minutes on eight cores and about 6.3 CPU-hours
-(374 min user), over the 60-minute limit and the 3 CPU-hour aim. The loop's spec runs took 50
-minutes, the flow bench about 1 CPU-hour on four cores, and the three planted faults 16 minutes after
-them (listed in `signoff/pending` as ci_cpu).
+The clean-clone `.ci/run` of commit 5088fe5 took 72 minutes (4,307 s) on eight cores and 7.1
+CPU-hours (25,436 s user), under the 90-minute limit but over the 60-minute and 6 CPU-hour aim, which
+stands in `signoff/pending` as ci_cpu. It ran 390 pytest tests in 40 s, the divider's sign-off in a
+few minutes, the loop's spec runs in 48.5 minutes and its three planted faults in 20 minutes.
 
-Figures that no row holds: the pump's pulsed offset is at most 17.2 ps (ss_hot, top of the window,
-from a clean-clone run), over the plan's 15 ps budget since the pump has four units. The free-running
+| Bench | Runs in CI | CPU a run |
+|---|---|---|
+| loop | 3 | 1,246 to 2,101 s |
+| flow | 1 | 3,885 s (1,663 s wall) |
+| model | 5 | 415 to 567 s where it completes |
+| dtc | 15 (five corners, ten mismatch samples at tt) | 161 to 261 s, 300 MB |
+
+The dtc bench's sweep now takes a 30 ps breakpoint grid about each input edge and before each expected
+output edge, and steps of up to 200 ps elsewhere, and saves only the three vectors it reads. At tt it
+gave a span of 1.4492 ns and INL of 0.2542 LSB in 152 s of CPU and 300 MB, against 1.4496 ns and
+0.2705 LSB in 493 s and 2.1 GB with its former 10 ps ceiling (`signoff sim signoff/pll.toml dtc
+--corner tt --samples 0` on commits 4c7082b and 2cdb53b, schematic), so the span moved 0.4 ps and the
+INL 0.016 LSB.
+
+Figures that no row holds: the pump's pulsed offset is 13.6, 17.2 and 7.5 ps at tt, ss_hot and
+ff_cold (top of the window, pump bench in the clean-clone run), over the plan's 15 ps budget at
+ss_hot since the pump has four units. At the new corners it is 23.7 ps at ss_cold and 105.0 ps at
+ff_hot, where the idle hold string leaks into the tap gates, so the loop is not expected to hold its
+lock rows at ff_hot until the pump is mended. The free-running
 ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
 charge-kick ISF and .noise (noise bench runs with signoff sim outside CI). Each block's bench was also run once at
 the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
@@ -141,9 +167,9 @@ miss there and are listed in `signoff/pending`.
 `signoff run --release` applies the release bars, under which nothing may stay open. On a clean clone
 of commit 60c4ef1, `signoff run signoff/divider.toml --release` gave SIGNOFF PASS (DRC, LVS,
 extraction, divider_moduli at three corners and the layout fault), in 3 minutes. The loop's
-configuration, `signoff/pll.toml`, was not run with `--release`, because a whole run takes over an
-hour. It can't pass while `signoff/pending` holds its four open items (model_agreement,
-flow_setup_slow, dtc_step_0g8 and dtc_step_1g2), which the clean-clone CI run above reported as open.
+configuration, `signoff/pll.toml`, has not been run with `--release`, because a whole run takes over
+an hour. It can't pass while `signoff/pending` holds its open items, which the clean-clone CI run of
+commit 5088fe5 reported (15 of 36 spec items and the filter fault).
 
 ## Using it
 
