@@ -188,8 +188,8 @@ means that everything that failed stands in [signoff/pending](signoff/pending). 
 | `make flow` | Takes `pll_ctrl` through the OpenROAD flow and prints its slack and violations |
 
 `make check` is the test command that CI runs. `make ring`, `divider`, `dtc`, `dtc_timing`, `bbpd`,
-`pfd`, `pump`, `power`, `bias`, `model` or `loop` runs one bench, with `CORNER=ss_hot` or
-`CORNER=ff_cold` for another corner, and `make logic` the logic bench. `make tables` builds the gm/ID
+`pfd`, `pump`, `power`, `bias`, `model` or `loop` runs one bench, with `CORNER=ss_hot`,
+`ff_cold`, `ss_cold` or `ff_hot` for another corner, and `make logic` the logic bench. `make tables` builds the gm/ID
 and delay tables, `make plots` redraws the lock transient from a sign-off run, `make crossings` runs
 each block's bench at the crossing corners of `benches/crossings.toml`, and `make behavioural` closes
 the loop on behavioural blocks at nominal parameters (not fitted to the corners, and not part of CI).
@@ -239,7 +239,10 @@ bug, and sign-off applies it to a copy of the project and must see the named row
 `signoff/divider.toml` plants `divider_rail_via.patch` (caught by LVS), and `signoff/pll.toml` plants
 three more: a loop filter resistor drawn twice as long (caught by phase_margin in the model bench),
 an oversized least band capacitor in the ring (band_overlap_segment in the ring bench) and a
-reversed sign-LMS update (logic_failures in the logic bench).
+reversed sign-LMS update (logic_failures in the logic bench). In the clean-clone run of commit
+5088fe5 the ring and logic faults were caught. The filter fault caught nothing, because phase_margin
+has no value at ss_cold and ff_hot without it, so it stands in `signoff/pending` until the model
+bench runs at those corners.
 
 ## Layout of the repository
 
