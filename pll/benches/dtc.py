@@ -20,7 +20,7 @@ ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
 
 # Time steps of the long sweeps
 # A 10 ps ceiling everywhere cost 490 s of CPU at tt. Breakpoints every 30 ps over each input edge and
-# over the stretch before each expected output edge keep the delays within 0.5 ps of that run, while
+# over the stretch before each expected output edge keep the delays within 0.6 ps of that run, while
 # the quiet rest of each cycle is taken in steps of up to 200 ps.
 FINE_STEP = 10e-12
 GRID = 30e-12
@@ -90,8 +90,8 @@ def deck(header, netlist, schedule, vdd, expected=None):
     """One transient that applies (trim, code) to each reference cycle in turn.
 
     expected holds, for each cycle, the (least, greatest) time from the clock source's rising edge to
-    the output's that it may have. With it the run
-    takes the fine grid about the edges and coarse steps elsewhere, and without it 10 ps steps throughout.
+    the output's that it may have. With it the run takes the fine grid about the edges and coarse
+    steps elsewhere, and without it 10 ps steps throughout.
     """
     stop = FIRST_EDGE + len(schedule) * PERIOD - 1e-9
     lines = ["* dtc bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu",
