@@ -119,6 +119,9 @@ and filter voltages and is compared on the zero crossing, the undershoot and its
 exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
 with its attempts.
 
+The plots are older than the table. Each comes from the run that the datasheet's Plots section names, and
+the lock transient and tuning curves show the three first corners with the schematic divider.
+
 ![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
 ![Ring bands at every corner](doc/plots/tuning_curves.png)
