@@ -4,15 +4,31 @@
 
 * bias mirror
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA reference, L 1 for mirror matching
-xmpm nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, sets the span to 1.4 ns at s = 0, tt
-xmnd nbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one leg unit as the diode, L 0.5 for output resistance
+xmpm nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, sets the span to 1.4 ns at s = 0, tt
+xmnd nbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=11.2 ps=11.2 $ L 2 cuts the flicker that every leg copies, W 4.8 keeps the trim-0 span near 1.5 ns at tt
 xmnds nsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of a leg switch
-xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 pF keeps the tail kick off nbias, so one edge barely moves the next
+xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13.6 pF, one edge's kick through the legs' gate overlap moves nbias under 1 mV
+
+* bias noise filter
+* The bias block's flicker noise reaches every leg about a hundred times over, so the mirror gate
+* takes it through a 4 kHz low-pass. The capacitor goes to vdd, so a fast supply ramp leaves the
+* gate at vdd with the mirror off. Until an edge passes, the miss flop shorts the resistor and the
+* gate follows the diode at once.
+xrg1 ibias rg1 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ seven of about 0.57 MOhm, 4 MOhm with the 10 pF below for a 40 us time constant
+xrg2 rg1 rg2 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ second of seven
+xrg3 rg2 rg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ third of seven
+xrg4 rg3 rg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ fourth of seven
+xrg5 rg4 rg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ fifth of seven
+xrg6 rg5 rg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ sixth of seven
+xrg7 rg6 pgate vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ seventh of seven
+xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF to vdd, so supply ripple leaves the mirror's gate drive alone
+xims passed vss vss vdd vdd missed sky130_fd_sc_hd__inv_1 $ high while the last edge was missed
+xmsh ibias missed pgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm, far below the resistor, and pulls the gate down from vdd
 
 * tail floor
-xmpc vclamp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the floor reference
+xmpc vclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from the filtered gate, so the floor carries no bias noise
 xmcr vclamp vclamp vfloor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of the clamp at a fortieth of its width
-xrfl vfloor vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ about 26 kOhm, sets the tail floor near 0.25 V
+xrfl vfloor vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ about 13 kOhm at 20 uA, sets the tail floor near 0.25 V
 xccl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs the clamp turn-on kick
 xmcs vdd in clampd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ the clamp runs only while in is high
 xmcl clampd vclamp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ takes the leg current once x is down, so the legs stay saturated until in falls and every cycle kicks nbias alike
@@ -295,6 +311,8 @@ cw_clampd clampd vss 2f $ wire estimate
 cw_tail tail vss 3f $ wire estimate
 cw_nbias nbias vss 2f $ wire estimate
 cw_nsrc nsrc vss 0.5f $ wire estimate
+cw_pgate pgate vss 2f $ wire estimate
+cw_missed missed vss 1f $ wire estimate
 cw_sb sb vss 1f $ wire estimate
 cw_sa sa vss 0.5f $ wire estimate
 cw_sc sc vss 0.5f $ wire estimate

@@ -89,19 +89,62 @@ def white_time(sigma, f_ref):
     return sigma ** 2 / (f_ref / 2)
 
 
+def sampled(freq, density, f_ref, grid):
+    """A continuous one-sided density as seen once a reference period, folded onto grid below f_ref / 2.
+
+    Every alias k f_ref -+ f that the measured band holds is added, so a white part keeps its variance.
+    """
+    freq, density = _spectrum(freq, density, "sampled density")
+    grid = np.asarray(grid, dtype=float)
+    if grid[-1] > f_ref / 2 * (1 + 1e-9):
+        raise ModelError(f"sampled density: grid reaches {grid[-1]:.3g} Hz, past f_ref / 2")
+    if grid[0] < freq[0] * (1 - 1e-9):
+        raise ModelError(f"sampled density covers {freq[0]:.3g} Hz up, not {grid[0]:.3g} Hz")
+    log_freq, log_density = np.log(freq), np.log(np.maximum(density, 1e-300))
+
+    def at(points):
+        inside = (points >= freq[0]) & (points <= freq[-1])
+        values = np.zeros(points.size)
+        values[inside] = np.exp(np.interp(np.log(points[inside]), log_freq, log_density))
+        return values
+
+    total = at(grid)
+    for k in range(1, int(freq[-1] // f_ref) + 2):
+        total += at(k * f_ref - grid) + at(k * f_ref + grid)
+    return total
+
+
+def code_weight(ramp, lsb, top_code, at_code=64):
+    """Mean square of the ramp over codes 0 to top_code, against the ramp at the measured code.
+
+    The slow bias noise moves the whole ramp by the same fraction, so the delay error grows with the
+    ramp, and the codes in use are spread evenly by the accumulator's residue.
+    """
+    if not (ramp > 0 and lsb > 0 and top_code >= 0):
+        raise ModelError(f"DTC ramp {ramp}, LSB {lsb} or top code {top_code} out of range")
+    codes = np.arange(0, int(top_code) + 1)
+    ramps = ramp + (codes - at_code) * lsb
+    if np.any(ramps <= 0):
+        raise ModelError(f"DTC ramp {ramp:.3g} s at code {at_code} leaves code 0 with no ramp")
+    return float(np.mean(ramps ** 2) / ramp ** 2)
+
+
 def rounding_density(lsb, f, f_ref):
     """DTC rounding with first-order error feedback: (LSB^2/12) |1 - z^-1|^2 spread over half f_ref."""
     return white_time(lsb / math.sqrt(12), f_ref) * (2 * np.sin(math.pi * np.asarray(f) / f_ref)) ** 2
 
 
-def sources(loop, f, ring_l_dbc_hz, pump_a2_hz, pump_duty, filter_v2_hz, dtc_sigma, lsb, lms_time_psd):
-    """Output time-deviation density of each source on the grid f (Hz), in s^2/Hz."""
+def sources(loop, f, ring_l_dbc_hz, pump_a2_hz, pump_duty, filter_v2_hz, dtc_s2_hz, lsb, lms_time_psd):
+    """Output time-deviation density of each source on the grid f (Hz), in s^2/Hz.
+
+    dtc_s2_hz is the DTC's delay density on f as the PFD samples it, once a reference period.
+    """
     h = np.abs(loop.closed_loop(f)) ** 2
     return {
         "ring": phase_to_time(ring_l_dbc_hz, loop.f_out) * np.abs(loop.error_response(f)) ** 2,
         "pump": pump_duty * np.asarray(pump_a2_hz) * np.abs(loop.from_pump_current(f)) ** 2,
         "filter": np.asarray(filter_v2_hz) * np.abs(loop.from_vctrl(f)) ** 2,
-        "dtc_thermal": white_time(dtc_sigma, loop.f_ref) * h,
+        "dtc_noise": np.asarray(dtc_s2_hz) * h,
         "dtc_rounding": rounding_density(lsb, f, loop.f_ref) * h,
         "lms": np.asarray(lms_time_psd) * h,
     }

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/pll/spec/model"
 OUTPUT = ROOT / "doc/plots/phase_noise.png"
 LABELS = {"ring": "ring (through 1 - H)", "pump": "pump and bias", "filter": "filter resistor",
-          "dtc_thermal": "DTC thermal", "dtc_rounding": "DTC rounding", "lms": "LMS wander of g"}
+          "dtc_noise": "DTC device noise", "dtc_rounding": "DTC rounding", "lms": "LMS wander of g"}
 
 
 def load(folder):

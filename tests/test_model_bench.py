@@ -14,14 +14,17 @@ PUMP = {"lo": {"vctrl": 0.5, "icp": 28e-6, "mismatch": 0.01, "overlap": 0.4e-9},
         "hi": {"vctrl": 1.3, "icp": 32e-6, "mismatch": -0.02, "overlap": 0.6e-9}}
 
 
-def stand_in(ring_1mhz=-95.0, pump=1e-24, resistor=1e-16, sigma=0.5e-12):
-    """Noise figures of the shape that the noise extraction returns, made up for the test."""
+def stand_in(ring_1mhz=-95.0, pump=1e-24, resistor=1e-16, sigma=0.5e-12, ramp=0.9e-9):
+    """Noise figures of the shape that the noise extraction returns, made up for the test.
+
+    The DTC's delay density is white up to 1 GHz with variance sigma squared.
+    """
     offsets = np.logspace(4, 8, 41)
     freq = np.logspace(2, 9, 71)
     return {"ring": {"offsets_hz": offsets, "l_dbc_hz": ring_1mhz - 20 * np.log10(offsets / 1e6), "f_osc_hz": 1.02e9},
             "pump": {"freq_hz": freq, "i_a2_hz": np.full(freq.size, pump)},
             "filter": {"freq_hz": freq, "v_v2_hz": np.full(freq.size, resistor)},
-            "dtc": {"jitter_s": sigma}}
+            "dtc": {"jitter_s": sigma, "ramp_s": ramp, "freq_hz": freq, "delay_s2_hz": np.full(freq.size, sigma ** 2 / 1e9)}}
 
 
 def calibration():
@@ -58,15 +61,36 @@ def test_ring_share_of_a_known_spectrum():
     assert shares["total"] >= shares["ring"]
 
 
-def test_dtc_thermal_share():
-    print("a white 1 ps edge jitter passes the loop's noise bandwidth, so its share is sqrt(ENBW / 50 MHz) ps")
+def test_dtc_noise_share():
+    print("a white 1 ps delay noise up to 1 GHz folds below 50 MHz with its variance kept, then passes the loop's "
+          "noise bandwidth weighted by the ramps of the codes in use")
     dtc, cal = calibration()
     _, shares = bench.jitter_budget(LOOP, stand_in(sigma=1e-12), 0.04, dtc.lsb, cal)
     grid = bench.GRID
     enbw = jitter.integrate(grid, np.abs(LOOP.closed_loop(grid)) ** 2)
-    assert shares["dtc_thermal"] == pytest.approx(1e-12 * math.sqrt(enbw / 50e6), rel=1e-6)
+    top = math.floor(1 / (LOOP.f_out * dtc.lsb))
+    weight = np.mean((0.9e-9 + (np.arange(top + 1) - 64) * dtc.lsb) ** 2) / 0.9e-9 ** 2
+    assert shares["dtc_noise"] == pytest.approx(1e-12 * math.sqrt(weight * enbw / 50e6), rel=0.02)
     doubled = bench.jitter_budget(LOOP, stand_in(sigma=2e-12), 0.04, dtc.lsb, cal)[1]
-    assert doubled["dtc_thermal"] == pytest.approx(2 * shares["dtc_thermal"])
+    assert doubled["dtc_noise"] == pytest.approx(2 * shares["dtc_noise"])
+
+
+def test_dtc_flicker_share():
+    print("a 1/f delay noise A / f: its share is the integral of A / f and its aliases through the loop, weighted "
+          "by the ramps of the codes in use")
+    dtc, cal = calibration()
+    measured = stand_in()
+    freq = measured["dtc"]["freq_hz"]
+    measured["dtc"]["delay_s2_hz"] = 1e-30 / freq
+    found = bench.jitter_budget(LOOP, measured, 0.04, dtc.lsb, cal)[1]["dtc_noise"]
+    grid = bench.GRID
+    folded = 1e-30 / grid
+    for k in range(1, 11):
+        folded += 1e-30 / (k * 100e6 - grid) + (1e-30 / (k * 100e6 + grid) if k < 10 else 0)
+    top = math.floor(1 / (LOOP.f_out * dtc.lsb))
+    weight = np.mean((0.9e-9 + (np.arange(top + 1) - 64) * dtc.lsb) ** 2) / 0.9e-9 ** 2
+    expected = math.sqrt(weight * jitter.integrate(grid, folded * np.abs(LOOP.closed_loop(grid)) ** 2))
+    assert found == pytest.approx(expected, rel=0.01)
 
 
 def test_pump_share_scales_with_duty():
@@ -96,27 +120,6 @@ def test_garbled_noise_figure_fails():
     measured["pump"]["i_a2_hz"] = measured["pump"]["i_a2_hz"][:-1]
     with pytest.raises(ModelError):
         bench.jitter_budget(LOOP, measured, 0.04, dtc.lsb, cal)
-
-
-def test_segmented_delays_rebuild_every_code():
-    print("a DTC with a 0.5 LSB step at each thermometer unit, a bowed binary part and a binary gain that falls "
-          "with the load switched in is rebuilt code by code")
-    lsb = 11e-12
-
-    def delay(code):
-        step, rest = code >> 4, code & 15
-        return 1e-9 + lsb * (code + 0.5 * step + 0.2 * math.sin(math.pi * rest / 15) - 0.04 * step * rest / 15)
-
-    measured = {code: delay(code) for code in bench.segmented_codes()}
-    every, closure = bench.segmented_delays(measured)
-    assert np.allclose(every, [delay(code) for code in range(128)], atol=1e-16)
-    assert closure == pytest.approx(0.0, abs=1e-16)
-
-
-def test_segmented_delays_need_every_segment():
-    measured = {code: 1e-9 + code * 11e-12 for code in bench.segmented_codes() if code != 48}
-    with pytest.raises(ModelError):
-        bench.segmented_delays(measured)
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -88,3 +88,19 @@ def test_garbled_spectrum_fails(freq, density):
     print(f"spectrum {freq} {density} must be refused")
     with pytest.raises(ModelError):
         jitter.integrate(freq, density)
+
+
+def test_sampling_keeps_the_variance_of_white_noise():
+    print("white delay noise to 1 GHz, sampled at 100 MHz: the folded density below 50 MHz holds the same variance")
+    freq = np.logspace(3, 9, 61)
+    grid = np.logspace(4, math.log10(50e6), 300)
+    folded = jitter.sampled(freq, np.full(freq.size, 1e-33), 100e6, grid)
+    assert folded[grid.size // 2] == pytest.approx(20e-33, rel=1e-6)
+    assert jitter.integrate(grid, folded, 1e4, 50e6) == pytest.approx(1e-33 * 1e9 * (1 - 1e4 / 50e6), rel=1e-3)
+
+
+def test_code_weight_of_a_known_ramp():
+    print("a ramp of 65 LSB at code 64 and codes 0 to 127 in use: the weight is mean((k + 1)^2) / 65^2")
+    assert jitter.code_weight(65e-12, 1e-12, 127) == pytest.approx((129 * 257 / 6) / 65 ** 2)
+    with pytest.raises(ModelError):
+        jitter.code_weight(10e-12, 1e-12, 127)

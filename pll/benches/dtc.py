@@ -231,6 +231,22 @@ def dtc_gain(header, netlist, folder, t_vco):
     return trim, (d127 - d0) / TOP, d127 - d0, d0
 
 
+def sweep(header, netlist, folder, trim, points, lag):
+    """Delay of every code at one trim, each taken once in a scrambled order, and the mean power.
+
+    points are the delays of codes 0, 64 and 127 from the scan, which place the fine time grid.
+    """
+    # The miss flop may come out of the operating point low and hold the register clear through the
+    # first edge, so the warm-up opens with a cycle whose code is 0 either way.
+    warm = [(trim, code) for code in (0, 0, TOP, 0, 64, TOP, 32, 96, 0)]
+    schedule = warm + [(trim, code) for code in ORDER]
+    expected = expected_delays(schedule, predicted(points), lag)
+    rise, _, power, _ = delays(header, netlist, folder, schedule, "dtc_sweep", expected)
+    by_code = np.empty(TOP + 1)
+    by_code[ORDER] = rise[len(warm):]
+    return by_code, power
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc"))
@@ -245,13 +261,7 @@ def main():
     trim = inl.choose_trim(spans, SPAN_MIN)
     print(f"s_trim = {trim}")
 
-    # sweep every code once, in a scrambled order
-    warm = [(trim, code) for code in (0, TOP, 0, 64, TOP, 32, 96, 0)]
-    schedule = warm + [(trim, code) for code in ORDER]
-    expected = expected_delays(schedule, predicted(points[trim]), lag)
-    rise, _, power, _ = delays(header, netlist, folder, schedule, "dtc_sweep", expected)
-    by_code = np.empty(TOP + 1)
-    by_code[ORDER] = rise[len(warm):]
+    by_code, power = sweep(header, netlist, folder, trim, points[trim], lag)
     result = inl.transfer(by_code)
 
     print(f"span_ns = {result.span * 1e9:.4f}")

@@ -18,6 +18,7 @@ from pll.benches import pump as pump_bench
 from pll.benches import ring as ring_bench
 
 F_REF = 100e6
+TOP_CODE = 127
 FINE_TARGETS = {"ss_hot": np.arange(1.10e9, 1.13e9 + 1, 1e6)}
 
 # A ring drift after lock that the loop must follow in its band. The ring moves by 0.07 to 0.09 %/C at a
@@ -97,6 +98,18 @@ def filter_values(header, netlist, folder, vdd):
 
 
 # Ring tuning curves
+
+def word_frequencies():
+    """Output frequencies of every word the model locks to, near-integer substitutes included.
+
+    Band search can keep a band for one of these that no target of the grid falls in, as at ff_hot,
+    where the substitute at N = 8 lands in band 14.
+    """
+    words = [LOOP_WORD, DRIFT_WORD] + CAL_WORDS + SPUR_WORDS
+    bases = {n if n < 12 else n - 1 for n, word in words if fractional.near_integer(word)}
+    words += [(base, SUBSTITUTE) for base in bases]
+    return sorted({(n + word / 65536) * F_REF for n, word in words})
+
 
 def ring_curves(header, netlist, folder, vdd, targets):
     """Bracket frequencies of every band and the tuning curves of the bands that band search keeps."""
@@ -204,38 +217,6 @@ def pump_at(figures, vctrl):
     return icp, offset
 
 
-CHECK_CODE = 71
-
-
-def segmented_codes():
-    """Codes whose delays give every code's: the binary codes 0 to 15, both ends of each thermometer
-    step, and one code kept back as a check."""
-    top = dtc_bench.TOP
-    return sorted(set(range(16)) | set(range(16, top + 1, 16)) | set(range(31, top + 1, 16)) | {CHECK_CODE})
-
-
-def segmented_delays(measured):
-    """Delay of every code from its thermometer step and its binary remainder, and the error at the check code.
-
-    delay(16 m + l) = d(16 m) + d(l) - d(0) + (l / 15) e(m), where e(m) is what the sum misses at l = 15.
-    The correction is needed because the binary banks' switch lags depend on the load already switched in.
-    """
-    missing = [code for code in segmented_codes() if code not in measured]
-    if missing:
-        raise ModelError(f"DTC delays missing for codes {missing}")
-
-    def build(code):
-        step, rest = code & ~15, code & 15
-        base = measured[step] + measured[rest] - measured[0]
-        if step == 0:
-            return base
-        missed = measured[step + 15] - (measured[step] + measured[15] - measured[0])
-        return base + rest / 15 * missed
-
-    every = np.array([build(code) for code in range(dtc_bench.TOP + 1)])
-    return every, every[CHECK_CODE] - measured[CHECK_CODE]
-
-
 def dtc_figures(header, netlist, folder):
     # take the lowest trim whose span reaches the minimum, as the dtc bench does, with a shorter warm-up
     spans = {}
@@ -250,16 +231,9 @@ def dtc_figures(header, netlist, folder):
             break
     trim = inl.choose_trim(spans, dtc_bench.SPAN_MIN)
 
-    # measure the segment codes in a scrambled order after a short warm-up
-    codes = segmented_codes()
-    order = [codes[(7 * k) % len(codes)] for k in range(len(codes))]
-    warm = [(trim, code) for code in (0, dtc_bench.TOP)]
-    schedule = warm + [(trim, code) for code in order]
-    expected = dtc_bench.expected_delays(schedule, dtc_bench.predicted(points[trim]), lag)
-    rise, _, _, _ = dtc_bench.delays(header, netlist, folder, schedule, "dtc_segments", expected)
-    measured = dict(zip(order, rise[len(warm):]))
-    every, closure = segmented_delays(measured)
-    return trim, inl.transfer(every), closure
+    # every code once, as the dtc bench sweeps them
+    delays, _ = dtc_bench.sweep(header, netlist, folder, trim, points[trim], lag)
+    return trim, inl.transfer(delays)
 
 
 def bbpd_points(header, netlist, folder):
@@ -332,12 +306,15 @@ def jitter_budget(loop, measured, duty, lsb, calibration):
         offsets, level = jitter.extend(ring["offsets_hz"], ring["l_dbc_hz"], GRID[0], GRID[-1])
         pump = jitter.on_grid(measured["pump"]["freq_hz"], measured["pump"]["i_a2_hz"], GRID)
         resistor = jitter.on_grid(measured["filter"]["freq_hz"], measured["filter"]["v_v2_hz"], GRID)
-        sigma = float(measured["dtc"]["jitter_s"])
+        delay = jitter.sampled(measured["dtc"]["freq_hz"], measured["dtc"]["delay_s2_hz"], loop.f_ref, GRID)
+        ramp = float(measured["dtc"]["ramp_s"])
     except (KeyError, TypeError) as error:
         raise ModelError(f"noise figures incomplete: {error!r}") from None
-    if not (math.isfinite(sigma) and sigma >= 0):
-        raise ModelError(f"DTC jitter {sigma} is not a finite, non-negative time")
     ring_level = jitter.on_grid(offsets, level, GRID, log_values=False)
+
+    # weight the DTC's delay noise at code 64 over the codes one VCO period spans
+    top_code = min(TOP_CODE, math.floor(1 / (loop.f_out * lsb)))
+    delay = delay * jitter.code_weight(ramp, lsb, top_code)
 
     # the gain wander multiplies a residue of mean square 1/3 of a period squared
     if calibration is None:
@@ -346,7 +323,7 @@ def jitter_budget(loop, measured, duty, lsb, calibration):
         lms_freq, lms_psd = lms_density(calibration, 2 * fractional.COARSE_UPDATES)
         lms = np.interp(GRID, lms_freq, lms_psd) * (1 / loop.f_out) ** 2 / 3
 
-    densities = jitter.sources(loop, GRID, ring_level, pump, duty, resistor, sigma, lsb, lms)
+    densities = jitter.sources(loop, GRID, ring_level, pump, duty, resistor, delay, lsb, lms)
     densities["ring_free"] = jitter.phase_to_time(ring_level, loop.f_out)
     shares = jitter.budget(GRID, {k: v for k, v in densities.items() if k != "ring_free"})
     return densities, shares
@@ -369,7 +346,7 @@ def main():
     log(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
 
     before = cpu()
-    brackets, curves = ring_curves(header, netlist, folder / "ring", vdd, targets)
+    brackets, curves = ring_curves(header, netlist, folder / "ring", vdd, targets + word_frequencies())
     spent["ring"] = cpu() - before
 
     before = cpu()
@@ -380,11 +357,10 @@ def main():
             f"{figures['mismatch'] * 100:.3f} %, overlap {figures['overlap'] * 1e9:.3f} ns")
 
     before = cpu()
-    trim, transfer, closure = dtc_figures(header, netlist, folder / "dtc")
+    trim, transfer = dtc_figures(header, netlist, folder / "dtc")
     dtc = fractional.Dtc(lsb=float(transfer.lsb), inl=tuple(transfer.residual_lsb))
     spent["dtc"] = cpu() - before
-    log(f"dtc: trim {trim}, LSB {transfer.lsb * 1e12:.3f} ps, INL {transfer.inl_lsb:.3f} LSB, code {CHECK_CODE} from its "
-        f"segments off by {closure / transfer.lsb:+.3f} LSB")
+    log(f"dtc: trim {trim}, LSB {transfer.lsb * 1e12:.3f} ps, INL {transfer.inl_lsb:.3f} LSB")
 
     before = cpu()
     decisions = bbpd_points(header, netlist, folder / "bbpd")
@@ -435,7 +411,6 @@ def main():
     print(f"dtc_lsb_ps = {dtc.lsb * 1e12:.4f}")
     print(f"dtc_span_trim = {trim}")
     print(f"dtc_inl_lsb = {transfer.inl_lsb:.4f}")
-    print(f"dtc_segment_check_lsb = {closure / transfer.lsb:.4f}")
 
     # Loop at each word, from the lock point that band search gives
     def loop_for(n, word):
