@@ -431,9 +431,10 @@ Start-up
 #. Write CONTROL = 0x0003 (LOAD and START).
 #. Wait for ``locked`` (or STATUS bit 0). Keep the fabric's clock gated until it rises.
 
-After START the sequencer waits 128 reference cycles for the bias, searches the bands, closes the
-loop and waits for lock. It then centres the bbpd trim, calibrates the DTC gain from the GAIN preset
-with the coarse step, picks the span trim from the calibrated gain, and enters run. ``locked`` rises
+After START the sequencer waits 512 reference cycles (5.12 µs) for the bias and the DTC's filtered
+mirror gate, searches the bands, closes the loop and waits for lock. It then centres the bbpd trim,
+calibrates the DTC gain from the GAIN preset with the coarse step, picks the span trim from the
+calibrated gain, and enters run. ``locked`` rises
 once the programmed word is in use and the internal lock has held for four windows of 256
 reference cycles. In the logic bench's cold start at 1.02 GHz and tt (model, see Plots) this takes
 just under 150 µs. Every START from idle calibrates again, while a rate change keeps the calibrated
