@@ -84,7 +84,7 @@ CTRL_SOURCES = [ROOT / "benches/cosim/pll_ctrl_loop.sv", *sorted((ROOT / "rtl").
 CTRL_TOP = "pll_ctrl_loop"
 CTRL_INPUTS = ["ref", "fb", "rst_n", "sign"]
 CTRL_OUTPUTS = ["b3", "b2", "b1", "b0", "hold", "hsel", "p2", "p1", "p0", *[f"c{bit}" for bit in range(6, -1, -1)],
-                "s1", "s0", *[f"t{bit}" for bit in range(5, -1, -1)], "locked", "cal_fail"]
+                "s3", "s2", "s1", "s0", *[f"t{bit}" for bit in range(5, -1, -1)], "locked", "cal_fail"]
 
 
 def compile_ctrl(folder, preset):

@@ -14,7 +14,7 @@ module pll_ctrl (
     output logic        hsel,
     output logic [2:0]  p,
     output logic [6:0]  code,
-    output logic [1:0]  span_trim,
+    output logic [3:0]  span_trim,
     output logic [5:0]  bbpd_trim,
     output logic        locked,
     output logic        cal_fail
@@ -34,7 +34,7 @@ module pll_ctrl (
     logic [3:0]  preset_band;
     logic [16:0] preset_gain;
     logic [5:0]  preset_trim;
-    logic [1:0]  preset_span;
+    logic [3:0]  preset_span;
 
     logic [3:0]  work_n;
     logic [15:0] work_f;

@@ -22,11 +22,11 @@ module regs (
     output logic [3:0]  preset_band,
     output logic [16:0] preset_gain,
     output logic [5:0]  preset_trim,
-    output logic [1:0]  preset_span,
+    output logic [3:0]  preset_span,
 
     // status from the ref domain
     input  logic [3:0]  band,
-    input  logic [1:0]  span_trim,
+    input  logic [3:0]  span_trim,
     input  logic        locked,
     input  logic        internal_lock,
     input  logic        watchdog_event,
@@ -138,7 +138,7 @@ module regs (
             mu_fine       <= 4'd10;
             mu_coarse     <= 4'd5;
             preset_trim   <= 6'd32;
-            preset_span   <= 2'd0;
+            preset_span   <= 4'd0;
             write_error   <= 1'b0;
             watchdog      <= 1'b0;
             search_failed <= 1'b0;
@@ -175,7 +175,7 @@ module regs (
                         mu_coarse <= wdata[7:4];
                     end
                     BBPD_TRIM: preset_trim <= wdata[5:0];
-                    SPAN_TRIM: preset_span <= wdata[1:0];
+                    SPAN_TRIM: preset_span <= wdata[3:0];
                     STATUS: begin
                         if (wdata[2]) write_error <= 1'b0;
                         if (wdata[3]) watchdog <= 1'b0;
@@ -199,7 +199,7 @@ module regs (
             GAIN:      rdata = gain_read;
             MU:        rdata = {8'd0, mu_coarse, mu_fine};
             BBPD_TRIM: rdata = {10'd0, trim_in_use};
-            SPAN_TRIM: rdata = {14'd0, span_trim};
+            SPAN_TRIM: rdata = {12'd0, span_trim};
             STATUS:    rdata = {4'd0, state, 2'd0, search_failed, internal_lock, watchdog, write_error, cal_fail, locked};
             ACTIVE_N:  rdata = {12'd0, active_n};
             ACTIVE_F:  rdata = active_f;

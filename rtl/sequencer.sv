@@ -21,7 +21,7 @@ module sequencer #(
     input  logic [15:0] program_f,
     input  logic [16:0] preset_gain,
     input  logic [5:0]  preset_trim,
-    input  logic [1:0]  preset_span,
+    input  logic [3:0]  preset_span,
 
     // blocks
     input  logic        internal_lock,
@@ -40,7 +40,7 @@ module sequencer #(
     output logic        hold,
     output logic        code_zero,
     output logic        locked,
-    output logic [1:0]  span_trim,
+    output logic [3:0]  span_trim,
     output logic [3:0]  state,
     output logic        watchdog_event,
 
@@ -140,7 +140,7 @@ module sequencer #(
             hold           <= 1'b1;
             code_zero      <= 1'b1;
             locked         <= 1'b0;
-            span_trim      <= 2'd0;
+            span_trim      <= 4'd0;
             watchdog_event <= 1'b0;
             work_n         <= 4'd10;
             work_f         <= 16'd0;
@@ -324,12 +324,12 @@ module sequencer #(
                             windows <= '0;
                         end else if (windows == 6'(CALIBRATE_WINDOWS)) begin
                             windows <= '0;
-                            if (gain_in_use >= GAIN_HIGH && span_trim != 2'd3 && !span_lowered) begin
-                                span_trim   <= span_trim + 2'd1;
+                            if (gain_in_use >= GAIN_HIGH && span_trim != 4'd15 && !span_lowered) begin
+                                span_trim   <= span_trim + 4'd1;
                                 span_raised <= 1'b1;
                                 gain_tag    <= gain_tag + 3'd1;
-                            end else if (gain_in_use < GAIN_LOW && span_trim != 2'd0 && !span_raised) begin
-                                span_trim    <= span_trim - 2'd1;
+                            end else if (gain_in_use < GAIN_LOW && span_trim != 4'd0 && !span_raised) begin
+                                span_trim    <= span_trim - 4'd1;
                                 span_lowered <= 1'b1;
                                 gain_tag     <= gain_tag + 3'd1;
                             end else begin

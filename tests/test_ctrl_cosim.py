@@ -9,7 +9,7 @@ VDD = 1.8
 PERIOD = 10e-9
 FIRST_EDGE = 20e-9
 EDGES = 120
-PRESET = {"n": 10, "f": 0x3333, "band": 5, "gain_word": 80 << 10, "bbpd_trim": 27, "s_trim": 2}
+PRESET = {"n": 10, "f": 0x3333, "band": 5, "gain_word": 80 << 10, "bbpd_trim": 27, "s_trim": 11}
 
 
 @pytest.fixture(scope="module")
@@ -54,7 +54,7 @@ def test_preset_controls_hold_from_the_start(run):
     for at in np.arange(0.5e-9, FIRST_EDGE + EDGES * PERIOD - 1e-9, 1e-9):
         assert word(times, nets, ["b3", "b2", "b1", "b0"], at) == PRESET["band"]
         assert word(times, nets, ["hold"], at) == 0
-        assert word(times, nets, ["s1", "s0"], at) == PRESET["s_trim"]
+        assert word(times, nets, ["s3", "s2", "s1", "s0"], at) == PRESET["s_trim"]
     assert word(times, nets, [f"t{bit}" for bit in range(5, -1, -1)], 5e-9) == PRESET["bbpd_trim"]
 
 

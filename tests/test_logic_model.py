@@ -40,18 +40,19 @@ def test_dtc_code_delays_next_edge():
     period = 1 / corner.ring.frequency(6, loop.v2)
     while loop.run_until(1e-6).kind != "rise":
         pass
-    loop.load_dtc(100, 2)
+    loop.load_dtc(100, 8)
     while loop.run_until(1e-6).kind != "rise":
         pass
-    expected = 2 * 10 * period + corner.dtc_delay(100, 2)
+    expected = 2 * 10 * period + corner.dtc_delay(100, 8)
     assert loop.time == pytest.approx(expected, abs=1e-15)
-    assert corner.dtc_delay(100, 2) - corner.dtc_delay(0, 2) > 100 * corner.lsb(0) * 1.4
+    assert corner.dtc_delay(100, 8) - corner.dtc_delay(0, 8) > 100 * corner.lsb(0) * 1.4
 
 
 def test_lsb_follows_span_trim():
     corner = quiet_corner()
     assert corner.lsb(0) == pytest.approx(corner.dtc_span0 / 127)
-    assert corner.lsb(3) / corner.lsb(0) == pytest.approx(29 / 16)
+    assert corner.lsb(3) / corner.lsb(0) == pytest.approx(55 / 46.6)
+    assert corner.lsb(15) / corner.lsb(0) == pytest.approx(55 / 13)
     assert corner.dtc_delay(127, 1) - corner.dtc_delay(0, 1) == pytest.approx(127 * corner.lsb(1))
 
 
@@ -283,7 +284,7 @@ module pll_ctrl (
     output logic hold, hsel,
     output logic [2:0] p,
     output logic [6:0] code,
-    output logic [1:0] span_trim,
+    output logic [3:0] span_trim,
     output logic [5:0] bbpd_trim,
     output logic locked, cal_fail
 );

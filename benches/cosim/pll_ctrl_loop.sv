@@ -12,7 +12,7 @@ module pll_ctrl_loop #(
     parameter int MU = 16'h005A
 ) (
     input  logic [3:0]  pins,
-    output logic [25:0] word
+    output logic [27:0] word
 );
 
     localparam int STEP = 10;
@@ -27,7 +27,7 @@ module pll_ctrl_loop #(
     logic        hold, hsel;
     logic [2:0]  p;
     logic [6:0]  code;
-    logic [1:0]  span_trim;
+    logic [3:0]  span_trim;
     logic [5:0]  bbpd_trim;
     logic        locked, cal_fail;
 
@@ -45,7 +45,7 @@ module pll_ctrl_loop #(
     // start from it exactly as with static controls.
     always_comb begin
         if (preload)
-            word = {4'(BAND), 1'b0, 1'b0, 3'(N - 8), 7'd0, 2'(SPAN_TRIM), 6'(BBPD_TRIM), 1'b0, 1'b0};
+            word = {4'(BAND), 1'b0, 1'b0, 3'(N - 8), 7'd0, 4'(SPAN_TRIM), 6'(BBPD_TRIM), 1'b0, 1'b0};
         else
             word = {band, hold, hsel, p, code, span_trim, bbpd_trim, locked, cal_fail};
     end

@@ -224,10 +224,11 @@ class Bench:
         return band, vctrl
 
     def span_trim_for(self, target_hz):
-        for trim in range(4):
+        last = len(timeloop.TRIM_UNITS) - 1
+        for trim in range(last):
             if self.corner.ideal_gain(target_hz, trim) < 120:
                 return trim
-        return 3
+        return last
 
     # waiting
     async def cycles(self, count):
@@ -297,7 +298,7 @@ class Bench:
 
     async def gain_error(self):
         """Gain word in use against the model DTC's ideal gain at the programmed word, in percent."""
-        trim = await self.read(SPAN_TRIM) & 3
+        trim = await self.read(SPAN_TRIM) & 15
         ideal = self.corner.ideal_gain(word_hz(*self.programmed), trim)
         return 100 * ((await self.gain()) / ideal - 1)
 

@@ -14,6 +14,7 @@ COLD_LOCK_LIMIT = 40_000
 RELOCK_LIMIT = 30_000
 GAIN_LIMIT_PCT = 0.5
 TRIM_SLACK = 4
+LAST_TRIM = len(timeloop.TRIM_UNITS) - 1
 
 
 async def cold_start(bench, n, f, limit=COLD_LOCK_LIMIT):
@@ -325,11 +326,12 @@ async def test_calibration_cannot_succeed(dut):
     where a gain above 127 would wrap the code.
     """
     case = Case(dut, "test_calibration_cannot_succeed")
-    corner = timeloop.with_dtc(timeloop.load_corner("tt"), span0=0.6e-9)
+    corner = timeloop.with_dtc(timeloop.load_corner("tt"), span0=0.3e-9)
     bench = Bench(dut, case, corner)
     n, f = 8, 0x9E37
     period = 1 / word_hz(n, f)
-    case.check(corner.ideal_gain(word_hz(n, f), 3) > 127, "the model DTC needs a gain above 127 at span trim 3")
+    case.check(corner.ideal_gain(word_hz(n, f), LAST_TRIM) > 127,
+               f"the model DTC needs a gain above 127 at span trim {LAST_TRIM}")
     await bench.start()
     await bench.program(n, f)
 
@@ -337,11 +339,11 @@ async def test_calibration_cannot_succeed(dut):
     failed = None
     while bench.cycle < 80_000:
         await bench.cycles(256)
-        if await bench.status() & CAL_FAIL and int(dut.span_trim.value) == 3:
+        if await bench.status() & CAL_FAIL and int(dut.span_trim.value) == LAST_TRIM:
             failed = bench.cycle
             break
     case.figure("cycles_to_cal_fail", bench.cycle)
-    if case.check(failed is not None, "cal_fail set at span trim 3 within 80,000 cycles"):
+    if case.check(failed is not None, f"cal_fail set at span trim {LAST_TRIM} within 80,000 cycles"):
         await bench.cycles(4096)
         case.check(bool(int(dut.cal_fail.value)) and bool(await bench.status() & CAL_FAIL),
                    "cal_fail output and status bit still high 4096 cycles later")

@@ -29,7 +29,7 @@ module pll_ctrl_reset_tb;
     logic        hsel [RUNS];
     logic [2:0]  p [RUNS];
     logic [6:0]  code [RUNS];
-    logic [1:0]  span_trim [RUNS];
+    logic [3:0]  span_trim [RUNS];
     logic [5:0]  bbpd_trim [RUNS];
     logic        locked [RUNS];
     logic        cal_fail [RUNS];

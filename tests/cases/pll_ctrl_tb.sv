@@ -20,7 +20,7 @@ module pll_ctrl_tb;
     logic        hsel;
     logic [2:0]  p;
     logic [6:0]  code;
-    logic [1:0]  span_trim;
+    logic [3:0]  span_trim;
     logic [5:0]  bbpd_trim;
     logic        locked;
     logic        cal_fail;
@@ -93,8 +93,8 @@ module pll_ctrl_tb;
             residue = dut.accumulator.residue_5 / 65536.0;
             tracked = 0.83 * (tracked + residue - residue_last);
             residue_last = residue;
-            error_ps = (dut.gain / 1024.0 - 1.0e12 / f_vco / (lsb_ps * (1.0 + 0.12 * span_trim))) * lsb_ps
-                       * (1.0 + 0.12 * span_trim) * tracked + offset_ps - 3.4 * (real'(bbpd_trim) - 32.0) + noise_ps * gaussian();
+            error_ps = (dut.gain / 1024.0 - 1.0e12 / f_vco / (lsb_ps * span_scale())) * lsb_ps
+                       * span_scale() * tracked + offset_ps - 3.4 * (real'(bbpd_trim) - 32.0) + noise_ps * gaussian();
             #(300);
             sign = error_ps > 0.0;
             #(1.0e12 * word() / f_vco / 2.0 - 301);
@@ -109,8 +109,13 @@ module pll_ctrl_tb;
         return sum - 6.0;
     endfunction
 
+    // LSB against trim 0 from the leg units left on, 55 - 2.8 * span_trim
+    function automatic real span_scale();
+        return 55.0 / (55.0 - 2.8 * span_trim);
+    endfunction
+
     function automatic real ideal_gain();
-        return 1.0e12 / f_vco / (lsb_ps * (1.0 + 0.12 * span_trim));
+        return 1.0e12 / f_vco / (lsb_ps * span_scale());
     endfunction
 
     task automatic write(input logic [3:0] where, input logic [15:0] value);
@@ -278,32 +283,32 @@ module pll_ctrl_tb;
         lsb_ps = 6.0;
         set_rate(4'd10, 16'h3333, 16'h0003);
         check_lock("DTC LSB 6 ps", 1.02e9, 60000, 1.0);
-        verify(span_trim == 2'd3 && !cal_fail, $sformatf("span %0d, cal_fail %b with a 6 ps LSB", span_trim, cal_fail));
+        verify(span_trim == 4'd5 && !cal_fail, $sformatf("span %0d, cal_fail %b with a 6 ps LSB", span_trim, cal_fail));
 
         // set cal_fail when no span reaches the gain
         reset_for(4, 1'b0);
-        lsb_ps = 4.0;
+        lsb_ps = 1.5;
         set_rate(4'd10, 16'h3333, 16'h0003);
-        wait_locked(80000, cycles);
+        wait_locked(250000, cycles);
         repeat (3000) @(posedge ref_clk);
         read(4'd8, value);
-        $display("DTC LSB 4 ps: span %0d, gain %.3f, cal_fail %b, STATUS %h", span_trim, dut.gain / 1024.0, cal_fail, value);
-        verify(cal_fail && value[1] && span_trim == 2'd3, "cal_fail not set with a 4 ps LSB");
+        $display("DTC LSB 1.5 ps: span %0d, gain %.3f, cal_fail %b, STATUS %h", span_trim, dut.gain / 1024.0, cal_fail, value);
+        verify(cal_fail && value[1] && span_trim == 4'd15, "cal_fail not set with a 1.5 ps LSB");
         lsb_ps = 12.0;
 
         // start from the presets straight into run
         reset_for(4, 1'b1);
         write(4'd3, 16'd4);
-        write(4'd4, 16'd34253);
+        write(4'd4, 16'd36400);
         write(4'd6, 16'd40);
         write(4'd7, 16'd1);
         set_rate(4'd11, 16'h2000, 16'h0007);
         @(posedge ref_clk);
         #1;
-        verify(!hold && band == 4'd4 && span_trim == 2'd1 && dut.state == 4'd7, "preset start not in run at once");
+        verify(!hold && band == 4'd4 && span_trim == 4'd1 && dut.state == 4'd7, "preset start not in run at once");
         repeat (12) @(posedge ref_clk);
         #1;
-        verify(dut.gain > 17'd68490 && dut.gain < 17'd68522 && bbpd_trim == 6'd40 && dut.fb_n == 4'd11 && dut.fb_f == 16'h2000,
+        verify(dut.gain > 17'd72784 && dut.gain < 17'd72816 && bbpd_trim == 6'd40 && dut.fb_n == 4'd11 && dut.fb_f == 16'h2000,
                $sformatf("preset gain %0d, trim %0d, word %0d %h in the fb domain", dut.gain, bbpd_trim, dut.fb_n, dut.fb_f));
         verify(dut.calibration.settled, "LMS not at its fine step after a preset start");
         cycles = 0;

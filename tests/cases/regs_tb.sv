@@ -21,10 +21,10 @@ module regs_tb;
     logic [3:0]  preset_band;
     logic [16:0] preset_gain;
     logic [5:0]  preset_trim;
-    logic [1:0]  preset_span;
+    logic [3:0]  preset_span;
 
     logic [3:0]  band = 4'd5;
-    logic [1:0]  span_trim = 2'd2;
+    logic [3:0]  span_trim = 4'd2;
     logic        locked = 1'b0;
     logic        internal_lock = 1'b1;
     logic        watchdog_event = 1'b0;
@@ -202,7 +202,7 @@ module regs_tb;
         verify(values[8] == 16'h0710, $sformatf("STATUS %h after reset", values[8]));
         verify(values[9] == 16'd10 && values[10] == 16'd0, "ACTIVE_N and ACTIVE_F after reset");
         verify(program_n == 4'd10 && program_f == 16'd0 && preset_band == 4'd8 && preset_gain == 17'd65536
-               && preset_trim == 6'd32 && preset_span == 2'd0 && !start && !preset && !cal_off && !load,
+               && preset_trim == 6'd32 && preset_span == 4'd0 && !start && !preset && !cal_off && !load,
                "control outputs after reset");
         verify(fb_n == 4'd10 && fb_f == 16'd0 && fb_mu_fine == 4'd10 && fb_mu_coarse == 4'd5 && fb_gain_load == 17'd65536
                && fb_trim_load == 6'd32 && !fb_lms_run && !fb_centre_run, "shadow after reset");
@@ -264,9 +264,9 @@ module regs_tb;
         write(4'd4, 16'h5A5A);
         write(4'd5, 16'h0086);
         write(4'd6, 16'd17);
-        write(4'd7, 16'd3);
+        write(4'd7, 16'd13);
         write(4'd0, 16'h000E);
-        verify(preset_band == 4'd11 && preset_gain == 17'h0B4B4 && preset_trim == 6'd17 && preset_span == 2'd3,
+        verify(preset_band == 4'd11 && preset_gain == 17'h0B4B4 && preset_trim == 6'd17 && preset_span == 4'd13,
                "presets not taken");
         verify(start && preset && cal_off && loads == 2, "control bits not taken, or LOAD seen");
         read_all();

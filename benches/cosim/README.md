@@ -10,7 +10,7 @@ The loop bench runs the RTL of pll_ctrl inside ngspice through the XSPICE d_cosi
 | b3 … b0, hold, hsel | out | ring band, pump hold and its bracket level |
 | p2 … p0 | out | modulus select, M = 8 + 4·p2 + 2·p1 + p0 |
 | c6 … c0 | out | DTC code, taken by the DTC's own register on its output edge |
-| s1, s0, t5 … t0 | out | DTC span trim and bbpd trim |
+| s3 … s0, t5 … t0 | out | DTC span trim and bbpd trim |
 | locked, cal_fail | out | status |
 
 Once rst_n rises, the wrapper writes the preset registers through the register port on a clock of its own (10 ps a phase) that drives both clock inputs of pll_ctrl, and then starts it with CONTROL = START|PRESET. It hands the clock inputs to ref and fb while both are low, so the hand-over makes no edge. During those few nanoseconds the outputs show the preset, so the analog starts as it would with static controls. From then on every output comes from pll_ctrl itself, in its run state with the LMS at its fine step.
