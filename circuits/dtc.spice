@@ -1,12 +1,11 @@
 * dtc: starved-inverter digital-to-time converter
 
-.subckt dtc vdd vss ibias in c0 c1 c2 c3 c4 c5 c6 s0 s1 out
+.subckt dtc vdd vss ibias in c0 c1 c2 c3 c4 c5 c6 s0 s1 s2 s3 out
 
 * bias mirror
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA reference, L 1 for mirror matching
-xmpm nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, sets the span to 1.4 ns at s = 0, tt
-xmnd nbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one leg unit as the diode, L 0.5 for output resistance
-xmnds nsrc vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the drop of a leg switch
+xmpm nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, a unit that leaves trims on both sides of the one tt takes
+xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one leg unit as the diode, L 0.5 for output resistance
 xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 pF keeps the tail kick off nbias, so one edge barely moves the next
 
 * tail floor
@@ -18,22 +17,33 @@ xmcs vdd in clampd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6
 xmcl clampd vclamp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ takes the leg current once x is down, so the legs stay saturated until in falls and every cycle kicks nbias alike
 
 * trim decode
-xis0 s0 vss vss vdd vdd ena sky130_fd_sc_hd__inv_1 $ leg a runs while s0 is low
-xis1 s1 vss vss vdd vdd enc sky130_fd_sc_hd__inv_1 $ leg c runs while s1 is low
+xis0 s0 vss vss vdd vdd en0 sky130_fd_sc_hd__inv_1 $ leg 0 runs while s0 is low
+xis1 s1 vss vss vdd vdd en1 sky130_fd_sc_hd__inv_1 $ leg 1 runs while s1 is low
+xis2 s2 vss vss vdd vdd en2 sky130_fd_sc_hd__inv_1 $ leg 2 runs while s2 is low
+xis3 s3 vss vss vdd vdd en3 sky130_fd_sc_hd__inv_1 $ leg 3 runs while s3 is low
 
 * span trim legs
-xmlb tail nbias sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ 16 units, 0.58 mA, always on
-xmsb sb vdd vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ always on, matches the drop of the trimmed legs
-xmla tail nbias sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 4 units, span step of 1.16 from s = 0 to 1
-xmsa sa ena vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ leg a switch, W equal to its leg
-xmlc tail nbias sc vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ 9 units, span steps of 1.25 from s = 1 to 2 and 2 to 3
-xmsc sc enc vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ leg c switch, W equal to its leg
+* Trim t leaves 55 - 2.8t units on, a range of 4.2 that covers the leg current and bank spread from
+* ss_cold and ff_rc_high to ff_hot. The steps grow from 1.05 at trim 0 to 1.22 at trim 15, where the
+* fast corners work and the code-0 delay is short.
+* The switches sit on the drain side. An idle leg's channel then holds its drain at vss, and the tail
+* jump reaches nbias only through the legs that run.
+xmlb db nbias vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ 13 units, always on, the span of trim 15
+xmsb tail vdd db vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.6 ps=52.6 $ always on, matches the drop of the trimmed legs' switches
+xml0 d0 nbias vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.5 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 2.8 units
+xms0 tail en0 d0 vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ leg 0 switch, W equal to its leg
+xml1 d1 nbias vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.5 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 5.6 units
+xms1 tail en1 d1 vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ leg 1 switch, W equal to its leg
+xml2 d2 nbias vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.5 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 11.2 units
+xms2 tail en2 d2 vss sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ leg 2 switch, W equal to its leg
+xml3 d3 nbias vss vss sky130_fd_pr__nfet_01v8 w=44.8 l=0.5 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ 22.4 units
+xms3 tail en3 d3 vss sky130_fd_pr__nfet_01v8 w=44.8 l=0.15 ad=12.992 as=12.992 pd=90.18 ps=90.18 $ leg 3 switch, W equal to its leg
 
 * starved inverter
 xib1 in vss vss vdd vdd inb sky130_fd_sc_hd__inv_1 $ keeps the large pull-up off the input pin, and clocks the miss flop
 xib2 inb vss vss vdd vdd inp sky130_fd_sc_hd__inv_4 $ drives 32 um of pfet gate
 xmpi x inp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ settles the full bank to within 1 mV of vdd before the next edge at ss_hot; 12 um left 20 mV and bent the top codes 3 LSB
-xmni x in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ drop under 0.2 V at 1.06 mA, the s = 0 leg current
+xmni x in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ holds the tail near 0.4 V at 1.3 mA, the largest leg current in use (ss_cold, trim 1)
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF fixed load, dilutes the switch lag that bows the transfer (INL 0.8 to 0.5 LSB at ff_cold)
 
 * code register
@@ -85,14 +95,14 @@ xit7 t7 vss vss vdd vdd t7b sky130_fd_sc_hd__inv_1 $ pfet and pull-down drive
 * The pull-down holds an idle bank at vss, so a bank switched in while in is high only pulls x
 * further down. Switched in once x has climbed back above the restoring threshold after in falls,
 * it can pull x through it and send a false edge out, so the banks must switch before out falls.
-xmnc0 x q0 b0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc0 x q0 b0 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpc0 x c0b b0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc0 b0 c0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc0_0 b0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
 cw_b0 b0 vss 0.2f $ wire estimate
 
 * bank c1, 2 units
-xmnc1 x q1 b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc1 x q1 b1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpc1 x c1b b1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc1 b1 c1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc1_0 b1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -100,7 +110,7 @@ xcc1_1 b1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built
 cw_b1 b1 vss 0.4f $ wire estimate
 
 * bank c2, 4 units
-xmnc2 x q2 b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc2 x q2 b2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpc2 x c2b b2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc2 b2 c2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc2_0 b2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -110,7 +120,7 @@ xcc2_3 b2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built
 cw_b2 b2 vss 0.8f $ wire estimate
 
 * bank c3, 8 units
-xmnc3 x q3 b3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit, so every bank has the same lag
+xmnc3 x q3 b3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpc3 x c3b b3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzc3 b3 c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xcc3_0 b3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -124,7 +134,7 @@ xcc3_7 b3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built
 cw_b3 b3 vss 1.6f $ wire estimate
 
 * bank t1, 16 units
-xmnt1 x t1 bt1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt1 x t1 bt1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt1 x t1b bt1 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt1 bt1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct1_0 bt1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -146,7 +156,7 @@ xct1_15 bt1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt1 bt1 vss 3f $ wire estimate
 
 * bank t2, 16 units
-xmnt2 x t2 bt2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt2 x t2 bt2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt2 x t2b bt2 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt2 bt2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct2_0 bt2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -168,7 +178,7 @@ xct2_15 bt2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt2 bt2 vss 3f $ wire estimate
 
 * bank t3, 16 units
-xmnt3 x t3 bt3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt3 x t3 bt3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt3 x t3b bt3 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt3 bt3 t3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct3_0 bt3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -190,7 +200,7 @@ xct3_15 bt3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt3 bt3 vss 3f $ wire estimate
 
 * bank t4, 16 units
-xmnt4 x t4 bt4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt4 x t4 bt4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt4 x t4b bt4 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt4 bt4 t4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct4_0 bt4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -212,7 +222,7 @@ xct4_15 bt4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt4 bt4 vss 3f $ wire estimate
 
 * bank t5, 16 units
-xmnt5 x t5 bt5 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt5 x t5 bt5 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt5 x t5b bt5 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt5 bt5 t5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct5_0 bt5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -234,7 +244,7 @@ xct5_15 bt5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt5 bt5 vss 3f $ wire estimate
 
 * bank t6, 16 units
-xmnt6 x t6 bt6 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt6 x t6 bt6 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt6 x t6b bt6 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt6 bt6 t6b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct6_0 bt6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -256,7 +266,7 @@ xct6_15 bt6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are bui
 cw_bt6 bt6 vss 3f $ wire estimate
 
 * bank t7, 16 units
-xmnt7 x t7 bt7 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.5 um a unit, so every bank has the same lag
+xmnt7 x t7 bt7 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, so it still conducts where the pfet fades near the restoring threshold at ss_cold; 0.5 um a unit, so every bank has the same lag
 xmpt7 x t7b bt7 vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 2.5 um a unit, carries the top of the ramp where the nfet is weak
 xmzt7 bt7 t7b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle bank at vss
 xct7_0 bt7 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, 9.3 fF; banks are built of units so ratios hold at every corner
@@ -294,12 +304,15 @@ cw_vfloor vfloor vss 0.5f $ wire estimate
 cw_clampd clampd vss 2f $ wire estimate
 cw_tail tail vss 3f $ wire estimate
 cw_nbias nbias vss 2f $ wire estimate
-cw_nsrc nsrc vss 0.5f $ wire estimate
-cw_sb sb vss 1f $ wire estimate
-cw_sa sa vss 0.5f $ wire estimate
-cw_sc sc vss 0.5f $ wire estimate
-cw_ena ena vss 1f $ wire estimate
-cw_enc enc vss 1f $ wire estimate
+cw_db db vss 1f $ wire estimate
+cw_d0 d0 vss 0.5f $ wire estimate
+cw_d1 d1 vss 0.5f $ wire estimate
+cw_d2 d2 vss 0.5f $ wire estimate
+cw_d3 d3 vss 0.5f $ wire estimate
+cw_en0 en0 vss 1f $ wire estimate
+cw_en1 en1 vss 1f $ wire estimate
+cw_en2 en2 vss 1f $ wire estimate
+cw_en3 en3 vss 1f $ wire estimate
 cw_y y vss 1f $ wire estimate
 cw_z z vss 1f $ wire estimate
 cw_t1 t1 vss 2f $ wire estimate

@@ -1,5 +1,5 @@
 * PLL analog top
-.subckt pll_analog vdd vss ref b0 b1 b2 b3 hold hsel p0 p1 p2 c0 c1 c2 c3 c4 c5 c6 s0 s1 t0 t1 t2 t3 t4 t5 fb_out sign_out clk
+.subckt pll_analog vdd vss ref b0 b1 b2 b3 hold hsel p0 p1 p2 c0 c1 c2 c3 c4 c5 c6 s0 s1 s2 s3 t0 t1 t2 t3 t4 t5 fb_out sign_out clk
 
 * Digital input drivers
 xdrv_b0a b0 vss vss vdd vdd b0_n sky130_fd_sc_hd__inv_1
@@ -74,6 +74,14 @@ xdrv_s1a s1 vss vss vdd vdd s1_n sky130_fd_sc_hd__inv_1
 xdrv_s1b s1_n vss vss vdd vdd s1_i sky130_fd_sc_hd__inv_2
 cw_s1_n s1_n vss 1f $ wire estimate
 cw_s1_i s1_i vss 5f $ wire estimate, route to the block
+xdrv_s2a s2 vss vss vdd vdd s2_n sky130_fd_sc_hd__inv_1
+xdrv_s2b s2_n vss vss vdd vdd s2_i sky130_fd_sc_hd__inv_2
+cw_s2_n s2_n vss 1f $ wire estimate
+cw_s2_i s2_i vss 5f $ wire estimate, route to the block
+xdrv_s3a s3 vss vss vdd vdd s3_n sky130_fd_sc_hd__inv_1
+xdrv_s3b s3_n vss vss vdd vdd s3_i sky130_fd_sc_hd__inv_2
+cw_s3_n s3_n vss 1f $ wire estimate
+cw_s3_i s3_i vss 5f $ wire estimate, route to the block
 xdrv_t0a t0 vss vss vdd vdd t0_n sky130_fd_sc_hd__inv_1
 xdrv_t0b t0_n vss vss vdd vdd t0_i sky130_fd_sc_hd__inv_2
 cw_t0_n t0_n vss 1f $ wire estimate
@@ -133,7 +141,7 @@ cw_fout fout vss 10f $ wire estimate, divider and clock driver
 
 * Divider and DTC
 xdiv vdd vss fout p0_i p1_i p2_i div_out divider
-xdtc vdd vss ibias_dtc div_out c0_i c1_i c2_i c3_i c4_i c5_i c6_i s0_i s1_i fb dtc
+xdtc vdd vss ibias_dtc div_out c0_i c1_i c2_i c3_i c4_i c5_i c6_i s0_i s1_i s2_i s3_i fb dtc
 cw_div_out div_out vss 3f $ wire estimate
 cw_fb fb vss 8f $ wire estimate, PFD, bbpd and logic
 
