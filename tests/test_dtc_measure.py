@@ -198,14 +198,78 @@ def test_predicted_delay_follows_the_parabola():
     assert curve(32) < (1.8e-9 + 2.5e-9) / 2
 
 
-def test_first_cycle_may_take_any_code():
-    print("the cycle after the operating point gets a window over every code's delay")
+def test_first_two_cycles_may_take_any_code():
+    print("the two cycles after the operating point get a window over every code's delay")
     from pll.benches import dtc
     curve = dtc.predicted([1.8e-9, 2.5e-9, 3.3e-9])
-    expected = dtc.expected_delays([(0, 5), (0, 0), (0, 127)], curve, 0.15e-9)
+    expected = dtc.expected_delays([(0, 5), (0, 127), (0, 0), (0, 127)], curve, 0.15e-9)
     assert expected[0] == pytest.approx((1.95e-9, 3.45e-9))
-    assert expected[1] == pytest.approx((1.95e-9, 1.95e-9))
-    assert expected[2] == pytest.approx((3.45e-9, 3.45e-9))
+    assert expected[1] == pytest.approx((1.95e-9, 3.45e-9))
+    assert expected[2] == pytest.approx((1.95e-9, 1.95e-9))
+    assert expected[3] == pytest.approx((3.45e-9, 3.45e-9))
+
+
+def fake_scan(monkeypatch, span_of, late=()):
+    """Run dtc.scan on a stand-in for the transient that gives span_of(trim) and records the trims run."""
+    from pll.benches import dtc
+    tried = []
+
+    def delays(header, netlist, folder, schedule, name, expected=None):
+        trim = schedule[0][0]
+        tried.append(trim)
+        if trim in late:
+            raise dtc.LateEdge(f"{name}: out rose after in fell in cycle 1")
+        span = span_of(trim)
+        rise = np.array([1.8e-9] * (len(schedule) - 3) + [1.8e-9, 1.8e-9 + span / 2, 1.8e-9 + span])
+        return rise, None, 0.0, 0.1e-9
+
+    monkeypatch.setattr(dtc, "delays", delays)
+    points, lag = dtc.scan("header", "netlist", "folder", 1.4e-9)
+    spans = {trim: d[2] - d[0] for trim, d in points.items()}
+    return tried, spans, lag
+
+
+@pytest.mark.parametrize("slope, offset", [(42e-9, 0.0), (39e-9, 0.05e-9), (21.5e-9, 0.0), (65e-9, 0.0),
+                                           (18e-9, 0.09e-9), (36.7e-9, 0.1e-9), (27e-9, 0.2e-9)])
+def test_scan_finds_the_lowest_trim_that_reaches(monkeypatch, slope, offset):
+    from pll.benches import dtc
+
+    def span_of(trim):
+        return slope / dtc.leg_units(trim) + offset
+
+    chosen = min(trim for trim in dtc.TRIMS if span_of(trim) >= 1.4e-9)
+    tried, spans, lag = fake_scan(monkeypatch, span_of)
+    print(f"span {slope * 1e9:.1f} ns unit / U + {offset * 1e9:.2f} ns: trims {tried}")
+    assert inl.choose_trim(spans, 1.4e-9) == chosen
+    assert chosen in tried and (chosen == 0 or chosen - 1 in tried)
+    assert len(tried) <= 4 and lag == pytest.approx(0.1e-9)
+
+
+def test_scan_takes_a_missed_pulse_as_too_long(monkeypatch):
+    from pll.benches import dtc
+    tried, spans, _ = fake_scan(monkeypatch, lambda trim: 80e-9 / dtc.leg_units(trim), late=range(3, 16))
+    print(f"trims {tried}, spans {spans}")
+    assert tried[0] == dtc.FIRST_TRIM and inl.choose_trim(spans, 1.4e-9) == 0
+
+
+def test_scan_fails_when_the_first_long_trim_misses(monkeypatch):
+    from pll.benches import dtc
+    with pytest.raises(dtc.LateEdge):
+        fake_scan(monkeypatch, lambda trim: 42e-9 / dtc.leg_units(trim), late=range(7, 16))
+
+
+def test_scan_keeps_the_widest_when_none_reaches(monkeypatch):
+    from pll.benches import dtc
+    tried, spans, _ = fake_scan(monkeypatch, lambda trim: 15e-9 / dtc.leg_units(trim))
+    print(f"trims {tried}")
+    assert max(spans) == 15 and inl.choose_trim(spans, 1.4e-9) == 15
+
+
+def test_leg_units_follow_the_legs():
+    from pll.benches import dtc
+    units = [dtc.leg_units(trim) for trim in dtc.TRIMS]
+    assert units[0] == pytest.approx(13 + 2.8 + 5.6 + 11.2 + 22.4) and units[-1] == pytest.approx(13)
+    assert max(a / b for a, b in zip(units, units[1:])) < 1.22
 
 
 def test_grid_breakpoints_lie_in_the_windows():

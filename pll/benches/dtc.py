@@ -14,9 +14,15 @@ FIRST_EDGE = 2e-9
 SETUP_AHEAD = 3e-9
 HOLD = 0.3e-9
 SPAN_MIN = 1.4e-9
-TRIMS = (0, 1, 2, 3)
+TRIMS = tuple(range(16))
+TRIM_BITS = 4
+FIRST_TRIM = 4
 TOP = 127
 ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
+SCAN_WARM = (0, TOP, 64, TOP, 0)
+
+# Span trim that this bench picks at each corner (signoff sim, schematic)
+TRIM_IN_USE = {"tt": 9, "ss_hot": 6, "ff_cold": 9, "ss_cold": 1, "ff_hot": 15}
 
 # Time steps of the long sweeps
 # A 10 ps ceiling everywhere cost 490 s of CPU at tt. Breakpoints every 30 ps over each input edge and
@@ -29,6 +35,22 @@ IN_WINDOW = (-0.05e-9, 0.45e-9)
 OUT_WINDOW = (-0.45e-9, 0.25e-9)
 OUT_SLACK = 0.1e-9
 EARLIEST = 1e-9
+
+
+class LateEdge(spice.SimulationError):
+    """The output rose after the input fell, so the delay outlasts the input pulse."""
+
+
+def trim_in_use(corner):
+    """The span trim in use at a corner, for benches that hold the trim fixed."""
+    if corner not in TRIM_IN_USE:
+        raise ValueError(f"no span trim recorded for corner {corner}")
+    return TRIM_IN_USE[corner]
+
+
+def leg_units(trim):
+    """Leg units on at a span trim: a 13-unit base and binary legs of 2.8 to 22.4 units, on while their bit is low."""
+    return 55 - 2.8 * trim
 
 
 def code_time(cycle):
@@ -111,12 +133,12 @@ def deck(header, netlist, schedule, vdd, expected=None):
     body = ""
     for bit in range(7):
         body += driven(f"c{bit}", [(at, (code >> bit) & 1) for at, code in codes], vdd)
-    for bit in range(2):
+    for bit in range(TRIM_BITS):
         body += driven(f"s{bit}", [(at, (trim >> bit) & 1) for at, trim in trims], vdd)
     lines.append(body.rstrip())
 
     # device and its loads (pfd and bbpd flop clocks)
-    lines += ["xdut vdd_dut 0 ibias in c0 c1 c2 c3 c4 c5 c6 s0 s1 out dtc",
+    lines += ["xdut vdd_dut 0 ibias in c0 c1 c2 c3 c4 c5 c6 s0 s1 s2 s3 out dtc",
               "xpfd out vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1",
               "xbbpd out vdd 0 0 vdd vdd bbpd_q sky130_fd_sc_hd__dfxtp_1",
               "croute out 0 10f"]
@@ -162,7 +184,7 @@ def delays(header, netlist, folder, schedule, name, expected=None):
     # out must rise while in is high, so the register loads before the banks are recharged
     late = np.nonzero(rise_delays > PERIOD / 2)[0]
     if late.size:
-        raise spice.SimulationError(f"{name}: out rose after in fell in cycle {late[0]}")
+        raise LateEdge(f"{name}: out rose after in fell in cycle {late[0]}")
 
     # the code inputs must move clear of the register's clock edge
     changes = np.array([code_time(k) for k in range(2, len(schedule))])
@@ -192,19 +214,58 @@ def delays(header, netlist, folder, schedule, name, expected=None):
     return rise_delays, fall_delays, power, float(lag.mean())
 
 
-def scan(header, netlist, folder, minimum):
-    """Codes 0, 64 and 127 at each trim in turn, up to the first whose span reaches minimum.
+def next_trim(points, shorter, longer, minimum):
+    """The trim to try next, strictly between shorter and longer.
 
-    Trims past that one are left out because their longest delay can outlast the high half of in.
+    The span goes about as a / units + b, which the measured trims fit. With a single trim b is taken
+    as 0, and with none the bracket is halved.
     """
-    warm = (0, TOP, 64, TOP, 0)
+    if not points:
+        return (shorter + longer) // 2
+    units = np.array([leg_units(trim) for trim in points], dtype=float)
+    spans = np.array([d[2] - d[0] for d in points.values()])
+    if len(points) == 1:
+        slope, offset = spans[0] * units[0], 0.0
+    else:
+        slope, offset = np.polyfit(1 / units, spans, 1)
+    if slope <= 0 or minimum <= offset:
+        guess = shorter + 1 if slope > 0 else longer - 1
+    else:
+        most = slope / (minimum - offset)
+        guess = next((trim for trim in TRIMS if leg_units(trim) <= most), TRIMS[-1])
+    return min(longer - 1, max(shorter + 1, guess))
+
+
+def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
+    """Codes 0, 64 and 127 at the trims needed to find the lowest whose span reaches minimum.
+
+    A bracket closes on that trim, with each new trim guessed from the spans already measured. A
+    trim whose code 127 misses the input pulse counts as long enough but can't be used.
+    """
     points = {}
-    for trim in TRIMS:
+    missed = set()
+    lag = None
+    shorter, longer = -1, len(TRIMS)
+    trim = FIRST_TRIM
+    while longer - shorter > 1:
         schedule = [(trim, code) for code in warm + (0, 64, TOP)]
-        rise, _, _, lag = delays(header, netlist, folder, schedule, f"dtc_scan{trim}", anywhere(len(schedule)))
-        points[trim] = tuple(rise[len(warm):])
-        if points[trim][2] - points[trim][0] >= minimum:
-            break
+        try:
+            rise, _, _, lag = delays(header, netlist, folder, schedule, f"{stem}{trim}", anywhere(len(schedule)))
+        except LateEdge as error:
+            print(f"{error}, taken as too long", file=sys.stderr)
+            missed.add(trim)
+            longer = trim
+        else:
+            points[trim] = tuple(rise[len(warm):])
+            span = points[trim][2] - points[trim][0]
+            print(f"{stem}{trim}: {leg_units(trim)} leg units, span {span * 1e9:.4f} ns", file=sys.stderr)
+            if span >= minimum:
+                longer = trim
+            else:
+                shorter = trim
+        trim = next_trim(points, shorter, longer, minimum)
+    if longer in missed:
+        raise LateEdge(f"trim {longer} is the first long enough, but its code {TOP} outlasts the input pulse")
     return points, lag
 
 
@@ -216,10 +277,12 @@ def anywhere(cycles):
 def expected_delays(schedule, curve, lag):
     """(least, greatest) time from the clock source's edge to the output's for each cycle.
 
-    The first cycle runs on whatever the register starts with, so it may take any code.
+    The first cycle runs on whatever the register starts with, and the second may run at code 0 when
+    the miss flop comes out of the operating point low and holds the register clear, so either may
+    take any code.
     """
     every = curve(np.arange(TOP + 1)) + lag
-    return [(every.min(), every.max())] + [(curve(code) + lag,) * 2 for _, code in schedule[1:]]
+    return [(every.min(), every.max())] * 2 + [(curve(code) + lag,) * 2 for _, code in schedule[2:]]
 
 
 def dtc_gain(header, netlist, folder, t_vco):

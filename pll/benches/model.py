@@ -238,16 +238,8 @@ def segmented_delays(measured):
 
 def dtc_figures(header, netlist, folder):
     # take the lowest trim whose span reaches the minimum, as the dtc bench does, with a shorter warm-up
-    spans = {}
-    points = {}
-    for trim in dtc_bench.TRIMS:
-        schedule = [(trim, code) for code in (0, dtc_bench.TOP, 0, 64, dtc_bench.TOP)]
-        rise, _, _, lag = dtc_bench.delays(header, netlist, folder, schedule, f"dtc_span{trim}",
-                                           dtc_bench.anywhere(len(schedule)))
-        points[trim] = rise[2:5]
-        spans[trim] = rise[4] - rise[2]
-        if spans[trim] >= dtc_bench.SPAN_MIN:
-            break
+    points, lag = dtc_bench.scan(header, netlist, folder, dtc_bench.SPAN_MIN, warm=(0, dtc_bench.TOP), stem="dtc_span")
+    spans = {trim: d[2] - d[0] for trim, d in points.items()}
     trim = inl.choose_trim(spans, dtc_bench.SPAN_MIN)
 
     # measure the segment codes in a scrambled order after a short warm-up
