@@ -687,13 +687,13 @@ def dtc_deck(header, netlist, vdd, span_trim, code, stem, frozen=None, extra=0.0
     extra draws that much more current from the DTC's bias input, to step the tail current.
     """
     pins = _pins(netlist, "dtc", {"vdd": "vdd", "vss": "vss", "ibias": "ibias_dtc", "in": "in", "out": "out",
-                                  **{f"c{k}": f"c{k}" for k in range(7)}, "s0": "s0", "s1": "s1"})
+                                  **{f"c{k}": f"c{k}" for k in range(7)}, **{f"s{k}": f"s{k}" for k in range(4)}})
     lines = ["* dtc noise", *_includes(header, netlist),
              f"vsup vdd 0 {vdd}", "vss vss 0 0",
              "xbias vdd vss ibias_cp ibias_buf ibias_dtc bias",
              "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
              "xload_buf ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"]
-    levels = [(f"c{k}", (code >> k) & 1) for k in range(7)] + [(f"s{k}", (span_trim >> k) & 1) for k in range(2)]
+    levels = [(f"c{k}", (code >> k) & 1) for k in range(7)] + [(f"s{k}", (span_trim >> k) & 1) for k in range(4)]
     for name, level in levels:
         lines += [f"v{name}_n {name}_n 0 {0 if level else vdd}",
                   f"xdrive_{name} {name}_n vss vss vdd vdd {name} sky130_fd_sc_hd__inv_1"]
@@ -742,7 +742,7 @@ def dtc_noise(header, netlist, folder, vdd, span_trim, code):
     nets = {w for line in body.splitlines() for w in line.split("$")[0].split()[1:]}
     if not {"x", "y"} <= nets:
         raise NoiseError("dtc has no nets x (the ramp) and y (the restoring inverter), which this estimate reads")
-    if not (0 <= span_trim <= 3 and 0 <= code <= 127):
+    if not (0 <= span_trim <= 15 and 0 <= code <= 127):
         raise ValueError(f"span trim {span_trim} or code {code} out of range")
 
     # time the ramp, then again with the tail current stepped

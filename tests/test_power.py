@@ -36,8 +36,9 @@ def test_garbled_supply_fails(case):
 
 
 def test_inputs_set_modulus_twelve_and_code_zero():
-    levels = power.statics(5)
+    levels = power.statics(5, 9)
     assert [levels[f"p{k}"] for k in range(3)] == [0, 0, 1]
+    assert [levels[f"s{k}"] for k in range(4)] == [1, 0, 0, 1]
     assert [levels[f"b{k}"] for k in range(4)] == [1, 0, 1, 0]
     assert all(levels[f"c{k}"] == 0 for k in range(7))
     assert levels["hold"] == 0
@@ -48,4 +49,4 @@ def test_pins_follow_the_top_level():
     ports = re.search(r"(?im)^\.subckt\s+pll_analog\s+(.*)$", text)[1].split()
     assert ports[:2] == ["vdd", "vss"]
     assert power.pins() == ports[2:]
-    assert set(power.statics(0)) | {"ref", "fb_out", "sign_out", "clk"} == set(ports[2:])
+    assert set(power.statics(0, 0)) | {"ref", "fb_out", "sign_out", "clk"} == set(ports[2:])

@@ -26,12 +26,11 @@ SETTLED = 0.1
 PULSE_PERIODS = 4
 STEP_MAX = 20e-12
 
-# Span trim and LSB that the dtc bench gives at each corner
-TRIM = {"tt": 0, "ss_hot": 0, "ff_cold": 1, "ff_hot": 3}
-LSB = {"tt": 11.4e-12, "ss_hot": 12.5e-12, "ff_cold": 11.5e-12, "ff_hot": 9.9e-12}
+# LSB that the dtc bench gives at its trim in use at each corner
+LSB = {"tt": 11.18e-12, "ss_hot": 11.2e-12, "ff_cold": 11.6e-12, "ss_cold": 11.19e-12, "ff_hot": 12.48e-12}
 
 # Band 0 at 2 vdd / 3, from the ring bench at each corner
-FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9, "ff_hot": 2.43e9}
+FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9, "ss_cold": 1.166e9, "ff_hot": 2.43e9}
 FAST_MODULUS = 12
 SWEEP_BELOW = 3
 SWEEP_ABOVE = 3
@@ -174,12 +173,12 @@ def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
               "xbias vdd 0 ibias_cp ibias_buf ibias bias",
               "xload_cp ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
               "xload_buf ibias_buf ibias_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "xdut vdd_dut 0 ibias div_out c0 c1 c2 c3 c4 c5 c6 s0 s1 fb dtc",
+              "xdut vdd_dut 0 ibias div_out c0 c1 c2 c3 c4 c5 c6 s0 s1 s2 s3 fb dtc",
               "xpfd fb vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1",
               "xbbpd fb vdd 0 0 vdd vdd bbpd_q sky130_fd_sc_hd__dfxtp_1",
               "xfb fb 0 0 vdd vdd fb_out sky130_fd_sc_hd__buf_2",
               "croute fb 0 10f"]
-    for bit in range(2):
+    for bit in range(dtc_bench.TRIM_BITS):
         body += dtc_bench.driven(f"s{bit}", [(0.0, (trim >> bit) & 1)], vdd)
     for bit in range(7):
         body += dtc_bench.driven(f"c{bit}", [(at, (code >> bit) & 1) for at, code in changes], vdd)
@@ -342,7 +341,7 @@ def main():
     # step the code at each rate
     steps = {}
     for label, f_in, modulus in RATES:
-        steps[label] = step_run(header, netlist, folder, label, f_in, modulus, TRIM[corner], LSB[corner], vdd)
+        steps[label] = step_run(header, netlist, folder, label, f_in, modulus, dtc_bench.trim_in_use(corner), LSB[corner], vdd)
         print(f"top_code_{label} = {steps[label]['top']}")
         print(f"delay_error_lsb_{label} = {abs(steps[label]['error']):.4f}")
         print(f"margin_ns_{label} = {steps[label]['margin'] * 1e9:.4f}")
@@ -350,7 +349,7 @@ def main():
 
     # sweep codes at the fastest trial band, from the gain of the fastest rate's pulses
     first = steps[RATES[0][0]]
-    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, TRIM[corner], first["delay0"],
+    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, dtc_bench.trim_in_use(corner), first["delay0"],
                                            first["lsb"], vdd)
     print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
     print(f"largest_code_fast_band = {largest}")

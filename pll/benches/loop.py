@@ -43,7 +43,7 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
     step = 1 / (target_hz() * STEPS_PER_CYCLE)
     harness = cosim.ctrl_harness(folder, preset)
     pins = ["ref", "b0", "b1", "b2", "b3", "hold", "hsel", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
-            "s0", "s1", *[f"t{k}" for k in range(6)], "fb", "sign", "clk"]
+            *[f"s{k}" for k in range(4)], *[f"t{k}" for k in range(6)], "fb", "sign", "clk"]
     lines = [
         "* runfabricclock closed loop",
         f'.include "{header}"',

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import kitcells, measure, spice
+from pll.benches import dtc
 from pll.benches import loop
 from pll.benches import ring
 
@@ -27,20 +28,20 @@ def log(message):
     print(f"power: {message}", file=sys.stderr, flush=True)
 
 
-def statics(band):
-    """Logic inputs held for the run: the band, modulus 12, DTC code 0, span trim 0, no hold."""
+def statics(band, span_trim):
+    """Logic inputs held for the run: the band, modulus 12, DTC code 0, the span trim in use, no hold."""
     levels = {f"b{k}": (band >> k) & 1 for k in range(4)}
     levels |= {"hold": 0, "hsel": 0}
     levels |= {f"p{k}": ((N - 8) >> k) & 1 for k in range(3)}
     levels |= {f"c{k}": 0 for k in range(7)}
-    levels |= {"s0": 0, "s1": 0}
+    levels |= {f"s{k}": (span_trim >> k) & 1 for k in range(dtc.TRIM_BITS)}
     levels |= {f"t{k}": (loop.BBPD_TRIM >> k) & 1 for k in range(6)}
     return levels
 
 
 def pins():
     return ["ref", "b0", "b1", "b2", "b3", "hold", "hsel", "p0", "p1", "p2", *[f"c{k}" for k in range(7)],
-            "s0", "s1", *[f"t{k}" for k in range(6)], "fb_out", "sign_out", "clk"]
+            *[f"s{k}" for k in range(dtc.TRIM_BITS)], *[f"t{k}" for k in range(6)], "fb_out", "sign_out", "clk"]
 
 
 def deck(header, netlist, extra, band, vctrl, t_ref0, stop, probes, measures=(), clear=None):
@@ -62,7 +63,7 @@ def deck(header, netlist, extra, band, vctrl, t_ref0, stop, probes, measures=(),
         "rref ref_s ref 50",
         "",
         "* static controls",
-        *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in statics(band).items()],
+        *[f"v{name} {name} 0 {'{vdd}' if value else 0}" for name, value in statics(band, dtc.trim_in_use(spice.corner()[0])).items()],
         "",
         "* pll_analog and the logic and clock loads on their own supply",
         f"xpll vdd 0 {' '.join(pins())} pll_analog",
