@@ -226,7 +226,7 @@ def test_committed_corners_load(name):
     corner = timeloop.load_corner(name)
     assert corner.ring.freq.shape[0] == 16
     assert "generated" in corner.ring.source
-    assert 1.4e-9 <= corner.lsb(3) * 127 and corner.lsb(0) * 127 <= 1.8e-9
+    assert 1.4e-9 <= corner.lsb(len(timeloop.TRIM_UNITS) - 1) * 127 and corner.lsb(0) * 127 <= 1.8e-9
 
 
 def test_bench_tally():

@@ -11,30 +11,30 @@ DATA = Path(__file__).resolve().parent
 FILTER = spice.ROOT / "circuits" / "loop_filter.spice"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
-# Figures taken from block bench runs, each with the run that gave it. The DTC
-# code-0 delay is known at ss_hot only and is scaled to the other corners by the span.
+# Figures taken from block bench runs, each with the run that gave it. The DTC span is
+# taken back to trim 0 from the trim the dtc bench picks, by the leg units on at each.
 FIGURES = {
     "tt": {
         "icp": (38.8e-6, "three-unit pump's 29.28 and 28.85 uA at the window ends (model bench at tt) scaled by 4/3 for four units"),
-        "dtc_span0": (1.451e-9, "dtc bench at tt in CI, span at trim 0"),
-        "dtc_inl_lsb": (0.26, "dtc bench at tt in CI, INL before calibration"),
-        "dtc_delay0": (1.86e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),
+        "dtc_span0": (0.7699e-9, "dtc bench at tt, span at trim 0 from 1.421 ns at trim 9 by the leg units"),
+        "dtc_inl_lsb": (0.21, "dtc bench at tt, INL before calibration"),
+        "dtc_delay0": (1.721e-9, "dtc bench at tt, code-0 delay at trim 9"),
         "bbpd_offset": (11.0e-12, "bbpd bench at tt, decision offset at the mid trim code about aligned edges"),
         "trim_step": (7.06e-12, "bbpd bench at tt, mean trim step"),
     },
     "ss_hot": {
         "icp": (40.75e-6, "model bench at ss_hot with four pump units: 41.12 and 40.38 uA at the window ends"),
-        "dtc_span0": (1.587e-9, "dtc bench at ss_hot in CI, span at trim 0"),
-        "dtc_inl_lsb": (0.15, "dtc bench at ss_hot in CI, INL before calibration"),
-        "dtc_delay0": (2.03e-9, "DTC output rise after its input at code 0, first closed loop at ss_hot"),
+        "dtc_span0": (0.8719e-9, "dtc bench at ss_hot, span at trim 0 from 1.471 ns at trim 8 by the leg units"),
+        "dtc_inl_lsb": (0.17, "dtc bench at ss_hot, INL before calibration"),
+        "dtc_delay0": (1.874e-9, "dtc bench at ss_hot, code-0 delay at trim 8"),
         "bbpd_offset": (29.0e-12, "bbpd bench at ss_hot, decision offset at the mid trim code about aligned edges"),
         "trim_step": (8.81e-12, "bbpd bench at ss_hot, mean trim step"),
     },
     "ff_cold": {
         "icp": (38.7e-6, "tt figure scaled by the bias bench's 9.92 against 9.94 uA"),
-        "dtc_span0": (1.256e-9, "dtc bench at ff_cold in CI, 1.457 ns at trim 1 taken back to trim 0"),
-        "dtc_inl_lsb": (0.47, "dtc bench at ff_cold in CI, INL before calibration"),
-        "dtc_delay0": (1.61e-9, "ss_hot code-0 delay scaled by the trim-0 span ratio"),
+        "dtc_span0": (0.6897e-9, "dtc bench at ff_cold, span at trim 0 from 1.405 ns at trim 10 by the leg units"),
+        "dtc_inl_lsb": (0.28, "dtc bench at ff_cold, INL before calibration"),
+        "dtc_delay0": (1.626e-9, "dtc bench at ff_cold, code-0 delay at trim 10"),
         "bbpd_offset": (-0.24e-12, "bbpd bench at ff_cold, decision offset at the mid trim code about aligned edges"),
         "trim_step": (5.37e-12, "bbpd bench at ff_cold, mean trim step"),
     },

@@ -22,7 +22,7 @@ ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
 SCAN_WARM = (0, TOP, 64, TOP, 0)
 
 # Span trim that this bench picks at each corner (signoff sim, schematic)
-TRIM_IN_USE = {"tt": 9, "ss_hot": 6, "ff_cold": 9, "ss_cold": 1, "ff_hot": 15}
+TRIM_IN_USE = {"tt": 9, "ss_hot": 8, "ff_cold": 10, "ss_cold": 1, "ff_hot": 15}
 
 # Time steps of the long sweeps
 # A 10 ps ceiling everywhere cost 490 s of CPU at tt. Breakpoints every 30 ps over each input edge and

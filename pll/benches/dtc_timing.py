@@ -27,7 +27,7 @@ PULSE_PERIODS = 4
 STEP_MAX = 20e-12
 
 # LSB that the dtc bench gives at its trim in use at each corner
-LSB = {"tt": 11.18e-12, "ss_hot": 11.2e-12, "ff_cold": 11.6e-12, "ss_cold": 11.19e-12, "ff_hot": 12.48e-12}
+LSB = {"tt": 11.18e-12, "ss_hot": 11.6e-12, "ff_cold": 11.05e-12, "ss_cold": 11.19e-12, "ff_hot": 12.48e-12}
 
 # Band 0 at 2 vdd / 3, from the ring bench at each corner
 FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9, "ss_cold": 1.166e9, "ff_hot": 2.43e9}
