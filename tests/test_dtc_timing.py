@@ -157,6 +157,14 @@ def test_largest_passing_code():
     assert largest == 110 and miss == 7
 
 
+def test_largest_passing_every_code_to_the_top():
+    print("a long pulse that passes codes 121 to 127 gives 127 and no miss")
+    sweep = list(range(121, 128))
+    time, v_in, v_out, _ = pair([1.8e-9 + code * LSB for code in sweep])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert dtc_timing.largest_passing(sweep, table) == (127, None)
+
+
 def test_largest_passing_stops_at_first_miss():
     print("a pass after the first miss, with the register cleared, is left out")
     time, v_in, v_out, _ = pair([2.0e-9, 3.0e-9, np.nan, 2.0e-9])

@@ -131,7 +131,8 @@ def worst(values):
 def largest_passing(codes, table):
     """Largest code of an ascending sweep whose output rises before the input falls, -1 when code 0 misses.
 
-    Only the cycles up to the first miss count, because after a miss the register is cleared.
+    Only the cycles up to the first miss count, because after a miss the register is cleared. A sweep
+    that passes every code up to 127 has no miss, and gives None for it.
     """
     codes = list(codes)
     if len(codes) != len(table):
@@ -139,6 +140,8 @@ def largest_passing(codes, table):
     if any(b <= a for a, b in zip(codes, codes[1:])):
         raise TimingError("sweep codes must rise")
     passed = [bool(np.isfinite(row[2]) and row[2] < row[1]) for row in table]
+    if all(passed) and codes[-1] == dtc_bench.TOP:
+        return codes[-1], None
     if all(passed):
         raise TimingError(f"every code up to {codes[-1]} passed; the sweep must reach a miss")
     miss = passed.index(False)
@@ -322,6 +325,9 @@ def fast_band(header, netlist, folder, corner, trim, delay0, lsb, vdd):
     print(f"fast band {f_in / 1e9:.2f} GHz: codes {low} to {high}", file=sys.stderr)
     table, _, _, _ = timed_run(header, netlist, folder, "timing_fast", vdd, f_in, FAST_MODULUS, trim, codes)
     largest, miss = largest_passing(sweep, table[FAST_WARM:FAST_WARM + len(sweep)])
+    if miss is None:
+        print(f"fast band: code {largest} passes, so no miss clears the register", file=sys.stderr)
+        return f_in, largest, None
 
     # a miss must clear the register, so edges come back within two pulses
     after = table[FAST_WARM + miss + 1:FAST_WARM + miss + 3, 2]
@@ -353,7 +359,8 @@ def main():
                                            first["lsb"], vdd)
     print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
     print(f"largest_code_fast_band = {largest}")
-    print(f"fast_band_recovered = {recovered}")
+    if recovered is not None:
+        print(f"fast_band_recovered = {recovered}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
