@@ -85,6 +85,7 @@ module sequencer #(
     logic        stalled_before;
     logic [2:0]  held_windows;
     logic        span_raised;
+    logic [16:0] gain_high;
     logic        span_lowered;
     logic        bracket_valid;
     logic [19:0] search_word;
@@ -114,6 +115,19 @@ module sequencer #(
     logic [20:0] remainder_next;
 
     assign work_word = {work_n, work_f};
+
+    // Raise the span while the gain at the calibrating word would pass 126 at 0.8 GHz, 126 * 8 / (N + 1),
+    // so a later rate change anywhere in 0.8 to 1.2 GHz keeps the gain under the cap.
+    always_comb begin
+        case (work_n)
+            4'd8:    gain_high = 17'd114688;  // 112.0
+            4'd9:    gain_high = 17'd103219;  // 100.8
+            4'd10:   gain_high = 17'd93836;   // 91.6
+            4'd11:   gain_high = 17'd86016;   // 84.0
+            4'd12:   gain_high = 17'd79399;   // 77.5
+            default: gain_high = (work_n < 4'd8) ? GAIN_HIGH : 17'd79399;
+        endcase
+    end
     assign program_word = {program_n, program_f};
     assign program_near = (program_f < NEAR_INTEGER) || (program_f > 16'(17'd65536 - 17'(NEAR_INTEGER)));
     assign target_edge = {program_word, 8'd0};
@@ -322,9 +336,19 @@ module sequencer #(
                         lms_run    <= !cal_off;
                         if (!crossing_idle) begin
                             windows <= '0;
+                        end else if (window_tick && windows != '0 && gain_in_use >= gain_high && span_trim != 4'd15
+                                     && !span_lowered) begin
+                            // Step up as soon as the gain passes the limit, rather than after a whole round,
+                            // because from trim 0 the walk can take 15 steps. The LMS restarts at the limit,
+                            // so within a window it shows which side of it the next trim lies.
+                            windows     <= '0;
+                            span_trim   <= span_trim + 4'd1;
+                            span_raised <= 1'b1;
+                            gain_load   <= gain_high;
+                            gain_tag    <= gain_tag + 3'd1;
                         end else if (windows == 6'(CALIBRATE_WINDOWS)) begin
                             windows <= '0;
-                            if (gain_in_use >= GAIN_HIGH && span_trim != 4'd15 && !span_lowered) begin
+                            if (gain_in_use >= gain_high && span_trim != 4'd15 && !span_lowered) begin
                                 span_trim   <= span_trim + 4'd1;
                                 span_raised <= 1'b1;
                                 gain_tag    <= gain_tag + 3'd1;

@@ -326,7 +326,7 @@ async def test_calibration_cannot_succeed(dut):
     where a gain above 127 would wrap the code.
     """
     case = Case(dut, "test_calibration_cannot_succeed")
-    corner = timeloop.with_dtc(timeloop.load_corner("tt"), span0=0.3e-9)
+    corner = timeloop.with_dtc(timeloop.load_corner("tt"), span0=0.25e-9)
     bench = Bench(dut, case, corner)
     n, f = 8, 0x9E37
     period = 1 / word_hz(n, f)

@@ -283,7 +283,7 @@ module pll_ctrl_tb;
         lsb_ps = 6.0;
         set_rate(4'd10, 16'h3333, 16'h0003);
         check_lock("DTC LSB 6 ps", 1.02e9, 60000, 1.0);
-        verify(span_trim == 4'd5 && !cal_fail, $sformatf("span %0d, cal_fail %b with a 6 ps LSB", span_trim, cal_fail));
+        verify(span_trim == 4'd9 && !cal_fail, $sformatf("span %0d, cal_fail %b with a 6 ps LSB", span_trim, cal_fail));
 
         // set cal_fail when no span reaches the gain
         reset_for(4, 1'b0);
