@@ -606,3 +606,10 @@ current while the high capacitor corner raises the load, and the delay grows wit
 the shortest trim is about 2.5 ns, so no trim setting brings it back near 1.4 to 1.8 ns. In the loop
 the divider's output is high for four oscillator periods (3.3 ns at 1.2 GHz), so at that rate the
 DTC would miss its load from about code 36 upward.
+
+The table above comes from the 2-bit span trim. The trim now has four bits, from 55 leg units at
+trim 0 down to 13 at trim 15, and both misses are mended. At ss_cold the bench picks trim 6 and
+gives a span of 1.432 ns with an INL of 0.533 LSB, after the bank nfets became lvt devices that
+still conduct near the restoring threshold. At ff_rc_high it picks trim 2 and gives 1.434 ns and
+0.456 LSB. The runs took 225 and 274 s of CPU (``signoff sim benches/crossings.toml dtc --corner
+NAME --samples 0 -j 1``, schematic). ff_hot and ss_rc_low were not run again.

@@ -21,7 +21,7 @@ Features
 * Integer part N from 8 to 12 and a 16-bit fractional word F
 * Divider of three divide-by-2/3 CPL JK cells, moduli 8 to 15, drawn and signed off on its extracted
   layout
-* DTC cancellation of the fractional error, with a 2-bit span trim and a code register loaded on the
+* DTC cancellation of the fractional error, with a 4-bit span trim and a code register loaded on the
   DTC's own output edge
 * Sign-LMS calibration of the DTC gain, with a trimmed bang-bang phase detector (bbpd) centred on the
   loop's lock point
@@ -46,7 +46,7 @@ Block diagram
    |            ^ fb, t5..t0                                       +----------------+   |
    |            |                                                           | div_out   |
    |            +------ fb <------------- +-----+ <-------------------------+           |
-   |                   |                  | dtc | <-- c6..c0, s1, s0                    |
+   |                   |                  | dtc | <-- c6..c0, s3..s0                    |
    |                   +--> fb_out        +-----+                                       |
    | bias (beta multiplier) feeds the charge pump and the dtc                           |
    +------------------------------------------------------------------------------------+
@@ -145,10 +145,10 @@ you can drive it from any standard cell.
      - input
      - fb
      - DTC code, loaded on the DTC's output edge for the edge after
-   * - s1, s0
+   * - s3 … s0
      - input
      - ref_clk
-     - DTC span trim
+     - DTC span trim, 0 for the shortest span
    * - t5 … t0
      - input
      - fb
@@ -219,10 +219,10 @@ you can drive it from any standard cell.
      - fb
      - To c6 … c0, one fb cycle ahead of the edge it delays. It is forced to 0 from the ref domain
        while hold is high and until the loop closes.
-   * - span_trim[1:0]
+   * - span_trim[3:0]
      - output
      - ref_clk
-     - To s1, s0
+     - To s3 … s0
    * - bbpd_trim[5:0]
      - output
      - fb
@@ -320,11 +320,11 @@ lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
        between two neighbouring codes.
    * - 7
      - SPAN_TRIM
-     - [1:0]
+     - [3:0]
      - 0
      - W preset, R in use
-     - Write sets the preset span trim. Read returns the trim in use, which the sequencer may step
-       once after the first calibration.
+     - Write sets the preset span trim. Read returns the trim in use, which the sequencer steps one
+       way only during calibration while the gain lies under 40 or over 126 x 8 / (N + 1).
    * - 8
      - STATUS
      - [0] locked
@@ -407,7 +407,8 @@ lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
      - The bbpd trim is centred on the lock point for 8 windows
    * - 6
      - CALIBRATE
-     - Sign-LMS from the coarse step, 32 windows for each span trim tried
+     - Sign-LMS from the coarse step, 32 windows at the span trim it keeps. A gain at the cap
+       raises the trim at the end of its window.
    * - 7
      - RUN
      - The programmed word runs, with the LMS at its fine step
@@ -436,8 +437,8 @@ loop and waits for lock. It then centres the bbpd trim, calibrates the DTC gain 
 with the coarse step, picks the span trim from the calibrated gain, and enters run. ``locked`` rises
 once the programmed word is in use and the internal lock has held for four windows of 256
 reference cycles. In the logic bench's cold start at 1.02 GHz and tt (model, see Plots) this takes
-just under 150 µs. Every START from idle calibrates again, while a rate change keeps the calibrated
-gain and rescales it.
+about 200 µs, nine span trim steps up from trim 0 included. Every START from idle calibrates again,
+while a rate change keeps the calibrated gain and rescales it.
 
 Band search counts feedback edges against 256 reference cycles with hold high, once with vctrl at
 vdd/3 and once at 2 vdd/3, after 32 cycles of settling each. A band whose two counts bracket the
@@ -909,6 +910,14 @@ by the loop's sign-off configuration like the specification's rows.
      - no figure
      - Extracted, dtc_timing bench, SIM-D
      - unmet
+   * - DTC output rise ahead of its input fall at 1.2 GHz, largest code in use (dtc_margin_1g2)
+     - ≥ 0.3 ns
+     - 0.805 ns
+     - not run
+     - not run
+     - Schematic, dtc_timing bench with the 4-bit trim, ``signoff sim`` at tt. 0.718 ns at ss_cold
+       and 0.629 ns at ff_hot in the same way.
+     - unmet until run at every corner
 
 The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
 eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
@@ -985,6 +994,12 @@ edge comes after its input pulse has ended at the shortest trim, so the DTC pass
 dtc, dtc_timing and model benches give no value. At ff_hot the model bench stops on the near-integer
 calibration word at N = 8, whose band curve it does not measure. No value means the bench stopped at
 that corner. Every figure is from CI-5, schematic, with the extracted divider.
+
+The table below predates the 4-bit span trim. With it, single runs of the dtc bench (schematic,
+``signoff sim`` at each corner) give 1.417 ns and 0.613 LSB at ss_cold (trim 1) and 1.585 ns and
+0.448 LSB at ff_hot (trim 15), and the dtc_timing bench gives step errors of 0.177 and 0.463 LSB
+at ss_cold and 0.026 and 0.096 LSB at ff_hot (1.2 and 0.8 GHz). The model bench at ff_hot prints a
+gain error of 0.224 % before it stops on the N = 8 word as before.
 
 .. list-table:: Rows at ss_cold and ff_hot
    :header-rows: 1
@@ -1255,8 +1270,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        and the loop has not been run on transistors there.
    * - Crossing corners
      - The pump misses at ff_hot (2.78 % up and dn mismatch, 127 ps pulsed offset) and at ss_cold
-       (hold 5.06 mV off its tap), and the DTC at ss_cold (INL 1.11 LSB) and ff_rc_high (code 127
-       outlasts the input pulse). See Crossing corners above.
+       (hold 5.06 mV off its tap). The DTC misses at ss_cold (INL 1.11 LSB) and ff_rc_high (code 127
+       outlasts the input pulse) were mended by the 4-bit span trim. See Crossing corners above.
 
 Porting note
 ------------

@@ -258,7 +258,7 @@ def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
         else:
             points[trim] = tuple(rise[len(warm):])
             span = points[trim][2] - points[trim][0]
-            print(f"{stem}{trim}: {leg_units(trim)} leg units, span {span * 1e9:.4f} ns", file=sys.stderr)
+            print(f"{stem}{trim}: {leg_units(trim):.1f} leg units, span {span * 1e9:.4f} ns", file=sys.stderr)
             if span >= minimum:
                 longer = trim
             else:
