@@ -51,7 +51,7 @@ so gate the fabric's clock on `locked`.
 | 4 | GAIN | gain word bits 16:1 (7.9); write: preset; read: word in use |
 | 5 | MU | [3:0] fine step exponent (10), [7:4] coarse step exponent (5) |
 | 6 | BBPD_TRIM | [5:0] write: preset; read: trim in use |
-| 7 | SPAN_TRIM | [1:0] write: preset; read: trim in use |
+| 7 | SPAN_TRIM | [3:0] write: preset; read: trim in use |
 | 8 | STATUS | [0] locked, [1] cal_fail, [2] write error, [3] watchdog, [4] internal lock, [5] band search failed, [11:8] state; write 1 to clear bits 2, 3 and 5 |
 | 9, 10 | ACTIVE_N, ACTIVE_F | the pair in use in the feedback domain |
 
