@@ -913,11 +913,11 @@ by the loop's sign-off configuration like the specification's rows.
    * - DTC output rise ahead of its input fall at 1.2 GHz, largest code in use (dtc_margin_1g2)
      - ≥ 0.3 ns
      - 0.805 ns
-     - not run
-     - not run
-     - Schematic, dtc_timing bench with the 4-bit trim, ``signoff sim`` at tt. 0.718 ns at ss_cold
-       and 0.629 ns at ff_hot in the same way.
-     - unmet until run at every corner
+     - 0.656 ns
+     - 0.888 ns
+     - Schematic, dtc_timing bench with the 4-bit trim, ``signoff sim`` at each corner. 0.718 ns at
+       ss_cold and 0.629 ns at ff_hot in the same way.
+     - met
 
 The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
 eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
@@ -1253,9 +1253,10 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - The DTC and the bbpd draw more than their shares of the plan's power budget. The analog power
        row is met.
    * - DTC step error
-     - At ff_cold the timing bench finds the DTC's delay after a step to the top code still moving
-       0.108 LSB a cycle at 0.8 GHz, so the step rows have no figure there. At tt and ss_hot the
-       step errors are 0.09 to 0.42 LSB against the 0.5 LSB limit.
+     - With the 4-bit span trim the timing bench runs at every corner (``signoff sim``, DTC
+       schematic, extracted divider). The step at 0.8 GHz misses at ff_cold (0.651 LSB against
+       0.5 LSB) and lands 0.096 to 0.463 LSB off elsewhere. At 1.2 GHz every corner holds (0.026 to
+       0.283 LSB).
    * - Logic timing
      - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.071 ns on the bbpd
        centring trim (see Logic implementation).
