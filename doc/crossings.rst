@@ -611,5 +611,7 @@ The table above comes from the 2-bit span trim. The trim now has four bits, from
 trim 0 down to 13 at trim 15, and both misses are mended. At ss_cold the bench picks trim 6 and
 gives a span of 1.432 ns with an INL of 0.533 LSB, after the bank nfets became lvt devices that
 still conduct near the restoring threshold. At ff_rc_high it picks trim 2 and gives 1.434 ns and
-0.456 LSB. The runs took 225 and 274 s of CPU (``signoff sim benches/crossings.toml dtc --corner
-NAME --samples 0 -j 1``, schematic). ff_hot and ss_rc_low were not run again.
+0.456 LSB. At ff_hot and ss_rc_low it picks trim 13, with 1.590 ns and 0.327 LSB and with
+1.402 ns and 0.276 LSB, so two trims are left in reserve at both. The four runs took 225, 274, 223
+and 256 s of CPU (``signoff sim benches/crossings.toml dtc --corner NAME --samples 0 -j 1``,
+schematic).
