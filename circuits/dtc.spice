@@ -5,8 +5,8 @@
 * bias mirror
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA reference, L 1 for mirror matching
 xmpm nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, a unit that leaves trims on both sides of the one tt takes
-xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=11.2 ps=11.2 $ L 2 cuts the flicker that every leg copies, W 4.8 leaves the unit leg current within 3 % of an L 0.5 diode at tt
-xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 13.6 pF, one edge's kick through the legs' gate overlap moves nbias under 1 mV
+xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one leg unit as the diode, L 0.5 for output resistance
+xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 pF keeps the tail kick off nbias, so one edge barely moves the next
 
 * bias noise filter
 * The bias block's flicker noise reaches every leg about a hundred times over, so the mirror gate
@@ -25,9 +25,9 @@ xims passed vss vss vdd vdd missed sky130_fd_sc_hd__inv_1 $ high while the last 
 xmsh ibias missed pgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm, far below the resistor, and pulls the gate down from vdd
 
 * tail floor
-xmpc vclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from the filtered gate, so the floor carries no bias noise
+xmpc vclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from the filtered gate into the floor reference
 xmcr vclamp vclamp vfloor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of the clamp at a fortieth of its width
-xrfl vfloor vss vss sky130_fd_pr__res_high_po_0p35 l=14 $ about 13 kOhm at 20 uA, sets the tail floor near 0.25 V
+xrfl vfloor vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ about 26 kOhm, sets the tail floor near 0.25 V
 xccl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs the clamp turn-on kick
 xmcs vdd in clampd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ the clamp runs only while in is high
 xmcl clampd vclamp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ takes the leg current once x is down, so the legs stay saturated until in falls and every cycle kicks nbias alike

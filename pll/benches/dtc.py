@@ -20,6 +20,7 @@ FIRST_TRIM = 4
 TOP = 127
 ORDER = [(53 * k) % (TOP + 1) for k in range(TOP + 1)]
 SCAN_WARM = (0, TOP, 64, TOP, 0)
+SCAN_SLACK = 0.25
 
 # Span trim that this bench picks at each corner (signoff sim, schematic)
 TRIM_IN_USE = {"tt": 9, "ss_hot": 8, "ff_cold": 10, "ss_cold": 1, "ff_hot": 15}
@@ -39,6 +40,10 @@ EARLIEST = 1e-9
 
 class LateEdge(spice.SimulationError):
     """The output rose after the input fell, so the delay outlasts the input pulse."""
+
+
+class OutsideWindow(spice.SimulationError):
+    """An edge landed outside the fine time grid placed for it."""
 
 
 def trim_in_use(corner):
@@ -196,16 +201,16 @@ def delays(header, netlist, folder, schedule, name, expected=None):
     lag = rises - source_edges(len(rises))
     if expected is not None:
         if lag.min() < IN_WINDOW[0] + OUT_SLACK / 2 or lag.max() > IN_WINDOW[1] - OUT_SLACK:
-            raise spice.SimulationError(f"{name}: in rose {lag.min() * 1e9:.3f} to {lag.max() * 1e9:.3f} ns after "
-                                        f"the clock edge, outside its fine window")
+            raise OutsideWindow(f"{name}: in rose {lag.min() * 1e9:.3f} to {lag.max() * 1e9:.3f} ns after "
+                                f"the clock edge, outside its fine window")
         arrival = lag + rise_delays
         least = np.array([pair[0] for pair in expected]) + OUT_WINDOW[0] + OUT_SLACK
         greatest = np.array([pair[1] for pair in expected]) + OUT_WINDOW[1] - OUT_SLACK
         outside = np.nonzero((arrival < least) | (arrival > greatest))[0]
         if outside.size:
             cycle = outside[0]
-            raise spice.SimulationError(f"{name}: the output edge of cycle {cycle} came {arrival[cycle] * 1e9:.3f} ns "
-                                        f"after the clock edge, outside its fine window")
+            raise OutsideWindow(f"{name}: the output edge of cycle {cycle} came {arrival[cycle] * 1e9:.3f} ns "
+                                f"after the clock edge, outside its fine window")
 
     window = times >= rises[0]
     power = -np.trapezoid(i_dut[window], times[window]) / (times[-1] - rises[0]) * vdd
@@ -250,7 +255,7 @@ def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
     while longer - shorter > 1:
         schedule = [(trim, code) for code in warm + (0, 64, TOP)]
         try:
-            rise, _, _, lag = delays(header, netlist, folder, schedule, f"{stem}{trim}", anywhere(len(schedule)))
+            rise, _, _, lag = scan_run(header, netlist, folder, schedule, f"{stem}{trim}", points, lag)
         except LateEdge as error:
             print(f"{error}, taken as too long", file=sys.stderr)
             missed.add(trim)
@@ -267,6 +272,28 @@ def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
     if longer in missed:
         raise LateEdge(f"trim {longer} is the first long enough, but its code {TOP} outlasts the input pulse")
     return points, lag
+
+
+def scan_run(header, netlist, folder, schedule, name, points, lag):
+    """One scan run, its fine grid placed from the nearest trim already measured where there is one.
+
+    The delays of that trim are scaled by the ratio of leg units and widened by SCAN_SLACK both ways.
+    An edge outside those windows sends the run again with the grid over the whole pulse.
+    """
+    if not points:
+        return delays(header, netlist, folder, schedule, name, anywhere(len(schedule)))
+    trim = schedule[0][0]
+    near = min(points, key=lambda measured: abs(measured - trim))
+    scale = leg_units(near) / leg_units(trim)
+    curve = predicted(points[near])
+    widest = (curve(0) * scale * (1 - SCAN_SLACK) + lag, curve(TOP) * scale * (1 + SCAN_SLACK) + lag)
+    guess = [widest] * 2 + [(curve(code) * scale * (1 - SCAN_SLACK) + lag, curve(code) * scale * (1 + SCAN_SLACK) + lag)
+                            for _, code in schedule[2:]]
+    try:
+        return delays(header, netlist, folder, schedule, name, guess)
+    except OutsideWindow as error:
+        print(f"{error}, run again over the whole pulse", file=sys.stderr)
+        return delays(header, netlist, folder, schedule, name, anywhere(len(schedule)))
 
 
 def anywhere(cycles):
