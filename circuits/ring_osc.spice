@@ -23,15 +23,25 @@ cw_vbn2 vbn2 vss 1f $ wire estimate
 cw_vbn3 vbn3 vss 1f $ wire estimate
 
 * Stages
-xs1 vdd vss vbn vbp osc n1 b0 b1 b2 b3 ring_stage
-xs2 vdd vss vbn vbp n1 n2 b0 b1 b2 b3 ring_stage
-xs3 vdd vss vbn vbp n2 osc b0 b1 b2 b3 ring_stage
+xs1 vdd vss vbn vbp osc n1 b0 b1 b2 b3 bn0 bn1 bn2 bn3 ring_stage
+xs2 vdd vss vbn vbp n1 n2 b0 b1 b2 b3 bn0 bn1 bn2 bn3 ring_stage
+xs3 vdd vss vbn vbp n2 osc b0 b1 b2 b3 bn0 bn1 bn2 bn3 ring_stage
 cw_n1 n1 vss 2f $ wire estimate
 cw_n2 n2 vss 2f $ wire estimate
 cw_osc osc vss 2f $ wire estimate
+
+* Band bit complements
+xbi0 b0 vss vss vdd vdd bn0 sky130_fd_sc_hd__inv_1 $ static, drives three pfet gates and pull-downs
+xbi1 b1 vss vss vdd vdd bn1 sky130_fd_sc_hd__inv_1 $ static
+xbi2 b2 vss vss vdd vdd bn2 sky130_fd_sc_hd__inv_1 $ static
+xbi3 b3 vss vss vdd vdd bn3 sky130_fd_sc_hd__inv_1 $ static
+cw_bn0 bn0 vss 2f $ wire estimate
+cw_bn1 bn1 vss 2f $ wire estimate
+cw_bn2 bn2 vss 2f $ wire estimate
+cw_bn3 bn3 vss 2f $ wire estimate
 .ends ring_osc
 
-.subckt ring_stage vdd vss vbn vbp in out b0 b1 b2 b3
+.subckt ring_stage vdd vss vbn vbp in out b0 b1 b2 b3 bn0 bn1 bn2 bn3
 
 * Starved inverter
 xmps sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ starver, five times xmbp; the lvt minimum L, since at L 0.5 the bias took 5 ns to follow a step
@@ -41,18 +51,32 @@ xmns sn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 
 cw_sp sp vss 1f $ wire estimate
 cw_sn sn vss 1f $ wire estimate
 
-* Fixed load and band bank
-xcf out vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, light so the stage stays current-limited up to 1.83 GHz in band 0 at tt
-xc0 out k0 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=2.52 $ unit, near 8 fF; 16 bands span about 3:1 at mid-window
-xc1 out k1 sky130_fd_pr__cap_mim_m3_1 w=1.39 l=5.19 $ twice the unit in drawn area plus edge
-xc2 out k2 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=5.19 $ four times the unit
-xc3 out k3 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=10.52 $ eight times the unit
-xm0 k0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ switch, width scales with its capacitor; the smaller unit halves Ron times C against the first bank
-xm1 k1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ switch
-xm2 k2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ switch
-xm3 k3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ switch
-cw_k0 k0 vss 0.5f $ wire estimate
-cw_k1 k1 vss 0.5f $ wire estimate
-cw_k2 k2 vss 0.5f $ wire estimate
-cw_k3 k3 vss 0.5f $ wire estimate
+* Fixed load
+xcf out vss sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.5 fF, the off switches' junctions make up the rest of the old 15 fF fixed load
+
+* Band bank
+* Each capacitor hangs from out through a transmission gate, and a pull-down holds its plate at vss
+* while the band is off, so an idle plate never floats. An nfet alone would stop charging the plate
+* near vdd - Vt (about 1 V at ss_cold) and move the band step with threshold, so the pfet carries the
+* upper part of the swing.
+xc0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.85 $ unit, near 6.2 fF
+xc1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=3.85 $ two units, same width so the edge term scales
+xc2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=3.96 $ four units
+xc3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=8.07 $ eight units
+xmn0 out b0 p0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um a unit, wider slows band 0 with junction load
+xmp0 out bn0 p0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um a unit, as the nfet
+xmn1 out b1 p1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
+xmp1 out bn1 p1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
+xmn2 out b2 p2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
+xmp2 out bn2 p2 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
+xmn3 out b3 p3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
+xmp3 out bn3 p3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
+xmz0 p0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds an idle plate against the off gate's leakage
+xmz1 p1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xmz2 p2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xmz3 p3 bn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+cw_p0 p0 vss 0.5f $ wire estimate
+cw_p1 p1 vss 0.5f $ wire estimate
+cw_p2 p2 vss 0.5f $ wire estimate
+cw_p3 p3 vss 0.5f $ wire estimate
 .ends ring_stage
