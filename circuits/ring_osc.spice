@@ -55,22 +55,23 @@ cw_sn sn vss 1f $ wire estimate
 xcf out vss sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.5 fF, the off switches' junctions make up the rest of the old 15 fF fixed load
 
 * Band bank
-* Each capacitor hangs from out through a transmission gate, and a pull-down holds its plate at vss
-* while the band is off, so an idle plate never floats. An nfet alone would stop charging the plate
-* near vdd - Vt (about 1 V at ss_cold) and move the band step with threshold, so the pfet carries the
-* upper part of the swing.
-xc0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.85 $ unit, near 6.2 fF
-xc1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=3.85 $ two units, same width so the edge term scales
-xc2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=3.96 $ four units
-xc3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=8.07 $ eight units
-xmn0 out b0 p0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um a unit, wider slows band 0 with junction load
-xmp0 out bn0 p0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um a unit, as the nfet
-xmn1 out b1 p1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
-xmp1 out bn1 p1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
-xmn2 out b2 p2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
-xmp2 out bn2 p2 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
-xmn3 out b3 p3 vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
-xmp3 out bn3 p3 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
+* Each capacitor hangs from vss and a transmission gate switches it onto out, while a pull-down holds
+* its plate at vss when the band is off, so an idle plate never floats. An nfet alone stops charging
+* the plate near vdd - Vt (about 1 V at ss_cold), so a pfet carries the top of the swing. Both are lvt
+* because standard devices left the gate so weak near mid-rail that at ss_hot the ring could settle
+* there after the supply ramp and never start.
+xc0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.50 $ unit, near 5.1 fF; bands 0 and 15 then clear 1.2 GHz at ss_cold and 0.8 GHz at ff_hot by 6 %
+xc1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=3.16 $ two units, same width so the edge term scales
+xc2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=3.25 $ four units
+xc3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=6.65 $ eight units
+xmn0 out b0 p0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um a unit; the off gates load out, so wider slows band 0
+xmp0 out bn0 p0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the nfet, at the lvt minimum L
+xmn1 out b1 p1 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
+xmp1 out bn1 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ scales with its capacitor
+xmn2 out b2 p2 vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
+xmp2 out bn2 p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ scales with its capacitor
+xmn3 out b3 p3 vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
+xmp3 out bn3 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ scales with its capacitor
 xmz0 p0 bn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds an idle plate against the off gate's leakage
 xmz1 p1 bn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmz2 p2 bn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
