@@ -120,7 +120,7 @@ def test_pump_sign():
 
 def integer_lock(pump_sign):
     corner = quiet_corner()
-    band = 4
+    band = 5
     target = 10 * timeloop.REFERENCE_HZ
     loop = timeloop.Loop(corner, band=band, modulus=10, hold=False, pump_sign=pump_sign,
                          vctrl=corner.ring.vctrl_for(band, target) - 0.08)
