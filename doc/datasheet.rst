@@ -70,8 +70,9 @@ clock from ``fb_out`` and the bbpd decision from ``sign_out``.
      - Circuit
    * - ring_osc
      - Three current-starved inverters at minimum length, a degenerated nfet_01v8_lvt transconductor
-       from vctrl, and a 4-bit binary cap_mim_m3_1 bank on each stage (16 bands). Control window
-       0.5 V to vdd − 0.5 V.
+       from vctrl, and a 4-bit binary cap_mim_m3_1 bank on each stage (16 bands). Each bank
+       capacitor is switched onto the stage output by an lvt transmission gate, and its plate is held
+       at vss while its band is off. Control window 0.5 V to vdd − 0.5 V.
    * - ring_buffer
      - Inverter chain, tapered by three, to rail-to-rail edges for the divider and the clock output
    * - divider
@@ -631,6 +632,10 @@ whose parameters come from the block benches of the same run at the same corner.
        amplifiers biased from ``ibias_buf`` and the DTC bench on its fine time grid, extracted
        divider. It exited 0 with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (21 of
        36 items met, the rest in the pending list). Figures tagged CI-5 are from it.
+   * - SIM-R
+     - ``signoff sim`` of the ring bench at all five corners and of the loop bench at tt, ss_hot and
+       ff_cold outside CI, on the ring of commit a51aa6d (bank on lvt transmission gates, idle plates
+       held at vss) with every other circuit as in CI-5, extracted divider
    * - SIM-N
      - ``signoff sim`` of every block bench and the model bench at ss_cold and ff_hot outside CI on
        commit 4c7082b, extracted divider, before the pump's amplifier bias changed
@@ -668,24 +673,24 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - Status
    * - Slowest band at vctrl 0.5 V (band_low_edge)
      - ≤ 0.8 GHz
-     - 0.478 GHz
-     - 0.354 GHz
-     - 0.703 GHz
-     - Schematic, ring bench, CI-5
+     - 0.510 GHz
+     - 0.397 GHz
+     - 0.717 GHz
+     - Schematic, ring bench, SIM-R
      - met
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
-     - 1.815 GHz
-     - 1.351 GHz
-     - 2.619 GHz
-     - Schematic, ring bench, CI-5
+     - 1.919 GHz
+     - 1.433 GHz
+     - 2.762 GHz
+     - Schematic, ring bench, SIM-R
      - met
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
-     - 49.8 %
-     - 33.0 %
-     - 59.0 %
-     - Schematic, ring bench, CI-5
+     - 56.9 %
+     - 50.1 %
+     - 59.7 %
+     - Schematic, ring bench, SIM-R
      - met
    * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
      - 8
@@ -869,10 +874,10 @@ by the loop's sign-off configuration like the specification's rows.
      - Status
    * - Band overlap between the hold levels vdd/3 and 2 vdd/3 (band_overlap_segment)
      - ≥ 10 %
-     - 35.4 %
-     - 18.5 %
-     - 44.7 %
-     - Schematic, ring bench, CI-5
+     - 44.8 %
+     - 39.3 %
+     - 46.1 %
+     - Schematic, ring bench, SIM-R
      - met
    * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps each way
@@ -984,7 +989,8 @@ The two corners added to sign-off, ss_cold and ff_hot, are not yet held. At ss_c
 edge comes after its input pulse has ended at the shortest trim, so the DTC passes no edge, and the
 dtc, dtc_timing and model benches give no value. At ff_hot the model bench stops on the near-integer
 calibration word at N = 8, whose band curve it does not measure. No value means the bench stopped at
-that corner. Every figure is from CI-5, schematic, with the extracted divider.
+that corner. The ring rows are from SIM-R and every other figure is from CI-5, schematic, with the
+extracted divider.
 
 .. list-table:: Rows at ss_cold and ff_hot
    :header-rows: 1
@@ -997,18 +1003,18 @@ that corner. Every figure is from CI-5, schematic, with the extracted divider.
      - Status
    * - Slowest band at vctrl 0.5 V (band_low_edge)
      - ≤ 0.8 GHz
-     - 0.276 GHz
-     - 0.759 GHz
+     - 0.318 GHz
+     - 0.739 GHz
      - met at both
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
-     - 1.198 GHz
-     - 2.481 GHz
-     - unmet at ss_cold
+     - 1.278 GHz
+     - 2.601 GHz
+     - met at both
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
-     - 54.3 %
-     - 38.2 %
+     - 67.0 %
+     - 38.8 %
      - met at both
    * - Moduli counted right at 1.35 GHz (divider_moduli)
      - 8
@@ -1042,8 +1048,8 @@ that corner. Every figure is from CI-5, schematic, with the extracted divider.
      - unmet at both
    * - Band overlap between vdd/3 and 2 vdd/3 (band_overlap_segment)
      - ≥ 10 %
-     - 46.1 %
-     - 14.9 %
+     - 61.2 %
+     - 16.7 %
      - met at both
    * - bbpd trim reach early and late (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps
@@ -1183,9 +1189,10 @@ commit 951d3a2 (schematic blocks, extracted divider).
      - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
      - phase_margin: 37.0, 31.4 and 42.7 degrees at tt, ss_hot and ff_cold (model bench)
    * - ``ring_lsb_capacitor.patch``
-     - The least band capacitor of each ring stage keeps its width from before the bank unit was
-       shrunk, so it is 1.7 units in place of one
-     - band_overlap_segment: −1.4 % at tt and −13.6 % at ss_hot (ring bench)
+     - The least band capacitor of each ring stage and its transmission gate are drawn at the size
+       of the next bit, so the least bit is two units in place of one
+     - band_overlap_segment: −8.9 % at tt and −19.9 % at ss_hot (bands 0 and 1 of the ring bench's
+       deck, schematic, outside CI)
    * - ``lms_sign_reversed.patch``
      - The sign-LMS update compares the bbpd sign with the regressor the wrong way round
      - logic_failures: 65 failed checks (logic bench)
@@ -1246,9 +1253,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        centring trim (see Logic implementation).
    * - Slow cold and fast hot corners
      - At ss_cold (slow devices, 1.71 V, −40 °C, high R and C) the DTC passes no edge at its shortest
-       trim, so the DTC rows and every row of the model have no figure there. The fastest band also
-       tops out at 1.198 GHz, the pump's hold ends 5.54 mV from its level, and the extracted divider
-       counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
+       trim, so the DTC rows and every row of the model have no figure there. The pump's hold also
+       ends 5.54 mV from its level, and the extracted divider counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
        DTC spans 1.256 ns at its widest trim, the model's gain error after calibration is 0.71 %, the
        model bench stops on a band whose curve it did not measure, and the pump's pulsed offset is
        105 ps. Until these are mended, fractional operation is not signed off at these two corners,

@@ -74,9 +74,8 @@ Sign-off runs every block row and every model row at five corners: tt, ss_hot an
 two added with the five-corner limits, ss_cold (slow devices, 1.71 V, −40 °C, high R and C) and
 ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The transistor loop's rows run at the first three.
 The design does not yet hold at the two new corners. At ss_cold the DTC passes no edge at its
-shortest trim, so the dtc, dtc_timing and model benches give no value there, the fastest band tops
-out at 1.198 GHz, the pump bench's hold ends 5.5 mV from its level and the extracted divider counts 7
-of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
+shortest trim, so the dtc, dtc_timing and model benches give no value there, the pump bench's hold
+ends 5.5 mV from its level and the extracted divider counts 7 of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
 bench stops on a band whose curve it does not measure. "no value" in the table marks a bench that
 stopped at that corner. The reference spur (−57 to −66 dBc) is an upper bound, because the pump
 bench's spur run ramps its supply and its analysis window still holds the tail of that start-up. The
@@ -84,9 +83,9 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 
 | Row (limit) | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | 0.276 GHz | 0.759 GHz | schematic, ring bench |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | 1.198 GHz (unmet) | 2.481 GHz | schematic, ring bench |
-| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 59.0 % | 54.3 % | 38.2 % | schematic, ring bench |
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.510 GHz | 0.397 GHz | 0.717 GHz | 0.318 GHz | 0.739 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.919 GHz | 1.433 GHz | 2.762 GHz | 1.278 GHz | 2.601 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Least overlap of adjacent bands (at least 10 %) | 56.9 % | 50.1 % | 59.7 % | 67.0 % | 38.8 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | 7 (unmet) | 8 | extracted divider, divider bench |
 | Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | | | extracted divider, divider bench `--sweep`, 25 MHz steps, outside CI |
 | DTC span, code 0 to 127 (at least 1.4 ns) | 1.449 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | no value | 1.256 ns (trim 3, unmet) | schematic, dtc bench |
@@ -106,7 +105,7 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the model |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
-| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | 46.1 % | 14.9 % | schematic, ring bench |
+| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
 | DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops | no value | 0.13, 0.61 LSB | extracted divider, dtc_timing bench |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
