@@ -60,7 +60,7 @@ xcf out vss sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.5 fF, the off switches
 * the plate near vdd - Vt (about 1 V at ss_cold), so a pfet carries the top of the swing. Both are lvt
 * because standard devices left the gate so weak near mid-rail that at ss_hot the ring could settle
 * there after the supply ramp and never start.
-xc0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.50 $ unit, near 5.1 fF; bands 0 and 15 then clear 1.2 GHz at ss_cold and 0.8 GHz at ff_hot by 6 %
+xc0 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=1.50 $ unit, near 5.1 fF; bands 0 and 15 then clear 1.2 GHz at ss_cold and 0.8 GHz at ff_hot by at least 6 %
 xc1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.39 l=3.16 $ two units, same width so the edge term scales
 xc2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=3.25 $ four units
 xc3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=6.65 $ eight units
