@@ -794,29 +794,29 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - ≥ 1000 ps
      - 1201 ps
      - 1181 ps
-     - 1214 ps
-     - Extracted, loop bench, CI-5
+     - 1215 ps
+     - Extracted, loop bench, SIM-R
      - met
    * - Locked phase error at tt, last 20 cycles (lock_typical)
      - ≤ 50 ps
-     - 18.3 ps
+     - 35.9 ps
      - tt only
      - tt only
-     - Extracted, loop bench, CI-5
+     - Extracted, loop bench, SIM-R
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
-     - 18.3 ps
-     - 27.6 ps
-     - 34.2 ps
-     - Extracted, loop bench, CI-5
+     - 35.9 ps
+     - 24.4 ps
+     - 24.7 ps
+     - Extracted, loop bench, SIM-R
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
-     - 32.0 %
-     - 73.0 %
-     - 13.7 %
-     - Model and extracted, loop bench, CI-5. Best at tt 23.0 % (schematic divider, CI-1).
+     - 26.8 %
+     - 28.2 %
+     - 15.0 %
+     - Model and extracted, loop bench, SIM-R. Best at tt 23.0 % (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
@@ -851,7 +851,7 @@ The model-agreement row compares the model's response to the locking run's phase
 transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
 loop approaches zero from above with a small undershoot, and the figure there moves widely with small
 changes of the preset (34.7 % in a loop bench run before the DTC scan took its fine time grid,
-73.0 % in CI-5). The row stands in the pending list with three recorded
+73.0 % in CI-5, 28.2 % in SIM-R). The row stands in the pending list with three recorded
 attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
 CI-1.
 
@@ -1089,8 +1089,7 @@ Plots
 .. figure:: plots/tuning_curves.png
 
    Ring bands at tt, ss_hot and ff_cold, frequency against vctrl for every band. Schematic, ring
-   bench runs with ``signoff sim`` at each corner, before the divider was drawn. Drawn by
-   ``pll/plot_tuning.py`` from the ring bench's tables.
+   bench runs of SIM-R. Drawn by ``pll/plot_tuning.py`` from the ring bench's tables.
 
 .. figure:: plots/lock_transient.png
 
@@ -1211,12 +1210,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - What it means for you
    * - Model agreement
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
-       loop by 32.0 % at tt and 73.0 % at ss_hot, and agrees within 13.7 % at ff_cold (CI-5). The
+       loop by 26.8 % at tt and 28.2 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-R). The
        loop figures taken from the model carry that uncertainty.
-   * - Preset vctrl
-     - The loop locks 12.0, 22.8 and 4.0 mV above the ring bench's vctrl preset at tt, ss_hot and
-       ff_cold, against the 10 mV of the design review. A test start from the presets therefore
-       begins slightly off the lock point.
    * - Ring phase noise
      - The free-running ring's phase noise (above) is up to 0.9 dB over the −89 dBc/Hz that the
        jitter budget gives the ring. The jitter row is met.

@@ -99,9 +99,9 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.2 dBc | −50.6 dBc | −43.1 dBc | no value | no value | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.38 % | 0.28 % | 0.33 % | no value | 0.71 % printed, then the bench stops | model, five fixed seeds |
 | Analog power at 1.2 GHz (at most 14 mW, tt) | 5.88 mW | | | | | extracted divider, power bench |
-| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1214 ps | not run | not run | extracted divider, loop bench |
-| Locked phase error, last 20 cycles (at most 50 ps) | 18.3 ps | 27.6 ps | 34.2 ps | not run | not run | extracted divider, loop bench |
-| Model against transistors, phase step (at most 20 %) | 32.0 % | 73.0 % | 13.7 % | not run | not run | model and extracted divider, loop bench |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Locked phase error, last 20 cycles (at most 50 ps) | 35.9 ps | 24.4 ps | 24.7 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Model against transistors, phase step (at most 20 %) | 26.8 % | 28.2 % | 15.0 % | not run | not run | model and extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the model |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
@@ -118,8 +118,9 @@ and filter voltages and is compared on the zero crossing, the undershoot and its
 exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
 with its attempts.
 
-The plots are older than the table. Each comes from the run that the datasheet's Plots section names, and
-the lock transient and tuning curves show the three first corners with the schematic divider.
+The plots are older than the table, except the tuning curves. Each comes from the run that the
+datasheet's Plots section names. The lock transient shows the three first corners with the schematic
+divider, and the tuning curves show them from the ring bench runs of the present bank.
 
 ![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
