@@ -131,34 +131,34 @@ loaded by its buffer and the divider input.
      - ss_rc_low
      - Limit
    * - Slowest band at 0.5 V (``f_lowest_ghz``)
-     - 0.344 GHz
-     - 0.543 GHz
-     - 0.451 GHz
-     - 0.518 GHz
+     - 0.377 GHz
+     - 0.576 GHz
+     - 0.506 GHz
+     - 0.531 GHz
      - at most 0.8 GHz
    * - Fastest band at vdd − 0.5 V (``f_highest_ghz``)
-     - 1.358 GHz
-     - 1.924 GHz
-     - 2.107 GHz
-     - 1.615 GHz
+     - 1.404 GHz
+     - 2.059 GHz
+     - 2.267 GHz
+     - 1.670 GHz
      - at least 1.2 GHz
    * - Least overlap of adjacent bands (``overlap_min_pct``)
-     - 60.0 %
-     - 29.5 %
-     - 54.4 %
-     - 37.6 %
+     - 67.7 %
+     - 32.1 %
+     - 57.5 %
+     - 45.9 %
      - at least 10 %
    * - Least overlap inside the steep segment (``overlap_segment_min_pct``)
-     - 52.9 %
-     - 13.6 %
-     - 37.5 %
-     - 24.7 %
+     - 62.1 %
+     - 17.2 %
+     - 42.4 %
+     - 34.8 %
      - at least 10 % (project)
    * - CPU time
-     - 230 s
-     - 220 s
-     - 273 s
-     - 207 s
+     - 287 s
+     - 241 s
+     - 292 s
+     - 254 s
      -
 
 .. code-block:: console
@@ -168,9 +168,11 @@ loaded by its buffer and the divider input.
    signoff sim benches/crossings.toml ring --corner ff_rc_high --out build/signoff/crossings.ring.ff_rc_high
    signoff sim benches/crossings.toml ring --corner ss_rc_low --out build/signoff/crossings.ring.ss_rc_low
 
-Every row is met. The fastest band has the least margin at ss_cold (1.358 GHz, 13 % above the
-highest rate), close to the 1.309 GHz of the sign-off corner ss_hot. The overlap inside the steep
-segment is smallest at ff_hot (13.6 %), 3.6 points above its target.
+Every row is met. These runs are of the ring whose bank capacitors are switched by lvt transmission
+gates with their idle plates held at vss (commit a51aa6d). The fastest band has the least margin at
+ss_cold (1.404 GHz, 17 % above the highest rate), and the slowest band the least at ff_hot
+(0.576 GHz). The overlap inside the steep segment is smallest at ff_hot (17.2 %), 7.2 points above
+its target.
 
 Divider
 -------

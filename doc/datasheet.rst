@@ -820,11 +820,13 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
-     - 0
+     - 1
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model, CI-5
-     - met
+     - RTL in Icarus around the time-domain model with the ring tables of SIM-R (0 in CI-5 with the
+       old tables). A band-search trial fb cycle of 7.68 ns trips the 8 ns bound of
+       test_write_while_locked.
+     - unmet
    * - Logic bench cases completed (logic_cases)
      - ≥ 6
      - 19

@@ -102,7 +102,7 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 | Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Locked phase error, last 20 cycles (at most 50 ps) | 35.9 ps | 24.4 ps | 24.7 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Model against transistors, phase step (at most 20 %) | 26.8 % | 28.2 % | 15.0 % | not run | not run | model and extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the model |
+| Logic bench failures, cases, unknown outputs after reset | 1 (unmet), 19, 0 | | | | | RTL in Icarus around the model with the ring tables of commit a51aa6d, `signoff sim` outside CI (0, 19, 0 with the old tables) |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
