@@ -1214,6 +1214,11 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
        loop by 26.8 % at tt and 28.2 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-R). The
        loop figures taken from the model carry that uncertainty.
+   * - Logic bench
+     - One check of the logic bench misses with the present ring tables: a band-search trial fb cycle
+       of 7.68 ns at tt trips the 8 ns short-cycle bound of test_write_while_locked, which assumed a
+       slower band 0. The moduli seen are all from the old or new word, so no count came from a mixed
+       word.
    * - Ring phase noise
      - The free-running ring's phase noise (above) is up to 0.9 dB over the −89 dBc/Hz that the
        jitter budget gives the ring. The jitter row is met.
