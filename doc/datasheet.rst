@@ -969,11 +969,12 @@ Other figures
      - not recorded
      - Schematic, pump bench, CI-1, the largest figure that run printed
    * - Free-running ring phase noise at 1 MHz near 1.2 GHz
-     - −88.9 dBc/Hz
-     - −89.8 dBc/Hz
      - −88.1 dBc/Hz
-     - Schematic, an estimate from the charge-kick ISF and .noise, noise bench runs with
-       ``signoff sim`` outside CI
+     - −89.6 dBc/Hz
+     - −86.6 dBc/Hz
+     - Schematic, an estimate from the charge-kick ISF and .noise on the ring of SIM-R with its
+       buffer and the extracted divider, outside CI (−88.9, −89.8 and −88.1 dBc/Hz before the
+       transmission-gate bank)
    * - DTC delay jitter from device noise from 10 kHz, code 127, trim 0
      - 8.2 ps rms
      - 3.1 ps rms
@@ -1220,8 +1221,9 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        slower band 0. The moduli seen are all from the old or new word, so no count came from a mixed
        word.
    * - Ring phase noise
-     - The free-running ring's phase noise (above) is up to 0.9 dB over the −89 dBc/Hz that the
-       jitter budget gives the ring. The jitter row is met.
+     - The free-running ring's phase noise (above) is up to 2.4 dB over the −89 dBc/Hz that the
+       jitter budget gives the ring. The jitter row was met with the previous ring (CI-5) and has not
+       been run on the transmission-gate bank.
    * - Pump offset
      - The pump's pulsed offset is 17.2 ps at ss_hot against the 15 ps of the locked-error budget.
        The lock rows hold.
