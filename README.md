@@ -160,8 +160,9 @@ ff_cold (top of the window, pump bench in the clean-clone run), over the plan's 
 ss_hot since the pump has four units. At the new corners it is 23.7 ps at ss_cold and 105.0 ps at
 ff_hot, where the idle hold string leaks into the tap gates, so the loop is not expected to hold its
 lock rows at ff_hot until the pump is mended. The free-running
-ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
-charge-kick ISF and .noise (noise bench runs with signoff sim outside CI). Each block's bench was also run once at
+ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
+charge-kick ISF and .noise on the ring of commit a51aa6d with its buffer and the extracted divider
+(outside CI), 0.2 to 1.5 dB above the previous ring's. Each block's bench was also run once at
 the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
 miss there and are listed in `signoff/pending`.
 
