@@ -70,8 +70,9 @@ clock from ``fb_out`` and the bbpd decision from ``sign_out``.
      - Circuit
    * - ring_osc
      - Three current-starved inverters at minimum length, a degenerated nfet_01v8_lvt transconductor
-       from vctrl, and a 4-bit binary cap_mim_m3_1 bank on each stage (16 bands). Control window
-       0.5 V to vdd − 0.5 V.
+       from vctrl, and a 4-bit binary cap_mim_m3_1 bank on each stage (16 bands). Each bank
+       capacitor is switched onto the stage output by an lvt transmission gate, and its plate is held
+       at vss while its band is off. Control window 0.5 V to vdd − 0.5 V.
    * - ring_buffer
      - Inverter chain, tapered by three, to rail-to-rail edges for the divider and the clock output
    * - divider
@@ -633,6 +634,10 @@ whose parameters come from the block benches of the same run at the same corner.
        amplifiers biased from ``ibias_buf`` and the DTC bench on its fine time grid, extracted
        divider. It exited 0 with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (21 of
        36 items met, the rest in the pending list). Figures tagged CI-5 are from it.
+   * - SIM-R
+     - ``signoff sim`` of the ring bench at all five corners and of the loop bench at tt, ss_hot and
+       ff_cold outside CI, on the ring of commit a51aa6d (bank on lvt transmission gates, idle plates
+       held at vss) with every other circuit as in CI-5, extracted divider
    * - SIM-N
      - ``signoff sim`` of every block bench and the model bench at ss_cold and ff_hot outside CI on
        commit 4c7082b, extracted divider, before the pump's amplifier bias changed
@@ -670,24 +675,24 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - Status
    * - Slowest band at vctrl 0.5 V (band_low_edge)
      - ≤ 0.8 GHz
-     - 0.478 GHz
-     - 0.354 GHz
-     - 0.703 GHz
-     - Schematic, ring bench, CI-5
+     - 0.510 GHz
+     - 0.397 GHz
+     - 0.717 GHz
+     - Schematic, ring bench, SIM-R
      - met
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
-     - 1.815 GHz
-     - 1.351 GHz
-     - 2.619 GHz
-     - Schematic, ring bench, CI-5
+     - 1.919 GHz
+     - 1.433 GHz
+     - 2.762 GHz
+     - Schematic, ring bench, SIM-R
      - met
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
-     - 49.8 %
-     - 33.0 %
-     - 59.0 %
-     - Schematic, ring bench, CI-5
+     - 56.9 %
+     - 50.1 %
+     - 59.7 %
+     - Schematic, ring bench, SIM-R
      - met
    * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
      - 8
@@ -791,37 +796,39 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - ≥ 1000 ps
      - 1201 ps
      - 1181 ps
-     - 1214 ps
-     - Extracted, loop bench, CI-5
+     - 1215 ps
+     - Extracted, loop bench, SIM-R
      - met
    * - Locked phase error at tt, last 20 cycles (lock_typical)
      - ≤ 50 ps
-     - 18.3 ps
+     - 35.9 ps
      - tt only
      - tt only
-     - Extracted, loop bench, CI-5
+     - Extracted, loop bench, SIM-R
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
-     - 18.3 ps
-     - 27.6 ps
-     - 34.2 ps
-     - Extracted, loop bench, CI-5
+     - 35.9 ps
+     - 24.4 ps
+     - 24.7 ps
+     - Extracted, loop bench, SIM-R
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
-     - 32.0 %
-     - 73.0 %
-     - 13.7 %
-     - Model and extracted, loop bench, CI-5. Best at tt 23.0 % (schematic divider, CI-1).
+     - 26.8 %
+     - 28.2 %
+     - 15.0 %
+     - Model and extracted, loop bench, SIM-R. Best at tt 23.0 % (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
-     - 0
+     - 1
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model, CI-5
-     - met
+     - RTL in Icarus around the time-domain model with the ring tables of SIM-R (0 in CI-5 with the
+       old tables). A band-search trial fb cycle of 7.68 ns trips the 8 ns bound of
+       test_write_while_locked.
+     - unmet
    * - Logic bench cases completed (logic_cases)
      - ≥ 6
      - 19
@@ -848,7 +855,7 @@ The model-agreement row compares the model's response to the locking run's phase
 transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
 loop approaches zero from above with a small undershoot, and the figure there moves widely with small
 changes of the preset (34.7 % in a loop bench run before the DTC scan took its fine time grid,
-73.0 % in CI-5). The row stands in the pending list with three recorded
+73.0 % in CI-5, 28.2 % in SIM-R). The row stands in the pending list with three recorded
 attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
 CI-1.
 
@@ -871,10 +878,10 @@ by the loop's sign-off configuration like the specification's rows.
      - Status
    * - Band overlap between the hold levels vdd/3 and 2 vdd/3 (band_overlap_segment)
      - ≥ 10 %
-     - 35.4 %
-     - 18.5 %
-     - 44.7 %
-     - Schematic, ring bench, CI-5
+     - 44.8 %
+     - 39.3 %
+     - 46.1 %
+     - Schematic, ring bench, SIM-R
      - met
    * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps each way
@@ -972,11 +979,12 @@ Other figures
      - not recorded
      - Schematic, pump bench, CI-1, the largest figure that run printed
    * - Free-running ring phase noise at 1 MHz near 1.2 GHz
-     - −88.9 dBc/Hz
-     - −89.8 dBc/Hz
      - −88.1 dBc/Hz
-     - Schematic, an estimate from the charge-kick ISF and .noise, noise bench runs with
-       ``signoff sim`` outside CI
+     - −89.6 dBc/Hz
+     - −86.6 dBc/Hz
+     - Schematic, an estimate from the charge-kick ISF and .noise on the ring of SIM-R with its
+       buffer and the extracted divider, outside CI (−88.9, −89.8 and −88.1 dBc/Hz before the
+       transmission-gate bank)
    * - DTC delay jitter from device noise from 10 kHz, code 127, trim 0
      - 8.2 ps rms
      - 3.1 ps rms
@@ -994,7 +1002,8 @@ The two corners added to sign-off, ss_cold and ff_hot, are not yet held. At ss_c
 edge comes after its input pulse has ended at the shortest trim, so the DTC passes no edge, and the
 dtc, dtc_timing and model benches give no value. At ff_hot the model bench stops on the near-integer
 calibration word at N = 8, whose band curve it does not measure. No value means the bench stopped at
-that corner. Every figure is from CI-5, schematic, with the extracted divider.
+that corner. The ring rows are from SIM-R and every other figure is from CI-5, schematic, with the
+extracted divider.
 
 The table below predates the 4-bit span trim. With it, single runs of the dtc bench (schematic,
 ``signoff sim`` at each corner) give 1.417 ns and 0.613 LSB at ss_cold (trim 1) and 1.585 ns and
@@ -1013,18 +1022,18 @@ gain error of 0.224 % before it stops on the N = 8 word as before.
      - Status
    * - Slowest band at vctrl 0.5 V (band_low_edge)
      - ≤ 0.8 GHz
-     - 0.276 GHz
-     - 0.759 GHz
+     - 0.318 GHz
+     - 0.739 GHz
      - met at both
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
-     - 1.198 GHz
-     - 2.481 GHz
-     - unmet at ss_cold
+     - 1.278 GHz
+     - 2.601 GHz
+     - met at both
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
-     - 54.3 %
-     - 38.2 %
+     - 67.0 %
+     - 38.8 %
      - met at both
    * - Moduli counted right at 1.35 GHz (divider_moduli)
      - 8
@@ -1058,8 +1067,8 @@ gain error of 0.224 % before it stops on the N = 8 word as before.
      - unmet at both
    * - Band overlap between vdd/3 and 2 vdd/3 (band_overlap_segment)
      - ≥ 10 %
-     - 46.1 %
-     - 14.9 %
+     - 61.2 %
+     - 16.7 %
      - met at both
    * - bbpd trim reach early and late (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps
@@ -1099,8 +1108,7 @@ Plots
 .. figure:: plots/tuning_curves.png
 
    Ring bands at tt, ss_hot and ff_cold, frequency against vctrl for every band. Schematic, ring
-   bench runs with ``signoff sim`` at each corner, before the divider was drawn. Drawn by
-   ``pll/plot_tuning.py`` from the ring bench's tables.
+   bench runs of SIM-R. Drawn by ``pll/plot_tuning.py`` from the ring bench's tables.
 
 .. figure:: plots/lock_transient.png
 
@@ -1199,9 +1207,10 @@ commit 951d3a2 (schematic blocks, extracted divider).
      - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
      - phase_margin: 37.0, 31.4 and 42.7 degrees at tt, ss_hot and ff_cold (model bench)
    * - ``ring_lsb_capacitor.patch``
-     - The least band capacitor of each ring stage keeps its width from before the bank unit was
-       shrunk, so it is 1.7 units in place of one
-     - band_overlap_segment: −1.4 % at tt and −13.6 % at ss_hot (ring bench)
+     - The least band capacitor of each ring stage and its transmission gate are drawn at the size
+       of the next bit, so the least bit is two units in place of one
+     - band_overlap_segment: −8.9 % at tt and −19.9 % at ss_hot (bands 0 and 1 of the ring bench's
+       deck, schematic, outside CI)
    * - ``lms_sign_reversed.patch``
      - The sign-LMS update compares the bbpd sign with the regressor the wrong way round
      - logic_failures: 65 failed checks (logic bench)
@@ -1220,15 +1229,17 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - What it means for you
    * - Model agreement
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
-       loop by 32.0 % at tt and 73.0 % at ss_hot, and agrees within 13.7 % at ff_cold (CI-5). The
+       loop by 26.8 % at tt and 28.2 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-R). The
        loop figures taken from the model carry that uncertainty.
-   * - Preset vctrl
-     - The loop locks 12.0, 22.8 and 4.0 mV above the ring bench's vctrl preset at tt, ss_hot and
-       ff_cold, against the 10 mV of the design review. A test start from the presets therefore
-       begins slightly off the lock point.
+   * - Logic bench
+     - One check of the logic bench misses with the present ring tables: a band-search trial fb cycle
+       of 7.68 ns at tt trips the 8 ns short-cycle bound of test_write_while_locked, which assumed a
+       slower band 0. The moduli seen are all from the old or new word, so no count came from a mixed
+       word.
    * - Ring phase noise
-     - The free-running ring's phase noise (above) is up to 0.9 dB over the −89 dBc/Hz that the
-       jitter budget gives the ring. The jitter row is met.
+     - The free-running ring's phase noise (above) is up to 2.4 dB over the −89 dBc/Hz that the
+       jitter budget gives the ring. The jitter row was met with the previous ring (CI-5) and has not
+       been run on the transmission-gate bank.
    * - Pump offset
      - The pump's pulsed offset is 17.2 ps at ss_hot against the 15 ps of the locked-error budget.
        The lock rows hold.
@@ -1263,9 +1274,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        centring trim (see Logic implementation).
    * - Slow cold and fast hot corners
      - At ss_cold (slow devices, 1.71 V, −40 °C, high R and C) the DTC passes no edge at its shortest
-       trim, so the DTC rows and every row of the model have no figure there. The fastest band also
-       tops out at 1.198 GHz, the pump's hold ends 5.54 mV from its level, and the extracted divider
-       counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
+       trim, so the DTC rows and every row of the model have no figure there. The pump's hold also
+       ends 5.54 mV from its level, and the extracted divider counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
        DTC spans 1.256 ns at its widest trim, the model's gain error after calibration is 0.71 %, the
        model bench stops on a band whose curve it did not measure, and the pump's pulsed offset is
        105 ps. Until these are mended, fractional operation is not signed off at these two corners,

@@ -74,9 +74,8 @@ Sign-off runs every block row and every model row at five corners: tt, ss_hot an
 two added with the five-corner limits, ss_cold (slow devices, 1.71 V, −40 °C, high R and C) and
 ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The transistor loop's rows run at the first three.
 The design does not yet hold at the two new corners. At ss_cold the DTC passes no edge at its
-shortest trim, so the dtc, dtc_timing and model benches give no value there, the fastest band tops
-out at 1.198 GHz, the pump bench's hold ends 5.5 mV from its level and the extracted divider counts 7
-of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
+shortest trim, so the dtc, dtc_timing and model benches give no value there, the pump bench's hold
+ends 5.5 mV from its level and the extracted divider counts 7 of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
 bench stops on a band whose curve it does not measure. "no value" in the table marks a bench that
 stopped at that corner. The reference spur (−57 to −66 dBc) is an upper bound, because the pump
 bench's spur run ramps its supply and its analysis window still holds the tail of that start-up. The
@@ -84,9 +83,9 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 
 | Row (limit) | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.478 GHz | 0.354 GHz | 0.703 GHz | 0.276 GHz | 0.759 GHz | schematic, ring bench |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.815 GHz | 1.351 GHz | 2.619 GHz | 1.198 GHz (unmet) | 2.481 GHz | schematic, ring bench |
-| Least overlap of adjacent bands (at least 10 %) | 49.8 % | 33.0 % | 59.0 % | 54.3 % | 38.2 % | schematic, ring bench |
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.510 GHz | 0.397 GHz | 0.717 GHz | 0.318 GHz | 0.739 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.919 GHz | 1.433 GHz | 2.762 GHz | 1.278 GHz | 2.601 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Least overlap of adjacent bands (at least 10 %) | 56.9 % | 50.1 % | 59.7 % | 67.0 % | 38.8 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | 7 (unmet) | 8 | extracted divider, divider bench |
 | Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | | | extracted divider, divider bench `--sweep`, 25 MHz steps, outside CI |
 | DTC span, code 0 to 127 (at least 1.4 ns) | 1.449 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | no value | 1.256 ns (trim 3, unmet) | schematic, dtc bench |
@@ -100,13 +99,13 @@ whole table with its limits is in `build/signoff/pll/spec/table.md` after `make 
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.2 dBc | −50.6 dBc | −43.1 dBc | no value | no value | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.38 % | 0.28 % | 0.33 % | no value | 0.71 % printed, then the bench stops | model, five fixed seeds |
 | Analog power at 1.2 GHz (at most 14 mW, tt) | 5.88 mW | | | | | extracted divider, power bench |
-| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1214 ps | not run | not run | extracted divider, loop bench |
-| Locked phase error, last 20 cycles (at most 50 ps) | 18.3 ps | 27.6 ps | 34.2 ps | not run | not run | extracted divider, loop bench |
-| Model against transistors, phase step (at most 20 %) | 32.0 % | 73.0 % | 13.7 % | not run | not run | model and extracted divider, loop bench |
-| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the model |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Locked phase error, last 20 cycles (at most 50 ps) | 35.9 ps | 24.4 ps | 24.7 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Model against transistors, phase step (at most 20 %) | 26.8 % | 28.2 % | 15.0 % | not run | not run | model and extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Logic bench failures, cases, unknown outputs after reset | 1 (unmet), 19, 0 | | | | | RTL in Icarus around the model with the ring tables of commit a51aa6d, `signoff sim` outside CI (0, 19, 0 with the old tables) |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
-| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 35.4 % | 18.5 % | 44.7 % | 46.1 % | 14.9 % | schematic, ring bench |
+| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
 | DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops | no value | 0.13, 0.61 LSB | extracted divider, dtc_timing bench |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
@@ -119,8 +118,9 @@ and filter voltages and is compared on the zero crossing, the undershoot and its
 exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
 with its attempts.
 
-The plots are older than the table. Each comes from the run that the datasheet's Plots section names, and
-the lock transient and tuning curves show the three first corners with the schematic divider.
+The plots are older than the table, except the tuning curves. Each comes from the run that the
+datasheet's Plots section names. The lock transient shows the three first corners with the schematic
+divider, and the tuning curves show them from the ring bench runs of the present bank.
 
 ![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
@@ -160,8 +160,9 @@ ff_cold (top of the window, pump bench in the clean-clone run), over the plan's 
 ss_hot since the pump has four units. At the new corners it is 23.7 ps at ss_cold and 105.0 ps at
 ff_hot, where the idle hold string leaks into the tap gates, so the loop is not expected to hold its
 lock rows at ff_hot until the pump is mended. The free-running
-ring's phase noise is −88.9, −89.8 and −88.1 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
-charge-kick ISF and .noise (noise bench runs with signoff sim outside CI). Each block's bench was also run once at
+ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
+charge-kick ISF and .noise on the ring of commit a51aa6d with its buffer and the extracted divider
+(outside CI), 0.2 to 1.5 dB above the previous ring's. Each block's bench was also run once at
 the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
 miss there and are listed in `signoff/pending`.
 
