@@ -13,14 +13,14 @@ xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 pF keeps the tail kick
 * takes it through a 4 kHz low-pass. The capacitor goes to vdd, so a fast supply ramp leaves the
 * gate at vdd with the mirror off. Until an edge passes, the miss flop shorts the resistor and the
 * gate follows the diode at once.
-xrg1 ibias rg1 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ seven of about 0.57 MOhm, 4 MOhm with the 10 pF below for a 40 us time constant
-xrg2 rg1 rg2 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ second of seven
-xrg3 rg2 rg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ third of seven
-xrg4 rg3 rg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ fourth of seven
-xrg5 rg4 rg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ fifth of seven
-xrg6 rg5 rg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ sixth of seven
-xrg7 rg6 pgate vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ seventh of seven
-xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF to vdd, so supply ripple leaves the mirror's gate drive alone
+xrg1 ibias rg1 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ seven of about 1.14 MOhm, 8 MOhm with the 5 pF below for a 40 us time constant
+xrg2 rg1 rg2 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ second of seven
+xrg3 rg2 rg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ third of seven
+xrg4 rg3 rg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ fourth of seven
+xrg5 rg4 rg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ fifth of seven
+xrg6 rg5 rg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ sixth of seven
+xrg7 rg6 pgate vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ seventh of seven
+xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49 $ 5 pF to vdd, so supply ripple leaves the mirror's gate drive alone, and small enough that 7 uA pulls it down within 1 us at ss_cold
 xims passed vss vss vdd vdd missed sky130_fd_sc_hd__inv_1 $ high while the last edge was missed
 xmsh ibias missed pgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm, far below the resistor, and pulls the gate down from vdd
 

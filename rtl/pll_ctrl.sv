@@ -88,6 +88,7 @@ module pll_ctrl (
     logic        run_locked;
     logic [3:0]  state;
     logic        watchdog_event;
+    logic [3:0]  span_held;
 
     // release the reset in each domain on its own clock
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -115,7 +116,7 @@ module pll_ctrl (
         .addr, .wdata, .we, .rdata,
         .start, .preset, .cal_off, .load, .program_n, .program_f,
         .preset_band, .preset_gain, .preset_trim, .preset_span,
-        .band, .span_trim, .locked, .internal_lock,
+        .band, .span_trim(span_held), .locked, .internal_lock,
         .watchdog_event, .search_failed_event(search_done && search_failed), .state,
         .work_n, .work_f, .gain_load, .gain_tag, .coarse, .trim_load, .trim_tag, .lms_run, .centre_run,
         .crossing_idle,
@@ -133,9 +134,14 @@ module pll_ctrl (
         .search_done, .count_low, .count_high,
         .gain_in_use, .crossing_idle,
         .search_start, .search_preset, .lock_restart,
-        .hold, .code_zero, .locked(run_locked), .span_trim, .state, .watchdog_event,
+        .hold, .code_zero, .locked(run_locked), .span_trim(span_held), .state, .watchdog_event,
         .work_n, .work_f, .gain_load, .gain_tag, .coarse, .trim_load, .trim_tag, .lms_run, .centre_run
     );
+
+    // Run the DTC at its shortest span while the bands are counted. The fastest trial bands give
+    // divider pulses shorter than the code-0 delay at the slower trims, and a missed edge reads as a
+    // short count.
+    assign span_trim = search_busy ? 4'd0 : span_held;
 
     band_search search (
         .ref_clk, .rst_n(rst_ref_n),

@@ -415,8 +415,13 @@ async def test_write_while_locked(dut):
             allowed = {old[0], old[0] + 1, new[0], new[0] + 1}
             seen = {e.modulus for e in bench.loop.edges[first:]}
             case.check(seen <= allowed, f"step {step}: moduli {sorted(seen)} all from the old or new word")
-            spacing = [b.time - a.time for a, b in zip(bench.loop.edges[first:], bench.loop.edges[first + 1:])]
-            case.check(min(spacing) > 8e-9, f"step {step}: no short fb cycle ({min(spacing) * 1e9:.2f} ns)")
+            # Count each fb cycle in VCO periods at the faster of the ring's rates at its two edges,
+            # since band search runs trial bands well above 1.2 GHz. The DTC can take back at most
+            # one period.
+            periods = [(b.time - a.time) * max(a.frequency, b.frequency)
+                       for a, b in zip(bench.loop.edges[first:], bench.loop.edges[first + 1:])]
+            case.check(min(periods) > min(allowed) - 1,
+                       f"step {step}: no short fb cycle ({min(periods):.2f} VCO periods, {min(allowed)} the least modulus)")
             if taken is not None:
                 await bench.check_lock(word_hz(*new), hold_cycles=2 * WINDOW, label=f"step {step}")
     bench.check_word_monitor()

@@ -30,10 +30,10 @@ STEP_MAX = 20e-12
 LSB = {"tt": 11.18e-12, "ss_hot": 11.6e-12, "ff_cold": 11.05e-12, "ss_cold": 11.19e-12, "ff_hot": 12.48e-12}
 
 # Band 0 at 2 vdd / 3, from the ring bench at each corner
-FAST_BAND = {"tt": 1.7e9, "ss_hot": 1.2e9, "ff_cold": 2.7e9, "ss_cold": 1.166e9, "ff_hot": 2.43e9}
+FAST_BAND = {"tt": 1.873e9, "ss_hot": 1.411e9, "ff_cold": 2.675e9, "ss_cold": 1.244e9, "ff_hot": 2.553e9}
 FAST_MODULUS = 12
-SWEEP_BELOW = 3
-SWEEP_ABOVE = 3
+FAST_STEP = 4
+SEARCH_TRIM = 0
 SWEEP_AFTER = 2
 FAST_WARM = 2
 
@@ -313,17 +313,18 @@ def step_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
             "switch": float(np.min(switches)), "lsb": measured_lsb, "delay0": float(delays[HELD["low"]])}
 
 
-def fast_band(header, netlist, folder, corner, trim, delay0, lsb, vdd):
-    """Largest code that passes a 4-period pulse at the fastest trial band, and whether a miss clears."""
+def fast_band(header, netlist, folder, corner, vdd):
+    """Largest code that passes a 4-period pulse at the fastest trial band, and whether a miss clears.
+
+    Band search holds the shortest span trim, so the sweep runs at trim 0 over every FAST_STEP-th code,
+    and the largest code is good to that step.
+    """
     f_in = FAST_BAND[corner]
-    width = PULSE_PERIODS / f_in
-    guess = int(round((width - delay0) / lsb))
-    low = min(dtc_bench.TOP - SWEEP_ABOVE - SWEEP_BELOW, max(0, guess - SWEEP_BELOW))
-    high = low + SWEEP_BELOW + SWEEP_ABOVE
-    sweep = list(range(low, high + 1))
-    codes = [0] * FAST_WARM + sweep + [high] * SWEEP_AFTER
-    print(f"fast band {f_in / 1e9:.2f} GHz: codes {low} to {high}", file=sys.stderr)
-    table, _, _, _ = timed_run(header, netlist, folder, "timing_fast", vdd, f_in, FAST_MODULUS, trim, codes)
+    sweep = sorted(set(range(0, dtc_bench.TOP + 1, FAST_STEP)) | {dtc_bench.TOP})
+    codes = [0] * FAST_WARM + sweep + [dtc_bench.TOP] * SWEEP_AFTER
+    print(f"fast band {f_in / 1e9:.2f} GHz: codes 0 to {dtc_bench.TOP} in steps of {FAST_STEP}, trim {SEARCH_TRIM}",
+          file=sys.stderr)
+    table, _, _, _ = timed_run(header, netlist, folder, "timing_fast", vdd, f_in, FAST_MODULUS, SEARCH_TRIM, codes)
     largest, miss = largest_passing(sweep, table[FAST_WARM:FAST_WARM + len(sweep)])
     if miss is None:
         print(f"fast band: code {largest} passes, so no miss clears the register", file=sys.stderr)
@@ -353,10 +354,8 @@ def main():
         print(f"margin_ns_{label} = {steps[label]['margin'] * 1e9:.4f}")
         print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
 
-    # sweep codes at the fastest trial band, from the gain of the fastest rate's pulses
-    first = steps[RATES[0][0]]
-    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, dtc_bench.trim_in_use(corner), first["delay0"],
-                                           first["lsb"], vdd)
+    # sweep codes at the fastest trial band, at the span trim that band search holds
+    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, vdd)
     print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
     print(f"largest_code_fast_band = {largest}")
     if recovered is not None:
