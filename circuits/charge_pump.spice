@@ -88,6 +88,7 @@ xrht htop hhi vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xrhm hhi hlo vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xrhb hlo hbot vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xmhn hbot hold vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 18 Ohm on, keeps the taps near vdd/3 and 2vdd/3
+xmhk hbot stringb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper, sinks the top switch's leakage while hold is low
 
 * tap select
 xhsinv hsel vss vss vdd vdd hselb sky130_fd_sc_hd__inv_1 $ kit cell
