@@ -39,6 +39,9 @@ xmsdd dummy gdnd nx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Each transition turns the incoming switch on before the outgoing one turns off, so px and nx never float.
 * A switch pair hands the current over on the late input of its own gates, which both see the same
 * edge type, so the pump pulse widths follow the PFD edges and not the pump gates.
+* Both pairs start on the fall of upb or dnb and end on the fall of up or dn, each through a NOR rise.
+* The PFD's skew between its nand2 and its inverter outputs then cancels between up and dn, although
+* the dn pulse trails by the or2 output stage.
 xdup1 up vss vss vdd vdd up_n sky130_fd_sc_hd__inv_1 $ overlap delay, two kit inverters
 xdup2 up_n vss vss vdd vdd up_d sky130_fd_sc_hd__inv_1 $ overlap delay
 xdupb1 upb vss vss vdd vdd upb_n sky130_fd_sc_hd__inv_1 $ as xdup1
@@ -49,8 +52,8 @@ xddnb1 dnb vss vss vdd vdd dnb_n sky130_fd_sc_hd__inv_1 $ as xdup1
 xddnb2 dnb_n vss vss vdd vdd dnb_d sky130_fd_sc_hd__inv_1 $ as xdup2
 xgupo up up_d vss vss vdd vdd gupo sky130_fd_sc_hd__nor2_1 $ low from up rising to up_d falling
 xgupd upb upb_d vss vss vdd vdd gupd sky130_fd_sc_hd__nor2_1 $ high from up_d rising to up falling
-xgdno dnb dnb_d vss vss vdd vdd gdno sky130_fd_sc_hd__nand2_1 $ high from dn rising to dn_d falling
-xgdnd dn dn_d vss vss vdd vdd gdnd sky130_fd_sc_hd__nand2_1 $ low from dn_d rising to dn falling
+xgdno dn dn_d vss vss vdd vdd gdno sky130_fd_sc_hd__or2_1 $ high from dn rising to dn_d falling, or2 so it ends on a falling input as gupo does
+xgdnd dnb dnb_d vss vss vdd vdd gdnd sky130_fd_sc_hd__or2_1 $ low from dnb_d falling to dnb rising, as xgdno
 
 * hold, cuts the output sources off at their gates
 xhinv hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1 $ kit cell
@@ -79,7 +82,7 @@ xservo vdd vss rep vout vbn vbnt ibias_buf vcn vcp pump_ota
 xbuffer vdd vss vout dummy dummy vbnt ibias_buf vcn vcp pump_ota
 xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, absorbs one-sided steering pulses
 
-* hold levels, string off unless hold
+* hold levels, string off and held at vss unless hold
 xhsw hold vss vss vdd vdd stringb sky130_fd_sc_hd__inv_4 $ drives the wide top switch
 * The filter resistor lets C1 relax only slowly, so vout holds to within 5 mV of a tap in 32 reference
 * cycles only if the string and gate together stay near 150 Ohm. The string draws about 4 mA while hold is high.
@@ -88,7 +91,7 @@ xrht htop hhi vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xrhm hhi hlo vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xrhb hlo hbot vss sky130_fd_pr__res_high_po_5p73 l=1.4 $ 150 Ohm
 xmhn hbot hold vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 18 Ohm on, keeps the taps near vdd/3 and 2vdd/3
-xmhk hbot stringb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper, sinks the top switch's leakage while hold is low
+xmhk hbot stringb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak keeper, holds the idle string at vss; left floating it rose on the top switch's leakage and leaked into vout through the tap gates
 
 * tap select
 xhsinv hsel vss vss vdd vdd hselb sky130_fd_sc_hd__inv_1 $ kit cell
@@ -97,9 +100,9 @@ xslo sellob vss vss vdd vdd sello sky130_fd_sc_hd__inv_2 $ drives the wide gate
 xshin hold hsel vss vss vdd vdd selhib sky130_fd_sc_hd__nand2_1 $ high tap while hold and hsel
 xshi selhib vss vss vdd vdd selhi sky130_fd_sc_hd__inv_2 $ as xslo
 xmtln vout sello hlo vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 40 Ohm at vdd/3
-xmtlp vout sellob hlo vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ about 60 Ohm at 2vdd/3 with its body at vdd, where the nfet is off
+xmtlp vout sellob hlo vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmthp, so both taps load vout alike
 xmthn vout selhi hhi vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmtln
-xmthp vout selhib hhi vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as xmtlp
+xmthp vout selhib hhi vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ passes 2vdd/3, where the nfet is off; lvt because a standard pfet settled 5.6 mV short at ss_cold
 
 * wire loads
 cw_ibias ibias vss 3f $ wire estimate
