@@ -95,8 +95,8 @@ Results
      - met
      - met
    * - pump
-     - bench fails, hold 5 mV off
-     - spur met, 127 ps offset
+     - met
+     - met
      - met
      - met
    * - dtc
@@ -111,8 +111,9 @@ failed and the text under it gives the error from its log. Each miss is describe
 until the block is mended and the case is kept as a row of its own.
 
 The bbpd bench was run again at ss_cold after its sweeps were changed to warm up with fb early. That
-is the new run, on the circuits of commit 60c4ef1. Every other figure on this page is from the earlier
-runs.
+is the new run, on the circuits of commit 60c4ef1. The pump bench was also run again at all four
+crossings after its hold string, steering gate and tap gate changes. Every other figure on this page is
+from the earlier runs.
 
 Ring oscillator
 ---------------
@@ -438,85 +439,96 @@ cancels the net charge of real switching. The spur run moves fb by that offset, 
      - ss_rc_low
      - Limit
    * - Reference spur, worse window end (``ref_spur_dbc``)
-     - failed
-     - −60.8 dBc
-     - −94.9 dBc
-     - −87.2 dBc
+     - −42.3 dBc
+     - −70.1 dBc
+     - −43.5 dBc
+     - −69.6 dBc
      - at most −35 dBc
    * - Up current at 0.5 V (``up_ua_lo``)
      - 32.1 µA
-     - 45.3 µA
+     - 44.7 µA
      - 27.0 µA
      - 60.6 µA
      -
    * - Largest up and dn mismatch (``mismatch_pct``)
      - 0.05 %
-     - 2.78 %
+     - 0.11 %
      - 0.04 %
-     - 0.20 %
+     - 0.12 %
      -
    * - Up and dn overlap (``overlap_ns``)
-     - 0.593 ns
+     - 0.594 ns
      - 0.411 ns
      - 0.327 ns
-     - 0.611 ns
+     - 0.612 ns
      -
    * - Offset from static mismatch (``static_offset_ps``)
      - 0.3 ps
-     - 11.4 ps
+     - 0.5 ps
      - 0.1 ps
-     - 1.2 ps
+     - 0.7 ps
+     -
+   * - Pulsed offset at 0.5 V (``offset_pulsed_ps_lo``)
+     - −11.1 ps
+     - −5.7 ps
+     - +5.8 ps
+     - −10.9 ps
+     -
+   * - Pulsed offset at vdd − 0.5 V (``offset_pulsed_ps_hi``)
+     - −10.4 ps
+     - +0.6 ps
+     - +6.2 ps
+     - −6.9 ps
      -
    * - Offset with real switching (``pulsed_offset_ps``)
-     - 23.7 ps
-     - 126.7 ps
-     - 3.9 ps
-     - 17.4 ps
-     -
+     - 11.1 ps
+     - 5.7 ps
+     - 6.2 ps
+     - 10.9 ps
+     - at most 15 ps (project)
    * - Largest hold level error (``hold_error_mv``)
-     - 4.95 mV
-     - 1.42 mV
-     - 1.19 mV
-     - 1.59 mV
+     - 1.50 mV
+     - 0.98 mV
+     - 0.77 mV
+     - 1.20 mV
      -
    * - Hold settling within 5 mV (``hold_settle_ns``)
-     - failed
-     - 167.7 ns
-     - 165.8 ns
-     - 247.9 ns
+     - 208.1 ns
+     - 117.8 ns
+     - 147.7 ns
+     - 207.9 ns
      -
    * - CPU time
-     - 520 s
-     - 462 s
-     - 530 s
+     - 444 s
+     - 457 s
+     - 543 s
      - 455 s
      -
 
 .. code-block:: console
 
-   signoff sim benches/crossings.toml pump --corner ss_cold --out build/signoff/crossings.pump.ss_cold
-   signoff sim benches/crossings.toml pump --corner ff_hot --out build/signoff/crossings.pump.ff_hot
-   signoff sim benches/crossings.toml pump --corner ff_rc_high --out build/signoff/crossings.pump.ff_rc_high
-   signoff sim benches/crossings.toml pump --corner ss_rc_low --out build/signoff/crossings.pump.ss_rc_low
+   signoff sim benches/crossings.toml pump --corner ss_cold --samples 0 -j 1 --out build/sim_x_pump_ss_cold
+   signoff sim benches/crossings.toml pump --corner ff_hot --samples 0 -j 1 --out build/sim_x_pump_ff_hot
+   signoff sim benches/crossings.toml pump --corner ff_rc_high --samples 0 -j 1 --out build/sim_x_pump_ff_rc_high
+   signoff sim benches/crossings.toml pump --corner ss_rc_low --samples 0 -j 1 --out build/sim_x_pump_ss_rc_low
 
-The pump misses at two crossings. The figures at ss_cold in the table are those it printed before it
-stopped.
+These figures are from the pump with the keeper on its idle hold string, the or2 steering gates on
+its nfet switches and lvt pfet tap gates (doc/design_notes.rst, Charge pump), and the CPU time is the
+bench's own. The pump meets its limit and the 15 ps offset budget at every crossing. The pulsed offset
+lies between −11.1 ps (ss_cold, 0.5 V) and +6.2 ps (ff_rc_high, vdd − 0.5 V), and the two window
+ends now differ by at most 6.3 ps.
 
-At ss_cold the bench stops with "the wave ends 5.06 mV from its level, outside the band". With hold
-asserted from the low end of the window, vctrl comes to rest 4.95 mV below the higher tap (2vdd/3),
-at the edge of the 5 mV band that the bench allows, and is still outside it when the 500 ns hold run
-ends. The other three hold levels lie within 1.5 mV of their taps. The bench stops before it reports
-the spur, so no spur figure exists there.
+Before these changes the pump missed at two crossings. At ss_cold vctrl came to rest 4.95 mV below
+the higher tap (2vdd/3) and was still outside the bench's 5 mV band when the 500 ns hold run ended,
+so the bench stopped before its spur run. The lvt tap gates bring that error to 0.95 mV. At ff_hot
+the idle hold string floated near vdd and leaked into vout through the off pfet tap gates, so up
+exceeded dn by 2.78 % and the pulsed offset was 127 ps. The keeper brings the mismatch to 0.11 %. The
+pulsed offset was also 23.7 ps at ss_cold and 17.4 ps at ss_rc_low.
 
-At ff_hot the reference spur meets its limit, but the pump's matching fails. Its up current exceeds
-its dn current by 2.78 % at 0.5 V (45.27 against 44.03 µA) and by 1.99 % at 1.21 V, against 0.2 % or
-less at every other crossing, although the bias gives its two pump outputs equal currents there.
-With real switching the net charge per cycle equals fb leading ref by 127 ps at 0.5 V and by 91 ps
-at 1.21 V. A loop locked at ff_hot would settle that far from ref, well over the 50 ps that the
-specification's lock rows allow, and the bbpd would have to be trimmed as far to centre on it (its
-trim reaches −203 ps there). The spur stays low only because the spur run moves fb by the same
-offset. The pulsed offset at ss_cold (23.7 ps) and ss_rc_low (17.4 ps) also exceeds the 15 ps that
-the locked phase error budget gives the pump.
+The spur figures follow the tail of the spur run's start-up more than the locked ripple. At
+ff_rc_high the run ends 1051 ps from lock at the top of the window and reads −43.5 dBc, against
+−94.9 dBc before the change, and at ss_cold it ends 796 ps from lock. The locked ripple itself is
+about twice as large as before, because the dn pulse now trails the up pulse.
 
 The pump current follows the bias, from 27 µA at ff_rc_high to 61 µA at ss_rc_low. At ss_rc_low the
 filter resistor is at its low corner as well, which offsets part of the higher current in the loop
