@@ -223,7 +223,8 @@ you can drive it from any standard cell.
    * - span_trim[3:0]
      - output
      - ref_clk
-     - To s3 … s0
+     - To s3 … s0. Held at 0, the shortest span, while band search runs, so the DTC passes code 0
+       at the fastest trial bands.
    * - bbpd_trim[5:0]
      - output
      - fb
