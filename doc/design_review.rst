@@ -68,7 +68,7 @@ Findings on the plan
      - Misses band_high_edge
      - Ring inverters at the minimum length, longer devices only in the starving path, bands of about
        3:1 at mid-window (``ring_osc``).
-     - ring bench rows at every corner; crossings run (``doc/crossings.rst``).
+     - ring bench rows at every corner; crossings run (Crossing corners).
    * - R8
      - N = 12 with F = 0x8000 asks for 1.25 GHz; the loop rails and never locks, with no error shown.
      - Blocks lock
