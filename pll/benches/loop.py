@@ -218,7 +218,22 @@ def main():
         run.mkdir(parents=True, exist_ok=True)
         spice.run(deck(header, netlist, extra, preset, 1.0, FIRST_S, run, first_probes, clear), run, "cleared")
     after = SETTLE_S + CLEAR_S + 0.5e-9 if clear is not None else 0.5e-9
-    fb_first = first_clear_edge(run / "waves.txt", vdd, START_ERROR_S, after)
+    try:
+        fb_first = first_clear_edge(run / "waves.txt", vdd, START_ERROR_S, after)
+    except measure.MeasureError:
+        if clear is None:
+            raise
+
+        # An fb edge just after the clearing pulse sets dn again, as at ff_hot, so clear once more after it
+        time_s, (fb, _, _) = spice.read_columns(run / "waves.txt")
+        later = measure.crossings(time_s, fb, vdd / 2)
+        later = later[later > clear + CLEAR_S]
+        if later.size == 0:
+            raise
+        clear = float(later[0]) + 0.2e-9
+        log(f"loop: dn set again by the fb edge at {later[0] * 1e9:.3f} ns, cleared again at {clear * 1e9:.3f} ns")
+        spice.run(deck(header, netlist, extra, preset, 1.0, FIRST_S, run, first_probes, clear), run, "cleared")
+        fb_first = first_clear_edge(run / "waves.txt", vdd, START_ERROR_S, clear + CLEAR_S + 0.5e-9)
     t_ref0 = fb_first - START_ERROR_S
     log(f"loop: first clear fb edge at {fb_first * 1e9:.3f} ns, reference starts at {t_ref0 * 1e9:.3f} ns")
 
