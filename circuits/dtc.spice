@@ -4,28 +4,12 @@
 
 * bias mirror
 xmpd ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the 10 uA reference, L 1 for mirror matching
-xmpm nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, a unit that leaves trims on both sides of the one tt takes
+xmpm nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=1 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ 36 uA into the leg diode, a unit that leaves trims on both sides of the one tt takes
 xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one leg unit as the diode, L 0.5 for output resistance
 xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.4 pF keeps the tail kick off nbias, so one edge barely moves the next
 
-* bias noise filter
-* The bias block's flicker noise reaches every leg about a hundred times over, so the mirror gate
-* takes it through a 4 kHz low-pass. The capacitor goes to vdd, so a fast supply ramp leaves the
-* gate at vdd with the mirror off. Until an edge passes, the miss flop shorts the resistor and the
-* gate follows the diode at once.
-xrg1 ibias rg1 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ seven of about 1.14 MOhm, 8 MOhm with the 5 pF below for a 40 us time constant
-xrg2 rg1 rg2 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ second of seven
-xrg3 rg2 rg3 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ third of seven
-xrg4 rg3 rg4 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ fourth of seven
-xrg5 rg4 rg5 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ fifth of seven
-xrg6 rg5 rg6 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ sixth of seven
-xrg7 rg6 pgate vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ seventh of seven
-xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=49 l=49 $ 5 pF to vdd, so supply ripple leaves the mirror's gate drive alone, and small enough that 7 uA pulls it down within 1 us at ss_cold
-xims passed vss vss vdd vdd missed sky130_fd_sc_hd__inv_1 $ high while the last edge was missed
-xmsh ibias missed pgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 kOhm, far below the resistor, and pulls the gate down from vdd
-
 * tail floor
-xmpc vclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from the filtered gate into the floor reference
+xmpc vclamp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the floor reference
 xmcr vclamp vclamp vfloor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of the clamp at a fortieth of its width
 xrfl vfloor vss vss sky130_fd_pr__res_high_po_0p35 l=28 $ about 26 kOhm, sets the tail floor near 0.25 V
 xccl vclamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ absorbs the clamp turn-on kick
@@ -320,8 +304,6 @@ cw_vfloor vfloor vss 0.5f $ wire estimate
 cw_clampd clampd vss 2f $ wire estimate
 cw_tail tail vss 3f $ wire estimate
 cw_nbias nbias vss 2f $ wire estimate
-cw_pgate pgate vss 2f $ wire estimate
-cw_missed missed vss 1f $ wire estimate
 cw_db db vss 1f $ wire estimate
 cw_d0 d0 vss 0.5f $ wire estimate
 cw_d1 d1 vss 0.5f $ wire estimate

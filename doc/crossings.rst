@@ -113,8 +113,7 @@ until the block is mended and the case is kept as a row of its own.
 The bbpd bench was run again at ss_cold after its sweeps were changed to warm up with fb early. That
 is the new run, on the circuits of commit 60c4ef1. The pump bench was also run again at all four
 crossings after its hold string, steering gate and tap gate changes, the ring and the DTC after
-their banks and trim were redrawn, and the bias and DTC benches at ff_rc_high and ss_rc_low after the
-DTC's bias filter was added. Every other figure on this page is from the earlier runs.
+their banks and trim were redrawn. Every other figure on this page is from the earlier runs.
 
 Ring oscillator
 ---------------
@@ -418,12 +417,11 @@ final current within 2 µs of the ramp's end.
    signoff sim benches/crossings.toml bias --corner ss_rc_low --out build/signoff/crossings.bias.ss_rc_low
 
 The bias bench now also pulses a DTC from each ramp's end with a 3.33 ns pulse every 50 ns, code 0
-and trim 0, and asks that it pass every pulse before band search would begin, 5.12 µs after the
-ramp's end. With the DTC's filtered bias (same command with ``--samples 0 -j 1``) the start-up
-figures stay 1 at ff_rc_high and ss_rc_low, the outputs settle 1.25 and 0.10 µs after a 1 µs ramp,
-and the DTC passes every pulse from 1.20 and 0.10 µs after the ramp's end, and from its end after a
-100 µs ramp. The runs took 237 and 116 s of CPU. The ss_cold and ff_hot columns of the table are from
-the earlier bench without the DTC.
+and trim 0, and asks that it pass every pulse before band search would begin. With the filtered DTC
+bias that was later taken out (same command with ``--samples 0 -j 1``) the start-up figures stayed 1
+at ff_rc_high and ss_rc_low, and the DTC passed every pulse from 1.20 and 0.10 µs after a 1 µs ramp's
+end. The table's figures are from the earlier bench without the DTC, and the bench has not been run
+at the crossings with the DTC as it now stands.
 
 The bias starts from both ramps at every crossing. Its current follows the kit resistor, so the
 crossings that set R against the transistors spread it from 6.86 µA (ff_rc_high) to 15.48 µA
@@ -637,6 +635,6 @@ still conduct near the restoring threshold. At ff_rc_high it picks trim 2 and gi
 0.456 LSB. At ff_hot and ss_rc_low it picks trim 13, with 1.590 ns and 0.327 LSB and with
 1.402 ns and 0.276 LSB, so two trims are left in reserve at both. The four runs took 225, 274, 223
 and 256 s of CPU (``signoff sim benches/crossings.toml dtc --corner NAME --samples 0 -j 1``,
-schematic). With the filter on the DTC's mirror gate (Design notes, DTC) the same command at
-ff_rc_high picks trim 2 and gives 1.433 ns, 0.441 LSB and 1.36 mW in 289 s, and at ss_rc_low trim 13
-with 1.402 ns, 0.276 LSB and 1.06 mW in 243 s.
+schematic). A filter on the DTC's mirror gate that was later taken out (Design notes, DTC, attempt
+5 of the bias noise) gave nearly the same figures with the same command: trim 2, 1.433 ns, 0.441 LSB
+and 1.36 mW at ff_rc_high, and trim 13, 1.402 ns, 0.276 LSB and 1.06 mW at ss_rc_low.

@@ -434,8 +434,8 @@ Start-up
 #. Write CONTROL = 0x0003 (LOAD and START).
 #. Wait for ``locked`` (or STATUS bit 0). Keep the fabric's clock gated until it rises.
 
-After START the sequencer waits 512 reference cycles (5.12 µs) for the bias and the DTC's filtered
-mirror gate, searches the bands, closes the loop and waits for lock. It then centres the bbpd trim,
+After START the sequencer waits 128 reference cycles for the bias, searches the bands, closes the
+loop and waits for lock. It then centres the bbpd trim,
 calibrates the DTC gain from the GAIN preset with the coarse step, picks the span trim from the
 calibrated gain, and enters run. ``locked`` rises
 once the programmed word is in use and the internal lock has held for four windows of 256

@@ -714,10 +714,7 @@ def dtc_deck(header, netlist, vdd, span_trim, code, stem, frozen=None, extra=0.0
                   f"tran {DTC_STEP:.3e} {stop:.6e} 0 {DTC_STEP:.3e}",
                   f"wrdata {stem}.dat v(in) v(xdtc.x) v(xdtc.y)", "echo dtc_done = 1", ".endc", ".end"]
     else:
-        # The operating point can leave the miss flop low, which would short the bias filter. Every
-        # edge passes in operation, so the bypass gate is held off.
-        bypass = ["vmissed xdtc.missed 0 0"] if "missed" in _subcircuit(netlist, "dtc")[1] else []
-        lines += [f"vfz xdtc.x 0 dc {frozen:.6f} ac 1", "hm m 0 vfz 1", *bypass,
+        lines += [f"vfz xdtc.x 0 dc {frozen:.6f} ac 1", "hm m 0 vfz 1",
                   ".control", "set num_threads=1", "set filetype=ascii",
                   "op", "let tail_current = -i(vfz)", "print tail_current"]
         if spectrum:

@@ -1,7 +1,7 @@
 // Start-up, calibration and rate-change sequencer
 
 module sequencer #(
-    parameter int BIAS_WAIT = 512,
+    parameter int BIAS_WAIT = 128,
     parameter int CLOSE_WAIT = 32,
     parameter int LOCK_TIMEOUT = 32,
     parameter int CENTRE_WINDOWS = 8,
