@@ -638,3 +638,57 @@ and 256 s of CPU (``signoff sim benches/crossings.toml dtc --corner NAME --sampl
 schematic). A filter on the DTC's mirror gate that was later taken out (Design notes, DTC, attempt
 5 of the bias noise) gave nearly the same figures with the same command: trim 2, 1.433 ns, 0.441 LSB
 and 1.36 mW at ff_rc_high, and trim 13, 1.402 ns, 0.276 LSB and 1.06 mW at ss_rc_low.
+
+Closed loop at ss_cold and ff_hot
+---------------------------------
+
+The block benches run at all five corners of the limits, but sign-off runs the transistor loop at
+tt, ss_hot and ff_cold only, because a loop run costs 20 to 30 CPU minutes. The loop bench was run
+once at the two other corners of the limits (ss_cold: ss, 1.71 V, −40 °C, high R and C; ff_hot:
+ff, 1.89 V, 125 °C, low R and C), with the extracted divider and every other block as its schematic,
+locking at N = 10, F = 0x3333 from a 1.2 ns phase error.
+
+.. list-table:: Loop bench at ss_cold and ff_hot
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Start error (``start_error_ps``)
+     - 1179.7 ps
+     - 1209.5 ps
+     - at least 1000 ps
+   * - Largest error over the last 20 cycles (``lock_error_ps``)
+     - 28.6 ps
+     - 36.8 ps
+     - at most 50 ps
+   * - Last exit from ±50 ps (``settle_ns``)
+     - 659.4 ns
+     - 782.7 ns
+     -
+   * - Model against the transistors (``model_error_pct``)
+     - 22.4 %
+     - 15.8 %
+     - at most 20 % (held at tt, ss_hot and ff_cold only)
+   * - Preset vctrl against the lock (``preset_vctrl_error_mv``)
+     - −1.22 mV
+     - −0.55 mV
+     -
+   * - CPU time
+     - 1186 s
+     - 1595 s
+     -
+
+.. code-block:: console
+
+   signoff sim signoff/pll.toml loop --corner ss_cold --samples 0 -j 1 --out build/sim_loop_ss_cold
+   signoff sim signoff/pll.toml loop --corner ff_hot --samples 0 -j 1 --out build/sim_loop_ff_hot
+
+The loop locks at both corners. The ss_cold run is of commit 13a0fcd. The ff_hot run is of the
+circuits one step earlier, which still held a low-pass filter on the DTC's mirror gate that was then
+taken out (Design notes, DTC), and it has not been repeated without it. An earlier ss_cold run with
+that filter missed by far (156.7 ps), because the loop's operating point left the filtered gate near
+0 V and the DTC ran half again too fast. The ff_hot run needed the bench's second clearing pulse,
+since the divider's first fb edge there sets the PFD again just after the first one.

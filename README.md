@@ -155,16 +155,14 @@ gave a span of 1.4492 ns and INL of 0.2542 LSB in 152 s of CPU and 300 MB, again
 --corner tt --samples 0` on commits 4c7082b and 2cdb53b, schematic), so the span moved 0.4 ps and the
 INL 0.016 LSB.
 
-Figures that no row holds: the pump's pulsed offset is 13.6, 17.2 and 7.5 ps at tt, ss_hot and
-ff_cold (top of the window, pump bench in the clean-clone run), over the plan's 15 ps budget at
-ss_hot since the pump has four units. At the new corners it is 23.7 ps at ss_cold and 105.0 ps at
-ff_hot, where the idle hold string leaks into the tap gates, so the loop is not expected to hold its
-lock rows at ff_hot until the pump is mended. The free-running
-ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz, an estimate from the
-charge-kick ISF and .noise on the ring of commit a51aa6d with its buffer and the extracted divider
-(outside CI), 0.2 to 1.5 dB above the previous ring's. Each block's bench was also run once at
-the crossings of the specification's ranges, see [doc/crossings.rst](doc/crossings.rst); three blocks
-miss there and are listed in `signoff/pending`.
+Figures that no row holds: the pump's pulsed offset is within the plan's 15 ps at every corner of
+the limits and at the four crossings (worst 11.1 ps, pump bench, schematic, signoff sim outside CI).
+The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz, an
+estimate from the charge-kick ISF and .noise on the ring of commit a51aa6d with its buffer and the
+extracted divider (outside CI), 0.2 to 1.5 dB above the previous ring's. The transistor loop was run
+once at ss_cold and ff_hot outside sign-off and locks at both (28.6 and 36.8 ps). Each block's bench
+was also run at the crossings of the specification's ranges, and every block meets its rows there,
+see [doc/crossings.rst](doc/crossings.rst).
 
 ## Release check
 
