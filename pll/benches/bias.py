@@ -99,8 +99,7 @@ def deck(header, netlist, ramp, vdd, data):
               "let bias_supply = i(vsup) + i(vprobe_supply)",
               f"wrdata {data} {probes} bias_supply v(in) v(out)", "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
-    both = Path(header).read_text() + Path(netlist).read_text() + text
-    missing = sorted(set(re.findall(r"(?i)\b(sky130_fd_sc_hd__\w+)", both)) - kitcells.defined(both))
+    missing = kitcells.missing_cells([Path(header).read_text(), Path(netlist).read_text(), text])
     if missing:
         text = text.replace(".control", kitcells.extract(missing) + ".control", 1)
     return text
