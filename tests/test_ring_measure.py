@@ -249,3 +249,31 @@ def test_window_holds_the_bracket_ends(vdd):
     assert np.all(np.diff(levels) > 0)
     for end in ring.segment(vdd):
         assert np.min(np.abs(levels - end)) < 1e-9
+
+
+def test_a_band_above_its_bound_runs_again_at_the_widest_step():
+    print("stepping a bank whose band 8 runs faster than band 7")
+    calls = []
+
+    def run(band, fastest, slowest):
+        calls.append((band, fastest))
+        frequency = 1.2e9 / (1 + band / 8) * (1.1 if band == 8 else 1.0)
+        if frequency > fastest:
+            raise ring.AboveBound(f"band {band} runs above its bound")
+        return [(0.9 * frequency, 0, 0, 0, 0), (frequency, 0, 0, 0, 0)]
+
+    table = ring.step_bands(run)
+    assert sorted(table) == list(range(ring.BANDS))
+    assert [c for c in calls if c[0] == 8] == [(8, calls[8][1]), (8, ring.FASTEST)]
+
+
+def test_a_band_above_the_widest_bound_still_raises():
+    print("stepping a bank whose band 3 runs above every bound")
+
+    def run(band, fastest, slowest):
+        if band == 3:
+            raise ring.AboveBound("band 3 runs above its bound")
+        return [(1e9 / (1 + band), 0, 0, 0, 0), (1.1e9 / (1 + band), 0, 0, 0, 0)]
+
+    with pytest.raises(ring.AboveBound):
+        ring.step_bands(run)

@@ -136,6 +136,10 @@ def deck(header, netlist, band, levels, data, fastest=None, slowest=None):
     return text
 
 
+class AboveBound(edges.MeasurementError):
+    """A band ran faster than the bound that set its time step."""
+
+
 def staircase(header, netlist, folder, band, levels, vdd, fastest=None, slowest=None):
     """Frequency (Hz), ring and buffer power (W), and output rise and fall (s) at each vctrl level.
 
@@ -167,7 +171,7 @@ def staircase(header, netlist, folder, band, levels, vdd, fastest=None, slowest=
         end = begin + measure
         frequency = edges.frequency(time, fout, 0.2 * vdd, 0.8 * vdd, begin, end)
         if fastest and frequency > fastest:
-            raise edges.MeasurementError(f"band {band} runs at {frequency / 1e9:.3f} GHz, above its "
+            raise AboveBound(f"band {band} runs at {frequency / 1e9:.3f} GHz, above its "
                                          f"{fastest / 1e9:.3f} GHz bound, so the time step is too coarse")
         inside = (time >= begin) & (time <= end)
         ring_power = vdd * np.trapezoid(iring[inside], time[inside]) / (time[inside][-1] - time[inside][0])
@@ -311,6 +315,28 @@ def read_table(path):
         [np.array([f for _, f in points[band]]) for band in range(len(points))]
 
 
+def step_bands(run):
+    """Every band's staircase, band order, each band's time step set by the band before it.
+
+    run(band, fastest, slowest) gives a band's staircase. A bank whose code does not slow the ring
+    at every step makes a band run faster than the one before; that band is run again with the
+    time step that covers every band at every corner, so its figures still count.
+    """
+    table = {}
+    fastest, slowest = FASTEST, FIRST_SLOWEST
+    for band in range(BANDS):
+        try:
+            table[band] = run(band, fastest, slowest)
+        except AboveBound as error:
+            print(f"ring: {error}; running band {band} again at the step for {FASTEST / 1e9:.1f} GHz",
+                  file=sys.stderr)
+            table[band] = run(band, FASTEST, slowest)
+        found = [r[0] for r in table[band]]
+        fastest, slowest = max(found), min(found) / NEIGHBOUR_RATIO
+        print(f"ring: band {band}: " + " ".join(f"{f / 1e9:.3f}" for f in found) + " GHz", file=sys.stderr)
+    return table
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     name, corner = spice.corner()
@@ -322,13 +348,10 @@ def main():
     print(f"ring: corner {name}, vctrl " + " ".join(f"{v:.3f}" for v in levels) + " V", file=sys.stderr)
 
     # step every band across the window, each band bounded by the one before
-    table = {}
-    fastest, slowest = FASTEST, FIRST_SLOWEST
-    for band in range(BANDS):
-        table[band] = staircase(header, netlist, folder, band, levels, vdd, fastest, slowest)
-        found = [r[0] for r in table[band]]
-        fastest, slowest = max(found), min(found) / NEIGHBOUR_RATIO
-        print(f"ring: band {band}: " + " ".join(f"{f / 1e9:.3f}" for f in found) + " GHz", file=sys.stderr)
+    def run(band, fastest, slowest):
+        return staircase(header, netlist, folder, band, levels, vdd, fastest, slowest)
+
+    table = step_bands(run)
     curves = [np.array([r[0] for r in table[band]]) for band in range(BANDS)]
     write_table(folder / TABLE, name, levels, curves)
 
