@@ -402,26 +402,44 @@ final current within 2 µs of the ramp's end.
      - 6.77 µA
      - 14.96 µA
      -
+   * - DTC passes every pulse before band search, 1 µs ramp (``dtc_ready_1us``)
+     - 1 (from 0.2 ns)
+     - 1 (from 0.1 ns)
+     - 1 (from 0.1 ns)
+     - 1 (from 0.2 ns)
+     - 1 (project)
+   * - DTC passes every pulse before band search, 100 µs ramp (``dtc_ready_100us``)
+     - 1 (from 0.2 ns)
+     - 1 (from 0.1 ns)
+     - 1 (from 0.1 ns)
+     - 1 (from 0.2 ns)
+     - 1 (project)
+   * - Bias power (``power_uw``)
+     - 59.4 µW
+     - 79.9 µW
+     - 55.7 µW
+     - 108.4 µW
+     -
    * - CPU time
-     - 2 s
-     - 3 s
-     - 3 s
-     - 3 s
+     - 94 s
+     - 82 s
+     - 159 s
+     - 83 s
      -
 
 .. code-block:: console
 
-   signoff sim benches/crossings.toml bias --corner ss_cold --out build/signoff/crossings.bias.ss_cold
-   signoff sim benches/crossings.toml bias --corner ff_hot --out build/signoff/crossings.bias.ff_hot
-   signoff sim benches/crossings.toml bias --corner ff_rc_high --out build/signoff/crossings.bias.ff_rc_high
-   signoff sim benches/crossings.toml bias --corner ss_rc_low --out build/signoff/crossings.bias.ss_rc_low
+   signoff sim benches/crossings.toml bias --corner ss_cold --samples 0 -j 1 --out build/signoff/crossings.bias.ss_cold
+   signoff sim benches/crossings.toml bias --corner ff_hot --samples 0 -j 1 --out build/signoff/crossings.bias.ff_hot
+   signoff sim benches/crossings.toml bias --corner ff_rc_high --samples 0 -j 1 --out build/signoff/crossings.bias.ff_rc_high
+   signoff sim benches/crossings.toml bias --corner ss_rc_low --samples 0 -j 1 --out build/signoff/crossings.bias.ss_rc_low
 
-The bias bench now also pulses a DTC from each ramp's end with a 3.33 ns pulse every 50 ns, code 0
-and trim 0, and asks that it pass every pulse before band search would begin. With the filtered DTC
-bias that was later taken out (same command with ``--samples 0 -j 1``) the start-up figures stayed 1
-at ff_rc_high and ss_rc_low, and the DTC passed every pulse from 1.20 and 0.10 µs after a 1 µs ramp's
-end. The table's figures are from the earlier bench without the DTC, and the bench has not been run
-at the crossings with the DTC as it now stands.
+The bias bench also pulses a DTC from each ramp's end with a 3.33 ns pulse every 50 ns, code 0 and
+trim 0, and asks that it pass every pulse before band search would begin, 1.28 µs after the ramp.
+The table comes from the bench as it now stands, with the DTC's unfiltered bias, run on commit
+e266fec with the commands above (schematic). The DTC passes every pulse from the first one, at all
+four corners and after both ramps. With the filtered DTC bias that was later taken out (Design notes,
+DTC) the DTC had passed every pulse only from 1.20 µs after a 1 µs ramp's end at ff_rc_high.
 
 The bias starts from both ramps at every crossing. Its current follows the kit resistor, so the
 crossings that set R against the transistors spread it from 6.86 µA (ff_rc_high) to 15.48 µA

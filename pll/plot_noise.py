@@ -31,6 +31,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--label", help="how the caption names the run, by default its folder")
+    parser.add_argument("--dpi", type=int, default=110, help="resolution of the PNG")
     options = parser.parse_args()
 
     import matplotlib
@@ -76,7 +77,7 @@ def main():
                 "from simulated sensitivities and device noise.", fontsize=7)
     figure.tight_layout(rect=(0, 0.015, 1, 1))
     options.output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.output, dpi=110)
+    figure.savefig(options.output, dpi=options.dpi)
     print(f"plot_noise: wrote {options.output}", file=sys.stderr)
 
 
