@@ -42,6 +42,10 @@ class TimingError(ValueError):
     pass
 
 
+class DividerMiscount(TimingError):
+    """The divider's pulses are not where its modulus puts them, so the run times no DTC code."""
+
+
 def output_edges(time, wave, level, edge):
     """Crossings of a clean output, none when it never crosses that way (every edge swallowed)."""
     wave = np.asarray(wave, dtype=float)
@@ -269,7 +273,7 @@ def timed_run(header, netlist, folder, name, vdd, f_in, modulus, trim, codes):
     rises = rises[rises >= anchor - fb_period / 4][:len(codes)]
     expected = anchor + fb_period * np.arange(len(codes))
     if rises.size < len(codes) or np.max(np.abs(rises - expected)) > STEP_TOLERANCE:
-        raise TimingError(f"{name}: divider pulses at {np.round(rises * 1e9, 3)} ns, not where the start-up run "
+        raise DividerMiscount(f"{name}: divider pulses at {np.round(rises * 1e9, 3)} ns, not where the start-up run "
                           f"puts them ({np.round(expected * 1e9, 3)} ns)")
     table = cycles(time, div_out, fb, vdd / 2, anchor - fb_period / 4)
     return table[:len(codes)], time, t1b, width
@@ -355,11 +359,21 @@ def main():
         print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
 
     # sweep codes at the fastest trial band, at the span trim that band search holds
-    f_fast, largest, recovered = fast_band(header, netlist, folder, corner, vdd)
-    print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
-    print(f"largest_code_fast_band = {largest}")
-    if recovered is not None:
-        print(f"fast_band_recovered = {recovered}")
+    # A divider that miscounts there gives the sweep no code to time; that is a figure of its own,
+    # and the step rows above still stand.
+    try:
+        f_fast, largest, recovered = fast_band(header, netlist, folder, corner, vdd)
+    except DividerMiscount as error:
+        print(f"fast band: the divider miscounts at {FAST_BAND[corner] / 1e9:.3f} GHz, so no code is timed: {error}",
+              file=sys.stderr)
+        print(f"fast_band_ghz = {FAST_BAND[corner] / 1e9:.3f}")
+        print("fast_band_counted = 0")
+    else:
+        print(f"fast_band_ghz = {f_fast / 1e9:.3f}")
+        print("fast_band_counted = 1")
+        print(f"largest_code_fast_band = {largest}")
+        if recovered is not None:
+            print(f"fast_band_recovered = {recovered}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
