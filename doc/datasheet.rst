@@ -611,51 +611,39 @@ whose parameters come from the block benches of the same run at the same corner.
 
    * - Run
      - What was run
-   * - CI-1
-     - ``.ci/run`` on a clean clone of commit d1b21e3, with the schematic divider and its wire estimates
-       (51 minutes on eight cores, the pump bench timed out at tt)
-   * - CI-2
-     - ``.ci/run`` on a clean clone of commit 1134b36, schematic divider (46 minutes, SIGNOFF OPEN)
-   * - CI-3
-     - ``.ci/run`` on a clean clone of commit f56bc02, extracted divider. It exited 0 after 369
-       pytest tests, with SIGNOFF PASS for the divider's configuration and SIGNOFF OPEN for the
-       loop's. Its figures are recorded for the divider and the analog power only.
-   * - SIM-X
-     - Runs outside CI on the circuits of commit f56bc02 with the extracted divider: ``signoff sim``
-       of single benches at each corner, and ``signoff run`` of the divider's configuration
-   * - SIM-S
-     - ``signoff sim`` at each corner outside CI on the circuits of commit d1b21e3, schematic divider
-       (bbpd and bias benches, with the bbpd sweeps as they were before their early-fb warm-up). No
-       block but the divider has changed since.
-   * - SIM-D
-     - ``signoff sim`` of the dtc_timing bench at each corner outside CI on commit 60c4ef1, whose
-       circuits are those of commit f56bc02, extracted divider
+   * - CI-6
+     - ``.ci/run`` on a clean clone of commit 13a0fcd with the five-corner limits, extracted divider
+       (74.5 minutes on eight cores, 391.5 CPU minutes user). It exited 2, with SIGNOFF PASS for the
+       divider's configuration and SIGNOFF FAIL for the loop's, which met 32 of its 39 spec items.
+       Later commits changed no analog circuit, so its figures describe the design as it stands.
    * - CI-5
-     - ``.ci/run`` on a clean clone of commit 5088fe5 with the five-corner limits, the pump's
-       amplifiers biased from ``ibias_buf`` and the DTC bench on its fine time grid, extracted
-       divider. It exited 0 with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (21 of
-       36 items met, the rest in the pending list). Figures tagged CI-5 are from it.
+     - ``.ci/run`` on a clean clone of commit 5088fe5 with the five-corner limits, extracted divider,
+       before the ring's bank moved to transmission gates. It exited 0 with SIGNOFF PASS for the
+       divider and SIGNOFF OPEN for the loop (21 of 36 items met, the rest in the pending list).
    * - SIM-R
      - ``signoff sim`` of the ring bench at all five corners and of the loop bench at tt, ss_hot and
        ff_cold outside CI, on the ring of commit a51aa6d (bank on lvt transmission gates, idle plates
        held at vss) with every other circuit as in CI-5, extracted divider
-   * - SIM-N
-     - ``signoff sim`` of every block bench and the model bench at ss_cold and ff_hot outside CI on
-       commit 4c7082b, extracted divider, before the pump's amplifier bias changed
-   * - CI-4
-     - ``.ci/run`` on a clean clone of commit 60c4ef1, whose analog circuits are those of commit
-       f56bc02, extracted divider. It exited 0 after 383 pytest tests, with SIGNOFF PASS for the
-       divider and SIGNOFF OPEN for the loop, in 69 minutes on eight cores. Its figures agree with those
-       shown within their rounding, the flow rows and the DTC step rows exactly, except three model
-       figures from CI-1, each within its limit: the greatest bandwidth at ff_cold (3.53 against
-       3.51 MHz), the fractional spur at ss_hot (−50.1 against −48.9 dBc) and the gain error at
-       ff_cold (0.27 against 0.24 %). Its four planted faults were each caught.
+   * - SIM-X
+     - Runs outside CI on the circuits of commit f56bc02 with the extracted divider, whose divider is
+       the present one: ``signoff sim`` of single benches at each corner, and ``signoff run`` of the
+       divider's configuration
+   * - CI-1
+     - ``.ci/run`` on a clean clone of commit d1b21e3, with the schematic divider and its wire estimates
+       (51 minutes on eight cores, the pump bench timed out at tt)
 
-SIGNOFF OPEN means that every item that failed stands in the project's pending list
-(``signoff/pending``). Every binding row and project row below that is not marked unmet was
-therefore met in CI-3 and in CI-4 at each corner it applies to, and in CI-5 at tt, ss_hot and
-ff_cold. Several of them miss at ss_cold or ff_hot (see the section on those corners). Stretch rows gate nothing, but CI-4 printed them as met (jitter 6.38 ps at tt, fractional spur −42.7 dBc at worst). The figures shown come from
-the runs named beside them.
+In CI-6 the loop's configuration missed seven items:
+
+* lock_corners at ss_hot, 52.96 ps against 50 ps
+* dtc_step_1g2, dtc_margin_1g2 and dtc_step_0g8, which have no value at ss_hot because the
+  dtc_timing bench stopped there in its fast-band sweep, where the extracted divider miscounts at
+  1.411 GHz (see Project rows)
+* model_agreement, flow_setup_slow (−0.876 ns) and divider_moduli (7 of 8 moduli at ss_cold), which
+  already stood in the project's pending list (``signoff/pending``)
+
+Of the loop's three planted faults, the ring bank fault was not counted as caught, because the ring
+bench stopped on it (see Planted faults). Every other item was met at each corner it applies to, the
+two stretch rows included.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -679,119 +667,119 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - 0.510 GHz
      - 0.397 GHz
      - 0.717 GHz
-     - Schematic, ring bench, SIM-R
+     - Schematic, ring bench, CI-6
      - met
    * - Fastest band at vdd − 0.5 V (band_high_edge)
      - ≥ 1.2 GHz
      - 1.919 GHz
      - 1.433 GHz
      - 2.762 GHz
-     - Schematic, ring bench, SIM-R
+     - Schematic, ring bench, CI-6
      - met
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 10 %
      - 56.9 %
      - 50.1 %
      - 59.7 %
-     - Schematic, ring bench, SIM-R
+     - Schematic, ring bench, CI-6
      - met
    * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
      - 8
      - 8
      - 8
      - 8
-     - Extracted, divider bench, CI-5
+     - Extracted, divider bench, CI-6
      - met
    * - DTC span, code 0 to 127 (dtc_span)
      - ≥ 1.4 ns
-     - 1.449 ns (trim 0)
-     - 1.585 ns (trim 0)
-     - 1.455 ns (trim 1)
-     - Schematic, dtc bench, CI-5
+     - 1.421 ns (trim 9)
+     - 1.471 ns (trim 8)
+     - 1.405 ns (trim 10)
+     - Schematic, dtc bench, CI-6
      - met
    * - DTC INL before calibration (dtc_inl)
      - ≤ 1 LSB
-     - 0.25 LSB
-     - 0.16 LSB
-     - 0.44 LSB
-     - Schematic, dtc bench, CI-5
+     - 0.21 LSB
+     - 0.17 LSB
+     - 0.28 LSB
+     - Schematic, dtc bench, CI-6
      - met
    * - DTC INL under mismatch, 10 fixed-seed samples (dtc_inl_mismatch)
      - ≤ 1 LSB
-     - 0.23 to 0.29 LSB
+     - 0.16 to 0.29 LSB
      - tt only
      - tt only
-     - Schematic, dtc bench, CI-5
+     - Schematic, dtc bench, CI-6
      - met
    * - Reference spur (reference_spur)
      - ≤ −35 dBc
-     - −57.6 dBc
-     - −57.4 dBc
-     - −65.6 dBc
-     - Schematic, pump bench with the ring's gain, CI-5. An upper bound, see below.
+     - −56.5 dBc
+     - −56.1 dBc
+     - −65.0 dBc
+     - Schematic, pump bench with the ring's gain, CI-6. An upper bound, see below.
      - met
    * - Least closed-loop bandwidth over the tuning range (bandwidth_low)
      - ≥ 1.5 MHz
-     - 3.45 MHz
-     - 2.88 MHz
-     - 3.10 MHz
-     - Model, CI-5
+     - 3.64 MHz
+     - 3.49 MHz
+     - 3.29 MHz
+     - Model, CI-6
      - met
    * - Greatest closed-loop bandwidth over the tuning range (bandwidth_high)
      - ≤ 5 MHz
-     - 3.76 MHz
-     - 3.95 MHz
-     - 3.53 MHz
-     - Model, CI-5
+     - 4.07 MHz
+     - 4.13 MHz
+     - 3.74 MHz
+     - Model, CI-6
      - met
    * - Least phase margin over the tuning range (phase_margin)
      - ≥ 50°
-     - 56.8°
-     - 53.4°
-     - 58.2°
-     - Model, CI-5
+     - 56.0°
+     - 52.6°
+     - 57.9°
+     - Model, CI-6
      - met
    * - Integrated jitter, 10 kHz to 50 MHz (jitter)
      - ≤ 12 ps rms
-     - 6.4 ps
-     - 7.2 ps
-     - 7.0 ps
-     - Model estimate from simulated sensitivities and device noise, CI-5
+     - 7.6 ps
+     - 5.9 ps
+     - 8.6 ps
+     - Model estimate from simulated sensitivities and device noise, CI-6
      - met
    * - Integrated jitter at tt (jitter_typical, stretch)
      - ≤ 9 ps rms
-     - 6.4 ps
+     - 7.6 ps
      - tt only
      - tt only
-     - Model estimate, CI-5
+     - Model estimate, CI-6
      - met
    * - Worst fractional spur after calibration (fractional_spur)
      - ≤ −30 dBc
-     - −43.2 dBc
-     - −50.6 dBc
-     - −43.1 dBc
-     - Model with the DTC INL of the schematic dtc bench, CI-5
+     - −46.9 dBc
+     - −44.0 dBc
+     - −47.4 dBc
+     - Model with the DTC INL of the schematic dtc bench, CI-6
      - met
    * - Worst fractional spur after calibration, stretch (fractional_spur_stretch)
      - ≤ −35 dBc
-     - −43.2 dBc
-     - −50.6 dBc
-     - −43.1 dBc
-     - Model, CI-5
+     - −46.9 dBc
+     - −44.0 dBc
+     - −47.4 dBc
+     - Model, CI-6
      - met
    * - DTC gain error after 20,000 cycles (dtc_gain_error)
      - ≤ 0.5 %
-     - 0.38 %
-     - 0.28 %
-     - 0.33 %
-     - Model, five fixed seeds, CI-5
+     - 0.19 %
+     - 0.19 %
+     - 0.22 %
+     - Model, five fixed seeds, CI-6
      - met
    * - Analog power at 1.2 GHz (analog_power)
      - ≤ 14 mW
-     - 5.88 mW
+     - 5.87 mW
      - tt only
      - tt only
-     - Extracted, power bench, CI-5
+     - Extracted, power bench, CI-6
      - met
    * - Start error of the locking run (lock_start)
      - ≥ 1000 ps
@@ -823,26 +811,25 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
-     - 1
+     - 0
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model with the ring tables of SIM-R (0 in CI-5 with the
-       old tables). A band-search trial fb cycle of 7.68 ns trips the 8 ns bound of
-       test_write_while_locked.
-     - unmet
+     - RTL in Icarus around the time-domain model with its committed per-corner tables,
+       CI-6
+     - met
    * - Logic bench cases completed (logic_cases)
      - ≥ 6
      - 19
      - no corner
      - no corner
-     - RTL in Icarus around the time-domain model, CI-5
+     - RTL in Icarus around the time-domain model, CI-6
      - met
    * - Outputs unknown after reset (logic_reset)
      - 0
      - 0
      - no corner
      - no corner
-     - RTL in Icarus, CI-5
+     - RTL in Icarus, CI-6
      - met
 
 The flow rows (flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route_drc and
@@ -882,60 +869,70 @@ by the loop's sign-off configuration like the specification's rows.
      - 44.8 %
      - 39.3 %
      - 46.1 %
-     - Schematic, ring bench, SIM-R
+     - Schematic, ring bench, CI-6
      - met
    * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
      - ≥ 150 ps each way
      - −221 / +224 ps
      - −260 / +295 ps
      - −179 / +159 ps
-     - Schematic, bbpd bench, SIM-S
+     - Schematic, bbpd bench, CI-6
      - met
    * - bbpd decision point monotonic in the trim code (bbpd_trim_monotonic)
      - 1
      - 1
      - 1
      - 1
-     - Schematic, bbpd bench, CI-5
+     - Schematic, bbpd bench, CI-6
      - met
    * - Bias start-up from 1 µs and 100 µs supply ramps (bias_startup_1us, bias_startup_100us)
      - both
      - both
      - both
      - both
-     - Schematic, bias bench, SIM-S
+     - Schematic, bias bench, CI-6
+     - met
+   * - DTC passes every divider pulse at code 0 before band search begins, after 1 µs and 100 µs
+       supply ramps (bias_dtc_ready_1us, bias_dtc_ready_100us)
+     - both
+     - both
+     - both
+     - both
+     - Schematic, bias bench, CI-6
      - met
    * - DTC step error at 1.2 GHz with the divider's real pulse (dtc_step_1g2)
      - ≤ 0.5 LSB
-     - 0.120 LSB
-     - 0.092 LSB
-     - no figure
-     - Extracted, dtc_timing bench, SIM-D. The ff_cold run printed 0.312 LSB before it stopped.
-     - unmet
+     - 0.117 LSB
+     - to be filled
+     - 0.283 LSB
+     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
+     - no value at ss_hot
    * - DTC step error at 0.8 GHz with the divider's real pulse (dtc_step_0g8)
      - ≤ 0.5 LSB
-     - 0.333 LSB
-     - 0.421 LSB
-     - no figure
-     - Extracted, dtc_timing bench, SIM-D
-     - unmet
+     - 0.284 LSB
+     - to be filled
+     - 0.651 LSB
+     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
+     - unmet at ff_cold, no value at ss_hot
    * - DTC output rise ahead of its input fall at 1.2 GHz, largest code in use (dtc_margin_1g2)
      - ≥ 0.3 ns
      - 0.805 ns
-     - 0.656 ns
+     - to be filled
      - 0.888 ns
-     - Schematic, dtc_timing bench with the 4-bit trim, ``signoff sim`` at each corner. 0.718 ns at
-       ss_cold and 0.629 ns at ff_hot in the same way.
-     - met
+     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
+     - no value at ss_hot
 
 The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
 eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
-from the last held cycle, and stops when a held delay still moves 0.1 LSB or more a cycle. Its
-fast-band run passes code 50 at 1.7 GHz at tt and code 107 at 1.2 GHz at ss_hot, and the DTC recovers
-after the missed edge. At ff_cold the bench stops in its 0.8 GHz run, where the delay in the last
-cycle held at the largest code still moves 0.108 LSB a cycle, so neither row has a figure at ff_cold
-and both stay unmet. The delay remembers earlier codes because the bias kick of each edge bleeds off nbias over a
-time that grows with the code.
+from the last held cycle, and stops when a held delay still moves 0.1 LSB or more a cycle. A
+fast-band run then steps codes 0 to 127 at the fastest band with trim 0. In CI-6 code 127 passed at
+1.87 GHz at tt, 1.24 GHz at ss_cold and 2.55 GHz at ff_hot, and at ff_cold (2.67 GHz) the largest
+code passed was 120 and the DTC recovered after the missed edge. At ss_hot the bench stopped in its
+fast-band run, because the extracted divider miscounts at 1.411 GHz there and its pulses no longer
+fell where the start-up run had put them. Signoff then counted the three rows as failed with no
+figure, and the figures above are those that the bench printed at the other corners. The step at
+0.8 GHz misses at ff_cold by 0.151 LSB. The delay remembers earlier codes because the bias kick of
+each edge bleeds off nbias over a time that grows with the code.
 
 Other figures
 ~~~~~~~~~~~~~
@@ -958,27 +955,27 @@ Other figures
      - 2.97 ns
      - 2.91 ns
      - 2.97 ns
-     - Extracted, divider bench, SIM-X
+     - Extracted, divider bench, CI-6
    * - Divider latency from fin to out
      - 0.84 to 0.86 ns
      - 1.16 to 1.25 ns
      - 0.64 to 0.66 ns
-     - Extracted, divider bench, SIM-X
+     - Extracted, divider bench, CI-6
    * - Divider power at 1.35 GHz
      - 2.97 mW
-     - not recorded
-     - not recorded
-     - Extracted, divider bench, SIM-X
+     - 2.79 mW
+     - 3.20 mW
+     - Extracted, divider bench, CI-6
    * - Last exit of the locking run from ±50 ps
      - 449 ns
      - 599 ns
      - 737 ns
      - Schematic, loop bench, CI-1
    * - Pump pulsed offset, worse window end
-     - not recorded
-     - 17.2 ps
-     - not recorded
-     - Schematic, pump bench, CI-1, the largest figure that run printed
+     - 4.9 ps
+     - 10.9 ps
+     - 3.6 ps
+     - Schematic, pump bench, CI-6
    * - Free-running ring phase noise at 1 MHz near 1.2 GHz
      - −88.1 dBc/Hz
      - −89.6 dBc/Hz
@@ -990,27 +987,19 @@ Other figures
      - 8.2 ps rms
      - 3.1 ps rms
      - 9.1 ps rms
-     - Schematic, an estimate from .noise. The run is not recorded.
+     - Schematic, an estimate from .noise with the former 2-bit trim, not run since. The run is
+       not recorded.
 
 The divider occupies 85.6 × 108.4 µm (9,267 µm² as signoff measures it). Its layout has zero DRC
-errors under the kit's KLayout deck and Magic's full rules, and LVS matches its 214 devices and 7
-ports to the schematic (CI-3).
+errors under the kit's KLayout deck and Magic's full rules, and LVS matches its 244 devices and 7
+ports to the schematic (CI-6).
 
 Slow cold and fast hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two corners added to sign-off, ss_cold and ff_hot, are not yet held. At ss_cold the DTC's code-127
-edge comes after its input pulse has ended at the shortest trim, so the DTC passes no edge, and the
-dtc, dtc_timing and model benches give no value. At ff_hot the model bench stops on the near-integer
-calibration word at N = 8, whose band curve it does not measure. No value means the bench stopped at
-that corner. The ring rows are from SIM-R and every other figure is from CI-5, schematic, with the
-extracted divider.
-
-The table below predates the 4-bit span trim. With it, single runs of the dtc bench (schematic,
-``signoff sim`` at each corner) give 1.417 ns and 0.613 LSB at ss_cold (trim 1) and 1.585 ns and
-0.448 LSB at ff_hot (trim 15), and the dtc_timing bench gives step errors of 0.177 and 0.463 LSB
-at ss_cold and 0.026 and 0.096 LSB at ff_hot (1.2 and 0.8 GHz). The model bench at ff_hot prints a
-gain error of 0.224 % before it stops on the N = 8 word as before.
+At ss_cold and ff_hot every block row and every model row is met in CI-6, except divider_moduli at
+ss_cold, where the extracted divider miscounts modulus 9 with a 1.35 GHz input. The DTC keeps its
+span there at trims 1 and 15. The transistor loop's rows are not signed off at these two corners.
 
 .. list-table:: Rows at ss_cold and ff_hot
    :header-rows: 1
@@ -1036,36 +1025,51 @@ gain error of 0.224 % before it stops on the N = 8 word as before.
      - 67.0 %
      - 38.8 %
      - met at both
-   * - Moduli counted right at 1.35 GHz (divider_moduli)
+   * - Moduli counted right at 1.35 GHz (divider_moduli, extracted)
      - 8
      - 7
      - 8
      - unmet at ss_cold
    * - DTC span (dtc_span)
      - ≥ 1.4 ns
-     - no value
-     - 1.256 ns (trim 3)
-     - unmet at both
+     - 1.417 ns (trim 1)
+     - 1.585 ns (trim 15)
+     - met at both
    * - DTC INL (dtc_inl)
      - ≤ 1 LSB
-     - no value
-     - 0.50 LSB
-     - unmet at ss_cold
-   * - Reference spur (reference_spur)
+     - 0.62 LSB
+     - 0.45 LSB
+     - met at both
+   * - Reference spur (reference_spur), an upper bound
      - ≤ −35 dBc
-     - no value
-     - −60.7 dBc
-     - unmet at ss_cold
-   * - Bandwidth, phase margin, jitter and fractional spur (model rows)
-     - as above
-     - no value
-     - no value
-     - unmet at both
-   * - DTC gain error (dtc_gain_error)
+     - −40.1 dBc
+     - −80.5 dBc
+     - met at both
+   * - Least and greatest closed-loop bandwidth (bandwidth_low, bandwidth_high, model)
+     - 1.5 to 5 MHz
+     - 3.40 to 4.18 MHz
+     - 3.35 to 3.84 MHz
+     - met at both
+   * - Least phase margin (phase_margin, model)
+     - ≥ 50°
+     - 53.5°
+     - 57.6°
+     - met at both
+   * - Integrated jitter, 10 kHz to 50 MHz (jitter, model estimate)
+     - ≤ 12 ps rms
+     - 8.5 ps
+     - 5.9 ps
+     - met at both
+   * - Worst fractional spur after calibration (fractional_spur, model)
+     - ≤ −30 dBc
+     - −40.7 dBc
+     - −44.0 dBc
+     - met at both
+   * - DTC gain error (dtc_gain_error, model)
      - ≤ 0.5 %
-     - no value
-     - 0.71 %, then the bench stops
-     - unmet at both
+     - 0.37 %
+     - 0.24 %
+     - met at both
    * - Band overlap between vdd/3 and 2 vdd/3 (band_overlap_segment)
      - ≥ 10 %
      - 61.2 %
@@ -1076,32 +1080,39 @@ gain error of 0.224 % before it stops on the N = 8 word as before.
      - 348, 387 ps
      - 174, 167 ps
      - met at both
-   * - DTC step error at 1.2 and 0.8 GHz (dtc_step_1g2, dtc_step_0g8)
+   * - DTC step error at 1.2 and 0.8 GHz (dtc_step_1g2, dtc_step_0g8, extracted)
      - ≤ 0.5 LSB
-     - no value
-     - 0.13, 0.61 LSB
-     - unmet at both
-   * - Bias start-up from 1 µs and 100 µs ramps
+     - 0.177, 0.463 LSB
+     - 0.026, 0.096 LSB
+     - met at both, as the bench printed them
+   * - DTC output rise ahead of its input fall at 1.2 GHz (dtc_margin_1g2, extracted)
+     - ≥ 0.3 ns
+     - 0.718 ns
+     - 0.629 ns
+     - met at both, as the bench printed them
+   * - Bias start-up and DTC ready after 1 µs and 100 µs ramps
      - both
      - both
      - both
      - met at both
+   * - Pump pulsed offset, worse window end (no row)
+     - 15 ps in the plan
+     - 10.4 ps
+     - 3.1 ps
+     - within the plan at both
+
+Every figure in the table is from CI-6, schematic unless it says model or extracted, with the
+extracted divider in every bench.
 
 Crossing corners
 ~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was also run once outside CI at the crossings of the specification's
-ranges (slow devices cold, fast devices hot at low supply, and resistors and capacitors against the
-transistors). Every figure there is from the schematic, and the document Crossing corners gives them
-all. The bbpd bench was run again at slow devices, −40 °C and 1.71 V after its sweeps were given a
-warm-up with fb early, and it now passes there. Two blocks miss at some crossing, and each miss stands
-in the pending list:
-
-* The charge pump's up current exceeds its down current by 2.78 % at fast devices, 125 °C and 1.71 V,
-  which gives a 127 ps pulsed offset and would break the lock rows there. At slow devices, −40 °C and
-  1.71 V its 500 ns hold run ends 5.06 mV from the tap, outside the bench's 5 mV band.
-* The DTC's INL is 1.11 LSB at slow devices, −40 °C and 1.71 V, and with fast devices and high
-  resistors and capacitors its code 127 outlasts the input pulse.
+Each block's shortest bench was also run once outside CI at the four crossings of the
+specification's ranges (slow devices cold, fast devices hot at low supply, and resistors and
+capacitors against the transistors), with nominal devices. Every block meets its rows at every
+crossing. The pump was run there again after its hold string and steering gates changed, and the ring
+and the DTC after their banks and trim were redrawn, and the pump's worst pulsed offset there is
+11.1 ps. Every figure there is from the schematic, and the document Crossing corners gives them all.
 
 Plots
 -----
@@ -1120,9 +1131,9 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at each corner and the model's response to a 1.2 ns phase step. Model, CI-1
-   (model bench at each corner). Phase noise is an estimate from simulated sensitivities and device
-   noise. Drawn by ``pll/plot_noise.py``.
+   Phase noise by source at each corner and the model's response to a 1.2 ns phase step. Model bench
+   of the clean-clone .ci/run of commit 13a0fcd (CI-6), five corners. Phase noise is an estimate from
+   simulated sensitivities and device noise. Drawn by ``pll/plot_noise.py``.
 
 .. figure:: plots/cold_start.png
 
@@ -1146,9 +1157,9 @@ and fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on 
 clock-domain crossing is bounded to one fb cycle with no hold check, at the synchronisers' first
 stages. The routed block's LVS is not run, because the flow's ``make lvs`` fails as installed.
 
-The figures below come from one run of the flow bench with ``signoff sim`` on these sources,
-routed, with the flow's own RC extraction. The block has 13,734 cells (taps included, fill left
-out) in a 245,936 um² core, and the flow took 1,635 s wall and 3,636 s CPU on a loaded machine.
+The figures below come from the flow bench in CI-6, routed, with the flow's own RC extraction. The
+block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, and the flow took
+1,347 s wall and 3,177 s CPU.
 
 .. list-table:: Flow rows
    :header-rows: 1
@@ -1160,15 +1171,15 @@ out) in a 245,936 um² core, and the flow took 1,635 s wall and 3,636 s CPU on a
      - Status
    * - Worst setup slack, slow corner (flow_setup_slow)
      - ≥ 0 ns
-     - −0.071 ns
+     - −0.876 ns
      - unmet, pending
    * - Worst hold slack, slow corner (flow_hold_slow)
      - ≥ 0 ns
-     - 0.305 ns
+     - 0.483 ns
      - met
    * - Worst setup slack, fast corner (flow_setup_fast)
      - ≥ 0 ns
-     - 2.402 ns
+     - 2.345 ns
      - met
    * - Worst hold slack, fast corner (flow_hold_fast)
      - ≥ 0 ns
@@ -1183,16 +1194,17 @@ out) in a 245,936 um² core, and the flow took 1,635 s wall and 3,636 s CPU on a
      - 0
      - met
 
-The slow-corner setup miss is on the bbpd centring trim in ``lms``, the sum of the window's count
-and the present sign, an eighth of its lean rounded toward zero, added to the trim and clamped.
+The bench's log gives the slack but not the failing path. In the flow runs that named it, the
+slow-corner setup miss was on the bbpd centring trim in ``lms``, the sum of the window's count and the
+present sign, an eighth of its lean rounded toward zero, added to the trim and clamped. The last of
+them, with the 4-bit span trim (``signoff sim``, outside CI), missed by 0.238 ns on that path.
 
 Planted faults
 --------------
 
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the
 project, and the named row must fail on that copy. Each reruns its row at every corner, except the
-logic row, which has none. The figures come from one ``signoff run --only faults`` on a copy of
-commit 951d3a2 (schematic blocks, extracted divider).
+logic row, which has none. The figures come from CI-6 unless another run is named.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1206,15 +1218,18 @@ commit 951d3a2 (schematic blocks, extracted divider).
      - LVS of the divider
    * - ``filter_resistor_long.patch``
      - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
-     - phase_margin: 37.0, 31.4 and 42.7 degrees at tt, ss_hot and ff_cold (model bench)
+     - phase_margin: 30.4 to 41.5 degrees over the five corners, the least at ss_hot
+       (model bench)
    * - ``ring_lsb_capacitor.patch``
      - The least band capacitor of each ring stage and its transmission gate are drawn at the size
        of the next bit, so the least bit is two units in place of one
-     - band_overlap_segment: −8.9 % at tt and −19.9 % at ss_hot (bands 0 and 1 of the ring bench's
-       deck, schematic, outside CI)
+     - Not counted in CI-6, because band 8 then ran at 0.985 GHz, above the 0.979 GHz bound
+       that the ring bench had set from band 7, and the bench stopped at every corner. The bench
+       now reruns such a band at a finer time step and reads band_overlap_segment −9.03 % at tt
+       (schematic, ``signoff sim`` outside CI on commit 8770c3c).
    * - ``lms_sign_reversed.patch``
      - The sign-LMS update compares the bbpd sign with the regressor the wrong way round
-     - logic_failures: 65 failed checks (logic bench)
+     - logic_failures: 69 failed checks (logic bench)
 
 Open items
 ----------
@@ -1232,59 +1247,49 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
        loop by 26.8 % at tt and 28.2 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-R). The
        loop figures taken from the model carry that uncertainty.
-   * - Logic bench
-     - One check of the logic bench misses with the present ring tables: a band-search trial fb cycle
-       of 7.68 ns at tt trips the 8 ns short-cycle bound of test_write_while_locked, which assumed a
-       slower band 0. The moduli seen are all from the old or new word, so no count came from a mixed
-       word.
+   * - Locked phase error at ss_hot
+     - In CI-6 the transistor loop's locked phase error at ss_hot was 52.96 ps against 50 ps, and it
+       was still decaying at the end of the 1 µs run. The loop locks within the limit at tt and
+       ff_cold (38.47 and 41.71 ps).
    * - Ring phase noise
      - The free-running ring's phase noise (above) is up to 2.4 dB over the −89 dBc/Hz that the
-       jitter budget gives the ring. The jitter row was met with the previous ring (CI-5) and has not
-       been run on the transmission-gate bank.
-   * - Pump offset
-     - The pump's pulsed offset is 17.2 ps at ss_hot against the 15 ps of the locked-error budget.
-       The lock rows hold.
+       jitter budget gives the ring. The jitter row is met with this ring (5.9 to 8.6 ps over the
+       five corners, model estimate, CI-6).
    * - Reference spur
      - The spur figures are upper bounds, because the spur run still holds the tail of its supply
        ramp (see Specification rows).
    * - bbpd trim step
-     - The bbpd trim's largest step is 6.1 to 17.2 ps over the five corners against the design target
-       of 5 ps, and with six trim bits no weighting reaches it. The logic centres the trim in
-       sixteenths of a code with a dithered fraction, so the step does not limit the centring.
+     - The bbpd trim's largest step is 6.1 to 17.2 ps over the five corners (schematic, bbpd bench,
+       CI-6) against the design target of 5 ps, and with six trim bits no weighting reaches it. The
+       logic centres the trim in sixteenths of a code with a dithered fraction, so the step does not
+       limit the centring.
    * - Divider speed margin
-     - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz, so
-       the divider row holds with no margin at the slow corner.
+     - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz
+       (SIM-X), so the divider row holds with no margin at ss_hot. In CI-6 it also miscounted at
+       1.411 GHz in the dtc_timing bench's fast-band run at ss_hot, and it counts 7 of the 8 moduli
+       at 1.35 GHz at ss_cold, where modulus 9 miscounts.
    * - DTC at the fastest trial band
      - At ff_cold the fastest trial band gives a divider pulse shorter than the DTC's code-0 delay, so
        a trial count there reads zero. The code held at 0 during search and the DTC's missed-edge
        clear keep band search working.
    * - DTC noise
      - The DTC's delay jitter (above) is over the 1.5 ps line of the jitter budget, most of it the
-       bias block's noise. The model takes the DTC's jitter at code 64 as white edge noise, and the
-       jitter row is met.
+       bias block's noise. The model counts the DTC's delay noise spectrum through the loop, which
+       gives the DTC a share of 1.3 to 4.7 ps rms over the five corners (model estimate, CI-6), and
+       the jitter row is met.
    * - Block power
-     - The DTC and the bbpd draw more than their shares of the plan's power budget. The analog power
+     - The DTC draws 0.96 to 1.27 mW and the bbpd 155 to 170 µW over the five corners (schematic,
+       CI-6), more than their shares of the plan's power budget (0.8 mW and 0.1 mW). The analog power
        row is met.
    * - DTC step error
-     - With the 4-bit span trim the timing bench runs at every corner (``signoff sim``, DTC
-       schematic, extracted divider). The step at 0.8 GHz misses at ff_cold (0.651 LSB against
-       0.5 LSB) and lands 0.096 to 0.463 LSB off elsewhere. At 1.2 GHz every corner holds (0.026 to
-       0.283 LSB).
+     - The step at 0.8 GHz misses at ff_cold (0.651 LSB against 0.5 LSB) and lands 0.096 to
+       0.463 LSB off at tt, ss_cold and ff_hot. At 1.2 GHz those four corners hold (0.026 to
+       0.283 LSB). These are the figures that the dtc_timing bench printed in CI-6 (DTC schematic,
+       extracted divider), whose rows have no value because the bench stopped at ss_hot (see
+       Project rows).
    * - Logic timing
-     - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.071 ns on the bbpd
-       centring trim (see Logic implementation).
-   * - Slow cold and fast hot corners
-     - At ss_cold (slow devices, 1.71 V, −40 °C, high R and C) the DTC passes no edge at its shortest
-       trim, so the DTC rows and every row of the model have no figure there. The pump's hold also
-       ends 5.54 mV from its level, and the extracted divider counts 7 of 8 moduli at 1.35 GHz. At ff_hot (fast devices, 1.89 V, 125 °C, low R and C) the
-       DTC spans 1.256 ns at its widest trim, the model's gain error after calibration is 0.71 %, the
-       model bench stops on a band whose curve it did not measure, and the pump's pulsed offset is
-       105 ps. Until these are mended, fractional operation is not signed off at these two corners,
-       and the loop has not been run on transistors there.
-   * - Crossing corners
-     - The pump misses at ff_hot (2.78 % up and dn mismatch, 127 ps pulsed offset) and at ss_cold
-       (hold 5.06 mV off its tap). The DTC misses at ss_cold (INL 1.11 LSB) and ff_rc_high (code 127
-       outlasts the input pulse) were mended by the 4-bit span trim. See Crossing corners above.
+     - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.876 ns in CI-6 (see Logic
+       implementation).
 
 Porting note
 ------------

@@ -64,51 +64,56 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 Every figure below says where it comes from: the schematic (transistors with junction areas and
 estimated wire loads), the extracted layout (the divider, the one block drawn so far) or the
 phase-domain model, whose parameters come from block benches at the same corner. Every bench runs the
-divider's extracted netlist. Unless a row names another run, each figure comes from one `.ci/run` on a
-clean clone of commit 5088fe5 (empty HOME, shared files beside it), which exited 0 with SIGNOFF PASS
-for the divider and SIGNOFF OPEN for the loop (21 of 36 items met, every other one listed in
-`signoff/pending`). Jitter and phase noise are estimates from simulated sensitivities and device
-noise.
+divider's extracted netlist. Unless a row names another run, each figure comes from the `.ci/run` on a
+clean clone of commit 13a0fcd with the five-corner limits, which the datasheet calls CI-6. Later
+commits changed no analog circuit, so its block and model figures describe the design as it stands.
+Jitter and phase noise are estimates from simulated sensitivities and device noise.
 
-Sign-off runs every block row and every model row at five corners: tt, ss_hot and ff_cold, and the
-two added with the five-corner limits, ss_cold (slow devices, 1.71 V, −40 °C, high R and C) and
-ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The transistor loop's rows run at the first three.
-The design does not yet hold at the two new corners. At ss_cold the DTC passes no edge at its
-shortest trim, so the dtc, dtc_timing and model benches give no value there, the pump bench's hold
-ends 5.5 mV from its level and the extracted divider counts 7 of 8 moduli. At ff_hot the DTC spans only 1.256 ns, the model's gain error is 0.71 % and the model
-bench stops on a band whose curve it does not measure. "no value" in the table marks a bench that
-stopped at that corner. The reference spur (−57 to −66 dBc) is an upper bound, because the pump
-bench's spur run ramps its supply and its analysis window still holds the tail of that start-up. The
-whole table with its limits is in `build/signoff/pll/spec/table.md` after `make check`.
+That run exited 2, with SIGNOFF PASS for the divider and SIGNOFF FAIL for the loop, which met 32 of
+its 39 spec items. The loop's locked phase error missed at ss_hot (52.96 ps against 50 ps). The
+dtc_timing bench stopped at ss_hot in its fast-band sweep, because the extracted divider miscounts at
+1.411 GHz there, so the DTC step rows have no CI value at ss_hot. The model agreement, the logic's
+slow-corner setup slack (−0.876 ns) and the divider's moduli at ss_cold (7 of 8) missed too, and were
+already listed in `signoff/pending`. Of the planted faults, the ring bank fault was not counted as caught, because the
+ring bench stopped on it. That bench has been mended since (see Planted faults).
+
+Sign-off runs every block row and every model row at five corners: tt, ss_hot, ff_cold, ss_cold (slow
+devices, 1.71 V, −40 °C, high R and C) and ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The
+transistor loop's rows run at the first three. At ss_cold and ff_hot every block and model row is
+met except the divider's moduli at ss_cold, where the extracted divider miscounts modulus 9. The
+reference spur is an upper bound, because the pump bench's spur run ramps its supply and its analysis
+window still holds the tail of that start-up. The whole table with its limits is in
+`build/signoff/pll/spec/table.md` after `make check`.
 
 | Row (limit) | tt | ss_hot | ff_cold | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.510 GHz | 0.397 GHz | 0.717 GHz | 0.318 GHz | 0.739 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.919 GHz | 1.433 GHz | 2.762 GHz | 1.278 GHz | 2.601 GHz | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Least overlap of adjacent bands (at least 10 %) | 56.9 % | 50.1 % | 59.7 % | 67.0 % | 38.8 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Slowest band at vctrl 0.5 V (at most 0.8 GHz) | 0.510 GHz | 0.397 GHz | 0.717 GHz | 0.318 GHz | 0.739 GHz | schematic, ring bench |
+| Fastest band at vdd − 0.5 V (at least 1.2 GHz) | 1.919 GHz | 1.433 GHz | 2.762 GHz | 1.278 GHz | 2.601 GHz | schematic, ring bench |
+| Least overlap of adjacent bands (at least 10 %) | 56.9 % | 50.1 % | 59.7 % | 67.0 % | 38.8 % | schematic, ring bench |
 | Moduli 8 to 15 counted right at 1.35 GHz (all 8) | 8 | 8 | 8 | 7 (unmet) | 8 | extracted divider, divider bench |
-| Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | | | extracted divider, divider bench `--sweep`, 25 MHz steps, outside CI |
-| DTC span, code 0 to 127 (at least 1.4 ns) | 1.449 ns (trim 0) | 1.585 ns (trim 0) | 1.455 ns (trim 1) | no value | 1.256 ns (trim 3, unmet) | schematic, dtc bench |
-| DTC INL before calibration (at most 1 LSB) | 0.25 LSB | 0.16 LSB | 0.44 LSB | no value | 0.50 LSB | schematic, dtc bench |
-| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.23 to 0.29 LSB | | | | | schematic, dtc bench |
-| Reference spur (at most −35 dBc) | −57.6 dBc | −57.4 dBc | −65.6 dBc | no value | −60.7 dBc | schematic, pump bench with the ring's gain, an upper bound |
-| Least closed-loop bandwidth (at least 1.5 MHz) | 3.45 MHz | 2.88 MHz | 3.10 MHz | no value | no value | model |
-| Greatest closed-loop bandwidth (at most 5 MHz) | 3.76 MHz | 3.95 MHz | 3.53 MHz | no value | no value | model |
-| Least phase margin (at least 50°) | 56.8° | 53.4° | 58.2° | no value | no value | model |
-| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 6.4 ps | 7.2 ps | 7.0 ps | no value | no value | model estimate |
-| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −43.2 dBc | −50.6 dBc | −43.1 dBc | no value | no value | model with the transistor DTC INL |
-| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.38 % | 0.28 % | 0.33 % | no value | 0.71 % printed, then the bench stops | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.88 mW | | | | | extracted divider, power bench |
+| Highest input counted right, all 8 moduli (own figure) | | 1.350 GHz (schematic 1.875 GHz) | | | | extracted divider, divider bench `--sweep`, 25 MHz steps, `signoff sim` outside CI on commit f56bc02 (same divider) |
+| DTC span, code 0 to 127 (at least 1.4 ns) | 1.421 ns (trim 9) | 1.471 ns (trim 8) | 1.405 ns (trim 10) | 1.417 ns (trim 1) | 1.585 ns (trim 15) | schematic, dtc bench |
+| DTC INL before calibration (at most 1 LSB) | 0.21 LSB | 0.17 LSB | 0.28 LSB | 0.62 LSB | 0.45 LSB | schematic, dtc bench |
+| DTC INL under mismatch, 10 fixed-seed samples (at most 1 LSB) | 0.16 to 0.29 LSB | | | | | schematic, dtc bench |
+| Reference spur (at most −35 dBc) | −56.5 dBc | −56.1 dBc | −65.0 dBc | −40.1 dBc | −80.5 dBc | schematic, pump bench with the ring's gain, an upper bound |
+| Least closed-loop bandwidth (at least 1.5 MHz) | 3.64 MHz | 3.49 MHz | 3.29 MHz | 3.40 MHz | 3.35 MHz | model |
+| Greatest closed-loop bandwidth (at most 5 MHz) | 4.07 MHz | 4.13 MHz | 3.74 MHz | 4.18 MHz | 3.84 MHz | model |
+| Least phase margin (at least 50°) | 56.0° | 52.6° | 57.9° | 53.5° | 57.6° | model |
+| Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 7.6 ps | 5.9 ps | 8.6 ps | 8.5 ps | 5.9 ps | model estimate |
+| Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −46.9 dBc | −44.0 dBc | −47.4 dBc | −40.7 dBc | −44.0 dBc | model with the transistor DTC INL |
+| DTC gain error after 20,000 cycles (at most 0.5 %) | 0.19 % | 0.19 % | 0.22 % | 0.37 % | 0.24 % | model, five fixed seeds |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.87 mW | | | | | extracted divider, power bench |
 | Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Locked phase error, last 20 cycles (at most 50 ps) | 35.9 ps | 24.4 ps | 24.7 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
 | Model against transistors, phase step (at most 20 %) | 26.8 % | 28.2 % | 15.0 % | not run | not run | model and extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Logic bench failures, cases, unknown outputs after reset | 1 (unmet), 19, 0 | | | | | RTL in Icarus around the model with the ring tables of commit a51aa6d, `signoff sim` outside CI (0, 19, 0 with the old tables) |
-| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.071, 0.305 ns (slow); 2.402, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
+| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
+| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.876 (unmet), 0.483 ns (slow); 2.345, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
-| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.12, 0.33 LSB | 0.09, 0.42 LSB | 0.31 LSB, then the bench stops | no value | 0.13, 0.61 LSB | extracted divider, dtc_timing bench |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | to be filled | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench, figures as the bench printed them |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
+| DTC passes code 0 before band search, after 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
@@ -118,9 +123,10 @@ and filter voltages and is compared on the zero crossing, the undershoot and its
 exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
 with its attempts.
 
-The plots are older than the table, except the tuning curves. Each comes from the run that the
-datasheet's Plots section names. The lock transient shows the three first corners with the schematic
-divider, and the tuning curves show them from the ring bench runs of the present bank.
+Each plot comes from the run that the datasheet's Plots section names. Phase noise by source is
+drawn from the model bench of the clean-clone run of commit 13a0fcd at all five corners. The tuning
+curves come from ring bench runs of the present bank at the first three corners, and the lock
+transient from loop runs with the schematic divider, made before the divider was drawn.
 
 ![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
 
@@ -155,14 +161,14 @@ gave a span of 1.4492 ns and INL of 0.2542 LSB in 152 s of CPU and 300 MB, again
 --corner tt --samples 0` on commits 4c7082b and 2cdb53b, schematic), so the span moved 0.4 ps and the
 INL 0.016 LSB.
 
-Figures that no row holds: the pump's pulsed offset is within the plan's 15 ps at every corner of
-the limits and at the four crossings (worst 11.1 ps, pump bench, schematic, signoff sim outside CI).
-The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz, an
-estimate from the charge-kick ISF and .noise on the ring of commit a51aa6d with its buffer and the
-extracted divider (outside CI), 0.2 to 1.5 dB above the previous ring's. The transistor loop was run
-once at ss_cold and ff_hot outside sign-off and locks at both (28.6 and 36.8 ps). Each block's bench
-was also run at the crossings of the specification's ranges, and every block meets its rows there,
-see [doc/crossings.rst](doc/crossings.rst).
+Figures that no row holds: the pump's pulsed offset is within the plan's 15 ps at every sign-off
+corner (worst 10.9 ps at ss_hot, pump bench, schematic) and at the four crossings (worst 11.1 ps,
+`signoff sim` outside CI). The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at
+1 MHz near 1.2 GHz, an estimate from the charge-kick ISF and .noise on the ring of commit a51aa6d with
+its buffer and the extracted divider (outside CI), 0.2 to 1.5 dB above the previous ring's. The
+transistor loop was run once at ss_cold and ff_hot outside sign-off and locks at both (28.6 and
+36.8 ps). Each block's bench was also run at the crossings of the specification's ranges, and every
+block meets its rows there, see [Crossing corners](doc/crossings.rst).
 
 ## Release check
 
@@ -170,8 +176,8 @@ see [doc/crossings.rst](doc/crossings.rst).
 of commit 60c4ef1, `signoff run signoff/divider.toml --release` gave SIGNOFF PASS (DRC, LVS,
 extraction, divider_moduli at three corners and the layout fault), in 3 minutes. The loop's
 configuration, `signoff/pll.toml`, has not been run with `--release`, because a whole run takes over
-an hour. It can't pass while `signoff/pending` holds its open items, which the clean-clone CI run of
-commit 5088fe5 reported (15 of 36 spec items and the filter fault).
+an hour. It can't pass while `signoff/pending` holds open items, and the clean-clone CI run of commit
+13a0fcd missed 7 of its 39 spec items and counted no catch for the ring fault (see Results).
 
 ## Using it
 
@@ -212,13 +218,14 @@ times, the output buffer, rails, well and substrate ties, and a label on metal f
 before sign-off. `signoff/divider.toml` (kind analog) checks it with the kit's KLayout deck and Magic's
 full rules, matches it against `circuits/divider.spice`, extracts its capacitance and runs the divider
 bench on the extracted netlist, and `signoff/pll.toml` gives the divider's layout to every bench of
-the loop. A whole `.ci/run` on a clean clone of commit f56bc02 (empty HOME, shared files beside it) passed with exit 0: 369 pytest tests, SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop with every failing item listed. The divider's sign-off gave zero DRC errors, 214 devices and 7 ports matched,
-9,267 um² and divider_moduli met at tt, ss_hot and ff_cold. The planted fault
-`tests/faults/divider_rail_via.patch` removes the vias from the rail stubs, and LVS catches it. The
-layout, its wiring and the resizing it forced are in [doc/divider.rst](doc/divider.rst); the picture is
+the loop. In the clean-clone `.ci/run` of commit 13a0fcd, after 403 pytest tests passed, the
+divider's sign-off gave SIGNOFF PASS: no DRC violation, 244 devices and 7 ports matched, 9,267 um²,
+and divider_moduli met at tt, ss_hot and ff_cold. The planted fault `tests/faults/divider_rail_via.patch`
+removes the vias from the rail stubs, and LVS catches it. The layout, its wiring and the resizing it
+forced are in [Multi-modulus divider](doc/divider.rst), and the picture is
 `doc/plots/divider_layout.png` (`$PYTHON_EXE layout/plot.py build/layout/divider.gds doc/plots/divider_layout.png`).
-The extracted divider counts right only up to 1.35 GHz at ss_hot, so its speed margin is listed in
-`signoff/pending`.
+The extracted divider counts right only up to 1.35 GHz at ss_hot, and at ss_cold it counts 7 of the 8
+moduli at 1.35 GHz in the loop's sign-off, so both stand in `signoff/pending`.
 
 ## Logic through the OpenROAD flow
 
@@ -227,12 +234,13 @@ The extracted divider counts right only up to 1.35 GHz at ss_hot, so its speed m
 ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the product's slow
 and fast corners, with a 5 % derate, ref_clk at 10 ns and fb at 8.889 ns, its shortest cycle in run.
 The bench prints the worst setup and hold slack at each corner and the route DRC and antenna counts
-from the flow's own reports, and fails where a report or a line can't be read. In a `signoff sim`
-run on these sources the routed block (13,734 cells, 245,936 um² core) met hold at both corners
-(0.305 and 0.107 ns), setup at the fast corner (2.402 ns), and had no route DRC or antenna
-violation, but missed setup at the slow corner by 0.071 ns on the bbpd centring trim, which stands
-in `signoff/pending` with its attempts. The flow took 1,635 s wall and 3,636 s CPU. The routed
-block's LVS is not run, because the flow's `make lvs` fails as installed.
+from the flow's own reports, and fails where a report or a line can't be read. In the clean-clone
+run of commit 13a0fcd the routed block (13,975 cells, 248,661 um² core) met hold at both corners
+(0.483 and 0.107 ns), setup at the fast corner (2.345 ns), and had no route DRC or antenna
+violation, but missed setup at the slow corner by 0.876 ns, which stands in `signoff/pending` with
+its attempts. The bench's log gives the slack but not the path. The last flow run that named the
+path (`signoff sim`, 0.238 ns short) put it on the bbpd centring trim. The flow took 1,347 s wall and
+3,177 s CPU. The routed block's LVS is not run, because the flow's `make lvs` fails as installed.
 
 ## Planted faults
 
@@ -242,9 +250,12 @@ bug, and sign-off applies it to a copy of the project and must see the named row
 three more: a loop filter resistor drawn twice as long (caught by phase_margin in the model bench),
 an oversized least band capacitor in the ring (band_overlap_segment in the ring bench) and a
 reversed sign-LMS update (logic_failures in the logic bench). In the clean-clone run of commit
-5088fe5 the ring and logic faults were caught. The filter fault caught nothing, because phase_margin
-has no value at ss_cold and ff_hot without it, so it stands in `signoff/pending` until the model
-bench runs at those corners.
+13a0fcd the filter fault was caught (phase_margin 30.4 to 41.5° over the five corners) and so was the
+logic fault (69 failed checks). The ring fault was not counted, because with it band 8 ran at
+0.985 GHz, above the 0.979 GHz bound that the bench had set from band 7, and the ring bench stopped at
+every corner. A band that outruns the one before it is now run again at a finer time step, and on a
+copy with the fault the bench reads −9.03 % at tt (ring bench, schematic, `signoff sim` outside CI on
+commit 8770c3c).
 
 ## Layout of the repository
 
