@@ -1111,8 +1111,8 @@ Each block's shortest bench was also run once outside CI at the four crossings o
 specification's ranges (slow devices cold, fast devices hot at low supply, and resistors and
 capacitors against the transistors), with nominal devices. Every block meets its rows at every
 crossing. The pump was run there again after its hold string and steering gates changed, and the ring
-and the DTC after their banks and trim were redrawn, and the pump's worst pulsed offset there is
-11.1 ps. Every figure there is from the schematic, and the document Crossing corners gives them all.
+and the DTC after their banks and trim were redrawn. The pump's worst pulsed offset there is 11.1 ps.
+Every figure there is from the schematic, and the document Crossing corners gives them all.
 
 Plots
 -----
