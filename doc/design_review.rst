@@ -153,7 +153,8 @@ Review of the first closed loop
      - The ff_cold locking run took 2090 s of CPU, over 30 minutes a corner, and CI took 46 minutes
        on 8 cores.
      - CI time, 2-core machines
-     - The locking run is 1 us long, the last exit from +-50 ps plus at least 20 reference cycles.
+     - The locking run is 1.4 us long, so that its last 20 reference cycles begin 2.7 of the closed
+       loop's slowest time constants (447 ns at ss_hot) after the start (Design notes, Closed loop).
      - loop bench cpu_s, lock_run_cpu_s and settle_ns at every corner; CI wall time in the README.
    * - L2
      - At ss_hot band search kept a band whose lock point lay in the flat part of the ring curve
