@@ -679,23 +679,23 @@ locking at N = 10, F = 0x3333 from a 1.2 ns phase error.
      - 1210.0 ps
      - at least 1000 ps
    * - Largest error over the last 20 cycles (``lock_error_ps``)
-     - 28.6 ps (1 us run)
-     - 16.50 ps (1.4 us run)
+     - 20.47 ps
+     - 16.50 ps
      - at most 50 ps
    * - Last exit from ±50 ps (``settle_ns``)
      - 659.4 ns
      - 742.7 ns
      -
    * - Model against the transistors (``model_error_pct``)
-     - 22.4 %
+     - 24.05 %
      - 18.69 %
      - at most 20 % (held at tt, ss_hot and ff_cold only)
    * - Preset vctrl against the lock (``preset_vctrl_error_mv``)
-     - −1.22 mV
+     - −1.38 mV
      - −0.78 mV
      -
    * - CPU time
-     - 1186 s
+     - 1412 s
      - 1452 s
      -
 
@@ -704,9 +704,9 @@ locking at N = 10, F = 0x3333 from a 1.2 ns phase error.
    signoff sim signoff/pll.toml loop --corner ss_cold --samples 0 -j 1 --out build/sim_loop_ss_cold
    signoff sim signoff/pll.toml loop --corner ff_hot --samples 0 -j 1 --out build/sim_loop_ff_hot
 
-The loop locks at both corners. The ss_cold run is of commit 13a0fcd, with the locking run then
-1 us long. The ff_hot run is of commit 389b2c3, whose circuits are those of 13a0fcd, with the 1.4 us
-locking run that sign-off now uses (Design notes, Closed loop). An earlier ss_cold run with a low-pass
+The loop locks at both corners. Both runs are of commit 389b2c3, whose circuits are those of
+13a0fcd, with the 1.4 µs locking run that sign-off now uses (Design notes, Closed loop). With the
+former 1 µs run, ss_cold locked to 28.6 ps on commit 13a0fcd. An earlier ss_cold run with a low-pass
 filter on the DTC's mirror gate, since taken out, missed by far (156.7 ps), because the loop's
 operating point left the filtered gate near 0 V and the DTC ran half again too fast. The ff_hot run
 needs the bench's second clearing pulse, since the divider's first fb edge there sets the PFD again

@@ -616,14 +616,27 @@ whose parameters come from the block benches of the same run at the same corner.
        (74.5 minutes on eight cores, 391.5 CPU minutes user). It exited 2, with SIGNOFF PASS for the
        divider's configuration and SIGNOFF FAIL for the loop's, which met 32 of its 39 spec items.
        Later commits changed no analog circuit, so its figures describe the design as it stands.
+   * - CI-7
+     - ``.ci/run`` on a clean clone of commit edde762, with the 1.4 µs locking run and the DTC step
+       rows printed ahead of the fast-band sweep (72.5 minutes on eight cores, 6.5 CPU-hours). It
+       exited 0, with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (35 of 40 spec items
+       met, the rest in the pending list, all three planted faults caught). Every figure it shares
+       with CI-6 is equal, and its loop and DTC step figures equal those of SIM-L and SIM-T.
    * - CI-5
      - ``.ci/run`` on a clean clone of commit 5088fe5 with the five-corner limits, extracted divider,
        before the ring's bank moved to transmission gates. It exited 0 with SIGNOFF PASS for the
        divider and SIGNOFF OPEN for the loop (21 of 36 items met, the rest in the pending list).
+   * - SIM-L
+     - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at all five
+       corners on commit 389b2c3, whose circuits are those of CI-6, with the 1.4 µs locking run,
+       extracted divider
+   * - SIM-T
+     - ``signoff sim signoff/pll.toml dtc_timing --corner ss_hot --samples 0 -j 1`` outside CI on
+       commit 1f897d7, whose circuits are those of CI-6, extracted divider
    * - SIM-R
-     - ``signoff sim`` of the ring bench at all five corners and of the loop bench at tt, ss_hot and
-       ff_cold outside CI, on the ring of commit a51aa6d (bank on lvt transmission gates, idle plates
-       held at vss) with every other circuit as in CI-5, extracted divider
+     - ``signoff sim`` of the ring bench at all five corners outside CI, on the ring of commit a51aa6d
+       (bank on lvt transmission gates, idle plates held at vss) with every other circuit as in CI-5,
+       extracted divider
    * - SIM-X
      - Runs outside CI on the circuits of commit f56bc02 with the extracted divider, whose divider is
        the present one: ``signoff sim`` of single benches at each corner, and ``signoff run`` of the
@@ -634,10 +647,12 @@ whose parameters come from the block benches of the same run at the same corner.
 
 In CI-6 the loop's configuration missed seven items:
 
-* lock_corners at ss_hot, 52.96 ps against 50 ps
+* lock_corners at ss_hot, 52.96 ps against 50 ps, read on the slow tail of the 1 µs locking run
+  (met in SIM-L with the 1.4 µs run)
 * dtc_step_1g2, dtc_margin_1g2 and dtc_step_0g8, which have no value at ss_hot because the
   dtc_timing bench stopped there in its fast-band sweep, where the extracted divider miscounts at
-  1.411 GHz (see Project rows)
+  1.411 GHz (met in SIM-T, where the bench prints the step rows first and the sweep's count is a row
+  of its own, dtc_fast_band_counted, unmet at ss_hot; see Project rows)
 * model_agreement, flow_setup_slow (−0.876 ns) and divider_moduli (7 of 8 moduli at ss_cold), which
   already stood in the project's pending list (``signoff/pending``)
 
@@ -786,28 +801,28 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - 1201 ps
      - 1181 ps
      - 1215 ps
-     - Extracted, loop bench, SIM-R
+     - Extracted, loop bench, SIM-L
      - met
    * - Locked phase error at tt, last 20 cycles (lock_typical)
      - ≤ 50 ps
-     - 35.9 ps
+     - 16.2 ps
      - tt only
      - tt only
-     - Extracted, loop bench, SIM-R
+     - Extracted, loop bench, SIM-L
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
-     - 35.9 ps
-     - 24.4 ps
-     - 24.7 ps
-     - Extracted, loop bench, SIM-R
+     - 16.2 ps
+     - 43.2 ps
+     - 19.2 ps
+     - Extracted, loop bench, SIM-L (CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
-     - 26.8 %
-     - 28.2 %
+     - 26.6 %
+     - 25.3 %
      - 15.0 %
-     - Model and extracted, loop bench, SIM-R. Best at tt 23.0 % (schematic divider, CI-1).
+     - Model and extracted, loop bench, SIM-L. Best at tt 23.0 % (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0
@@ -843,7 +858,7 @@ The model-agreement row compares the model's response to the locking run's phase
 transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
 loop approaches zero from above with a small undershoot, and the figure there moves widely with small
 changes of the preset (34.7 % in a loop bench run before the DTC scan took its fine time grid,
-73.0 % in CI-5, 28.2 % in SIM-R). The row stands in the pending list with three recorded
+73.0 % in CI-5, 25.3 % in SIM-L). The row stands in the pending list with three recorded
 attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
 CI-1.
 
@@ -967,10 +982,10 @@ Other figures
      - 3.20 mW
      - Extracted, divider bench, CI-6
    * - Last exit of the locking run from ±50 ps
-     - 449 ns
-     - 599 ns
-     - 737 ns
-     - Schematic, loop bench, CI-1
+     - 748.5 ns
+     - 805.6 ns
+     - 787.5 ns
+     - Extracted, loop bench, SIM-L
    * - Pump pulsed offset, worse window end
      - 4.9 ps
      - 10.9 ps
@@ -1124,9 +1139,9 @@ Plots
 
 .. figure:: plots/lock_transient.png
 
-   Lock at N = 10, F = 0x3333 (1.02 GHz) at each corner, with every analog block as transistors and
-   ``pll_ctrl`` in the loop. The upper panel shows the phase error at the PFD and the lower one vctrl. Schematic, loop bench
-   runs with the schematic divider, before the divider was drawn. The dashed traces are the model's
+   Lock at N = 10, F = 0x3333 (1.02 GHz) at tt, ss_hot, ff_cold and ff_hot, with every analog block
+   as transistors and ``pll_ctrl`` in the loop. The upper panel shows the phase error at the PFD and
+   the lower one vctrl. Extracted divider, loop bench runs of SIM-L. The dashed traces are the model's
    response started from the state of each run. Drawn by ``pll/plots.py`` (``make plots``).
 
 .. figure:: plots/phase_noise.png
@@ -1194,10 +1209,11 @@ block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, an
      - 0
      - met
 
-The bench's log gives the slack but not the failing path. In the flow runs that named it, the
-slow-corner setup miss was on the bbpd centring trim in ``lms``, the sum of the window's count and the
-present sign, an eighth of its lean rounded toward zero, added to the trim and clamped. The last of
-them, with the 4-bit span trim (``signoff sim``, outside CI), missed by 0.238 ns on that path.
+The flow's final report in CI-6 puts the slow-corner setup miss on the bbpd centring trim in ``lms``
+(``calibration.ones`` to ``calibration.trim_fine[7]``), as did the earlier runs outside CI. The trim
+takes the window's count and the present sign, adds an eighth of their lean rounded toward zero, and
+clamps the result. The last run outside CI, with the 4-bit span trim (``signoff sim``), missed by
+0.238 ns on that path, so the routed figure moves by about 0.6 ns between flow runs.
 
 Planted faults
 --------------
@@ -1245,12 +1261,8 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - What it means for you
    * - Model agreement
      - The phase-domain model's response to the locking run's phase step misses the extracted-divider
-       loop by 26.8 % at tt and 28.2 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-R). The
+       loop by 26.6 % at tt and 25.3 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-L). The
        loop figures taken from the model carry that uncertainty.
-   * - Locked phase error at ss_hot
-     - In CI-6 the transistor loop's locked phase error at ss_hot was 52.96 ps against 50 ps, and it
-       was still decaying at the end of the 1 µs run. The loop locks within the limit at tt and
-       ff_cold (38.47 and 41.71 ps).
    * - Ring phase noise
      - The free-running ring's phase noise (above) is up to 2.4 dB over the −89 dBc/Hz that the
        jitter budget gives the ring. The jitter row is met with this ring (5.9 to 8.6 ps over the
@@ -1268,10 +1280,11 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        (SIM-X), so the divider row holds with no margin at ss_hot. In CI-6 it also miscounted at
        1.411 GHz in the dtc_timing bench's fast-band run at ss_hot, and it counts 7 of the 8 moduli
        at 1.35 GHz at ss_cold, where modulus 9 miscounts.
-   * - DTC at the fastest trial band
-     - At ff_cold the fastest trial band gives a divider pulse shorter than the DTC's code-0 delay, so
-       a trial count there reads zero. The code held at 0 during search and the DTC's missed-edge
-       clear keep band search working.
+   * - Divider at the fastest trial band
+     - At ss_hot band search's fastest trial band (band 0 at 2 vdd/3, 1.411 GHz) is above the
+       extracted divider's reach, so the divider miscounts there and a search count of that band reads
+       short (dtc_fast_band_counted, SIM-T). At the other corners the DTC passes codes up to 120 or
+       more at that band, with the span trim held at 0 during search (CI-6).
    * - DTC noise
      - The DTC's delay jitter (above) is over the 1.5 ps line of the jitter budget, most of it the
        bias block's noise. The model counts the DTC's delay noise spectrum through the loop, which
@@ -1285,8 +1298,7 @@ given below, except the CPU time of the sign-off run, which does not bear on you
      - The step at 0.8 GHz misses at ff_cold (0.651 LSB against 0.5 LSB) and lands 0.096 to
        0.463 LSB off at tt, ss_cold and ff_hot. At 1.2 GHz those four corners hold (0.026 to
        0.283 LSB). These are the figures that the dtc_timing bench printed in CI-6 (DTC schematic,
-       extracted divider), whose rows have no value because the bench stopped at ss_hot (see
-       Project rows).
+       extracted divider). At ss_hot the steps land 0.136 and 0.458 LSB off (SIM-T).
    * - Logic timing
      - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.876 ns in CI-6 (see Logic
        implementation).

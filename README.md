@@ -70,12 +70,17 @@ commits changed no analog circuit, so its block and model figures describe the d
 Jitter and phase noise are estimates from simulated sensitivities and device noise.
 
 That run exited 2, with SIGNOFF PASS for the divider and SIGNOFF FAIL for the loop, which met 32 of
-its 39 spec items. The loop's locked phase error missed at ss_hot (52.96 ps against 50 ps). The
-dtc_timing bench stopped at ss_hot in its fast-band sweep, because the extracted divider miscounts at
-1.411 GHz there, so the DTC step rows have no CI value at ss_hot. The model agreement, the logic's
+its 39 spec items. The loop's locked phase error missed at ss_hot (52.96 ps against 50 ps),
+read on the slow tail of the 1 µs locking run. The locking run now lasts 1.4 µs and the loop rows
+below come from it. The dtc_timing bench stopped at ss_hot in its fast-band sweep, because the
+extracted divider miscounts at 1.411 GHz there, so the DTC step rows have no CI value at ss_hot. The
+bench now prints the step rows first and reports the sweep's count as a row of its own, which stands
+in `signoff/pending` at ss_hot. The model agreement, the logic's
 slow-corner setup slack (−0.876 ns) and the divider's moduli at ss_cold (7 of 8) missed too, and were
 already listed in `signoff/pending`. Of the planted faults, the ring bank fault was not counted as caught, because the
-ring bench stopped on it. That bench has been mended since (see Planted faults).
+ring bench stopped on it. That bench has been mended since (see Planted faults). The clean-clone run of commit edde762, with
+these mends, exited 0 with SIGNOFF OPEN for the loop and caught all three faults (see the CI time
+below).
 
 Sign-off runs every block row and every model row at five corners: tt, ss_hot, ff_cold, ss_cold (slow
 devices, 1.71 V, −40 °C, high R and C) and ff_hot (fast devices, 1.89 V, 125 °C, low R and C). The
@@ -103,22 +108,23 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −46.9 dBc | −44.0 dBc | −47.4 dBc | −40.7 dBc | −44.0 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.19 % | 0.19 % | 0.22 % | 0.37 % | 0.24 % | model, five fixed seeds |
 | Analog power at 1.2 GHz (at most 14 mW, tt) | 5.87 mW | | | | | extracted divider, power bench |
-| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Locked phase error, last 20 cycles (at most 50 ps) | 35.9 ps | 24.4 ps | 24.7 ps | not run | not run | extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
-| Model against transistors, phase step (at most 20 %) | 26.8 % | 28.2 % | 15.0 % | not run | not run | model and extracted divider, loop bench on the ring of commit a51aa6d, `signoff sim` outside CI |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | 1180 ps | 1210 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
+| Locked phase error, last 20 cycles (at most 50 ps) | 16.2 ps | 43.2 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
+| Model against transistors, phase step (at most 20 %) | 26.6 % (unmet) | 25.3 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.876 (unmet), 0.483 ns (slow); 2.345, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | to be filled | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench, figures as the bench printed them |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | 0.136, 0.458 LSB | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench; ss_hot from `signoff sim` outside CI on commit 1f897d7 |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 | DTC passes code 0 before band search, after 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with pll_ctrl
 itself in the loop through ngspice's d_cosim on Icarus, started in run from its preset registers
 (band and vctrl from ring runs at that corner, the gain word from DTC runs) with the LMS at its fine
-step. It runs 1 µs from a start error above 1 ns. The model then starts from the run's own phase error
+step. It runs 1.4 µs from a start error above 1 ns, so that the 20 cycles that the lock rows read
+come after the closed loop's slowest time constant (447 ns at ss_hot) has decayed. The model then starts from the run's own phase error
 and filter voltages and is compared on the zero crossing, the undershoot and its time, and the last
 exit from ±50 ps. The model-agreement row misses at tt and ss_hot and stands in `signoff/pending`
 with its attempts.
@@ -126,9 +132,9 @@ with its attempts.
 Each plot comes from the run that the datasheet's Plots section names. Phase noise by source is
 drawn from the model bench of the clean-clone run of commit 13a0fcd at all five corners. The tuning
 curves come from ring bench runs of the present bank at the first three corners, and the lock
-transient from loop runs with the schematic divider, made before the divider was drawn.
+transient from the loop runs of the table below at tt, ss_hot, ff_cold and ff_hot.
 
-![Lock transient at three corners, with the model's response](doc/plots/lock_transient.png)
+![Lock transient at four corners, with the model's response](doc/plots/lock_transient.png)
 
 ![Ring bands at every corner](doc/plots/tuning_curves.png)
 
@@ -138,21 +144,32 @@ transient from loop runs with the schematic divider, made before the divider was
 
 | Loop run at | Last exit from ±50 ps | Locking run CPU | Whole bench CPU |
 |---|---|---|---|
-| tt | 549 ns | 1502 s | 1739 s |
-| ss_hot | 206 ns | 1068 s | 1246 s |
-| ff_cold | 678 ns | 1812 s | 2101 s |
+| tt | 748.5 ns | 1284 s | 1461 s |
+| ss_hot | 805.6 ns | 974 s | 1111 s |
+| ff_cold | 787.5 ns | 1517 s | 1721 s |
+| ss_cold (outside sign-off) | 659.4 ns | 1238 s | 1412 s |
+| ff_hot (outside sign-off) | 742.7 ns | 1242 s | 1452 s |
 
-The clean-clone `.ci/run` of commit 5088fe5 took 72 minutes (4,307 s) on eight cores and 7.1
-CPU-hours (25,436 s user), under the 90-minute limit but over the 60-minute and 6 CPU-hour aim, which
-stands in `signoff/pending` as ci_cpu. It ran 390 pytest tests in 40 s, the divider's sign-off in a
-few minutes, the loop's spec runs in 48.5 minutes and its three planted faults in 20 minutes.
+These are the loop bench runs of commit 389b2c3 (`signoff sim signoff/pll.toml loop --corner CORNER
+--samples 0 -j 1`, extracted divider, every other block schematic).
+
+The clean-clone `.ci/run` of commit edde762, with the 1.4 µs locking run, took 72.5 minutes
+(4,348 s) on eight cores and 6.5 CPU-hours (23,246 s user), under the 90-minute limit but over the
+60-minute and 6 CPU-hour aim, which stands in `signoff/pending` as ci_cpu. It exited 0 after 405
+pytest tests, with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (35 of 40 spec items
+met, the other five listed in `signoff/pending`, and all three planted faults caught). The loop's
+spec runs took 48.9 minutes and its planted faults 21.1 minutes. Its loop, block and model figures
+equal those quoted above from CI-6 and from the loop runs of commit 389b2c3.
 
 | Bench | Runs in CI | CPU a run |
 |---|---|---|
-| loop | 3 | 1,246 to 2,101 s |
-| flow | 1 | 3,885 s (1,663 s wall) |
-| model | 5 | 415 to 567 s where it completes |
-| dtc | 15 (five corners, ten mismatch samples at tt) | 161 to 261 s, 300 MB |
+| loop | 3 | 1,121 to 1,706 s |
+| flow | 1 | 3,209 s (1,610 s wall) |
+| model | 5 | 421 to 528 s |
+| dtc_timing | 5 | 396 to 475 s |
+| pump | 5 | 318 to 355 s |
+| ring | 5 | 185 to 232 s |
+| dtc | 15 (five corners, ten mismatch samples at tt) | 154 to 218 s, 300 MB |
 
 The dtc bench's sweep now takes a 30 ps breakpoint grid about each input edge and before each expected
 output edge, and steps of up to 200 ps elsewhere, and saves only the three vectors it reads. At tt it
@@ -166,8 +183,8 @@ corner (worst 10.9 ps at ss_hot, pump bench, schematic) and at the four crossing
 `signoff sim` outside CI). The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at
 1 MHz near 1.2 GHz, an estimate from the charge-kick ISF and .noise on the ring of commit a51aa6d with
 its buffer and the extracted divider (outside CI), 0.2 to 1.5 dB above the previous ring's. The
-transistor loop was run once at ss_cold and ff_hot outside sign-off and locks at both (28.6 and
-36.8 ps). Each block's bench was also run at the crossings of the specification's ranges, and every
+transistor loop was run once at ss_cold and ff_hot outside sign-off and locks at both (20.5 and
+16.5 ps). Each block's bench was also run at the crossings of the specification's ranges, and every
 block meets its rows there, see [Crossing corners](doc/crossings.rst).
 
 ## Release check
@@ -238,8 +255,8 @@ from the flow's own reports, and fails where a report or a line can't be read. I
 run of commit 13a0fcd the routed block (13,975 cells, 248,661 um² core) met hold at both corners
 (0.483 and 0.107 ns), setup at the fast corner (2.345 ns), and had no route DRC or antenna
 violation, but missed setup at the slow corner by 0.876 ns, which stands in `signoff/pending` with
-its attempts. The bench's log gives the slack but not the path. The last flow run that named the
-path (`signoff sim`, 0.238 ns short) put it on the bbpd centring trim. The flow took 1,347 s wall and
+its attempts. The flow's final report puts the worst path on the bbpd centring trim, from
+`calibration.ones` to `calibration.trim_fine[7]`, as the earlier runs outside CI did (0.238 ns short). The flow took 1,347 s wall and
 3,177 s CPU. The routed block's LVS is not run, because the flow's `make lvs` fails as installed.
 
 ## Planted faults
