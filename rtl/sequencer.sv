@@ -107,6 +107,7 @@ module sequencer #(
     logic [25:0] program_scaled;
     logic [25:0] work_high;
     logic [25:0] work_low;
+    logic [19:0] rate_word;
 
     logic [19:0] work_word;
     logic [19:0] program_word;
@@ -130,7 +131,7 @@ module sequencer #(
     end
     assign program_word = {program_n, program_f};
     assign program_near = (program_f < NEAR_INTEGER) || (program_f > 16'(17'd65536 - 17'(NEAR_INTEGER)));
-    assign target_edge = {program_word, 8'd0};
+    assign target_edge = {rate_word, 8'd0};
     assign remainder_next = {remainder[19:0], accumulator[37]};
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -180,6 +181,7 @@ module sequencer #(
             program_scaled <= '0;
             work_high      <= '0;
             work_low       <= '0;
+            rate_word      <= '0;
         end else begin
             search_start   <= 1'b0;
             lock_restart   <= 1'b0;
@@ -391,10 +393,13 @@ module sequencer #(
                     end
 
                     // Rescale the gain by the period ratio, then slew in the band or search again.
+                    // The word is taken once here and used through send, so a LOAD during the
+                    // arithmetic leaves a mismatch that the next check of the word sees.
                     RATE: begin
                         locked <= 1'b0;
                         case (rate_step)
                             PRODUCT: begin
+                                rate_word    <= program_word;
                                 accumulator  <= '0;
                                 multiplicand <= 38'(gain_in_use);
                                 multiplier   <= work_word;
@@ -435,8 +440,8 @@ module sequencer #(
                             // Divide by the new word one bit a cycle, the quotient shifting in behind.
                             DIVIDE: begin
                                 iteration <= iteration + 6'd1;
-                                if (remainder_next >= {1'b0, program_word}) begin
-                                    remainder   <= remainder_next - {1'b0, program_word};
+                                if (remainder_next >= {1'b0, rate_word}) begin
+                                    remainder   <= remainder_next - {1'b0, rate_word};
                                     accumulator <= {accumulator[36:0], 1'b1};
                                 end else begin
                                     remainder   <= remainder_next;
@@ -456,8 +461,8 @@ module sequencer #(
                             // The 2 % test, 50 |P - W| <= W, is taken as 50 P <= 51 W above the old word
                             // and 49 W <= 50 P below it, with the products registered a cycle ahead.
                             COMPARE: begin
-                                word_above     <= program_word > work_word;
-                                program_scaled <= 26'(program_word) * 26'd50;
+                                word_above     <= rate_word > work_word;
+                                program_scaled <= 26'(rate_word) * 26'd50;
                                 work_high      <= 26'(work_word) * 26'd51;
                                 work_low       <= 26'(work_word) * 26'd49;
                                 rate_step      <= DECIDE;
@@ -469,8 +474,8 @@ module sequencer #(
                                 rate_step <= SEND;
                             end
                             SEND: begin
-                                work_n    <= program_n;
-                                work_f    <= program_f;
+                                work_n    <= rate_word[19:16];
+                                work_f    <= rate_word[15:0];
                                 gain_load <= gain_scaled;
                                 gain_tag  <= gain_tag + 3'd1;
                                 coarse    <= 1'b0;

@@ -266,6 +266,48 @@ async def test_staged_words(dut):
 
 
 @cocotb.test()
+async def test_load_during_rate_change(dut):
+    """(10, 0x4000) and then (11, 0x0800) loaded 20 to 100 cycles apart, while the first rescales the gain."""
+    case = Case(dut, "test_load_during_rate_change")
+    first, second = (10, 0x4000), (11, 0x0800)
+    for apart in (20, 40, 60, 100):
+        label = f"loads {apart} cycles apart"
+        bench = Bench(dut, case)
+        await bench.start()
+        await bench.preset(1.02e9)
+        if not case.check(await bench.wait_locked(RELOCK_LIMIT) is not None, f"{label}: locked from the preset"):
+            bench.stop()
+            continue
+
+        # load the first word, stage the second and load it the given cycles later
+        await bench.program(*first)
+        loaded = bench.cycle
+        await bench.write(N, second[0])
+        await bench.write(F, second[1])
+        bench.staged = second
+        while bench.cycle - loaded < apart - 1:
+            await bench.cycles(1)
+        await bench.write(CONTROL, LOAD | START)
+        case.figure(f"cycles_apart_{apart}", bench.cycle - loaded)
+
+        # judge the gain word against the word in use when `locked` rises
+        taken = await bench.wait_locked(RELOCK_LIMIT, step=1)
+        if case.check(taken is not None, f"{label}: locked again within {RELOCK_LIMIT} cycles"):
+            active = (await bench.read(ACTIVE_N), await bench.read(ACTIVE_F))
+            case.check(active == second, f"{label}: word in use ({active[0]}, {active[1]:#06x}) at the rise of locked")
+            ideal = bench.corner.ideal_gain(word_hz(*active), int(dut.span_trim.value))
+            gain = await bench.gain()
+            error = 100 * (gain / ideal - 1)
+            case.figure(f"gain_error_pct_{apart}", error)
+            case.check(abs(error) <= GAIN_LIMIT_PCT, f"{label}: gain {gain:.3f} within {GAIN_LIMIT_PCT} % of "
+                                                     f"{ideal:.3f} for the word in use ({error:+.2f} %)")
+            await bench.check_lock(word_hz(*second), hold_cycles=2 * WINDOW, label=label)
+        bench.check_word_monitor()
+        bench.stop()
+    case.finish()
+
+
+@cocotb.test()
 async def test_loss_of_lock(dut):
     case = Case(dut, "test_loss_of_lock")
     bench = Bench(dut, case)

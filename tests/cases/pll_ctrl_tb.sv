@@ -6,6 +6,7 @@ module pll_ctrl_tb;
 
     localparam int PERIOD = 10000;
     localparam real VDD = 1.8;
+    int loads_apart[4] = '{20, 40, 60, 100};
 
     logic        ref_clk = 1'b0;
     logic        fb = 1'b0;
@@ -173,6 +174,21 @@ module pll_ctrl_tb;
         repeat (2) @(posedge ref_clk);
     endtask
 
+    // Load one word and then a second, the given number of cycles after the first load.
+    task automatic load_twice(input logic [3:0] n, input logic [15:0] f, input logic [3:0] n_next,
+                              input logic [15:0] f_next, input int apart);
+        int first;
+        write(4'd1, 16'(n));
+        write(4'd2, f);
+        write(4'd0, 16'h0003);
+        first = cycle;
+        write(4'd1, 16'(n_next));
+        write(4'd2, f_next);
+        while (cycle - first < apart - 2) @(posedge ref_clk);
+        write(4'd0, 16'h0003);
+        repeat (2) @(posedge ref_clk);
+    endtask
+
     // Report a lock and check the loop frequency, the gain and the flags.
     task automatic check_lock(input string label, input real target_hz, input int most, input real gain_pct);
         int cycles;
@@ -226,6 +242,17 @@ module pll_ctrl_tb;
         verify(!locked, "locked held through a rate change");
         check_lock("1 % step to 10.302", 1.0302e9, 20000, 1.0);
         verify(states_seen[9] && !states_seen[2], $sformatf("1 %% step went through states %b", states_seen));
+
+        // load a second word during the rate arithmetic of the first
+        foreach (loads_apart[k]) begin
+            set_rate(4'd10, 16'h3333, 16'h0003);
+            check_lock($sformatf("back to 10.2 before loads %0d cycles apart", loads_apart[k]), 1.02e9, 30000, 1.0);
+            load_twice(4'd10, 16'h4000, 4'd11, 16'h0800, loads_apart[k]);
+            verify(dut.control.state == 4'd8 && dut.control.rate_word == {4'd10, 16'h4000},
+                   $sformatf("loads %0d cycles apart: state %0d, rate word %h after the second load",
+                             loads_apart[k], dut.control.state, dut.control.rate_word));
+            check_lock($sformatf("10.25 then 11.03, %0d cycles apart", loads_apart[k]), 1.103125e9, 40000, 0.5);
+        end
 
         // step to 1.2 GHz and back to 0.8 GHz through band search
         states_seen = '0;
