@@ -144,6 +144,29 @@ def test_least_margin_over_steps():
         assert np.min(table[:, 1] - table[:, 2]) == pytest.approx(WIDTH - 3.0e-9, abs=0.1e-12)
 
 
+# narrowest output pulse
+
+def test_narrowest_high_over_steps():
+    print("the narrowest fb high time is taken over every pulse, in both orders")
+    for widths in ([2.0e-9, 0.6e-9, 1.2e-9], [0.6e-9, 1.2e-9, 2.0e-9]):
+        time, v_in, v_out, _ = pair([2.0e-9] * 3)
+        v_out = np.zeros_like(time)
+        for start, width in zip(1e-9 + PERIOD * np.arange(3) + 2.0e-9, widths):
+            v_out = np.maximum(v_out, trapezoid(time, [start], [start + width]))
+        table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+        assert dtc_timing.narrowest_high(table) == pytest.approx(0.6e-9, abs=0.1e-12)
+
+
+def test_narrowest_high_garbled_fails():
+    print("a missing output fall or an empty table must raise")
+    time, v_in, v_out, _ = pair([2.0e-9, np.nan])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    with pytest.raises(TimingError):
+        dtc_timing.narrowest_high(table)
+    with pytest.raises(TimingError):
+        dtc_timing.narrowest_high(np.zeros((0, 4)))
+
+
 # largest passing code
 
 def test_largest_passing_code():

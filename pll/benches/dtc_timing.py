@@ -132,6 +132,19 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def narrowest_high(table):
+    """Shortest time from an output rise to its fall over the pulse table, the fb high time that the logic sees."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] == 0:
+        raise TimingError("no pulses to take the high time of")
+    highs = table[:, 3] - table[:, 2]
+    if not np.all(np.isfinite(highs)):
+        raise TimingError(f"output edge missing in cycle {int(np.nonzero(~np.isfinite(highs))[0][0])}")
+    if np.any(highs <= 0):
+        raise TimingError("an output fall comes before its rise")
+    return float(np.min(highs))
+
+
 def largest_passing(codes, table):
     """Largest code of an ascending sweep whose output rises before the input falls, -1 when code 0 misses.
 
@@ -314,7 +327,8 @@ def step_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
         print(f"{label}: cycle {cycle} code {codes[cycle]:3d} delay {delays[cycle] * 1e9:.4f} ns "
               f"error {errors[cycle - WARM]:+.3f} LSB margin {margins[cycle] * 1e9:.3f} ns", file=sys.stderr)
     return {"top": top, "error": worst(errors), "margin": float(np.min(margins[WARM:])),
-            "switch": float(np.min(switches)), "lsb": measured_lsb, "delay0": float(delays[HELD["low"]])}
+            "switch": float(np.min(switches)), "lsb": measured_lsb, "delay0": float(delays[HELD["low"]]),
+            "high": narrowest_high(table[WARM:])}
 
 
 def fast_band(header, netlist, folder, corner, vdd):
@@ -357,6 +371,7 @@ def main():
         print(f"delay_error_lsb_{label} = {abs(steps[label]['error']):.4f}")
         print(f"margin_ns_{label} = {steps[label]['margin'] * 1e9:.4f}")
         print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
+        print(f"fb_high_ns_{label} = {steps[label]['high'] * 1e9:.4f}")
 
     # sweep codes at the fastest trial band, at the span trim that band search holds
     # A divider that miscounts there gives the sweep no code to time; that is a figure of its own,
