@@ -108,18 +108,16 @@ module fracn (
         end
     end
 
-    // Capture the bbpd sign on the falling edge, clear of its clock-to-output time.
-    // residue_5 then holds the residue whose code delayed the edge the bbpd sampled.
-    always_ff @(negedge fb or negedge rst_n) begin
-        if (!rst_n) begin
-            sign_q    <= 1'b0;
-            residue_q <= '0;
-            valid     <= 1'b0;
-        end else begin
-            sign_q    <= sign;
-            residue_q <= residue_5;
-            valid     <= paired;
-        end
+    // Capture the bbpd sign on the falling edge, clear of its clock-to-output time. The flop has no
+    // reset, because the reset net would then have half an fb high time to reach it, and valid
+    // keeps it out of use until it holds a sign.
+    always_ff @(negedge fb) begin
+        sign_q <= sign;
     end
+
+    // residue_5 holds the residue whose code delayed the edge the bbpd sampled from the rising edge
+    // on, so it and valid go to the LMS on the rising edge with no half-cycle register.
+    assign residue_q = residue_5;
+    assign valid = paired;
 
 endmodule

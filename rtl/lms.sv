@@ -55,7 +55,10 @@ module lms (
     logic [8:0]  centre_count;
     logic [8:0]  ones;
     logic [9:0]  trim_fine;
+    logic signed [5:0]  centre_step;
+    logic        centre_apply;
     logic signed [11:0] lean;
+    logic signed [5:0]  lean_step;
     logic signed [11:0] trim_next;
     logic [6:0]  dither;
 
@@ -203,17 +206,38 @@ module lms (
     // fraction from edge to edge sets the decision point between two codes, because a sign-LMS
     // stalls where its gain-error pattern no longer spans the leftover offset, and a whole trim
     // step (5 to 9 ps) leaves more than the gain limit allows.
+    // The step from a count's lean is registered and added one edge later, so the count, its
+    // rounding and the clamped add do not form one path. The next count starts on that edge.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
             trim_fine    <= {6'd32, 4'd0};
             trim_seen    <= '0;
             centre_count <= '0;
             ones         <= '0;
+            centre_step  <= '0;
+            centre_apply <= 1'b0;
         end else if (trim_tag != trim_seen) begin
             trim_seen    <= trim_tag;
             trim_fine    <= {trim_load, 4'd0};
             centre_count <= '0;
             ones         <= '0;
+            centre_apply <= 1'b0;
+        end else if (centre_apply) begin
+            // add the registered step and clamp
+            if (trim_next < 0)
+                trim_fine <= '0;
+            else if (trim_next > 12'(TRIM_TOP))
+                trim_fine <= TRIM_TOP;
+            else
+                trim_fine <= 10'(trim_next);
+            centre_apply <= 1'b0;
+            if (centre && paired) begin
+                centre_count <= centre_count + 9'd1;
+                ones         <= ones + 9'(sign_late);
+            end else if (!centre) begin
+                centre_count <= '0;
+                ones         <= '0;
+            end
         end else if (centre && paired) begin
             // Step a whole code after a quarter of the count while the signs lean hard one way,
             // so a large offset is taken out within the centring time.
@@ -228,12 +252,8 @@ module lms (
                 ones         <= '0;
             end else if (centre_count == 9'(CENTRE_SAMPLES - 1)) begin
                 // step by an eighth of the count's lean, in sixteenths of a code, rounded toward zero
-                if (trim_next < 0)
-                    trim_fine <= '0;
-                else if (trim_next > 12'(TRIM_TOP))
-                    trim_fine <= TRIM_TOP;
-                else
-                    trim_fine <= 10'(trim_next);
+                centre_step  <= lean_step;
+                centre_apply <= 1'b1;
                 centre_count <= '0;
                 ones         <= '0;
             end else begin
@@ -247,7 +267,8 @@ module lms (
     end
 
     assign lean = 12'(ones + 9'(sign_late)) - 12'(CENTRE_SAMPLES / 2);
-    assign trim_next = 12'(signed'({2'b0, trim_fine})) + ((lean < 0) ? -((-lean) >>> 3) : (lean >>> 3));
+    assign lean_step = 6'((lean < 0) ? -((-lean) >>> 3) : (lean >>> 3));
+    assign trim_next = 12'(signed'({2'b0, trim_fine})) + 12'(centre_step);
 
     // Dither the trim fraction against a pseudo-random sequence. A first-order dither would repeat
     // with a short period, and at a word such as F = 0x8000 that period lines up with the residues

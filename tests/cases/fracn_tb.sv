@@ -45,10 +45,10 @@ module fracn_tb;
     endtask
 
     // Test each output alone, because Icarus 13 can report X for a concatenation of known values.
+    // sign_q has no reset and is checked against the sign sent on each falling edge
     task automatic verify_known();
-        verify(!($isunknown(p) || $isunknown(code) || $isunknown(sign_q) || $isunknown(residue_q) || $isunknown(valid)),
-               $sformatf("an output is X or Z: p %b code %b sign_q %b residue_q %h valid %b",
-                         p, code, sign_q, residue_q, valid));
+        verify(!($isunknown(p) || $isunknown(code) || $isunknown(residue_q) || $isunknown(valid)),
+               $sformatf("an output is X or Z: p %b code %b residue_q %h valid %b", p, code, residue_q, valid));
     endtask
 
     function automatic longint gain_used();
@@ -80,7 +80,7 @@ module fracn_tb;
         for (int step = 1; step <= STEPS_AHEAD; step++) reference_step(step);
         verify(p == 3'(n - 8), "p after reset");
         verify(code == 7'd0, "code after reset");
-        verify(sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0, "sign capture after reset");
+        verify(residue_q == 16'd0 && valid == 1'b0, "residue and valid after reset");
         verify_known();
         rst_n = 1'b1;
         #(PERIOD / 4);
@@ -146,7 +146,7 @@ module fracn_tb;
         rst_n = 1'b0;
         #1;
         verify(p == 3'd2, "p during reset, n = 10");
-        verify(code == 7'd0 && sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0, "outputs during reset");
+        verify(code == 7'd0 && residue_q == 16'd0 && valid == 1'b0, "outputs during reset");
         verify_known();
 
         // follow n during reset
@@ -219,7 +219,7 @@ module fracn_tb;
         #3000;
         rst_n = 1'b0;
         #10;
-        verify(p == 3'd3 && code == 7'd0 && sign_q == 1'b0 && residue_q == 16'd0 && valid == 1'b0,
+        verify(p == 3'd3 && code == 7'd0 && residue_q == 16'd0 && valid == 1'b0,
                "outputs after mid-cycle reset");
         verify(dut.acc == 16'd0 && dut.error == 12'h800, "accumulator and error after mid-cycle reset");
         verify_known();
