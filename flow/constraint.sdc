@@ -11,8 +11,8 @@ create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 set fb_period 8.889
 
 # fb is the DTC's output, which rises a code's delay into the divider's 4-cycle pulse and falls
-# a fall delay after it. Its narrowest high time is 1.567 ns, at 1.2 GHz at ss_hot with the top
-# code of 72 stepping back to 0 (fb_high_ns_1g2 of the dtc_timing bench, signoff sim at ss_hot).
+# a fall delay after it. Its narrowest high time is 1.5676 ns, at 1.2 GHz at ss_hot as the top
+# code of 72 steps back to 0 (fb_high_ns_1g2 of the dtc_timing bench, signoff sim at ss_hot).
 # The sign is taken on the falling edge, so its path from the rising edge gets this time, and
 # the paths from the falling edge get the rest of the period.
 set fb_high 1.567
