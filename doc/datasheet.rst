@@ -1152,10 +1152,13 @@ Logic implementation
 ``pll_ctrl`` goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one short script, the
 flow bench (``pll/benches/flow.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``). The flow
 times the ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the
-product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns
-and fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). Every
-clock-domain crossing is bounded to one fb cycle with no hold check, at the synchronisers' first
-stages. The routed block's LVS is not run, because the flow's ``make lvs`` fails as installed.
+product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns and
+fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). fb is high for
+1.567 ns of that cycle, the DTC output's narrowest high time at 1.2 GHz at ss_hot (1.5676 ns,
+dtc_timing bench, ``signoff sim`` at ss_hot), and the bbpd sign, taken on fb's falling edge, is the
+only path that this high time bounds. Every clock-domain crossing is bounded to one fb cycle with no
+hold check, at the synchronisers' first stages. The routed block's LVS is not run, because the flow's
+``make lvs`` fails as installed.
 
 The figures below come from the flow bench in CI-6, routed, with the flow's own RC extraction. The
 block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, and the flow took
@@ -1197,7 +1200,12 @@ block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, an
 The bench's log gives the slack but not the failing path. In the flow runs that named it, the
 slow-corner setup miss was on the bbpd centring trim in ``lms``, the sum of the window's count and the
 present sign, an eighth of its lean rounded toward zero, added to the trim and clamped. The last of
-them, with the 4-bit span trim (``signoff sim``, outside CI), missed by 0.238 ns on that path.
+them, with the 4-bit span trim (``signoff sim``, outside CI), missed by 0.238 ns on that path. That
+step is now registered ahead of the add, and with the fb waveform above a flow bench run
+(``signoff sim``, outside CI) meets every flow row. Its setup slack is 0.432 ns at the slow corner
+and 0.753 ns at the fast corner, its hold slack 0.226 and 0.086 ns, with no route DRC or antenna
+violation and 13,985 cells. The sign's path to fb's falling edge has 1.20 and 0.75 ns of setup
+slack at the two corners in that run.
 
 Planted faults
 --------------

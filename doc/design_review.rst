@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
-specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added
-S1 to S5, and a review of the first closed loop on transistors added L1 to L7. Each finding below
-carries its failing case, its severity, the fix as built (or the reason there is none yet) and the test
-or run that covers it. Where the covering part is not built or not met, the entry names its key in
-``signoff/pending``.
+specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added S1
+to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
+logic, model, corners and divider layout added V1 to V6, of which those with a fix built are listed
+here. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
+entry names its key in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -192,3 +193,34 @@ Review of the first closed loop
      - Extra band searches, wrong rate locked
      - N and F are staged and applied together by LOAD in the control register.
      - ``regs_tb``; logic bench staged-word cases in both write orders.
+
+Review of the control logic, model, corners and divider layout
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V3
+     - The sequencer read the live programmed word in its divide, compare and send steps, so a LOAD
+       during the rate arithmetic was never seen as a mismatch. From 10.2, LOAD 10.25 and then 11.03
+       60 reference cycles later ended in run with ``locked`` high and the gain 6.6 % off the word in
+       use.
+     - Fractional spur near -25 dBc
+     - The word is taken into a register when the arithmetic starts and used through send, so a
+       different programmed word starts a second pass (``sequencer``).
+     - ``pll_ctrl_tb`` loads 20, 40, 60 and 100 cycles apart; logic bench case
+       test_load_during_rate_change.
+   * - V5
+     - The flow gave fb a 3.333 ns high time, the divider's 4-cycle pulse at 1.2 GHz, while the DTC's
+       output is high for 1.567 ns at 1.2 GHz at ss_hot, and the falling edge captures the sign.
+     - Half-cycle paths timed too loosely
+     - fb is constrained with the narrowest high time that the dtc_timing bench measures at ss_hot,
+       and the bbpd centring step in ``lms`` is registered ahead of the trim add.
+     - dtc_timing bench fb_high_ns_1g2 at ss_hot; flow bench rows flow_setup_slow and flow_hold_slow
+       (Design notes, Logic flow).
