@@ -653,8 +653,9 @@ In CI-6 the loop's configuration missed seven items:
   dtc_timing bench stopped there in its fast-band sweep, where the extracted divider miscounts at
   1.411 GHz (met in SIM-T, where the bench prints the step rows first and the sweep's count is a row
   of its own, dtc_fast_band_counted, unmet at ss_hot; see Project rows)
-* model_agreement, flow_setup_slow (−0.876 ns) and divider_moduli (7 of 8 moduli at ss_cold), which
-  already stood in the project's pending list (``signoff/pending``)
+* model_agreement, flow_setup_slow (−0.876 ns, met since, see Logic implementation) and
+  divider_moduli (7 of 8 moduli at ss_cold), which already stood in the project's pending list
+  (``signoff/pending``)
 
 Of the loop's three planted faults, the ring bank fault was not counted as caught, because the ring
 bench stopped on it (see Planted faults). Every other item was met at each corner it applies to, the
@@ -1167,14 +1168,17 @@ Logic implementation
 ``pll_ctrl`` goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one short script, the
 flow bench (``pll/benches/flow.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``). The flow
 times the ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the
-product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns
-and fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). Every
-clock-domain crossing is bounded to one fb cycle with no hold check, at the synchronisers' first
-stages. The routed block's LVS is not run, because the flow's ``make lvs`` fails as installed.
+product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns and
+fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). fb is high for
+1.567 ns of that cycle, the DTC output's narrowest high time at 1.2 GHz at ss_hot (1.5676 ns,
+dtc_timing bench, ``signoff sim`` at ss_hot), and the bbpd sign, taken on fb's falling edge, is the
+only path that this high time bounds. Every clock-domain crossing is bounded to one fb cycle with no
+hold check, at the synchronisers' first stages. The routed block's LVS is not run, because the flow's
+``make lvs`` fails as installed.
 
-The figures below come from the flow bench in CI-6, routed, with the flow's own RC extraction. The
-block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, and the flow took
-1,347 s wall and 3,177 s CPU.
+The figures below come from the flow bench run outside CI on commit 5cfd2f6 (``signoff sim
+signoff/pll.toml flow``), routed, with the flow's own RC extraction. The block has 13,985 cells (taps
+included, fill left out) in a 249,580 um² core, and the flow took 889 s wall and 2,593 s CPU.
 
 .. list-table:: Flow rows
    :header-rows: 1
@@ -1186,19 +1190,19 @@ block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, an
      - Status
    * - Worst setup slack, slow corner (flow_setup_slow)
      - ≥ 0 ns
-     - −0.876 ns
-     - unmet, pending
+     - 0.432 ns
+     - met
    * - Worst hold slack, slow corner (flow_hold_slow)
      - ≥ 0 ns
-     - 0.483 ns
+     - 0.226 ns
      - met
    * - Worst setup slack, fast corner (flow_setup_fast)
      - ≥ 0 ns
-     - 2.345 ns
+     - 0.753 ns
      - met
    * - Worst hold slack, fast corner (flow_hold_fast)
      - ≥ 0 ns
-     - 0.107 ns
+     - 0.086 ns
      - met
    * - Detailed-route DRC violations (flow_route_drc)
      - 0
@@ -1209,11 +1213,11 @@ block has 13,975 cells (taps included, fill left out) in a 248,661 um² core, an
      - 0
      - met
 
-The flow's final report in CI-6 puts the slow-corner setup miss on the bbpd centring trim in ``lms``
-(``calibration.ones`` to ``calibration.trim_fine[7]``), as did the earlier runs outside CI. The trim
-takes the window's count and the present sign, adds an eighth of their lean rounded toward zero, and
-clamps the result. The last run outside CI, with the 4-bit span trim (``signoff sim``), missed by
-0.238 ns on that path, so the routed figure moves by about 0.6 ns between flow runs.
+In CI-6 the slow-corner setup miss (−0.876 ns) lay on the bbpd centring trim in ``lms``
+(``calibration.ones`` to ``calibration.trim_fine[7]``), which took the window's count and the present
+sign, added an eighth of their lean rounded toward zero, and clamped the result. That step is now
+registered ahead of the add, and with the fb waveform above every flow row is met. The sign's path to
+fb's falling edge has 1.20 and 0.75 ns of setup slack at the two corners.
 
 Planted faults
 --------------
@@ -1299,9 +1303,6 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        0.463 LSB off at tt, ss_cold and ff_hot. At 1.2 GHz those four corners hold (0.026 to
        0.283 LSB). These are the figures that the dtc_timing bench printed in CI-6 (DTC schematic,
        extracted divider). At ss_hot the steps land 0.136 and 0.458 LSB off (SIM-T).
-   * - Logic timing
-     - The routed ``pll_ctrl`` misses setup at the slow Liberty corner by 0.876 ns in CI-6 (see Logic
-       implementation).
 
 Porting note
 ------------

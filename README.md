@@ -76,7 +76,7 @@ below come from it. The dtc_timing bench stopped at ss_hot in its fast-band swee
 extracted divider miscounts at 1.411 GHz there, so the DTC step rows have no CI value at ss_hot. The
 bench now prints the step rows first and reports the sweep's count as a row of its own, which stands
 in `signoff/pending` at ss_hot. The model agreement, the logic's
-slow-corner setup slack (−0.876 ns) and the divider's moduli at ss_cold (7 of 8) missed too, and were
+slow-corner setup slack (−0.876 ns, met since) and the divider's moduli at ss_cold (7 of 8) missed too, and were
 already listed in `signoff/pending`. Of the planted faults, the ring bank fault was not counted as caught, because the
 ring bench stopped on it. That bench has been mended since (see Planted faults). The clean-clone run of commit edde762, with
 these mends, exited 0 with SIGNOFF OPEN for the loop and caught all three faults (see the CI time
@@ -112,7 +112,7 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Locked phase error, last 20 cycles (at most 50 ps) | 16.2 ps | 43.2 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
 | Model against transistors, phase step (at most 20 %) | 26.6 % (unmet) | 25.3 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
-| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | −0.876 (unmet), 0.483 ns (slow); 2.345, 0.107 ns (fast) | | | | | routed `pll_ctrl`, flow bench |
+| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | 0.432, 0.226 ns (slow); 0.753, 0.086 ns (fast) | | | | | routed `pll_ctrl`, flow bench, `signoff sim` outside CI on commit 5cfd2f6 (CI-6: −0.876 ns slow setup) |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
@@ -252,12 +252,12 @@ ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to
 and fast corners, with a 5 % derate, ref_clk at 10 ns and fb at 8.889 ns, its shortest cycle in run.
 The bench prints the worst setup and hold slack at each corner and the route DRC and antenna counts
 from the flow's own reports, and fails where a report or a line can't be read. In the clean-clone
-run of commit 13a0fcd the routed block (13,975 cells, 248,661 um² core) met hold at both corners
-(0.483 and 0.107 ns), setup at the fast corner (2.345 ns), and had no route DRC or antenna
-violation, but missed setup at the slow corner by 0.876 ns, which stands in `signoff/pending` with
-its attempts. The flow's final report puts the worst path on the bbpd centring trim, from
-`calibration.ones` to `calibration.trim_fine[7]`, as the earlier runs outside CI did (0.238 ns short). The flow took 1,347 s wall and
-3,177 s CPU. The routed block's LVS is not run, because the flow's `make lvs` fails as installed.
+run of commit 13a0fcd the routed block missed setup at the slow corner by 0.876 ns, on the bbpd
+centring trim (`calibration.ones` to `calibration.trim_fine[7]`). That step is now registered ahead of
+its add, and fb is clocked with the DTC output's narrowest measured high time, 1.567 ns (dtc_timing
+bench at ss_hot). A flow bench run outside CI on commit 5cfd2f6 (`signoff sim signoff/pll.toml flow`)
+then met every flow row: setup slack 0.432 and 0.753 ns and hold slack 0.226 and 0.086 ns at the slow
+and fast corners, no route DRC or antenna violation, 13,985 cells, 889 s wall and 2,593 s CPU. The routed block's LVS is not run, because the flow's `make lvs` fails as installed.
 
 ## Planted faults
 
