@@ -286,8 +286,8 @@ def timed_run(header, netlist, folder, name, vdd, f_in, modulus, trim, codes):
     rises = rises[rises >= anchor - fb_period / 4][:len(codes)]
     expected = anchor + fb_period * np.arange(len(codes))
     if rises.size < len(codes) or np.max(np.abs(rises - expected)) > STEP_TOLERANCE:
-        raise DividerMiscount(f"{name}: divider pulses at {np.round(rises * 1e9, 3)} ns, not where the start-up run "
-                          f"puts them ({np.round(expected * 1e9, 3)} ns)")
+        raise DividerMiscount(f"{name}: divider pulses at {np.round(rises * 1e9, 3)} ns, not where the start-up "
+                              f"run puts them ({np.round(expected * 1e9, 3)} ns)")
     table = cycles(time, div_out, fb, vdd / 2, anchor - fb_period / 4)
     return table[:len(codes)], time, t1b, width
 
