@@ -159,7 +159,13 @@ The clean-clone `.ci/run` of commit edde762, with the 1.4 µs locking run, took 
 pytest tests, with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (35 of 40 spec items
 met, the other five listed in `signoff/pending`, and all three planted faults caught). The loop's
 spec runs took 48.9 minutes and its planted faults 21.1 minutes. Its loop, block and model figures
-equal those quoted above from CI-6 and from the loop runs of commit 389b2c3.
+equal those quoted above from CI-6 and from the loop runs of commit 389b2c3. The clean-clone run of
+commit c892be8, which adds the rate word latch and the flow on the measured fb waveform, also exited
+0 (36 of 40 spec items met, the flow rows among them, all three faults caught), but took 84 minutes
+(5,037 s) and 8.4 CPU-hours (29,918 s user). Its loop figures equal those above, and every bench took
+about 30 % more CPU than in the run of commit edde762 for the same work (the tt loop 2,159 against
+1,456 s, the model bench 581 to 729 s), so the machine ran slower during it, and a run can come
+within 6 minutes of the 90-minute limit.
 
 | Bench | Runs in CI | CPU a run |
 |---|---|---|
