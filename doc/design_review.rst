@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added S1
 to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
-logic, model, corners and divider layout added V1 to V6, of which those with a fix built are listed
-here. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+logic, model, corners and divider layout added V1 to V6. Each finding below carries its failing case, its severity, the fix as built (or the reason there
 is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
 entry names its key in ``signoff/pending``.
 
@@ -206,6 +205,34 @@ Review of the control logic, model, corners and divider layout
      - Severity
      - Fix
      - Test or run
+   * - V1
+     - The model spread the DTC's delay noise as white edge noise up to half the reference rate, so
+       only 0.28 to 0.30 of its rms reached the output, while the dtc bench measures bias-mirror
+       flicker below the nbias pole near 20 MHz, of which about 0.92 passes the loop.
+     - Jitter under-counted by up to 3.7 ps
+     - The model bench takes the DTC's delay noise with its measured spectrum through the closed-loop
+       response. The DTC bias filter that would cut the noise itself is not kept, because it left the
+       DTC passing no edge for 1.5 to 2 µs after a fast supply ramp (Design notes, DTC).
+     - Model bench jitter by source at every corner; bias bench rows bias_dtc_ready_1us and
+       bias_dtc_ready_100us. The DTC's own noise stands open as dtc_noise in ``signoff/pending``.
+   * - V2
+     - The model-agreement figure compares responses to a locking run that starts 12 to 23 mV off the
+       lock vctrl, so it measures the start state and the edge-by-edge fractional residue as well as
+       the model.
+     - model_agreement unmet or meaningless
+     - Not built yet. The locking run is to be followed by a 1 ns reference step once settled, and
+       both responses averaged over the fractional sequence's period.
+     - Loop bench row model_agreement, open as ``pll:spec:model_agreement`` in ``signoff/pending``.
+   * - V4
+     - The three sign-off corners paired slow devices with the hot end and fast devices with the cold
+       end, so a pump hold string leaking at ff and 125 C, a DTC with 1.11 LSB INL at ss and -40 C,
+       and a DTC bias too weak for code 127 at ff, high R and C, -40 C were held by no row.
+     - Blocks fail inside the specification's range
+     - The limits carry ss_cold and ff_hot as well, every row but the transistor loop's runs at five
+       corners, the pump's hold string has a keeper and the DTC a 4-bit span trim.
+     - Every block and model row at five corners in CI; the loop bench at ss_cold and ff_hot outside
+       sign-off (README, Results); the crossing runs (Crossing corners). divider_moduli at ss_cold
+       stands open in ``signoff/pending``.
    * - V3
      - The sequencer read the live programmed word in its divide, compare and send steps, so a LOAD
        during the rate arithmetic was never seen as a mismatch. From 10.2, LOAD 10.25 and then 11.03

@@ -48,7 +48,8 @@ set_input_delay -clock fb -min 0.2 [get_ports sign]
 set_output_delay -clock fb -max 0.5 [get_ports {code[*]}]
 set_output_delay -clock fb -min -0.3 [get_ports {code[*]}]
 
-# The divider takes p once a division cycle, before the DTC delay of up to 3.6 ns that leads to fb.
+# The modulus register takes p on the divider's next out edge, which comes a shortest cycle less
+# the DTC delay of up to 3.6 ns after fb, so 4.0 ns leaves the register's setup and wire in hand.
 set_output_delay -clock fb -max 4.0 [get_ports {p[*]}]
 set_output_delay -clock fb -min 0.0 [get_ports {p[*]}]
 

@@ -327,7 +327,7 @@ class Loop:
 
     # event loop
     def run_until(self, stop):
-        """Advance to the next logic event (fb rise, sign valid, fb fall) or to stop."""
+        """Advance to the next logic event (divider out, fb rise, sign valid, fb fall) or to stop."""
         while True:
             kind, at = "stop", stop
             for name, when in (("reference", self.next_reference), ("rise", self.rise_at),
@@ -342,7 +342,7 @@ class Loop:
                 self.settle(self.count_end(elapsed))
                 self.phase = 0.0
                 self.divider_edge()
-                continue
+                return Event(self.time, "out")
             self.phase += gained
             self.settle(elapsed)
             self.time = max(at, self.time)

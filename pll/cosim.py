@@ -132,9 +132,9 @@ STEPS_AHEAD = 5
 def sequence(n, f, word, edges):
     """(p, code) after each of the first rising fb edges that follow reset.
 
-    After edge k, p sets the count that ends at edge k + 1 and code is the one the
-    DTC register takes at edge k + 1 to delay edge k + 2. The accumulator starts
-    STEPS_AHEAD steps ahead of p, so the first five steps have residue 0 and no carry.
+    After edge k, p is the modulus that the modulus register takes at the next out edge
+    for the count that ends at edge k + 2, and code is the one the DTC register takes at
+    edge k + 1 to delay edge k + 2. The first STEPS_AHEAD steps have residue 0 and no carry.
     """
     check_setting(n, f, word)
     gain = min(word, GAIN_CAP)
@@ -157,4 +157,4 @@ def sequence(n, f, word, edges):
         error = level - (code << ERROR_BITS)
         codes.append(min(code, 127))
 
-    return [(n + carries[k] - 8, codes[k + 1]) for k in range(1, edges + 1)]
+    return [(n + carries[k + 1] - 8, codes[k + 1]) for k in range(1, edges + 1)]

@@ -17,11 +17,12 @@ module fracn (
     localparam logic [16:0] GAIN_MAX = 17'd130048;  // 127.0 in 7.10
     localparam logic [11:0] HALF = 12'h800;
 
-    // The accumulator runs five steps ahead of p. Its residue waits one edge as the
-    // multiplier operand, then one edge each in the partial products and the product,
-    // and the code leaves one edge ahead of the DTC register that takes it.
+    // p and the code carry the same step, three steps behind the accumulator. The residue
+    // waits one edge as the multiplier operand, then one edge each in the partial products
+    // and the product. Both leave one edge ahead of the register that takes them: the DTC's
+    // own on fb, and the modulus register on the divider's next out edge.
     logic [15:0] acc;
-    logic [4:0]  carry;
+    logic [3:0]  carry;
     logic [15:0] residue_1, residue_2, residue_3, residue_4, residue_5;
     logic [16:0] gain_q;
     logic [18:0] triple_q;
@@ -88,7 +89,7 @@ module fracn (
             paired       <= 1'b0;
         end else begin
             acc          <= sum[15:0];
-            carry        <= {sum[16], carry[4:1]};
+            carry        <= {sum[16], carry[3:1]};
             residue_1    <= acc;
             residue_2    <= residue_1;
             residue_3    <= residue_2;

@@ -41,27 +41,56 @@ def test_testbench(tmp_path):
 
 
 def test_sequence_known_answer():
-    # After edge k, p carries step k + 1 and code rounds step k + 2. The accumulator
-    # starts five steps ahead of p, so steps 1 to 5 hold residue 0 and no carry.
+    # After edge k, p and code both carry step k + 2. Steps 1 to 5 hold residue 0 and no carry.
 
     # f = 1/2 at g = 64: steps 6, 7, 8 are residue 1/2, residue 0 with a carry, residue 1/2
     assert cosim.sequence(10, 0x8000, 64 << 10, 8) == [
-        (2, 0), (2, 0), (2, 0), (2, 32), (2, 0), (3, 32), (2, 0), (3, 32)]
+        (2, 0), (2, 0), (2, 0), (2, 32), (3, 0), (2, 32), (3, 0), (2, 32)]
 
     # f = 1/4 at g = 3 asks for 0.75, 1.5, 2.25, 0 from step 6, and the error feedback keeps the sum
     assert cosim.sequence(8, 0x4000, 3 << 10, 10) == [
-        (0, 0), (0, 0), (0, 0), (0, 1), (0, 1), (0, 3), (0, 0), (1, 0), (0, 2), (0, 2)]
+        (0, 0), (0, 0), (0, 0), (0, 1), (0, 1), (0, 3), (1, 0), (0, 0), (0, 2), (0, 2)]
 
-    # f = 3/4 at g = 100: the step without a carry has residue 3/4, and its code leaves one edge before its p
+    # f = 3/4 at g = 100: the step without a carry has residue 3/4, and its code leaves on the edge of its p
     steps = cosim.sequence(11, 0xC000, 100 << 10, 40)
     no_carry = [k for k, (p, _) in enumerate(steps) if p == 3 and k > 3]
     assert len(no_carry) == 9
-    assert all(steps[k - 1][1] == 75 for k in no_carry)
-    assert all(steps[k][1] != 75 for k in no_carry)
+    assert all(steps[k][1] == 75 for k in no_carry)
+    assert all(steps[k - 1][1] != 75 for k in no_carry)
 
     # the gain above 127.0 is clamped, so r near 1 never wraps
     codes = [code for _, code in cosim.sequence(8, 0xFFFF, 131051, 300)]
     assert codes[:3] == [0, 0, 0] and min(codes[3:]) >= 125 and max(codes) == 127
+
+
+def fb_deviation(steps, n, f, gain, late=0):
+    """fb edge times, in VCO periods, less the ideal N + F/65536 a cycle, from a (p, code) sequence.
+
+    The modulus register takes p at the out edge that starts the count of p's step, and the
+    DTC delays that count's end by code / gain periods. late moves p by whole steps.
+    """
+    moduli = [8 + p for p, _ in steps]
+    if late:
+        moduli = moduli[:1] * late + moduli[:-late]
+    codes = np.array([code for _, code in steps])
+    edges = np.cumsum(moduli) + codes / gain
+    return edges - np.arange(1, len(steps) + 1) * (n + f / 65536)
+
+
+@pytest.mark.parametrize("n, f", [(10, 0x3333), (11, 0xC000), (8, 0x0800), (9, 0x8000)])
+def test_carry_and_code_cancel(n, f):
+    # p and code of the same step go to the same count, so the fb edges sit on a straight line
+    # to within the code's rounding, and p one step late leaves a whole VCO period
+    word = cosim.gain_word(GAIN)
+    steps = cosim.sequence(n, f, word, 400)[10:]
+    aligned = fb_deviation(steps, n, f, word / 1024)
+    spread = aligned.max() - aligned.min()
+    print(f"N {n}, F {f:#06x}: fb spread {spread * GAIN:.2f} LSB with p and code aligned")
+    assert spread < 2 / GAIN
+
+    late = fb_deviation(steps, n, f, word / 1024, late=1)
+    print(f"N {n}, F {f:#06x}: fb spread {late.max() - late.min():.3f} VCO periods with p one step late")
+    assert late.max() - late.min() > 0.9
 
 
 def test_harness_lines(tmp_path):

@@ -122,12 +122,13 @@ class Bench:
                 await Timer(wait, "ps")
             if event is None:
                 self.sample()
+            elif event.kind == "out":
+                loop.modulus = 8 + int(dut.p.value)
             elif event.kind == "rise":
                 loop.load_dtc(int(dut.code.value), int(dut.span_trim.value))
                 dut.fb.value = 1
             elif event.kind == "sign":
                 dut.sign.value = event.sign
-                loop.modulus = 8 + int(dut.p.value)
             else:
                 dut.fb.value = 0
 

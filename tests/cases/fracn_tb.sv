@@ -87,8 +87,8 @@ module fracn_tb;
     endtask
 
     // Run one fb cycle and check the update, then the sign capture on the falling edge.
-    // After edge k the accumulator holds step k + 5, p the carry of step k + 1 and code
-    // the rounding of step k + 2, and the falling edge pairs the sign with step k.
+    // After edge k the accumulator holds step k + 5, p the carry and code the rounding of
+    // step k + 2, and the falling edge pairs the sign with step k.
     task automatic cycle(output int code_now, output longint residue_now);
         int   k;
         logic sign_sent;
@@ -98,7 +98,7 @@ module fracn_tb;
         k = edge_count;
         reference_step(k + STEPS_AHEAD);
         #100;
-        verify(p == 3'(n + carry_ref[k + 1] - 8), $sformatf("p %0d, expected %0d", p, n + carry_ref[k + 1] - 8));
+        verify(p == 3'(n + carry_ref[k + 2] - 8), $sformatf("p %0d, expected %0d", p, n + carry_ref[k + 2] - 8));
         verify(dut.acc == acc_ref[15:0], $sformatf("acc %h, expected %h", dut.acc, acc_ref[15:0]));
         verify(code == 7'(code_ref[k + 2]), $sformatf("code %0d, expected %0d", code, code_ref[k + 2]));
         verify_known();
