@@ -1176,9 +1176,9 @@ only path that this high time bounds. Every clock-domain crossing is bounded to 
 hold check, at the synchronisers' first stages. The routed block's LVS is not run, because the flow's
 ``make lvs`` fails as installed.
 
-The figures below come from the flow bench run outside CI on commit 5cfd2f6 (``signoff sim
-signoff/pll.toml flow``), routed, with the flow's own RC extraction. The block has 13,985 cells (taps
-included, fill left out) in a 249,580 um² core, and the flow took 889 s wall and 2,593 s CPU.
+The figures below come from the flow bench run outside CI on commit e9e1152 (``signoff sim
+signoff/pll.toml flow``), routed, with the flow's own RC extraction. The block has 13,980 cells (taps
+included, fill left out) in a 249,580 um² core, and the flow took 1,257 s wall and 3,671 s CPU.
 
 .. list-table:: Flow rows
    :header-rows: 1
@@ -1190,19 +1190,19 @@ included, fill left out) in a 249,580 um² core, and the flow took 889 s wall an
      - Status
    * - Worst setup slack, slow corner (flow_setup_slow)
      - ≥ 0 ns
-     - 0.432 ns
+     - 0.522 ns
      - met
    * - Worst hold slack, slow corner (flow_hold_slow)
      - ≥ 0 ns
-     - 0.226 ns
+     - 0.291 ns
      - met
    * - Worst setup slack, fast corner (flow_setup_fast)
      - ≥ 0 ns
-     - 0.753 ns
+     - 0.749 ns
      - met
    * - Worst hold slack, fast corner (flow_hold_fast)
      - ≥ 0 ns
-     - 0.086 ns
+     - 0.098 ns
      - met
    * - Detailed-route DRC violations (flow_route_drc)
      - 0
@@ -1217,7 +1217,7 @@ In CI-6 the slow-corner setup miss (−0.876 ns) lay on the bbpd centring trim i
 (``calibration.ones`` to ``calibration.trim_fine[7]``), which took the window's count and the present
 sign, added an eighth of their lean rounded toward zero, and clamped the result. That step is now
 registered ahead of the add, and with the fb waveform above every flow row is met. The sign's path to
-fb's falling edge has 1.20 and 0.75 ns of setup slack at the two corners.
+fb's falling edge has 1.18 and 0.75 ns of setup slack at the two corners.
 
 Planted faults
 --------------

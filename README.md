@@ -112,7 +112,7 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Locked phase error, last 20 cycles (at most 50 ps) | 16.2 ps | 43.2 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
 | Model against transistors, phase step (at most 20 %) | 26.6 % (unmet) | 25.3 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 |
 | Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
-| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | 0.432, 0.226 ns (slow); 0.753, 0.086 ns (fast) | | | | | routed `pll_ctrl`, flow bench, `signoff sim` outside CI on commit 5cfd2f6 (CI-6: −0.876 ns slow setup) |
+| Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | 0.522, 0.291 ns (slow); 0.749, 0.098 ns (fast) | | | | | routed `pll_ctrl`, flow bench, `signoff sim` outside CI on commit e9e1152 (CI-6: −0.876 ns slow setup) |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
