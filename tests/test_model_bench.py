@@ -1,12 +1,14 @@
 """Model bench helper tests, with stand-in noise figures"""
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from model import fractional, jitter
+from model import bands, fractional, jitter
 from model.loop import Loop, ModelError
+from pll import spice
 from pll.benches import model as bench
 
 LOOP = Loop(kvco=300e6, icp=30e-6, r=12e3, c1=33e-12, c2=2.2e-12, n_eff=10.2)
@@ -137,3 +139,117 @@ def test_extremes_refuse_nan():
         bench.extremes([("a", None, float("nan"), 60.0), ("b", None, 2e6, 55.0)])
     with pytest.raises(ModelError):
         bench.extremes([])
+
+
+# Argument handling and the loop-gain part, on stand-in block figures
+
+RC = (12e3, 33e-12, 2.2e-12)
+LOOP_NAMES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_min_at_ghz", "bw_max_at_ghz", "pm_min_at_ghz",
+              "lock_points", "lock_misses", "drift_pct", "filter_r_kohm", "filter_c1_pf", "filter_c2_pf"]
+
+
+class Stop(Exception):
+    pass
+
+
+def stand_in_ring(vdd=1.8):
+    """Three overlapping bands over 0.77 to 1.24 GHz, each rising 35 % of its centre a volt."""
+    low, high = bands.bracket_levels(vdd)
+    levels = (0.5, low, vdd / 2, high, vdd - 0.5)
+    brackets, curves = {}, {}
+    for band, centre in enumerate((1.12e9, 0.98e9, 0.86e9)):
+        freq = tuple(centre * (1 + 0.35 * (v - vdd / 2)) for v in levels)
+        brackets[band] = (freq[1], freq[3])
+        curves[band] = bands.Curve(band, levels, freq)
+    return brackets, curves
+
+
+@pytest.fixture
+def blocks(monkeypatch, tmp_path):
+    """The model bench at tt with stand-in filter, ring and pump figures, and every later block refused."""
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+
+    asked = {}
+    brackets, curves = stand_in_ring()
+
+    def ring_curves(header, netlist, folder, vdd, targets):
+        asked["ring_targets"] = targets
+        return brackets, curves
+
+    def refused(*args, **kwargs):
+        raise AssertionError("the loop-gain part must not measure this block")
+
+    monkeypatch.setattr(bench, "filter_values", lambda *args: RC)
+    monkeypatch.setattr(bench, "ring_curves", ring_curves)
+    monkeypatch.setattr(bench, "pump_figures", lambda *args: PUMP)
+    for name in ("dtc_figures", "bbpd_points", "ring_drift", "noise_sources"):
+        monkeypatch.setattr(bench, name, refused)
+    return asked, brackets, curves
+
+
+@pytest.mark.parametrize("argv", [["--fast"], ["--loop-gain", "extra"], ["--loop"]])
+def test_unknown_argument_is_refused(argv, blocks, capsys):
+    print(f"the model bench must stop with a usage error on {' '.join(argv)}")
+    with pytest.raises(SystemExit) as stopped:
+        bench.main(argv)
+    assert stopped.value.code == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_arguments():
+    assert not bench.arguments([]).loop_gain
+    assert bench.arguments(["--loop-gain"]).loop_gain
+
+
+def test_loop_gain_part_prints_the_loop_figures(blocks, capsys):
+    print("the loop-gain part prints the loop figures and its CPU, and measures nothing past the pump")
+    asked, brackets, curves = blocks
+    bench.main(["--loop-gain"])
+    found = spice.values(capsys.readouterr().out)
+    assert list(found) == LOOP_NAMES + ["cpu_filter_s", "cpu_ring_s", "cpu_pump_s", "cpu_model_s", "cpu_s"]
+
+    # take the ring curves over the same targets as the full bench
+    targets = bands.targets(0.8e9, 1.2e9, 9)
+    assert asked["ring_targets"] == targets + bench.word_frequencies()
+
+    # check the figures against the loop rows of the same lock points
+    points, misses = bands.lock_points(curves, brackets, targets, bench.DRIFT)
+    low, high, least = bench.extremes(bench.loop_rows(points, PUMP, *RC))
+    assert found["bw_min_mhz"] == round(low[2] / 1e6, 4)
+    assert found["bw_max_mhz"] == round(high[2] / 1e6, 4)
+    assert found["pm_min_deg"] == round(least[3], 3)
+    assert found["pm_min_at_ghz"] == round(least[0].target / 1e9, 4)
+    assert found["lock_points"] == len(points) == 27
+    assert found["lock_misses"] == len(misses) == 0
+    assert found["filter_r_kohm"] == 12.0
+    assert 0 < found["bw_min_mhz"] <= found["bw_max_mhz"]
+
+
+def test_both_parts_share_the_loop_figures(blocks, monkeypatch, capsys):
+    print("the full bench reaches the loop figures with the same block figures as the loop-gain part")
+    calls = []
+
+    def loop_figures(*args):
+        calls.append(args)
+        raise Stop()
+
+    monkeypatch.setattr(bench, "loop_figures", loop_figures)
+    with pytest.raises(Stop):
+        bench.main(["--loop-gain"])
+
+    # let the full bench measure stand-in DTC, bbpd and drift figures, then stop at the loop figures
+    transfer = SimpleNamespace(lsb=11.5e-12, residual_lsb=np.zeros(128), inl_lsb=0.2)
+    monkeypatch.setattr(bench, "dtc_figures", lambda *args: (3, transfer))
+    monkeypatch.setattr(bench, "bbpd_points", lambda *args: {0: -100e-12, 32: 0.0, 63: 100e-12})
+    monkeypatch.setattr(bench, "ring_drift", lambda *args: 8e-4)
+    with pytest.raises(Stop):
+        bench.main([])
+    assert len(calls) == 2
+    assert calls[0] == calls[1]
+    assert "ring_tc_pct_per_c" in capsys.readouterr().out

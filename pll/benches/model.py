@@ -1,5 +1,6 @@
 """Phase-domain model bench"""
 
+import argparse
 import math
 import os
 import resource
@@ -321,22 +322,14 @@ def jitter_budget(loop, measured, duty, lsb, calibration):
     return densities, shares
 
 
-def main():
-    header, netlist = spice.signoff_inputs()
-    name, corner = spice.corner()
-    vdd = corner["vdd"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build/model" / name))
-    folder.mkdir(parents=True, exist_ok=True)
-    targets = bands.targets(0.8e9, 1.2e9, 9, FINE_TARGETS.get(name, ()))
-    log(f"corner {name}, {len(targets)} targets from {targets[0] / 1e9:.3f} to {targets[-1] / 1e9:.3f} GHz")
-    spent = {}
-
-    # Measure the blocks at this corner
+def loop_blocks(header, netlist, folder, vdd, targets, spent):
+    """Filter, ring curves and pump at this corner, all that the loop gain rests on."""
     before = cpu()
     r, c1, c2 = filter_values(header, netlist, folder / "filter", vdd)
     spent["filter"] = cpu() - before
     log(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
 
+    # take the curves over every word too, so the loop-gain part measures the same bands as the full bench
     before = cpu()
     brackets, curves = ring_curves(header, netlist, folder / "ring", vdd, targets + word_frequencies())
     spent["ring"] = cpu() - before
@@ -347,6 +340,73 @@ def main():
     for end, figures in pump.items():
         log(f"pump at {figures['vctrl']:.2f} V: Icp {figures['icp'] * 1e6:.2f} uA, mismatch "
             f"{figures['mismatch'] * 100:.3f} %, overlap {figures['overlap'] * 1e9:.3f} ns")
+    return (r, c1, c2), brackets, curves, pump
+
+
+def loop_figures(curves, brackets, targets, pump, r, c1, c2):
+    """Print bandwidth and phase margin over every lock point, and return the row of least bandwidth."""
+    points, misses = bands.lock_points(curves, brackets, targets, DRIFT)
+    for target, reason in misses:
+        log(f"{target / 1e9:.4f} GHz: {reason}")
+    if not points:
+        raise ModelError("band search gives no lock point")
+    rows = loop_rows(points, pump, r, c1, c2)
+    for point, loop, bandwidth, margin in rows:
+        log(f"{point.target / 1e9:.4f} GHz drift {point.drift * 100:+.0f} %: band {point.band}, vctrl "
+            f"{point.vctrl:.3f} V, Kvco {point.kvco / 1e6:.0f} MHz/V, bandwidth {bandwidth / 1e6:.3f} MHz, "
+            f"margin {margin:.1f} deg")
+    low, high, least = extremes(rows)
+    print(f"bw_min_mhz = {low[2] / 1e6:.4f}")
+    print(f"bw_max_mhz = {high[2] / 1e6:.4f}")
+    print(f"pm_min_deg = {least[3]:.3f}")
+    print(f"bw_min_at_ghz = {low[0].target / 1e9:.4f}")
+    print(f"bw_max_at_ghz = {high[0].target / 1e9:.4f}")
+    print(f"pm_min_at_ghz = {least[0].target / 1e9:.4f}")
+    print(f"lock_points = {len(rows)}")
+    print(f"lock_misses = {len(misses)}")
+    print(f"drift_pct = {DRIFT * 100:.1f}")
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    return low
+
+
+def cpu_figures(spent):
+    for part, seconds in spent.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_model_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {cpu() + own.ru_utime + own.ru_stime:.0f}")
+
+
+def arguments(argv):
+    # refuse abbreviations, so that a misspelt option stops the bench instead of choosing a part
+    parser = argparse.ArgumentParser(prog="python3 -m pll.benches.model", description="Phase-domain model bench",
+                                     allow_abbrev=False)
+    parser.add_argument("--loop-gain", action="store_true",
+                        help="measure only the filter, ring curves and pump, print the loop figures and stop")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    header, netlist = spice.signoff_inputs()
+    name, corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build/model" / name))
+    folder.mkdir(parents=True, exist_ok=True)
+    targets = bands.targets(0.8e9, 1.2e9, 9, FINE_TARGETS.get(name, ()))
+    log(f"corner {name}, {len(targets)} targets from {targets[0] / 1e9:.3f} to {targets[-1] / 1e9:.3f} GHz")
+    spent = {}
+
+    # Measure the blocks at this corner
+    (r, c1, c2), brackets, curves, pump = loop_blocks(header, netlist, folder, vdd, targets, spent)
+
+    # Stop after the loop figures when only the loop gain is asked for
+    if options.loop_gain:
+        loop_figures(curves, brackets, targets, pump, r, c1, c2)
+        cpu_figures(spent)
+        return
 
     before = cpu()
     trim, transfer = dtc_figures(header, netlist, folder / "dtc")
@@ -377,29 +437,7 @@ def main():
              **{f"curve_{band}": np.array([curve.vctrl, curve.freq]) for band, curve in curves.items()})
 
     # Bandwidth and phase margin at every lock point
-    points, misses = bands.lock_points(curves, brackets, targets, DRIFT)
-    for target, reason in misses:
-        log(f"{target / 1e9:.4f} GHz: {reason}")
-    if not points:
-        raise ModelError("band search gives no lock point")
-    rows = loop_rows(points, pump, r, c1, c2)
-    for point, loop, bandwidth, margin in rows:
-        log(f"{point.target / 1e9:.4f} GHz drift {point.drift * 100:+.0f} %: band {point.band}, vctrl "
-            f"{point.vctrl:.3f} V, Kvco {point.kvco / 1e6:.0f} MHz/V, bandwidth {bandwidth / 1e6:.3f} MHz, "
-            f"margin {margin:.1f} deg")
-    low, high, least = extremes(rows)
-    print(f"bw_min_mhz = {low[2] / 1e6:.4f}")
-    print(f"bw_max_mhz = {high[2] / 1e6:.4f}")
-    print(f"pm_min_deg = {least[3]:.3f}")
-    print(f"bw_min_at_ghz = {low[0].target / 1e9:.4f}")
-    print(f"bw_max_at_ghz = {high[0].target / 1e9:.4f}")
-    print(f"pm_min_at_ghz = {least[0].target / 1e9:.4f}")
-    print(f"lock_points = {len(rows)}")
-    print(f"lock_misses = {len(misses)}")
-    print(f"drift_pct = {DRIFT * 100:.1f}")
-    print(f"filter_r_kohm = {r / 1e3:.4f}")
-    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    low = loop_figures(curves, brackets, targets, pump, r, c1, c2)
     print(f"dtc_lsb_ps = {dtc.lsb * 1e12:.4f}")
     print(f"dtc_span_trim = {trim}")
     print(f"dtc_inl_lsb = {transfer.inl_lsb:.4f}")
@@ -550,11 +588,7 @@ def main():
         np.savez(folder / "phase_noise.npz", step_times=step.times(loop, STEP_CYCLES), step_errors=errors,
                  corner=name)
 
-    for part, seconds in spent.items():
-        print(f"cpu_{part}_s = {seconds:.1f}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_model_s = {own.ru_utime + own.ru_stime:.1f}")
-    print(f"cpu_s = {cpu() + own.ru_utime + own.ru_stime:.0f}")
+    cpu_figures(spent)
     if noise_error:
         raise ModelError(f"jitter not computed: {noise_error}")
 
