@@ -1238,8 +1238,11 @@ logic row, which has none. The figures come from CI-6 unless another run is name
      - LVS of the divider
    * - ``filter_resistor_long.patch``
      - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
-     - phase_margin: 30.4 to 41.5 degrees over the five corners, the least at ss_hot
-       (model bench)
+     - loop_gain_margin: 30.4 to 41.5 degrees over the five corners, the least at ss_hot
+       (loop_gain bench, the model bench's filter, ring curve and pump part run alone, so the
+       fault reruns about 170 s a corner in place of the whole model bench; ``signoff sim`` on a
+       patched copy of commit 93f47b9). In CI-6 the whole model bench's phase_margin read the
+       same figures.
    * - ``ring_lsb_capacitor.patch``
      - The least band capacitor of each ring stage and its transmission gate are drawn at the size
        of the next bit, so the least bit is two units in place of one

@@ -270,7 +270,9 @@ and fast corners, no route DRC or antenna violation, 13,985 cells, 889 s wall an
 Each planted fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test
 bug, and sign-off applies it to a copy of the project and must see the named row fail.
 `signoff/divider.toml` plants `divider_rail_via.patch` (caught by LVS), and `signoff/pll.toml` plants
-three more: a loop filter resistor drawn twice as long (caught by phase_margin in the model bench),
+three more: a loop filter resistor drawn twice as long (caught by loop_gain_margin in the loop_gain
+bench, the model bench's filter, ring curve and pump part run alone, so that the fault does not rerun
+the noise runs),
 an oversized least band capacitor in the ring (band_overlap_segment in the ring bench) and a
 reversed sign-LMS update (logic_failures in the logic bench). In the clean-clone run of commit
 13a0fcd the filter fault was caught (phase_margin 30.4 to 41.5° over the five corners) and so was the
