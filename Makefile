@@ -7,7 +7,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider dtc dtc_timing bbpd pfd pump power bias model loop logic flow clean
+.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop logic flow clean
 
 # Run the typical-corner loop
 all: loop
@@ -50,7 +50,7 @@ plots: $(STAMP)
 		--title "Lock at N = 10, F = 0x3333, schematic, sign-off run (dashed: model)"
 
 # Run one bench at one corner
-ring divider dtc dtc_timing bbpd pfd pump power bias model loop: $(STAMP)
+ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop: $(STAMP)
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Run the logic bench, which no corner bears on

@@ -139,8 +139,13 @@ xbuf vdd vss osc fout ring_buffer
 cw_osc osc vss 2f $ wire estimate
 cw_fout fout vss 10f $ wire estimate, divider and clock driver
 
-* Divider and DTC
-xdiv vdd vss fout p0_i p1_i p2_i div_out divider
+* Modulus register, divider and DTC
+* The register sits at the divider's out pin, so its clock branch adds no wire of note.
+xpreg vdd vss div_out p0_i p1_i p2_i p0_q p1_q p2_q modulus_register
+cw_p0_q p0_q vss 2f $ wire estimate, register beside the divider
+cw_p1_q p1_q vss 2f $ wire estimate, register beside the divider
+cw_p2_q p2_q vss 2f $ wire estimate, register beside the divider
+xdiv vdd vss fout p0_q p1_q p2_q div_out divider
 xdtc vdd vss ibias_dtc div_out c0_i c1_i c2_i c3_i c4_i c5_i c6_i s0_i s1_i s2_i s3_i fb dtc
 cw_div_out div_out vss 3f $ wire estimate
 cw_fb fb vss 8f $ wire estimate, PFD, bbpd and logic

@@ -183,7 +183,9 @@ def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
              "xbuf vdd 0 osc fin ring_buffer",
              "xclk fin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
              "cclk clk 0 10f",
-             "xdiv vdd 0 fin p0 p1 p2 div_out divider"]
+             "xdiv vdd 0 fin p0 p1 p2 div_out divider",
+             # the modulus register's clock buffer loads div_out as in pll_analog; its d is tied and q left open
+             "xpreg vdd 0 div_out 0 0 0 preg_q0 preg_q1 preg_q2 modulus_register"]
     body = ""
     for bit in range(3):
         body += dtc_bench.driven(f"p{bit}", [(0.0, ((modulus - 8) >> bit) & 1)], vdd)
