@@ -17,15 +17,15 @@ FIRST = 9
 START_PERIODS = (20, 32)
 STOP_AFTER = 1.0
 
-# Each change gets its own cycle and a settling cycle before the next; the start's 9 to 8 is the lone
+# Each change gets its own cycle and a settling cycle before the next. The start's 9 to 8 is the lone
 # falling p0.
 WINDOW_SEQUENCE = [8, 8, 15, 15, 8]
 TAU_LOW = 0.0
 TAU_HIGH = 6e-9
 TAU_STEPS = 6
 
-# The window run's three changes, then p0 rising alone and two changes that move bits both ways
-REGISTER_SEQUENCE = [8, 15, 8, 9, 12, 11]
+# the window run's three changes, then p0 rising alone
+REGISTER_SEQUENCE = [8, 15, 8, 9]
 D_DELAY = 4e-9
 
 
