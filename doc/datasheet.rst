@@ -141,7 +141,7 @@ you can drive it from any standard cell.
    * - p2 … p0
      - input
      - fb
-     - Modulus, M = 8 + 4·p2 + 2·p1 + p0
+     - Modulus, M = 8 + 4·p2 + 2·p1 + p0, taken by the modulus register on the divider's out edge for the count it begins
    * - c6 … c0
      - input
      - fb
@@ -1161,6 +1161,82 @@ Plots
 
    Divider layout, three ``div23_cell`` rows and the output buffer. Drawn by ``layout/plot.py`` from
    the GDS that ``layout/divider.py`` writes (``make layout``).
+
+Timing between the logic and the analog top
+-------------------------------------------
+
+``pll_ctrl`` clocks its fractional path on fb, the DTC's output. After fb edge k it gives the
+modulus p and the DTC code of the same step, k + 2. The DTC's own register takes the code on fb edge
+k + 1, and the modulus register in ``pll_analog`` (``circuits/modulus_register.spice``, three kit
+flip-flops behind one clock buffer on the divider's out) takes p on the divider's next out edge, so
+the divider counts the modulus while the DTC delays the end of that same count. You must keep both
+outputs stable from the fb edge that launches them until the register that takes them has clocked.
+
+.. list-table:: Windows at the logic's outputs
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Output
+     - Taken by
+     - Window
+   * - ``p[2:0]``
+     - Modulus register, rising edge of the divider's out
+     - From fb plus the logic's clock-to-output until the next out edge, which comes at least a
+       shortest fb cycle (8.889 ns) less the DTC's largest delay (3.6 ns) after fb. The flow budgets
+       4.0 ns of output delay against fb.
+   * - ``code[6:0]``
+     - DTC code register, on fb two inverters later
+     - One fb cycle. The flow budgets 0.5 ns of output delay and −0.3 ns for hold against fb.
+   * - ``sign`` (input)
+     - ``pll_ctrl``, falling edge of fb
+     - The bbpd's flop changes sign 0.2 to 1.0 ns after fb rises, and fb stays high at least
+       1.567 ns.
+
+The flow times fb with a period of 8.889 ns and a high time of 1.567 ns, the DTC output's narrowest
+high time at 1.2 GHz at ss_hot (fb_high_ns_1g2, dtc_timing bench, ``signoff sim`` at ss_hot, SIM-T).
+The DTC itself must have its output risen before its input pulse falls, which dtc_margin_1g2 holds
+to 0.3 ns (see Project rows).
+
+The divider captures each bit of p at a fixed input edge of its count, the earliest being edge 8
+after the edge that launches out. The p window bench changes p at a delay after out on the extracted
+divider with a 1.35 GHz input and bisects the latest change that still sets the count that out
+begins, over changes from 8 to 15, from 15 to 8 and of p0 alone. It then clocks the modulus register
+from the divider's own out and times the last p bit at the divider's pins. The margin is held to
+1 ns by the project row divider_p_margin.
+
+.. list-table:: Modulus timing at 1.35 GHz (extracted divider, p_window bench, ``signoff sim`` at each corner on commit a6867a7)
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - Latest safe p change after out (ns)
+     - 4.49
+     - 4.12
+     - 4.76
+     - 1.39
+     - 4.67
+   * - Register's p change after out (ns)
+     - 0.44
+     - 0.57
+     - 0.40
+     - 0.68
+     - 0.40
+   * - Margin (ns, at least 1)
+     - 4.04
+     - 3.55
+     - 4.36
+     - 0.71 (unmet)
+     - 4.27
+
+At ss_cold the extracted divider takes a p change only up to 1.39 ns after out at 1.35 GHz. A change
+from 8 to 15 at 1.41 ns there counts 17, more than either modulus, and ss_cold is the corner where
+the divider also miscounts modulus 9 at that input (divider_moduli). Both stand open for the
+divider's compact redraw. The register clocks p well inside the window at the other four corners.
 
 Logic implementation
 --------------------
