@@ -23,7 +23,7 @@ modulus input added. The schematic is ``circuits/divider.spice``.
      - Oscillator clock from the ring buffer, rail to rail, counted on its rising edges
    * - p0, p1, p2
      - input
-     - Modulus bits from kit drivers, M = 8 + 4·p2 + 2·p1 + p0
+     - Modulus bits from the modulus register, M = 8 + 4·p2 + 2·p1 + p0
    * - out
      - output
      - Divided clock, rises a fixed latency after an input edge and stays high for 4 input periods
@@ -219,11 +219,105 @@ at any time from the rising edge of ``out`` until 8 input periods less the laten
 ``out`` less the setup time. A change inside the captures of one cycle can give that cycle a
 modulus mixed from the old and new bits.
 
-With the loop locked, out cycles are 10 ns and M is at most 13, so edge 8 comes at least 6.1 ns after
-the launching edge. Less the latency of 0.85 ns at ss_hot and the setup of 0.4 ns, the window for p
-closes about 4.9 ns after the rising edge of ``out``, which clears the latest p change of the
-fractional logic (3.5 ns) at every corner. At the bench input of 1.35 GHz it closes 4.7 ns after the
-rising edge of ``out`` at ss_hot.
+Modulus register
+~~~~~~~~~~~~~~~~
+
+p is loaded by the modulus register (``circuits/modulus_register.spice``) on the rising edge of
+``out``, so it changes one clock-to-output delay after that edge whatever the DTC code. The fractional
+logic writes the register's inputs one fb cycle ahead, with the modulus of the cycle that the next
+rising edge of ``out`` begins. The register holds three kit dfxtp_2 flip-flops, sized for the p pin's
+gates and drawn wire (about 25 fF), behind one clkbuf_1, so ``out``, which also drives the DTC,
+carries one gate input more. In ``pll_analog`` the register sits beside the divider.
+
+.. list-table:: Ports of ``modulus_register``
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+   * - clk
+     - input
+     - ``out`` of the divider, d is loaded on its rising edge
+   * - d0, d1, d2
+     - input
+     - Modulus bits for the cycle that the next rising edge of ``out`` begins, from kit drivers
+   * - q0, q1, q2
+     - output
+     - Modulus bits to p0, p1 and p2 of the divider
+
+Window at 1.35 GHz
+~~~~~~~~~~~~~~~~~~
+
+The window is counted in input periods, so it is narrowest at the highest input rate, the 1.35 GHz of
+the divider bench. Row divider_p_margin requires the latest safe change to come at least 1 ns after
+the register's change at every corner.
+
+.. list-table:: Modulus window at 1.35 GHz (extracted divider, register schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - Latest safe p change after out rises (ns)
+     - 4.49
+     - 4.12
+     - 4.76
+     - 1.39
+     - 4.67
+   * - Register's latest p change after out rises (ns)
+     - 0.44
+     - 0.57
+     - 0.40
+     - 0.68
+     - 0.40
+   * - Margin (ns)
+     - 4.04
+     - 3.55
+     - 4.36
+     - 0.71
+     - 4.27
+   * - Change that bounds the window
+     - 9 to 8
+     - 9 to 8
+     - 9 to 8
+     - 8 to 15
+     - 9 to 8
+   * - Bench CPU time (s)
+     - 218
+     - 244
+     - 305
+     - 278
+     - 247
+
+The figures come from the p_window bench (``signoff sim signoff/pll.toml p_window --corner <corner>``,
+one run at each of the five corners, on commit a6867a7), with the divider's extracted layout
+(capacitance only) and the register's schematic. Two runs went at once on a shared machine, which
+sets most of the CPU time. The bench works as follows.
+
+* Latest safe change. p is driven through kit inverters as in the divider bench and changed a time
+  tau after the rising edge of ``out``. One run holds three changes, each in its own cycle with a
+  settling cycle before the next: 9 to 8 (p0 falling alone), 8 to 15 and 15 to 8. A tau is safe when
+  every cycle counts right. tau is bisected between 0 and 6 ns in six runs (94 ps), and the figure is
+  the earliest crossing of vdd/2 at a p pin in the latest safe run, counted from the crossing of
+  ``out``.
+* Register. The register drives the p pins, and its inputs change 4 ns after the rising edge of
+  ``out`` before the one that loads them (8, 15, 8, 9 after 9). Every cycle must count right, and
+  the figure is the latest crossing of vdd/2 at any p pin after the crossing of ``out``.
+
+At four corners the window closes as the capture table predicts. A falling p0 that crosses 4.12 ns
+after ``out`` at ss_hot is counted, and one at 4.21 ns leaves the old p0 in the cycle. At ss_cold the
+change from 8 to 15 counts 16 or 17 when p rises 1.41 to 3.0 ns after ``out``. A rising p0 lifts m
+of cell 0 to about 0.65 V through xmod_2 before p_n falls, and a ``fin`` edge that follows while QA
+is high swallows an extra period. This depends on the phase of the change against ``fin``, so at
+ss_cold the figure is a lower bound found by the bisection, and the row misses there (see the
+design notes, Divider).
 
 Layout
 ------
@@ -326,34 +420,6 @@ source and a kit inverter, out loaded by 5 fF and a kit inverter, p changed thro
 
 Power at 1.35 GHz bounds the 3 mW budget at 1.2 GHz. The CPU time of a run varies with the load of
 the machine, so two runs each are given.
-
-The latency and window figures come from a sweep of the p change time in separate runs (schematic,
-models from ``kit_header``). p was switched from 8 to 15 and from 15 to 8 after a rising edge of
-``out``, and the latest switch time that still set the current cycle was found to within 50 ps.
-
-.. list-table:: Capture window at 1.35 GHz (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - ss_hot
-     - tt
-     - ff_cold
-   * - Latency from fin to out (ns)
-     - 0.85
-     - 0.60
-     - 0.46
-   * - Latest p change after out rises, 8 to 15 (ns)
-     - 4.93
-     - 5.16
-     - 5.31
-   * - Latest p change after out rises, 15 to 8 (ns)
-     - 4.69
-     - 5.00
-     - 5.23
-   * - p change at the rising edge of out sets the current cycle
-     - yes
-     - yes
-     - yes
 
 The test ``tests/test_divide_by_3.py`` runs the cell alone in divide-by-3 mode at tt (1 GHz
 input), samples QA and QB before each input edge and finds 00, 01, 10 repeating, the sequence of
