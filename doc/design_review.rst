@@ -251,3 +251,13 @@ Review of the control logic, model, corners and divider layout
        and the bbpd centring step in ``lms`` is registered ahead of the trim add.
      - dtc_timing bench fb_high_ns_1g2 at ss_hot; flow bench rows flow_setup_slow and flow_hold_slow
        (Design notes, Logic flow).
+   * - V6
+     - fracn set p on fb, so p reached the divider about 4 ns after out at 1.35 GHz at ss_hot, while
+       the extracted divider's capture window closes 4.1 to 4.2 ns after out there.
+     - Miscounts on cycles where p0 falls
+     - fracn gives p one step ahead, with the code of the same step, and the modulus register in
+       ``pll_analog`` takes it on the divider's out edge, 0.40 to 0.68 ns after out.
+     - p_window bench row divider_p_margin at five corners on the extracted divider (met at four,
+       0.71 ns at ss_cold, open as ``pll:spec:divider_p_margin`` in ``signoff/pending``);
+       ``fracn_tb`` and ``tests/test_fracn.py`` for p and code of one step; logic bench with the
+       register modelled; loop bench lock rows.

@@ -382,8 +382,8 @@ misses at 1.375 GHz, against 1.875 GHz for the schematic with its wire estimates
 has no speed margin at the binding corner. The out pulse is 2.97, 2.91 and 2.97 ns at tt, ss_hot and
 ff_cold and rises 0.84 to 0.86, 1.16 to 1.25 and 0.64 to 0.66 ns after the fin edge that launches it,
 which the DTC's timing rule (design review L3) accepts: the DTC loads its code on its own output edge,
-and the dtc_timing bench on the extracted divider keeps 0.49 ns from output rise to input fall at
-1.2 GHz at ss_hot. The divider draws 2.97 mW at 1.35 GHz at tt.
+and the dtc_timing bench on the extracted divider keeps 0.652 ns from output rise to input fall at
+1.2 GHz at ss_hot (``signoff sim`` at ss_hot on commit a6867a7, with the modulus register on out). The divider draws 2.97 mW at 1.35 GHz at tt.
 
 Measured figures
 ----------------
