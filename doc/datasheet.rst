@@ -615,7 +615,8 @@ whose parameters come from the block benches of the same run at the same corner.
      - ``.ci/run`` on a clean clone of commit 13a0fcd with the five-corner limits, extracted divider
        (74.5 minutes on eight cores, 391.5 CPU minutes user). It exited 2, with SIGNOFF PASS for the
        divider's configuration and SIGNOFF FAIL for the loop's, which met 32 of its 39 spec items.
-       Later commits changed no analog circuit, so its figures describe the design as it stands.
+       Later commits added only the modulus register, which the loop, power, dtc_timing and p_window
+       benches simulate, so its figures of every other bench describe the design as it stands.
    * - CI-7
      - ``.ci/run`` on a clean clone of commit edde762, with the 1.4 µs locking run and the DTC step
        rows printed ahead of the fast-band sweep (72.5 minutes on eight cores, 6.5 CPU-hours). It
@@ -630,6 +631,11 @@ whose parameters come from the block benches of the same run at the same corner.
      - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at all five
        corners on commit 389b2c3, whose circuits are those of CI-6, with the 1.4 µs locking run,
        extracted divider
+   * - SIM-M
+     - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at tt and
+       ss_hot on commit a533bb6, with the modulus register on the divider's out edge and p decoded one
+       step ahead, extracted divider. The ff_cold run of the same commit passed the bench's former
+       60-minute time-out beside five other runs and gave no figure.
    * - SIM-T
      - ``signoff sim signoff/pll.toml dtc_timing --corner ss_hot --samples 0 -j 1`` outside CI on
        commit 1f897d7, whose circuits are those of CI-6, extracted divider
@@ -806,24 +812,26 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - met
    * - Locked phase error at tt, last 20 cycles (lock_typical)
      - ≤ 50 ps
-     - 16.2 ps
+     - 16.0 ps
      - tt only
      - tt only
-     - Extracted, loop bench, SIM-L
+     - Extracted, loop bench, SIM-M (SIM-L before the modulus register: 16.2 ps)
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
-     - 16.2 ps
-     - 43.2 ps
+     - 16.0 ps
+     - 32.1 ps
      - 19.2 ps
-     - Extracted, loop bench, SIM-L (CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
+     - Extracted, loop bench, SIM-M at tt and ss_hot, SIM-L at ff_cold (SIM-L before the modulus
+       register: 16.2 and 43.2 ps; CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
-     - 26.6 %
-     - 25.3 %
+     - 26.8 %
+     - 27.0 %
      - 15.0 %
-     - Model and extracted, loop bench, SIM-L. Best at tt 23.0 % (schematic divider, CI-1).
+     - Model and extracted, loop bench, SIM-M at tt and ss_hot, SIM-L at ff_cold (SIM-L: 26.6 and
+       25.3 %). Best at tt 23.0 % (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0

@@ -66,8 +66,11 @@ estimated wire loads), the extracted layout (the divider, the one block drawn so
 phase-domain model, whose parameters come from block benches at the same corner. Every bench runs the
 divider's extracted netlist. Unless a row names another run, each figure comes from the `.ci/run` on a
 clean clone of commit 13a0fcd with the five-corner limits, which the datasheet calls CI-6. Later
-commits changed no analog circuit, so its block and model figures describe the design as it stands.
-Jitter and phase noise are estimates from simulated sensitivities and device noise.
+commits added only the modulus register, so its block and model figures describe the design as it stands.
+Jitter and phase noise are estimates from simulated sensitivities and device noise. Since CI-6 the
+divider's modulus has been loaded by a register on the divider's out edge, with p decoded one step
+ahead in fracn. Only the loop, power, dtc_timing and p_window benches simulate that register, so
+the rows that name a later run for them come from the present circuits.
 
 That run exited 2, with SIGNOFF PASS for the divider and SIGNOFF FAIL for the loop, which met 32 of
 its 39 spec items. The loop's locked phase error missed at ss_hot (52.96 ps against 50 ps),
@@ -108,15 +111,16 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −46.9 dBc | −44.0 dBc | −47.4 dBc | −40.7 dBc | −44.0 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.19 % | 0.19 % | 0.22 % | 0.37 % | 0.24 % | model, five fixed seeds |
 | Analog power at 1.2 GHz (at most 14 mW, tt) | 5.87 mW | | | | | extracted divider, power bench |
-| Start error of the locking run (at least 1000 ps) | 1201 ps | 1181 ps | 1215 ps | 1180 ps | 1210 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
-| Locked phase error, last 20 cycles (at most 50 ps) | 16.2 ps | 43.2 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 (ss_cold and ff_hot outside sign-off) |
-| Model against transistors, phase step (at most 20 %) | 26.6 % (unmet) | 25.3 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, `signoff sim` outside CI on commit 389b2c3 |
-| Logic bench failures, cases, unknown outputs after reset | 0, 19, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1180 ps | 1215 ps | 1180 ps | 1210 ps | extracted divider, loop bench; tt and ss_hot `signoff sim` outside CI on commit a533bb6 with the modulus register, the rest on commit 389b2c3 before it (ss_cold and ff_hot outside sign-off) |
+| Locked phase error, last 20 cycles (at most 50 ps) | 16.0 ps | 32.1 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench; tt and ss_hot `signoff sim` outside CI on commit a533bb6 with the modulus register, the rest on commit 389b2c3 before it (ss_cold and ff_hot outside sign-off) |
+| Model against transistors, phase step (at most 20 %) | 26.8 % (unmet) | 27.0 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, runs as in the row above |
+| Logic bench failures, cases, unknown outputs after reset | 0, 20, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | 0.522, 0.291 ns (slow); 0.749, 0.098 ns (fast) | | | | | routed `pll_ctrl`, flow bench, `signoff sim` outside CI on commit e9e1152 (CI-6: −0.876 ns slow setup) |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | 0.136, 0.458 LSB | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench; ss_hot from `signoff sim` outside CI on commit 1f897d7 |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | 0.131, 0.444 LSB | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench; ss_hot from `signoff sim` outside CI on commit a6867a7 with the modulus register on the divider's out |
+| Latest safe modulus change after out less the modulus register's change, 1.35 GHz (own row, at least 1 ns) | 4.04 ns | 3.55 ns | 4.36 ns | 0.71 ns (unmet) | 4.27 ns | extracted divider, p_window bench, `signoff sim` outside CI on commit a6867a7 |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 | DTC passes code 0 before band search, after 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 
