@@ -631,6 +631,10 @@ whose parameters come from the block benches of the same run at the same corner.
      - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at all five
        corners on commit 389b2c3, whose circuits are those of CI-6, with the 1.4 µs locking run,
        extracted divider
+   * - CI-8
+     - ``.ci/run`` on a clean clone of commit e68a66c, with the modulus register on the divider's out
+       edge, p decoded one step ahead, the loop_gain and p_window benches, extracted divider (see the
+       README for its outcome and time)
    * - SIM-M
      - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at tt and
        ss_hot on commit a533bb6, with the modulus register on the divider's out edge and p decoded one
@@ -815,23 +819,23 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
      - 16.0 ps
      - tt only
      - tt only
-     - Extracted, loop bench, SIM-M (SIM-L before the modulus register: 16.2 ps)
+     - Extracted, loop bench, CI-8 (SIM-L before the modulus register: 16.2 ps)
      - met
    * - Locked phase error, last 20 cycles (lock_corners)
      - ≤ 50 ps
      - 16.0 ps
      - 32.1 ps
-     - 19.2 ps
-     - Extracted, loop bench, SIM-M at tt and ss_hot, SIM-L at ff_cold (SIM-L before the modulus
-       register: 16.2 and 43.2 ps; CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
+     - 12.8 ps
+     - Extracted, loop bench, CI-8 (SIM-L before the modulus register: 16.2, 43.2 and 19.2 ps;
+       CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
      - met
    * - Model against transistors, phase step (model_agreement)
      - ≤ 20 %
      - 26.8 %
      - 27.0 %
-     - 15.0 %
-     - Model and extracted, loop bench, SIM-M at tt and ss_hot, SIM-L at ff_cold (SIM-L: 26.6 and
-       25.3 %). Best at tt 23.0 % (schematic divider, CI-1).
+     - 15.6 %
+     - Model and extracted, loop bench, CI-8 (SIM-L: 26.6, 25.3 and 15.0 %). Best at tt 23.0 %
+       (schematic divider, CI-1).
      - unmet
    * - Logic bench failures (logic_failures)
      - 0

@@ -111,9 +111,9 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −46.9 dBc | −44.0 dBc | −47.4 dBc | −40.7 dBc | −44.0 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.19 % | 0.19 % | 0.22 % | 0.37 % | 0.24 % | model, five fixed seeds |
 | Analog power at 1.2 GHz (at most 14 mW, tt) | 5.87 mW | | | | | extracted divider, power bench |
-| Start error of the locking run (at least 1000 ps) | 1201 ps | 1180 ps | 1215 ps | 1180 ps | 1210 ps | extracted divider, loop bench; tt and ss_hot `signoff sim` outside CI on commit a533bb6 with the modulus register, the rest on commit 389b2c3 before it (ss_cold and ff_hot outside sign-off) |
-| Locked phase error, last 20 cycles (at most 50 ps) | 16.0 ps | 32.1 ps | 19.2 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench; tt and ss_hot `signoff sim` outside CI on commit a533bb6 with the modulus register, the rest on commit 389b2c3 before it (ss_cold and ff_hot outside sign-off) |
-| Model against transistors, phase step (at most 20 %) | 26.8 % (unmet) | 27.0 % (unmet) | 15.0 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, runs as in the row above |
+| Start error of the locking run (at least 1000 ps) | 1201 ps | 1180 ps | 1214 ps | 1180 ps | 1210 ps | extracted divider, loop bench; tt, ss_hot and ff_cold from the clean-clone `.ci/run` of commit e68a66c with the modulus register (CI-8), ss_cold and ff_hot `signoff sim` outside sign-off on commit 389b2c3 before it |
+| Locked phase error, last 20 cycles (at most 50 ps) | 16.0 ps | 32.1 ps | 12.8 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, runs as in the row above |
+| Model against transistors, phase step (at most 20 %) | 26.8 % (unmet) | 27.0 % (unmet) | 15.6 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, runs as in the row above |
 | Logic bench failures, cases, unknown outputs after reset | 0, 20, 0 | | | | | RTL in Icarus around the time-domain model with its committed per-corner tables |
 | Flow: setup and hold slack at ss_100C_1v60 and ff_n40C_1v95, 5 % derate (at least 0 ns) | 0.522, 0.291 ns (slow); 0.749, 0.098 ns (fast) | | | | | routed `pll_ctrl`, flow bench, `signoff sim` outside CI on commit e9e1152 (CI-6: −0.876 ns slow setup) |
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
