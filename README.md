@@ -110,7 +110,7 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Jitter, 10 kHz to 50 MHz (at most 12 ps; stretch 9 ps at tt) | 7.6 ps | 5.9 ps | 8.6 ps | 8.5 ps | 5.9 ps | model estimate |
 | Worst fractional spur after calibration (at most −30 dBc; stretch −35) | −46.9 dBc | −44.0 dBc | −47.4 dBc | −40.7 dBc | −44.0 dBc | model with the transistor DTC INL |
 | DTC gain error after 20,000 cycles (at most 0.5 %) | 0.19 % | 0.19 % | 0.22 % | 0.37 % | 0.24 % | model, five fixed seeds |
-| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.87 mW | | | | | extracted divider, power bench |
+| Analog power at 1.2 GHz (at most 14 mW, tt) | 5.91 mW | | | | | extracted divider, power bench with the modulus register, CI-8 (5.87 mW before it) |
 | Start error of the locking run (at least 1000 ps) | 1201 ps | 1180 ps | 1214 ps | 1180 ps | 1210 ps | extracted divider, loop bench; tt, ss_hot and ff_cold from the clean-clone `.ci/run` of commit e68a66c with the modulus register (CI-8), ss_cold and ff_hot `signoff sim` outside sign-off on commit 389b2c3 before it |
 | Locked phase error, last 20 cycles (at most 50 ps) | 16.0 ps | 32.1 ps | 12.8 ps | 20.5 ps | 16.5 ps | extracted divider, loop bench, runs as in the row above |
 | Model against transistors, phase step (at most 20 %) | 26.8 % (unmet) | 27.0 % (unmet) | 15.6 % | 24.1 % | 18.7 % | model and extracted divider, loop bench, runs as in the row above |
@@ -119,8 +119,8 @@ window still holds the tail of that start-up. The whole table with its limits is
 | Flow: route DRC and antenna violations (none) | 0, 0 | | | | | routed `pll_ctrl`, flow bench |
 | Band overlap between vdd/3 and 2 vdd/3 (own row, at least 10 %) | 44.8 % | 39.3 % | 46.1 % | 61.2 % | 16.7 % | schematic, ring bench |
 | bbpd trim reach about aligned edges (own rows, at least ±150 ps) | −221 / +224 ps | −260 / +295 ps | −179 / +159 ps | −348 / +387 ps | −174 / +167 ps | schematic, bbpd bench |
-| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.117, 0.284 LSB | 0.131, 0.444 LSB | 0.283, 0.651 LSB (0.8 GHz unmet) | 0.177, 0.463 LSB | 0.026, 0.096 LSB | extracted divider, dtc_timing bench; ss_hot from `signoff sim` outside CI on commit a6867a7 with the modulus register on the divider's out |
-| Latest safe modulus change after out less the modulus register's change, 1.35 GHz (own row, at least 1 ns) | 4.04 ns | 3.55 ns | 4.36 ns | 0.71 ns (unmet) | 4.27 ns | extracted divider, p_window bench, `signoff sim` outside CI on commit a6867a7 |
+| DTC step error at 1.2 and 0.8 GHz (own rows, at most 0.5 LSB) | 0.114, 0.288 LSB | 0.131, 0.444 LSB | 0.297, 0.645 LSB (0.8 GHz unmet) | 0.140, 0.465 LSB | 0.026, 0.089 LSB | extracted divider, dtc_timing bench with the modulus register on the divider's out, CI-8 |
+| Latest safe modulus change after out less the modulus register's change, 1.35 GHz (own row, at least 1 ns) | 4.04 ns | 3.55 ns | 4.36 ns | 0.71 ns (unmet) | 4.27 ns | extracted divider, p_window bench, CI-8 (equal to `signoff sim` on commit a6867a7) |
 | Bias start-up from 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 | DTC passes code 0 before band search, after 1 µs and 100 µs ramps (own rows) | both | both | both | both | both | schematic, bias bench |
 
@@ -156,6 +156,15 @@ transient from the loop runs of the table below at tt, ss_hot, ff_cold and ff_ho
 
 These are the loop bench runs of commit 389b2c3 (`signoff sim signoff/pll.toml loop --corner CORNER
 --samples 0 -j 1`, extracted divider, every other block schematic).
+
+CI-8, the clean-clone `.ci/run` of commit e68a66c with the modulus register and the loop_gain and
+p_window benches, met 37 of the loop configuration's 42 spec items, the other five listed in
+`signoff/pending` (model_agreement, divider_moduli, dtc_fast_band_counted, divider_p_margin at
+ss_cold and dtc_step_0g8 at ff_cold), and its spec runs took 84 minutes on a machine on which every
+bench took 1.7 to 2.2 times its CPU of the run of commit edde762 (the loops 3,072, 2,180 and
+3,838 s, the pump 553 to 655 s, the model 623 to 767 s), so the whole run went over the 90-minute
+limit there; see ci_cpu in `signoff/pending`. Its outcome with the planted faults is in the closing
+note of that stop.
 
 The clean-clone `.ci/run` of commit edde762, with the 1.4 µs locking run, took 72.5 minutes
 (4,348 s) on eight cores and 6.5 CPU-hours (23,246 s user), under the 90-minute limit but over the
