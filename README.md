@@ -163,8 +163,9 @@ p_window benches, met 37 of the loop configuration's 42 spec items, the other fi
 ss_cold and dtc_step_0g8 at ff_cold), and its spec runs took 84 minutes on a machine on which every
 bench took 1.7 to 2.2 times its CPU of the run of commit edde762 (the loops 3,072, 2,180 and
 3,838 s, the pump 553 to 655 s, the model 623 to 767 s), so the whole run went over the 90-minute
-limit there; see ci_cpu in `signoff/pending`. Its planted-fault runs had not ended when these
-figures were written, so its exit status and whole time are not given here.
+limit there: it exited 0 after 107 minutes (6,404 s) and 11.5 CPU-hours (41,374 s user), with
+SIGNOFF PASS for the divider, SIGNOFF OPEN for the loop and all three planted faults caught (their
+runs took 1,162 s). See ci_cpu in `signoff/pending`.
 
 The clean-clone `.ci/run` of commit edde762, with the 1.4 µs locking run, took 72.5 minutes
 (4,348 s) on eight cores and 6.5 CPU-hours (23,246 s user), under the 90-minute limit but over the
