@@ -256,8 +256,10 @@ Review of the control logic, model, corners and divider layout
        the extracted divider's capture window closes 4.1 to 4.2 ns after out there.
      - Miscounts on cycles where p0 falls
      - fracn gives p one step ahead, with the code of the same step, and the modulus register in
-       ``pll_analog`` takes it on the divider's out edge, 0.40 to 0.68 ns after out.
-     - p_window bench row divider_p_margin at five corners on the extracted divider (met at four,
-       0.71 ns at ss_cold, open as ``pll:spec:divider_p_margin`` in ``signoff/pending``);
+       ``pll_analog`` takes it on the divider's out edge, 0.30 to 0.57 ns after out. The modulus
+       gate's xmod_2 holds m on vss, so a rising p no longer lifts m before p_n falls (at ss_cold
+       that had cut the window to 1.39 ns).
+     - p_window bench row divider_p_margin at five corners on the extracted divider (3.69 to
+       4.54 ns, ``signoff sim`` at each corner on commit b33ee9e);
        ``fracn_tb`` and ``tests/test_fracn.py`` for p and code of one step; logic bench with the
        register modelled; loop bench lock rows.

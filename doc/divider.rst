@@ -266,40 +266,34 @@ the register's change at every corner.
      - ss_cold
      - ff_hot
    * - Latest safe p change after out rises (ns)
-     - 4.49
-     - 4.12
+     - 4.58
+     - 4.21
+     - 4.85
+     - 4.30
      - 4.76
-     - 1.39
-     - 4.67
    * - Register's latest p change after out rises (ns)
-     - 0.44
+     - 0.39
+     - 0.51
+     - 0.30
      - 0.57
-     - 0.40
-     - 0.68
-     - 0.40
+     - 0.32
    * - Margin (ns)
-     - 4.04
-     - 3.55
-     - 4.36
-     - 0.71
-     - 4.27
-   * - Change that bounds the window
-     - 9 to 8
-     - 9 to 8
-     - 9 to 8
-     - 8 to 15
-     - 9 to 8
+     - 4.19
+     - 3.69
+     - 4.54
+     - 3.73
+     - 4.44
    * - Bench CPU time (s)
-     - 218
-     - 244
-     - 305
-     - 278
-     - 247
+     - 120
+     - 140
+     - 165
+     - 140
+     - 124
 
 The figures come from the p_window bench (``signoff sim signoff/pll.toml p_window --corner <corner>``,
-one run at each of the five corners, on commit a6867a7), with the divider's extracted layout
-(capacitance only) and the register's schematic. Two runs went at once on a shared machine, which
-sets most of the CPU time. The bench works as follows.
+one run at each of the five corners, on commit b33ee9e), with the divider's extracted layout
+(capacitance only) and the register's schematic. Other simulations shared the machine, which sets
+most of the CPU time. The bench works as follows.
 
 * Latest safe change. p is driven through kit inverters as in the divider bench and changed a time
   tau after the rising edge of ``out``. One run holds three changes, each in its own cycle with a
@@ -311,13 +305,11 @@ sets most of the CPU time. The bench works as follows.
   ``out`` before the one that loads them (8, 15, 8, 9 after 9). Every cycle must count right, and
   the figure is the latest crossing of vdd/2 at any p pin after the crossing of ``out``.
 
-At four corners the window closes as the capture table predicts. A falling p0 that crosses 4.12 ns
-after ``out`` at ss_hot is counted, and one at 4.21 ns leaves the old p0 in the cycle. At ss_cold the
-change from 8 to 15 counts 16 or 17 when p rises 1.41 to 3.0 ns after ``out``. A rising p0 lifts m
-of cell 0 to about 0.65 V through xmod_2 before p_n falls, and a ``fin`` edge that follows while QA
-is high swallows an extra period. This depends on the phase of the change against ``fin``, so at
-ss_cold the figure is a lower bound found by the bisection, and the row misses there (see the
-design notes, Divider).
+At every corner the window now closes as the capture table predicts. Until commit b33ee9e the modulus gate's
+xmod_2 held m at p, not at vss, and at ss_cold a rising p0 then lifted m of cell 0 to about 0.65 V
+before p_n fell, so a change from 8 to 15 counted 16 or 17 when p rose 1.41 to 3.0 ns after ``out``
+and the margin was 0.71 ns (see the design notes, Divider). With xmod_2's source on vss the same
+logic holds, p no longer drives m, and the margin at ss_cold is 3.73 ns.
 
 Layout
 ------
