@@ -369,9 +369,10 @@ The extracted wiring (``signoff extract signoff/divider.toml divider``, capacita
 Every width in the cells is therefore three times the first sizing, and keepers were added (see
 the design notes, Divider layout). On the extracted netlist the divider bench counts all eight moduli
 at 1.35 GHz at tt, ss_hot and ff_cold (``signoff run signoff/divider.toml``, SIGNOFF PASS). Its sweep
-(``python3 -m pll.benches.divider --sweep``, 25 MHz steps) counts right up to 1.350 GHz at ss_hot and
-misses at 1.375 GHz, against 1.875 GHz for the schematic with its wire estimates, so the drawn divider
-has no speed margin at the binding corner. The out pulse is 2.97, 2.91 and 2.97 ns at tt, ss_hot and
+(``python3 -m pll.benches.divider --sweep``, 25 MHz steps) counts right up to 1.450 GHz at ss_hot and
+misses at 1.475 GHz, against 1.875 GHz for the schematic with its wire estimates, so the drawn divider
+has 7 % of speed margin at the binding corner (``signoff sim`` at ss_hot on commit b33ee9e, with
+xmod_2 on vss; the drawing reached 1.350 GHz before). The out pulse is 2.97, 2.91 and 2.97 ns at tt, ss_hot and
 ff_cold and rises 0.84 to 0.86, 1.16 to 1.25 and 0.64 to 0.66 ns after the fin edge that launches it,
 which the DTC's timing rule (design review L3) accepts: the DTC loads its code on its own output edge,
 and the dtc_timing bench on the extracted divider keeps 0.652 ns from output rise to input fall at
