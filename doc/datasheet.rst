@@ -651,6 +651,11 @@ whose parameters come from the block benches of the same run at the same corner.
      - Runs outside CI on the circuits of commit f56bc02 with the extracted divider, whose divider is
        the present one: ``signoff sim`` of single benches at each corner, and ``signoff run`` of the
        divider's configuration
+   * - SIM-D
+     - ``signoff sim signoff/pll.toml BENCH --corner CORNER`` outside CI on commit b33ee9e, whose
+       divider has the modulus gate's xmod_2 on vss: the p_window bench at all five corners, the
+       divider bench at ss_cold, the dtc_timing bench at ss_hot, and the divider bench's ``--sweep``
+       at ss_hot, extracted divider
    * - CI-1
      - ``.ci/run`` on a clean clone of commit d1b21e3, with the schematic divider and its wire estimates
        (51 minutes on eight cores, the pump bench timed out at tt)
@@ -976,9 +981,9 @@ Other figures
      - Source and run
    * - Highest input at which all eight moduli count right (25 MHz steps)
      - not recorded
-     - 1.350 GHz
+     - 1.450 GHz
      - not recorded
-     - Extracted, divider bench ``--sweep``, SIM-X. The schematic reached 1.875 GHz.
+     - Extracted, divider bench ``--sweep``, SIM-D. The schematic reached 1.875 GHz.
    * - Divider out pulse width
      - 2.97 ns
      - 2.91 ns
@@ -1216,7 +1221,7 @@ begins, over changes from 8 to 15, from 15 to 8 and of p0 alone. It then clocks 
 from the divider's own out and times the last p bit at the divider's pins. The margin is held to
 1 ns by the project row divider_p_margin.
 
-.. list-table:: Modulus timing at 1.35 GHz (extracted divider, p_window bench, ``signoff sim`` at each corner on commit a6867a7)
+.. list-table:: Modulus timing at 1.35 GHz (extracted divider, p_window bench, SIM-D)
    :header-rows: 1
    :widths: 34 13 13 13 13 14
 
@@ -1227,28 +1232,27 @@ from the divider's own out and times the last p bit at the divider's pins. The m
      - ss_cold
      - ff_hot
    * - Latest safe p change after out (ns)
-     - 4.49
-     - 4.12
+     - 4.58
+     - 4.21
+     - 4.85
+     - 4.30
      - 4.76
-     - 1.39
-     - 4.67
    * - Register's p change after out (ns)
-     - 0.44
+     - 0.39
+     - 0.51
+     - 0.30
      - 0.57
-     - 0.40
-     - 0.68
-     - 0.40
+     - 0.32
    * - Margin (ns, at least 1)
-     - 4.04
-     - 3.55
-     - 4.36
-     - 0.71 (unmet)
-     - 4.27
+     - 4.19
+     - 3.69
+     - 4.54
+     - 3.73
+     - 4.44
 
-At ss_cold the extracted divider takes a p change only up to 1.39 ns after out at 1.35 GHz. A change
-from 8 to 15 at 1.41 ns there counts 17, more than either modulus, and ss_cold is the corner where
-the divider also miscounts modulus 9 at that input (divider_moduli). Both stand open for the
-divider's compact redraw. The register clocks p well inside the window at the other four corners.
+The register clocks p well inside the window at every corner. Until the modulus gate's xmod_2 held
+m on vss, a rising p0 at ss_cold lifted m of cell 0 before p_n fell, and the window there closed at
+1.39 ns (see the design notes, Divider).
 
 Logic implementation
 --------------------
@@ -1371,15 +1375,14 @@ given below, except the CPU time of the sign-off run, which does not bear on you
        logic centres the trim in sixteenths of a code with a dithered fraction, so the step does not
        limit the centring.
    * - Divider speed margin
-     - The extracted divider counts every modulus at 1.35 GHz at ss_hot and miscounts at 1.375 GHz
-       (SIM-X), so the divider row holds with no margin at ss_hot. In CI-6 it also miscounted at
-       1.411 GHz in the dtc_timing bench's fast-band run at ss_hot, and it counts 7 of the 8 moduli
-       at 1.35 GHz at ss_cold, where modulus 9 miscounts.
+     - The extracted divider counts every modulus up to 1.450 GHz at ss_hot and miscounts at
+       1.475 GHz (SIM-D), 7 % above the divider row's 1.35 GHz, against the 15 % that the compact
+       redraw aims at.
    * - Divider at the fastest trial band
-     - At ss_hot band search's fastest trial band (band 0 at 2 vdd/3, 1.411 GHz) is above the
-       extracted divider's reach, so the divider miscounts there and a search count of that band reads
-       short (dtc_fast_band_counted, SIM-T). At the other corners the DTC passes codes up to 120 or
-       more at that band, with the span trim held at 0 during search (CI-6).
+     - At ss_hot band search's fastest trial band (band 0 at 2 vdd/3, 1.411 GHz) lies 39 MHz under
+       the extracted divider's reach, and the DTC passes codes up to 127 there
+       (dtc_fast_band_counted, SIM-D). At the other corners the DTC passes codes up to 120 or more at
+       that band, with the span trim held at 0 during search (CI-6).
    * - DTC noise
      - The DTC's delay jitter (above) is over the 1.5 ps line of the jitter budget, most of it the
        bias block's noise. The model counts the DTC's delay noise spectrum through the loop, which
