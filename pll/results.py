@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
 BEGIN = "<!-- results begin: written by python3 -m pll.results, do not edit by hand -->"
 END = "<!-- results end -->"
+RST_BEGIN = ".. results begin: written by python3 -m pll.results, do not edit by hand"
+RST_END = ".. results end"
 
 SOURCES = {
     "loop": "transistors, extracted divider",
@@ -103,16 +105,16 @@ def limit_text(row):
     return " and ".join(parts).strip()
 
 
-def table(rows, values, pending):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+def cells(rows, values, pending):
+    """Row label, limit, one text a corner and the source, for every row."""
+    lines = []
     for row in rows:
         bench = row["figure"].split(".")[0]
-        cells = []
+        texts = []
         for corner in CORNERS:
             samples = values.get((row["name"], corner))
             if not samples:
-                cells.append("–")
+                texts.append("–")
                 continue
             value = worst(row, samples)
             text = number(value)
@@ -120,36 +122,56 @@ def table(rows, values, pending):
                 text += f" (worst of {len(samples)})"
             if not meets(row, value):
                 text += " (unmet)" if not row.get("stretch") else " (stretch unmet)"
-            cells.append(text)
+            texts.append(text)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] in pending:
             name += ", pending"
-        about = row.get("about", "")
-        lines.append(f"| {about} ({name}) | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {SOURCES.get(bench, bench)} |")
+        label = f"{row.get('about', '')} ({name})"
+        lines.append((label, limit_text(row), texts, SOURCES.get(bench, bench)))
+    return lines
+
+
+def table(rows, values, pending):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for label, limit, texts, source in cells(rows, values, pending):
+        lines.append(f"| {label} | {limit} | " + " | ".join(texts) + f" | {source} |")
     return "\n".join(lines)
 
 
-def rewrite(readme, text):
-    content = readme.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise ResultsError(f"{readme} must hold the results markers once each")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    readme.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+def rst_table(rows, values, pending, caption):
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", "   :widths: 30 12 " + "9 " * len(CORNERS) + "13", "",
+             "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in CORNERS] + ["     - Source"]
+    for label, limit, texts, source in cells(rows, values, pending):
+        lines += [f"   * - {label}", f"     - {limit}"] + [f"     - {text}" for text in texts] + [f"     - {source}"]
+    return "\n".join(lines)
+
+
+def rewrite(path, text, begin=BEGIN, end=END):
+    content = path.read_text()
+    if content.count(begin) != 1 or content.count(end) != 1:
+        raise ResultsError(f"{path} must hold the results markers once each")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the README's results table from a sign-off run")
     parser.add_argument("run", type=Path, help="the run's build/signoff folder")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.rst")
+    parser.add_argument("--name", default="the sign-off run", help="the run's name in the datasheet's caption")
     options = parser.parse_args(argv)
 
     rows = rows_of(ROOT / "signoff" / "pll.toml")
     values = read_values(options.run / "pll" / "spec" / "values.csv")
-    text = table(rows, values, pending_rows(ROOT / "signoff" / "pending"))
-    rewrite(options.readme, text)
+    pending = pending_rows(ROOT / "signoff" / "pending")
+    rewrite(options.readme, table(rows, values, pending))
     print(f"results table of {len(rows)} rows written to {options.readme}")
+    caption = f"Every row of the loop's sign-off at five corners, {options.name}"
+    rewrite(options.datasheet, "\n" + rst_table(rows, values, pending, caption) + "\n", RST_BEGIN, RST_END)
+    print(f"results table of {len(rows)} rows written to {options.datasheet}")
 
 
 if __name__ == "__main__":

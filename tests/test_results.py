@@ -67,3 +67,11 @@ def test_markers_needed(tmp_path):
     readme.write_text(f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n")
     results.rewrite(readme, "new")
     assert readme.read_text() == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+
+
+def test_rst_table_rows():
+    text = results.rst_table([ROW_MAX], {("jitter", "tt"): [7.6]}, set(), "caption")
+    assert text.startswith(".. list-table:: caption")
+    assert "   * - jitter (jitter)" in text
+    assert "     - 7.60" in text
+    assert text.count("     - –") == 4
