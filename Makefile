@@ -49,8 +49,8 @@ plots: $(STAMP)
 	$(PYTHON) -m pll.plots doc/plots/lock_transient.png $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/pll/spec/loop/$(c)) \
 		--title "Lock at N = 10, F = 0x3333, schematic, sign-off run (dashed: model)"
 
-# Run one bench at one corner
-ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop: $(STAMP)
+# Run one bench at one corner, on the drawn divider
+ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop: $(STAMP) layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Run the logic bench, which no corner bears on
