@@ -167,3 +167,44 @@ def event_edges(listing, node, edge="rising"):
     if found.size == 0:
         raise MeasureError(f"node {node!r} has no {edge} edge")
     return found
+
+
+def fractional_period(word, modulus=65536, longest=64, tolerance=1 / 1024):
+    """Reference cycles after which the accumulator's residue comes back to within tolerance of a period.
+
+    0x3333 gives 5, its residue slipping 1/65536 of a period each time round; a word with no such
+    period up to longest cycles raises.
+    """
+    if not (isinstance(word, (int, np.integer)) and 0 <= word < modulus):
+        raise MeasureError(f"fractional word {word!r} lies outside 0 to {modulus - 1}")
+    for cycles in range(1, longest + 1):
+        slip = (cycles * word) % modulus
+        if min(slip, modulus - slip) <= tolerance * modulus:
+            return cycles
+    raise MeasureError(f"word {word} has no fractional period up to {longest} cycles")
+
+
+def position_errors(ref_edges, fb_edges, period, cycles=40):
+    """Mean phase error (ps, fb late positive) of each position in the fractional period.
+
+    The last cycles reference edges that have a pair are taken, and each is placed by its count of
+    reference cycles since the first paired edge of the record, modulo the period.
+    """
+    if not (isinstance(period, (int, np.integer)) and period >= 1):
+        raise MeasureError(f"the fractional period must be a whole number of cycles, not {period!r}")
+    if cycles < 2 * period:
+        raise MeasureError(f"{cycles} cycles give fewer than two edges at each of {period} positions")
+    ref = _edges(ref_edges, "ref", least=cycles + 1)
+    paired, error = phase_errors(ref, fb_edges)
+    if paired.size < cycles:
+        raise MeasureError(f"only {paired.size} edge pairs, {cycles} needed")
+
+    # count cycles from the first pair, and insist on consecutive pairs reaching the end
+    index = np.searchsorted(ref, paired)
+    last = index[-cycles:]
+    if np.any(np.diff(last) != 1):
+        raise MeasureError(f"fb edges are missing within the last {cycles} reference cycles")
+    if last[-1] < ref.size - 2:
+        raise MeasureError(f"fb stops {ref.size - 1 - last[-1]} reference cycles before the end")
+    position = (last - index[0]) % period
+    return np.array([float(np.mean(error[-cycles:][position == k])) for k in range(period)])

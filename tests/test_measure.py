@@ -203,3 +203,75 @@ def test_event_edges_reject_bad_listings():
         measure.event_edges(LISTING.replace("2.500000000e-09", "2.5e-08"), "ref")
     with pytest.raises(MeasureError):
         measure.event_edges("", "ref")
+
+
+# phase error at each position of the fractional period
+
+def patterned(count, pattern, start_error=None, first=0):
+    """ref edges and fb edges whose error repeats pattern (s), position 0 at the edge numbered first."""
+    ref = reference(count)
+    error = np.array([pattern[(n - first) % len(pattern)] for n in range(count)])
+    if start_error is not None:
+        error[:5] += start_error
+    return ref, ref + error
+
+
+@pytest.mark.parametrize("word, cycles", [(0x3333, 5), (0x8000, 2), (0x4000, 4), (0xC000, 4), (0, 1), (0x5555, 3)])
+def test_fractional_period(word, cycles):
+    print(f"F = {word:#06x} repeats after {cycles} reference cycles")
+    assert measure.fractional_period(word) == cycles
+
+
+@pytest.mark.parametrize("word", [600, 65536, -1, 0.5])
+def test_fractional_period_refuses(word):
+    print(f"F = {word} has no short period or is no word, so it must fail")
+    with pytest.raises(MeasureError):
+        measure.fractional_period(word)
+
+
+def test_minority_edge_found_at_its_position():
+    print("one edge in five at -30.5 ps against -10 ps for the rest reads back at its own position")
+    pattern = [-10e-12, -10e-12, -30.5e-12, -10e-12, -10e-12]
+    ref, fb = patterned(140, pattern, start_error=400e-12)
+    found = measure.position_errors(ref, fb, 5)
+    np.testing.assert_allclose(found, [-10, -10, -30.5, -10, -10], atol=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_late_and_early_positions_keep_their_sign(sign):
+    print(f"a pattern of sign {sign:+d} and twice its size read back with that sign and size")
+    pattern = [sign * 4e-12, sign * 20e-12, 0.0]
+    ref, fb = patterned(90, pattern)
+    np.testing.assert_allclose(measure.position_errors(ref, fb, 3, cycles=30), [sign * 4, sign * 20, 0], atol=1e-6)
+    ref, fb = patterned(90, [2 * p for p in pattern])
+    np.testing.assert_allclose(measure.position_errors(ref, fb, 3, cycles=30), [sign * 8, sign * 40, 0], atol=1e-6)
+
+
+def test_positions_count_from_the_first_pair():
+    print("fb edges that start three cycles late shift the positions by three")
+    pattern = [0.0, 0.0, 0.0, 0.0, -25e-12]
+    ref, fb = patterned(100, pattern)
+    found = measure.position_errors(ref, fb[3:], 5)
+    np.testing.assert_allclose(found, [0, -25, 0, 0, 0], atol=1e-6)
+
+
+@pytest.mark.parametrize("case", ["gap", "stops_early", "too_few", "short_window", "period", "nan"])
+def test_position_errors_refuse(case):
+    print(f"a record with {case.replace('_', ' ')} must fail")
+    ref, fb = patterned(100, [0.0, -20e-12, 0.0, 0.0, 0.0])
+    period, cycles = 5, 40
+    if case == "gap":
+        fb = np.delete(fb, 80)
+    elif case == "stops_early":
+        fb = fb[:-5]
+    elif case == "too_few":
+        ref, fb = ref[:30], fb[:30]
+    elif case == "short_window":
+        cycles = 8
+    elif case == "period":
+        period = 0
+    else:
+        fb = fb.copy()
+        fb[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.position_errors(ref, fb, period, cycles)

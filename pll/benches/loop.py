@@ -251,6 +251,10 @@ def main():
     print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
     print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
     print(f"settle_ns = {settle_ns(ref_edges, fb_edges):.1f}")
+    positions = measure.position_errors(ref_edges, fb_edges, measure.fractional_period(F))
+    for position, error in enumerate(positions):
+        print(f"position_{position}_error_ps = {error:.2f}")
+    print(f"position_spread_ps = {np.ptp(positions):.2f}")
     print(f"reference_start_ns = {t_ref0 * 1e9:.4f}")
     print(f"fb_mhz = {measure.frequency_hz(fb_edges[-21:]) / 1e6:.5f}")
     print(f"vctrl_end_v = {vctrl_end:.4f}")
