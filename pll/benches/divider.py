@@ -20,7 +20,11 @@ P_DELAY = 1.5e-9
 STEP = 10e-12
 SPREAD = 0.3
 CYCLES_EACH = 3
-SEQUENCE = [m for m in range(8, 16) for _ in range(CYCLES_EACH)] + [8, 15, 9, 14, 8, 13]
+SEQUENCE = [m for m in range(8, 16) for _ in range(CYCLES_EACH)] + [8, 15, 9, 14, 8, 13, 12, 11, 10, 9, 8]
+# Modulus changes whose out edges must land alike: the range ends both ways, and each N to N + 1 and
+# back with the steady counts between, as a fractional word uses them.
+CHANGES = ([(8, 15), (15, 8)] + [change for n in range(8, 13) for change in ((n, n + 1), (n + 1, n))]
+           + [(n, n) for n in range(8, 14)])
 DRIVERS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4")
 
 
@@ -109,6 +113,37 @@ def launch_delays(input_edges, output_edges, guess, spread):
         raise MeasureError(f"a delay lies {worst * 1e12:.0f} ps from {guess * 1e12:.0f} ps, "
                            f"beyond the {spread * 1e12:.0f} ps that fixes its launching edge")
     return delays
+
+
+def change_delays(sequence, launch):
+    """Mean delay of the out edges after each modulus change, keyed (modulus before, modulus counted).
+
+    launch holds one delay an out edge, the first at the anchor before sequence starts, so the edge
+    k + 1 ends the count of sequence[k]. The anchor and the first count follow the start-up run and
+    carry no change.
+    """
+    launch = np.asarray(launch, dtype=float)
+    if launch.ndim != 1 or len(launch) != len(sequence) + 1:
+        raise MeasureError(f"{launch.size} out edge delays for {len(sequence)} counts, one more needed")
+    if not np.all(np.isfinite(launch)):
+        raise MeasureError("an out edge delay is NaN or infinite")
+    found = {}
+    for k in range(1, len(sequence)):
+        found.setdefault((sequence[k - 1], sequence[k]), []).append(launch[k + 1])
+    return {change: float(np.mean(values)) for change, values in found.items()}
+
+
+def delay_spread(table, changes):
+    """Spread of the delays over the given changes, with the changes of least and most delay."""
+    missing = [change for change in changes if change not in table]
+    if not changes or missing:
+        raise MeasureError(f"no delay for the modulus changes {missing or 'asked'}")
+    values = [table[change] for change in changes]
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError("a modulus change's delay is NaN or infinite")
+    least = changes[int(np.argmin(values))]
+    most = changes[int(np.argmax(values))]
+    return table[most] - table[least], least, most
 
 
 def highest_passing(passes, low, high, steps):
@@ -320,6 +355,10 @@ def bench(header, netlist, drivers, vdd, folder):
     result = measure(header, netlist, drivers, vdd, folder, log=progress)
     launch = delays(result, reference)
     log_delays(launch)
+    table = change_delays(SEQUENCE, launch)
+    spread, least, most = delay_spread(table, CHANGES)
+    progress(f"delay spread {spread * 1e12:.2f} ps, from {least[0]} to {least[1]} (least) to "
+             f"{most[0]} to {most[1]} (most)")
 
     for modulus in range(8, 16):
         print(f"m{modulus:02d}_ok = {result['ok'][modulus]}")
@@ -330,6 +369,9 @@ def bench(header, netlist, drivers, vdd, folder):
     print(f"p_lag_min_ns = {result['lags'].min() * 1e9:.4f}")
     print(f"p_lag_max_ns = {result['lags'].max() * 1e9:.4f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
+    for before, after in CHANGES:
+        print(f"delay_{before:02d}_{after:02d}_ps = {table[(before, after)] * 1e12:.2f}")
+    print(f"delay_spread_ps = {spread * 1e12:.2f}")
 
 
 def sweep(header, netlist, drivers, vdd, folder):
