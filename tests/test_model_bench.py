@@ -144,8 +144,10 @@ def test_extremes_refuse_nan():
 # Argument handling and the loop-gain part, on stand-in block figures
 
 RC = (12e3, 33e-12, 2.2e-12)
+LOADS = [0.21e-12, 0.19e-12, 0.25e-12]
 LOOP_NAMES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_min_at_ghz", "bw_max_at_ghz", "pm_min_at_ghz",
-              "lock_points", "lock_misses", "drift_pct", "filter_r_kohm", "filter_c1_pf", "filter_c2_pf"]
+              "lock_points", "lock_misses", "drift_pct", "filter_r_kohm", "filter_c1_pf", "filter_c2_pf",
+              "vctrl_load_pf"]
 
 
 class Stop(Exception):
@@ -186,6 +188,7 @@ def blocks(monkeypatch, tmp_path):
         raise AssertionError("the loop-gain part must not measure this block")
 
     monkeypatch.setattr(bench, "filter_values", lambda *args: RC)
+    monkeypatch.setattr(bench, "vctrl_load", lambda *args: LOADS)
     monkeypatch.setattr(bench, "ring_curves", ring_curves)
     monkeypatch.setattr(bench, "pump_figures", lambda *args: PUMP)
     for name in ("dtc_figures", "bbpd_points", "ring_drift", "noise_sources"):
@@ -220,7 +223,7 @@ def test_loop_gain_part_prints_the_loop_figures(blocks, capsys):
 
     # check the figures against the loop rows of the same lock points
     points, misses = bands.lock_points(curves, brackets, targets, bench.DRIFT)
-    low, high, least = bench.extremes(bench.loop_rows(points, PUMP, *RC))
+    low, high, least = bench.extremes(bench.loop_rows(points, PUMP, *RC[:2], RC[2] + max(LOADS)))
     assert found["bw_min_mhz"] == round(low[2] / 1e6, 4)
     assert found["bw_max_mhz"] == round(high[2] / 1e6, 4)
     assert found["pm_min_deg"] == round(least[3], 3)
@@ -228,6 +231,8 @@ def test_loop_gain_part_prints_the_loop_figures(blocks, capsys):
     assert found["lock_points"] == len(points) == 27
     assert found["lock_misses"] == len(misses) == 0
     assert found["filter_r_kohm"] == 12.0
+    assert found["filter_c2_pf"] == 2.2
+    assert found["vctrl_load_pf"] == 0.25
     assert 0 < found["bw_min_mhz"] <= found["bw_max_mhz"]
 
 
@@ -253,3 +258,77 @@ def test_both_parts_share_the_loop_figures(blocks, monkeypatch, capsys):
     assert len(calls) == 2
     assert calls[0] == calls[1]
     assert "ring_tc_pct_per_c" in capsys.readouterr().out
+
+
+# Load on vctrl beside the filter
+
+def filter_admittance(freq, r=12e3, c1=33e-12, c2=2.2e-12):
+    s = 2j * math.pi * np.asarray(freq)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def test_vctrl_load_of_a_known_capacitor():
+    print("200 fF and a 1 MOhm leak beside the filter read as 200 fF, and twice the capacitor as twice")
+    freq = np.array([5e6, 10e6, 20e6])
+    alone = filter_admittance(freq)
+    extra = 1e-6 + 2j * math.pi * freq * 200e-15
+    assert bench.load_capacitance(freq, alone + extra, alone) == pytest.approx(200e-15, rel=1e-9)
+    doubled = 1e-6 + 2j * math.pi * freq * 400e-15
+    assert bench.load_capacitance(freq, alone + doubled, alone) == pytest.approx(400e-15, rel=1e-9)
+
+
+def test_vctrl_load_in_either_order_of_the_admittances():
+    print("the filter alone given as the whole node gives a negative load, which is refused")
+    freq = np.array([5e6, 10e6, 20e6])
+    alone = filter_admittance(freq)
+    whole = alone + 2j * math.pi * freq * 200e-15
+    with pytest.raises(ModelError):
+        bench.load_capacitance(freq, alone, whole)
+
+
+@pytest.mark.parametrize("case", ["inductive", "nan", "short", "shape", "zero_frequency"])
+def test_vctrl_load_refuses_bad_input(case):
+    print(f"a {case} admittance record must fail")
+    freq = np.array([5e6, 10e6, 20e6])
+    alone = filter_admittance(freq)
+    whole = alone + 2j * math.pi * freq * 200e-15
+    if case == "inductive":
+        whole = alone + 2j * math.pi * freq * 200e-15 * (freq / 5e6)
+    elif case == "nan":
+        whole = whole.copy()
+        whole[1] = complex("nan")
+    elif case == "short":
+        freq, whole, alone = freq[:1], whole[:1], alone[:1]
+    elif case == "shape":
+        whole = whole[:2]
+    else:
+        freq = np.array([0.0, 10e6, 20e6])
+    with pytest.raises(ModelError):
+        bench.load_capacitance(freq, whole, alone)
+
+
+def test_top_with_vctrl_brings_the_node_out():
+    print("pll_analog gains vctrl as its last pin and its PFD outputs held at rest, and keeps every device")
+    text = (spice.ROOT / "circuits/pll_analog.spice").read_text()
+    top, pins = bench.top_with_vctrl(text)
+    assert pins[:2] == ["vdd", "vss"] and pins[-1] == "clk"
+    head = [line for line in top.splitlines() if line.lower().startswith(".subckt pll_analog")]
+    assert head == [f".subckt pll_analog {' '.join(pins)} vctrl"]
+    rest = top.splitlines()[-5:-1]
+    assert rest == ["vrest_up up vss 0", "vrest_upb upb vdd 0", "vrest_dn dn vss 0", "vrest_dnb dnb vdd 0"]
+    assert top.splitlines()[-1].startswith(".ends pll_analog")
+    assert len(top.splitlines()) == len(text.rstrip("\n").splitlines()) + 4
+
+
+@pytest.mark.parametrize("garble", ["no_subckt", "filter_moved", "pfd_renamed"])
+def test_top_with_vctrl_refuses_another_netlist(garble):
+    print(f"a pll_analog with {garble.replace('_', ' ')} must fail rather than load the wrong node")
+    text = (spice.ROOT / "circuits/pll_analog.spice").read_text()
+    if garble == "no_subckt":
+        text = text.replace(".subckt pll_analog", "* pll_analog")
+    elif garble == "filter_moved":
+        text = text.replace("xfilter vdd vss vctrl loop_filter", "xfilter vdd vss vtune loop_filter")
+    else:
+        text = text.replace("up upb dn dnb pfd", "up_x upb dn dnb pfd")
+    with pytest.raises(ModelError):
+        bench.top_with_vctrl(text)

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from scipy import optimize
 
 from model import bands, fractional, jitter, spur, step
 from model.loop import Loop, ModelError
-from pll import inl, spice
+from pll import inl, kitcells, spice
 from pll.benches import bbpd as bbpd_bench
 from pll.benches import dtc as dtc_bench
 from pll.benches import pump as pump_bench
@@ -96,6 +97,95 @@ def filter_values(header, netlist, folder, vdd):
     if worst > 0.05:
         raise ModelError(f"filter does not fit R in series with C1, C2 in parallel (worst log error {worst:.3f})")
     return r, c1, c2
+
+
+# Load on vctrl beside the filter
+
+def top_with_vctrl(text):
+    """pll_analog with vctrl brought out as its last port and the PFD's outputs held at rest.
+
+    A ring at rest sits at mid-rail, so fb does too, and the PFD's flops then pass D and leave dn
+    high. Holding up and dn low and their complements high leaves the pump's switches as they stand
+    between pulses in lock.
+    """
+    head = re.compile(r"(?im)^(\.subckt\s+pll_analog\b[^\n]*)$")
+    tail = re.compile(r"(?im)^(\.ends\s+pll_analog\b[^\n]*)$")
+    if len(head.findall(text)) != 1 or len(tail.findall(text)) != 1:
+        raise ModelError("pll_analog's netlist does not hold exactly one .subckt and .ends pll_analog")
+    if not re.search(r"(?im)^\s*xfilter\s+\S+\s+\S+\s+vctrl\s+loop_filter\b", text):
+        raise ModelError("pll_analog's filter is not on a node named vctrl")
+    if not re.search(r"(?im)^\s*xpfd\s+vdd\s+vss\s+\S+\s+\S+\s+up\s+upb\s+dn\s+dnb\s+pfd\b", text):
+        raise ModelError("pll_analog's PFD does not drive nodes named up, upb, dn and dnb")
+    rest = "vrest_up up vss 0\nvrest_upb upb vdd 0\nvrest_dn dn vss 0\nvrest_dnb dnb vdd 0\n"
+    pins = head.search(text)[1].split()[2:]
+    text = head.sub(lambda match: match[1] + " vctrl", text)
+    return tail.sub(lambda match: rest + match[1], text), pins
+
+
+def load_capacitance(freq, total, filter_alone):
+    """Capacitance on vctrl beside the filter, from the two admittances (A/V) at each frequency.
+
+    The filter's own admittance cancels, and the rest must look like one capacitor: a spread of more
+    than 10 % between the frequencies raises.
+    """
+    freq = np.asarray(freq, dtype=float)
+    total = np.asarray(total, dtype=complex)
+    filter_alone = np.asarray(filter_alone, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or total.shape != freq.shape or filter_alone.shape != freq.shape:
+        raise ModelError("the vctrl admittances need one value at each of two or more frequencies")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(total)) and np.all(np.isfinite(filter_alone))):
+        raise ModelError("the vctrl admittances hold NaN or infinite values")
+    if np.any(freq <= 0):
+        raise ModelError("the frequencies must be positive")
+    each = (total.imag - filter_alone.imag) / (2 * math.pi * freq)
+    if np.any(each <= 0):
+        raise ModelError(f"the load on vctrl is not capacitive: {each * 1e15} fF")
+    if np.ptp(each) > 0.1 * np.mean(each):
+        raise ModelError(f"the load on vctrl changes with frequency: {each * 1e15} fF")
+    return float(np.mean(each))
+
+
+def vctrl_load(header, netlist, folder, vdd, levels, frequencies=(5e6, 10e6, 20e6)):
+    """Capacitance that pll_analog adds to vctrl beside its filter, at each vctrl level (F).
+
+    Every input pin is held low, so the pump does not hold and the band bits pick band 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top, pins = top_with_vctrl((spice.ROOT / "circuits/pll_analog.spice").read_text())
+    cells = Path(netlist).read_text()
+    extra = folder / "top_vctrl.spice"
+    extra.write_text(top + kitcells.extract(kitcells.missing_cells([cells, top])))
+    outputs = {"fb_out", "sign_out", "clk"}
+    if not outputs <= set(pins) or pins[:2] != ["vdd", "vss"]:
+        raise ModelError(f"pll_analog's pins are not the ones this bench drives: {' '.join(pins)}")
+    nodes = ["vdd", "0"] + [pin if pin in outputs else "low" for pin in pins[2:]]
+
+    # one operating point and .ac at each level, in one run to load the kit once
+    files = [folder / f"vctrl_{k}.dat" for k in range(len(levels))]
+    sweeps = []
+    for level, data in zip(levels, files):
+        data.unlink(missing_ok=True)
+        sweeps += [f"alter vin dc = {level:.4f}", f"alter vfilter dc = {level:.4f}",
+                   f"ac lin {len(frequencies)} {min(frequencies):.4e} {max(frequencies):.4e}",
+                   "let yre = -real(i(vin))", "let yim = -imag(i(vin))",
+                   "let fre = -real(i(vfilter))", "let fim = -imag(i(vfilter))",
+                   f"wrdata {data.name} yre yim fre fim"]
+    deck = "\n".join([
+        "* vctrl load", f'.include "{header}"', f'.include "{netlist}"', f'.include "{extra}"',
+        "vdd vdd 0 {vdd}", "vlow low 0 0",
+        "* KLU shortens the gmin stepping that the operating point needs at ff_cold",
+        ".options klu",
+        f"vin vctrl 0 dc {levels[0]:.4f} ac 1", f"xpll {' '.join(nodes)} vctrl pll_analog",
+        f"vfilter alone 0 dc {levels[0]:.4f} ac 1", "xfilter vdd 0 alone loop_filter",
+        ".control", "set num_threads=1", *sweeps, ".endc", ".end"]) + "\n"
+    spice.run(deck, folder, "vctrl_load")
+
+    loads = []
+    for data in files:
+        freq, (yre, yim, fre, fim) = spice.read_columns(data)
+        loads.append(load_capacitance(freq, yre + 1j * yim, fre + 1j * fim))
+    return loads
 
 
 # Ring tuning curves
@@ -326,8 +416,13 @@ def loop_blocks(header, netlist, folder, vdd, targets, spent):
     """Filter, ring curves and pump at this corner, all that the loop gain rests on."""
     before = cpu()
     r, c1, c2 = filter_values(header, netlist, folder / "filter", vdd)
-    spent["filter"] = cpu() - before
     log(f"filter: R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    # add the rest of vctrl's load, the larger of the window ends, where it is largest
+    levels = [ring_bench.MARGIN, vdd - ring_bench.MARGIN]
+    loads = vctrl_load(header, netlist, folder / "vctrl", vdd, levels)
+    spent["filter"] = cpu() - before
+    log("load on vctrl beside the filter: " + ", ".join(f"{c * 1e15:.1f} fF at {v:.3f} V" for v, c in zip(levels, loads)))
 
     # take the curves over every word too, so the loop-gain part measures the same bands as the full bench
     before = cpu()
@@ -340,17 +435,20 @@ def loop_blocks(header, netlist, folder, vdd, targets, spent):
     for end, figures in pump.items():
         log(f"pump at {figures['vctrl']:.2f} V: Icp {figures['icp'] * 1e6:.2f} uA, mismatch "
             f"{figures['mismatch'] * 100:.3f} %, overlap {figures['overlap'] * 1e9:.3f} ns")
-    return (r, c1, c2), brackets, curves, pump
+    return (r, c1, c2, max(loads)), brackets, curves, pump
 
 
-def loop_figures(curves, brackets, targets, pump, r, c1, c2):
-    """Print bandwidth and phase margin over every lock point, and return the row of least bandwidth."""
+def loop_figures(curves, brackets, targets, pump, r, c1, c2, load):
+    """Print bandwidth and phase margin over every lock point, and return the row of least bandwidth.
+
+    C2 of the loop is the filter's own C2 with the rest of vctrl's load beside it.
+    """
     points, misses = bands.lock_points(curves, brackets, targets, DRIFT)
     for target, reason in misses:
         log(f"{target / 1e9:.4f} GHz: {reason}")
     if not points:
         raise ModelError("band search gives no lock point")
-    rows = loop_rows(points, pump, r, c1, c2)
+    rows = loop_rows(points, pump, r, c1, c2 + load)
     for point, loop, bandwidth, margin in rows:
         log(f"{point.target / 1e9:.4f} GHz drift {point.drift * 100:+.0f} %: band {point.band}, vctrl "
             f"{point.vctrl:.3f} V, Kvco {point.kvco / 1e6:.0f} MHz/V, bandwidth {bandwidth / 1e6:.3f} MHz, "
@@ -368,6 +466,7 @@ def loop_figures(curves, brackets, targets, pump, r, c1, c2):
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"vctrl_load_pf = {load * 1e12:.4f}")
     return low
 
 
@@ -400,11 +499,11 @@ def main(argv=None):
     spent = {}
 
     # Measure the blocks at this corner
-    (r, c1, c2), brackets, curves, pump = loop_blocks(header, netlist, folder, vdd, targets, spent)
+    (r, c1, c2, load), brackets, curves, pump = loop_blocks(header, netlist, folder, vdd, targets, spent)
 
     # Stop after the loop figures when only the loop gain is asked for
     if options.loop_gain:
-        loop_figures(curves, brackets, targets, pump, r, c1, c2)
+        loop_figures(curves, brackets, targets, pump, r, c1, c2, load)
         cpu_figures(spent)
         return
 
@@ -431,13 +530,14 @@ def main(argv=None):
         f"{DRIFT / abs(coefficient):.0f} C")
 
     # Keep the block figures beside the run
-    np.savez(folder / "blocks.npz", filter_rc=[r, c1, c2], dtc_inl_lsb=np.asarray(dtc.inl), dtc_lsb=dtc.lsb,
+    np.savez(folder / "blocks.npz", filter_rc=[r, c1, c2], vctrl_load=load, dtc_inl_lsb=np.asarray(dtc.inl), dtc_lsb=dtc.lsb,
              bbpd_codes=list(decisions), bbpd_points=list(decisions.values()),
              bracket_bands=list(brackets), brackets=list(brackets.values()),
              **{f"curve_{band}": np.array([curve.vctrl, curve.freq]) for band, curve in curves.items()})
 
     # Bandwidth and phase margin at every lock point
-    low = loop_figures(curves, brackets, targets, pump, r, c1, c2)
+    low = loop_figures(curves, brackets, targets, pump, r, c1, c2, load)
+    c2 += load
     print(f"dtc_lsb_ps = {dtc.lsb * 1e12:.4f}")
     print(f"dtc_span_trim = {trim}")
     print(f"dtc_inl_lsb = {transfer.inl_lsb:.4f}")
