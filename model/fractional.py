@@ -113,11 +113,36 @@ def output_deviation(loop, errors):
     return np.fft.irfft(spectrum, errors.size)
 
 
-def fractional_spur(loop, dtc, word, gain_error, count=MODULUS):
-    """Worst output spur (dBc, Hz) at one word with a fixed gain word off its ideal by gain_error."""
+def modulus_delays(table, n, word, count=MODULUS):
+    """Divider delay (s) of each fb edge, from the delay after each modulus change.
+
+    The accumulator wraps on the edge whose residue falls below the last one, and the count that edge
+    ends is N + 1. The record is taken as periodic, so the first edge follows the last.
+    """
+    residue = residues(word, count)
+    counted = n + (residue < np.roll(residue, 1)).astype(int)
+    before = np.roll(counted, 1)
+    delays = np.empty(count)
+    for change in set(zip(before.tolist(), counted.tolist())):
+        if change not in table or not math.isfinite(table[change]):
+            raise ModelError(f"no divider delay for a count of {change[1]} after {change[0]}")
+        delays[(before == change[0]) & (counted == change[1])] = table[change]
+    return delays
+
+
+def fractional_spur(loop, dtc, word, gain_error, count=MODULUS, divider=None):
+    """Worst output spur (dBc, Hz) at one word with a fixed gain word off its ideal by gain_error.
+
+    divider, when given, holds the divider's delay on each fb edge (s), which adds to the DTC's error.
+    """
     t_vco = 1 / loop.f_out
     gain = min(GAIN_CAP, dtc.ideal_gain(t_vco) * (1 + gain_error))
     errors = dtc_errors(dtc, gain, residues(word, count), t_vco)
+    if divider is not None:
+        divider = np.asarray(divider, dtype=float)
+        if divider.shape != errors.shape or not np.all(np.isfinite(divider)):
+            raise ModelError(f"divider delays need {errors.size} finite values, one an fb edge")
+        errors = errors + divider
     deviation = output_deviation(loop, errors)
     return spur.worst_spur(spur.time_to_phase(deviation, loop.f_out), loop.f_ref)
 

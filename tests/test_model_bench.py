@@ -189,6 +189,7 @@ def blocks(monkeypatch, tmp_path):
 
     monkeypatch.setattr(bench, "filter_values", lambda *args: RC)
     monkeypatch.setattr(bench, "vctrl_load", lambda *args: LOADS)
+    monkeypatch.setattr(bench.divider_delays, "load", lambda corner: {(8, 9): 480e-12, (9, 8): 470e-12})
     monkeypatch.setattr(bench, "ring_curves", ring_curves)
     monkeypatch.setattr(bench, "pump_figures", lambda *args: PUMP)
     for name in ("dtc_figures", "bbpd_points", "ring_drift", "noise_sources"):

@@ -112,3 +112,64 @@ def test_worst_of_nothing_fails():
         fractional.worst([])
     with pytest.raises(ModelError):
         fractional.worst([0.1, float("nan")])
+
+
+# divider delay after each modulus change
+
+DIVIDER = {(10, 10): 480e-12, (10, 11): 450e-12, (11, 10): 495e-12, (11, 11): 470e-12}
+
+
+def test_modulus_delays_follow_the_carry():
+    print("at F = 0x3333 the residue wraps on edges 6 and 11, which end counts of 11, and the next edges the 10 after")
+    delays = fractional.modulus_delays(DIVIDER, 10, 0x3333, count=65536)
+    residue = fractional.residues(0x3333, 13)
+    assert list(np.nonzero(residue[1:] < residue[:-1])[0] + 1) == [6, 11]
+    assert delays[6] == delays[11] == 450e-12
+    assert delays[7] == delays[12] == 495e-12
+    assert set(delays[[2, 3, 4, 5, 8, 9, 10]]) == {480e-12}
+
+
+def test_modulus_delays_with_the_changes_swapped():
+    print("swapping the delays of 10 to 11 and 11 to 10 swaps them on the edges too")
+    swapped = dict(DIVIDER)
+    swapped[(10, 11)], swapped[(11, 10)] = DIVIDER[(11, 10)], DIVIDER[(10, 11)]
+    delays = fractional.modulus_delays(swapped, 10, 0x3333)
+    assert (delays[6], delays[7]) == (495e-12, 450e-12)
+
+
+def test_modulus_delays_at_a_word_above_one_half():
+    print("at F = 0xC000 three counts in four are 11, so 11 to 11 appears and 10 to 10 does not")
+    delays = fractional.modulus_delays(DIVIDER, 10, 0xC000, count=64)
+    assert sorted(set(delays)) == sorted({450e-12, 470e-12, 495e-12})
+
+
+def test_modulus_delays_refuse_a_missing_change():
+    print("a table without 11 to 10 must fail at a word that uses it")
+    table = {k: v for k, v in DIVIDER.items() if k != (11, 10)}
+    with pytest.raises(ModelError):
+        fractional.modulus_delays(table, 10, 0x3333)
+
+
+def test_divider_pattern_sets_the_spur():
+    print("a 150 ps divider step at each wrap of a near-integer word sets the spur, and twice the step reads 6 dB more")
+    dtc = fractional.Dtc(lsb=11.5e-12, inl=tuple(np.zeros(128)))
+    word = 65536 // 33
+    loop = Loop(kvco=300e6, icp=30e-6, r=12e3, c1=33e-12, c2=2.2e-12, n_eff=10 + word / 65536)
+    alone, _ = fractional.fractional_spur(loop, dtc, word, 0.0)
+    flat = fractional.fractional_spur(loop, dtc, word, 0.0, divider=np.full(65536, 480e-12))[0]
+    assert flat == pytest.approx(alone, abs=1e-9)
+    levels = []
+    for step in (150e-12, 300e-12):
+        table = {(10, 10): 480e-12, (10, 11): 480e-12 - step, (11, 10): 480e-12}
+        delays = fractional.modulus_delays(table, 10, word)
+        levels.append(fractional.fractional_spur(loop, dtc, word, 0.0, divider=delays)[0])
+    assert levels[0] > alone + 10
+    assert levels[1] - levels[0] == pytest.approx(6.0, abs=0.5)
+
+
+@pytest.mark.parametrize("divider", [np.zeros(100), np.full(65536, np.nan)])
+def test_fractional_spur_refuses_garbled_divider_delays(divider):
+    print("a divider record of the wrong length or with NaN must fail")
+    dtc = fractional.Dtc(lsb=11.5e-12, inl=tuple(np.zeros(128)))
+    with pytest.raises(ModelError):
+        fractional.fractional_spur(LOOP, dtc, 0x3333, 0.0, divider=divider)

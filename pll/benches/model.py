@@ -12,6 +12,7 @@ import numpy as np
 from scipy import optimize
 
 from model import bands, fractional, jitter, spur, step
+from model.data import divider_delays
 from model.loop import Loop, ModelError
 from pll import inl, kitcells, spice
 from pll.benches import bbpd as bbpd_bench
@@ -507,6 +508,11 @@ def main(argv=None):
         cpu_figures(spent)
         return
 
+    # Divider delay after each modulus change, from the table of divider bench runs
+    divider = divider_delays.load(name)
+    log(f"divider delays from {divider_delays.TABLE.name}: {min(divider.values()) * 1e12:.1f} to "
+        f"{max(divider.values()) * 1e12:.1f} ps over the modulus changes")
+
     before = cpu()
     trim, transfer = dtc_figures(header, netlist, folder / "dtc")
     dtc = fractional.Dtc(lsb=float(transfer.lsb), inl=tuple(transfer.residual_lsb))
@@ -638,15 +644,20 @@ def main(argv=None):
                                       gain=start, updates_done=fractional.COARSE_UPDATES, trim_step=trim_step)
         return spur_loop, result.gains[-1]
 
-    # Fractional spurs over the words, each with the gain word that calibration leaves
+    # Fractional spurs over the words, each with the gain word that calibration leaves, with and
+    # without the divider's delay after each modulus change
     spurs = []
+    dtc_spurs = []
     for n, word in SPUR_WORDS:
         spur_loop, gain = calibrated_gain(n, word)
         error = gain / dtc.ideal_gain(1 / spur_loop.f_out) - 1
-        level, at = fractional.fractional_spur(spur_loop, dtc, word, error)
+        delays = fractional.modulus_delays(divider, n, word)
+        level, at = fractional.fractional_spur(spur_loop, dtc, word, error, divider=delays)
+        alone, _ = fractional.fractional_spur(spur_loop, dtc, word, error)
         spurs.append(level)
+        dtc_spurs.append(alone)
         log(f"spur at N {n}, F {word:#06x}, gain {error * 100:+.3f} % off the line: {level:.2f} dBc at "
-            f"{at / 1e6:.4f} MHz")
+            f"{at / 1e6:.4f} MHz, {alone:.2f} dBc without the divider's {np.ptp(delays) * 1e12:.1f} ps")
 
     # Temperature and supply drift after calibration at a near-integer word, LMS running
     n, word = DRIFT_WORD
@@ -668,6 +679,7 @@ def main(argv=None):
     print(f"drift_spur_dbc = {level:.3f}")
     spurs.append(level)
     print(f"frac_spur_dbc = {fractional.worst(spurs)[0]:.3f}")
+    print(f"frac_spur_dtc_dbc = {fractional.worst(dtc_spurs + [level])[0]:.3f}")
 
     # Jitter by source at the lock point with the least bandwidth
     if measured:
