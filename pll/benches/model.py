@@ -175,8 +175,9 @@ def vctrl_load(header, netlist, folder, vdd, levels, frequencies=(5e6, 10e6, 20e
     deck = "\n".join([
         "* vctrl load", f'.include "{header}"', f'.include "{netlist}"', f'.include "{extra}"',
         "vdd vdd 0 {vdd}", "vlow low 0 0",
-        "* KLU shortens the gmin stepping that the operating point needs at ff_cold",
-        ".options klu",
+        "* A 1 GOhm shunt on every node lets the operating point converge at ss_cold, where it ran for",
+        "* minutes without one. Its 1 nS is real, so it leaves the capacitance alone.",
+        ".options rshunt=1e9",
         f"vin vctrl 0 dc {levels[0]:.4f} ac 1", f"xpll {' '.join(nodes)} vctrl pll_analog",
         f"vfilter alone 0 dc {levels[0]:.4f} ac 1", "xfilter vdd 0 alone loop_filter",
         ".control", "set num_threads=1", *sweeps, ".endc", ".end"]) + "\n"
