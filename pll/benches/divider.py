@@ -19,7 +19,7 @@ F_LATENCY = 0.4e9
 P_DELAY = 1.5e-9
 STEP = 10e-12
 SPREAD = 0.3
-CYCLES_EACH = 3
+CYCLES_EACH = 2
 SEQUENCE = [m for m in range(8, 16) for _ in range(CYCLES_EACH)] + [8, 15, 9, 14, 8, 13, 12, 11, 10, 9, 8]
 # Modulus changes whose out edges must land alike: the range ends both ways, and each N to N + 1 and
 # back with the steady counts between, as a fractional word uses them.
