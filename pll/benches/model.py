@@ -162,7 +162,7 @@ def vctrl_load(header, netlist, folder, vdd, levels, frequencies=(5e6, 10e6, 20e
         raise ModelError(f"pll_analog's pins are not the ones this bench drives: {' '.join(pins)}")
     nodes = ["vdd", "0"] + [pin if pin in outputs else "low" for pin in pins[2:]]
 
-    # one operating point and .ac at each level, in one run to load the kit once
+    # run every level in one deck, so the kit loads once
     files = [folder / f"vctrl_{k}.dat" for k in range(len(levels))]
     sweeps = []
     for level, data in zip(levels, files):
@@ -509,7 +509,7 @@ def main(argv=None):
         cpu_figures(spent)
         return
 
-    # Divider delay after each modulus change, from the table of divider bench runs
+    # Read the divider's delay after each modulus change at this corner
     divider = divider_delays.load(name)
     log(f"divider delays from {divider_delays.TABLE.name}: {min(divider.values()) * 1e12:.1f} to "
         f"{max(divider.values()) * 1e12:.1f} ps over the modulus changes")
