@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added S1
 to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
-logic, model, corners and divider layout added V1 to V6. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+logic, model, corners and divider layout added V1 to V6. A review of the five-corner design added W1 to W6
+and a note on the load on vctrl, of which W5 and the vctrl load are listed here. Each finding below carries its failing case, its severity, the fix as built (or the reason there
 is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
 entry names its key in ``signoff/pending``.
 
@@ -261,3 +262,47 @@ Review of the control logic, model, corners and divider layout
        0.71 ns at ss_cold, open as ``pll:spec:divider_p_margin`` in ``signoff/pending``);
        ``fracn_tb`` and ``tests/test_fracn.py`` for p and code of one step; logic bench with the
        register modelled; loop bench lock rows.
+
+Review of the five-corner design
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W5
+     - In the transistor loop at ss_hot, N = 10, F = 0x3333, the fb edge whose count differs from its
+       neighbours' averaged -30.5 ps against about -10 ps for the other four over the last 40 cycles,
+       and at a faster word the minority edge set the lock error at 45 ps. The pattern follows the
+       modulus sequence, so the DTC and its LMS cannot cancel it, and the model's fractional spur did
+       not contain it.
+     - Lock error near its limit, spur under-counted
+     - Not fixed in the divider. The divider bench measures the delay from ``fin`` to ``out`` after
+       each modulus change on the extracted divider, and the model's spur sweep adds the measured
+       delay to each fb edge from a committed per-corner table (``model/data/divider_delays.toml``,
+       made by ``python3 -m model.data.divider_delays`` from the divider bench's output). The loop
+       bench prints the mean phase error of each position of the fractional period over its last 40
+       cycles.
+     - divider bench row divider_delay_spread at five corners (22.4, 103.7, 18.9, 65.5 and 19.1 ps
+       at tt, ss_hot, ff_cold, ss_cold and ff_hot against 5 ps, signoff sim on commit f8b973e, open
+       as ``pll:spec:divider_delay_spread`` in ``signoff/pending``); model bench row fractional_spur
+       with the divider's delays (-46.9 dBc at tt and -35.6 dBc at ss_hot, where the DTC alone gives
+       -47.1 and -43.8 dBc); loop bench figures position_0_error_ps to position_4_error_ps, not run
+       yet on transistors.
+   * - vctrl
+     - The model took C2 from the filter alone, while the pump's tap gates and amplifier inputs and
+       the ring's control transconductor add about 0.2 pF on vctrl, which lowers the phase margin.
+     - Phase margin over-stated by about 1.5 degrees
+     - The model bench adds the capacitance that pll_analog puts on vctrl beside its filter, from an
+       .ac run of the whole top level at both window ends with the pump's switches at rest, the
+       larger of the two. It reads 186 to 222 fF over the five corners.
+     - loop_gain bench row loop_gain_margin at five corners, 54.6, 51.1, 56.8, 52.1 and 56.3 degrees
+       at tt, ss_hot, ff_cold, ss_cold and ff_hot (signoff sim on commits 84117b1 and c12c96d),
+       against 56.0, 52.6, 57.9, 53.5 and 57.6 degrees with the filter alone in the clean-clone CI
+       run of commit 13a0fcd; model bench row phase_margin, the same figures at tt and ss_hot.
+
