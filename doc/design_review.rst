@@ -291,9 +291,10 @@ Review of the five-corner design
      - divider bench row divider_delay_spread at five corners (22.4, 103.7, 18.9, 65.5 and 19.1 ps
        at tt, ss_hot, ff_cold, ss_cold and ff_hot against 5 ps, signoff sim on commit f8b973e, open
        as ``pll:spec:divider_delay_spread`` in ``signoff/pending``); model bench row fractional_spur
-       with the divider's delays (-46.9 dBc at tt and -35.6 dBc at ss_hot, where the DTC alone gives
-       -47.1 and -43.8 dBc); loop bench figures position_0_error_ps to position_4_error_ps, not run
-       yet on transistors.
+       with the divider's delays (-46.9, -35.6, -45.4, -38.8 and -42.7 dBc at tt, ss_hot, ff_cold,
+       ss_cold and ff_hot, where the DTC alone gives -47.1, -43.8, -47.3, -40.7 and -44.0 dBc, signoff
+       sim on commits a073da9 and c12c96d); loop bench figures position_0_error_ps to
+       position_4_error_ps, not run yet on transistors.
    * - vctrl
      - The model took C2 from the filter alone, while the pump's tap gates and amplifier inputs and
        the ring's control transconductor add about 0.2 pF on vctrl, which lowers the phase margin.
