@@ -136,8 +136,8 @@ cw_vctrl vctrl vss 10f $ wire estimate, filter and ring
 * Oscillator and buffer
 xring vdd vss vctrl b0_i b1_i b2_i b3_i osc ring_osc
 xbuf vdd vss osc fout ring_buffer
-cw_osc osc vss 2f $ wire estimate
-cw_fout fout vss 10f $ wire estimate, divider and clock driver
+cw_osc osc vss 2f $ wire estimate, 10 um to the buffer beside the last stage at 0.17 fF/um (the drawn divider's extracted routes)
+cw_fout fout vss 10f $ wire estimate, 60 um to the divider's fin and the clock driver at 0.17 fF/um
 
 * Modulus register, divider and DTC
 * The register sits at the divider's out pin, so its clock branch adds no wire of note.
