@@ -277,3 +277,92 @@ def test_a_band_above_the_widest_bound_still_raises():
 
     with pytest.raises(ring.AboveBound):
         ring.step_bands(run)
+
+
+# Temperature drift of the band that band search keeps
+
+def test_held_span_warming_runs_out_at_the_floor():
+    print("warming from -40 C until the band's floor passes 0.85 GHz")
+    ends = {-40.0: (0.8e9, 1.0e9), 125.0: (0.9e9, 1.1e9)}
+    assert ring.held_span(ends, -40.0, 0.85e9) == pytest.approx((-40.0, 42.5))
+
+
+def test_held_span_cooling_runs_out_at_the_ceiling():
+    print("cooling from 125 C until the band's ceiling drops under 1.05 GHz")
+    ends = {125.0: (0.9e9, 1.1e9), -40.0: (0.8e9, 1.0e9)}
+    assert ring.held_span(ends, 125.0, 1.05e9) == pytest.approx((42.5, 125.0))
+
+
+def test_held_span_covers_the_range_when_the_target_stays_inside():
+    print("a target inside the band at both ends")
+    ends = {-40.0: (0.8e9, 1.0e9), 125.0: (0.9e9, 1.1e9)}
+    assert ring.held_span(ends, -40.0, 0.95e9) == pytest.approx((-40.0, 125.0))
+
+
+def test_held_span_walks_both_ways_from_the_middle():
+    print("from 27 C, the ceiling limits cooling and the floor limits warming")
+    ends = {27.0: (0.8e9, 1.0e9), -40.0: (0.7e9, 0.9e9), 125.0: (1.0e9, 1.2e9)}
+    coldest, hottest = ring.held_span(ends, 27.0, 0.95e9)
+    assert coldest == pytest.approx(27.0 - 67.0 * 0.5)
+    assert hottest == pytest.approx(27.0 + 98.0 * 0.75)
+
+
+def test_held_span_of_a_band_at_twice_the_frequency_fails():
+    print("a band twice as fast does not hold its half-rate target")
+    ends = {-40.0: (1.6e9, 2.0e9), 125.0: (1.8e9, 2.2e9)}
+    with pytest.raises(ValueError):
+        ring.held_span(ends, -40.0, 0.95e9)
+
+
+@pytest.mark.parametrize("ends", [
+    {125.0: (0.9e9, 1.1e9)},
+    {-40.0: (0.8e9, 1.0e9)},
+    {-40.0: (0.8e9, 1.0e9), 125.0: (1.1e9, 0.9e9)},
+    {-40.0: (0.8e9, 1.0e9), 125.0: (float("nan"), 1.1e9)},
+])
+def test_held_span_refuses_garbled_ends(ends):
+    print(f"garbled window ends {ends}")
+    with pytest.raises(ValueError):
+        ring.held_span(ends, -40.0, 0.95e9)
+
+
+def test_searched_band_keeps_the_nearest_bracket_centre():
+    print("two bands bracket the target, in both orders")
+    levels = ring.window(VDD)
+    slow = np.array([0.70, 0.72, 0.80, 0.88, 0.96, 0.98]) * 1e9
+    fast = np.array([0.85, 0.87, 0.95, 1.03, 1.11, 1.13]) * 1e9
+    assert ring.searched_band(levels, [fast, slow], VDD, 0.92e9) == 0
+    assert ring.searched_band(levels, [slow, fast], VDD, 0.92e9) == 1
+    assert ring.searched_band(levels, [slow, fast], VDD, 0.88e9) == 0
+    assert ring.searched_band(levels, [slow, fast], VDD, 1.5e9) is None
+
+
+def test_drift_spans_needs_every_kept_band_at_the_other_end():
+    print("a kept band with no figures at the other temperature")
+    levels = ring.window(VDD)
+    curve = np.array([0.70, 0.72, 0.80, 0.88, 0.96, 0.98]) * 1e9
+    with pytest.raises(ValueError):
+        ring.drift_spans(levels, [curve], VDD, {125.0: {1: (0.7e9, 1.0e9)}}, -40.0, [0.85e9])
+    rows = ring.drift_spans(levels, [curve], VDD, {125.0: {0: (0.75e9, 1.03e9)}}, -40.0, [0.85e9])
+    assert rows == [pytest.approx((0.85e9, 0, -40.0, 125.0))]
+
+
+def test_other_temperatures_of_each_corner():
+    print("the range ends other than each corner's own")
+    assert ring.other_temperatures(27.0) == [-40.0, 125.0]
+    assert ring.other_temperatures(-40.0) == [125.0]
+    assert ring.other_temperatures(125.0) == [-40.0]
+    with pytest.raises(ValueError):
+        ring.other_temperatures(150.0)
+
+
+def test_retemper_rewrites_the_one_temperature_line(tmp_path):
+    print("a corner header moved to 125 C, and headers with no or two .temp lines")
+    header = tmp_path / "corner.spice"
+    header.write_text(".param vdd=1.71\n.temp -40\n")
+    text = ring.retemper(header, 125.0, tmp_path / "hot.spice").read_text()
+    assert ".temp 125\n" in text and ".temp -40" not in text
+    for bad in (".param vdd=1.71\n", ".temp -40\n.temp 27\n"):
+        header.write_text(bad)
+        with pytest.raises(ValueError):
+            ring.retemper(header, 125.0, tmp_path / "hot.spice")

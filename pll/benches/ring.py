@@ -25,6 +25,12 @@ FIRST_SLOWEST = 0.78e9
 RAMP = 0.2e-9
 MODULUS = 10
 
+# the die's range, and the targets whose band must hold across it
+COLDEST = -40.0
+HOTTEST = 125.0
+DRIFT_TARGETS = np.arange(0.8e9, 1.2e9 + 1.0, 25e6)
+DRIFT_ROOM = 1.5
+
 # solve as the loop bench does, so that the preset vctrl it takes from here matches its lock
 OPTIONS = "method=trap klu bypass=1"
 TABLE = "ring_table.csv"
@@ -337,6 +343,126 @@ def step_bands(run):
     return table
 
 
+def other_temperatures(temperature):
+    """The ends of the range that the corner does not sit at, nearest first."""
+    ends = [t for t in (COLDEST, HOTTEST) if abs(t - temperature) > 1e-6]
+    if not COLDEST <= temperature <= HOTTEST:
+        raise ValueError(f"{temperature} C lies outside {COLDEST:.0f} to {HOTTEST:.0f} C")
+    return sorted(ends, key=lambda t: abs(t - temperature))
+
+
+def retemper(header, temperature, path):
+    """A copy of a corner header at another temperature; a header without one .temp line raises."""
+    lines = Path(header).read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(found) != 1:
+        raise ValueError(f"{header} holds {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temperature:g}"
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def searched_band(levels, curves, vdd, target):
+    """The band that band search keeps for a target: its counts at vdd/3 and 2 vdd/3 bracket the
+    target, and of several the one whose bracket centre lies nearest; None when no band brackets it."""
+    kept = []
+    for band, (low, high) in enumerate(segment_spans(levels, curves, vdd)):
+        if low <= target <= high:
+            kept.append((abs(target - (low + high) / 2), band))
+    return min(kept)[1] if kept else None
+
+
+def held_span(ends, temperature, target):
+    """Lowest and highest temperature (C) to which a band holds a target as the die drifts from the
+    given temperature, with its window ends interpolated linearly between the simulated temperatures.
+
+    ends maps each simulated temperature to the band's (fmin, fmax) across the whole window.
+    """
+    if temperature not in ends or len(ends) < 2:
+        raise ValueError("need the window ends at the corner's temperature and at least one other")
+    for t, (low, high) in ends.items():
+        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= low:
+            raise ValueError(f"window ends at {t} C are not a rising pair of frequencies")
+    low, high = ends[temperature]
+    if not low <= target <= high:
+        raise ValueError(f"{target / 1e9:.3f} GHz lies outside the band at {temperature:g} C")
+
+    # walk away from the corner, one simulated interval at a time
+    reach = []
+    for side in (-1, 1):
+        path = sorted((t for t in ends if (t - temperature) * side >= 0), key=lambda t: abs(t - temperature))
+        held = temperature
+        for near, far in zip(path, path[1:]):
+            margins = [(target - ends[near][0], target - ends[far][0]),
+                       (ends[near][1] - target, ends[far][1] - target)]
+            share = 1.0
+            for start, end in margins:
+                if end < 0:
+                    share = min(share, start / (start - end))
+            held = near + share * (far - near)
+            if share < 1.0:
+                break
+        reach.append(held)
+    return reach[0], reach[1]
+
+
+def drift_spans(levels, curves, vdd, others, temperature, targets=DRIFT_TARGETS):
+    """For each target, the band search's band at the corner and the span (C) over which it holds.
+
+    others maps each other simulated temperature to {band: (fmin, fmax)}; a band search can't place a
+    target, or a band with no figures at another temperature, raises.
+    """
+    rows = []
+    for target in targets:
+        band = searched_band(levels, curves, vdd, target)
+        if band is None:
+            raise ValueError(f"no band brackets {target / 1e9:.3f} GHz between vdd/3 and 2 vdd/3")
+        ends = {temperature: (float(curves[band][0]), float(curves[band][-1]))}
+        for t, spans in others.items():
+            if band not in spans:
+                raise ValueError(f"band {band} was not run at {t:g} C")
+            ends[t] = spans[band]
+        coldest, hottest = held_span(ends, temperature, target)
+        rows.append((float(target), band, coldest, hottest))
+    return rows
+
+
+def drift_report(header, netlist, folder, levels, curves, vdd, temperature):
+    """Run the bands that band search picks at the range's other ends and print band_drift_span."""
+    others = {}
+    bands = sorted({searched_band(levels, curves, vdd, t) for t in DRIFT_TARGETS} - {None})
+    ends = [MARGIN, vdd - MARGIN]
+    for other in other_temperatures(temperature):
+        place = Path(folder) / f"temp_{other:+.0f}"
+        place.mkdir(parents=True, exist_ok=True)
+        copy = retemper(header, other, place / "header.spice")
+        print(f"ring: bands {bands[0]} to {bands[-1]} at {other:+.0f} C, window ends only", file=sys.stderr)
+        spans = {}
+        for band in bands:
+            # bound the step by the corner's own curve, with room for the drift
+            try:
+                result = staircase(copy, netlist, place, band, ends, vdd, DRIFT_ROOM * max(curves[band]),
+                                   min(curves[band]) / DRIFT_ROOM)
+            except AboveBound as error:
+                print(f"ring: {error}; running band {band} again at the step for {FASTEST / 1e9:.1f} GHz",
+                      file=sys.stderr)
+                result = staircase(copy, netlist, place, band, ends, vdd, FASTEST, min(curves[band]) / DRIFT_ROOM)
+            found = [r[0] for r in result]
+            spans[band] = (found[0], found[1])
+            print(f"ring: band {band} at {other:+.0f} C: {found[0] / 1e9:.3f} to {found[1] / 1e9:.3f} GHz",
+                  file=sys.stderr)
+        others[other] = spans
+
+    # each target's held span, interpolated linearly between the simulated temperatures
+    rows = drift_spans(levels, curves, vdd, others, temperature)
+    for target, band, coldest, hottest in rows:
+        print(f"ring: {target / 1e9:.3f} GHz in band {band} holds from {coldest:+.1f} to {hottest:+.1f} C",
+              file=sys.stderr)
+    worst = min(rows, key=lambda row: row[3] - row[2])
+    print(f"drift_span_min_c = {worst[3] - worst[2]:.1f}")
+    print(f"drift_span_worst_target_ghz = {worst[0] / 1e9:.4f}")
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     name, corner = spice.corner()
@@ -394,6 +520,8 @@ def main():
     # report the slowest output edges, 20 to 80 %
     print(f"buffer_rise_max_ps = {max(r[3] for b in table.values() for r in b) * 1e12:.2f}")
     print(f"buffer_fall_max_ps = {max(r[4] for b in table.values() for r in b) * 1e12:.2f}")
+
+    drift_report(header, netlist, folder, levels, curves, vdd, corner["temp"])
 
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = (finished.ru_utime + finished.ru_stime) - (started.ru_utime + started.ru_stime)
