@@ -1,6 +1,7 @@
 """pll_ctrl cases closed around the time-domain loop model"""
 
 import csv
+from dataclasses import replace
 from pathlib import Path
 
 import cocotb
@@ -546,4 +547,69 @@ async def test_half_word(dut):
     """F = 34079, where consecutive residues fall on opposite sides of one half."""
     case = Case(dut, "test_half_word")
     await offset_run(dut, case, 34079, 45e-12)
+    case.finish()
+
+
+# the filter, pump and DTC of the process's committed corner; only the ring drifts
+DRIFT_PARAMETERS = {"ss": "ss_hot", "ff": "ff_cold"}
+
+
+def blended_curves(cold, hot, share):
+    """Every band's curve a share of the way from one ring table to another."""
+    freq = cold.freq + share * (hot.freq - cold.freq)
+    table = timeloop.RingTable(cold.vctrl, freq, "blend")
+    return [table.curve(band) for band in range(timeloop.BANDS)]
+
+
+async def ring_drift_run(dut, case, process, target, steps=64, dwell=256):
+    """Lock at the cold corner's table, drift the ring to the hot corner's table and back."""
+    cold = timeloop.read_ring(timeloop.DATA / f"ring_{process}_cold.csv")
+    hot = timeloop.read_ring(timeloop.DATA / f"ring_{process}_hot.csv")
+    if not (cold.vctrl.shape == hot.vctrl.shape and (cold.vctrl == hot.vctrl).all()):
+        raise timeloop.TableError(f"{process}: the cold and hot ring tables are not on one vctrl grid")
+    corner = replace(timeloop.load_corner(DRIFT_PARAMETERS[process]), ring=cold, name=f"{process}_cold")
+    bench = Bench(dut, case, corner)
+    n, f = word_for(target)
+    label = f"{process} {target / 1e9:.3f} GHz"
+    if await cold_start(bench, n, f) is not None:
+        await bench.check_lock(word_hz(n, f), label=f"{label} cold")
+        band, holds, drops = bench.loop.band, bench.hold_cycles, bench.lock_drops
+        window = (float(cold.vctrl[0]), float(cold.vctrl[-1]))
+        lowest = highest = bench.loop.v2
+
+        # warm the die in small steps, then cool it again
+        shares = [k / steps for k in range(1, steps + 1)]
+        for share in shares + shares[::-1][1:] + [0.0]:
+            bench.loop.curves = blended_curves(cold, hot, share)
+            await bench.cycles(dwell)
+            lowest, highest = min(lowest, bench.loop.v2), max(highest, bench.loop.v2)
+            if share == 1.0:
+                case.figure(f"vctrl_hot_{target / 1e6:.0f}", bench.loop.v2)
+        case.figure(f"vctrl_low_{target / 1e6:.0f}", lowest)
+        case.figure(f"vctrl_high_{target / 1e6:.0f}", highest)
+        case.check(bench.lock_drops == drops and int(dut.locked.value), f"{label}: locked held through the drift")
+        case.check(bench.hold_cycles == holds and bench.loop.band == band,
+                   f"{label}: no band search, band {band} kept (now {bench.loop.band})")
+        dut._log.info(f"{label}: vctrl ran {lowest:.3f} to {highest:.3f} V against the tables' {window[0]:.2f} to "
+                      f"{window[1]:.2f} V")
+        await bench.check_lock(word_hz(n, f), label=f"{label} back cold")
+    bench.check_word_monitor()
+    bench.stop()
+
+
+@cocotb.test()
+async def test_ring_drift_ss(dut):
+    """Slow silicon warmed from -40 to 125 C after `locked` and cooled again."""
+    case = Case(dut, "test_ring_drift_ss")
+    for target in (0.8e9, 1.2e9):
+        await ring_drift_run(dut, case, "ss", target)
+    case.finish()
+
+
+@cocotb.test()
+async def test_ring_drift_ff(dut):
+    """Fast silicon warmed from -40 to 125 C after `locked` and cooled again."""
+    case = Case(dut, "test_ring_drift_ff")
+    for target in (0.8e9, 1.2e9):
+        await ring_drift_run(dut, case, "ff", target)
     case.finish()

@@ -11,7 +11,7 @@ from pll import spice
 
 ROOT = spice.ROOT
 DATA = Path(__file__).resolve().parent
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 BANDS = 16
 
 
@@ -19,11 +19,13 @@ class RingDataError(RuntimeError):
     pass
 
 
-def run_folder(config, corner):
-    """The folder in which signoff leaves one corner's ring bench run."""
-    text = (ROOT / config).read_text()
-    name = tomllib.loads(text).get("name", Path(config).stem)
-    return ROOT / "build" / "signoff" / f"{name}.sim.ring" / "spec" / "ring" / corner
+def run_folder(config, corner, out=None):
+    """The folder in which signoff leaves one corner's ring bench run, under its --out folder if given."""
+    if out is None:
+        text = (ROOT / config).read_text()
+        name = tomllib.loads(text).get("name", Path(config).stem)
+        out = ROOT / "build" / "signoff" / f"{name}.sim.ring"
+    return Path(out) / "spec" / "ring" / corner
 
 
 def run_bench(config, corner):
@@ -60,12 +62,13 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/pll.toml")
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--reuse", action="store_true", help="convert the last runs without running the bench")
+    parser.add_argument("--out", type=Path, help="with --reuse, the --out folder of the signoff sim runs to convert")
     args = parser.parse_args(argv)
 
     for corner in args.corner or CORNERS:
         if not args.reuse:
             run_bench(args.config, corner)
-        folder = run_folder(args.config, corner)
+        folder = run_folder(args.config, corner, args.out if args.reuse else None)
         table = folder / "ring_table.csv"
         if not table.is_file():
             raise RingDataError(f"{table} does not exist; the ring bench writes it into its run folder")
