@@ -86,10 +86,12 @@ class LockPoint:
 
 
 def lock_points(curves, brackets, targets, drift):
-    """Lock points for each target, and those that a ring drift of +-drift after lock reaches.
+    """Lock points for each target, and those that a ring drift after lock reaches.
 
-    Returns the points and the targets that no band brackets or whose drifted lock leaves the curve.
+    drift is a fraction taken both ways, or a list of the fractional shifts the ring makes. Returns
+    the points and the targets that no band brackets or whose drifted lock leaves the curve.
     """
+    shifts = (-drift, drift) if np.isscalar(drift) else tuple(float(shift) for shift in drift)
     points, misses = [], []
     for target in targets:
         band = search(brackets, target)
@@ -104,7 +106,7 @@ def lock_points(curves, brackets, targets, drift):
         points.append(LockPoint(target, band, vctrl, curve.gain(vctrl)))
 
         # the ring drifts by a fraction after lock and the loop moves vctrl to hold the target
-        for shift in (-drift, drift):
+        for shift in shifts:
             moved = curve.control_for(target / (1 + shift))
             if moved is None:
                 misses.append((target, f"a {shift * 100:+.1f} % drift takes band {band} out of its curve"))

@@ -69,6 +69,16 @@ def test_drift_moves_the_lock_point():
     assert moved[1] == pytest.approx(0.8 + 1.1e9 * 0.03 / 0.97 / 0.5e9, abs=2e-3)
 
 
+def test_measured_shifts_move_the_lock_point_one_way_each():
+    print("a ring 6 % fast at one end of the range and 2 % slow at the other")
+    curve = bands.Curve(2, (0.5, 0.6, 0.9, 1.2, 1.3), (0.95e9, 1.0e9, 1.15e9, 1.3e9, 1.35e9))
+    points, misses = bands.lock_points({2: curve}, {2: (1.0e9, 1.3e9)}, [1.1e9], (0.06, -0.02))
+    assert not misses
+    moved = {p.drift: p.vctrl for p in points if p.drift}
+    assert moved[0.06] == pytest.approx(0.8 - 1.1e9 * 0.06 / 1.06 / 0.5e9, abs=2e-3)
+    assert moved[-0.02] == pytest.approx(0.8 + 1.1e9 * 0.02 / 0.98 / 0.5e9, abs=2e-3)
+
+
 def test_drift_out_of_the_curve_is_listed():
     print("a drift that leaves the measured curve is listed as a miss, not dropped")
     curve = bands.Curve(2, (0.5, 1.3), (1.0e9, 1.1e9))

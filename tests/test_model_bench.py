@@ -144,8 +144,9 @@ def test_extremes_refuse_nan():
 # Argument handling and the loop-gain part, on stand-in block figures
 
 RC = (12e3, 33e-12, 2.2e-12)
+DRIFTS = {-40.0: -0.04, 125.0: 0.06}
 LOOP_NAMES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "bw_min_at_ghz", "bw_max_at_ghz", "pm_min_at_ghz",
-              "lock_points", "lock_misses", "drift_pct", "filter_r_kohm", "filter_c1_pf", "filter_c2_pf"]
+              "lock_points", "lock_misses", "drift_min_pct", "drift_max_pct", "filter_r_kohm", "filter_c1_pf", "filter_c2_pf"]
 
 
 class Stop(Exception):
@@ -188,7 +189,8 @@ def blocks(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "filter_values", lambda *args: RC)
     monkeypatch.setattr(bench, "ring_curves", ring_curves)
     monkeypatch.setattr(bench, "pump_figures", lambda *args: PUMP)
-    for name in ("dtc_figures", "bbpd_points", "ring_drift", "noise_sources"):
+    monkeypatch.setattr(bench, "range_drifts", lambda *args: DRIFTS)
+    for name in ("dtc_figures", "bbpd_points", "noise_sources"):
         monkeypatch.setattr(bench, name, refused)
     return asked, brackets, curves
 
@@ -219,7 +221,7 @@ def test_loop_gain_part_prints_the_loop_figures(blocks, capsys):
     assert asked["ring_targets"] == targets + bench.word_frequencies()
 
     # check the figures against the loop rows of the same lock points
-    points, misses = bands.lock_points(curves, brackets, targets, bench.DRIFT)
+    points, misses = bands.lock_points(curves, brackets, targets, tuple(DRIFTS.values()))
     low, high, least = bench.extremes(bench.loop_rows(points, PUMP, *RC))
     assert found["bw_min_mhz"] == round(low[2] / 1e6, 4)
     assert found["bw_max_mhz"] == round(high[2] / 1e6, 4)
@@ -227,6 +229,7 @@ def test_loop_gain_part_prints_the_loop_figures(blocks, capsys):
     assert found["pm_min_at_ghz"] == round(least[0].target / 1e9, 4)
     assert found["lock_points"] == len(points) == 27
     assert found["lock_misses"] == len(misses) == 0
+    assert (found["drift_min_pct"], found["drift_max_pct"]) == (-4.0, 6.0)
     assert found["filter_r_kohm"] == 12.0
     assert 0 < found["bw_min_mhz"] <= found["bw_max_mhz"]
 
@@ -247,9 +250,9 @@ def test_both_parts_share_the_loop_figures(blocks, monkeypatch, capsys):
     transfer = SimpleNamespace(lsb=11.5e-12, residual_lsb=np.zeros(128), inl_lsb=0.2)
     monkeypatch.setattr(bench, "dtc_figures", lambda *args: (3, transfer))
     monkeypatch.setattr(bench, "bbpd_points", lambda *args: {0: -100e-12, 32: 0.0, 63: 100e-12})
-    monkeypatch.setattr(bench, "ring_drift", lambda *args: 8e-4)
     with pytest.raises(Stop):
         bench.main([])
     assert len(calls) == 2
     assert calls[0] == calls[1]
-    assert "ring_tc_pct_per_c" in capsys.readouterr().out
+    found = spice.values(capsys.readouterr().out)
+    assert found["ring_tc_pct_per_c"] == pytest.approx(6.0 / 98, abs=1e-4)

@@ -22,10 +22,9 @@ F_REF = 100e6
 TOP_CODE = 127
 FINE_TARGETS = {"ss_hot": np.arange(1.10e9, 1.13e9 + 1, 1e6)}
 
-# A ring drift after lock that the loop must follow in its band. The ring moves by 0.07 to 0.09 %/C at a
-# fixed vctrl (ring_tc_pct_per_c), so 3 % is 33 to 45 C of drift after band search.
-DRIFT = 0.03
-DRIFT_DEGREES = 20.0
+# The die may drift from the corner's temperature to either end of the range after band search, and
+# the loop must follow the ring's measured change over that whole drift in its band.
+DRIFT_ROOM = 1.5
 
 FIRST_BAND = 5
 EDGE_RATIO = 1.15
@@ -153,19 +152,20 @@ def ring_curves(header, netlist, folder, vdd, targets):
     return brackets, curves
 
 
-def ring_drift(header, netlist, folder, vdd, curve, temperature, shift):
-    """Fractional change of a band's frequency at mid-window for a temperature shift (per degree)."""
+def range_drifts(header, netlist, folder, vdd, curve, temperature):
+    """Fractional change of a band's frequency at mid-window from the corner's temperature to each
+    other end of the range, keyed by that end (C)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = Path(header).read_text()
-    if text.count(".temp ") != 1:
-        raise ModelError(f"{header} does not set the temperature exactly once")
-    moved = folder / "header_drift.spice"
-    moved.write_text("\n".join(f".temp {temperature + shift:g}" if line.startswith(".temp ") else line
-                               for line in text.splitlines()) + "\n")
     base = curve.frequency(vdd / 2)
-    hot = ring_bench.staircase(moved, netlist, folder, curve.band, [vdd / 2], vdd, base * 1.1, base / 1.1)[0][0]
-    return (hot / base - 1) / shift
+    drifts = {}
+    for end in ring_bench.other_temperatures(temperature):
+        moved = ring_bench.retemper(header, end, folder / f"header_{end:+.0f}.spice")
+        found = ring_bench.staircase(moved, netlist, folder, curve.band, [vdd / 2], vdd, base * DRIFT_ROOM,
+                                     base / DRIFT_ROOM)[0][0]
+        drifts[end] = found / base - 1
+        log(f"band {curve.band} at mid-window moves {drifts[end] * 100:+.2f} % from {temperature:g} to {end:g} C")
+    return drifts
 
 
 # Pump, DTC and bbpd
@@ -332,6 +332,12 @@ def loop_blocks(header, netlist, folder, vdd, targets, spent):
     # take the curves over every word too, so the loop-gain part measures the same bands as the full bench
     before = cpu()
     brackets, curves = ring_curves(header, netlist, folder / "ring", vdd, targets + word_frequencies())
+
+    # the loop word's band, moved to each end of the range
+    loop_band = bands.search(brackets, (LOOP_WORD[0] + LOOP_WORD[1] / 65536) * F_REF)
+    if loop_band is None or loop_band not in curves:
+        raise ModelError("band search keeps no measured band for the transistor loop's word")
+    drifts = range_drifts(header, netlist, folder / "drift", vdd, curves[loop_band], spice.corner()[1]["temp"])
     spent["ring"] = cpu() - before
 
     before = cpu()
@@ -340,12 +346,12 @@ def loop_blocks(header, netlist, folder, vdd, targets, spent):
     for end, figures in pump.items():
         log(f"pump at {figures['vctrl']:.2f} V: Icp {figures['icp'] * 1e6:.2f} uA, mismatch "
             f"{figures['mismatch'] * 100:.3f} %, overlap {figures['overlap'] * 1e9:.3f} ns")
-    return (r, c1, c2), brackets, curves, pump
+    return (r, c1, c2), brackets, curves, pump, drifts
 
 
-def loop_figures(curves, brackets, targets, pump, r, c1, c2):
+def loop_figures(curves, brackets, targets, pump, r, c1, c2, drifts):
     """Print bandwidth and phase margin over every lock point, and return the row of least bandwidth."""
-    points, misses = bands.lock_points(curves, brackets, targets, DRIFT)
+    points, misses = bands.lock_points(curves, brackets, targets, tuple(drifts.values()))
     for target, reason in misses:
         log(f"{target / 1e9:.4f} GHz: {reason}")
     if not points:
@@ -364,7 +370,8 @@ def loop_figures(curves, brackets, targets, pump, r, c1, c2):
     print(f"pm_min_at_ghz = {least[0].target / 1e9:.4f}")
     print(f"lock_points = {len(rows)}")
     print(f"lock_misses = {len(misses)}")
-    print(f"drift_pct = {DRIFT * 100:.1f}")
+    print(f"drift_min_pct = {min(0.0, *drifts.values()) * 100:.2f}")
+    print(f"drift_max_pct = {max(0.0, *drifts.values()) * 100:.2f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
@@ -400,11 +407,11 @@ def main(argv=None):
     spent = {}
 
     # Measure the blocks at this corner
-    (r, c1, c2), brackets, curves, pump = loop_blocks(header, netlist, folder, vdd, targets, spent)
+    (r, c1, c2), brackets, curves, pump, drifts = loop_blocks(header, netlist, folder, vdd, targets, spent)
 
     # Stop after the loop figures when only the loop gain is asked for
     if options.loop_gain:
-        loop_figures(curves, brackets, targets, pump, r, c1, c2)
+        loop_figures(curves, brackets, targets, pump, r, c1, c2, drifts)
         cpu_figures(spent)
         return
 
@@ -420,15 +427,10 @@ def main(argv=None):
     log(f"bbpd decision points: {decisions[0] * 1e12:.1f} ps at code 0 to {decisions[max(decisions)] * 1e12:.1f} ps "
         f"at code {max(decisions)}")
 
-    # Ring drift with temperature, toward the middle of the range
-    before = cpu()
-    shift = -DRIFT_DEGREES if corner["temp"] > 50 else DRIFT_DEGREES
-    loop_band = bands.search(brackets, (LOOP_WORD[0] + LOOP_WORD[1] / 65536) * F_REF)
-    coefficient = ring_drift(header, netlist, folder / "drift", vdd, curves[loop_band], corner["temp"], shift)
-    spent["ring"] += cpu() - before
+    # Ring temperature coefficient, the steepest over the range
+    temperature = corner["temp"]
+    coefficient = max((drift / (end - temperature) for end, drift in drifts.items()), key=abs)
     print(f"ring_tc_pct_per_c = {coefficient * 100:.4f}")
-    log(f"ring moves {coefficient * 100:+.3f} %/C in band {loop_band}, so a {DRIFT * 100:.0f} % drift is "
-        f"{DRIFT / abs(coefficient):.0f} C")
 
     # Keep the block figures beside the run
     np.savez(folder / "blocks.npz", filter_rc=[r, c1, c2], dtc_inl_lsb=np.asarray(dtc.inl), dtc_lsb=dtc.lsb,
@@ -437,7 +439,7 @@ def main(argv=None):
              **{f"curve_{band}": np.array([curve.vctrl, curve.freq]) for band, curve in curves.items()})
 
     # Bandwidth and phase margin at every lock point
-    low = loop_figures(curves, brackets, targets, pump, r, c1, c2)
+    low = loop_figures(curves, brackets, targets, pump, r, c1, c2, drifts)
     print(f"dtc_lsb_ps = {dtc.lsb * 1e12:.4f}")
     print(f"dtc_span_trim = {trim}")
     print(f"dtc_inl_lsb = {transfer.inl_lsb:.4f}")
