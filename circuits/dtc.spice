@@ -296,7 +296,7 @@ xmnb2 out z vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 xmpb2 out z vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pfd and bbpd clock pins and the route
 
 * wire estimates
-cw_x x vss 8f $ wire estimate
+cw_x x vss 21f $ wire estimate, 125 um at 0.17 fF/um (the drawn divider's extracted routes) along the bank's 50 um switch row, its columns and the inverter
 cw_inb inb vss 1f $ wire estimate
 cw_inp inp vss 2f $ wire estimate
 cw_vclamp vclamp vss 1f $ wire estimate
