@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added S1
 to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
-logic, model, corners and divider layout added V1 to V6. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+logic, model, corners and divider layout added V1 to V6. A review of the five-corner design added
+W1 to W6, of which W4 and W6 are entered here. Each finding below carries its failing case, its severity, the fix as built (or the reason there
 is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
 entry names its key in ``signoff/pending``.
 
@@ -261,3 +262,39 @@ Review of the control logic, model, corners and divider layout
        0.71 ns at ss_cold, open as ``pll:spec:divider_p_margin`` in ``signoff/pending``);
        ``fracn_tb`` and ``tests/test_fracn.py`` for p and code of one step; logic bench with the
        register modelled; loop bench lock rows.
+
+Review of the five-corner design
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W4
+     - Each ring stage node carried a 2 fF wire estimate, while the drawn divider's routes extract at
+       16 to 22 fF a flip-flop output. With 8 fF on n1, n2 and osc, band 0 at vdd - 0.5 V gave
+       1.151 GHz at ss_cold, under band_high_edge.
+     - Misses band_high_edge once drawn
+     - Each ring node, the DTC's x node and the ring buffer's output take 0.17 fF/um, the drawn
+       divider's extracted capacitance per length, over the route the node needs (7.5, 7.5 and 10 fF on
+       n1, n2 and osc). The fixed MIM is removed, the inverters are lvt, the starving mirrors 1:5.5 and
+       the bank unit near 5.4 fF (Design notes, Ring oscillator, Wire estimates from the drawn divider).
+     - Ring bench at every corner; single-level runs of its deck with every ring estimate doubled
+       (band 0 at ss_hot 6.1 % above 1.2 GHz) and as estimated (band 15 at ff_cold 5.3 % under
+       0.8 GHz).
+   * - W6
+     - At a fixed vctrl the ring ran 15 to 28 % faster at 125 °C than at -40 °C on slow silicon, so a
+       slow die that locked at 0.8 GHz at -40 °C left its band after about 66 °C of warming.
+     - Loss of lock and band search in run
+     - The inverters are lvt, which removes the threshold-limited stage at ss. No band step in run and
+       no bias temperature coefficient were added (Design notes, Ring oscillator, Temperature drift
+       after band search).
+     - Ring bench row band_drift_span at five corners (met at four, 136.3 °C at ff_cold, open as
+       ``pll:spec:band_drift_span`` in ``signoff/pending``); logic bench cases test_ring_drift_ss and
+       test_ring_drift_ff; model bench lock points over the ring's measured drift to each end of the
+       range.
