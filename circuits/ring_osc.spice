@@ -51,7 +51,8 @@ cw_bn3 bn3 vss 8.5f $ wire estimate, 50 um across the three stages
 
 * Starved inverter
 * Both inverter devices are lvt. With standard devices their threshold, not the starving current, set
-* the slow corners' frequency, which then rose 15 to 28 % from -40 to 125 C at a fixed vctrl.
+* the slow corners' frequency, which then rose 15 to 28 % from -40 to 125 C at a fixed vctrl. At ss_cold
+* the standard pfet needs 1.14 V of gate drive at gm/ID 8 (L 0.15 tables), the lvt pfet 0.77 V at L 0.35.
 xmps sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30.8 l=0.35 ad=8.932 as=8.932 pd=62.18 ps=62.18 $ starver, 5.5 times xmbp so band 0 clears 1.2 GHz at ss_hot on doubled wire estimates; the lvt minimum L, since at L 0.5 the bias took 5 ns to follow a step
 xmp out in sp vdd sky130_fd_pr__pfet_01v8_lvt w=12.3 l=0.35 ad=3.567 as=3.567 pd=25.18 ps=25.18 $ lvt at its minimum L, 2.2 times the nfet
 xmn out in sn vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ lvt, Lmin
