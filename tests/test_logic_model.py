@@ -121,8 +121,12 @@ def test_pump_sign():
 
 def integer_lock(pump_sign):
     corner = quiet_corner()
-    band = 5
     target = 10 * timeloop.REFERENCE_HZ
+
+    # start 80 mV below the lock point of the band that holds 1 GHz nearest mid-window
+    reach = [(abs(v - corner.vdd / 2), band) for band in range(timeloop.BANDS)
+             if (v := corner.ring.vctrl_for(band, target)) is not None]
+    band = min(reach)[1]
     loop = timeloop.Loop(corner, band=band, modulus=10, hold=False, pump_sign=pump_sign,
                          vctrl=corner.ring.vctrl_for(band, target) - 0.08)
     edges = loop.run_for(3e-6)
