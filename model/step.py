@@ -8,6 +8,8 @@ from scipy import interpolate
 from model.loop import Loop, ModelError, Stepper
 
 SETTLE_BAND = 50e-12
+PERIOD_EDGES = 5
+STEP_FEATURES = ("zero_crossing_s", "undershoot_s", "undershoot_time_s")
 
 
 def loop_from(kvco, icp, r, c1, c2, n_eff, offset=0.0, f_ref=100e6):
@@ -76,9 +78,61 @@ def features(times_s, errors_s, band=SETTLE_BAND):
             "undershoot_time_s": float(t[peak]), "settle_s": float(settle)}
 
 
-def agreement(model_features, transistor_features):
+def period_average(errors_s, edges=PERIOD_EDGES, times_s=None):
+    """Mean of each run of consecutive edges, placed at the run's middle edge.
+
+    A residue that repeats every `edges` edges averages to its own mean, so a record taken from its
+    settled mean carries none of it.
+    """
+    try:
+        e = np.asarray(errors_s, dtype=float)
+        t = np.arange(e.size, dtype=float) if times_s is None else np.asarray(times_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("step record is not numeric") from None
+    if e.ndim != 1 or t.shape != e.shape or e.size < edges + 2:
+        raise ModelError(f"need matching times and errors, {edges + 2} or more")
+    window = np.ones(edges) / edges
+    return np.convolve(t, window, "valid"), np.convolve(e, window, "valid")
+
+
+def step_features(times_s, errors_s, edges=PERIOD_EDGES):
+    """Zero crossing, undershoot and its time of a step response averaged over `edges` edges (all in s).
+
+    The undershoot's peak is read from a parabola through the averaged edge at the peak and its two
+    neighbours, so that it does not snap to whole reference periods.
+    """
+    t, e = period_average(errors_s, edges, times_s)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(e))) or np.any(np.diff(t) <= 0):
+        raise ModelError("step record holds a missing value or time does not rise")
+    if e[0] == 0:
+        raise ModelError("the averaged record starts at zero, so it holds no step")
+
+    # first crossing of zero, interpolated
+    sense = math.copysign(1.0, e[0])
+    crossed = np.nonzero(sense * e <= 0)[0]
+    if crossed.size == 0:
+        raise ModelError("the error never crosses zero")
+    k = crossed[0]
+    zero = t[k - 1] + (t[k] - t[k - 1]) * e[k - 1] / (e[k - 1] - e[k])
+
+    # undershoot: the largest excursion past zero after the crossing, which must have turned
+    after = np.arange(k, t.size)
+    peak = after[np.argmax(-sense * e[after])]
+    if peak == t.size - 1:
+        raise ModelError("the undershoot is still growing at the end of the record")
+    if peak == k:
+        peak_time, depth = t[peak], -sense * e[peak]
+    else:
+        low, mid, high = -sense * e[peak - 1:peak + 2]
+        curve = low - 2 * mid + high
+        shift = 0.5 * (low - high) / curve if curve < 0 else 0.0
+        peak_time = t[peak] + shift * (t[peak + 1] - t[peak])
+        depth = mid - 0.25 * (low - high) * shift
+    return {"zero_crossing_s": float(zero), "undershoot_s": float(depth), "undershoot_time_s": float(peak_time)}
+
+
+def agreement(model_features, transistor_features, keys=STEP_FEATURES):
     """Largest difference of the features, each as a percentage of the transistor figure."""
-    keys = ("zero_crossing_s", "undershoot_s", "undershoot_time_s", "settle_s")
     worst = 0.0
     for key in keys:
         try:

@@ -1,5 +1,9 @@
 """Closed loop on transistors"""
 
+import argparse
+import dataclasses
+import json
+import math
 import os
 import resource
 import sys
@@ -28,6 +32,9 @@ START_ERROR_S = 1.3e-9
 BBPD_TRIM = 32
 KVCO_STEP_V = 0.04
 START_EDGES = 10
+STEP_S = 1.0e-9
+STEP_RUN_S = 0.5e-6
+BASE_CYCLES = 20
 
 
 def log(message):
@@ -38,7 +45,7 @@ def target_hz():
     return (N + F / 65536) * F_REF
 
 
-def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=None):
+def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=None, step_at=None):
     """The whole loop: reference, pll_analog, and pll_ctrl in d_cosim started in run from the preset."""
     step = 1 / (target_hz() * STEPS_PER_CYCLE)
     harness = cosim.ctrl_harness(folder, preset)
@@ -51,7 +58,7 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
         f'.include "{extra}"',
         "vdd vdd 0 {vdd}",
         "* reference through its source resistance",
-        f"vref ref_a 0 pulse(0 {{vdd}} {t_ref0:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        *reference_source(t_ref0, stop, step_at),
         "* one early pulse that clears a PFD left set by the operating point",
         f"vclear ref_s ref_a pwl(0 0 {clear:.4e} 0 {clear + 50e-12:.4e} {{vdd}} {clear + CLEAR_S:.4e} {{vdd}} {clear + CLEAR_S + 50e-12:.4e} 0)"
         if clear is not None else "vclear ref_s ref_a 0",
@@ -80,6 +87,36 @@ def deck(header, netlist, extra, preset, t_ref0, stop, folder, probes, clear=Non
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def reference_source(t_ref0, stop, step_at=None):
+    """The reference source, as a pulse train or, with a step, as the same corners in a PWL."""
+    if step_at is None:
+        return [f"vref ref_a 0 pulse(0 {{vdd}} {t_ref0:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})"]
+
+    # Write the pulse's corners out, each rising edge from step_at on moved later by STEP_S
+    start = float(f"{t_ref0:.4e}")
+    corners = ["0 0"]
+    cycle = 0
+    while start + cycle * T_REF < stop:
+        rise = start + cycle * T_REF
+        if rise >= step_at - T_REF / 4:
+            rise += STEP_S
+        for time_s, level in ((rise, "0"), (rise + 50e-12, "{vdd}"), (rise + T_REF / 2, "{vdd}"),
+                              (rise + T_REF / 2 + 50e-12, "0")):
+            corners.append(f"{time_s:.10e} {level}")
+        cycle += 1
+    lines = ["vref ref_a 0 pwl("]
+    for k in range(0, len(corners), 4):
+        lines.append("+ " + " ".join(corners[k:k + 4]))
+    lines.append("+ )")
+    return lines
+
+
+def step_time(t_ref0):
+    """The first regular reference edge at or after the locking run's end, which the step delays."""
+    start = float(f"{t_ref0:.4e}")
+    return start + math.ceil((RUN_S - start) / T_REF - 1e-6) * T_REF
 
 
 def edges(path, vdd):
@@ -139,43 +176,95 @@ def model_loop(header, netlist, folder, vdd, band, vctrl):
     return model_step.loop_from(kvco, icp, r, c1, c2, target_hz() / F_REF, offset=offset, f_ref=F_REF)
 
 
-def compare(loop, ref_edges, fb_edges, time_s, vctrl, vz, lock_vctrl, folder):
-    """The model's phase-step response against the transistor run's, as printed figures.
+def split_at_step(ref_edges, fb_edges, step_at):
+    """Edges of the locking run and of the step response, divided at the delayed reference edge."""
+    ahead = fb_edges < step_at - T_REF / 2
+    return (ref_edges[ref_edges < step_at], fb_edges[ahead]), (ref_edges[ref_edges >= step_at], fb_edges[~ahead])
 
-    The model starts from the run's own state at the edge of the largest error among the first ten:
-    the phase error and both filter voltages against the lock vctrl. The operating point and the PFD
-    clear pulse move vctrl before the reference starts, and the DTC register starts clear, so the
-    codes' mean delay adds to the start error over the first edges.
+
+def step_compare(loop, locking, stepped, folder):
+    """The model's and the transistors' responses to the reference step, as printed figures.
+
+    The transistor response is taken from the mean error of the settled cycles before the step, and the
+    model starts settled, so neither carries the locking run's start state.
     """
-    paired, errors_ps = measure.phase_errors(ref_edges, fb_edges)
+    _, settled_ps = measure.phase_errors(*locking)
+    if settled_ps.size < BASE_CYCLES:
+        raise measure.MeasureError(f"only {settled_ps.size} settled edge pairs before the step, {BASE_CYCLES} needed")
+    baseline = float(np.mean(settled_ps[-BASE_CYCLES:])) * 1e-12
+    paired, errors_ps = measure.phase_errors(*stepped)
+    cycles = np.rint((paired - paired[0]) / T_REF).astype(int)
+    if paired[0] > stepped[0][0] + 0.1e-9 or np.any(np.diff(cycles) != 1):
+        raise measure.MeasureError("the step response misses a reference cycle, so the responses can't be aligned")
+    times_s = cycles * T_REF
+    transistor = errors_ps * 1e-12 - baseline
 
-    # start at the largest error of the first edges, once the DTC register holds live codes
-    first = int(np.argmax(np.abs(errors_ps[:START_EDGES])))
-    paired, errors_ps = paired[first:], errors_ps[first:]
-    print(f"model_start_edge = {first}")
-    steps = np.rint((paired - paired[0]) / T_REF).astype(int)
-    if np.any(np.diff(steps) != 1):
-        raise measure.MeasureError("the transistor run misses a reference cycle, so the responses can't be aligned")
-    errors = errors_ps * 1e-12
-    times_s = steps * T_REF
-    start = (np.interp(paired[0], time_s, vz) - lock_vctrl, np.interp(paired[0], time_s, vctrl) - lock_vctrl)
-    print(f"model_start_vz_mv = {start[0] * 1e3:.2f}")
-    print(f"model_start_vctrl_mv = {start[1] * 1e3:.2f}")
-    stepper = Stepper(loop, (*start, errors[0]))
-    modelled = [errors[0]]
-    for _ in range(len(errors) - 1):
-        modelled.append(stepper.step(modelled[-1]))
-    modelled = np.array(modelled)
-    np.savetxt(Path(folder) / "step_response.txt", np.column_stack([times_s, errors, modelled]),
+    # Run the settled model through the same delay of the reference
+    settled = dataclasses.replace(loop, offset=0.0)
+    modelled = model_step.response(settled, -STEP_S, transistor.size)
+    np.savetxt(Path(folder) / "step_response.txt", np.column_stack([times_s, transistor, modelled]),
                header="time_s transistor_error_s model_error_s")
-    ours, theirs = model_step.features(times_s, modelled), model_step.features(times_s, errors)
-    for key in ours:
-        scale = 1e9 if key.endswith("time_s") or key in ("zero_crossing_s", "settle_s") else 1e12
-        unit = "ns" if scale == 1e9 else "ps"
-        print(f"model_{key[:-2]}_{unit} = {ours[key] * scale:.3f}")
-        print(f"transistor_{key[:-2]}_{unit} = {theirs[key] * scale:.3f}")
-    print(f"model_rms_difference_pct = {model_step.rms_difference_pct(modelled, errors, errors[0]):.2f}")
+
+    # Compare the two averaged over the fractional period
+    ours = model_step.step_features(times_s, modelled)
+    theirs = model_step.step_features(times_s, transistor)
+    print(f"step_baseline_ps = {baseline * 1e12:.2f}")
+    print(f"step_error_ps = {transistor[0] * 1e12:.2f}")
+    for key, scale, unit in (("zero_crossing", 1e9, "ns"), ("undershoot", 1e12, "ps"), ("undershoot_time", 1e9, "ns")):
+        print(f"model_step_{key}_{unit} = {ours[key + '_s'] * scale:.3f}")
+        print(f"transistor_step_{key}_{unit} = {theirs[key + '_s'] * scale:.3f}")
+    averaged = [model_step.period_average(x)[1] for x in (modelled, transistor)]
+    print(f"model_rms_difference_pct = {model_step.rms_difference_pct(*averaged, STEP_S):.2f}")
     return model_step.agreement(ours, theirs)
+
+
+def save_loop(loop, path):
+    Path(path).write_text(json.dumps(dataclasses.asdict(loop), indent=1) + "\n")
+
+
+def load_loop(path):
+    try:
+        return model_step.Loop(**json.loads(Path(path).read_text()))
+    except (TypeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path} holds no loop: {error}") from None
+
+
+def report(run, loop_for, vdd, t_ref0, step_at):
+    """Lock figures on the cycles before the step, then the model comparison on the step."""
+    ref_edges, fb_edges, time_s, vctrl_wave, _ = edges(run / "waves.txt", vdd)
+    ref_edges, fb_edges = regular(ref_edges, fb_edges, t_ref0)
+    locking, stepped = split_at_step(ref_edges, fb_edges, step_at)
+    before = time_s < step_at
+    vctrl_end = settled_vctrl(time_s[before], vctrl_wave[before], locking[0])
+
+    print(f"start_error_ps = {measure.start_error_ps(*locking):.2f}")
+    print(f"lock_error_ps = {measure.lock_error_ps(*locking):.2f}")
+    print(f"settle_ns = {settle_ns(*locking):.1f}")
+    print(f"reference_start_ns = {t_ref0 * 1e9:.4f}")
+    print(f"reference_step_ns = {step_at * 1e9:.4f}")
+    print(f"fb_mhz = {measure.frequency_hz(locking[1][-21:]) / 1e6:.5f}")
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
+
+    # Compare with the model from the same corner's blocks at the lock point. A comparison that
+    # can't be made leaves model_error_pct out, so its row fails while the lock figures stand.
+    try:
+        agreement = step_compare(loop_for(vctrl_end), locking, stepped, run)
+        print(f"model_error_pct = {agreement:.2f}")
+    except (ModelError, measure.MeasureError) as error:
+        log(f"loop: no model comparison: {error}")
+    return vctrl_end
+
+
+def reread(folder):
+    """Redo the figures from a kept run folder, without simulating."""
+    folder = Path(folder)
+    try:
+        kept = json.loads((folder / "lock/run.json").read_text())
+        vdd, t_ref0, step_at = kept["vdd"], kept["t_ref0"], kept["step_at"]
+    except (KeyError, TypeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{folder / 'lock/run.json'} is not a kept run: {error}") from None
+    log(f"loop: re-reading {folder}, not for sign-off")
+    report(folder / "lock", lambda _: load_loop(folder / "lock/model_loop.json"), vdd, t_ref0, step_at)
 
 
 def main():
@@ -237,37 +326,30 @@ def main():
     t_ref0 = fb_first - START_ERROR_S
     log(f"loop: first clear fb edge at {fb_first * 1e9:.3f} ns, reference starts at {t_ref0 * 1e9:.3f} ns")
 
-    # Run the loop from the preset
+    # Run the loop from the preset, then delay the reference once it has settled
     run = folder / "lock"
     run.mkdir(parents=True, exist_ok=True)
+    step_at = step_time(t_ref0)
+    log(f"loop: reference delayed by {STEP_S * 1e9:.1f} ns at {step_at * 1e9:.3f} ns")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(header, netlist, extra, preset, t_ref0, RUN_S, run, probes, clear), run, "lock", timeout=3 * 3600)
+    spice.run(deck(header, netlist, extra, preset, t_ref0, step_at + STEP_S + STEP_RUN_S, run, probes, clear, step_at),
+              run, "lock", timeout=3 * 3600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     lock_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    ref_edges, fb_edges, time_s, vctrl_wave, vz_wave = edges(run / "waves.txt", vdd)
-    ref_edges, fb_edges = regular(ref_edges, fb_edges, t_ref0)
-    vctrl_end = settled_vctrl(time_s, vctrl_wave, ref_edges)
+    (run / "run.json").write_text(json.dumps({"vdd": vdd, "t_ref0": t_ref0, "step_at": step_at}) + "\n")
 
-    print(f"start_error_ps = {measure.start_error_ps(ref_edges, fb_edges):.2f}")
-    print(f"lock_error_ps = {measure.lock_error_ps(ref_edges, fb_edges):.2f}")
-    print(f"settle_ns = {settle_ns(ref_edges, fb_edges):.1f}")
-    print(f"reference_start_ns = {t_ref0 * 1e9:.4f}")
-    print(f"fb_mhz = {measure.frequency_hz(fb_edges[-21:]) / 1e6:.5f}")
-    print(f"vctrl_end_v = {vctrl_end:.4f}")
+    # Model the loop at its lock point, keeping the parameters for a later re-read
+    def loop_for(vctrl_end):
+        loop = model_loop(header, netlist, folder, vdd, band, vctrl_end)
+        save_loop(loop, run / "model_loop.json")
+        return loop
+
+    vctrl_end = report(run, loop_for, vdd, t_ref0, step_at)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_vctrl_error_mv = {(vctrl - vctrl_end) * 1e3:.2f}")
     print(f"preset_gain_word = {word}")
     print(f"dtc_span_trim = {s_trim}")
-
-    # Compare with the model from the same corner's blocks. A comparison that can't be made
-    # leaves model_error_pct out, so its row fails while the lock figures stand.
-    try:
-        loop = model_loop(header, netlist, folder, vdd, band, vctrl)
-        agreement = compare(loop, ref_edges, fb_edges, time_s, vctrl_wave, vz_wave, vctrl_end, run)
-        print(f"model_error_pct = {agreement:.2f}")
-    except (ModelError, measure.MeasureError) as error:
-        log(f"loop: no model comparison: {error}")
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
@@ -276,8 +358,15 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Closed loop on transistors")
+    parser.add_argument("--reread", type=Path, metavar="FOLDER",
+                        help="redo the figures from a kept run folder without simulating; for development, never sign-off")
+    options = parser.parse_args()
     try:
-        main()
+        if options.reread:
+            reread(options.reread)
+        else:
+            main()
     except (spice.SimulationError, measure.MeasureError, ModelError, OSError, ValueError) as error:
         log(f"loop: {error}")
         sys.exit(1)
