@@ -72,7 +72,7 @@ def test_agreement_takes_the_largest_error(model_first):
 
 
 def test_agreement_refuses_a_missing_feature():
-    transistor = {"zero_crossing_s": 170e-9, "undershoot_s": 200e-12, "undershoot_time_s": 330e-9}
+    transistor = {"zero_crossing_s": 170e-9, "undershoot_s": 200e-12}
     with pytest.raises(ModelError):
         step.agreement(transistor, transistor)
 
@@ -116,3 +116,100 @@ def test_cold_start_refuses_a_level_off_the_curve():
     curve = bands.Curve(3, (0.6, 1.2), (1.09e9, 1.29e9))
     with pytest.raises(ModelError):
         step.cold_start(LOOP, curve, 0.4, 100)
+
+
+# Step of the settled loop, averaged over the fractional period
+
+DESIGN = step.loop_from(kvco=298e6, icp=40.7e-6, r=14.0e3, c1=36.9e-12, c2=2.2e-12, n_eff=10.2)
+RESIDUE = np.array([18.0, -6.0, 11.0, -21.0, -2.0]) * 1e-12
+CYCLES = 50
+
+
+def stepped(loop, cycles=CYCLES, delay=1e-9):
+    return step.times(loop, cycles), step.response(loop, -delay, cycles)
+
+
+def test_period_average_removes_a_five_edge_residue():
+    print("a residue repeating every five edges averages to its mean, and a ramp keeps its slope")
+    times, averaged = step.period_average(np.tile(RESIDUE, 8) - RESIDUE.mean())
+    assert np.allclose(averaged, 0.0, atol=1e-18)
+    times, averaged = step.period_average(np.arange(12.0) * 3.0)
+    assert np.allclose(times, np.arange(2.0, 10.0))
+    assert np.allclose(averaged, times * 3.0)
+
+
+def test_step_features_of_a_known_record():
+    print("a made-up record: the crossing, and a parabola's peak between the averaged edges")
+    errors = np.array([-10, -10, -10, -10, -10, 10, 10, 20, 30, 30, 30, 20, 0, 10]) * 1e-12
+    times = np.arange(errors.size) * 10e-9
+    centres, averaged = step.period_average(errors, times_s=times)
+    found = step.step_features(times, errors)
+    assert centres[:2] == pytest.approx([20e-9, 30e-9])
+    assert averaged[:5] * 1e12 == pytest.approx([-10, -6, -2, 4, 12])
+    assert found["zero_crossing_s"] == pytest.approx(40e-9 + 10e-9 * 2 / 6)
+    # averaged edges of 24, 26 and 22 ps at 80, 90 and 100 ns put the vertex a sixth of a period early
+    assert found["undershoot_s"] == pytest.approx(26e-12 + 1e-12 / 12)
+    assert found["undershoot_time_s"] == pytest.approx(90e-9 - 10e-9 / 6)
+
+
+def test_exact_model_with_a_residue_agrees():
+    print("the exact model against itself plus a five-edge residue reads under 2 %")
+    times, errors = stepped(DESIGN)
+    for phase in range(5):
+        residue = np.roll(np.tile(RESIDUE, CYCLES // 5), phase)
+        found = step.step_features(times, errors + residue - RESIDUE.mean())
+        figure = step.agreement(step.step_features(times, errors), found)
+        print(f"  residue from position {phase}: {figure:.3f} %")
+        assert figure < 2
+
+
+def test_residue_read_edge_by_edge_would_not_agree():
+    print("the same residue without the average moves the undershoot by more than 2 %")
+    times, errors = stepped(DESIGN)
+    residue = np.tile(RESIDUE, CYCLES // 5)
+    ours = step.step_features(times, errors, edges=1)
+    theirs = step.step_features(times, errors + residue, edges=1)
+    assert step.agreement(ours, theirs) > 2
+
+
+@pytest.mark.xfail(strict=True, reason="20 % more loop gain moves the features of the design's loop by only "
+                   "16.4 % (zero crossing 103.0 against 120.2 ns), so the 20 % row passes a model with that error")
+def test_loop_gain_20_percent_high_is_caught():
+    times, errors = stepped(DESIGN)
+    high = step.loop_from(kvco=298e6, icp=1.2 * 40.7e-6, r=14.0e3, c1=36.9e-12, c2=2.2e-12, n_eff=10.2)
+    figure = step.agreement(step.step_features(*stepped(high)), step.step_features(times, errors))
+    print(f"20 % more loop gain reads {figure:.2f} %")
+    assert figure > 20
+
+
+@pytest.mark.parametrize("factor,least", [(1.2, 12), (1 / 1.2, 12), (1.5, 30), (2.0, 40)])
+def test_loop_gain_error_is_read(factor, least):
+    print("a model with more or less loop gain reads a difference that grows with the error")
+    times, errors = stepped(DESIGN)
+    other = step.loop_from(kvco=298e6 * factor, icp=40.7e-6, r=14.0e3, c1=36.9e-12, c2=2.2e-12, n_eff=10.2)
+    figure = step.agreement(step.step_features(*stepped(other)), step.step_features(times, errors))
+    print(f"  loop gain times {factor:.3f}: {figure:.2f} %")
+    assert figure > least
+
+
+def test_step_sign_does_not_matter():
+    print("a step of either sign gives the same features")
+    times, errors = stepped(DESIGN)
+    assert step.step_features(times, errors) == pytest.approx(step.step_features(times, -errors))
+
+
+def test_step_features_refuse_a_record_too_short():
+    print("a record that ends before the undershoot turns, or never crosses zero, fails")
+    times, errors = stepped(DESIGN, cycles=22)
+    with pytest.raises(ModelError):
+        step.step_features(times, errors)
+    with pytest.raises(ModelError):
+        step.step_features(times[:8], errors[:8])
+
+
+@pytest.mark.parametrize("times,errors", [([0, 1e-8], [1e-9, 0]), (np.arange(9) * 1e-8, [1e-9] * 8),
+                                          (np.arange(9) * 1e-8, [-1e-9, 1e-9, float("nan"), 0, 0, 0, 0, 0, 0]),
+                                          (np.zeros(9), np.linspace(-1e-9, 1e-9, 9)), ("abcdefghi", np.ones(9))])
+def test_garbled_step_record_fails(times, errors):
+    with pytest.raises(ModelError):
+        step.step_features(times, errors)
