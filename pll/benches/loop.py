@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from model import step as model_step
-from model.loop import ModelError, Stepper
+from model.loop import ModelError
 from pll import cosim, kitcells, measure, spice
 from pll.benches import dtc as dtc_bench
 from pll.benches import model as model_bench
@@ -31,7 +31,6 @@ STEPS_PER_CYCLE = 50
 START_ERROR_S = 1.3e-9
 BBPD_TRIM = 32
 KVCO_STEP_V = 0.04
-START_EDGES = 10
 STEP_S = 1.0e-9
 STEP_RUN_S = 0.5e-6
 BASE_CYCLES = 20
