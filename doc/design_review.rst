@@ -220,9 +220,12 @@ Review of the control logic, model, corners and divider layout
        lock vctrl, so it measures the start state and the edge-by-edge fractional residue as well as
        the model.
      - model_agreement unmet or meaningless
-     - Not built yet. The locking run is to be followed by a 1 ns reference step once settled, and
-       both responses averaged over the fractional sequence's period.
-     - Loop bench row model_agreement, open as ``pll:spec:model_agreement`` in ``signoff/pending``.
+     - Once the locking run has settled, the reference source delays its edges by 1 ns, and the model,
+       started settled at the lock point, takes the same step. Both responses are averaged over five
+       edges before the zero crossing, the undershoot and its time are compared (Design notes, Model
+       and benches).
+     - Loop bench row model_agreement, met with 19.73, 13.06 and 11.00 % at tt, ss_hot and ff_cold
+       (loop bench with the extracted divider, ``signoff sim`` at each corner, commit 7df21ad).
    * - V4
      - The three sign-off corners paired slow devices with the hot end and fast devices with the cold
        end, so a pump hold string leaking at ff and 125 C, a DTC with 1.11 LSB INL at ss and -40 C,
