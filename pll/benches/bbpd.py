@@ -65,7 +65,7 @@ def deck(header, netlist, schedule, vdd):
 
     # tighten the truncation check, because the delays are read to a tenth of a picosecond and the
     # default left about 1 ps of scatter from cycle to cycle
-    lines = ["* bbpd bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap trtol=0.2",
+    lines = ["* bbpd bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu trtol=0.2",
              "vdd vdd 0 {vdd}", "vdut vdd_dut 0 {vdd}", "vpfd vdd_pfd 0 {vdd}",
              (source("ref", refs, vdd) + source("fb", fbs, vdd)).rstrip()]
 
@@ -88,7 +88,8 @@ def deck(header, netlist, schedule, vdd):
               "cw_sign sign 0 2f",
               "xsign sign 0 0 vdd vdd sign_out sky130_fd_sc_hd__buf_1",
               "xcapture fb sign_out 0 0 vdd vdd sign_q sky130_fd_sc_hd__dfxtp_1",
-              ".control", "set num_threads=1", f"tran {STEP:.3g} {stop:.10g} 0 {STEP:.3g}",
+              ".control", "set num_threads=1",
+              "save v(ref) v(fb) v(sign) i(vdut) v(xdut.dref) v(xdut.clk)", f"tran {STEP:.3g} {stop:.10g} 0 {STEP:.3g}",
               "wrdata bbpd_wave.txt v(ref) v(fb) v(sign) i(vdut) v(xdut.dref) v(xdut.clk)",
               "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
