@@ -209,7 +209,7 @@ def test_first_two_cycles_may_take_any_code():
     assert expected[3] == pytest.approx((3.45e-9, 3.45e-9))
 
 
-def fake_scan(monkeypatch, span_of, late=()):
+def fake_scan(monkeypatch, span_of, late=(), first=None):
     """Run dtc.scan on a stand-in for the transient that gives span_of(trim) and records the trims run."""
     from pll.benches import dtc
     tried = []
@@ -224,7 +224,7 @@ def fake_scan(monkeypatch, span_of, late=()):
         return rise, None, 0.0, 0.1e-9
 
     monkeypatch.setattr(dtc, "delays", delays)
-    points, lag = dtc.scan("header", "netlist", "folder", 1.4e-9)
+    points, lag = dtc.scan("header", "netlist", "folder", 1.4e-9, first=first)
     spans = {trim: d[2] - d[0] for trim, d in points.items()}
     return tried, spans, lag
 
@@ -243,6 +243,28 @@ def test_scan_finds_the_lowest_trim_that_reaches(monkeypatch, slope, offset):
     assert inl.choose_trim(spans, 1.4e-9) == chosen
     assert chosen in tried and (chosen == 0 or chosen - 1 in tried)
     assert len(tried) <= 4 and lag == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("first, slope", [(9, 36.7e-9), (9, 39e-9), (9, 34e-9), (9, 52e-9), (0, 80e-9), (15, 27e-9),
+                                          (15, 15e-9), (1, 72e-9), (5, 42e-9)])
+def test_scan_from_the_recorded_trim(monkeypatch, first, slope):
+    from pll.benches import dtc
+
+    def span_of(trim):
+        return slope / dtc.leg_units(trim)
+
+    reaching = [trim for trim in dtc.TRIMS if span_of(trim) >= 1.4e-9]
+    chosen = min(reaching) if reaching else None
+    tried, spans, _ = fake_scan(monkeypatch, span_of, first=first)
+    print(f"recorded trim {first}, span {slope * 1e9:.1f} ns unit / U: trims {tried}, lowest reaching {chosen}")
+    assert tried[0] == first
+    if chosen is None:
+        assert max(spans) == 15 and inl.choose_trim(spans, 1.4e-9) == 15
+    else:
+        assert inl.choose_trim(spans, 1.4e-9) == chosen
+        assert chosen == 0 or chosen - 1 in tried
+    if chosen == first or (chosen is not None and chosen == first + 1):
+        assert len(tried) == 2 or first in (0, 15)
 
 
 def test_scan_takes_a_missed_pulse_as_too_long(monkeypatch):

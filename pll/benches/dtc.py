@@ -241,17 +241,19 @@ def next_trim(points, shorter, longer, minimum):
     return min(longer - 1, max(shorter + 1, guess))
 
 
-def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
+def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan", first=None):
     """Codes 0, 64 and 127 at the trims needed to find the lowest whose span reaches minimum.
 
     A bracket closes on that trim, with each new trim guessed from the spans already measured. A
-    trim whose code 127 misses the input pulse counts as long enough but can't be used.
+    trim whose code 127 misses the input pulse counts as long enough but can't be used. Given the
+    trim last recorded as first, the scan runs it and then its neighbour, so an unchanged trim
+    takes two runs.
     """
     points = {}
     missed = set()
     lag = None
     shorter, longer = -1, len(TRIMS)
-    trim = FIRST_TRIM
+    trim = FIRST_TRIM if first is None else first
     while longer - shorter > 1:
         schedule = [(trim, code) for code in warm + (0, 64, TOP)]
         try:
@@ -268,7 +270,10 @@ def scan(header, netlist, folder, minimum, warm=SCAN_WARM, stem="dtc_scan"):
                 longer = trim
             else:
                 shorter = trim
-        trim = next_trim(points, shorter, longer, minimum)
+        if first is not None and len(points) + len(missed) == 1:
+            trim = trim - 1 if longer == trim else trim + 1
+        else:
+            trim = next_trim(points, shorter, longer, minimum)
     if longer in missed:
         raise LateEdge(f"trim {longer} is the first long enough, but its code {TOP} outlasts the input pulse")
     return points, lag
@@ -343,8 +348,8 @@ def main():
     name, _ = spice.corner()
     print(f"dtc bench at {name}", file=sys.stderr)
 
-    # pick the span trim
-    points, lag = scan(header, netlist, folder, SPAN_MIN)
+    # pick the span trim, starting from the one recorded for this corner
+    points, lag = scan(header, netlist, folder, SPAN_MIN, first=TRIM_IN_USE.get(name))
     spans = {trim: d[2] - d[0] for trim, d in points.items()}
     for trim in spans:
         print(f"span{trim}_ns = {spans[trim] * 1e9:.4f}")
