@@ -277,3 +277,44 @@ def test_a_band_above_the_widest_bound_still_raises():
 
     with pytest.raises(ring.AboveBound):
         ring.step_bands(run)
+
+
+def fake_hold_overlap(monkeypatch, capsys, spans, count):
+    """Run the short hold-level bench on stand-in bands, each given as its (vdd/3, 2 vdd/3) frequencies."""
+    seen = []
+
+    def staircase(header, netlist, folder, band, levels, vdd, fastest=None, slowest=None):
+        seen.append((band, tuple(levels)))
+        return [(frequency, 0.0, 0.0, 0.0, 0.0) for frequency in spans[band]]
+
+    monkeypatch.setattr(ring, "staircase", staircase)
+    ring.hold_overlap("header", "netlist", "folder", VDD, count)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return seen, float(printed["overlap_segment_min_pct"])
+
+
+def test_hold_overlap_runs_only_the_first_bands_at_the_hold_levels(monkeypatch, capsys):
+    print("bands 0 to 2 at vdd/3 and 2 vdd/3 only; 1.5 to 1.8, 1.4 to 1.7 and 1.3 to 1.6 GHz overlap 2/3")
+    spans = [(1.5e9, 1.8e9), (1.4e9, 1.7e9), (1.3e9, 1.6e9), (0.5e9, 0.6e9)]
+    seen, overlap = fake_hold_overlap(monkeypatch, capsys, spans, 3)
+    assert [band for band, _ in seen] == [0, 1, 2]
+    assert all(levels == pytest.approx(ring.segment(VDD)) for _, levels in seen)
+    assert overlap == pytest.approx(100 * 0.2 / 0.3, abs=0.01)
+
+
+def test_hold_overlap_finds_a_doubled_first_step(monkeypatch, capsys):
+    print("band 1 moved onto band 2: bands 0 and 1 share a third, then nothing once band 0 runs faster")
+    spans = [(1.5e9, 1.8e9), (1.3e9, 1.6e9), (1.3e9, 1.6e9)]
+    _, overlap = fake_hold_overlap(monkeypatch, capsys, spans, 3)
+    assert overlap == pytest.approx(100 * 0.1 / 0.3, abs=0.01)
+    spans = [(1.62e9, 1.92e9), (1.3e9, 1.6e9), (1.3e9, 1.6e9)]
+    _, overlap = fake_hold_overlap(monkeypatch, capsys, spans, 3)
+    assert overlap < 0
+
+
+def test_band_count_is_checked():
+    assert ring.arguments(["--bands", "3"]).bands == 3
+    assert ring.arguments([]).bands is None
+    for wrong in ("1", "17", "x"):
+        with pytest.raises(SystemExit):
+            ring.arguments(["--bands", wrong])

@@ -1,5 +1,6 @@
 """Ring oscillator band bench"""
 
+import argparse
 import math
 import os
 import resource
@@ -122,6 +123,7 @@ def deck(header, netlist, band, levels, data, fastest=None, slowest=None):
         f".options {OPTIONS}",
         ".control",
         "set num_threads=1",
+        "save v(fout) i(vring) i(vbuf)",
         f"tran {step:.6e} {stop:.9e} 0 {step:.6e}",
         f"wrdata {data} v(fout) i(vring) i(vbuf)",
         ".endc",
@@ -315,8 +317,8 @@ def read_table(path):
         [np.array([f for _, f in points[band]]) for band in range(len(points))]
 
 
-def step_bands(run):
-    """Every band's staircase, band order, each band's time step set by the band before it.
+def step_bands(run, count=BANDS):
+    """The first count bands' staircases, band order, each band's time step set by the band before it.
 
     run(band, fastest, slowest) gives a band's staircase. A bank whose code does not slow the ring
     at every step makes a band run faster than the one before; that band is run again with the
@@ -324,7 +326,7 @@ def step_bands(run):
     """
     table = {}
     fastest, slowest = FASTEST, FIRST_SLOWEST
-    for band in range(BANDS):
+    for band in range(count):
         try:
             table[band] = run(band, fastest, slowest)
         except AboveBound as error:
@@ -337,7 +339,30 @@ def step_bands(run):
     return table
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Ring oscillator band bench")
+    parser.add_argument("--bands", type=int, choices=range(2, BANDS + 1), metavar="N",
+                        help="run only the first N bands, at the two hold levels, for their overlap")
+    return parser.parse_args(argv)
+
+
+def hold_overlap(header, netlist, folder, vdd, count):
+    """Least overlap of the first count bands, each run at the hold levels alone."""
+    levels = np.array(segment(vdd))
+
+    def run(band, fastest, slowest):
+        return staircase(header, netlist, folder, band, levels, vdd, fastest, slowest)
+
+    table = step_bands(run, count)
+    curves = [np.array([r[0] for r in table[band]]) for band in range(count)]
+    for band, found in enumerate(curves):
+        print(f"band{band:02d}_third_ghz = {found[0] / 1e9:.4f}")
+        print(f"band{band:02d}_two_thirds_ghz = {found[1] / 1e9:.4f}")
+    print(f"overlap_segment_min_pct = {overlap_segment_min_pct(levels, curves, vdd):.2f}")
+
+
+def main(argv=None):
+    options = arguments(argv)
     header, netlist = spice.signoff_inputs()
     name, corner = spice.corner()
     vdd = corner["vdd"]
@@ -346,6 +371,16 @@ def main():
     low, high = segment(vdd)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ring: corner {name}, vctrl " + " ".join(f"{v:.3f}" for v in levels) + " V", file=sys.stderr)
+
+    # Run the first bands at the hold levels alone when asked, a short bench for their overlap
+    if options.bands:
+        print(f"ring: bands 0 to {options.bands - 1} at {low:.3f} and {high:.3f} V only", file=sys.stderr)
+        hold_overlap(header, netlist, folder, vdd, options.bands)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        used = (used.ru_utime + used.ru_stime) - (started.ru_utime + started.ru_stime)
+        print(f"ring: {used:.0f} s CPU at {name}", file=sys.stderr)
+        print(f"cpu_s = {used:.1f}")
+        return
 
     # step every band across the window, each band bounded by the one before
     def run(band, fastest, slowest):
