@@ -72,7 +72,7 @@ def deck(header, netlist, ramp, vdd, data):
     stop = START + ramp + max(AFTER, bias_wait())
     # the large step keeps the slow ramp cheap, and ngspice cuts it wherever a node moves
     largest = min(ramp, AFTER) / POINTS_PER_RAMP
-    lines = ["* bias start-up bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+    lines = ["* bias start-up bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu",
              f"vsup vdd 0 pwl(0 0 {START:.6g} 0 {START + ramp:.6g} {vdd:.4g})",
              "xbias vdd 0 out_cp out_buf out_dtc bias"]
 
@@ -95,7 +95,8 @@ def deck(header, netlist, ramp, vdd, data):
     probes = " ".join(f"i(vprobe_{output.split('_')[1]})" for output in OUTPUTS)
 
     # the bias block's supply current leaves out the DTC and its buffers
-    lines += [".control", "set num_threads=1", f"tran {largest / 10:.4g} {stop:.6g} 0 {largest:.4g}",
+    lines += [".control", "set num_threads=1", f"save {probes} i(vsup) i(vprobe_supply) v(in) v(out)",
+              f"tran {largest / 10:.4g} {stop:.6g} 0 {largest:.4g}",
               "let bias_supply = i(vsup) + i(vprobe_supply)",
               f"wrdata {data} {probes} bias_supply v(in) v(out)", "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"

@@ -179,7 +179,7 @@ def deck(header, netlist, drivers, vdd, schedule, stop, wave_file, frequency=F_I
     # keep the number of time steps in an input period at every input frequency
     step = STEP * F_IN / frequency
     lines = ["* divider bench", f'.include "{header}"', f'.include "{netlist}"', f'.include "{drivers}"',
-             ".options method=trap", "vsupply vdd 0 {vdd}", "vdivider vdd_div 0 {vdd}",
+             ".options method=trap klu", "vsupply vdd 0 {vdd}", "vdivider vdd_div 0 {vdd}",
              f"vclock clock_src 0 pulse(0 {{vdd}} {period / 4:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})",
              "rclock clock_src clock_r 100",
              "xclock clock_r 0 0 vdd vdd fin sky130_fd_sc_hd__inv_4"]
@@ -195,7 +195,7 @@ def deck(header, netlist, drivers, vdd, schedule, stop, wave_file, frequency=F_I
               "cload out 0 5f",
               "xload out 0 0 vdd vdd load_n sky130_fd_sc_hd__inv_1",
               f".tran {step:.6e} {stop:.6e}",
-              ".control", "run",
+              ".control", "save v(fin) v(out) v(p0) v(p1) v(p2) i(vdivider)", "run",
               f"wrdata {wave_file} v(fin) v(out) v(p0) v(p1) v(p2)",
               f"meas tran idiv avg i(vdivider) from={stop / 4:.6e} to={stop:.6e}",
               "print idiv",

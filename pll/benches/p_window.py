@@ -161,7 +161,7 @@ def deck(header, netlist, vdd, drive, schedule, stop, data):
     if drive not in ("p", "d"):
         raise ValueError(f"drive must be 'p' or 'd', not {drive!r}")
     period = 1 / F_IN
-    lines = ["* modulus window bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
+    lines = ["* modulus window bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap klu",
              "vsupply vdd 0 {vdd}", "vdivider vdd_div 0 {vdd}", "vregister vdd_reg 0 {vdd}",
              f"vclock clock_src 0 pulse(0 {{vdd}} {period / 4:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})",
              "rclock clock_src clock_r 100",
