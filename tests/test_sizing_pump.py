@@ -118,5 +118,66 @@ def test_spur_deck_moves_fb_by_each_ends_advance():
         assert sources["vref"][9] - sources[f"vfb_{end}"][9] == pytest.approx(advance, abs=1e-15)
     assert "rdb1_lo high db1_lo_r 200" in deck and "rdb0_lo low db0_lo_r 200" in deck
     assert "rdb0_hi high db0_hi_r 200" in deck and "rdb3_hi high db3_hi_r 200" in deck
-    assert "xring_hi vdd 0 vctrl_hi b0_hi b1_hi b2_hi b3_hi osc_hi ring_osc" in deck
+    assert "xring_hi vdd_ring_hi 0 vctrl_hi b0_hi b1_hi b2_hi b3_hi osc_hi ring_osc" in deck
     assert names == ["qspur_lo", "qspur_hi"]
+
+
+def test_spur_deck_ramps_only_the_rings():
+    print("spur deck: rings and their buffers on ramped supplies, the pump on a constant vdd")
+    deck, _ = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, bands={"lo": 2, "hi": 9},
+                             advances={"lo": 0.0, "hi": 0.0})
+    lines = deck.splitlines()
+    assert "vsup vdd 0 {vdd}" in lines
+    for end in pump.ENDS:
+        assert f"vring_{end} vdd_ring_{end} 0 pwl(0 0 0.5n {{vdd}})" in lines
+        assert any(line.startswith(f"xbuf_{end} vdd_ring_{end} 0 ") for line in lines)
+    assert ".options method=trap trtol=1" in lines
+
+
+def test_spur_fb_edges_keep_a_femtosecond():
+    print("fb advance of 12.3456 ps must reach the deck to 1 fs at the last edge")
+    advances = {"lo": 12.3456e-12, "hi": -7.0011e-12}
+    deck, _ = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, bands={"lo": 2, "hi": 9}, advances=advances)
+    sources = {}
+    for line in deck.splitlines():
+        if line.startswith(("vref ", "vfb_lo ", "vfb_hi ")):
+            sources[line.split()[0]] = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+    for end, advance in advances.items():
+        assert sources["vref"][-4] - sources[f"vfb_{end}"][-4] == pytest.approx(advance, abs=1e-15)
+
+
+def deck_stop(deck):
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    return float(words[2])
+
+
+def test_trim_deck_is_short_and_writes_no_wave():
+    print("trim run: shorter than the ripple run, its charge window inside the run, no waveform")
+    kwargs = dict(bands={"lo": 2, "hi": 9}, advances={"lo": 0.0, "hi": 0.0})
+    trim, names = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, trim=True, **kwargs)
+    full, _ = pump.spur_deck("header.sp", "netlist.sp", "", 1.8, **kwargs)
+    assert deck_stop(trim) < deck_stop(full)
+    assert "wrdata" not in trim and f"wrdata {pump.SPUR_DATA}" in full
+    start, periods = pump.trim_window()
+    assert periods >= 3 and start > pump.SPUR_START
+    assert start + periods * pump.PERIOD < deck_stop(trim)
+    assert names == ["qspur_lo", "qspur_hi"]
+
+
+def test_later_spur_window_fits_the_longer_run():
+    print(f"ripple run {pump.SPUR_LATER} periods longer holds the later window and no more")
+    kwargs = dict(bands={"lo": 2, "hi": 9}, advances={"lo": 0.0, "hi": 0.0})
+    start, periods = pump.spur_window()
+    later, same = pump.spur_window(pump.SPUR_LATER)
+    assert same == periods
+    assert later - start == pytest.approx(pump.SPUR_LATER * pump.PERIOD)
+    plain = deck_stop(pump.spur_deck("header.sp", "netlist.sp", "", 1.8, **kwargs)[0])
+    longer = deck_stop(pump.spur_deck("header.sp", "netlist.sp", "", 1.8, later=pump.SPUR_LATER, **kwargs)[0])
+    assert start + periods * pump.PERIOD < plain < start + (periods + 1) * pump.PERIOD
+    assert later + periods * pump.PERIOD < longer == pytest.approx(plain + pump.SPUR_LATER * pump.PERIOD)
+
+
+def test_hold_run_and_later_window_are_left_out_unless_asked():
+    assert not pump.arguments([]).hold and not pump.arguments([]).later
+    assert pump.arguments(["--hold"]).hold
+    assert pump.arguments(["--later"]).later

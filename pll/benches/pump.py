@@ -1,5 +1,6 @@
 """Charge pump bench"""
 
+import argparse
 import functools
 import math
 import os
@@ -37,12 +38,22 @@ LEVELS = ("third", "two_thirds")
 # Locked ripple with the ring as load
 SPUR_TARGET = 1.2e9
 SPUR_SPAN = 0.1
-SPUR_START = 30e-9
-SPUR_CYCLES = 15
+SPUR_START = 20e-9
 SPUR_SKIP = 6
+SPUR_PERIODS = 8
+SPUR_LATER = 3
+SPUR_TAIL = 1e-9
 SPUR_HARMONICS = 3
 SPUR_DATA = "pump_spur.dat"
-SPUR_SUPPLY = "vsup vdd 0 pwl(0 0 0.5n {vdd})"
+RING_SUPPLY = "pwl(0 0 0.5n {vdd})"
+
+# The net charge is read to a fraction of a ps of pump current, which the default truncation check
+# missed by about 2 ps at tt.
+SPUR_OPTIONS = "method=trap trtol=1"
+
+# Charge trim ahead of the ripple run
+TRIM_SKIP = 2
+TRIM_PERIODS = 3
 
 
 def log(message):
@@ -53,11 +64,11 @@ def window(vdd):
     return {"lo": MARGIN, "hi": vdd - MARGIN}
 
 
-def pwl(rises, vdd, width=PERIOD / 2):
+def pwl(rises, vdd, width=PERIOD / 2, digits=5):
     points = [(0.0, 0.0)]
     for t in rises:
         points += [(t, 0.0), (t + EDGE, vdd), (t + width, vdd), (t + width + EDGE, 0.0)]
-    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+    return " ".join(f"{t:.{digits}e} {v:.4g}" for t, v in points)
 
 
 def driver(name, source, out, vdd_node="vdd"):
@@ -244,43 +255,46 @@ def ring_gain(header, netlist, folder, vdd):
     return found
 
 
-def spur_deck(header, netlist, cells, vdd, bands, advances):
-    """PFD, pump, filter and running ring at each window end, fb leading ref by the pump's own offset."""
-    rises = [SPUR_START + k * PERIOD for k in range(SPUR_CYCLES)]
+def spur_deck(header, netlist, cells, vdd, bands, advances, trim=False, later=0):
+    """PFD, pump, filter and running ring at each window end, fb leading ref by the given advance."""
+    start, periods = trim_window() if trim else spur_window()
+    stop = start + (periods + later) * PERIOD + SPUR_TAIL
+    rises = [SPUR_START + k * PERIOD for k in range(math.floor((stop - SPUR_START) / PERIOD) + 1)]
     lines = head("charge pump locked ripple", header, netlist, cells)
 
-    # Ramp the supply, as the ring bench does, because the operating point of two running rings
-    # beside the pump failed to converge at tt and the transient operating point stalled.
-    lines = [SPUR_SUPPLY if line == "vsup vdd 0 {vdd}" else line for line in lines]
-    if SPUR_SUPPLY not in lines:
-        raise ValueError("the spur deck has no supply line to ramp")
+    # Give each ring a supply ramp of its own and start the rest from its operating point. Two
+    # running rings have no operating point that converges, and a ramp of the whole supply leaves
+    # a start-up tail on vctrl that outlasts the analysis window.
     lines += [f"vref ref_s 0 pwl({pwl([CLEAR] + rises, vdd)})"]
     for end in ENDS:
-        lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - advances[end] for t in rises], vdd)})"]
+        lines += [f"vfb_{end} fb_{end}_s 0 pwl({pwl([CLEAR] + [t - advances[end] for t in rises], vdd, digits=9)})"]
         pumped(end, lines, "ref_s", f"fb_{end}_s", "low")
         for k in range(4):
             lines += driver(f"db{k}_{end}", "high" if (bands[end] >> k) & 1 else "low", f"b{k}_{end}")
-        lines += [f"xring_{end} vdd 0 vctrl_{end} b0_{end} b1_{end} b2_{end} b3_{end} osc_{end} ring_osc",
-                  f"xbuf_{end} vdd 0 osc_{end} fout_{end} ring_buffer",
+        lines += [f"vring_{end} vdd_ring_{end} 0 {RING_SUPPLY}",
+                  f"xring_{end} vdd_ring_{end} 0 vctrl_{end} b0_{end} b1_{end} b2_{end} b3_{end} osc_{end} ring_osc",
+                  f"xbuf_{end} vdd_ring_{end} 0 osc_{end} fout_{end} ring_buffer",
                   f"xclk_{end} fout_{end} 0 0 vdd vdd clk_{end} sky130_fd_sc_hd__clkbuf_4",
                   f"cw_osc_{end} osc_{end} 0 2f", f"cw_fout_{end} fout_{end} 0 10f", f"cw_clk_{end} clk_{end} 0 20f"]
-
-    # start one ring node low so that each ring starts from logic levels
     lines.append(initial(vdd) + " " + " ".join(f"v(osc_{end})=0" for end in ENDS))
 
-    start, periods = spur_window()
-    stop = SPUR_START + SPUR_CYCLES * PERIOD
+    # net charge over the trim window, or over the ripple window
     measures = [f"meas tran qspur_{end} integ i(vm_{end}) from={start:.5e} to={start + periods * PERIOD:.5e}"
                 for end in ENDS]
     probes = [f"v(vctrl_{end})" for end in ENDS] + [f"i(vm_{end})" for end in ENDS]
-    body, names = tail(measures, f"tran {TRAIN_STEP:.3e} {stop:.5e} 0 {TRAIN_STEP:.3e}", probes)
-    body.insert(body.index(".endc"), f"wrdata {SPUR_DATA} " + " ".join(f"v(vctrl_{end})" for end in ENDS))
+    body, names = tail(measures, f"tran {TRAIN_STEP:.3e} {stop:.5e} 0 {TRAIN_STEP:.3e}", probes, SPUR_OPTIONS)
+    if not trim:
+        body.insert(body.index(".endc"), f"wrdata {SPUR_DATA} " + " ".join(f"v(vctrl_{end})" for end in ENDS))
     return "\n".join(lines + body) + "\n", names
 
 
-def spur_window():
-    """Start and periods of the ripple analysis, clear of the start-up transient."""
-    return SPUR_START + SPUR_SKIP * PERIOD - PERIOD / 2, SPUR_CYCLES - SPUR_SKIP - 1
+def spur_window(later=0):
+    """Start and periods of the ripple analysis, clear of the start-up, or moved later by whole periods."""
+    return SPUR_START + (SPUR_SKIP + later) * PERIOD - PERIOD / 2, SPUR_PERIODS
+
+
+def trim_window():
+    return SPUR_START + TRIM_SKIP * PERIOD - PERIOD / 2, TRIM_PERIODS
 
 
 def mismatch_pct(up, down):
@@ -312,28 +326,60 @@ def simulate(make, header, netlist, vdd, folder, name):
     return found
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Charge pump bench")
+    parser.add_argument("--hold", action="store_true", help="also run the hold run and print its settling")
+    parser.add_argument("--later", action="store_true",
+                        help=f"run the ripple {SPUR_LATER} periods longer and measure the spur there too")
+    return parser.parse_args(argv)
+
+
+def ripple_spur(time, wave, kvco, start, periods):
+    """Worst sideband (dBc), its harmonic and the ripple amplitudes over one analysis window."""
+    inside = time <= start + periods * PERIOD + TRAIN_STEP
+    amplitudes = spur.ripple_amplitudes(time[inside], wave[inside], 1 / PERIOD, start, SPUR_HARMONICS)
+    level, harmonic = spur.worst_spur_dbc(kvco, amplitudes, 1 / PERIOD)
+    return level, harmonic, amplitudes
+
+
+def main(argv=None):
+    options = arguments(argv)
     header, netlist = spice.signoff_inputs()
     name, corner = spice.corner()
     vdd = corner["vdd"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/pump"))
     log(f"corner {name}, vctrl {MARGIN:.2f} V and {vdd - MARGIN:.2f} V")
 
-    # Static currents, locked train and hold
+    # Static currents and locked train
     static = simulate(static_deck, header, netlist, vdd, folder, "pump_static")
     train = simulate(train_deck, header, netlist, vdd, folder, "pump_train")
-    hold = simulate(hold_deck, header, netlist, vdd, folder, "pump_hold")
+    if options.hold:
+        hold = simulate(hold_deck, header, netlist, vdd, folder, "pump_hold")
 
-    # Ring gain near each window end, then the locked ripple with fb moved by the pump's offset
+    # Ring gain near each window end
     gains = ring_gain(header, netlist, folder, vdd)
+    bands = {end: gains[end][0] for end in ENDS}
     currents = {end: (static[f"i_{end}_up"] - static[f"i_{end}_dn"]) / 2 for end in ENDS}
-    advances = {end: offset_ps(train[f"q_{end}"] / (TRAIN_CYCLES - TRAIN_SKIP), currents[end]) * 1e-12 for end in ENDS}
-    make = functools.partial(spur_deck, bands={end: gains[end][0] for end in ENDS}, advances=advances)
+
+    # Null the net charge with a short run, fb first moved by the train's offset
+    cycles = TRAIN_CYCLES - TRAIN_SKIP
+    first = {end: offset_ps(train[f"q_{end}"] / cycles, currents[end]) * 1e-12 for end in ENDS}
+    make = functools.partial(spur_deck, bands=bands, advances=first, trim=True)
+    trimmed = simulate(make, header, netlist, vdd, folder, "pump_spur_trim")
+    _, trim_periods = trim_window()
+    advances = {end: first[end] + offset_ps(trimmed[f"qspur_{end}"] / trim_periods, currents[end]) * 1e-12
+                for end in ENDS}
+    for end in ENDS:
+        log(f"fb advance at the {end} end: {first[end] * 1e12:.3f} ps from the train, "
+            f"{advances[end] * 1e12:.3f} ps after the trim run")
+
+    # Run the locked ripple
+    later = SPUR_LATER if options.later else 0
+    make = functools.partial(spur_deck, bands=bands, advances=advances, later=later)
     ripple = simulate(make, header, netlist, vdd, folder, "pump_spur")
 
     # Report each window end
     worst = {"mismatch": 0.0, "estimate": 0.0, "pulsed": 0.0, "overlap": 0.0, "hold": 0.0}
-    cycles = TRAIN_CYCLES - TRAIN_SKIP
     for end in ENDS:
         up, down = static[f"i_{end}_up"], -static[f"i_{end}_dn"]
         overlap = (train[f"wup_{end}"] + train[f"wdn_{end}"]) / 2
@@ -357,7 +403,16 @@ def main():
     print(f"static_offset_ps = {worst['estimate']:.3f}")
     print(f"pulsed_offset_ps = {worst['pulsed']:.3f}")
 
-    # Report each hold level, settling from the opposite window end
+    if options.hold:
+        report_hold(folder, hold, worst)
+    report_spur(folder, gains, first, advances, currents, ripple, later)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
+    return 0
+
+
+def report_hold(folder, hold, worst):
+    """Each hold level's error, and its settling from the opposite window end."""
     time, waves = spice.read_columns(folder / HOLD_DATA)
     keys = [f"{end}_{level}" for end in ENDS for level in LEVELS]
     if len(waves) != len(keys):
@@ -376,21 +431,22 @@ def main():
     print(f"hold_error_mv = {worst['hold']:.2f}")
     print(f"hold_settle_ns = {max(settle) * 1e9:.1f}")
 
-    # Report the reference spur at each window end
+
+def report_spur(folder, gains, first, advances, currents, ripple, later):
+    """The reference spur at each window end, and how far it moves with the window moved later."""
     time, waves = spice.read_columns(folder / SPUR_DATA)
     if len(waves) != len(ENDS):
         raise spice.SimulationError(f"{SPUR_DATA} holds {len(waves)} waves, not {len(ENDS)}")
     start, periods = spur_window()
-    levels = []
+    levels, moves = [], []
     for end, wave in zip(ENDS, waves):
         band, frequency, kvco = gains[end]
-        inside = time <= start + periods * PERIOD + TRAIN_STEP
-        amplitudes = spur.ripple_amplitudes(time[inside], wave[inside], 1 / PERIOD, start, SPUR_HARMONICS)
-        level, harmonic = spur.worst_spur_dbc(kvco, amplitudes, 1 / PERIOD)
+        level, harmonic, amplitudes = ripple_spur(time, wave, kvco, start, periods)
         residual = offset_ps(ripple[f"qspur_{end}"] / periods, currents[end])
         print(f"spur_band_{end} = {band}")
         print(f"spur_fvco_ghz_{end} = {frequency / 1e9:.4f}")
         print(f"spur_kvco_ghz_per_v_{end} = {kvco / 1e9:.4f}")
+        print(f"spur_fb_advance_train_ps_{end} = {first[end] * 1e12:.3f}")
         print(f"spur_fb_advance_ps_{end} = {advances[end] * 1e12:.3f}")
         print(f"spur_residual_offset_ps_{end} = {residual:.3f}")
         for h, amplitude in enumerate(amplitudes, start=1):
@@ -398,10 +454,13 @@ def main():
         print(f"spur_worst_harmonic_{end} = {harmonic}")
         print(f"ref_spur_dbc_{end} = {level:.2f}")
         levels.append(level)
+        if later:
+            moved, _, _ = ripple_spur(time, wave, kvco, spur_window(later)[0], periods)
+            print(f"ref_spur_later_dbc_{end} = {moved:.2f}")
+            moves.append(abs(moved - level))
     print(f"ref_spur_dbc = {max(levels):.2f}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.0f}")
-    return 0
+    if later:
+        print(f"spur_window_move_db = {max(moves):.2f}")
 
 
 if __name__ == "__main__":
