@@ -58,6 +58,8 @@ module pll_ctrl (
     logic        fb_centre_run;
     logic [3:0]  fb_mu_fine;
     logic [3:0]  fb_mu_coarse;
+    logic [3:0]  fb_span;
+    logic [3:0]  span_delay [5];
 
     logic [16:0] gain;
     logic        fb_cal_fail;
@@ -121,7 +123,7 @@ module pll_ctrl (
         .work_n, .work_f, .gain_load, .gain_tag, .coarse, .trim_load, .trim_tag, .lms_run, .centre_run,
         .crossing_idle,
         .fb_n, .fb_f, .fb_gain_load, .fb_gain_tag, .fb_coarse, .fb_trim_load, .fb_trim_tag,
-        .fb_lms_run, .fb_centre_run, .fb_mu_fine, .fb_mu_coarse,
+        .fb_lms_run, .fb_centre_run, .fb_mu_fine, .fb_mu_coarse, .fb_span,
         .fb_gain(gain), .fb_trim(bbpd_trim), .fb_cal_fail, .fb_settled(settled),
         .gain_in_use, .trim_in_use, .cal_fail, .settled(settled_ref)
     );
@@ -138,10 +140,22 @@ module pll_ctrl (
         .work_n, .work_f, .gain_load, .gain_tag, .coarse, .trim_load, .trim_tag, .lms_run, .centre_run
     );
 
+    // Delay the span trim by the five fb edges that its gain takes from the shadow register to the
+    // code, so a trim step in run meets the first code of the rescaled gain. The DTC's legs take the
+    // trim as it arrives, one edge before its code register takes that code.
+    always_ff @(posedge fb or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
+            for (int stage = 0; stage < 5; stage++) span_delay[stage] <= '0;
+        end else begin
+            span_delay[0] <= fb_span;
+            for (int stage = 1; stage < 5; stage++) span_delay[stage] <= span_delay[stage - 1];
+        end
+    end
+
     // Run the DTC at its shortest span while the bands are counted. The fastest trial bands give
     // divider pulses shorter than the code-0 delay at the slower trims, and a missed edge reads as a
     // short count.
-    assign span_trim = search_busy ? 4'd0 : span_held;
+    assign span_trim = search_busy ? 4'd0 : span_delay[4];
 
     band_search search (
         .ref_clk, .rst_n(rst_ref_n),

@@ -57,6 +57,7 @@ module regs (
     output logic        fb_centre_run,
     output logic [3:0]  fb_mu_fine,
     output logic [3:0]  fb_mu_coarse,
+    output logic [3:0]  fb_span,
 
     // fb-domain state read back in the ref domain
     input  logic [16:0] fb_gain,
@@ -69,9 +70,9 @@ module regs (
     output logic        settled
 );
 
-    localparam int SHADOW_BITS = 60;
+    localparam int SHADOW_BITS = 64;
     localparam int SNAPSHOT_BITS = 45;
-    localparam logic [SHADOW_BITS-1:0] SHADOW_RESET = {4'd10, 16'd0, 17'd65536, 3'd0, 1'b0, 6'd32, 3'd0, 1'b0, 1'b0, 4'd10, 4'd5};
+    localparam logic [SHADOW_BITS-1:0] SHADOW_RESET = {4'd10, 16'd0, 17'd65536, 3'd0, 1'b0, 6'd32, 3'd0, 1'b0, 1'b0, 4'd10, 4'd5, 4'd0};
     localparam logic [SNAPSHOT_BITS-1:0] SNAPSHOT_RESET = {17'd65536, 6'd32, 1'b0, 1'b0, 4'd10, 16'd0};
 
     localparam logic [3:0] CONTROL = 4'd0;
@@ -210,7 +211,7 @@ module regs (
     // Send the settings as one word: a toggle request crosses through two fb flops,
     // and the staged word holds still until the fb domain acknowledges it.
     assign desired = {work_n, work_f, gain_load, gain_tag, coarse, trim_load, trim_tag, lms_run, centre_run,
-                      mu_fine, mu_coarse};
+                      mu_fine, mu_coarse, span_trim};
     assign crossing_idle = (request == acknowledge_sync) && (staged == desired);
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
@@ -230,8 +231,8 @@ module regs (
     end
 
     // load the shadow register, and keep the old pair if the new one is illegal
-    assign pair_legal = (staged[59:56] >= 4'd8) && (staged[59:56] <= 4'd12)
-                     && !(staged[59:56] == 4'd12 && staged[55:40] != 16'd0);
+    assign pair_legal = (staged[63:60] >= 4'd8) && (staged[63:60] <= 4'd12)
+                     && !(staged[63:60] == 4'd12 && staged[59:44] != 16'd0);
 
     always_ff @(posedge fb or negedge rst_fb_n) begin
         if (!rst_fb_n) begin
@@ -244,13 +245,13 @@ module regs (
             request_sync <= request_meta;
             if (request_sync != acknowledge) begin
                 acknowledge <= request_sync;
-                shadow      <= pair_legal ? staged : {shadow[59:40], staged[39:0]};
+                shadow      <= pair_legal ? staged : {shadow[63:44], staged[43:0]};
             end
         end
     end
 
     assign {fb_n, fb_f, fb_gain_load, fb_gain_tag, fb_coarse, fb_trim_load, fb_trim_tag, fb_lms_run, fb_centre_run,
-            fb_mu_fine, fb_mu_coarse} = shadow;
+            fb_mu_fine, fb_mu_coarse, fb_span} = shadow;
 
     // Read the fb-domain state back the same way: the fb side takes a new snapshot
     // only once the ref side has taken the last one.

@@ -7,7 +7,8 @@ module sequencer #(
     parameter int CENTRE_WINDOWS = 8,
     parameter int CALIBRATE_WINDOWS = 32,
     parameter int SLEW_TIMEOUT = 16,
-    parameter int LOCKED_WINDOWS = 4
+    parameter int LOCKED_WINDOWS = 4,
+    parameter int WALK_HOLD_WINDOWS = 4
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -70,6 +71,7 @@ module sequencer #(
     localparam logic [16:0] GAIN_MAX = 17'd130048;   // 127.0
     localparam logic [16:0] GAIN_HIGH = 17'd129024;  // 126.0, read as the cap
     localparam logic [16:0] GAIN_LOW = 17'd40960;    // 40.0
+    localparam logic [16:0] GAIN_WALK_LOW = 17'd65536;  // 64.0, about 0.3 ns before the input falls
     localparam logic [15:0] NEAR_INTEGER = 16'd1800;
 
     typedef enum logic [2:0] {
@@ -77,6 +79,8 @@ module sequencer #(
     } rate_step_t;
 
     typedef enum logic [1:0] {SCALE, LOW_EDGE, HIGH_EDGE} product_t;
+
+    typedef enum logic [1:0] {WATCH, RESCALE, STEP} walk_step_t;
 
     logic [15:0] timer;
     logic [5:0]  windows;
@@ -109,6 +113,13 @@ module sequencer #(
     logic [25:0] work_low;
     logic [19:0] rate_word;
 
+    walk_step_t  walk_step;
+    logic        walk_up;
+    logic [2:0]  walk_wait;
+    logic        walk_high;
+    logic        walk_low;
+    logic [16:0] walk_gain;
+
     logic [19:0] work_word;
     logic [19:0] program_word;
     logic        program_near;
@@ -133,6 +144,49 @@ module sequencer #(
     assign program_near = (program_f < NEAR_INTEGER) || (program_f > 16'(17'd65536 - 17'(NEAR_INTEGER)));
     assign target_edge = {rate_word, 8'd0};
     assign remainder_next = {remainder[19:0], accumulator[37]};
+
+    // Gain ratio of one span step, the leg units left on (55 - 2.8 t) at the new trim over the old,
+    // in 2.14. Units set the LSB within a few percent at every corner, and the LMS takes out the rest.
+    function automatic logic [14:0] span_ratio(input logic [3:0] trim, input logic up);
+        case ({up, trim})
+            {1'b1, 4'd0}:  span_ratio = 15'd15550;
+            {1'b1, 4'd1}:  span_ratio = 15'd15505;
+            {1'b1, 4'd2}:  span_ratio = 15'd15455;
+            {1'b1, 4'd3}:  span_ratio = 15'd15400;
+            {1'b1, 4'd4}:  span_ratio = 15'd15337;
+            {1'b1, 4'd5}:  span_ratio = 15'd15265;
+            {1'b1, 4'd6}:  span_ratio = 15'd15183;
+            {1'b1, 4'd7}:  span_ratio = 15'd15088;
+            {1'b1, 4'd8}:  span_ratio = 15'd14977;
+            {1'b1, 4'd9}:  span_ratio = 15'd14845;
+            {1'b1, 4'd10}: span_ratio = 15'd14685;
+            {1'b1, 4'd11}: span_ratio = 15'd14488;
+            {1'b1, 4'd12}: span_ratio = 15'd14240;
+            {1'b1, 4'd13}: span_ratio = 15'd13918;
+            {1'b1, 4'd14}: span_ratio = 15'd13481;
+            {1'b0, 4'd1}:  span_ratio = 15'd17263;
+            {1'b0, 4'd2}:  span_ratio = 15'd17313;
+            {1'b0, 4'd3}:  span_ratio = 15'd17368;
+            {1'b0, 4'd4}:  span_ratio = 15'd17431;
+            {1'b0, 4'd5}:  span_ratio = 15'd17503;
+            {1'b0, 4'd6}:  span_ratio = 15'd17585;
+            {1'b0, 4'd7}:  span_ratio = 15'd17680;
+            {1'b0, 4'd8}:  span_ratio = 15'd17791;
+            {1'b0, 4'd9}:  span_ratio = 15'd17923;
+            {1'b0, 4'd10}: span_ratio = 15'd18083;
+            {1'b0, 4'd11}: span_ratio = 15'd18280;
+            {1'b0, 4'd12}: span_ratio = 15'd18528;
+            {1'b0, 4'd13}: span_ratio = 15'd18850;
+            {1'b0, 4'd14}: span_ratio = 15'd19287;
+            {1'b0, 4'd15}: span_ratio = 15'd19913;
+            default:       span_ratio = 15'd16384;
+        endcase
+    endfunction
+
+    // Walk the span in run between the cap's limit and the edge margin's.
+    assign walk_high = gain_in_use >= gain_high && span_trim != 4'd15;
+    assign walk_low = gain_in_use < GAIN_WALK_LOW && span_trim != 4'd0;
+    assign walk_gain = accumulator[30:14];
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -182,6 +236,9 @@ module sequencer #(
             work_high      <= '0;
             work_low       <= '0;
             rate_word      <= '0;
+            walk_step      <= WATCH;
+            walk_up        <= 1'b0;
+            walk_wait      <= '0;
         end else begin
             search_start   <= 1'b0;
             lock_restart   <= 1'b0;
@@ -192,7 +249,11 @@ module sequencer #(
             // count the windows that the internal lock has held in run
             if (state != RUN || !internal_lock) held_windows <= '0;
             else if (window_tick && held_windows != 3'(LOCKED_WINDOWS)) held_windows <= held_windows + 3'd1;
-            if (state != RUN) lock_seen <= 1'b0;
+            if (state != RUN) begin
+                lock_seen <= 1'b0;
+                walk_step <= WATCH;
+                walk_wait <= '0;
+            end
 
             if (!start) begin
 
@@ -211,7 +272,7 @@ module sequencer #(
                 span_trim     <= preset_span;
                 work_n        <= program_n;
                 work_f        <= program_f;
-                if (gain_load != preset_gain) begin
+                if (gain_load != preset_gain || span_trim != preset_span) begin
                     gain_load <= preset_gain;
                     gain_tag  <= gain_tag + 3'd1;
                     coarse    <= 1'b0;
@@ -276,10 +337,11 @@ module sequencer #(
                     end
 
                     SEARCH: begin
-                        hold      <= 1'b1;
-                        code_zero <= 1'b1;
-                        locked    <= 1'b0;
-                        lms_run   <= 1'b0;
+                        hold       <= 1'b1;
+                        code_zero  <= 1'b1;
+                        locked     <= 1'b0;
+                        lms_run    <= 1'b0;
+                        centre_run <= 1'b0;
                         if (search_done) begin
                             state         <= CLOSE;
                             timer         <= '0;
@@ -302,7 +364,8 @@ module sequencer #(
                     end
 
                     LOCK_WAIT: begin
-                        lms_run <= calibrated && !cal_off;
+                        lms_run    <= calibrated && !cal_off;
+                        centre_run <= 1'b0;
                         if (internal_lock) begin
                             windows <= '0;
                             if (!calibrated) begin
@@ -372,9 +435,11 @@ module sequencer #(
                         end
                     end
 
-                    // A preset start waits here for its first lock, which a loss then ends.
+                    // A preset start waits here for its first lock, which a loss then ends. The centring
+                    // waits for that lock too, and rests while a span step's phase step settles.
                     RUN: begin
-                        lms_run <= !cal_off;
+                        lms_run    <= !cal_off;
+                        centre_run <= !cal_off && lock_seen && walk_wait == '0;
                         if (internal_lock) lock_seen <= 1'b1;
                         if (load || work_word != program_word) begin
                             state     <= RATE;
@@ -387,8 +452,47 @@ module sequencer #(
                         end else if (!lock_seen && windows == 6'(LOCK_TIMEOUT)) begin
                             state        <= SEARCH;
                             search_start <= 1'b1;
-                        end else if (internal_lock && held_windows == 3'(LOCKED_WINDOWS)) begin
-                            locked <= 1'b1;
+                        end else begin
+                            if (internal_lock && held_windows == 3'(LOCKED_WINDOWS)) locked <= 1'b1;
+
+                            // Step the span one trim when the gain leaves its band, the gain rescaled
+                            // by shift and add over 15 cycles. A step that would put the rescaled gain
+                            // past the other limit is not taken, so the walk cannot swing.
+                            case (walk_step)
+                                WATCH: begin
+                                    if (window_tick && walk_wait != '0) begin
+                                        walk_wait <= walk_wait - 3'd1;
+                                    end else if (window_tick && lock_seen && !cal_off && crossing_idle
+                                                 && (walk_high || walk_low)) begin
+                                        walk_up      <= walk_high;
+                                        accumulator  <= '0;
+                                        multiplicand <= 38'(gain_in_use);
+                                        multiplier   <= 20'(span_ratio(span_trim, walk_high));
+                                        iteration    <= '0;
+                                        walk_step    <= RESCALE;
+                                    end
+                                end
+                                RESCALE: begin
+                                    iteration <= iteration + 6'd1;
+                                    if (iteration != 6'd15) begin
+                                        if (multiplier[0]) accumulator <= accumulator + multiplicand;
+                                        multiplicand <= multiplicand << 1;
+                                        multiplier   <= multiplier >> 1;
+                                    end else begin
+                                        walk_step <= STEP;
+                                    end
+                                end
+                                default: begin
+                                    walk_step <= WATCH;
+                                    if (walk_up ? walk_gain >= GAIN_WALK_LOW : walk_gain < gain_high) begin
+                                        span_trim <= walk_up ? span_trim + 4'd1 : span_trim - 4'd1;
+                                        gain_load <= walk_gain;
+                                        gain_tag  <= gain_tag + 3'd1;
+                                        coarse    <= 1'b0;
+                                        walk_wait <= 3'(WALK_HOLD_WINDOWS);
+                                    end
+                                end
+                            endcase
                         end
                     end
 
@@ -396,7 +500,8 @@ module sequencer #(
                     // The word is taken once here and used through send, so a LOAD during the
                     // arithmetic leaves a mismatch that the next check of the word sees.
                     RATE: begin
-                        locked <= 1'b0;
+                        locked     <= 1'b0;
+                        centre_run <= 1'b0;
                         case (rate_step)
                             PRODUCT: begin
                                 rate_word    <= program_word;
@@ -497,6 +602,7 @@ module sequencer #(
                     end
 
                     SLEW: begin
+                        centre_run <= 1'b0;
                         if (internal_lock) begin
                             state   <= RUN;
                             windows <= '0;

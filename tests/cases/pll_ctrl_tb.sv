@@ -312,6 +312,43 @@ module pll_ctrl_tb;
         check_lock("DTC LSB 6 ps", 1.02e9, 60000, 1.0);
         verify(span_trim == 4'd9 && !cal_fail, $sformatf("span %0d, cal_fail %b with a 6 ps LSB", span_trim, cal_fail));
 
+        // follow a DTC that slows 1.84 times in run and speeds back
+        begin
+            int lost;
+            real error_pct;
+            states_seen = '0;
+            lost = 0;
+            for (int k = 1; k <= 140; k++) begin
+                lsb_ps = 6.0 * (1.0 + 0.84 * real'(k <= 60 ? k : k <= 70 ? 60 : k <= 130 ? 130 - k : 0) / 60.0);
+                repeat (2000) @(posedge ref_clk);
+                lost += !locked;
+                if (k == 70 || k == 140) begin
+                    error_pct = 100.0 * (dut.gain / 1024.0 - ideal_gain()) / ideal_gain();
+                    $display("DTC %.2f times slower: span %0d, gain %.3f against %.3f (%.2f %%), %0d samples unlocked",
+                             lsb_ps / 6.0, span_trim, dut.gain / 1024.0, ideal_gain(), error_pct, lost);
+                    verify(error_pct < 0.5 && error_pct > -0.5, $sformatf("drift: gain error %.2f %%", error_pct));
+                    verify(dut.gain >= 17'd65536 && dut.gain < 17'd93836, $sformatf("drift: gain %.3f outside 64 to 91.6",
+                                                                                    dut.gain / 1024.0));
+                end
+                if (k == 70) verify(span_trim == 4'd5, $sformatf("span %0d with the DTC slowest, 5 expected", span_trim));
+            end
+            verify(span_trim == 4'd9, $sformatf("span %0d after the drift back, 9 expected", span_trim));
+            verify(lost == 0 && !states_seen[2] && !cal_fail, $sformatf("drift: %0d samples unlocked, states %b, cal_fail %b",
+                                                                         lost, states_seen, cal_fail));
+        end
+
+        // keep centring the bbpd in run through an 18 ps step of its offset
+        begin
+            logic [5:0] trim_before;
+            trim_before = bbpd_trim;
+            offset_ps = 63.0;
+            repeat (20000) @(posedge ref_clk);
+            $display("bbpd offset 45 to 63 ps in run: trim %0d to %0d, locked %b", trim_before, bbpd_trim, locked);
+            verify(bbpd_trim >= trim_before + 6'd3 && bbpd_trim <= trim_before + 6'd8 && locked,
+                   $sformatf("bbpd trim %0d to %0d for an 18 ps step in run", trim_before, bbpd_trim));
+            offset_ps = 45.0;
+        end
+
         // set cal_fail when no span reaches the gain
         reset_for(4, 1'b0);
         lsb_ps = 1.5;
@@ -332,11 +369,12 @@ module pll_ctrl_tb;
         set_rate(4'd11, 16'h2000, 16'h0007);
         @(posedge ref_clk);
         #1;
-        verify(!hold && band == 4'd4 && span_trim == 4'd1 && dut.state == 4'd7, "preset start not in run at once");
+        verify(!hold && band == 4'd4 && dut.control.span_trim == 4'd1 && dut.state == 4'd7, "preset start not in run at once");
         repeat (12) @(posedge ref_clk);
         #1;
-        verify(dut.gain > 17'd72784 && dut.gain < 17'd72816 && bbpd_trim == 6'd40 && dut.fb_n == 4'd11 && dut.fb_f == 16'h2000,
-               $sformatf("preset gain %0d, trim %0d, word %0d %h in the fb domain", dut.gain, bbpd_trim, dut.fb_n, dut.fb_f));
+        verify(dut.gain > 17'd72784 && dut.gain < 17'd72816 && bbpd_trim == 6'd40 && dut.fb_n == 4'd11 && dut.fb_f == 16'h2000
+               && span_trim == 4'd1, $sformatf("preset gain %0d, trim %0d, span %0d, word %0d %h in the fb domain",
+                                                 dut.gain, bbpd_trim, span_trim, dut.fb_n, dut.fb_f));
         verify(dut.calibration.settled, "LMS not at its fine step after a preset start");
         cycles = 0;
         repeat (16) begin

@@ -53,6 +53,7 @@ module regs_tb;
     logic        fb_centre_run;
     logic [3:0]  fb_mu_fine;
     logic [3:0]  fb_mu_coarse;
+    logic [3:0]  fb_span;
 
     logic [16:0] fb_gain = 17'd70000;
     logic [5:0]  fb_trim = 6'd40;
@@ -205,11 +206,12 @@ module regs_tb;
                && preset_trim == 6'd32 && preset_span == 4'd0 && !start && !preset && !cal_off && !load,
                "control outputs after reset");
         verify(fb_n == 4'd10 && fb_f == 16'd0 && fb_mu_fine == 4'd10 && fb_mu_coarse == 4'd5 && fb_gain_load == 17'd65536
-               && fb_trim_load == 6'd32 && !fb_lms_run && !fb_centre_run, "shadow after reset");
+               && fb_trim_load == 6'd32 && !fb_lms_run && !fb_centre_run && fb_span == 4'd0, "shadow after reset");
         rst_ref_n = 1'b1;
         rst_fb_n = 1'b1;
         repeat (20) @(posedge ref_clk);
         verify(crossing_idle, "crossing busy after reset");
+        verify(fb_span == 4'd2, $sformatf("span trim %0d in the fb domain, 2 sent", fb_span));
 
         // stage N and F without loading them
         write(4'd1, 16'd11);
