@@ -19,6 +19,7 @@ TRIM_MIDDLE = 32
 SIGN_DELAY = 0.3e-9
 MAX_SUBSTEP = 2e-9
 RAIL_MARGIN = 0.1
+DELAY0_FIXED = 0.17e-9
 
 
 class TableError(ValueError):
@@ -202,6 +203,9 @@ class Loop:
     bbpd_trim: int = TRIM_MIDDLE
     dtc_code: int = 0
     dtc_trim: int = 0
+    dtc_slowdown: float = 1.0
+    delay0_trim: int = None
+    least_margin: float = math.inf
 
     time: float = 0.0
     phase: float = 0.0
@@ -288,13 +292,20 @@ class Loop:
     def divider_edge(self):
         """Schedule the DTC output for the divider edge that ends the present count."""
         period = 1 / self.frequency()
-        delay = self.corner.dtc_delay(self.dtc_code, self.dtc_trim) + self.rng.normal(0, self.corner.dtc_noise)
+        delay = self.dtc_delay() + self.rng.normal(0, self.corner.dtc_noise)
         pulse = PULSE_PERIODS * period
+        self.least_margin = min(self.least_margin, pulse - delay)
         if self.drop_short_pulses and delay >= pulse:
             self.dropped += 1
             return
         self.rise_at = self.time + delay
         self.fall_at = self.time + pulse + self.corner.fall_delay
+
+    def dtc_delay(self):
+        """Mean delay of the loaded code, drifted when a case sets delay0_trim."""
+        if self.delay0_trim is None:
+            return self.corner.dtc_delay(self.dtc_code, self.dtc_trim)
+        return drifted_delay(self.corner, self.dtc_code, self.dtc_trim, self.delay0_trim, self.dtc_slowdown)
 
     def load_dtc(self, code, span_trim):
         """The DTC's own register, loaded on its output edge."""
@@ -387,3 +398,19 @@ def with_dtc(corner, span0=None, inl_lsb=None, delay0=None):
     return replace(corner, dtc_span0=corner.dtc_span0 if span0 is None else span0,
                    dtc_inl_lsb=corner.dtc_inl_lsb if inl_lsb is None else inl_lsb,
                    dtc_delay0=corner.dtc_delay0 if delay0 is None else delay0)
+
+
+def drifted_delay(corner, code, span_trim, delay0_trim, slowdown=1.0):
+    """DTC delay with every current scaled by 1 / slowdown, as temperature does.
+
+    The corner's code-0 delay was measured at delay0_trim. Its trimmed part follows the leg units
+    as the LSB does, and DELAY0_FIXED (the buffers and the code register's clock, fitted to the
+    dtc bench at ff_cold at trims 10 and 15) does not.
+    """
+    if not 0 <= delay0_trim < len(TRIM_UNITS) or not 0 <= span_trim < len(TRIM_UNITS):
+        raise ValueError(f"span trims {delay0_trim} and {span_trim} must lie in 0 to {len(TRIM_UNITS) - 1}")
+    if slowdown <= 0:
+        raise ValueError(f"slowdown {slowdown} must be positive")
+    trimmed = (corner.dtc_delay0 - DELAY0_FIXED) * TRIM_UNITS[delay0_trim] / TRIM_UNITS[span_trim]
+    steps = corner.dtc_delay(code, span_trim) - corner.dtc_delay0
+    return slowdown * (DELAY0_FIXED + trimmed + steps)

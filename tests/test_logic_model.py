@@ -56,6 +56,39 @@ def test_lsb_follows_span_trim():
     assert corner.dtc_delay(127, 1) - corner.dtc_delay(0, 1) == pytest.approx(127 * corner.lsb(1))
 
 
+def test_drifted_delay_known_answer():
+    corner = quiet_corner("ff_cold")
+    for code in (0, 64, 127):
+        assert timeloop.drifted_delay(corner, code, 10, 10) == pytest.approx(corner.dtc_delay(code, 10), abs=1e-16)
+
+    # the ff_cold DTC at trim 15 measured 3.195 ns at code 0 against 1.625 ns at its own trim 10
+    print(f"ff_cold code 0 at trim 15: {timeloop.drifted_delay(corner, 0, 15, 10) * 1e9:.3f} ns")
+    assert timeloop.drifted_delay(corner, 0, 15, 10) == pytest.approx(3.195e-9, rel=0.01)
+    assert timeloop.drifted_delay(corner, 0, 5, 10) < corner.dtc_delay0
+    assert timeloop.drifted_delay(corner, 90, 12, 10, 1.84) == pytest.approx(
+        1.84 * timeloop.drifted_delay(corner, 90, 12, 10), rel=1e-12)
+    assert timeloop.drifted_delay(corner, 90, 12, 10, 0.5) < timeloop.drifted_delay(corner, 90, 12, 10)
+
+
+def test_drifted_delay_refuses_bad_input():
+    corner = quiet_corner()
+    for trims, slowdown in (((16, 9), 1.0), ((9, -1), 1.0), ((9, 9), 0.0), ((9, 9), -1.84)):
+        with pytest.raises(ValueError):
+            timeloop.drifted_delay(corner, 10, trims[0], trims[1], slowdown)
+
+
+def test_loop_follows_drift_only_when_asked():
+    corner = quiet_corner()
+    plain = held_loop(corner, 6, 10)
+    drifted = held_loop(corner, 6, 10)
+    drifted.delay0_trim, drifted.dtc_slowdown = 9, 1.5
+    for loop in (plain, drifted):
+        loop.load_dtc(40, 4)
+    assert plain.dtc_delay() == pytest.approx(corner.dtc_delay(40, 4), abs=1e-16)
+    assert drifted.dtc_delay() == pytest.approx(timeloop.drifted_delay(corner, 40, 4, 9, 1.5), abs=1e-16)
+    assert drifted.dtc_delay() > plain.dtc_delay()
+
+
 def test_short_pulse_dropped():
     corner = quiet_corner(dtc_delay0=5e-9)
     loop = held_loop(corner, 0, 10)

@@ -300,7 +300,7 @@ class Bench:
     async def gain_error(self):
         """Gain word in use against the model DTC's ideal gain at the programmed word, in percent."""
         trim = await self.read(SPAN_TRIM) & 15
-        ideal = self.corner.ideal_gain(word_hz(*self.programmed), trim)
+        ideal = self.corner.ideal_gain(word_hz(*self.programmed), trim) / self.loop.dtc_slowdown
         return 100 * ((await self.gain()) / ideal - 1)
 
     async def settled_gain_error(self, after=20_000, reads=8, spacing=256):

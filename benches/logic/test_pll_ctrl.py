@@ -1,6 +1,7 @@
 """pll_ctrl cases closed around the time-domain loop model"""
 
 import csv
+import math
 from pathlib import Path
 
 import cocotb
@@ -15,6 +16,7 @@ RELOCK_LIMIT = 30_000
 GAIN_LIMIT_PCT = 0.5
 TRIM_SLACK = 4
 LAST_TRIM = len(timeloop.TRIM_UNITS) - 1
+SETTLE_CYCLES = 20_000
 
 
 async def cold_start(bench, n, f, limit=COLD_LOCK_LIMIT):
@@ -546,4 +548,124 @@ async def test_half_word(dut):
     """F = 34079, where consecutive residues fall on opposite sides of one half."""
     case = Case(dut, "test_half_word")
     await offset_run(dut, case, 34079, 45e-12)
+    case.finish()
+
+
+async def ramp_dtc(bench, slowdown, cycles, steps=64):
+    """Move the model DTC's slowdown linearly to a new value; returns the span trims seen."""
+    start = bench.loop.dtc_slowdown
+    trims = set()
+    for step in range(1, steps + 1):
+        bench.loop.dtc_slowdown = start + (slowdown - start) * step / steps
+        await bench.cycles(cycles // steps)
+        trims.add(int(bench.dut.span_trim.value))
+    return trims
+
+
+async def check_drift(bench, label, drops, holds, dropped):
+    """After a drift: lock held, no band search, no lost edge, cal_fail low and the gain settled."""
+    case, dut = bench.case, bench.dut
+    case.check(bench.lock_drops == drops and int(dut.locked.value) == 1, f"{label}: locked held throughout")
+    case.check(bench.hold_cycles == holds, f"{label}: no band search")
+    case.check(bench.loop.dropped == dropped, f"{label}: no fb edge lost ({bench.loop.dropped - dropped})")
+    case.check(not int(dut.cal_fail.value) and not await bench.status() & CAL_FAIL, f"{label}: cal_fail low")
+    errors = []
+    for _ in range(8):
+        await bench.cycles(256)
+        errors.append(await bench.gain_error())
+    mean = sum(errors) / len(errors)
+    case.check(abs(mean) <= GAIN_LIMIT_PCT, f"{label}: gain within {GAIN_LIMIT_PCT} % of the drifted DTC's "
+                                            f"(mean {mean:+.3f} %, largest {max(errors, key=abs):+.3f} %)")
+    return mean
+
+
+@cocotb.test()
+async def test_dtc_temperature_drift(dut):
+    """1.19 GHz at trim 8, the model DTC slowed 1.84 times over a ramp and sped back."""
+    case = Case(dut, "test_dtc_temperature_drift")
+    bench = Bench(dut, case)
+    n, f = word_for(1.19e9)
+    await bench.start()
+    await bench.preset(word_hz(n, f), trim=8)
+    if case.check(await bench.wait_locked(RELOCK_LIMIT) is not None, "locked from the preset at trim 8"):
+        await bench.cycles(4 * WINDOW)
+        bench.loop.delay0_trim = int(dut.span_trim.value)
+        bench.loop.least_margin = math.inf
+        drops, holds, dropped = bench.lock_drops, bench.hold_cycles, bench.loop.dropped
+        first = len(bench.loop.edges)
+
+        # slow the DTC, hold, and speed it back
+        trims = await ramp_dtc(bench, 1.84, 60_000)
+        await bench.cycles(SETTLE_CYCLES)
+        case.figure("slow_span_trim", int(dut.span_trim.value))
+        case.figure("slow_gain_error_pct", await check_drift(bench, "1.84 times slower", drops, holds, dropped))
+        trims |= await ramp_dtc(bench, 1.0, 60_000)
+        await bench.cycles(SETTLE_CYCLES)
+        case.figure("back_span_trim", int(dut.span_trim.value))
+        case.figure("back_gain_error_pct", await check_drift(bench, "back at speed", drops, holds, dropped))
+        case.figure("span_trims_used", len(trims))
+        case.figure("least_margin_ns", bench.loop.least_margin * 1e9)
+        case.figure("largest_phase_error_ps", max(abs(e.advance) for e in bench.loop.edges[first:]) * 1e12)
+        case.check(min(trims) < 8, f"span trim walked down from 8 while the DTC slowed (least {min(trims)})")
+        await bench.check_lock(word_hz(n, f), hold_cycles=2 * WINDOW)
+    bench.check_word_monitor()
+    bench.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def test_bbpd_offset_step(dut):
+    """An 18 ps step of the bbpd decision point in run, which the centring must follow."""
+    case = Case(dut, "test_bbpd_offset_step")
+    bench = Bench(dut, case)
+    n, f = 10, 0x3333
+    await bench.start()
+    await bench.preset(word_hz(n, f))
+    if case.check(await bench.wait_locked(RELOCK_LIMIT) is not None, "locked from the preset"):
+        await bench.cycles(16 * WINDOW)
+        drops, holds, dropped = bench.lock_drops, bench.hold_cycles, bench.loop.dropped
+        before = int(dut.bbpd_trim.value)
+        bench.loop.offset += 18e-12
+        await bench.cycles(30_000)
+        after = int(dut.bbpd_trim.value)
+        moved = (after - before) * bench.corner.trim_step
+        case.figure("trim_moved_ps", moved * 1e12)
+        case.check(abs(moved + 18e-12) < 2 * bench.corner.trim_step,
+                   f"bbpd trim {before} to {after} follows the 18 ps step ({moved * 1e12:.1f} ps)")
+        case.figure("gain_error_pct", await check_drift(bench, "18 ps step", drops, holds, dropped))
+        await bench.check_lock(word_hz(n, f), hold_cycles=2 * WINDOW)
+    bench.check_word_monitor()
+    bench.stop()
+    case.finish()
+
+
+@cocotb.test()
+async def test_rate_change_dtc_drift(dut):
+    """(10, 0xF8F8) at trim 8, LOAD (8, 0x0800), then the model DTC 15 % faster, and in a second run slower."""
+    case = Case(dut, "test_rate_change_dtc_drift")
+    first, second = (10, 0xF8F8), (8, 0x0800)
+    for label, tag, slowdown in (("15 % faster", "faster", 1 / 1.15), ("15 % slower", "slower", 1.15)):
+        bench = Bench(dut, case)
+        await bench.start()
+        await bench.preset(word_hz(*first), trim=8)
+        if not case.check(await bench.wait_locked(RELOCK_LIMIT) is not None, f"{label}: locked from the preset"):
+            bench.stop()
+            continue
+        await bench.cycles(4 * WINDOW)
+        if not case.check(await relock(bench, *second, limit=40_000) is not None, f"{label}: locked at (8, 0x0800)"):
+            bench.stop()
+            continue
+        await bench.cycles(16 * WINDOW)
+        case.figure(f"gain_after_load_{tag}", await bench.gain())
+        bench.loop.delay0_trim = int(dut.span_trim.value)
+        drops, holds, dropped = bench.lock_drops, bench.hold_cycles, bench.loop.dropped
+        await ramp_dtc(bench, slowdown, 40_000)
+        await bench.cycles(SETTLE_CYCLES)
+        case.figure(f"span_trim_{tag}", int(dut.span_trim.value))
+        case.figure(f"gain_error_pct_{tag}", await check_drift(bench, label, drops, holds, dropped))
+        gain = await bench.gain()
+        case.check(gain < 126.0, f"{label}: gain {gain:.3f} clear of the cap")
+        await bench.check_lock(word_hz(*second), hold_cycles=2 * WINDOW, label=label)
+        bench.check_word_monitor()
+        bench.stop()
     case.finish()
