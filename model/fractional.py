@@ -26,6 +26,10 @@ CENTRING_QUICK = 64
 CENTRING_QUICK_BAND = 24
 CENTRING_FRACTION = 16
 DITHER_SEED = 0x5A
+SPAN_UNITS = tuple(55 - 2.8 * trim for trim in range(16))
+WALK_LOW = 64.0
+WALK_HIGH = {8: 112.0, 9: 100.8, 10: 91.6, 11: 84.0, 12: 77.5}
+WALK_WINDOW = 1024
 
 
 def near_integer(word):
@@ -128,6 +132,7 @@ class Calibration:
     deviation: np.ndarray
     errors: np.ndarray
     ideal: float
+    centring: float = 0.0
 
     @property
     def gain_error(self):
@@ -212,7 +217,8 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
         tau = stepper.step(phase)
         gains[n], deviation[n], errors[n] = gain, tau, error
         accumulator = (accumulator + word) % MODULUS
-    return Calibration(gains, deviation, errors, dtc.ideal_gain(t_vco, word or None))
+    return Calibration(gains, deviation, errors, dtc.ideal_gain(t_vco, word or None),
+                       trim_step * fine / CENTRING_FRACTION)
 
 
 def worst(values):
@@ -222,3 +228,66 @@ def worst(values):
         raise ModelError("a value to compare is missing or not finite")
     k = max(range(len(values)), key=values.__getitem__)
     return values[k], k
+
+
+def walk_step(gain, trim, n):
+    """Span trim and gain after one step of the sequencer's walk in run, or both unchanged.
+
+    The walk keeps the gain between WALK_LOW and the calibration limit of the word's N, scaling it by
+    the ratio of leg units, and takes no step that would carry it past the other limit.
+    """
+    if n not in WALK_HIGH or not 0 <= trim < len(SPAN_UNITS) or not (math.isfinite(gain) and gain > 0):
+        raise ModelError(f"no walk from gain {gain} at span trim {trim} and N = {n}")
+    high = WALK_HIGH[n]
+    if gain >= high and trim < len(SPAN_UNITS) - 1:
+        target = trim + 1
+    elif gain < WALK_LOW and trim > 0:
+        target = trim - 1
+    else:
+        return trim, gain
+    scaled = gain * SPAN_UNITS[target] / SPAN_UNITS[trim]
+    if (target > trim and scaled < WALK_LOW) or (target < trim and scaled >= high):
+        return trim, gain
+    return target, scaled
+
+
+def calibration_trim(dtc, trim, t_vco, n):
+    """First span trim from 0 up whose ideal gain lies under the limit of N; dtc is measured at trim."""
+    for candidate in range(len(SPAN_UNITS)):
+        if t_vco / dtc.lsb * SPAN_UNITS[candidate] / SPAN_UNITS[trim] < WALK_HIGH[n]:
+            return candidate
+    return len(SPAN_UNITS) - 1
+
+
+def at_trim(dtc, trim, target):
+    """The DTC measured at trim, moved to another trim by its leg units, its INL kept in LSB."""
+    return Dtc(lsb=dtc.lsb * SPAN_UNITS[trim] / SPAN_UNITS[target], inl=dtc.inl)
+
+
+def walked_drift(loop, dtc, trim, word, n, gain, scale, ramp, settle, seed, decision=0.0, jitter=0.0,
+                 trim_step=0.0):
+    """Sign-LMS with the span walked in run while the DTC's LSB moves by scale over ramp cycles.
+
+    The DTC is measured at trim, and the gain starts at the given value. The walk is judged after
+    every WALK_WINDOW cycles, and the centring rests for the window after a step as the sequencer's
+    does. After the ramp the LSB holds for settle cycles, the last MODULUS of them in one segment for
+    the spur. Returns the trim of that segment and its Calibration, whose ideal is at the unscaled
+    LSB of that trim.
+    """
+    if ramp < WALK_WINDOW or settle < MODULUS or scale <= 0:
+        raise ModelError(f"the ramp needs a walk window, the settling {MODULUS} cycles, and scale must be positive")
+    ramp_windows = ramp // WALK_WINDOW
+    plan = [(1 + (scale - 1) * k / ramp_windows, 1 + (scale - 1) * (k + 1) / ramp_windows, WALK_WINDOW)
+            for k in range(ramp_windows)]
+    plan += [(scale, scale, WALK_WINDOW)] * ((settle - MODULUS) // WALK_WINDOW) + [(scale, scale, MODULUS)]
+    here, shift, centring = trim, 0.0, True
+    for k, (start, end, cycles) in enumerate(plan):
+        used = here
+        result = calibrate(loop, at_trim(dtc, trim, used), word, cycles, seed + k, decision=decision + shift,
+                           jitter=jitter, gain=gain, updates_done=COARSE_UPDATES,
+                           lsb_scale=lambda c, a=start, b=end, m=cycles: a + (b - a) * c / m,
+                           trim_step=trim_step if centring else 0.0)
+        shift += result.centring
+        here, gain = walk_step(result.gains[-1], used, n)
+        centring = here == used
+    return used, result

@@ -287,3 +287,57 @@ def test_settled_rejects_drift_and_garbage():
         dtc_timing.settled(np.array([1.8e-9, np.nan]), [1], LSB, "case")
     with pytest.raises(TimingError):
         dtc_timing.settled(delays, [0], LSB, "case")
+
+
+# run walk of the span trim
+
+def test_walked_trim_down_from_ff_hot():
+    print("ff_hot's trim 15 at -40 C: 22.95 ps, gain 36.3 at 1.2 GHz, walks down to trim 11")
+    trim, gain = dtc_timing.walked_trim(1 / (1.2e9 * 22.95e-12), 15)
+    assert trim == 11
+    assert gain == pytest.approx(1 / (1.2e9 * 22.95e-12) * 24.2 / 13)
+    assert dtc_timing.WALK_LOW <= gain < dtc_timing.WALK_HIGH
+
+
+def test_walked_trim_up_from_ss_cold():
+    print("ss_cold's trim 1 at 125 C: gain 115 at 1.2 GHz, walks up to trim 8")
+    trim, gain = dtc_timing.walked_trim(115.1, 1)
+    assert trim == 8
+    assert dtc_timing.WALK_LOW <= gain < dtc_timing.WALK_HIGH
+
+
+def test_walked_trim_stays_inside_the_band():
+    for gain in (64.0, 70.0, 77.0):
+        assert dtc_timing.walked_trim(gain, 9) == (9, gain)
+
+
+def test_walked_trim_stops_at_the_ends():
+    assert dtc_timing.walked_trim(30.0, 0) == (0, 30.0)
+    assert dtc_timing.walked_trim(200.0, 15) == (15, 200.0)
+    trim, gain = dtc_timing.walked_trim(500.0, 14)
+    assert trim == 15 and gain == pytest.approx(500.0 * 13 / 15.8)
+
+
+def test_walked_trim_refuses_a_swing():
+    print("at trim 15 a gain of 63.9 would step to 77.7, past the high limit, so it stays")
+    assert dtc_timing.walked_trim(63.9, 15) == (15, 63.9)
+    trim, gain = dtc_timing.walked_trim(63.0, 15)
+    assert trim == 14 and gain == pytest.approx(63.0 * 15.8 / 13)
+
+
+def test_walked_trim_garbled_fails():
+    for gain, trim in ((float("nan"), 9), (0.0, 9), (-70.0, 9), (70.0, 16), (70.0, -1)):
+        with pytest.raises(TimingError):
+            dtc_timing.walked_trim(gain, trim)
+
+
+def test_drift_end_pairs_one_process_and_supply():
+    from pll import spice
+    for corner, (temp, pair) in dtc_timing.DRIFT_END.items():
+        here = spice.CORNERS[corner]
+        assert temp in (-40, 125) and temp != here["temp"]
+        if pair is not None:
+            there = spice.CORNERS[pair]
+            assert there["temp"] == temp
+            assert {k: there[k] for k in ("process", "vdd", "res", "cap")} == \
+                {k: here[k] for k in ("process", "vdd", "res", "cap")}

@@ -552,13 +552,14 @@ async def test_half_word(dut):
 
 
 async def ramp_dtc(bench, slowdown, cycles, steps=64):
-    """Move the model DTC's slowdown linearly to a new value; returns the span trims seen."""
+    """Move the model DTC's slowdown linearly to a new value; returns the span trims seen in the closed loop."""
     start = bench.loop.dtc_slowdown
     trims = set()
     for step in range(1, steps + 1):
         bench.loop.dtc_slowdown = start + (slowdown - start) * step / steps
         await bench.cycles(cycles // steps)
-        trims.add(int(bench.dut.span_trim.value))
+        if not int(bench.dut.hold.value):
+            trims.add(int(bench.dut.span_trim.value))
     return trims
 
 

@@ -38,6 +38,17 @@ SWEEP_AFTER = 2
 FAST_WARM = 2
 
 
+# Other end of the temperature range at each corner's process, supply and passives, and the corner
+# whose LSB stands there. tt has none, so its LSB at -40 C is measured by a probe run.
+DRIFT_END = {"tt": (-40, None), "ss_hot": (-40, "ss_cold"), "ff_cold": (125, "ff_hot"),
+             "ss_cold": (125, "ss_hot"), "ff_hot": (-40, "ff_cold")}
+DRIFT_RATE = ("drift", 1.2e9, 12)
+# The sequencer walks the span in run to keep the gain at 12.0 between these two
+WALK_LOW = 64.0
+WALK_HIGH = 79399 / 1024
+PROBE_SHRINK = 2
+
+
 class TimingError(ValueError):
     pass
 
@@ -356,6 +367,65 @@ def fast_band(header, netlist, folder, corner, vdd):
     return f_in, largest, recovered
 
 
+def walked_trim(gain, trim):
+    """Span trim and gain that the sequencer's run walk reaches from a gain at a trim.
+
+    A step scales the gain by the ratio of leg units, and one that would carry it past the other
+    limit is not taken.
+    """
+    last = 2 ** dtc_bench.TRIM_BITS - 1
+    if not (math.isfinite(gain) and gain > 0) or not 0 <= trim <= last:
+        raise TimingError(f"gain {gain} at span trim {trim} is not a gain at a trim of 0 to {last}")
+    while gain < WALK_LOW and trim > 0:
+        lower = gain * dtc_bench.leg_units(trim - 1) / dtc_bench.leg_units(trim)
+        if lower >= WALK_HIGH:
+            break
+        gain, trim = lower, trim - 1
+    while gain >= WALK_HIGH and trim < last:
+        higher = gain * dtc_bench.leg_units(trim + 1) / dtc_bench.leg_units(trim)
+        if higher < WALK_LOW:
+            break
+        gain, trim = higher, trim + 1
+    return trim, gain
+
+
+def drift_header(header, folder, temp):
+    """The corner's header with the temperature moved to the other end of the range."""
+    path = Path(folder) / "drift_header.spice"
+    path.write_text(f'* drift header\n.include "{Path(header).resolve()}"\n.temp {temp}\n')
+    return path
+
+
+def drift_margin(header, netlist, folder, corner, vdd):
+    """Margin at 1.2 GHz at the other temperature end, with the trim that calibration picks here walked on."""
+    temp, pair = DRIFT_END[corner]
+    label, f_in, modulus = DRIFT_RATE
+    trim = dtc_bench.trim_in_use(corner)
+    moved = drift_header(header, folder, temp)
+
+    # find the LSB at the calibrated trim there
+    if pair is not None:
+        lsb = LSB[pair] * dtc_bench.leg_units(dtc_bench.trim_in_use(pair)) / dtc_bench.leg_units(trim)
+        print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, from {pair}'s LSB", file=sys.stderr)
+    else:
+        # probe with half the codes, so no edge of the probe outlasts its pulse
+        probe = step_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim, PROBE_SHRINK * LSB[corner], vdd)
+        lsb = probe["lsb"]
+        print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, measured", file=sys.stderr)
+
+    # walk the trim as the sequencer does and time the largest code in use
+    reached, gain = walked_trim(1 / (f_in * lsb), trim)
+    lsb_reached = lsb * dtc_bench.leg_units(trim) / dtc_bench.leg_units(reached)
+    print(f"{label}: gain {1 / (f_in * lsb):.1f} at trim {trim}, walked to trim {reached} at gain {gain:.1f}",
+          file=sys.stderr)
+    result = step_run(moved, netlist, folder, label, f_in, modulus, reached, lsb_reached, vdd)
+    print(f"drift_temp_c = {temp}")
+    print(f"drift_span_trim = {reached}")
+    print(f"top_code_drift = {result['top']}")
+    print(f"margin_ns_drift = {result['margin'] * 1e9:.4f}")
+    print(f"fb_high_ns_drift = {result['high'] * 1e9:.4f}")
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_timing"))
@@ -374,6 +444,9 @@ def main():
         print(f"margin_ns_{label} = {steps[label]['margin'] * 1e9:.4f}")
         print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
         print(f"fb_high_ns_{label} = {steps[label]['high'] * 1e9:.4f}")
+
+    # time the largest code at the other temperature end
+    drift_margin(header, netlist, folder, corner, vdd)
 
     # sweep codes at the fastest trial band, at the span trim that band search holds
     # A divider that miscounts there gives the sweep no code to time; that is a figure of its own,

@@ -52,6 +52,16 @@ DRIFT_STEP = 0.05
 DRIFT_CYCLES = 300000
 GRID = np.logspace(4, math.log10(50e6), 400)
 
+# Drift after calibration, with the span walk and the bbpd centring as the sequencer runs them in run.
+# A rate change leaves the gain near the cap at 0.8 GHz, and the DTC then moves 15 % each way over 1 ms.
+RATE_DRIFT_WORDS = ((10, 0xF8F8), (8, 0x0800))
+RATE_DRIFT_SCALES = (("faster", 1 / 1.15), ("slower", 1.15))
+RATE_DRIFT_RAMP = 100 * fractional.WALK_WINDOW
+RATE_DRIFT_SETTLE = 20 * fractional.WALK_WINDOW + fractional.MODULUS
+# The bbpd's decision point moves from one temperature end to the other at the corner's process and supply
+BBPD_DRIFT_WORDS = ((10, 600), (10, 64936))
+BBPD_DRIFT_ENDS = (-40, 125)
+
 
 def log(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
@@ -249,6 +259,86 @@ def centred_decision(points, lock_offset):
     values = np.array([points[c] for c in codes])
     every = np.interp(np.arange(codes[0], codes[-1] + 1), codes, values)
     return float(every[np.argmin(np.abs(every - lock_offset))])
+
+
+def temperature_header(header, folder, temperature):
+    """The corner's header at another temperature."""
+    text = Path(header).read_text()
+    if text.count(".temp ") != 1:
+        raise ModelError(f"{header} does not set the temperature exactly once")
+    moved = Path(folder) / f"header_{temperature:g}c.spice"
+    moved.write_text("\n".join(f".temp {temperature:g}" if line.startswith(".temp ") else line
+                               for line in text.splitlines()) + "\n")
+    return moved
+
+
+def bbpd_drift(header, netlist, folder, temperature, here):
+    """Move of the bbpd's middle-code decision point from the cold end to the hot end of the range."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ends = {}
+    for end in BBPD_DRIFT_ENDS:
+        if end == temperature:
+            ends[end] = here[bbpd_bench.MID]
+        else:
+            moved = folder / f"{end:g}c"
+            moved.mkdir(exist_ok=True)
+            ends[end] = bbpd_points(temperature_header(header, folder, end), netlist, moved)[bbpd_bench.MID]
+        log(f"bbpd decision point at code {bbpd_bench.MID} and {end:g} C: {ends[end] * 1e12:.2f} ps")
+    return ends[BBPD_DRIFT_ENDS[1]] - ends[BBPD_DRIFT_ENDS[0]]
+
+
+def drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_step, move, temperature):
+    """Spur and settled gain error after a rate change with DTC drift, and after a bbpd move."""
+    tails = []
+
+    # rate change down to 0.8 GHz, then the DTC faster or slower, the span walked in run
+    (n1, word1), (n2, word2) = RATE_DRIFT_WORDS
+    first, second = loop_for(n1, word1), loop_for(n2, word2)
+    if first is None or second is None:
+        raise ModelError("no lock point for the rate change words")
+    cal_trim = fractional.calibration_trim(dtc, trim, 1 / first.f_out, n1)
+    calibrated = fractional.at_trim(dtc, trim, cal_trim)
+    result = fractional.calibrate(first, calibrated, word1, CAL_CYCLES, 1, decision=centred_decision(decisions, first.offset),
+                                  jitter=dither, trim_step=trim_step)
+    loaded = min(fractional.GAIN_CAP, result.gains[-1] * first.f_out / second.f_out)
+    log(f"drift: calibrated at N {n1}, F {word1:#06x}, trim {cal_trim}, gain {result.gains[-1]:.3f}, "
+        f"{loaded:.3f} after the load of N {n2}, F {word2:#06x}")
+    spurs, errors = [], []
+    for label, scale in RATE_DRIFT_SCALES:
+        reached, walked = fractional.walked_drift(second, calibrated, cal_trim, word2, n2, loaded, scale, RATE_DRIFT_RAMP,
+                                                  RATE_DRIFT_SETTLE, 1, decision=centred_decision(decisions, second.offset),
+                                                  jitter=dither, trim_step=trim_step)
+        error = walked.gains[-1] * scale / walked.ideal - 1
+        level, at = spur.worst_spur(spur.time_to_phase(walked.deviation[-fractional.MODULUS:], second.f_out), F_REF)
+        log(f"drift: DTC {label}, span trim {cal_trim} to {reached}, gain {walked.gains[-1]:.3f}, "
+            f"{error * 100:+.3f} % off, largest {max(walked.gains):.3f}, spur {level:.2f} dBc at {at / 1e6:.4f} MHz")
+        print(f"drift_rate_span_trim_{label} = {reached}")
+        spurs.append(level)
+        errors.append(abs(error) * 100)
+    print(f"drift_rate_spur_dbc = {fractional.worst(spurs)[0]:.3f}")
+    print(f"drift_rate_gain_error_pct = {fractional.worst(errors)[0]:.4f}")
+
+    # bbpd decision point moved toward the other temperature end, centring running as in run
+    shift = move if temperature <= 50 else -move
+    print(f"drift_bbpd_step_ps = {shift * 1e12:.3f}")
+    spurs, errors, uncentred = [], [], []
+    for n, word in BBPD_DRIFT_WORDS:
+        spur_loop, gain = calibrated_gain(n, word)
+        decision = centred_decision(decisions, spur_loop.offset) + shift
+        for steps, found in ((trim_step, spurs), (0.0, uncentred)):
+            moved = fractional.calibrate(spur_loop, dtc, word, CAL_CYCLES + fractional.MODULUS, 1, decision=decision,
+                                         jitter=dither, gain=gain, updates_done=fractional.COARSE_UPDATES,
+                                         trim_step=steps)
+            level, at = spur.worst_spur(spur.time_to_phase(moved.deviation[-fractional.MODULUS:], spur_loop.f_out), F_REF)
+            found.append(level)
+            if steps:
+                errors.append(abs(moved.gain_error) * 100)
+            log(f"drift: bbpd {shift * 1e12:+.1f} ps at N {n}, F {word}, centring {'on' if steps else 'off'}: gain "
+                f"{moved.gain_error * 100:+.3f} % off, spur {level:.2f} dBc at {at / 1e6:.4f} MHz")
+    print(f"drift_bbpd_spur_dbc = {fractional.worst(spurs)[0]:.3f}")
+    print(f"drift_bbpd_gain_error_pct = {fractional.worst(errors)[0]:.4f}")
+    print(f"drift_bbpd_spur_uncentred_dbc = {fractional.worst(uncentred)[0]:.3f}")
 
 
 # Loop rows
@@ -568,6 +658,12 @@ def main(argv=None):
     print(f"drift_spur_dbc = {level:.3f}")
     spurs.append(level)
     print(f"frac_spur_dbc = {fractional.worst(spurs)[0]:.3f}")
+
+    # Drift after calibration with the walk and centring of the sequencer's run
+    before = cpu()
+    move = bbpd_drift(header, netlist, folder / "bbpd_drift", corner["temp"], decisions)
+    spent["drift"] = cpu() - before
+    drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_step, move, corner["temp"])
 
     # Jitter by source at the lock point with the least bandwidth
     if measured:
