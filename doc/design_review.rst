@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification, the locked limits and the tool facts (R1 to R10). A second reading of the plan added S1
 to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
-logic, model, corners and divider layout added V1 to V6. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+logic, model, corners and divider layout added V1 to V6. A review of the five-corner design for a
+die whose temperature moves after lock added W1 to W3. Each finding below carries its failing case, its severity, the fix as built (or the reason there
 is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
 entry names its key in ``signoff/pending``.
 
@@ -261,3 +262,46 @@ Review of the control logic, model, corners and divider layout
        0.71 ns at ss_cold, open as ``pll:spec:divider_p_margin`` in ``signoff/pending``);
        ``fracn_tb`` and ``tests/test_fracn.py`` for p and code of one step; logic bench with the
        register modelled; loop bench lock rows.
+
+Review of drift after lock
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The span trim was chosen once in CALIBRATE. Calibrated at ff_hot (trim 15) and then cooled to
+       -40 °C, the DTC takes 3.195 ns at code 0 and 22.9 ps a code against a 3.36 ns divider pulse at
+       1.19 GHz, so codes above about 7 are lost and the loop falls back to band search.
+     - Lost fb edges, band search in run
+     - The sequencer walks the span trim in run, one step a time, keeping the gain between 64.0 and
+       the calibration limit of the word's N, with the gain rescaled by the leg-unit ratio and the
+       trim crossing with it into the fb domain (``sequencer``, ``regs``, ``pll_ctrl``; Design notes,
+       Control logic).
+     - ``pll_ctrl_tb`` drift section; logic bench case test_dtc_temperature_drift (0 edges lost, trim
+       8 to 2 and back, 524 edges lost on the former sequencer); dtc_timing bench row
+       dtc_drift_margin.
+   * - W2
+     - After a rate change down to 0.8 GHz the gain sits at 121.7 to 125.1, and a DTC that then runs
+       15 % faster needs a gain above the 127 cap, so the LMS stops there with ``cal_fail`` set.
+     - Fractional spur near -25 dBc
+     - The same walk raises the trim whenever the gain reaches the calibration limit of the word's N
+       (112.0 at N = 8), so a rate change or a warming die leaves room under the cap.
+     - Logic bench case test_rate_change_dtc_drift (gain within 0.13 % both ways, 9.3 % low on the
+       former sequencer with the DTC faster); model bench rows drift_rate_spur and
+       drift_rate_gain_error.
+   * - W3
+     - The bbpd centring stopped at the end of CALIBRATE, so the LMS ran against a decision point
+       that moves with temperature, while the model bench kept the centring on.
+     - Gain error and fractional spur
+     - The centring runs in RUN once the loop has held its internal lock, and rests for four windows
+       after a span step. The model's walk follows the same state.
+     - ``pll_ctrl_tb`` 18 ps step in run; logic bench case test_bbpd_offset_step (gain within 0.11 %,
+       6.0 % low on the former sequencer); model bench rows drift_bbpd_spur and
+       drift_bbpd_gain_error.

@@ -47,6 +47,9 @@ DRIFT_RATE = ("drift", 1.2e9, 12)
 WALK_LOW = 64.0
 WALK_HIGH = 79399 / 1024
 PROBE_SHRINK = 2
+# Code 0 for four cycles, then the top code for three, which is where the least margin lies
+DRIFT_LOW = 4
+DRIFT_TOP = 3
 
 
 class TimingError(ValueError):
@@ -389,6 +392,32 @@ def walked_trim(gain, trim):
     return trim, gain
 
 
+def drift_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
+    """Least margin, narrowest fb high time and LSB of a short run from code 0 to the top code in use."""
+    top = top_code(1 / f_in, lsb)
+    if top < 16:
+        raise TimingError(f"top code {top} switches no thermometer bank")
+    codes = [0] * DRIFT_LOW + [top] * DRIFT_TOP
+    table, _, _, width = timed_run(header, netlist, folder, f"timing_{label}", vdd, f_in, modulus, trim, codes)
+    print(f"{label}: code 0 to {top} at trim {trim}, divider pulse {width * 1e9:.3f} ns, delays "
+          f"{np.round((table[:, 2] - table[:, 0]) * 1e9, 4)} ns", file=sys.stderr)
+    return dict(drift_figures(table, top), top=top)
+
+
+def drift_figures(table, top):
+    """Least margin, narrowest fb high time and LSB from a pulse table of DRIFT_LOW code-0 cycles and then the top code."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != DRIFT_LOW + DRIFT_TOP or table.shape[1] < 4 or top <= 0:
+        raise TimingError(f"a drift run needs {DRIFT_LOW + DRIFT_TOP} pulses of four edges and a top code")
+    delays = table[:, 2] - table[:, 0]
+    lost = int(np.count_nonzero(~np.isfinite(delays[DRIFT_LOW - 1:])))
+    if lost:
+        raise TimingError(f"{lost} of the top code's edges never rose before the input fell")
+    margins = table[DRIFT_LOW:, 1] - table[DRIFT_LOW:, 2]
+    return {"margin": float(np.min(margins)), "high": narrowest_high(table[DRIFT_LOW:]),
+            "lsb": float((delays[-1] - delays[DRIFT_LOW - 1]) / top)}
+
+
 def drift_header(header, folder, temp):
     """The corner's header with the temperature moved to the other end of the range."""
     path = Path(folder) / "drift_header.spice"
@@ -409,7 +438,7 @@ def drift_margin(header, netlist, folder, corner, vdd):
         print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, from {pair}'s LSB", file=sys.stderr)
     else:
         # probe with half the codes, so no edge of the probe outlasts its pulse
-        probe = step_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim, PROBE_SHRINK * LSB[corner], vdd)
+        probe = drift_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim, PROBE_SHRINK * LSB[corner], vdd)
         lsb = probe["lsb"]
         print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, measured", file=sys.stderr)
 
@@ -418,7 +447,7 @@ def drift_margin(header, netlist, folder, corner, vdd):
     lsb_reached = lsb * dtc_bench.leg_units(trim) / dtc_bench.leg_units(reached)
     print(f"{label}: gain {1 / (f_in * lsb):.1f} at trim {trim}, walked to trim {reached} at gain {gain:.1f}",
           file=sys.stderr)
-    result = step_run(moved, netlist, folder, label, f_in, modulus, reached, lsb_reached, vdd)
+    result = drift_run(moved, netlist, folder, label, f_in, modulus, reached, lsb_reached, vdd)
     print(f"drift_temp_c = {temp}")
     print(f"drift_span_trim = {reached}")
     print(f"top_code_drift = {result['top']}")
@@ -445,9 +474,6 @@ def main():
         print(f"switch_margin_ns_{label} = {steps[label]['switch'] * 1e9:.4f}")
         print(f"fb_high_ns_{label} = {steps[label]['high'] * 1e9:.4f}")
 
-    # time the largest code at the other temperature end
-    drift_margin(header, netlist, folder, corner, vdd)
-
     # sweep codes at the fastest trial band, at the span trim that band search holds
     # A divider that miscounts there gives the sweep no code to time; that is a figure of its own,
     # and the step rows above still stand.
@@ -464,6 +490,9 @@ def main():
         print(f"largest_code_fast_band = {largest}")
         if recovered is not None:
             print(f"fast_band_recovered = {recovered}")
+
+    # time the largest code at the other temperature end, last because a lost edge stops the bench
+    drift_margin(header, netlist, folder, corner, vdd)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
