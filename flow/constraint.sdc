@@ -34,7 +34,7 @@ set_load 0.02 [all_outputs]
 source /opt/signoff/sdc.tcl
 set fabric [at_mean_arrival ref_clk]
 set register_inputs [get_ports {addr[*] wdata[*] we}]
-set ref_outputs [get_ports {rdata[*] band[*] hold hsel span_trim[*] locked cal_fail}]
+set ref_outputs [get_ports {rdata[*] band[*] hold hsel locked cal_fail}]
 set_input_delay {*}$fabric -max 2.0 $register_inputs
 set_input_delay {*}$fabric -min 0.1 $register_inputs
 set_output_delay {*}$fabric -max 2.0 $ref_outputs
@@ -52,6 +52,11 @@ set_output_delay -clock fb -min -0.3 [get_ports {code[*]}]
 # the DTC delay of up to 3.6 ns after fb, so 4.0 ns leaves the register's setup and wire in hand.
 set_output_delay -clock fb -max 4.0 [get_ports {p[*]}]
 set_output_delay -clock fb -min 0.0 [get_ports {p[*]}]
+
+# The span trim leaves an fb register with the code and drives the DTC's legs directly. It must
+# settle before the next divider pulse starts the DTC's ramp, which the p budget also covers.
+set_output_delay -clock fb -max 4.0 [get_ports {span_trim[*]}]
+set_output_delay -clock fb -min 0.0 [get_ports {span_trim[*]}]
 
 set_output_delay -clock fb -max 2.0 [get_ports {bbpd_trim[*]}]
 set_output_delay -clock fb -min 0.0 [get_ports {bbpd_trim[*]}]
@@ -78,3 +83,7 @@ set_false_path -hold -from [get_clocks fb] -to $fb_to_ref
 # The code's zero comes straight from the ref domain, so the DTC register may take one mixed code.
 set_max_delay -ignore_clock_latency $fb_period -from [get_clocks ref_clk] -to [get_ports {code[*]}]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {code[*]}]
+
+# Band search's zero trim comes straight from the ref domain, as the code's zero does.
+set_max_delay -ignore_clock_latency $fb_period -from [get_clocks ref_clk] -to [get_ports {span_trim[*]}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_ports {span_trim[*]}]
