@@ -353,7 +353,7 @@ def drift_table(delays, width=WIDTH, high=1.5e-9):
 
 def test_drift_figures_known_answer():
     print("code 0 at 2.0 ns, code 60 at 2.0 + 60 x 12 ps: margin 3.33 - 2.72 ns, LSB 12 ps")
-    delays = [2.0e-9] * 4 + [2.0e-9 + 60 * LSB] * 3
+    delays = [2.0e-9] * 3 + [2.0e-9 + 60 * LSB] * 2
     found = dtc_timing.drift_figures(drift_table(delays), 60)
     assert found["margin"] == pytest.approx(WIDTH - 2.0e-9 - 60 * LSB, abs=1e-15)
     assert found["lsb"] == pytest.approx(LSB, rel=1e-9)
@@ -361,22 +361,22 @@ def test_drift_figures_known_answer():
 
 
 def test_drift_figures_least_over_the_top_cycles_in_both_orders():
-    base = [2.0e-9] * 4
-    for top_delays in ([2.7e-9, 2.8e-9, 2.75e-9], [2.8e-9, 2.7e-9, 2.75e-9]):
+    base = [2.0e-9] * 3
+    for top_delays in ([2.7e-9, 2.8e-9], [2.8e-9, 2.7e-9]):
         found = dtc_timing.drift_figures(drift_table(base + top_delays), 60)
         assert found["margin"] == pytest.approx(WIDTH - 2.8e-9, abs=1e-15)
 
 
 def test_drift_figures_lost_edge_fails():
-    delays = [2.0e-9] * 4 + [2.7e-9, np.nan, 2.7e-9]
+    delays = [2.0e-9] * 3 + [2.7e-9, np.nan]
     with pytest.raises(TimingError):
         dtc_timing.drift_figures(drift_table(delays), 60)
 
 
 def test_drift_figures_garbled_fails():
     with pytest.raises(TimingError):
-        dtc_timing.drift_figures(drift_table([2.0e-9] * 6), 60)
+        dtc_timing.drift_figures(drift_table([2.0e-9] * 4), 60)
     with pytest.raises(TimingError):
-        dtc_timing.drift_figures(drift_table([2.0e-9] * 7), 0)
+        dtc_timing.drift_figures(drift_table([2.0e-9] * 5), 0)
     with pytest.raises(TimingError):
-        dtc_timing.drift_figures(np.zeros((7, 2)), 60)
+        dtc_timing.drift_figures(np.zeros((5, 2)), 60)

@@ -47,9 +47,9 @@ DRIFT_RATE = ("drift", 1.2e9, 12)
 WALK_LOW = 64.0
 WALK_HIGH = 79399 / 1024
 PROBE_SHRINK = 2
-# Code 0 for four cycles, then the top code for three, which is where the least margin lies
-DRIFT_LOW = 4
-DRIFT_TOP = 3
+# Code 0 for three cycles, then the top code for two, where the least margin lies
+DRIFT_LOW = 3
+DRIFT_TOP = 2
 
 
 class TimingError(ValueError):
