@@ -422,7 +422,7 @@ def drift_header(header, folder, temp):
     """The corner's header with the temperature moved to the other end of the range."""
     path = Path(folder) / "drift_header.spice"
     path.write_text(f'* drift header\n.include "{Path(header).resolve()}"\n.temp {temp}\n')
-    return path
+    return path.resolve()
 
 
 def drift_margin(header, netlist, folder, corner, vdd):
