@@ -286,7 +286,7 @@ Review of drift after lock
        Control logic).
      - ``pll_ctrl_tb`` drift section; logic bench case test_dtc_temperature_drift (0 edges lost, trim
        8 to 2 and back, 524 edges lost on the former sequencer); dtc_timing bench row
-       dtc_drift_margin.
+       dtc_drift_margin, 0.540 to 0.724 ns at the five corners (Design notes, DTC).
    * - W2
      - After a rate change down to 0.8 GHz the gain sits at 121.7 to 125.1, and a DTC that then runs
        15 % faster needs a gain above the 127 cap, so the LMS stops there with ``cal_fail`` set.
@@ -295,7 +295,8 @@ Review of drift after lock
        (112.0 at N = 8), so a rate change or a warming die leaves room under the cap.
      - Logic bench case test_rate_change_dtc_drift (gain within 0.13 % both ways, 9.3 % low on the
        former sequencer with the DTC faster); model bench rows drift_rate_spur and
-       drift_rate_gain_error.
+       drift_rate_gain_error, run at ff_hot only (-45.09 dBc, and 0.657 % with the DTC faster, open
+       as ``pll:spec:drift_rate_gain_error`` in ``signoff/pending``).
    * - W3
      - The bbpd centring stopped at the end of CALIBRATE, so the LMS ran against a decision point
        that moves with temperature, while the model bench kept the centring on.
@@ -304,4 +305,5 @@ Review of drift after lock
        after a span step. The model's walk follows the same state.
      - ``pll_ctrl_tb`` 18 ps step in run; logic bench case test_bbpd_offset_step (gain within 0.11 %,
        6.0 % low on the former sequencer); model bench rows drift_bbpd_spur and
-       drift_bbpd_gain_error.
+       drift_bbpd_gain_error, run at ff_hot only (-46.20 dBc, 0.091 %), where the present bbpd's
+       decision point moves 2.0 ps over the temperature range.
