@@ -71,7 +71,7 @@ module sequencer #(
     localparam logic [16:0] GAIN_MAX = 17'd130048;   // 127.0
     localparam logic [16:0] GAIN_HIGH = 17'd129024;  // 126.0, read as the cap
     localparam logic [16:0] GAIN_LOW = 17'd40960;    // 40.0
-    localparam logic [16:0] GAIN_WALK_LOW = 17'd65536;  // 64.0, about 0.3 ns before the input falls
+    localparam logic [16:0] GAIN_WALK_LOW = 17'd65536;  // 64.0, the top code 0.4 ns ahead of the input fall
     localparam logic [15:0] NEAR_INTEGER = 16'd1800;
 
     typedef enum logic [2:0] {

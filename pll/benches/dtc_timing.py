@@ -405,7 +405,7 @@ def drift_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
 
 
 def drift_figures(table, top):
-    """Least margin, narrowest fb high time and LSB from a pulse table of DRIFT_LOW code-0 cycles and then the top code."""
+    """Least margin, narrowest fb high time and LSB of a pulse table, code 0 and then the top code."""
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[0] != DRIFT_LOW + DRIFT_TOP or table.shape[1] < 4 or top <= 0:
         raise TimingError(f"a drift run needs {DRIFT_LOW + DRIFT_TOP} pulses of four edges and a top code")
@@ -438,7 +438,8 @@ def drift_margin(header, netlist, folder, corner, vdd):
         print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, from {pair}'s LSB", file=sys.stderr)
     else:
         # probe with half the codes, so no edge of the probe outlasts its pulse
-        probe = drift_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim, PROBE_SHRINK * LSB[corner], vdd)
+        probe = drift_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim,
+                          PROBE_SHRINK * LSB[corner], vdd)
         lsb = probe["lsb"]
         print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, measured", file=sys.stderr)
 

@@ -283,14 +283,14 @@ def bbpd_drift(header, netlist, folder, temperature, here):
         else:
             moved = folder / f"{end:g}c"
             moved.mkdir(exist_ok=True)
-            ends[end] = bbpd_points(temperature_header(header, folder, end), netlist, moved)[bbpd_bench.MID]
+            points = bbpd_points(temperature_header(header, folder, end), netlist, moved)
+            ends[end] = points[bbpd_bench.MID]
         log(f"bbpd decision point at code {bbpd_bench.MID} and {end:g} C: {ends[end] * 1e12:.2f} ps")
     return ends[BBPD_DRIFT_ENDS[1]] - ends[BBPD_DRIFT_ENDS[0]]
 
 
 def drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_step, move, temperature):
     """Spur and settled gain error after a rate change with DTC drift, and after a bbpd move."""
-    tails = []
 
     # rate change down to 0.8 GHz, then the DTC faster or slower, the span walked in run
     (n1, word1), (n2, word2) = RATE_DRIFT_WORDS
@@ -299,15 +299,17 @@ def drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_
         raise ModelError("no lock point for the rate change words")
     cal_trim = fractional.calibration_trim(dtc, trim, 1 / first.f_out, n1)
     calibrated = fractional.at_trim(dtc, trim, cal_trim)
-    result = fractional.calibrate(first, calibrated, word1, CAL_CYCLES, 1, decision=centred_decision(decisions, first.offset),
-                                  jitter=dither, trim_step=trim_step)
+    result = fractional.calibrate(first, calibrated, word1, CAL_CYCLES, 1,
+                                  decision=centred_decision(decisions, first.offset), jitter=dither,
+                                  trim_step=trim_step)
     loaded = min(fractional.GAIN_CAP, result.gains[-1] * first.f_out / second.f_out)
     log(f"drift: calibrated at N {n1}, F {word1:#06x}, trim {cal_trim}, gain {result.gains[-1]:.3f}, "
         f"{loaded:.3f} after the load of N {n2}, F {word2:#06x}")
     spurs, errors = [], []
     for label, scale in RATE_DRIFT_SCALES:
-        reached, walked = fractional.walked_drift(second, calibrated, cal_trim, word2, n2, loaded, scale, RATE_DRIFT_RAMP,
-                                                  RATE_DRIFT_SETTLE, 1, decision=centred_decision(decisions, second.offset),
+        reached, walked = fractional.walked_drift(second, calibrated, cal_trim, word2, n2, loaded, scale,
+                                                  RATE_DRIFT_RAMP, RATE_DRIFT_SETTLE, 1,
+                                                  decision=centred_decision(decisions, second.offset),
                                                   jitter=dither, trim_step=trim_step)
         error = walked.gains[-1] * scale / walked.ideal - 1
         level, at = spur.worst_spur(spur.time_to_phase(walked.deviation[-fractional.MODULUS:], second.f_out), F_REF)
@@ -330,7 +332,8 @@ def drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_
             moved = fractional.calibrate(spur_loop, dtc, word, CAL_CYCLES + fractional.MODULUS, 1, decision=decision,
                                          jitter=dither, gain=gain, updates_done=fractional.COARSE_UPDATES,
                                          trim_step=steps)
-            level, at = spur.worst_spur(spur.time_to_phase(moved.deviation[-fractional.MODULUS:], spur_loop.f_out), F_REF)
+            tail = moved.deviation[-fractional.MODULUS:]
+            level, at = spur.worst_spur(spur.time_to_phase(tail, spur_loop.f_out), F_REF)
             found.append(level)
             if steps:
                 errors.append(abs(moved.gain_error) * 100)
