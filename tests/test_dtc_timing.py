@@ -287,3 +287,96 @@ def test_settled_rejects_drift_and_garbage():
         dtc_timing.settled(np.array([1.8e-9, np.nan]), [1], LSB, "case")
     with pytest.raises(TimingError):
         dtc_timing.settled(delays, [0], LSB, "case")
+
+
+# run walk of the span trim
+
+def test_walked_trim_down_from_ff_hot():
+    print("ff_hot's trim 15 at -40 C: 22.95 ps, gain 36.3 at 1.2 GHz, walks down to trim 11")
+    trim, gain = dtc_timing.walked_trim(1 / (1.2e9 * 22.95e-12), 15)
+    assert trim == 11
+    assert gain == pytest.approx(1 / (1.2e9 * 22.95e-12) * 24.2 / 13)
+    assert dtc_timing.WALK_LOW <= gain < dtc_timing.WALK_HIGH
+
+
+def test_walked_trim_up_from_ss_cold():
+    print("ss_cold's trim 1 at 125 C: gain 115 at 1.2 GHz, walks up to trim 8")
+    trim, gain = dtc_timing.walked_trim(115.1, 1)
+    assert trim == 8
+    assert dtc_timing.WALK_LOW <= gain < dtc_timing.WALK_HIGH
+
+
+def test_walked_trim_stays_inside_the_band():
+    for gain in (64.0, 70.0, 77.0):
+        assert dtc_timing.walked_trim(gain, 9) == (9, gain)
+
+
+def test_walked_trim_stops_at_the_ends():
+    assert dtc_timing.walked_trim(30.0, 0) == (0, 30.0)
+    assert dtc_timing.walked_trim(200.0, 15) == (15, 200.0)
+    trim, gain = dtc_timing.walked_trim(500.0, 14)
+    assert trim == 15 and gain == pytest.approx(500.0 * 13 / 15.8)
+
+
+def test_walked_trim_refuses_a_swing():
+    print("at trim 15 a gain of 63.9 would step to 77.7, past the high limit, so it stays")
+    assert dtc_timing.walked_trim(63.9, 15) == (15, 63.9)
+    trim, gain = dtc_timing.walked_trim(63.0, 15)
+    assert trim == 14 and gain == pytest.approx(63.0 * 15.8 / 13)
+
+
+def test_walked_trim_garbled_fails():
+    for gain, trim in ((float("nan"), 9), (0.0, 9), (-70.0, 9), (70.0, 16), (70.0, -1)):
+        with pytest.raises(TimingError):
+            dtc_timing.walked_trim(gain, trim)
+
+
+def test_drift_end_pairs_one_process_and_supply():
+    from pll import spice
+    for corner, (temp, pair) in dtc_timing.DRIFT_END.items():
+        here = spice.CORNERS[corner]
+        assert temp in (-40, 125) and temp != here["temp"]
+        if pair is not None:
+            there = spice.CORNERS[pair]
+            assert there["temp"] == temp
+            assert {k: there[k] for k in ("process", "vdd", "res", "cap")} == \
+                {k: here[k] for k in ("process", "vdd", "res", "cap")}
+
+
+# drift run figures
+
+def drift_table(delays, width=WIDTH, high=1.5e-9):
+    starts = PERIOD * np.arange(len(delays))
+    delays = np.asarray(delays, dtype=float)
+    return np.column_stack([starts, starts + width, starts + delays, starts + delays + high])
+
+
+def test_drift_figures_known_answer():
+    print("code 0 at 2.0 ns, code 60 at 2.0 + 60 x 12 ps: margin 3.33 - 2.72 ns, LSB 12 ps")
+    delays = [2.0e-9] * 3 + [2.0e-9 + 60 * LSB] * 2
+    found = dtc_timing.drift_figures(drift_table(delays), 60)
+    assert found["margin"] == pytest.approx(WIDTH - 2.0e-9 - 60 * LSB, abs=1e-15)
+    assert found["lsb"] == pytest.approx(LSB, rel=1e-9)
+    assert found["high"] == pytest.approx(1.5e-9, abs=1e-15)
+
+
+def test_drift_figures_least_over_the_top_cycles_in_both_orders():
+    base = [2.0e-9] * 3
+    for top_delays in ([2.7e-9, 2.8e-9], [2.8e-9, 2.7e-9]):
+        found = dtc_timing.drift_figures(drift_table(base + top_delays), 60)
+        assert found["margin"] == pytest.approx(WIDTH - 2.8e-9, abs=1e-15)
+
+
+def test_drift_figures_lost_edge_fails():
+    delays = [2.0e-9] * 3 + [2.7e-9, np.nan]
+    with pytest.raises(TimingError):
+        dtc_timing.drift_figures(drift_table(delays), 60)
+
+
+def test_drift_figures_garbled_fails():
+    with pytest.raises(TimingError):
+        dtc_timing.drift_figures(drift_table([2.0e-9] * 4), 60)
+    with pytest.raises(TimingError):
+        dtc_timing.drift_figures(drift_table([2.0e-9] * 5), 0)
+    with pytest.raises(TimingError):
+        dtc_timing.drift_figures(np.zeros((5, 2)), 60)

@@ -38,6 +38,20 @@ SWEEP_AFTER = 2
 FAST_WARM = 2
 
 
+# Other end of the temperature range at each corner's process, supply and passives, and the corner
+# whose LSB stands there. tt has none, so its LSB at -40 C is measured by a probe run.
+DRIFT_END = {"tt": (-40, None), "ss_hot": (-40, "ss_cold"), "ff_cold": (125, "ff_hot"),
+             "ss_cold": (125, "ss_hot"), "ff_hot": (-40, "ff_cold")}
+DRIFT_RATE = ("drift", 1.2e9, 12)
+# The sequencer walks the span in run to keep the gain at 12.0 between these two
+WALK_LOW = 64.0
+WALK_HIGH = 79399 / 1024
+PROBE_SHRINK = 2
+# Code 0 for three cycles, then the top code for two, where the least margin lies
+DRIFT_LOW = 3
+DRIFT_TOP = 2
+
+
 class TimingError(ValueError):
     pass
 
@@ -356,6 +370,92 @@ def fast_band(header, netlist, folder, corner, vdd):
     return f_in, largest, recovered
 
 
+def walked_trim(gain, trim):
+    """Span trim and gain that the sequencer's run walk reaches from a gain at a trim.
+
+    A step scales the gain by the ratio of leg units, and one that would carry it past the other
+    limit is not taken.
+    """
+    last = 2 ** dtc_bench.TRIM_BITS - 1
+    if not (math.isfinite(gain) and gain > 0) or not 0 <= trim <= last:
+        raise TimingError(f"gain {gain} at span trim {trim} is not a gain at a trim of 0 to {last}")
+    while gain < WALK_LOW and trim > 0:
+        lower = gain * dtc_bench.leg_units(trim - 1) / dtc_bench.leg_units(trim)
+        if lower >= WALK_HIGH:
+            break
+        gain, trim = lower, trim - 1
+    while gain >= WALK_HIGH and trim < last:
+        higher = gain * dtc_bench.leg_units(trim + 1) / dtc_bench.leg_units(trim)
+        if higher < WALK_LOW:
+            break
+        gain, trim = higher, trim + 1
+    return trim, gain
+
+
+def drift_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
+    """Least margin, narrowest fb high time and LSB of a short run from code 0 to the top code in use."""
+    top = top_code(1 / f_in, lsb)
+    if top < 16:
+        raise TimingError(f"top code {top} switches no thermometer bank")
+    codes = [0] * DRIFT_LOW + [top] * DRIFT_TOP
+    table, _, _, width = timed_run(header, netlist, folder, f"timing_{label}", vdd, f_in, modulus, trim, codes)
+    print(f"{label}: code 0 to {top} at trim {trim}, divider pulse {width * 1e9:.3f} ns, delays "
+          f"{np.round((table[:, 2] - table[:, 0]) * 1e9, 4)} ns", file=sys.stderr)
+    return dict(drift_figures(table, top), top=top)
+
+
+def drift_figures(table, top):
+    """Least margin, narrowest fb high time and LSB of a pulse table, code 0 and then the top code."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != DRIFT_LOW + DRIFT_TOP or table.shape[1] < 4 or top <= 0:
+        raise TimingError(f"a drift run needs {DRIFT_LOW + DRIFT_TOP} pulses of four edges and a top code")
+    delays = table[:, 2] - table[:, 0]
+    lost = int(np.count_nonzero(~np.isfinite(delays[DRIFT_LOW - 1:])))
+    if lost:
+        raise TimingError(f"{lost} of the top code's edges never rose before the input fell")
+    margins = table[DRIFT_LOW:, 1] - table[DRIFT_LOW:, 2]
+    return {"margin": float(np.min(margins)), "high": narrowest_high(table[DRIFT_LOW:]),
+            "lsb": float((delays[-1] - delays[DRIFT_LOW - 1]) / top)}
+
+
+def drift_header(header, folder, temp):
+    """The corner's header with the temperature moved to the other end of the range."""
+    path = Path(folder) / "drift_header.spice"
+    path.write_text(f'* drift header\n.include "{Path(header).resolve()}"\n.temp {temp}\n')
+    return path.resolve()
+
+
+def drift_margin(header, netlist, folder, corner, vdd):
+    """Margin at 1.2 GHz at the other temperature end, with the trim that calibration picks here walked on."""
+    temp, pair = DRIFT_END[corner]
+    label, f_in, modulus = DRIFT_RATE
+    trim = dtc_bench.trim_in_use(corner)
+    moved = drift_header(header, folder, temp)
+
+    # find the LSB at the calibrated trim there
+    if pair is not None:
+        lsb = LSB[pair] * dtc_bench.leg_units(dtc_bench.trim_in_use(pair)) / dtc_bench.leg_units(trim)
+        print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, from {pair}'s LSB", file=sys.stderr)
+    else:
+        # probe with half the codes, so no edge of the probe outlasts its pulse
+        probe = drift_run(moved, netlist, folder, f"{label}_probe", f_in, modulus, trim,
+                          PROBE_SHRINK * LSB[corner], vdd)
+        lsb = probe["lsb"]
+        print(f"{label}: LSB {lsb * 1e12:.2f} ps at trim {trim} and {temp} C, measured", file=sys.stderr)
+
+    # walk the trim as the sequencer does and time the largest code in use
+    reached, gain = walked_trim(1 / (f_in * lsb), trim)
+    lsb_reached = lsb * dtc_bench.leg_units(trim) / dtc_bench.leg_units(reached)
+    print(f"{label}: gain {1 / (f_in * lsb):.1f} at trim {trim}, walked to trim {reached} at gain {gain:.1f}",
+          file=sys.stderr)
+    result = drift_run(moved, netlist, folder, label, f_in, modulus, reached, lsb_reached, vdd)
+    print(f"drift_temp_c = {temp}")
+    print(f"drift_span_trim = {reached}")
+    print(f"top_code_drift = {result['top']}")
+    print(f"margin_ns_drift = {result['margin'] * 1e9:.4f}")
+    print(f"fb_high_ns_drift = {result['high'] * 1e9:.4f}")
+
+
 def main():
     header, netlist = spice.signoff_inputs()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/dtc_timing"))
@@ -391,6 +491,9 @@ def main():
         print(f"largest_code_fast_band = {largest}")
         if recovered is not None:
             print(f"fast_band_recovered = {recovered}")
+
+    # time the largest code at the other temperature end, last because a lost edge stops the bench
+    drift_margin(header, netlist, folder, corner, vdd)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.0f}")
 
