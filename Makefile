@@ -7,10 +7,25 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all check test signoff layout pending tables behavioural plots crossings ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop logic flow clean
+.PHONY: all help check test signoff layout pending tables behavioural plots crossings ring ring_hold divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop logic flow clean
 
 # Run the typical-corner loop
 all: loop
+
+# List the targets
+help:
+	@echo "make                  draw the divider and run the closed loop on transistors at tt"
+	@echo "make check            the tests, then signoff run on every configuration (what CI runs)"
+	@echo "make BENCH CORNER=C   one bench at one corner: ring ring_hold divider p_window dtc dtc_timing"
+	@echo "                      bbpd pfd pump power bias model loop_gain loop (C: tt ss_hot ff_cold ss_cold ff_hot)"
+	@echo "make logic            the logic bench (cocotb on Icarus around the time-domain model)"
+	@echo "make flow             pll_ctrl through the OpenROAD flow, with its slacks and violations"
+	@echo "make layout           draw the divider into build/layout/divider.gds"
+	@echo "make tables           the gm/ID and delay tables from ngspice sweeps of the kit devices"
+	@echo "make plots            redraw the lock transient from the last sign-off run"
+	@echo "make crossings        each block's bench at the crossings of the specification's ranges"
+	@echo "make behavioural      the loop on behavioural blocks at nominal parameters (not in CI)"
+	@echo "make pending          print the open items"
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -50,7 +65,7 @@ plots: $(STAMP)
 		--title "Lock at N = 10, F = 0x3333, schematic, sign-off run (dashed: model)"
 
 # Run one bench at one corner, on the drawn divider
-ring divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop: $(STAMP) layout
+ring ring_hold divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop: $(STAMP) layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # Run the logic bench, which no corner bears on

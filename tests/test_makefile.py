@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ["ring", "divider", "p_window", "dtc", "dtc_timing", "bbpd", "pfd", "pump", "power", "bias", "model",
+BENCHES = ["ring", "ring_hold", "divider", "p_window", "dtc", "dtc_timing", "bbpd", "pfd", "pump", "power", "bias", "model",
            "loop_gain", "loop"]
 LAYOUT = "layout/divider.py build/layout/divider.gds"
 
