@@ -605,6 +605,18 @@ async def test_ring_drift_ss(dut):
     case = Case(dut, "test_ring_drift_ss")
     for target in (0.8e9, 1.2e9):
         await ring_drift_run(dut, case, "ss", target)
+    case.finish()
+
+
+@cocotb.test()
+async def test_ring_drift_ff(dut):
+    """Fast silicon warmed from -40 to 125 C after `locked` and cooled again."""
+    case = Case(dut, "test_ring_drift_ff")
+    for target in (0.8e9, 1.2e9):
+        await ring_drift_run(dut, case, "ff", target)
+    case.finish()
+
+
 async def ramp_dtc(bench, slowdown, cycles, steps=64):
     """Move the model DTC's slowdown linearly to a new value; returns the span trims seen in the closed loop."""
     start = bench.loop.dtc_slowdown
@@ -669,11 +681,6 @@ async def test_dtc_temperature_drift(dut):
 
 
 @cocotb.test()
-async def test_ring_drift_ff(dut):
-    """Fast silicon warmed from -40 to 125 C after `locked` and cooled again."""
-    case = Case(dut, "test_ring_drift_ff")
-    for target in (0.8e9, 1.2e9):
-        await ring_drift_run(dut, case, "ff", target)
 async def test_bbpd_offset_step(dut):
     """An 18 ps step of the bbpd decision point in run, which the centring must follow."""
     case = Case(dut, "test_bbpd_offset_step")
