@@ -326,7 +326,9 @@ lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
      - 0
      - W preset, R in use
      - Write sets the preset span trim. Read returns the trim in use, which the sequencer steps one
-       way only during calibration while the gain lies under 40 or over 126 x 8 / (N + 1).
+       way only during calibration while the gain lies under 40 or over 126 x 8 / (N + 1), and in
+       run one step at a time, with the gain rescaled, whenever the gain leaves 64.0 to
+       126 x 8 / (N + 1) as the die's temperature moves.
    * - 8
      - STATUS
      - [0] locked
@@ -413,7 +415,9 @@ lag the feedback logic by a few cycles of each clock. Addresses 11 to 15 read 0.
        raises the trim at the end of its window.
    * - 7
      - RUN
-     - The programmed word runs, with the LMS at its fine step
+     - The programmed word runs, with the LMS at its fine step and the bbpd centring running. The
+       span trim walks one step, with the gain rescaled by the leg-unit ratio, when the gain leaves
+       64.0 to 126 x 8 / (N + 1); the walk and the centring then rest for four windows
    * - 8
      - RATE
      - The gain word is rescaled by the period ratio, the new word is compared with the old one in a
@@ -454,7 +458,13 @@ A near-integer word (F or 65536 − F below 1800) is first calibrated at F = 0x9
 N = 11 when N is 12), because at such a word the loop itself tracks out most of the phase error that
 the bbpd sees. The sequencer then rescales the gain, moves to the programmed word and searches the
 bands again. At the programmed word the LMS keeps running on the residue passed through a
-high-pass at the loop bandwidth, so the gain follows temperature and supply.
+high-pass at the loop bandwidth, so the gain follows temperature and supply. In run the bbpd
+centring keeps running, and the span trim walks when the gain reaches either end of its range, so a
+die calibrated at one end of the temperature range keeps every fb edge at the other (Design review,
+W1 to W3). A walk step crosses into the fb domain with the gain in one shadow word and takes effect
+on one fb edge. It moves the DTC's code-0 delay by the step's ratio, a phase step of 0.1 to 0.4 ns
+on fb that the loop takes out over a few of its time constants; no fb edge is lost and ``locked``
+stays high (logic bench case test_dtc_temperature_drift, model DTC).
 
 What the clock output does
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
