@@ -20,6 +20,7 @@ SOURCES = {
     "model": "model",
     "loop_gain": "model",
     "ring": "schematic",
+    "ring_hold": "schematic",
     "dtc": "schematic",
     "bbpd": "schematic",
     "pfd": "schematic",
@@ -87,6 +88,16 @@ def meets(row, value):
     return True
 
 
+COUNTS = {"flag", "failures", "cases", "outputs", "violations", "moduli"}
+
+
+def figure_text(value, unit):
+    """A count as a whole number, any other figure to three digits."""
+    if unit in COUNTS and float(value).is_integer():
+        return f"{int(value)}"
+    return number(value)
+
+
 def number(value):
     if value == 0 or not math.isfinite(value):
         return f"{value:g}"
@@ -99,9 +110,9 @@ def limit_text(row):
     unit = row.get("unit", "")
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])} {unit}")
+        parts.append(f"at least {figure_text(row['min'], unit)} {unit}")
     if "max" in row:
-        parts.append(f"at most {number(row['max'])} {unit}")
+        parts.append(f"at most {figure_text(row['max'], unit)} {unit}")
     return " and ".join(parts).strip()
 
 
@@ -117,13 +128,14 @@ def cells(rows, values, pending):
                 texts.append("–")
                 continue
             value = worst(row, samples)
-            text = number(value)
+            text = figure_text(value, row.get("unit", ""))
             if len(samples) > 1:
                 text += f" (worst of {len(samples)})"
             if not meets(row, value):
                 text += " (unmet)" if not row.get("stretch") else " (stretch unmet)"
             texts.append(text)
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        stretch = row.get("stretch") and "(stretch)" not in row.get("about", "")
+        name = row["name"] + (" (stretch)" if stretch else "")
         if row["name"] in pending:
             name += ", pending"
         label = f"{row.get('about', '')} ({name})"

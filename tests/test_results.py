@@ -75,3 +75,9 @@ def test_rst_table_rows():
     assert "   * - jitter (jitter)" in text
     assert "     - 7.60" in text
     assert text.count("     - –") == 4
+
+
+def test_counts_whole():
+    row = {"name": "logic_cases", "figure": "logic.cases", "min": 6, "unit": "cases", "about": "cases run"}
+    line = results.table([row], {("logic_cases", "tt"): [25.0]}, set()).splitlines()[-1]
+    assert "| at least 6 cases | 25 |" in line
