@@ -62,7 +62,7 @@ behavioural: $(STAMP)
 # Redraw the lock transient from the last sign-off run
 plots: $(STAMP)
 	$(PYTHON) -m pll.plots doc/plots/lock_transient.png $(foreach c,tt ss_hot ff_cold,$(c)=build/signoff/pll/spec/loop/$(c)) \
-		--title "Lock at N = 10, F = 0x3333, schematic, sign-off run (dashed: model)"
+		--title "Lock at N = 10, F = 0x3333, extracted divider, sign-off run (dashed: model)"
 
 # Run one bench at one corner, on the drawn divider
 ring ring_hold divider p_window dtc dtc_timing bbpd pfd pump power bias model loop_gain loop: $(STAMP) layout

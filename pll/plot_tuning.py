@@ -8,7 +8,7 @@ import numpy as np
 
 from pll.benches import ring
 
-VDD = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
+VDD = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89, "ss_cold": 1.71, "ff_hot": 1.89}
 
 
 def tuning_curves(tables, out, title):
