@@ -603,9 +603,9 @@ Conditions
      - low
 
 Every block row and model row is signed off at all five corners, and the transistor loop's rows
-(lock_start, lock_corners, model_agreement) at tt, ss_hot and ff_cold, because a transistor loop costs
-25 to 45 CPU minutes a corner. The tables below give tt, ss_hot and ff_cold, and the section on the
-two cold and hot corners gives ss_cold and ff_hot.
+(lock_start, lock_typical, lock_corners and model_agreement) at tt, ss_hot and ff_cold, because a
+transistor loop took 43 to 71 CPU minutes a corner in CI-9 (2,562 s at ss_hot, 3,667 s at tt and
+4,280 s at ff_cold).
 
 Runs
 ~~~~
@@ -621,360 +621,502 @@ whose parameters come from the block benches of the same run at the same corner.
 
    * - Run
      - What was run
+   * - CI-9
+     - ``.ci/run`` on a clean clone of commit 950e6ae, extracted divider (87.8 minutes on eight
+       cores, 9.9 CPU-hours with 35,408 s user and 357 s system). It exited 0. The divider's
+       configuration gave SIGNOFF PASS, with DRC, LVS, extraction and divider_moduli at tt, ss_hot
+       and ff_cold met and its layout fault (the divider's rail vias) caught. The loop's
+       configuration gave SIGNOFF OPEN. It met 46 of its 50 spec items, the other four stand in the
+       pending list, and its three planted faults (ring bank, filter resistor and LMS sign) were
+       caught.
    * - CI-6
      - ``.ci/run`` on a clean clone of commit 13a0fcd with the five-corner limits, extracted divider
        (74.5 minutes on eight cores, 391.5 CPU minutes user). It exited 2, with SIGNOFF PASS for the
        divider's configuration and SIGNOFF FAIL for the loop's, which met 32 of its 39 spec items.
-       Later commits added only the modulus register, which the loop, power, dtc_timing and p_window
-       benches simulate, so its figures of every other bench describe the design as it stands.
-   * - CI-7
-     - ``.ci/run`` on a clean clone of commit edde762, with the 1.4 µs locking run and the DTC step
-       rows printed ahead of the fast-band sweep (72.5 minutes on eight cores, 6.5 CPU-hours). It
-       exited 0, with SIGNOFF PASS for the divider and SIGNOFF OPEN for the loop (35 of 40 spec items
-       met, the rest in the pending list, all three planted faults caught). Every figure it shares
-       with CI-6 is equal, and its loop and DTC step figures equal those of SIM-L and SIM-T.
-   * - CI-5
-     - ``.ci/run`` on a clean clone of commit 5088fe5 with the five-corner limits, extracted divider,
-       before the ring's bank moved to transmission gates. It exited 0 with SIGNOFF PASS for the
-       divider and SIGNOFF OPEN for the loop (21 of 36 items met, the rest in the pending list).
-   * - SIM-L
-     - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at all five
-       corners on commit 389b2c3, whose circuits are those of CI-6, with the 1.4 µs locking run,
-       extracted divider
-   * - CI-8
-     - ``.ci/run`` on a clean clone of commit e68a66c, with the modulus register on the divider's out
-       edge, p decoded one step ahead, the loop_gain and p_window benches, extracted divider (see the
-       README for its outcome and time)
-   * - SIM-M
-     - ``signoff sim signoff/pll.toml loop --corner CORNER --samples 0 -j 1`` outside CI at tt and
-       ss_hot on commit a533bb6, with the modulus register on the divider's out edge and p decoded one
-       step ahead, extracted divider. The ff_cold run of the same commit passed the bench's former
-       60-minute time-out beside five other runs and gave no figure.
    * - SIM-T
      - ``signoff sim signoff/pll.toml dtc_timing --corner ss_hot --samples 0 -j 1`` outside CI on
        commit 1f897d7, whose circuits are those of CI-6, extracted divider
    * - SIM-R
      - ``signoff sim`` of the ring bench at all five corners outside CI, on the ring of commit a51aa6d
-       (bank on lvt transmission gates, idle plates held at vss) with every other circuit as in CI-5,
-       extracted divider
-   * - SIM-X
-     - Runs outside CI on the circuits of commit f56bc02 with the extracted divider, whose divider is
-       the present one: ``signoff sim`` of single benches at each corner, and ``signoff run`` of the
-       divider's configuration
+       (bank on lvt transmission gates, idle plates held at vss) with every other circuit as in
+       commit 5088fe5, extracted divider
    * - SIM-D
      - ``signoff sim signoff/pll.toml BENCH --corner CORNER`` outside CI on commit b33ee9e, whose
        divider has the modulus gate's xmod_2 on vss: the p_window bench at all five corners, the
        divider bench at ss_cold, the dtc_timing bench at ss_hot, and the divider bench's ``--sweep``
        at ss_hot, extracted divider
-   * - CI-1
-     - ``.ci/run`` on a clean clone of commit d1b21e3, with the schematic divider and its wire estimates
-       (51 minutes on eight cores, the pump bench timed out at tt)
 
-In CI-6 the loop's configuration missed seven items:
-
-* lock_corners at ss_hot, 52.96 ps against 50 ps, read on the slow tail of the 1 µs locking run
-  (met in SIM-L with the 1.4 µs run)
-* dtc_step_1g2, dtc_margin_1g2 and dtc_step_0g8, which have no value at ss_hot because the
-  dtc_timing bench stopped there in its fast-band sweep, where the extracted divider miscounts at
-  1.411 GHz (met in SIM-T, where the bench prints the step rows first and the sweep's count is a row
-  of its own, dtc_fast_band_counted, unmet at ss_hot; see Project rows)
-* model_agreement, flow_setup_slow (−0.876 ns, met since, see Logic implementation) and
-  divider_moduli (7 of 8 moduli at ss_cold), which already stood in the project's pending list
-  (``signoff/pending``)
-
-Of the loop's three planted faults, the ring bank fault was not counted as caught, because the ring
-bench stopped on it (see Planted faults). Every other item was met at each corner it applies to, the
-two stretch rows included.
-
-Specification rows
-~~~~~~~~~~~~~~~~~~
+Results
+~~~~~~~
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
-.. list-table:: Binding and stretch rows of the specification
+The table below is generated from CI-9 by ``python3 -m pll.results``, with the transistor loop's
+rows at tt, ss_hot and ff_cold only, and its source column says what each row simulates (the
+schematic, the extracted divider with every other block as schematic, the model, the RTL or the
+routed logic), where the model's jitter and phase noise are estimates from simulated sensitivities
+and device noise.
+
+.. results begin: written by python3 -m pll.results, do not edit by hand
+
+.. list-table:: Every row of the loop's sign-off at five corners, CI-9, commit 950e6ae
    :header-rows: 1
-   :widths: 22 11 10 10 10 25 12
+   :widths: 30 12 9 9 9 9 9 13
 
    * - Row
      - Limit
      - tt
      - ss_hot
      - ff_cold
-     - Source and run
-     - Status
-   * - Slowest band at vctrl 0.5 V (band_low_edge)
-     - ≤ 0.8 GHz
-     - 0.510 GHz
-     - 0.397 GHz
-     - 0.717 GHz
-     - Schematic, ring bench, CI-6
-     - met
-   * - Fastest band at vdd − 0.5 V (band_high_edge)
-     - ≥ 1.2 GHz
-     - 1.919 GHz
-     - 1.433 GHz
-     - 2.762 GHz
-     - Schematic, ring bench, CI-6
-     - met
-   * - Least overlap of adjacent bands (band_overlap)
-     - ≥ 10 %
-     - 56.9 %
-     - 50.1 %
-     - 59.7 %
-     - Schematic, ring bench, CI-6
-     - met
-   * - Moduli 8 to 15 counted right at 1.35 GHz (divider_moduli, loop and divider configurations)
-     - 8
-     - 8
-     - 8
-     - 8
-     - Extracted, divider bench, CI-6
-     - met
-   * - DTC span, code 0 to 127 (dtc_span)
-     - ≥ 1.4 ns
-     - 1.421 ns (trim 9)
-     - 1.471 ns (trim 8)
-     - 1.405 ns (trim 10)
-     - Schematic, dtc bench, CI-6
-     - met
-   * - DTC INL before calibration (dtc_inl)
-     - ≤ 1 LSB
-     - 0.21 LSB
-     - 0.17 LSB
-     - 0.28 LSB
-     - Schematic, dtc bench, CI-6
-     - met
-   * - DTC INL under mismatch, 10 fixed-seed samples (dtc_inl_mismatch)
-     - ≤ 1 LSB
-     - 0.16 to 0.29 LSB
-     - tt only
-     - tt only
-     - Schematic, dtc bench, CI-6
-     - met
-   * - Reference spur (reference_spur)
-     - ≤ −35 dBc
-     - −56.5 dBc
-     - −56.1 dBc
-     - −65.0 dBc
-     - Schematic, pump bench with the ring's gain, CI-6. An upper bound, see below.
-     - met
-   * - Least closed-loop bandwidth over the tuning range (bandwidth_low)
-     - ≥ 1.5 MHz
-     - 3.64 MHz
-     - 3.49 MHz
-     - 3.29 MHz
-     - Model, CI-6
-     - met
-   * - Greatest closed-loop bandwidth over the tuning range (bandwidth_high)
-     - ≤ 5 MHz
-     - 4.07 MHz
-     - 4.13 MHz
-     - 3.74 MHz
-     - Model, CI-6
-     - met
-   * - Least phase margin over the tuning range (phase_margin)
-     - ≥ 50°
-     - 56.0°
-     - 52.6°
-     - 57.9°
-     - Model, CI-6
-     - met
-   * - Integrated jitter, 10 kHz to 50 MHz (jitter)
-     - ≤ 12 ps rms
-     - 7.6 ps
-     - 5.9 ps
-     - 8.6 ps
-     - Model estimate from simulated sensitivities and device noise, CI-6
-     - met
-   * - Integrated jitter at tt (jitter_typical, stretch)
-     - ≤ 9 ps rms
-     - 7.6 ps
-     - tt only
-     - tt only
-     - Model estimate, CI-6
-     - met
-   * - Worst fractional spur after calibration (fractional_spur)
-     - ≤ −30 dBc
-     - −46.9 dBc
-     - −44.0 dBc
-     - −47.4 dBc
-     - Model with the DTC INL of the schematic dtc bench, CI-6
-     - met
-   * - Worst fractional spur after calibration, stretch (fractional_spur_stretch)
-     - ≤ −35 dBc
-     - −46.9 dBc
-     - −44.0 dBc
-     - −47.4 dBc
-     - Model, CI-6
-     - met
-   * - DTC gain error after 20,000 cycles (dtc_gain_error)
-     - ≤ 0.5 %
-     - 0.19 %
-     - 0.19 %
-     - 0.22 %
-     - Model, five fixed seeds, CI-6
-     - met
-   * - Analog power at 1.2 GHz (analog_power)
-     - ≤ 14 mW
-     - 5.87 mW
-     - tt only
-     - tt only
-     - Extracted, power bench, CI-6
-     - met
-   * - Start error of the locking run (lock_start)
-     - ≥ 1000 ps
-     - 1201 ps
-     - 1181 ps
-     - 1215 ps
-     - Extracted, loop bench, SIM-L
-     - met
-   * - Locked phase error at tt, last 20 cycles (lock_typical)
-     - ≤ 50 ps
-     - 16.0 ps
-     - tt only
-     - tt only
-     - Extracted, loop bench, CI-8 (SIM-L before the modulus register: 16.2 ps)
-     - met
-   * - Locked phase error, last 20 cycles (lock_corners)
-     - ≤ 50 ps
-     - 16.0 ps
-     - 32.1 ps
-     - 12.8 ps
-     - Extracted, loop bench, CI-8 (SIM-L before the modulus register: 16.2, 43.2 and 19.2 ps;
-       CI-6, with the 1 µs run: 38.5, 53.0 and 41.7 ps)
-     - met
-   * - Model against transistors, phase step (model_agreement)
-     - ≤ 20 %
-     - 26.8 %
-     - 27.0 %
-     - 15.6 %
-     - Model and extracted, loop bench, CI-8 (SIM-L: 26.6, 25.3 and 15.0 %). Best at tt 23.0 %
-       (schematic divider, CI-1).
-     - unmet
-   * - Logic bench failures (logic_failures)
+     - ss_cold
+     - ff_hot
+     - Source
+   * - phase error that the locking run starts from (lock_start)
+     - at least 1000 ps
+     - 1202
+     - 1181
+     - 1214
+     - –
+     - –
+     - transistors, extracted divider
+   * - largest phase error over the last 20 reference cycles, typical corner (lock_typical)
+     - at most 50.0 ps
+     - 16.4
+     - –
+     - –
+     - –
+     - –
+     - transistors, extracted divider
+   * - largest phase error over the last 20 reference cycles (lock_corners)
+     - at most 50.0 ps
+     - 16.4
+     - 21.4
+     - 13.0
+     - –
+     - –
+     - transistors, extracted divider
+   * - largest difference of the model's and the transistors' responses to a phase step applied to the settled loop, each averaged over the fractional sequence's period: zero-crossing time, undershoot and its time, each as a share of the transistor figure (model_agreement)
+     - at most 20.0 %
+     - 17.9
+     - 3.20
+     - 11.4
+     - –
+     - –
+     - transistors, extracted divider
+   * - failed checks of the self-checking logic bench (logic_failures)
+     - at most 0 failures
      - 0
+     - –
+     - –
+     - –
+     - –
+     - RTL in Icarus
+   * - logic bench cases run to completion (logic_cases)
+     - at least 6.00 cases
+     - 25.0
+     - –
+     - –
+     - –
+     - –
+     - RTL in Icarus
+   * - outputs unknown after reset (logic_reset)
+     - at most 0 outputs
      - 0
-     - no corner
-     - no corner
-     - RTL in Icarus around the time-domain model with its committed per-corner tables,
-       CI-6
-     - met
-   * - Logic bench cases completed (logic_cases)
-     - ≥ 6
-     - 19
-     - no corner
-     - no corner
-     - RTL in Icarus around the time-domain model, CI-6
-     - met
-   * - Outputs unknown after reset (logic_reset)
+     - –
+     - –
+     - –
+     - –
+     - RTL in Icarus
+   * - worst setup slack, slow library corner, 5 % derate (flow_setup_slow)
+     - at least 0 ns
+     - 0.390
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - worst hold slack, slow library corner, 5 % derate (flow_hold_slow)
+     - at least 0 ns
+     - 0.259
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - worst setup slack, fast library corner, 5 % derate (flow_setup_fast)
+     - at least 0 ns
+     - 0.774
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - worst hold slack, fast library corner, 5 % derate (flow_hold_fast)
+     - at least 0 ns
+     - 0.089
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - detailed-route DRC violations (flow_route_drc)
+     - at most 0 violations
      - 0
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - antenna violations after routing (flow_antenna)
+     - at most 0 violations
      - 0
-     - no corner
-     - no corner
-     - RTL in Icarus, CI-6
-     - met
+     - –
+     - –
+     - –
+     - –
+     - routed pll_ctrl
+   * - least closed-loop bandwidth over the tuning range (bandwidth_low)
+     - at least 1.50 MHz
+     - 3.72
+     - 2.92
+     - 3.52
+     - 3.49
+     - 2.79
+     - model
+   * - greatest closed-loop bandwidth over the tuning range (bandwidth_high)
+     - at most 5.00 MHz
+     - 4.21
+     - 4.01
+     - 4.08
+     - 4.16
+     - 3.73
+     - model
+   * - least phase margin over the tuning range (phase_margin)
+     - at least 50.0 deg
+     - 54.0
+     - 51.3
+     - 56.2
+     - 51.9
+     - 56.5
+     - model
+   * - integrated rms jitter, 10 kHz to 50 MHz, estimate from simulated sensitivities and device noise (jitter)
+     - at most 12.0 ps
+     - 7.38
+     - 6.66
+     - 7.85
+     - 9.71
+     - 6.83
+     - model
+   * - integrated rms jitter at the typical corner (stretch) (jitter_typical (stretch))
+     - at most 9.00 ps
+     - 7.38
+     - –
+     - –
+     - –
+     - –
+     - model
+   * - worst fractional spur after calibration, DTC nonlinearity from the transistor bench (fractional_spur)
+     - at most −30.0 dBc
+     - −46.9
+     - −36.4
+     - −45.5
+     - −38.9
+     - −42.7
+     - model
+   * - worst fractional spur after calibration (stretch) (fractional_spur_stretch (stretch))
+     - at most −35.0 dBc
+     - −46.9
+     - −36.4
+     - −45.5
+     - −38.9
+     - −42.7
+     - model
+   * - DTC gain error after 20,000 reference cycles of calibration (dtc_gain_error)
+     - at most 0.500 %
+     - 0.239
+     - 0.168
+     - 0.392
+     - 0.359
+     - 0.201
+     - model
+   * - DTC delay span from code 0 to code 127 (dtc_span)
+     - at least 1.40 ns
+     - 1.42
+     - 1.47
+     - 1.41
+     - 1.42
+     - 1.59
+     - schematic
+   * - DTC INL before calibration, nominal devices (dtc_inl)
+     - at most 1.00 LSB
+     - 0.209
+     - 0.165
+     - 0.272
+     - 0.626
+     - 0.445
+     - schematic
+   * - DTC INL before calibration under device mismatch (dtc_inl_mismatch)
+     - at most 1.00 LSB
+     - 0.284 (worst of 10)
+     - –
+     - –
+     - –
+     - –
+     - schematic
+   * - reference spur at 100 MHz offset (reference_spur)
+     - at most −35.0 dBc
+     - −77.0
+     - −74.3
+     - −80.4
+     - −68.9
+     - −81.2
+     - schematic, ring's gain
+   * - lowest band at the bottom of the control window reaches 0.8 GHz (band_low_edge)
+     - at most 0.800 GHz
+     - 0.578
+     - 0.450
+     - 0.758
+     - 0.425
+     - 0.727
+     - schematic
+   * - highest band at the top of the control window reaches 1.2 GHz (band_high_edge)
+     - at least 1.20 GHz
+     - 1.97
+     - 1.45
+     - 2.64
+     - 1.64
+     - 2.17
+     - schematic
+   * - least overlap of adjacent bands, as a share of the narrower band (band_overlap)
+     - at least 10.0 %
+     - 62.2
+     - 53.7
+     - 66.9
+     - 66.6
+     - 51.5
+     - schematic
+   * - moduli 8 to 15 counted right with a 1.35 GHz input (divider_moduli)
+     - at least 8.00 moduli
+     - 8.00
+     - 8.00
+     - 8.00
+     - 8.00
+     - 8.00
+     - extracted divider
+   * - analog power at 1.2 GHz (analog_power)
+     - at most 14.0 mW
+     - 6.14
+     - –
+     - –
+     - –
+     - –
+     - extracted divider, rest schematic
+   * - least overlap of adjacent bands between the band search's hold levels vdd/3 and 2 vdd/3 (band_overlap_segment)
+     - at least 10.0 %
+     - 52.0
+     - 43.9
+     - 56.2
+     - 60.7
+     - 33.9
+     - schematic
+   * - least temperature span, -40 to 125 C, over which the band that band search keeps at the corner holds every target from 0.8 to 1.2 GHz (25 MHz grid) inside the control window, window ends interpolated linearly between the simulated temperatures (band_drift_span, pending)
+     - at least 165 C
+     - 165
+     - 165
+     - 136 (unmet)
+     - 165
+     - 165
+     - schematic
+   * - bbpd trim reach with fb early, about aligned edges (bbpd_trim_early)
+     - at least 150 ps
+     - 221
+     - 260
+     - 179
+     - 347
+     - 174
+     - schematic
+   * - bbpd trim reach with fb late, about aligned edges (bbpd_trim_late)
+     - at least 150 ps
+     - 224
+     - 295
+     - 159
+     - 388
+     - 167
+     - schematic
+   * - bbpd decision point moves one way with the trim code (bbpd_trim_monotonic)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - bias outputs within 10 % of their final current after a 1 us supply ramp (bias_startup_1us)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - bias outputs within 10 % of their final current after a 100 us supply ramp (bias_startup_100us)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - DTC passes every divider pulse, code 0, before band search begins after a 1 us supply ramp (bias_dtc_ready_1us)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - DTC passes every divider pulse, code 0, before band search begins after a 100 us supply ramp (bias_dtc_ready_100us)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - schematic
+   * - DTC delay error stepping from code 0 to the largest code in use at 1.2 GHz, real divider pulse (dtc_step_1g2)
+     - at most 0.500 LSB
+     - 0.100
+     - 0.161
+     - 0.275
+     - 0.141
+     - 0.024
+     - extracted divider
+   * - DTC output rise ahead of its input fall at the largest code in use at 1.2 GHz, real divider pulse (dtc_margin_1g2)
+     - at least 0.300 ns
+     - 0.793
+     - 0.643
+     - 0.874
+     - 0.703
+     - 0.615
+     - extracted divider
+   * - DTC output rise ahead of its input fall at 1.2 GHz at the other temperature end, with the span trim calibrated at the corner and walked on as in run (dtc_drift_margin)
+     - at least 0.300 ns
+     - 0.527
+     - 0.559
+     - 0.615
+     - 0.641
+     - 0.711
+     - extracted divider
+   * - divider counts the fastest trial band of band search (band 0 at 2 vdd/3) in the DTC timing bench's code sweep (dtc_fast_band_counted)
+     - at least 1.00 flag
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - extracted divider
+   * - latest safe modulus change after the divider's out edge less the modulus register's latest p change, extracted divider at 1.35 GHz (divider_p_margin)
+     - at least 1.00 ns
+     - 4.19
+     - 3.70
+     - 4.54
+     - 3.73
+     - 4.44
+     - extracted divider, register schematic
+   * - DTC delay error stepping from code 0 to the largest code in use at 0.8 GHz, real divider pulse (dtc_step_0g8, pending)
+     - at most 0.500 LSB
+     - 0.276
+     - 0.410
+     - 0.662 (unmet)
+     - 0.460
+     - 0.092
+     - extracted divider
+   * - spread of the delay from fin to out over the modulus changes 8 to 15 and back and N to N + 1 and back (N 8 to 12), extracted divider at 1.35 GHz (divider_delay_spread, pending)
+     - at most 5.00 ps
+     - 22.4 (unmet)
+     - 104 (unmet)
+     - 18.9 (unmet)
+     - 65.5 (unmet)
+     - 19.1 (unmet)
+     - extracted divider
+   * - least overlap of adjacent bands among bands 0 to 2 between the band search's hold levels vdd/3 and 2 vdd/3, where one bank unit moves the frequency most (band_overlap_fast_bands)
+     - at least 10.0 %
+     - 52.1
+     - 44.8
+     - 56.2
+     - 60.6
+     - 33.8
+     - ring_hold
+   * - worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur)
+     - at most −30.0 dBc
+     - −50.8
+     - −55.9
+     - −52.7
+     - −42.0
+     - −45.7
+     - model
+   * - DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error, pending)
+     - at most 0.500 %
+     - 0.307
+     - 0.255
+     - 0.300
+     - 0.815 (unmet)
+     - 0.600 (unmet)
+     - model
+   * - worst fractional spur at (10, 600) and (10, 64936) with the bbpd decision point moved by its hot to cold difference, centring running, model (drift_bbpd_spur)
+     - at most −30.0 dBc
+     - −52.8
+     - −47.0
+     - −49.7
+     - −43.1
+     - −46.3
+     - model
+   * - DTC gain error once settled after that bbpd move, model (drift_bbpd_gain_error)
+     - at most 0.500 %
+     - 0.040
+     - 0.102
+     - 0.086
+     - 0.096
+     - 0.071
+     - model
+   * - least phase margin over the tuning range, from the model bench's filter, ring curves and pump alone (loop_gain_margin)
+     - at least 50.0 deg
+     - 54.0
+     - 51.3
+     - 56.2
+     - 51.9
+     - 56.5
+     - model
 
-The flow rows (flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route_drc and
-flow_antenna) are given under Logic implementation.
+.. results end
 
-The reference spur run ramps its supply because its operating point did not converge at tt, and its
-analysis window still holds the tail of that start-up, so the figures are upper bounds. With a
-constant supply, where the operating point converged, the spur was −88 to −100 dBc.
+In CI-9 the loop's configuration missed four rows, each of them in the pending list and described
+under Open items: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold, divider_delay_spread at all
+five corners and drift_rate_gain_error at ss_cold and ff_hot. Every other row was met at each corner
+it applies to, the two stretch rows included. The flow rows come from the routed ``pll_ctrl`` and are
+described under Logic implementation. The logic and flow rows have no corner and stand in the tt
+column. band_overlap_fast_bands is read on the ring_hold bench, the schematic ring run for bands 0
+to 2 alone.
 
-The model-agreement row compares the model's response to the locking run's phase step with the
-transistors', started from the run's own phase error and filter voltages. At ss_hot the transistor
-loop approaches zero from above with a small undershoot, and the figure there moves widely with small
-changes of the preset (34.7 % in a loop bench run before the DTC scan took its fine time grid,
-73.0 % in CI-5, 25.3 % in SIM-L). The row stands in the pending list with three recorded
-attempts. The best figure at tt, 23.0 %, came from the same bench with the schematic divider in
-CI-1.
+The loop bench locks the transistor loop at 1.02 GHz (N = 10, F = 0x3333) from its presets for
+1.4 µs and then delays the reference by 1 ns. model_agreement compares the model's response to that
+step with the transistors' response from the settled loop, both averaged over the five positions of
+the fractional sequence, and takes the largest difference of the zero crossing, the undershoot and
+the undershoot's time. In CI-9 that is the undershoot at tt and ff_cold, where the model gives 165
+and 173 ps against the transistors' 201 and 195 ps, and the undershoot's time at ss_hot (223 against
+230 ns).
 
-Project rows
-~~~~~~~~~~~~
-
-These rows are the project's own, added by the design review of the first closed loop. They are held
-by the loop's sign-off configuration like the specification's rows.
-
-.. list-table:: Project rows
-   :header-rows: 1
-   :widths: 22 11 10 10 10 25 12
-
-   * - Row
-     - Limit
-     - tt
-     - ss_hot
-     - ff_cold
-     - Source and run
-     - Status
-   * - Band overlap between the hold levels vdd/3 and 2 vdd/3 (band_overlap_segment)
-     - ≥ 10 %
-     - 44.8 %
-     - 39.3 %
-     - 46.1 %
-     - Schematic, ring bench, CI-6
-     - met
-   * - bbpd trim reach with fb early and late about aligned edges (bbpd_trim_early, bbpd_trim_late)
-     - ≥ 150 ps each way
-     - −221 / +224 ps
-     - −260 / +295 ps
-     - −179 / +159 ps
-     - Schematic, bbpd bench, CI-6
-     - met
-   * - bbpd decision point monotonic in the trim code (bbpd_trim_monotonic)
-     - 1
-     - 1
-     - 1
-     - 1
-     - Schematic, bbpd bench, CI-6
-     - met
-   * - Bias start-up from 1 µs and 100 µs supply ramps (bias_startup_1us, bias_startup_100us)
-     - both
-     - both
-     - both
-     - both
-     - Schematic, bias bench, CI-6
-     - met
-   * - DTC passes every divider pulse at code 0 before band search begins, after 1 µs and 100 µs
-       supply ramps (bias_dtc_ready_1us, bias_dtc_ready_100us)
-     - both
-     - both
-     - both
-     - both
-     - Schematic, bias bench, CI-6
-     - met
-   * - DTC step error at 1.2 GHz with the divider's real pulse (dtc_step_1g2)
-     - ≤ 0.5 LSB
-     - 0.117 LSB
-     - to be filled
-     - 0.283 LSB
-     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
-     - no value at ss_hot
-   * - DTC step error at 0.8 GHz with the divider's real pulse (dtc_step_0g8)
-     - ≤ 0.5 LSB
-     - 0.284 LSB
-     - to be filled
-     - 0.651 LSB
-     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
-     - unmet at ff_cold, no value at ss_hot
-   * - DTC output rise ahead of its input fall at 1.2 GHz, largest code in use (dtc_margin_1g2)
-     - ≥ 0.3 ns
-     - 0.805 ns
-     - to be filled
-     - 0.888 ns
-     - Extracted, dtc_timing bench, CI-6, as the bench printed it (see below)
-     - no value at ss_hot
+The reference spur is read from the ripple on vctrl with the pump locked and the ring as its load,
+at both ends of the control window, through the ring's gain there.
 
 The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
 eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
 from the last held cycle, and stops when a held delay still moves 0.1 LSB or more a cycle. A
-fast-band run then steps codes 0 to 127 at the fastest band with trim 0. In CI-6 code 127 passed at
-1.87 GHz at tt, 1.24 GHz at ss_cold and 2.55 GHz at ff_hot, and at ff_cold (2.67 GHz) the largest
-code passed was 120 and the DTC recovered after the missed edge. At ss_hot the bench stopped in its
-fast-band run, because the extracted divider miscounts at 1.411 GHz there and its pulses no longer
-fell where the start-up run had put them. Signoff then counted the three rows as failed with no
-figure, and the figures above are those that the bench printed at the other corners. The step at
-0.8 GHz misses at ff_cold by 0.151 LSB. The delay remembers earlier codes because the bias kick of
+fast-band run then steps codes 0 to 127 at the fastest trial band with trim 0. In CI-9 code 127
+passed there at tt, ss_hot, ss_cold and ff_hot (1.873, 1.411, 1.244 and 2.553 GHz), and at ff_cold
+(2.675 GHz) the largest code passed was 116 and the DTC recovered after the missed edge. The step at
+0.8 GHz misses at ff_cold by 0.162 LSB. The delay remembers earlier codes because the bias kick of
 each edge bleeds off nbias over a time that grows with the code.
 
 Other figures
@@ -982,47 +1124,63 @@ Other figures
 
 .. list-table:: Figures that no row holds
    :header-rows: 1
-   :widths: 40 12 12 12 24
+   :widths: 24 10 10 10 10 10 26
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
+     - ss_cold
+     - ff_hot
      - Source and run
    * - Highest input at which all eight moduli count right (25 MHz steps)
-     - not recorded
+     - –
      - 1.450 GHz
-     - not recorded
-     - Extracted, divider bench ``--sweep``, SIM-D. The schematic reached 1.875 GHz.
-   * - Divider out pulse width
-     - 2.97 ns
+     - –
+     - –
+     - –
+     - Extracted, divider bench ``--sweep`` at ss_hot only, SIM-D. The schematic reached 1.875 GHz.
+   * - Divider out pulse width at 1.35 GHz
+     - 2.98 ns
      - 2.91 ns
      - 2.97 ns
-     - Extracted, divider bench, CI-6
-   * - Divider latency from fin to out
+     - 2.97 ns
+     - 2.96 ns
+     - Extracted, divider bench, CI-9
+   * - Divider latency from fin to out at 1.35 GHz
      - 0.84 to 0.86 ns
-     - 1.16 to 1.25 ns
+     - 1.14 to 1.24 ns
      - 0.64 to 0.66 ns
-     - Extracted, divider bench, CI-6
+     - 1.10 to 1.17 ns
+     - 0.70 to 0.72 ns
+     - Extracted, divider bench, CI-9
    * - Divider power at 1.35 GHz
-     - 2.97 mW
-     - 2.79 mW
-     - 3.20 mW
-     - Extracted, divider bench, CI-6
-   * - Last exit of the locking run from ±50 ps
-     - 748.5 ns
-     - 805.6 ns
-     - 787.5 ns
-     - Extracted, loop bench, SIM-L
-   * - Pump pulsed offset, worse window end
+     - 2.99 mW
+     - 2.81 mW
+     - 3.22 mW
+     - 2.65 mW
+     - 3.57 mW
+     - Extracted, divider bench, CI-9
+   * - Last exit of the locking run from ±50 ps, from the start of the run
+     - 678.5 ns
+     - 809.4 ns
+     - 717.6 ns
+     - –
+     - –
+     - Extracted, loop bench, CI-9
+   * - Pump pulsed offset, worse window end (15 ps in the plan)
      - 4.9 ps
      - 10.9 ps
      - 3.6 ps
-     - Schematic, pump bench, CI-6
+     - 10.4 ps
+     - 3.1 ps
+     - Schematic, pump bench, CI-9
    * - Free-running ring phase noise at 1 MHz near 1.2 GHz
      - −88.1 dBc/Hz
      - −89.6 dBc/Hz
      - −86.6 dBc/Hz
+     - –
+     - –
      - Schematic, an estimate from the charge-kick ISF and .noise on the ring of SIM-R with its
        buffer and the extracted divider, outside CI (−88.9, −89.8 and −88.1 dBc/Hz before the
        transmission-gate bank)
@@ -1030,122 +1188,23 @@ Other figures
      - 8.2 ps rms
      - 3.1 ps rms
      - 9.1 ps rms
+     - –
+     - –
      - Schematic, an estimate from .noise with the former 2-bit trim, not run since. The run is
        not recorded.
 
 The divider occupies 85.6 × 108.4 µm (9,267 µm² as signoff measures it). Its layout has zero DRC
 errors under the kit's KLayout deck and Magic's full rules, and LVS matches its 244 devices and 7
-ports to the schematic (CI-6).
+ports to the schematic (CI-9).
 
 Slow cold and fast hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_cold and ff_hot every block row and every model row is met in CI-6, except divider_moduli at
-ss_cold, where the extracted divider miscounts modulus 9 with a 1.35 GHz input. The DTC keeps its
-span there at trims 1 and 15. The transistor loop's rows are not signed off at these two corners.
-
-.. list-table:: Rows at ss_cold and ff_hot
-   :header-rows: 1
-   :widths: 40 12 14 18 16
-
-   * - Row
-     - Limit
-     - ss_cold
-     - ff_hot
-     - Status
-   * - Slowest band at vctrl 0.5 V (band_low_edge)
-     - ≤ 0.8 GHz
-     - 0.318 GHz
-     - 0.739 GHz
-     - met at both
-   * - Fastest band at vdd − 0.5 V (band_high_edge)
-     - ≥ 1.2 GHz
-     - 1.278 GHz
-     - 2.601 GHz
-     - met at both
-   * - Least overlap of adjacent bands (band_overlap)
-     - ≥ 10 %
-     - 67.0 %
-     - 38.8 %
-     - met at both
-   * - Moduli counted right at 1.35 GHz (divider_moduli, extracted)
-     - 8
-     - 7
-     - 8
-     - unmet at ss_cold
-   * - DTC span (dtc_span)
-     - ≥ 1.4 ns
-     - 1.417 ns (trim 1)
-     - 1.585 ns (trim 15)
-     - met at both
-   * - DTC INL (dtc_inl)
-     - ≤ 1 LSB
-     - 0.62 LSB
-     - 0.45 LSB
-     - met at both
-   * - Reference spur (reference_spur), an upper bound
-     - ≤ −35 dBc
-     - −40.1 dBc
-     - −80.5 dBc
-     - met at both
-   * - Least and greatest closed-loop bandwidth (bandwidth_low, bandwidth_high, model)
-     - 1.5 to 5 MHz
-     - 3.40 to 4.18 MHz
-     - 3.35 to 3.84 MHz
-     - met at both
-   * - Least phase margin (phase_margin, model)
-     - ≥ 50°
-     - 53.5°
-     - 57.6°
-     - met at both
-   * - Integrated jitter, 10 kHz to 50 MHz (jitter, model estimate)
-     - ≤ 12 ps rms
-     - 8.5 ps
-     - 5.9 ps
-     - met at both
-   * - Worst fractional spur after calibration (fractional_spur, model)
-     - ≤ −30 dBc
-     - −40.7 dBc
-     - −44.0 dBc
-     - met at both
-   * - DTC gain error (dtc_gain_error, model)
-     - ≤ 0.5 %
-     - 0.37 %
-     - 0.24 %
-     - met at both
-   * - Band overlap between vdd/3 and 2 vdd/3 (band_overlap_segment)
-     - ≥ 10 %
-     - 61.2 %
-     - 16.7 %
-     - met at both
-   * - bbpd trim reach early and late (bbpd_trim_early, bbpd_trim_late)
-     - ≥ 150 ps
-     - 348, 387 ps
-     - 174, 167 ps
-     - met at both
-   * - DTC step error at 1.2 and 0.8 GHz (dtc_step_1g2, dtc_step_0g8, extracted)
-     - ≤ 0.5 LSB
-     - 0.177, 0.463 LSB
-     - 0.026, 0.096 LSB
-     - met at both, as the bench printed them
-   * - DTC output rise ahead of its input fall at 1.2 GHz (dtc_margin_1g2, extracted)
-     - ≥ 0.3 ns
-     - 0.718 ns
-     - 0.629 ns
-     - met at both, as the bench printed them
-   * - Bias start-up and DTC ready after 1 µs and 100 µs ramps
-     - both
-     - both
-     - both
-     - met at both
-   * - Pump pulsed offset, worse window end (no row)
-     - 15 ps in the plan
-     - 10.4 ps
-     - 3.1 ps
-     - within the plan at both
-
-Every figure in the table is from CI-6, schematic unless it says model or extracted, with the
-extracted divider in every bench.
+The results table gives ss_cold and ff_hot beside the three main corners. At these two corners every
+block row and model row is met in CI-9 except divider_delay_spread (65.5 and 19.1 ps) and
+drift_rate_gain_error (0.815 and 0.600 %), both in the pending list. The DTC keeps its span there at
+trims 1 and 15 (dtc bench, schematic, CI-9). The transistor loop's rows are not signed off at these
+two corners.
 
 Crossing corners
 ~~~~~~~~~~~~~~~~
@@ -1167,10 +1226,12 @@ Plots
 
 .. figure:: plots/lock_transient.png
 
-   Lock at N = 10, F = 0x3333 (1.02 GHz) at tt, ss_hot, ff_cold and ff_hot, with every analog block
-   as transistors and ``pll_ctrl`` in the loop. The upper panel shows the phase error at the PFD and
-   the lower one vctrl. Extracted divider, loop bench runs of SIM-L. The dashed traces are the model's
-   response started from the state of each run. Drawn by ``pll/plots.py`` (``make plots``).
+   Lock at N = 10, F = 0x3333 (1.02 GHz) at tt, ss_hot and ff_cold, with every analog block as
+   transistors and ``pll_ctrl`` in the loop, redrawn from the loop bench runs of CI-9 (extracted
+   divider). The upper panel shows the phase error at the PFD, with the 1 ns reference step at
+   1.4 µs. The middle panel shows the response to that step averaged over five edges, dashed for the
+   model's response from the settled loop, and the lower panel shows vctrl. Drawn by
+   ``pll/plots.py`` (``make plots``).
 
 .. figure:: plots/phase_noise.png
 
@@ -1216,13 +1277,15 @@ outputs stable from the fb edge that launches them until the register that takes
      - One fb cycle. The flow budgets 0.5 ns of output delay and −0.3 ns for hold against fb.
    * - ``sign`` (input)
      - ``pll_ctrl``, falling edge of fb
-     - The bbpd's flop changes sign 0.2 to 1.0 ns after fb rises, and fb stays high at least
-       1.567 ns.
+     - The bbpd's flop changes sign 0.2 to 1.0 ns after fb rises. At 1.2 GHz fb stays high 1.109 to
+       1.797 ns over the five corners (dtc_timing bench, CI-9).
 
-The flow times fb with a period of 8.889 ns and a high time of 1.567 ns, the DTC output's narrowest
-high time at 1.2 GHz at ss_hot (fb_high_ns_1g2, dtc_timing bench, ``signoff sim`` at ss_hot, SIM-T).
-The DTC itself must have its output risen before its input pulse falls, which dtc_margin_1g2 holds
-to 0.3 ns (see Project rows).
+The flow times fb with a period of 8.889 ns and a high time of 1.567 ns, the DTC output's high time
+at 1.2 GHz at ss_hot in SIM-T (fb_high_ns_1g2, dtc_timing bench, 1.5676 ns). CI-9 reads 1.557 ns
+there, 1.520 ns at tt, 1.797 ns at ss_cold, and less at the fast corners (1.433 ns at ff_cold and
+1.109 ns at ff_hot), so the flow's fb waveform does not cover every corner. The flow has not been run
+with these shorter high times. The DTC itself must have its output risen before its input pulse
+falls, which dtc_margin_1g2 holds to 0.3 ns (see Results).
 
 The divider captures each bit of p at a fixed input edge of its count, the earliest being edge 8
 after the edge that launches out. The p window bench changes p at a delay after out on the extracted
@@ -1231,7 +1294,7 @@ begins, over changes from 8 to 15, from 15 to 8 and of p0 alone. It then clocks 
 from the divider's own out and times the last p bit at the divider's pins. The margin is held to
 1 ns by the project row divider_p_margin.
 
-.. list-table:: Modulus timing at 1.35 GHz (extracted divider, p_window bench, SIM-D)
+.. list-table:: Modulus timing at 1.35 GHz (extracted divider, p_window bench, CI-9)
    :header-rows: 1
    :widths: 34 13 13 13 13 14
 
@@ -1245,7 +1308,7 @@ from the divider's own out and times the last p bit at the divider's pins. The m
      - 4.58
      - 4.21
      - 4.85
-     - 4.30
+     - 4.29
      - 4.76
    * - Register's p change after out (ns)
      - 0.39
@@ -1255,7 +1318,7 @@ from the divider's own out and times the last p bit at the divider's pins. The m
      - 0.32
    * - Margin (ns, at least 1)
      - 4.19
-     - 3.69
+     - 3.70
      - 4.54
      - 3.73
      - 4.44
@@ -1272,17 +1335,17 @@ flow bench (``pll/benches/flow.py`` with ``flow/config.mk`` and ``flow/constrain
 times the ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the
 product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns and
 fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). fb is high for
-1.567 ns of that cycle, the DTC output's narrowest high time at 1.2 GHz at ss_hot (1.5676 ns,
-dtc_timing bench, ``signoff sim`` at ss_hot), and the bbpd sign, taken on fb's falling edge, is the
-only path that this high time bounds. Every clock-domain crossing is bounded to one fb cycle with no
+1.567 ns of that cycle, the DTC output's high time at 1.2 GHz at ss_hot in SIM-T (see Timing
+between the logic and the analog top), and the bbpd sign, taken on fb's falling edge, is the only
+path that this high time bounds. Every clock-domain crossing is bounded to one fb cycle with no
 hold check, at the synchronisers' first stages. The routed block's LVS is not run, because the flow's
 ``make lvs`` fails as installed.
 
-The figures below come from the flow bench run outside CI on commit e9e1152 (``signoff sim
-signoff/pll.toml flow``), routed, with the flow's own RC extraction. The block has 13,980 cells (taps
-included, fill left out) in a 249,580 um² core, and the flow took 1,257 s wall and 3,671 s CPU.
+The figures below come from the flow bench in CI-9, routed, with the flow's own RC extraction. The
+block has 14,602 cells (taps included, fill left out) in a 257,625 µm² core, and the flow took
+1,463 s wall and 3,367 s CPU.
 
-.. list-table:: Flow rows
+.. list-table:: Flow rows (routed ``pll_ctrl``, CI-9)
    :header-rows: 1
    :widths: 46 18 18 18
 
@@ -1292,19 +1355,19 @@ included, fill left out) in a 249,580 um² core, and the flow took 1,257 s wall 
      - Status
    * - Worst setup slack, slow corner (flow_setup_slow)
      - ≥ 0 ns
-     - 0.522 ns
+     - 0.390 ns
      - met
    * - Worst hold slack, slow corner (flow_hold_slow)
      - ≥ 0 ns
-     - 0.291 ns
+     - 0.259 ns
      - met
    * - Worst setup slack, fast corner (flow_setup_fast)
      - ≥ 0 ns
-     - 0.749 ns
+     - 0.774 ns
      - met
    * - Worst hold slack, fast corner (flow_hold_fast)
      - ≥ 0 ns
-     - 0.098 ns
+     - 0.089 ns
      - met
    * - Detailed-route DRC violations (flow_route_drc)
      - 0
@@ -1318,15 +1381,16 @@ included, fill left out) in a 249,580 um² core, and the flow took 1,257 s wall 
 In CI-6 the slow-corner setup miss (−0.876 ns) lay on the bbpd centring trim in ``lms``
 (``calibration.ones`` to ``calibration.trim_fine[7]``), which took the window's count and the present
 sign, added an eighth of their lean rounded toward zero, and clamped the result. That step is now
-registered ahead of the add, and with the fb waveform above every flow row is met. The sign's path to
-fb's falling edge has 1.18 and 0.75 ns of setup slack at the two corners.
+registered ahead of the add, and with the fb waveform above every flow row is met in CI-9. The
+sign's path to fb's falling edge has 1.26 and 0.77 ns of setup slack at the slow and fast corners
+(CI-9).
 
 Planted faults
 --------------
 
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the
 project, and the named row must fail on that copy. Each reruns its row at every corner, except the
-logic row, which has none. The figures come from CI-6 unless another run is named.
+logic row, which has none. Every fault was caught in CI-9, and the figures below are CI-9's.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -1337,30 +1401,28 @@ logic row, which has none. The figures come from CI-6 unless another run is name
      - Caught by
    * - ``divider_rail_via.patch``
      - The rail stubs of the divider layout lose their via1, so no row's rail reaches its bus
-     - LVS of the divider
+     - LVS of the divider, which finds 124 nets in the layout against 110 in the schematic
    * - ``filter_resistor_long.patch``
      - The loop filter resistor is drawn at l = 22.2 um in place of 11.1 um (about 23 kOhm at tt)
-     - loop_gain_margin: 30.4 to 41.5 degrees over the five corners, the least at ss_hot
-       (loop_gain bench, the model bench's filter, ring curve and pump part run alone, so the
-       fault reruns about 170 s a corner in place of the whole model bench; ``signoff sim`` on a
-       patched copy of commit 93f47b9). In CI-6 the whole model bench's phase_margin read the
-       same figures.
+     - loop_gain_margin, 29.4 to 38.5 degrees over the five corners, the least at ss_hot (model,
+       loop_gain bench, which runs the model bench's filter, ring curve and pump parts alone in 123
+       to 194 CPU seconds a corner)
    * - ``ring_lsb_capacitor.patch``
      - The least band capacitor of each ring stage and its transmission gate are drawn at the size
        of the next bit, so the least bit is two units in place of one
-     - Not counted in CI-6, because band 8 then ran at 0.985 GHz, above the 0.979 GHz bound
-       that the ring bench had set from band 7, and the bench stopped at every corner. The bench
-       now reruns such a band at a finer time step and reads band_overlap_segment −9.03 % at tt
-       (schematic, ``signoff sim`` outside CI on commit 8770c3c).
+     - band_overlap_fast_bands, under its 10 % at tt, ss_hot and ff_hot (6.6, −7.3 and −27.8 %)
+       and 15.5 and 24.4 % at ff_cold and ss_cold (schematic, ring_hold bench, bands 0 to 2 at both
+       hold levels). Band 1 then runs at band 2's frequency (1.378 and 1.380 GHz at vdd/3 at tt),
+       so the step from band 1 to band 0 doubles.
    * - ``lms_sign_reversed.patch``
      - The sign-LMS update compares the bbpd sign with the regressor the wrong way round
-     - logic_failures: 69 failed checks (logic bench)
+     - logic_failures, 92 failed checks (logic bench, RTL in Icarus)
 
 Open items
 ----------
 
-The pending list holds the rows that are not met and the known shortfalls. Every item in it is
-given below, except the CPU time of the sign-off run, which does not bear on your use of the IP.
+The pending list that CI prints holds the rows that are not met and the known shortfalls. Every item
+in it is given below.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1368,45 +1430,67 @@ given below, except the CPU time of the sign-off run, which does not bear on you
 
    * - Item
      - What it means for you
-   * - Model agreement
-     - The phase-domain model's response to the locking run's phase step misses the extracted-divider
-       loop by 26.6 % at tt and 25.3 % at ss_hot, and agrees within 15.0 % at ff_cold (SIM-L). The
-       loop figures taken from the model carry that uncertainty.
+   * - DTC step at 0.8 GHz (dtc_step_0g8)
+     - When the code steps from 0 to the largest code in use at 0.8 GHz, the delay at ff_cold lands
+       0.662 LSB (about 7 ps) off the DTC's static delay, against 0.5 LSB. The other corners hold
+       with 0.092 to 0.460 LSB (extracted divider, DTC schematic, dtc_timing bench, CI-9). On a fast,
+       cold die at the lowest rates the fractional error after a large code step is cancelled less
+       well.
+   * - Divider delay spread (divider_delay_spread)
+     - The divider's delay from its input to out depends on the count just ended, so the fb edges
+       carry a small fixed pattern at the fractional rate. The spread is 22.4, 103.7, 18.9, 65.5 and
+       19.1 ps at tt, ss_hot, ff_cold, ss_cold and ff_hot against 5 ps (extracted divider, divider
+       bench, CI-9). The model's fractional spur takes these measured delays, and the fractional spur
+       rows are met (−36.4 dBc at worst, at ss_hot, model, CI-9). The row belongs to the divider's
+       compact redraw, which is not built yet.
+   * - Band held over temperature (band_drift_span)
+     - At ff_cold the band that band search keeps holds its target inside the control window from
+       −40 to 125 °C for 10 of the 17 targets from 0.8 to 1.2 GHz. The least span is 136.3 °C, at
+       1.1 GHz in band 11, which holds up to 96.3 °C (ring bench, schematic, CI-9). The other four
+       corners hold every target over the whole range. A fast die that locks cold and warms by more
+       than that can take vctrl out of the control window at some rates, and no run has simulated
+       the loop there.
+   * - DTC gain after a rate change with drift (drift_rate_gain_error)
+     - After a LOAD of (10, 0xF8F8) and then (8, 0x0800) with the DTC 15 % faster or slower than at
+       calibration, the gain settles 0.815 % off at ss_cold and 0.600 % off at ff_hot against 0.5 %,
+       and 0.255 to 0.307 % off at the other corners (model, CI-9). Both misses come with the DTC
+       faster, at the two corners with the largest INL. The fractional spur after that change stays
+       at −42.0 dBc or below, and drift_rate_spur is met.
    * - Ring phase noise
-     - The free-running ring's phase noise (above) is up to 2.4 dB over the −89 dBc/Hz that the
-       jitter budget gives the ring. The jitter row is met with this ring (5.9 to 8.6 ps over the
-       five corners, model estimate, CI-6).
-   * - Reference spur
-     - The spur figures are upper bounds, because the spur run still holds the tail of its supply
-       ramp (see Specification rows).
+     - The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz at
+       tt, ss_hot and ff_cold (schematic, an estimate on the ring of SIM-R, see Other figures), up to
+       2.4 dB over the −89 dBc/Hz that the jitter budget gives the ring, and it has not been rerun on
+       the present ring. The jitter row is met with the present ring, 6.7 to 9.7 ps over the five
+       corners, with the ring's part 5.5 to 8.6 ps (model estimate from simulated sensitivities
+       and device noise, CI-9).
+   * - DTC noise
+     - The DTC's delay jitter from device noise was 8.2, 3.1 and 9.1 ps rms at tt, ss_hot and ff_cold
+       with the former 2-bit trim (schematic, an estimate, see Other figures), over the 1.5 ps line
+       of the jitter budget, and it has not been rerun on the 4-bit trim. Most of it is the bias
+       block's noise. The model counts the DTC's delay noise through the loop, which gives the DTC a
+       share of 1.2 to 4.7 ps rms over the five corners (model estimate, CI-9), and the jitter row is
+       met.
+   * - DTC power
+     - The DTC draws 0.96 to 1.28 mW over the five corners (dtc bench, schematic, CI-9), more than its
+       0.8 mW share of the power budget. The analog power row is met (6.14 mW at tt, CI-9).
    * - bbpd trim step
-     - The bbpd trim's largest step is 6.1 to 17.2 ps over the five corners (schematic, bbpd bench,
-       CI-6) against the design target of 5 ps, and with six trim bits no weighting reaches it. The
+     - The bbpd trim's largest step is 6.1 to 17.1 ps over the five corners (bbpd bench, schematic,
+       CI-9) against the design target of 5 ps, and with six trim bits no weighting reaches it. The
        logic centres the trim in sixteenths of a code with a dithered fraction, so the step does not
        limit the centring.
+   * - bbpd power
+     - The bbpd draws 155 to 170 µW over the five corners (bbpd bench, mean over its 64-code scan,
+       schematic, CI-9), more than its 0.1 mW share of the power budget. The analog power row is met.
+   * - Sign-off run time
+     - CI-9 took 87.8 minutes on eight cores and 9.9 CPU-hours, under the 90-minute limit by 2.2
+       minutes but over the sign-off's budget of 75 minutes and 6 CPU-hours. The ff_cold transistor
+       loop alone runs 71 CPU minutes on one thread and sets the wall time. This bears on how long a
+       sign-off run takes, not on your use of the IP.
    * - Divider speed margin
      - The extracted divider counts every modulus up to 1.450 GHz at ss_hot and miscounts at
-       1.475 GHz (SIM-D), 7 % above the divider row's 1.35 GHz, against the 15 % that the compact
-       redraw aims at.
-   * - Divider at the fastest trial band
-     - At ss_hot band search's fastest trial band (band 0 at 2 vdd/3, 1.411 GHz) lies 39 MHz under
-       the extracted divider's reach, and the DTC passes codes up to 127 there
-       (dtc_fast_band_counted, SIM-D). At the other corners the DTC passes codes up to 120 or more at
-       that band, with the span trim held at 0 during search (CI-6).
-   * - DTC noise
-     - The DTC's delay jitter (above) is over the 1.5 ps line of the jitter budget, most of it the
-       bias block's noise. The model counts the DTC's delay noise spectrum through the loop, which
-       gives the DTC a share of 1.3 to 4.7 ps rms over the five corners (model estimate, CI-6), and
-       the jitter row is met.
-   * - Block power
-     - The DTC draws 0.96 to 1.27 mW and the bbpd 155 to 170 µW over the five corners (schematic,
-       CI-6), more than their shares of the plan's power budget (0.8 mW and 0.1 mW). The analog power
-       row is met.
-   * - DTC step error
-     - The step at 0.8 GHz misses at ff_cold (0.651 LSB against 0.5 LSB) and lands 0.096 to
-       0.463 LSB off at tt, ss_cold and ff_hot. At 1.2 GHz those four corners hold (0.026 to
-       0.283 LSB). These are the figures that the dtc_timing bench printed in CI-6 (DTC schematic,
-       extracted divider). At ss_hot the steps land 0.136 and 0.458 LSB off (SIM-T).
+       1.475 GHz (divider bench ``--sweep``, SIM-D), 7 % above the 1.35 GHz of divider_moduli,
+       against the 15 % that the compact redraw aims at. The fastest trial band of band search at
+       ss_hot (1.411 GHz, dtc_timing bench, CI-9) lies under that reach.
 
 Porting note
 ------------
