@@ -713,8 +713,8 @@ and device noise.
      - –
      - RTL in Icarus
    * - logic bench cases run to completion (logic_cases)
-     - at least 6.00 cases
-     - 25.0
+     - at least 6 cases
+     - 25
      - –
      - –
      - –
@@ -808,7 +808,7 @@ and device noise.
      - 9.71
      - 6.83
      - model
-   * - integrated rms jitter at the typical corner (stretch) (jitter_typical (stretch))
+   * - integrated rms jitter at the typical corner (stretch) (jitter_typical)
      - at most 9.00 ps
      - 7.38
      - –
@@ -824,7 +824,7 @@ and device noise.
      - −38.9
      - −42.7
      - model
-   * - worst fractional spur after calibration (stretch) (fractional_spur_stretch (stretch))
+   * - worst fractional spur after calibration (stretch) (fractional_spur_stretch)
      - at most −35.0 dBc
      - −46.9
      - −36.4
@@ -897,12 +897,12 @@ and device noise.
      - 51.5
      - schematic
    * - moduli 8 to 15 counted right with a 1.35 GHz input (divider_moduli)
-     - at least 8.00 moduli
-     - 8.00
-     - 8.00
-     - 8.00
-     - 8.00
-     - 8.00
+     - at least 8 moduli
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
      - extracted divider
    * - analog power at 1.2 GHz (analog_power)
      - at most 14.0 mW
@@ -945,44 +945,44 @@ and device noise.
      - 167
      - schematic
    * - bbpd decision point moves one way with the trim code (bbpd_trim_monotonic)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - bias outputs within 10 % of their final current after a 1 us supply ramp (bias_startup_1us)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - bias outputs within 10 % of their final current after a 100 us supply ramp (bias_startup_100us)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - DTC passes every divider pulse, code 0, before band search begins after a 1 us supply ramp (bias_dtc_ready_1us)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - DTC passes every divider pulse, code 0, before band search begins after a 100 us supply ramp (bias_dtc_ready_100us)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - DTC delay error stepping from code 0 to the largest code in use at 1.2 GHz, real divider pulse (dtc_step_1g2)
      - at most 0.500 LSB
@@ -1009,12 +1009,12 @@ and device noise.
      - 0.711
      - extracted divider
    * - divider counts the fastest trial band of band search (band 0 at 2 vdd/3) in the DTC timing bench's code sweep (dtc_fast_band_counted)
-     - at least 1.00 flag
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
-     - 1.00
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - extracted divider
    * - latest safe modulus change after the divider's out edge less the modulus register's latest p change, extracted divider at 1.35 GHz (divider_p_margin)
      - at least 1.00 ns
@@ -1047,7 +1047,7 @@ and device noise.
      - 56.2
      - 60.6
      - 33.8
-     - ring_hold
+     - schematic
    * - worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur)
      - at most −30.0 dBc
      - −50.8
@@ -1096,8 +1096,8 @@ under Open items: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold, divider_d
 five corners and drift_rate_gain_error at ss_cold and ff_hot. Every other row was met at each corner
 it applies to, the two stretch rows included. The flow rows come from the routed ``pll_ctrl`` and are
 described under Logic implementation. The logic and flow rows have no corner and stand in the tt
-column. band_overlap_fast_bands is read on the ring_hold bench, the schematic ring run for bands 0
-to 2 alone.
+column. band_overlap_fast_bands is read on the ring_hold bench, which runs the ring's bands 0 to 2
+alone.
 
 The loop bench locks the transistor loop at 1.02 GHz (N = 10, F = 0x3333) from its presets for
 1.4 µs and then delays the reference by 1 ns. model_agreement compares the model's response to that
@@ -1221,8 +1221,8 @@ Plots
 
 .. figure:: plots/tuning_curves.png
 
-   Ring bands at tt, ss_hot and ff_cold, frequency against vctrl for every band. Schematic, ring
-   bench runs of SIM-R. Drawn by ``pll/plot_tuning.py`` from the ring bench's tables.
+   Ring bands at the five corners, frequency against vctrl for every band. Schematic, ring bench
+   runs of CI-9. Drawn by ``pll/plot_tuning.py`` from the ring bench's tables.
 
 .. figure:: plots/lock_transient.png
 
@@ -1236,8 +1236,8 @@ Plots
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at each corner and the model's response to a 1.2 ns phase step. Model bench
-   of the clean-clone .ci/run of commit 13a0fcd (CI-6), five corners. Phase noise is an estimate from
-   simulated sensitivities and device noise. Drawn by ``pll/plot_noise.py``.
+   runs of CI-9, five corners. Phase noise is an estimate from simulated sensitivities and device
+   noise. Drawn by ``pll/plot_noise.py``.
 
 .. figure:: plots/cold_start.png
 
