@@ -226,8 +226,10 @@ Review of the control logic, model, corners and divider layout
        started settled at the lock point, takes the same step. Both responses are averaged over five
        edges before the zero crossing, the undershoot and its time are compared (Design notes, Model
        and benches).
-     - Loop bench row model_agreement, met with 19.73, 13.06 and 11.00 % at tt, ss_hot and ff_cold
-       (loop bench with the extracted divider, ``signoff sim`` at each corner, commit 7df21ad).
+     - Loop bench row model_agreement, met with 17.86, 3.20 and 11.40 % at tt, ss_hot and ff_cold
+       (loop bench with the extracted divider, CI-9, the clean-clone sign-off run of commit 950e6ae;
+       19.73, 13.06 and 11.00 % in ``signoff sim`` on commit 7df21ad, before the model's C2 took the
+       whole vctrl node).
    * - V4
      - The three sign-off corners paired slow devices with the hot end and fast devices with the cold
        end, so a pump hold string leaking at ff and 125 C, a DTC with 1.11 LSB INL at ss and -40 C,
@@ -236,8 +238,8 @@ Review of the control logic, model, corners and divider layout
      - The limits carry ss_cold and ff_hot as well, every row but the transistor loop's runs at five
        corners, the pump's hold string has a keeper and the DTC a 4-bit span trim.
      - Every block and model row at five corners in CI; the loop bench at ss_cold and ff_hot outside
-       sign-off (README, Results); the crossing runs (Crossing corners). divider_moduli at ss_cold
-       stands open in ``signoff/pending``.
+       sign-off (README, Results); the crossing runs (Crossing corners). divider_moduli holds at all
+       five corners in CI-9 since xmod_2's source moved to vss.
    * - V3
      - The sequencer read the live programmed word in its divide, compare and send steps, so a LOAD
        during the rate arithmetic was never seen as a mismatch. From 10.2, LOAD 10.25 and then 11.03
@@ -319,11 +321,12 @@ Review of the five-corner design
        cycles.
      - divider bench row divider_delay_spread at five corners (22.4, 103.7, 18.9, 65.5 and 19.1 ps
        at tt, ss_hot, ff_cold, ss_cold and ff_hot against 5 ps, signoff sim on commit f8b973e, open
-       as ``pll:spec:divider_delay_spread`` in ``signoff/pending``); model bench row fractional_spur
-       with the divider's delays (-46.9, -35.6, -45.4, -38.8 and -42.7 dBc at tt, ss_hot, ff_cold,
-       ss_cold and ff_hot, where the DTC alone gives -47.1, -43.8, -47.3, -40.7 and -44.0 dBc, signoff
-       sim on commits a073da9 and c12c96d); loop bench figures position_0_error_ps to
-       position_4_error_ps, not run yet on transistors.
+       as ``pll:spec:divider_delay_spread`` in ``signoff/pending``, the same in CI-9); model bench row
+       fractional_spur with the divider's delays (-46.9, -36.4, -45.5, -38.9 and -42.7 dBc at tt,
+       ss_hot, ff_cold, ss_cold and ff_hot in CI-9); loop bench figures position_0_error_ps to
+       position_4_error_ps in CI-9, with xmod_2 on vss: the five positions span -9.9 to -7.4 ps at
+       tt, -16.5 to -12.5 ps at ss_hot and -6.0 to 1.0 ps at ff_cold, where the minority edge had
+       averaged -30.5 ps against about -10 ps at ss_hot.
    * - vctrl
      - The model took C2 from the filter alone, while the pump's tap gates and amplifier inputs and
        the ring's control transconductor add about 0.2 pF on vctrl, which lowers the phase margin.
@@ -331,10 +334,10 @@ Review of the five-corner design
      - The model bench adds the capacitance that pll_analog puts on vctrl beside its filter, from an
        .ac run of the whole top level at both window ends with the pump's switches at rest, the
        larger of the two. It reads 186 to 222 fF over the five corners.
-     - loop_gain bench row loop_gain_margin at five corners, 54.6, 51.1, 56.8, 52.1 and 56.3 degrees
-       at tt, ss_hot, ff_cold, ss_cold and ff_hot (signoff sim on commits 84117b1 and c12c96d),
-       against 56.0, 52.6, 57.9, 53.5 and 57.6 degrees with the filter alone in the clean-clone CI
-       run of commit 13a0fcd; model bench row phase_margin, the same figures at tt and ss_hot.
+     - loop_gain bench row loop_gain_margin and model bench row phase_margin at five corners, 54.0,
+       51.3, 56.2, 51.9 and 56.5 degrees at tt, ss_hot, ff_cold, ss_cold and ff_hot in CI-9 with the
+       lvt ring, against 56.0, 52.6, 57.9, 53.5 and 57.6 degrees with the filter alone in the
+       clean-clone CI run of commit 13a0fcd. The loop bench's model takes the same load.
 
    * - W1
      - The span trim was chosen once in CALIBRATE. Calibrated at ff_hot (trim 15) and then cooled to
@@ -347,7 +350,7 @@ Review of the five-corner design
        Control logic).
      - ``pll_ctrl_tb`` drift section; logic bench case test_dtc_temperature_drift (0 edges lost, trim
        8 to 2 and back, 524 edges lost on the former sequencer); dtc_timing bench row
-       dtc_drift_margin, 0.540 to 0.724 ns at the five corners (Design notes, DTC).
+       dtc_drift_margin, 0.527 to 0.711 ns at the five corners in CI-9 (Design notes, DTC).
    * - W2
      - After a rate change down to 0.8 GHz the gain sits at 121.7 to 125.1, and a DTC that then runs
        15 % faster needs a gain above the 127 cap, so the LMS stops there with ``cal_fail`` set.
@@ -356,8 +359,9 @@ Review of the five-corner design
        (112.0 at N = 8), so a rate change or a warming die leaves room under the cap.
      - Logic bench case test_rate_change_dtc_drift (gain within 0.13 % both ways, 9.3 % low on the
        former sequencer with the DTC faster); model bench rows drift_rate_spur and
-       drift_rate_gain_error, run at ff_hot only (-45.09 dBc, and 0.657 % with the DTC faster, open
-       as ``pll:spec:drift_rate_gain_error`` in ``signoff/pending``).
+       drift_rate_gain_error at five corners in CI-9 (-42.0 dBc at worst, and 0.255 to 0.815 %, over
+       0.5 % at ss_cold and ff_hot with the DTC faster, open as ``pll:spec:drift_rate_gain_error`` in
+       ``signoff/pending``).
    * - W3
      - The bbpd centring stopped at the end of CALIBRATE, so the LMS ran against a decision point
        that moves with temperature, while the model bench kept the centring on.
@@ -366,5 +370,6 @@ Review of the five-corner design
        after a span step. The model's walk follows the same state.
      - ``pll_ctrl_tb`` 18 ps step in run; logic bench case test_bbpd_offset_step (gain within 0.11 %,
        6.0 % low on the former sequencer); model bench rows drift_bbpd_spur and
-       drift_bbpd_gain_error, run at ff_hot only (-46.20 dBc, 0.091 %), where the present bbpd's
-       decision point moves 2.0 ps over the temperature range.
+       drift_bbpd_gain_error at five corners in CI-9 (-43.1 dBc at worst, 0.040 to 0.102 %), with the
+       decision point moving 2.0 to 37.4 ps over the temperature range; at ss_cold the same move with
+       the centring stopped gives -26.2 dBc and 5.5 %.
