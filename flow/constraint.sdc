@@ -11,11 +11,12 @@ create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
 set fb_period 8.889
 
 # fb is the DTC's output, which rises a code's delay into the divider's 4-cycle pulse and falls
-# a fall delay after it. Its narrowest high time is 1.5676 ns, at 1.2 GHz at ss_hot as the top
-# code of 72 steps back to 0 (fb_high_ns_1g2 of the dtc_timing bench, signoff sim at ss_hot).
+# a fall delay after it. Its narrowest high time over the five corners is 1.109 ns, at 1.2 GHz at
+# ff_hot as the top code steps back to 0 (fb_high_ns_1g2 of the dtc_timing bench in the clean-clone
+# sign-off run of commit 950e6ae; 1.433 to 1.797 ns at the other four). Both library corners take it.
 # The sign is taken on the falling edge, so its path from the rising edge gets this time, and
 # the paths from the falling edge get the rest of the period.
-set fb_high 1.567
+set fb_high 1.109
 create_clock -name fb -period $fb_period -waveform [list 0 $fb_high] [get_ports fb]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
