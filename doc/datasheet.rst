@@ -645,6 +645,9 @@ whose parameters come from the block benches of the same run at the same corner.
        divider has the modulus gate's xmod_2 on vss: the p_window bench at all five corners, the
        divider bench at ss_cold, the dtc_timing bench at ss_hot, and the divider bench's ``--sweep``
        at ss_hot, extracted divider
+   * - SIM-F
+     - ``signoff sim signoff/pll.toml flow`` outside CI on the circuits and logic of commit 950e6ae with
+       fb's high time in ``flow/constraint.sdc`` at 1.109 ns, as committed since
 
 Results
 ~~~~~~~
@@ -1280,11 +1283,11 @@ outputs stable from the fb edge that launches them until the register that takes
      - The bbpd's flop changes sign 0.2 to 1.0 ns after fb rises. At 1.2 GHz fb stays high 1.109 to
        1.797 ns over the five corners (dtc_timing bench, CI-9).
 
-The flow times fb with a period of 8.889 ns and a high time of 1.567 ns, the DTC output's high time
-at 1.2 GHz at ss_hot in SIM-T (fb_high_ns_1g2, dtc_timing bench, 1.5676 ns). CI-9 reads 1.557 ns
-there, 1.520 ns at tt, 1.797 ns at ss_cold, and less at the fast corners (1.433 ns at ff_cold and
-1.109 ns at ff_hot), so the flow's fb waveform does not cover every corner. The flow has not been run
-with these shorter high times. The DTC itself must have its output risen before its input pulse
+The flow times fb with a period of 8.889 ns and a high time of 1.109 ns, the narrowest high time of
+the DTC output at 1.2 GHz over the five corners (fb_high_ns_1g2 at ff_hot, dtc_timing bench, CI-9),
+and both library corners take it. CI-9 itself was routed with the former 1.567 ns, the high time at
+ss_hot of an earlier run, which the fast corners undercut. On the same commit with the 1.109 ns high
+time the flow bench (SIM-F) meets every flow row (see Logic implementation). The DTC itself must have its output risen before its input pulse
 falls, which dtc_margin_1g2 holds to 0.3 ns (see Results).
 
 The divider captures each bit of p at a fixed input edge of its count, the earliest being edge 8
@@ -1335,45 +1338,53 @@ flow bench (``pll/benches/flow.py`` with ``flow/config.mk`` and ``flow/constrain
 times the ss_100C_1v60 and ff_n40C_1v95 Liberty, the nearest corners that the kit ships to the
 product's slow and fast corners, with a 5 % derate on every delay. ref_clk is constrained at 10 ns and
 fb at 8.889 ns, its shortest cycle in run (modulus 8 at the highest word on N = 8). fb is high for
-1.567 ns of that cycle, the DTC output's high time at 1.2 GHz at ss_hot in SIM-T (see Timing
-between the logic and the analog top), and the bbpd sign, taken on fb's falling edge, is the only
+1.109 ns of that cycle, the DTC output's narrowest high time at 1.2 GHz over the five corners in
+CI-9 (see Timing between the logic and the analog top), and the bbpd sign, taken on fb's falling edge, is the only
 path that this high time bounds. Every clock-domain crossing is bounded to one fb cycle with no
 hold check, at the synchronisers' first stages. The routed block's LVS is not run, because the flow's
 ``make lvs`` fails as installed.
 
-The figures below come from the flow bench in CI-9, routed, with the flow's own RC extraction. The
-block has 14,602 cells (taps included, fill left out) in a 257,625 µm² core, and the flow took
-1,463 s wall and 3,367 s CPU.
+The figures below come from the flow bench, routed, with the flow's own RC extraction, in CI-9 with
+fb high for 1.567 ns and in SIM-F with the committed 1.109 ns. The block has 14,653 cells (taps
+included, fill left out) in a 257,625 µm² core in SIM-F, and the flow took 831 s wall and 2,542 s
+CPU there (14,602 cells, 1,463 s wall and 3,367 s CPU in CI-9, beside the other benches).
 
-.. list-table:: Flow rows (routed ``pll_ctrl``, CI-9)
+.. list-table:: Flow rows (routed ``pll_ctrl``)
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 14 16 16 14
 
    * - Row
      - Limit
-     - Figure
+     - SIM-F, fb high 1.109 ns
+     - CI-9, fb high 1.567 ns
      - Status
    * - Worst setup slack, slow corner (flow_setup_slow)
      - ≥ 0 ns
+     - 0.291 ns
      - 0.390 ns
      - met
    * - Worst hold slack, slow corner (flow_hold_slow)
      - ≥ 0 ns
+     - 0.524 ns
      - 0.259 ns
      - met
    * - Worst setup slack, fast corner (flow_setup_fast)
      - ≥ 0 ns
+     - 0.321 ns
      - 0.774 ns
      - met
    * - Worst hold slack, fast corner (flow_hold_fast)
      - ≥ 0 ns
+     - 0.126 ns
      - 0.089 ns
      - met
    * - Detailed-route DRC violations (flow_route_drc)
      - 0
      - 0
+     - 0
      - met
    * - Antenna violations after routing (flow_antenna)
+     - 0
      - 0
      - 0
      - met
@@ -1381,9 +1392,10 @@ block has 14,602 cells (taps included, fill left out) in a 257,625 µm² core, a
 In CI-6 the slow-corner setup miss (−0.876 ns) lay on the bbpd centring trim in ``lms``
 (``calibration.ones`` to ``calibration.trim_fine[7]``), which took the window's count and the present
 sign, added an eighth of their lean rounded toward zero, and clamped the result. That step is now
-registered ahead of the add, and with the fb waveform above every flow row is met in CI-9. The
-sign's path to fb's falling edge has 1.26 and 0.77 ns of setup slack at the slow and fast corners
-(CI-9).
+registered ahead of the add, and every flow row is met in CI-9 and in SIM-F. In CI-9 the sign's path
+to fb's falling edge had 1.26 and 0.77 ns of setup slack at the slow and fast corners. With the
+0.458 ns shorter high time of SIM-F that path has 0.81 and 0.32 ns, and it is the fast corner's worst
+setup path.
 
 Planted faults
 --------------

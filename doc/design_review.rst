@@ -254,10 +254,12 @@ Review of the control logic, model, corners and divider layout
      - The flow gave fb a 3.333 ns high time, the divider's 4-cycle pulse at 1.2 GHz, while the DTC's
        output is high for 1.567 ns at 1.2 GHz at ss_hot, and the falling edge captures the sign.
      - Half-cycle paths timed too loosely
-     - fb is constrained with the narrowest high time that the dtc_timing bench measures at ss_hot,
-       and the bbpd centring step in ``lms`` is registered ahead of the trim add.
-     - dtc_timing bench fb_high_ns_1g2 at ss_hot; flow bench rows flow_setup_slow and flow_hold_slow
-       (Design notes, Logic flow).
+     - fb is constrained with the narrowest high time that the dtc_timing bench measures over the five
+       corners (1.109 ns at ff_hot in CI-9, the clean-clone sign-off run of commit 950e6ae), and the
+       bbpd centring step in ``lms`` is registered ahead of the trim add.
+     - dtc_timing bench fb_high_ns_1g2 at every corner; flow bench rows, met with that high time in
+       ``signoff sim`` of the flow on commit 950e6ae's logic (setup 0.291 and 0.321 ns, hold 0.524 and
+       0.126 ns at the slow and fast library corners; Design notes, Logic flow).
    * - V6
      - fracn set p on fb, so p reached the divider about 4 ns after out at 1.35 GHz at ss_hot, while
        the extracted divider's capture window closes 4.1 to 4.2 ns after out there.
