@@ -141,6 +141,12 @@ items. The four others are listed with their attempts in `signoff/pending`: band
 ff_cold, dtc_step_0g8 at ff_cold, divider_delay_spread at every corner and drift_rate_gain_error at
 ss_cold and ff_hot. Its three planted faults were caught.
 
+The flow rows of the table were routed with fb high for 1.567 ns, the DTC output's high time at
+ss_hot in an earlier run. CI-9 measured it down to 1.109 ns at ff_hot, so `flow/constraint.sdc` now
+takes that, and the flow bench then meets every flow row (setup slack 0.291 and 0.321 ns and hold
+slack 0.524 and 0.126 ns at the slow and fast library corners, no DRC or antenna violation;
+`signoff sim` of the flow on the logic of commit 950e6ae).
+
 | Planted fault (`tests/faults/`) | Slip | Caught in CI-9 by |
 |---|---|---|
 | `divider_rail_via.patch` | the divider's rail stubs lose their via1 | LVS of the divider |
