@@ -13,7 +13,7 @@ cw_vbp vbp vss 10f $ wire estimate, 60 um along the three starvers at 0.17 fF/um
 * Starving mirrors, 1:5.5
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ diode, gm/ID 3 to 4 at 23 uA/um (L 0.35 tables); lvt leaves xmv in saturation at vdd-0.5
 xmbq vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ copies the bias into the nfet diode
-xmbn1 vbn vbn vbn1 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, four in series at the starver length and 0.8 of its width, so the mirror stays 1:5.5 with 16 times the gate area against flicker that reaches every stage at once
+xmbn1 vbn vbn vbn1 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, four in series at the starver length and 0.73 of its width, so the mirror stays 1:5.5 with 16 times the gate area against flicker that reaches every stage at once
 xmbn2 vbn1 vbn vbn2 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, second of four
 xmbn3 vbn2 vbn vbn3 vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, third of four
 xmbn4 vbn3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.3 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ diode, fourth of four

@@ -28,7 +28,7 @@ CENTRING_FRACTION = 16
 DITHER_SEED = 0x5A
 SPAN_UNITS = tuple(55 - 2.8 * trim for trim in range(16))
 WALK_LOW = 64.0
-WALK_HIGH = {8: 112.0, 9: 100.8, 10: 91.6, 11: 84.0, 12: 77.5}
+WALK_HIGH = {n: words / 1024 for n, words in ((8, 114688), (9, 103219), (10, 93836), (11, 86016), (12, 79399))}
 WALK_WINDOW = 1024
 
 
@@ -152,12 +152,29 @@ def fractional_spur(loop, dtc, word, gain_error, count=MODULUS, divider=None):
 
 
 @dataclass
+class LmsState:
+    """What the logic and the loop hold from one reference cycle to the next."""
+    stepper: Stepper
+    noise: random.Random
+    accumulator: int = 0
+    carried: float = 0.0
+    mean: float = 0.0
+    high: float = 0.0
+    previous: float = 0.0
+    late_count: int = 0
+    counted: int = 0
+    fine: int = 0
+    dither: int = DITHER_SEED
+
+
+@dataclass
 class Calibration:
     gains: np.ndarray
     deviation: np.ndarray
     errors: np.ndarray
     ideal: float
     centring: float = 0.0
+    state: LmsState | None = None
 
     @property
     def gain_error(self):
@@ -165,33 +182,32 @@ class Calibration:
 
 
 def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN_RESET, updates_done=0,
-              lsb_scale=None, trim_step=0.0):
+              lsb_scale=None, trim_step=0.0, state=None, centre=True):
     """Sign-LMS on the sampled loop, one reference cycle a step.
 
     decision is the bbpd's decision point as fb minus ref (s), jitter the rms edge noise (s) that both
     the PFD and the bbpd see. With a trim step (s) the centring loop moves the trim as the logic does:
     a whole code after a quarter window whose signs lean hard one way, else by an eighth of the
     window's lean in sixteenths of a code, with the fraction dithered by a pseudo-random sequence. lsb_scale,
-    when given, maps the cycle
-    number to a factor on the DTC LSB, for drifts after calibration.
+    when given, maps the cycle number to a factor on the DTC LSB, for drifts after calibration. A state
+    from an earlier call carries the loop, the accumulator, the LMS and the centring on from where that
+    call ended (its seed then goes unused), and centre=False holds the centring trim where it is.
     """
     if cycles <= 0:
         raise ModelError("cycles must be positive")
     t_vco = 1 / loop.f_out
-    noise = random.Random(seed)
-    stepper = Stepper(loop, (0.0, 0.0, loop.offset))
+    if state is None:
+        state = LmsState(Stepper(loop, (0.0, 0.0, loop.offset)), random.Random(seed))
+    noise, stepper = state.noise, state.stepper
     inl = dtc.inl
     filtered = near_integer(word)
-    accumulator = 0
-    carried = mean = high = previous = 0.0
+    accumulator, carried, mean = state.accumulator, state.carried, state.mean
+    high, previous = state.high, state.previous
+    late_count, counted, fine, dither = state.late_count, state.counted, state.fine, state.dither
     gains = np.empty(cycles)
     deviation = np.empty(cycles)
     errors = np.empty(cycles)
     tau = stepper.tau
-    late_count = 0
-    counted = 0
-    fine = 0
-    dither = DITHER_SEED
     for n in range(cycles):
         r = accumulator / MODULUS
         lsb = dtc.lsb * (lsb_scale(n) if lsb_scale else 1.0)
@@ -214,7 +230,7 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
         counted += 1
 
         # centring: more late signs than early ones moves the decision point later
-        if trim_step:
+        if trim_step and centre:
             excess = late_count - counted / 2
             if counted == CENTRING_QUICK and abs(excess) > CENTRING_QUICK_BAND:
                 fine += CENTRING_FRACTION if excess > 0 else -CENTRING_FRACTION
@@ -242,8 +258,13 @@ def calibrate(loop, dtc, word, cycles, seed, decision=0.0, jitter=0.0, gain=GAIN
         tau = stepper.step(phase)
         gains[n], deviation[n], errors[n] = gain, tau, error
         accumulator = (accumulator + word) % MODULUS
+
+    # keep where the loop and the logic stand, for a call that carries on
+    state.accumulator, state.carried, state.mean = accumulator, carried, mean
+    state.high, state.previous = high, previous
+    state.late_count, state.counted, state.fine, state.dither = late_count, counted, fine, dither
     return Calibration(gains, deviation, errors, dtc.ideal_gain(t_vco, word or None),
-                       trim_step * fine / CENTRING_FRACTION)
+                       trim_step * fine / CENTRING_FRACTION, state)
 
 
 def worst(values):
@@ -305,14 +326,14 @@ def walked_drift(loop, dtc, trim, word, n, gain, scale, ramp, settle, seed, deci
     plan = [(1 + (scale - 1) * k / ramp_windows, 1 + (scale - 1) * (k + 1) / ramp_windows, WALK_WINDOW)
             for k in range(ramp_windows)]
     plan += [(scale, scale, WALK_WINDOW)] * ((settle - MODULUS) // WALK_WINDOW) + [(scale, scale, MODULUS)]
-    here, shift, centring = trim, 0.0, True
-    for k, (start, end, cycles) in enumerate(plan):
+    here, centring, state = trim, True, None
+    for start, end, cycles in plan:
         used = here
-        result = calibrate(loop, at_trim(dtc, trim, used), word, cycles, seed + k, decision=decision + shift,
+        result = calibrate(loop, at_trim(dtc, trim, used), word, cycles, seed, decision=decision,
                            jitter=jitter, gain=gain, updates_done=COARSE_UPDATES,
                            lsb_scale=lambda c, a=start, b=end, m=cycles: a + (b - a) * c / m,
-                           trim_step=trim_step if centring else 0.0)
-        shift += result.centring
+                           trim_step=trim_step, state=state, centre=centring)
+        state = result.state
         here, gain = walk_step(result.gains[-1], used, n)
         centring = here == used
     return used, result

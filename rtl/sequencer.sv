@@ -146,7 +146,7 @@ module sequencer #(
     assign remainder_next = {remainder[19:0], accumulator[37]};
 
     // Gain ratio of one span step, the leg units left on (55 - 2.8 t) at the new trim over the old,
-    // in 2.14. Units set the LSB within a few percent at every corner, and the LMS takes out the rest.
+    // in 1.14. Units set the LSB within a few percent at every corner, and the LMS takes out the rest.
     function automatic logic [14:0] span_ratio(input logic [3:0] trim, input logic up);
         case ({up, trim})
             {1'b1, 4'd0}:  span_ratio = 15'd15550;

@@ -281,7 +281,7 @@ def test_vctrl_load_of_a_known_capacitor():
     assert bench.load_capacitance(freq, alone + doubled, alone) == pytest.approx(400e-15, rel=1e-9)
 
 
-def test_vctrl_load_in_either_order_of_the_admittances():
+def test_vctrl_load_refuses_the_admittances_reversed():
     print("the filter alone given as the whole node gives a negative load, which is refused")
     freq = np.array([5e6, 10e6, 20e6])
     alone = filter_admittance(freq)

@@ -64,6 +64,8 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="convert the last runs without running the bench")
     parser.add_argument("--out", type=Path, help="with --reuse, the --out folder of the signoff sim runs to convert")
     args = parser.parse_args(argv)
+    if args.out and not args.reuse:
+        parser.error("--out names the runs to convert, so it goes with --reuse")
 
     for corner in args.corner or CORNERS:
         if not args.reuse:

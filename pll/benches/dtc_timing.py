@@ -10,6 +10,7 @@ import numpy as np
 
 from pll import kitcells, measure, spice
 from pll.benches import dtc as dtc_bench
+from pll.benches.ring import retemper
 
 RATES = (("1g2", 1.2e9, 12), ("0g8", 0.8e9, 8))
 RESIDUE_TOP = 1 - 2 ** -16
@@ -43,7 +44,7 @@ FAST_WARM = 2
 DRIFT_END = {"tt": (-40, None), "ss_hot": (-40, "ss_cold"), "ff_cold": (125, "ff_hot"),
              "ss_cold": (125, "ss_hot"), "ff_hot": (-40, "ff_cold")}
 DRIFT_RATE = ("drift", 1.2e9, 12)
-# The sequencer walks the span in run to keep the gain at 12.0 between these two
+# The sequencer walks the span in run to keep the gain between these two at N = 12
 WALK_LOW = 64.0
 WALK_HIGH = 79399 / 1024
 PROBE_SHRINK = 2
@@ -420,9 +421,7 @@ def drift_figures(table, top):
 
 def drift_header(header, folder, temp):
     """The corner's header with the temperature moved to the other end of the range."""
-    path = Path(folder) / "drift_header.spice"
-    path.write_text(f'* drift header\n.include "{Path(header).resolve()}"\n.temp {temp}\n')
-    return path.resolve()
+    return retemper(header, temp, Path(folder) / "drift_header.spice").resolve()
 
 
 def drift_margin(header, netlist, folder, corner, vdd):

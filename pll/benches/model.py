@@ -155,10 +155,11 @@ def load_capacitance(freq, total, filter_alone):
     return float(np.mean(each))
 
 
-def vctrl_load(header, netlist, folder, vdd, levels, frequencies=(5e6, 10e6, 20e6)):
+def vctrl_load(header, netlist, folder, vdd, levels, frequencies=(5e6, 12.5e6, 20e6)):
     """Capacitance that pll_analog adds to vctrl beside its filter, at each vctrl level (F).
 
-    Every input pin is held low, so the pump does not hold and the band bits pick band 0.
+    Every input pin is held low, so the pump does not hold and the band bits pick band 0. The sweep is
+    linear over as many points as frequencies are given, from the lowest to the highest.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

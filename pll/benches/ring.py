@@ -433,6 +433,8 @@ def drift_report(header, netlist, folder, levels, curves, vdd, temperature):
     """Run the bands that band search picks at the range's other ends and print band_drift_span."""
     others = {}
     bands = sorted({searched_band(levels, curves, vdd, t) for t in DRIFT_TARGETS} - {None})
+    if not bands:
+        raise ValueError("band search brackets none of the drift targets at this corner")
     ends = [MARGIN, vdd - MARGIN]
     for other in other_temperatures(temperature):
         place = Path(folder) / f"temp_{other:+.0f}"
