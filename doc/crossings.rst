@@ -466,10 +466,10 @@ cancels the net charge of real switching. The spur run moves fb by that offset, 
      - ss_rc_low
      - Limit
    * - Reference spur, worse window end (``ref_spur_dbc``)
-     - −42.3 dBc
-     - −70.1 dBc
-     - −43.5 dBc
-     - −69.6 dBc
+     - −66.8 dBc
+     - −80.5 dBc
+     - −84.1 dBc
+     - −71.0 dBc
      - at most −35 dBc
    * - Up current at 0.5 V (``up_ua_lo``)
      - 32.1 µA
@@ -552,10 +552,11 @@ the idle hold string floated near vdd and leaked into vout through the off pfet 
 exceeded dn by 2.78 % and the pulsed offset was 127 ps. The keeper brings the mismatch to 0.11 %. The
 pulsed offset was also 23.7 ps at ss_cold and 17.4 ps at ss_rc_low.
 
-The spur figures follow the tail of the spur run's start-up more than the locked ripple. At
-ff_rc_high the run ends 1051 ps from lock at the top of the window and reads −43.5 dBc, against
-−94.9 dBc before the change, and at ss_cold it ends 796 ps from lock. The locked ripple itself is
-about twice as large as before, because the dn pulse now trails the up pulse.
+The spur figures come from the locked ripple: the rings start on their own supply ramp, the rest of
+the spur run from its operating point, after a charge trim run (``signoff sim benches/crossings.toml pump`` at the four crossings on
+commit 950e6ae, 760 to 910 s of CPU each, whose pulsed offsets equal those above within 0.1 ps). Before that change the spur run ramped its whole supply, and its window
+held the start-up's tail, so it read −42.3, −70.1, −43.5 and −69.6 dBc at ss_cold, ff_hot,
+ff_rc_high and ss_rc_low.
 
 The pump current follows the bias, from 27 µA at ff_rc_high to 61 µA at ss_rc_low. At ss_rc_low the
 filter resistor is at its low corner as well, which offsets part of the higher current in the loop
