@@ -662,7 +662,7 @@ Closed loop at ss_cold and ff_hot
 ---------------------------------
 
 The block benches run at all five corners of the limits, but sign-off runs the transistor loop at
-tt, ss_hot and ff_cold only, because a loop run costs 20 to 30 CPU minutes. The loop bench was run
+tt, ss_hot and ff_cold only, because a loop run costs 43 to 71 CPU minutes (the clean-clone sign-off run of commit 950e6ae). The loop bench was run
 once at the two other corners of the limits (ss_cold: ss, 1.71 V, −40 °C, high R and C; ff_hot:
 ff, 1.89 V, 125 °C, low R and C), with the extracted divider and every other block as its schematic,
 locking at N = 10, F = 0x3333 from a 1.2 ns phase error.
@@ -676,38 +676,45 @@ locking at N = 10, F = 0x3333 from a 1.2 ns phase error.
      - ff_hot
      - Limit
    * - Start error (``start_error_ps``)
-     - 1179.7 ps
-     - 1210.0 ps
+     - 1179.3 ps
+     - 1209.7 ps
      - at least 1000 ps
-   * - Largest error over the last 20 cycles (``lock_error_ps``)
-     - 20.47 ps
-     - 16.50 ps
+   * - Largest error over the last 20 cycles before the step (``lock_error_ps``)
+     - 17.04 ps
+     - 15.78 ps
      - at most 50 ps
    * - Last exit from ±50 ps (``settle_ns``)
-     - 659.4 ns
-     - 742.7 ns
+     - 679.3 ns
+     - 684.9 ns
      -
-   * - Model against the transistors (``model_error_pct``)
-     - 24.05 %
-     - 18.69 %
+   * - Model against the transistors on the 1 ns step (``model_error_pct``)
+     - 15.25 %
+     - 11.27 %
      - at most 20 % (held at tt, ss_hot and ff_cold only)
+   * - Spread of the five fractional positions' mean error (``position_spread_ps``)
+     - 7.73 ps
+     - 4.72 ps
+     -
    * - Preset vctrl against the lock (``preset_vctrl_error_mv``)
-     - −1.38 mV
-     - −0.78 mV
+     - −0.38 mV
+     - −0.94 mV
      -
    * - CPU time
-     - 1412 s
-     - 1452 s
+     - 3344 s
+     - 3287 s
      -
 
 .. code-block:: console
 
-   signoff sim signoff/pll.toml loop --corner ss_cold --samples 0 -j 1 --out build/sim_loop_ss_cold
-   signoff sim signoff/pll.toml loop --corner ff_hot --samples 0 -j 1 --out build/sim_loop_ff_hot
+   signoff sim signoff/pll.toml loop --corner ss_cold
+   signoff sim signoff/pll.toml loop --corner ff_hot
 
-The loop locks at both corners. Both runs are of commit 389b2c3, whose circuits are those of
-13a0fcd, with the 1.4 µs locking run that sign-off now uses (Design notes, Closed loop). With the
-former 1 µs run, ss_cold locked to 28.6 ps on commit 13a0fcd. An earlier ss_cold run with a low-pass
+The loop locks at both corners, and the model agrees with the step within the 20 % that the three
+sign-off corners hold. Both runs are of commit 950e6ae, the commit of that sign-off run, each in a
+work tree of its own, with the 1.4 µs locking run followed by the 1 ns reference step that sign-off
+uses. On commit 389b2c3, before the lvt ring
+and the step, they locked to 20.47 and 16.50 ps, and with the former 1 µs run ss_cold locked to
+28.6 ps on commit 13a0fcd. An earlier ss_cold run with a low-pass
 filter on the DTC's mirror gate, since taken out, missed by far (156.7 ps), because the loop's
 operating point left the filtered gate near 0 V and the DTC ran half again too fast. The ff_hot run
 needs the bench's second clearing pulse, since the divider's first fb edge there sets the PFD again

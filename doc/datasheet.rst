@@ -645,6 +645,9 @@ whose parameters come from the block benches of the same run at the same corner.
        divider has the modulus gate's xmod_2 on vss: the p_window bench at all five corners, the
        divider bench at ss_cold, the dtc_timing bench at ss_hot, and the divider bench's ``--sweep``
        at ss_hot, extracted divider
+   * - SIM-C
+     - ``signoff sim signoff/pll.toml loop --corner ss_cold`` and ``--corner ff_hot`` outside CI on
+       commit 950e6ae, extracted divider
    * - SIM-F
      - ``signoff sim signoff/pll.toml flow`` outside CI on the circuits and logic of commit 950e6ae with
        fb's high time in ``flow/constraint.sdc`` at 1.109 ns, as committed since
@@ -1207,7 +1210,9 @@ The results table gives ss_cold and ff_hot beside the three main corners. At the
 block row and model row is met in CI-9 except divider_delay_spread (65.5 and 19.1 ps) and
 drift_rate_gain_error (0.815 and 0.600 %), both in the pending list. The DTC keeps its span there at
 trims 1 and 15 (dtc bench, schematic, CI-9). The transistor loop's rows are not signed off at these
-two corners.
+two corners. The loop bench run once at each of them on the commit of CI-9, outside sign-off (SIM-C),
+locks to 17.04 and 15.78 ps, and the model agrees with the 1 ns step within 15.25 and 11.27 % (see
+the document Crossing corners).
 
 Crossing corners
 ~~~~~~~~~~~~~~~~

@@ -180,7 +180,7 @@ Figures that no row holds, each from the run it names:
 | Figure | Value | Run |
 |---|---|---|
 | Highest input at which the extracted divider counts all eight moduli, ss_hot, 25 MHz steps | 1.450 GHz (the schematic reached 1.875 GHz) | divider bench `--sweep`, `signoff sim` on commit b33ee9e |
-| Transistor loop at ss_cold and ff_hot, lock error over the last 20 cycles | LOOP_EXTRA | loop bench, `signoff sim` on commit 950e6ae outside sign-off |
+| Transistor loop at ss_cold and ff_hot: lock error over the last 20 cycles, model against transistors on the step | 17.04 and 15.78 ps, 15.25 and 11.27 % | loop bench, `signoff sim` on commit 950e6ae outside sign-off |
 | Free-running ring phase noise at 1 MHz near 1.2 GHz (an estimate) | −88.1, −89.6 and −86.6 dBc/Hz at tt, ss_hot and ff_cold | ISF and .noise on the ring of commit a51aa6d, before its lvt inverters, outside CI |
 | Routed `pll_ctrl` | 14,602 cells, 257,625 µm² core | flow bench, CI-9 |
 
