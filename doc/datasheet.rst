@@ -1471,8 +1471,10 @@ in it is given below.
      - After a LOAD of (10, 0xF8F8) and then (8, 0x0800) with the DTC 15 % faster or slower than at
        calibration, the gain settles 0.815 % off at ss_cold and 0.600 % off at ff_hot against 0.5 %,
        and 0.255 to 0.307 % off at the other corners (model, CI-9). Both misses come with the DTC
-       faster, at the two corners with the largest INL. The fractional spur after that change stays
-       at −42.0 dBc or below, and drift_rate_spur is met.
+       faster, at the two corners with the largest INL. With the model's loop and LMS state carried
+       across its walk windows since CI-9, the two read 0.772 and 0.614 % (model bench, ``signoff
+       sim`` on commit 0b96de5). The fractional spur after that change stays at −42.0 dBc or below,
+       and drift_rate_spur is met.
    * - Ring phase noise
      - The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz at
        tt, ss_hot and ff_cold (schematic, an estimate on the ring of SIM-R, see Other figures), up to
