@@ -145,7 +145,9 @@ The flow rows of the table were routed with fb high for 1.567 ns, the DTC output
 ss_hot in an earlier run. CI-9 measured it down to 1.109 ns at ff_hot, so `flow/constraint.sdc` now
 takes that, and the flow bench then meets every flow row (setup slack 0.291 and 0.321 ns and hold
 slack 0.524 and 0.126 ns at the slow and fast library corners, no DRC or antenna violation;
-`signoff sim` of the flow on the logic of commit 950e6ae).
+`signoff sim` of the flow on the logic of commit 950e6ae). The model's drift case has since carried
+its loop and LMS state across its walk windows, and drift_rate_gain_error then reads 0.235, 0.772 and
+0.614 % at tt, ss_cold and ff_hot (`signoff sim` of the model bench on commit 0b96de5).
 
 | Planted fault (`tests/faults/`) | Slip | Caught in CI-9 by |
 |---|---|---|
