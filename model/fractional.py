@@ -8,6 +8,7 @@ import numpy as np
 
 from model import spur
 from model.loop import ModelError, Stepper
+from model.timeloop import TRIM_UNITS
 
 MODULUS = 65536
 TOP = 127
@@ -26,7 +27,7 @@ CENTRING_QUICK = 64
 CENTRING_QUICK_BAND = 24
 CENTRING_FRACTION = 16
 DITHER_SEED = 0x5A
-SPAN_UNITS = tuple(55 - 2.8 * trim for trim in range(16))
+SPAN_UNITS = TRIM_UNITS
 WALK_LOW = 64.0
 WALK_HIGH = {n: words / 1024 for n, words in ((8, 114688), (9, 103219), (10, 93836), (11, 86016), (12, 79399))}
 WALK_WINDOW = 1024

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import fractional
+from model.loop import ModelError
 from pll import kitcells, measure, spice
 from pll.benches import dtc as dtc_bench
 from pll.benches.ring import retemper
@@ -45,8 +47,9 @@ DRIFT_END = {"tt": (-40, None), "ss_hot": (-40, "ss_cold"), "ff_cold": (125, "ff
              "ss_cold": (125, "ss_hot"), "ff_hot": (-40, "ff_cold")}
 DRIFT_RATE = ("drift", 1.2e9, 12)
 # The sequencer walks the span in run to keep the gain between these two at N = 12
-WALK_LOW = 64.0
-WALK_HIGH = 79399 / 1024
+WALK_N = 12
+WALK_LOW = fractional.WALK_LOW
+WALK_HIGH = fractional.WALK_HIGH[WALK_N]
 PROBE_SHRINK = 2
 # Code 0 for three cycles, then the top code for two, where the least margin lies
 DRIFT_LOW = 3
@@ -372,25 +375,15 @@ def fast_band(header, netlist, folder, corner, vdd):
 
 
 def walked_trim(gain, trim):
-    """Span trim and gain that the sequencer's run walk reaches from a gain at a trim.
-
-    A step scales the gain by the ratio of leg units, and one that would carry it past the other
-    limit is not taken.
-    """
-    last = 2 ** dtc_bench.TRIM_BITS - 1
-    if not (math.isfinite(gain) and gain > 0) or not 0 <= trim <= last:
-        raise TimingError(f"gain {gain} at span trim {trim} is not a gain at a trim of 0 to {last}")
-    while gain < WALK_LOW and trim > 0:
-        lower = gain * dtc_bench.leg_units(trim - 1) / dtc_bench.leg_units(trim)
-        if lower >= WALK_HIGH:
-            break
-        gain, trim = lower, trim - 1
-    while gain >= WALK_HIGH and trim < last:
-        higher = gain * dtc_bench.leg_units(trim + 1) / dtc_bench.leg_units(trim)
-        if higher < WALK_LOW:
-            break
-        gain, trim = higher, trim + 1
-    return trim, gain
+    """Span trim and gain that the sequencer's run walk reaches from a gain at a trim, step by step."""
+    try:
+        while True:
+            moved, gain = fractional.walk_step(gain, trim, WALK_N)
+            if moved == trim:
+                return trim, gain
+            trim = moved
+    except ModelError as error:
+        raise TimingError(str(error)) from None
 
 
 def drift_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):

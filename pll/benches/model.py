@@ -354,17 +354,6 @@ def centred_decision(points, lock_offset):
     return float(every[np.argmin(np.abs(every - lock_offset))])
 
 
-def temperature_header(header, folder, temperature):
-    """The corner's header at another temperature."""
-    text = Path(header).read_text()
-    if text.count(".temp ") != 1:
-        raise ModelError(f"{header} does not set the temperature exactly once")
-    moved = Path(folder) / f"header_{temperature:g}c.spice"
-    moved.write_text("\n".join(f".temp {temperature:g}" if line.startswith(".temp ") else line
-                               for line in text.splitlines()) + "\n")
-    return moved
-
-
 def bbpd_drift(header, netlist, folder, temperature, here):
     """Move of the bbpd's middle-code decision point from the cold end to the hot end of the range."""
     folder = Path(folder)
@@ -376,7 +365,7 @@ def bbpd_drift(header, netlist, folder, temperature, here):
         else:
             moved = folder / f"{end:g}c"
             moved.mkdir(exist_ok=True)
-            points = bbpd_points(temperature_header(header, folder, end), netlist, moved)
+            points = bbpd_points(ring_bench.retemper(header, end, folder / f"header_{end:+.0f}.spice"), netlist, moved)
             ends[end] = points[bbpd_bench.MID]
         log(f"bbpd decision point at code {bbpd_bench.MID} and {end:g} C: {ends[end] * 1e12:.2f} ps")
     return ends[BBPD_DRIFT_ENDS[1]] - ends[BBPD_DRIFT_ENDS[0]]
