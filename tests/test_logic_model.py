@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -289,6 +290,35 @@ def test_bench_lists_cases():
     names = logic.case_names()
     print(f"{len(names)} logic cases")
     assert len(names) >= 6 and len(set(names)) == len(names)
+
+
+def test_fault_commands_name_real_cases():
+    import shlex
+    import tomllib
+
+    from pll.benches import logic
+
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "pll.toml").read_text())
+    commands = [fault["command"] for fault in config.get("fault", []) if "pll.benches.logic" in fault.get("command", "")]
+    print(f"{len(commands)} fault commands run the logic bench")
+    assert commands
+    for command in commands:
+        words = shlex.split(command)
+        named = words[words.index("--cases") + 1].split(",")
+        assert "--strict" in words
+        assert set(named) <= set(logic.case_names()), command
+
+
+def test_bench_refuses_an_unknown_case(tmp_path, monkeypatch, capsys):
+    from pll.benches import logic
+
+    print("the logic bench stops on a case name that the testbench lacks")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.shutil, "which", lambda name: f"/usr/bin/{name}")
+    with pytest.raises(SystemExit) as stop:
+        logic.main(["--cases", "test_no_such_case", "--strict"])
+    assert stop.value.code == 1
+    assert "no case named test_no_such_case" in capsys.readouterr().err
 
 
 def test_ring_data_conversion(tmp_path):

@@ -181,3 +181,42 @@ def test_hold_run_and_later_window_are_left_out_unless_asked():
     assert not pump.arguments([]).hold and not pump.arguments([]).later
     assert pump.arguments(["--hold"]).hold
     assert pump.arguments(["--later"]).later
+
+
+def fake_ring(scale):
+    """A ring whose bands follow the bank ratio, frequency falling as the code rises, and the bands it ran."""
+    runs = []
+
+    def frequency(band):
+        runs.append(band)
+        return scale / (1 + 2.0 * band / 15)
+
+    return frequency, runs
+
+
+@pytest.mark.parametrize("scale", [1.2e9, 1.77e9, 2.29e9, 2.9e9, 3.4e9])
+def test_band_walk_finds_the_band_a_binary_search_finds(scale):
+    print(f"band walk against the nearest band, band 0 at {scale / 1e9:.2f} GHz")
+    frequency, runs = fake_ring(scale)
+    band = pump.nearest_band(frequency, pump.SPUR_TARGET)
+    every = [frequency(b) for b in range(16)]
+    assert band == min(range(16), key=lambda b: abs(np.log(every[b] / pump.SPUR_TARGET)))
+    assert len(set(runs[:-16])) <= 3
+
+
+def test_band_walk_at_tt_runs_the_bands_of_the_log():
+    print("band walk on the ci-9 tt frequencies: bands 7, 4, 3 at the lo end and 7, 6 at the hi end")
+    lo = {3: 1.2535e9, 4: 1.1513e9, 5: 1.0622e9, 7: 0.9141e9}
+    hi = {6: 1.2696e9, 7: 1.1853e9, 3: 1.5818e9, 5: 1.3615e9}
+    for table, band, order in ((lo, 4, [7, 4, 3]), (hi, 7, [7, 6])):
+        runs = []
+        assert pump.nearest_band(lambda b: runs.append(b) or table[b], pump.SPUR_TARGET) == band
+        assert runs == order
+
+
+def test_band_walk_stops_at_either_end_of_the_bank():
+    print("band walk with the target beyond the fastest and the slowest band")
+    frequency, _ = fake_ring(1.0e9)
+    assert pump.nearest_band(frequency, pump.SPUR_TARGET) == 0
+    frequency, _ = fake_ring(10e9)
+    assert pump.nearest_band(frequency, pump.SPUR_TARGET) == 15

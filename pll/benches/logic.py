@@ -1,5 +1,6 @@
 """Logic bench: pll_ctrl around the time-domain loop model, and the reset test"""
 
+import argparse
 import json
 import os
 import re
@@ -113,15 +114,26 @@ def tally(names, records, verdicts):
     return failures, completed
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m pll.benches.logic", description="Logic bench")
+    parser.add_argument("--cases", metavar="NAMES", help="run only these cases, with commas between them")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when any check fails")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    only = os.environ.get("LOGIC_CASES")
+    only = options.cases or os.environ.get("LOGIC_CASES")
     try:
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise BenchError("iverilog and vvp must be on PATH")
         names = case_names()
         if only:
+            unknown = set(only.split(",")) - set(names)
+            if unknown:
+                raise BenchError(f"no case named {', '.join(sorted(unknown))}")
             names = [name for name in names if name in only.split(",")]
         print(f"logic: {len(names)} cases on {', '.join(p.name for p in sources())}", file=sys.stderr)
         records, verdicts = run_cases(folder, only.split(",") if only else None)
@@ -144,6 +156,9 @@ def main():
                 print(f"{label} = {value:.6g}")
     print(f"cases_cpu_s = {cases_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if options.strict and (failures or unknowns):
+        print(f"logic: {failures} failures and {unknowns} unknown outputs after reset", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
