@@ -1407,7 +1407,11 @@ Planted faults
 
 Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy of the
 project, and the named row must fail on that copy. Each reruns its row at every corner, except the
-logic row, which has none. Every fault was caught in CI-9, and the figures below are CI-9's.
+logic row, which has none. Every fault was caught in CI-9, and the figures below are CI-9's. Since
+commit 592dc6e the filter and LMS faults run a short command on a clean copy and on the patched
+one: the loop-gain bench at ss_hot, which must miss loop_gain_margin, and the logic bench's two
+calibration cases, which must fail. Both were caught that way (design notes, CPU of the pump, ring
+and model benches and of the faults).
 
 .. list-table:: Planted faults
    :header-rows: 1
