@@ -30,8 +30,6 @@ DITHER_SEED = 0x5A
 SPAN_UNITS = TRIM_UNITS
 WALK_LOW = 64.0
 WALK_HIGH = {n: words / 1024 for n, words in ((8, 114688), (9, 103219), (10, 93836), (11, 86016), (12, 79399))}
-# in run the walk also steps up at 100.0, to keep the codes in use off the DTC's top codes
-WALK_RUN_HIGH = 102400 / 1024
 WALK_WINDOW = 1024
 
 
@@ -282,13 +280,12 @@ def worst(values):
 def walk_step(gain, trim, n):
     """Span trim and gain after one step of the sequencer's walk in run, or both unchanged.
 
-    The walk keeps the gain between WALK_LOW and the lower of the calibration limit of the word's N and
-    WALK_RUN_HIGH, scaling it by the ratio of leg units, and takes no step that would carry it past the
-    other limit.
+    The walk keeps the gain between WALK_LOW and the calibration limit of the word's N, scaling it by
+    the ratio of leg units, and takes no step that would carry it past the other limit.
     """
     if n not in WALK_HIGH or not 0 <= trim < len(SPAN_UNITS) or not (math.isfinite(gain) and gain > 0):
         raise ModelError(f"no walk from gain {gain} at span trim {trim} and N = {n}")
-    high = min(WALK_HIGH[n], WALK_RUN_HIGH)
+    high = WALK_HIGH[n]
     if gain >= high and trim < len(SPAN_UNITS) - 1:
         target = trim + 1
     elif gain < WALK_LOW and trim > 0:

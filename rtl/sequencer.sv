@@ -72,7 +72,6 @@ module sequencer #(
     localparam logic [16:0] GAIN_HIGH = 17'd129024;  // 126.0, read as the cap
     localparam logic [16:0] GAIN_LOW = 17'd40960;    // 40.0
     localparam logic [16:0] GAIN_WALK_LOW = 17'd65536;  // 64.0, the top code 0.4 ns ahead of the input fall
-    localparam logic [16:0] GAIN_WALK_HIGH = 17'd102400; // 100.0, codes in run kept off the DTC's top codes
     localparam logic [15:0] NEAR_INTEGER = 16'd1800;
 
     typedef enum logic [2:0] {
@@ -91,7 +90,6 @@ module sequencer #(
     logic [2:0]  held_windows;
     logic        span_raised;
     logic [16:0] gain_high;
-    logic [16:0] walk_limit;
     logic        span_lowered;
     logic        bracket_valid;
     logic [19:0] search_word;
@@ -185,9 +183,8 @@ module sequencer #(
         endcase
     endfunction
 
-    // Walk the span in run between the edge margin's limit and the lower of the cap's and 100.0.
-    assign walk_limit = (gain_high < GAIN_WALK_HIGH) ? gain_high : GAIN_WALK_HIGH;
-    assign walk_high = gain_in_use >= walk_limit && span_trim != 4'd15;
+    // Walk the span in run between the cap's limit and the edge margin's.
+    assign walk_high = gain_in_use >= gain_high && span_trim != 4'd15;
     assign walk_low = gain_in_use < GAIN_WALK_LOW && span_trim != 4'd0;
     assign walk_gain = accumulator[30:14];
 
@@ -487,7 +484,7 @@ module sequencer #(
                                 end
                                 default: begin
                                     walk_step <= WATCH;
-                                    if (walk_up ? walk_gain >= GAIN_WALK_LOW : walk_gain < walk_limit) begin
+                                    if (walk_up ? walk_gain >= GAIN_WALK_LOW : walk_gain < gain_high) begin
                                         span_trim <= walk_up ? span_trim + 4'd1 : span_trim - 4'd1;
                                         gain_load <= walk_gain;
                                         gain_tag  <= gain_tag + 3'd1;

@@ -13,15 +13,13 @@ LINEAR = fractional.Dtc(lsb=10.2e-12, inl=tuple(np.zeros(128)))
 
 
 def test_walk_step_known_answers():
-    print("a gain at 100.0 steps up one trim at N = 8, one under 64 steps down")
-    trim, gain = fractional.walk_step(100.0, 8, 8)
-    assert trim == 9 and gain == pytest.approx(100.0 * 29.8 / 32.6)
+    print("a gain at the N = 8 limit steps up one trim, one under 64 steps down")
+    trim, gain = fractional.walk_step(112.0, 8, 8)
+    assert trim == 9 and gain == pytest.approx(112.0 * 29.8 / 32.6)
     trim, gain = fractional.walk_step(60.0, 8, 10)
     assert trim == 7 and gain == pytest.approx(60.0 * 35.4 / 32.6)
     assert fractional.walk_step(80.0, 8, 10) == (8, 80.0)
-    assert fractional.walk_step(99.9, 8, 8) == (8, 99.9)
-    print("at N = 10 the calibration limit of 91.6 lies under 100.0 and stays the limit")
-    assert fractional.walk_step(91.7, 8, 10)[0] == 9
+    assert fractional.walk_step(111.9, 8, 8) == (8, 111.9)
 
 
 def test_walk_step_stops_at_the_ends_and_refuses_a_swing():
@@ -57,7 +55,6 @@ def test_walked_drift_keeps_the_gain_off_the_cap(scale):
     print(f"trim {trim}, gain {result.gains[-1]:.2f}, error {error * 100:+.3f} %, spur {level:.1f} dBc")
     assert trim > 8
     assert max(result.gains) < fractional.WALK_HIGH[8]
-    assert result.gains[-1] < fractional.WALK_RUN_HIGH
     assert abs(error) < 0.005
     assert level < -30
 
