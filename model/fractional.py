@@ -318,8 +318,8 @@ def walked_drift(loop, dtc, trim, word, n, gain, scale, ramp, settle, seed, deci
     The DTC is measured at trim, and the gain starts at the given value. The walk is judged after
     every WALK_WINDOW cycles, and the centring rests for the window after a step as the sequencer's
     does. After the ramp the LSB holds for settle cycles, the last MODULUS of them in one segment for
-    the spur. Returns the trim of that segment and its Calibration, whose ideal is at the unscaled
-    LSB of that trim.
+    the spur. Returns the trim of that segment and its Calibration, whose ideal is the line of the
+    drifted DTC at that trim, fitted over the codes the word uses there.
     """
     if ramp < WALK_WINDOW or settle < MODULUS or scale <= 0:
         raise ModelError(f"the ramp needs a walk window, the settling {MODULUS} cycles, and scale must be positive")
@@ -337,4 +337,8 @@ def walked_drift(loop, dtc, trim, word, n, gain, scale, ramp, settle, seed, deci
         state = result.state
         here, gain = walk_step(result.gains[-1], used, n)
         centring = here == used
+
+    # Fit the drifted DTC, since a faster one uses codes above those of the undrifted fit
+    drifted = at_trim(dtc, trim, used)
+    result.ideal = Dtc(lsb=drifted.lsb * scale, inl=drifted.inl).ideal_gain(1 / loop.f_out, word or None)
     return used, result

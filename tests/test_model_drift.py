@@ -49,7 +49,7 @@ def test_walked_drift_keeps_the_gain_off_the_cap(scale):
     print(f"gain {start} after a rate change, the DTC LSB scaled by {scale:.3f}")
     trim, result = fractional.walked_drift(RATE_LOOP, LINEAR, 8, 0x0800, 8, start, scale, 20 * 1024, 70000, seed=1,
                                            trim_step=7e-12, decision=5e-12)
-    error = result.gains[-1] * scale / result.ideal - 1
+    error = result.gain_error
     level, _ = spur.worst_spur(spur.time_to_phase(result.deviation[-fractional.MODULUS:], RATE_LOOP.f_out),
                                RATE_LOOP.f_ref)
     print(f"trim {trim}, gain {result.gains[-1]:.2f}, error {error * 100:+.3f} %, spur {level:.1f} dBc")
@@ -57,6 +57,19 @@ def test_walked_drift_keeps_the_gain_off_the_cap(scale):
     assert max(result.gains) < fractional.WALK_HIGH[8]
     assert abs(error) < 0.005
     assert level < -30
+
+
+def test_walked_drift_fits_the_drifted_codes():
+    codes = np.arange(128)
+    bowed = fractional.Dtc(lsb=10.2e-12, inl=tuple(0.6 * ((codes - 63.5) / 63.5) ** 2 - 0.2))
+    scale = 1 / 1.15
+    trim, result = fractional.walked_drift(RATE_LOOP, bowed, 8, 0x0800, 8, 121.7, scale, 20 * 1024, 70000, seed=1)
+    drifted = fractional.at_trim(bowed, 8, trim)
+    wanted = fractional.Dtc(lsb=drifted.lsb * scale, inl=bowed.inl).ideal_gain(1 / RATE_LOOP.f_out, 0x0800)
+    scaled = drifted.ideal_gain(1 / RATE_LOOP.f_out, 0x0800) / scale
+    print(f"trim {trim}: drifted line {wanted:.3f}, undrifted line scaled {scaled:.3f}")
+    assert result.ideal == pytest.approx(wanted, rel=1e-12)
+    assert trim > 8 and abs(wanted / scaled - 1) > 1e-3
 
 
 def test_unwalked_drift_reaches_the_cap():

@@ -393,10 +393,12 @@ def drift_figures(loop_for, calibrated_gain, decisions, dtc, trim, dither, trim_
                                                   RATE_DRIFT_RAMP, RATE_DRIFT_SETTLE, 1,
                                                   decision=centred_decision(decisions, second.offset),
                                                   jitter=dither, trim_step=trim_step)
-        error = walked.gains[-1] * scale / walked.ideal - 1
+        error = walked.gain_error
+        undrifted = fractional.at_trim(calibrated, cal_trim, reached).ideal_gain(1 / second.f_out, word2)
         level, at = spur.worst_spur(spur.time_to_phase(walked.deviation[-fractional.MODULUS:], second.f_out), F_REF)
         log(f"drift: DTC {label}, span trim {cal_trim} to {reached}, gain {walked.gains[-1]:.3f}, "
-            f"{error * 100:+.3f} % off, largest {max(walked.gains):.3f}, spur {level:.2f} dBc at {at / 1e6:.4f} MHz")
+            f"{error * 100:+.3f} % off ({(walked.gains[-1] * scale / undrifted - 1) * 100:+.3f} % off the undrifted "
+            f"DTC's line, scaled), largest {max(walked.gains):.3f}, spur {level:.2f} dBc at {at / 1e6:.4f} MHz")
         print(f"drift_rate_span_trim_{label} = {reached}")
         spurs.append(level)
         errors.append(abs(error) * 100)
