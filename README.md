@@ -147,7 +147,11 @@ takes that, and the flow bench then meets every flow row (setup slack 0.291 and 
 slack 0.524 and 0.126 ns at the slow and fast library corners, no DRC or antenna violation;
 `signoff sim` of the flow on the logic of commit 950e6ae). The model's drift case has since carried
 its loop and LMS state across its walk windows, and drift_rate_gain_error then reads 0.235, 0.772 and
-0.614 % at tt, ss_cold and ff_hot (`signoff sim` of the model bench on commit 0b96de5).
+0.614 % at tt, ss_cold and ff_hot (`signoff sim` of the model bench on commit 0b96de5). It now reads the
+settled gain against the drifted DTC's own line, fitted over the codes that the gain uses, and the row
+is met at all five corners (0.185, 0.187, 0.072, 0.481 and 0.387 %, `signoff sim` of the model bench
+at each corner on commit bf40f30). At ss_cold it has under 0.02 % to spare, see drift_rate_margin in
+`signoff/pending`.
 
 | Planted fault (`tests/faults/`) | Slip | Caught in CI-9 by |
 |---|---|---|
