@@ -1477,7 +1477,8 @@ in it is given below.
        the gain uses, the row reads 0.185, 0.187, 0.072, 0.481 and 0.387 % at tt, ss_hot, ff_cold,
        ss_cold and ff_hot and is met (model bench, ``signoff sim`` at each corner on commit
        bf40f30), but ss_cold has under 0.02 % to spare, and its mean over the last accumulator
-       period lies near 0.51 %. The fractional spur after that change stays at −42.0 dBc or below,
+       period lies near 0.51 % (a replay of the model on the blocks that CI-9's model bench saved).
+       The fractional spur after that change stays at −42.0 dBc or below,
        and drift_rate_spur is met.
    * - Ring phase noise
      - The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz at
