@@ -267,6 +267,22 @@ def test_scan_from_the_recorded_trim(monkeypatch, first, slope):
         assert len(tried) == 2 or first in (0, 15)
 
 
+def test_recorded_trim_by_corner_and_sample(monkeypatch):
+    print("a mismatch sample at tt starts from its own recorded trim, a corner from the corner's")
+    from pll.benches import dtc
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert dtc.recorded_trim("tt") == dtc.TRIM_IN_USE["tt"]
+    assert dtc.recorded_trim("ff_hot") == dtc.TRIM_IN_USE["ff_hot"]
+    assert dtc.recorded_trim("nowhere") is None
+    monkeypatch.setenv("SIGNOFF_SEED", "8")
+    assert dtc.recorded_trim("tt") == dtc.SAMPLE_TRIM[8]
+    assert dtc.recorded_trim("ss_cold") == dtc.TRIM_IN_USE["ss_cold"]
+    monkeypatch.setenv("SIGNOFF_SEED", "99")
+    assert dtc.recorded_trim("tt") == dtc.TRIM_IN_USE["tt"]
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert dtc.recorded_trim("tt") == dtc.TRIM_IN_USE["tt"]
+
+
 def test_scan_takes_a_missed_pulse_as_too_long(monkeypatch):
     from pll.benches import dtc
     tried, spans, _ = fake_scan(monkeypatch, lambda trim: 80e-9 / dtc.leg_units(trim), late=range(3, 16))

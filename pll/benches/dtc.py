@@ -25,6 +25,9 @@ SCAN_SLACK = 0.25
 # Span trim that this bench picks at each corner (signoff sim, schematic)
 TRIM_IN_USE = {"tt": 9, "ss_hot": 8, "ff_cold": 10, "ss_cold": 1, "ff_hot": 15}
 
+# Span trim that this bench picks at each mismatch sample of tt, by seed (CI run of commit 950e6ae)
+SAMPLE_TRIM = {1: 9, 2: 8, 3: 8, 4: 8, 5: 10, 6: 9, 7: 10, 8: 7, 9: 9, 10: 10}
+
 # Time steps of the long sweeps
 # A 10 ps ceiling everywhere cost 490 s of CPU at tt. Breakpoints every 30 ps over each input edge and
 # over the stretch before each expected output edge keep the delays within 0.6 ps of that run, while
@@ -51,6 +54,14 @@ def trim_in_use(corner):
     if corner not in TRIM_IN_USE:
         raise ValueError(f"no span trim recorded for corner {corner}")
     return TRIM_IN_USE[corner]
+
+
+def recorded_trim(corner):
+    """The trim last recorded for this run, the sample's own under mismatch at tt, None when there is none."""
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if seed.isdigit() and corner == "tt" and int(seed) in SAMPLE_TRIM:
+        return SAMPLE_TRIM[int(seed)]
+    return TRIM_IN_USE.get(corner)
 
 
 def leg_units(trim):
@@ -348,8 +359,8 @@ def main():
     name, _ = spice.corner()
     print(f"dtc bench at {name}", file=sys.stderr)
 
-    # pick the span trim, starting from the one recorded for this corner
-    points, lag = scan(header, netlist, folder, SPAN_MIN, first=TRIM_IN_USE.get(name))
+    # pick the span trim, starting from the one recorded for this corner or sample
+    points, lag = scan(header, netlist, folder, SPAN_MIN, first=recorded_trim(name))
     spans = {trim: d[2] - d[0] for trim, d in points.items()}
     for trim in spans:
         print(f"span{trim}_ns = {spans[trim] * 1e9:.4f}")
