@@ -1119,7 +1119,9 @@ at both ends of the control window, through the ring's gain there.
 The dtc_timing bench takes its timing from the divider's second steady pulse. It holds code 0 for
 eight cycles, the largest code in use for four and code 0 again for three, reads each static delay
 from the last held cycle, and stops when a held delay still moves 0.1 LSB or more a cycle. A
-fast-band run then steps codes 0 to 127 at the fastest trial band with trim 0. In CI-9 code 127
+fast-band run then steps the codes at the fastest trial band with trim 0, 0 to 64 in steps of 16 and
+80 to 127 in steps of 4. When a code up to 80 rises less than 150 ps ahead of its input fall, the
+run is repeated over every 4th code from 0. In CI-9 (every 4th code from 0) code 127
 passed there at tt, ss_hot, ss_cold and ff_hot (1.873, 1.411, 1.244 and 2.553 GHz), and at ff_cold
 (2.675 GHz) the largest code passed was 116 and the DTC recovered after the missed edge. The step at
 0.8 GHz misses at ff_cold by 0.162 LSB. The delay remembers earlier codes because the bias kick of

@@ -218,6 +218,32 @@ def test_largest_passing_undecided_fails():
         dtc_timing.largest_passing([50, 60], table)
 
 
+def test_fast_codes_coarse_then_fine():
+    print("the fast-band sweep steps 16 codes below 80, then 4 to the top; from 0 it is every 4th code")
+    codes = dtc_timing.fast_codes(80)
+    assert codes[:6] == [0, 16, 32, 48, 64, 80] and codes[-3:] == [120, 124, 127]
+    assert np.all(np.diff(codes[5:-1]) == 4) and len(codes) == 18
+    assert dtc_timing.fast_codes(0) == sorted(set(range(0, 128, 4)) | {127})
+
+
+def test_clear_below_needs_the_guard_up_to_the_fine_codes():
+    print("codes up to the fine part must each rise 150 ps or more ahead of the input fall")
+    codes = [0, 16, 32, 48]
+    time, v_in, v_out, _ = pair([2.0e-9, 2.2e-9, 2.4e-9, 3.3e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert dtc_timing.clear_below(codes, table, 32)
+    assert not dtc_timing.clear_below(codes, table, 48)
+    print("a code that comes within the guard or misses fails it")
+    time, v_in, v_out, _ = pair([2.0e-9, WIDTH - 0.1e-9, np.nan, 2.0e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert not dtc_timing.clear_below(codes, table, 16)
+    time, v_in, v_out, _ = pair([2.0e-9, 2.0e-9, np.nan, 2.0e-9])
+    table = dtc_timing.cycles(time, v_in, v_out, VDD / 2, 0.0)
+    assert dtc_timing.clear_below(codes, table, 16) and not dtc_timing.clear_below(codes, table, 32)
+    with pytest.raises(TimingError):
+        dtc_timing.clear_below(codes[:3], table, 16)
+
+
 def test_no_code_passes():
     print("an output that never rises reads NaN everywhere, and code 0 missing gives -1")
     time, v_in, _, _ = pair([2.0e-9, 2.0e-9, 2.0e-9])

@@ -28,6 +28,7 @@ WARM = 7
 SETTLED = 0.1
 PULSE_PERIODS = 4
 STEP_MAX = 20e-12
+PROBES = ("div_out", "fb", "xdut.t1b")
 
 # LSB that the dtc bench gives at its trim in use at each corner
 LSB = {"tt": 11.18e-12, "ss_hot": 11.6e-12, "ff_cold": 11.05e-12, "ss_cold": 11.19e-12, "ff_hot": 12.48e-12}
@@ -39,6 +40,13 @@ FAST_STEP = 4
 SEARCH_TRIM = 0
 SWEEP_AFTER = 2
 FAST_WARM = 2
+# Sweep the low codes in steps of 16 and the rest in steps of 4. The low codes pass with hundreds of ps
+# to spare. The longer steps lengthen a delay by up to 2.1 ps and the fine codes' by under 0.6 ps (tt
+# and ff_cold). Unless every code up to FAST_FINE_FROM passes with FAST_GUARD to spare, the sweep runs
+# again over every 4th code.
+FAST_COARSE = 16
+FAST_FINE_FROM = 80
+FAST_GUARD = 150e-12
 
 
 # Other end of the temperature range at each corner's process, supply and passives, and the corner
@@ -190,7 +198,7 @@ def top_code(t_vco, lsb):
     return min(dtc_bench.TOP, math.ceil(t_vco / lsb * RESIDUE_TOP))
 
 
-def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
+def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data, probes=PROBES):
     period = 1 / f_in
     lines = ["* dtc timing bench", f'.include "{header}"', f'.include "{netlist}"', ".options method=trap",
              "vdd vdd 0 {vdd}",
@@ -226,8 +234,8 @@ def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
 
     # 50 steps an input cycle, no coarser than the delays need
     step = min(STEP_MAX, period / 50)
-    lines += [".control", "save v(div_out) v(fb) v(xdut.t1b)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-              f"wrdata {data} v(div_out) v(fb) v(xdut.t1b)",
+    vectors = " ".join(f"v({node})" for node in probes)
+    lines += [".control", f"save {vectors}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata {data} {vectors}",
               "echo bench_done = 1", ".endc", ".end"]
     text = "\n".join(lines) + "\n"
     missing = kitcells.missing_cells([Path(netlist).read_text(), text])
@@ -236,10 +244,10 @@ def deck(header, netlist, vdd, f_in, modulus, trim, changes, stop, data):
     return text
 
 
-def simulate(header, netlist, folder, name, stop, *settings):
+def simulate(header, netlist, folder, name, stop, *settings, probes=PROBES):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = f"{name}.txt"
-    text = spice.run(deck(header, netlist, *settings, stop, data), folder, name)
+    text = spice.run(deck(header, netlist, *settings, stop, data, probes), folder, name)
     if spice.values(text).get("bench_done") != 1:
         raise spice.SimulationError(f"{name} did not finish")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -274,8 +282,8 @@ def first_pulse(header, netlist, folder, name, vdd, f_in, modulus, trim):
     fb_period = modulus / f_in
     nominal = PULSE_PERIODS / f_in
     for length in (2.2, 3.2):
-        time, (div_out, _, _) = simulate(header, netlist, folder, name, START + length * fb_period + nominal, vdd,
-                                         f_in, modulus, trim, [(0.0, 0)])
+        time, (div_out,) = simulate(header, netlist, folder, name, START + length * fb_period + nominal, vdd,
+                                    f_in, modulus, trim, [(0.0, 0)], probes=("div_out",))
         found = steady_pulse(time, div_out, vdd / 2, nominal)
         if found is not None:
             return found
@@ -351,18 +359,54 @@ def step_run(header, netlist, folder, label, f_in, modulus, trim, lsb, vdd):
             "high": narrowest_high(table[WARM:])}
 
 
+def fast_codes(fine_from):
+    """Ascending sweep codes, every FAST_COARSE-th below fine_from and every FAST_STEP-th from there, and the top."""
+    coarse = range(0, fine_from, FAST_COARSE)
+    fine = range(fine_from, dtc_bench.TOP + 1, FAST_STEP)
+    return sorted(set(coarse) | set(fine) | {dtc_bench.TOP})
+
+
+def clear_below(codes, table, fine_from):
+    """True when every code up to fine_from rises at least FAST_GUARD ahead of its input fall.
+
+    Such codes neither miss nor come near the miss flop's clear, so the skipped codes between them
+    would have passed as well.
+    """
+    codes = list(codes)
+    if len(codes) != len(table):
+        raise TimingError(f"{len(table)} pulses for {len(codes)} codes")
+    table = np.asarray(table, dtype=float)
+    low = [k for k, code in enumerate(codes) if code <= fine_from]
+    margins = table[low, 1] - table[low, 2]
+    return bool(np.all(np.isfinite(margins)) and np.all(margins >= FAST_GUARD))
+
+
+def fast_run(header, netlist, folder, name, vdd, f_in, sweep):
+    """Pulse table of a fast-band run: code 0 to warm up, the sweep, then the top code."""
+    codes = [0] * FAST_WARM + list(sweep) + [dtc_bench.TOP] * SWEEP_AFTER
+    table, _, _, _ = timed_run(header, netlist, folder, name, vdd, f_in, FAST_MODULUS, SEARCH_TRIM, codes)
+    return table
+
+
 def fast_band(header, netlist, folder, corner, vdd):
     """Largest code that passes a 4-period pulse at the fastest trial band, and whether a miss clears.
 
-    Band search holds the shortest span trim, so the sweep runs at trim 0 over every FAST_STEP-th code,
-    and the largest code is good to that step.
+    Band search holds the shortest span trim, so the sweep runs at trim 0 over every FAST_STEP-th code
+    from FAST_FINE_FROM, and the largest code is good to that step.
     """
     f_in = FAST_BAND[corner]
-    sweep = sorted(set(range(0, dtc_bench.TOP + 1, FAST_STEP)) | {dtc_bench.TOP})
-    codes = [0] * FAST_WARM + sweep + [dtc_bench.TOP] * SWEEP_AFTER
-    print(f"fast band {f_in / 1e9:.2f} GHz: codes 0 to {dtc_bench.TOP} in steps of {FAST_STEP}, trim {SEARCH_TRIM}",
-          file=sys.stderr)
-    table, _, _, _ = timed_run(header, netlist, folder, "timing_fast", vdd, f_in, FAST_MODULUS, SEARCH_TRIM, codes)
+    sweep = fast_codes(FAST_FINE_FROM)
+    print(f"fast band {f_in / 1e9:.2f} GHz: codes 0 to {FAST_FINE_FROM - FAST_COARSE} in steps of {FAST_COARSE}, "
+          f"{FAST_FINE_FROM} to {dtc_bench.TOP} in steps of {FAST_STEP}, trim {SEARCH_TRIM}", file=sys.stderr)
+    table = fast_run(header, netlist, folder, "timing_fast", vdd, f_in, sweep)
+
+    # sweep every 4th code when a low code came near its input fall
+    if not clear_below(sweep, table[FAST_WARM:FAST_WARM + len(sweep)], FAST_FINE_FROM):
+        sweep = fast_codes(0)
+        print(f"fast band: a code up to {FAST_FINE_FROM} rose within {FAST_GUARD * 1e12:.0f} ps of its input fall, "
+              f"so codes 0 to {dtc_bench.TOP} run again in steps of {FAST_STEP}", file=sys.stderr)
+        table = fast_run(header, netlist, folder, "timing_fast_full", vdd, f_in, sweep)
+
     largest, miss = largest_passing(sweep, table[FAST_WARM:FAST_WARM + len(sweep)])
     if miss is None:
         print(f"fast band: code {largest} passes, so no miss clears the register", file=sys.stderr)
