@@ -1123,7 +1123,9 @@ fast-band run then steps the codes at the fastest trial band with trim 0, 0 to 6
 80 to 127 in steps of 4. When a code up to 80 rises less than 150 ps ahead of its input fall, the
 run is repeated over every 4th code from 0. In CI-9 (every 4th code from 0) code 127
 passed there at tt, ss_hot, ss_cold and ff_hot (1.873, 1.411, 1.244 and 2.553 GHz), and at ff_cold
-(2.675 GHz) the largest code passed was 116 and the DTC recovered after the missed edge. The step at
+(2.675 GHz) code 108 passed with 33 ps to spare, codes 112 and 116 came out at the code-0 delay,
+and the DTC recovered after the missed edge. The bench reports 116 there, as the code before the
+first miss. The step at
 0.8 GHz misses at ff_cold by 0.162 LSB. The delay remembers earlier codes because the bias kick of
 each edge bleeds off nbias over a time that grows with the code.
 
