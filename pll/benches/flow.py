@@ -16,7 +16,9 @@ PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 CLOCKS = ("ref_clk", "fb")
 LIBRARIES = ("sky130_fd_sc_hd__ss_100C_1v60.lib", "sky130_fd_sc_hd__ff_n40C_1v95.lib")
-MOST_CORES = 4
+# Two threads route to the same result as four, with less CPU, and leave the cores to the
+# single-threaded transistor loops that set the sign-off's wall time
+MOST_CORES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
