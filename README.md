@@ -66,7 +66,7 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 The table below holds every row of the loop's sign-off configuration at the five sign-off corners:
 tt, ss_hot (slow devices, 1.71 V, 125 °C, high R and C), ff_cold (fast devices, 1.89 V, −40 °C, low R
 and C), ss_cold (slow, 1.71 V, −40 °C, high R and C) and ff_hot (fast, 1.89 V, 125 °C, low R and C).
-Every figure in it comes from CI-9, the `.ci/run` on a clean clone of commit 950e6ae. The source column
+Every figure in it comes from CI-10, the `.ci/run` on a clean clone of commit 1e932d4. The source column
 says what was simulated: the schematic (transistors with junction areas and estimated wire loads),
 the extracted divider (its drawn layout's capacitance, with every other block as schematic) or the
 phase-domain model, whose parameters come from the block benches of the same run and corner. Jitter
@@ -86,10 +86,10 @@ figures.
 | failed checks of the self-checking logic bench (logic_failures) | at most 0 failures | 0 | – | – | – | – | RTL in Icarus |
 | logic bench cases run to completion (logic_cases) | at least 6 cases | 25 | – | – | – | – | RTL in Icarus |
 | outputs unknown after reset (logic_reset) | at most 0 outputs | 0 | – | – | – | – | RTL in Icarus |
-| worst setup slack, slow library corner, 5 % derate (flow_setup_slow) | at least 0 ns | 0.390 | – | – | – | – | routed pll_ctrl |
-| worst hold slack, slow library corner, 5 % derate (flow_hold_slow) | at least 0 ns | 0.259 | – | – | – | – | routed pll_ctrl |
-| worst setup slack, fast library corner, 5 % derate (flow_setup_fast) | at least 0 ns | 0.774 | – | – | – | – | routed pll_ctrl |
-| worst hold slack, fast library corner, 5 % derate (flow_hold_fast) | at least 0 ns | 0.089 | – | – | – | – | routed pll_ctrl |
+| worst setup slack, slow library corner, 5 % derate (flow_setup_slow) | at least 0 ns | 0.291 | – | – | – | – | routed pll_ctrl |
+| worst hold slack, slow library corner, 5 % derate (flow_hold_slow) | at least 0 ns | 0.524 | – | – | – | – | routed pll_ctrl |
+| worst setup slack, fast library corner, 5 % derate (flow_setup_fast) | at least 0 ns | 0.321 | – | – | – | – | routed pll_ctrl |
+| worst hold slack, fast library corner, 5 % derate (flow_hold_fast) | at least 0 ns | 0.126 | – | – | – | – | routed pll_ctrl |
 | detailed-route DRC violations (flow_route_drc) | at most 0 violations | 0 | – | – | – | – | routed pll_ctrl |
 | antenna violations after routing (flow_antenna) | at most 0 violations | 0 | – | – | – | – | routed pll_ctrl |
 | least closed-loop bandwidth over the tuning range (bandwidth_low) | at least 1.50 MHz | 3.72 | 2.92 | 3.52 | 3.49 | 2.79 | model |
@@ -126,46 +126,41 @@ figures.
 | DTC delay error stepping from code 0 to the largest code in use at 0.8 GHz, real divider pulse (dtc_step_0g8, pending) | at most 0.500 LSB | 0.276 | 0.410 | 0.662 (unmet) | 0.460 | 0.092 | extracted divider |
 | spread of the delay from fin to out over the modulus changes 8 to 15 and back and N to N + 1 and back (N 8 to 12), extracted divider at 1.35 GHz (divider_delay_spread, pending) | at most 5.00 ps | 22.4 (unmet) | 104 (unmet) | 18.9 (unmet) | 65.5 (unmet) | 19.1 (unmet) | extracted divider |
 | least overlap of adjacent bands among bands 0 to 2 between the band search's hold levels vdd/3 and 2 vdd/3, where one bank unit moves the frequency most (band_overlap_fast_bands) | at least 10.0 % | 52.1 | 44.8 | 56.2 | 60.6 | 33.8 | schematic |
-| worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur) | at most −30.0 dBc | −50.8 | −55.9 | −52.7 | −42.0 | −45.7 | model |
-| DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error, pending) | at most 0.500 % | 0.307 | 0.255 | 0.300 | 0.815 (unmet) | 0.600 (unmet) | model |
+| worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur) | at most −30.0 dBc | −52.5 | −56.4 | −53.4 | −42.7 | −46.0 | model |
+| DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error) | at most 0.500 % | 0.185 | 0.187 | 0.072 | 0.481 | 0.387 | model |
 | worst fractional spur at (10, 600) and (10, 64936) with the bbpd decision point moved by its hot to cold difference, centring running, model (drift_bbpd_spur) | at most −30.0 dBc | −52.8 | −47.0 | −49.7 | −43.1 | −46.3 | model |
 | DTC gain error once settled after that bbpd move, model (drift_bbpd_gain_error) | at most 0.500 % | 0.040 | 0.102 | 0.086 | 0.096 | 0.071 | model |
 | least phase margin over the tuning range, from the model bench's filter, ring curves and pump alone (loop_gain_margin) | at least 50.0 deg | 54.0 | 51.3 | 56.2 | 51.9 | 56.5 | model |
 <!-- results end -->
 
-CI-9 exited 0 after 87.8 minutes on eight cores and 9.9 CPU-hours. The divider's configuration gave
-SIGNOFF PASS: no DRC violation under the kit's KLayout deck and Magic's full rules, LVS matched, the
-extracted divider counted all eight moduli at its corners, and its planted layout fault was caught.
-The loop's configuration gave SIGNOFF OPEN, so the design is not signed off. It met 46 of its 50 spec
-items. The four others are listed with their attempts in `signoff/pending`: band_drift_span at
-ff_cold, dtc_step_0g8 at ff_cold, divider_delay_spread at every corner and drift_rate_gain_error at
-ss_cold and ff_hot. Its three planted faults were caught.
+CI-10, the clean-clone `.ci/run` of commit 1e932d4, exited 0 after 81.1 minutes on eight cores and
+9.0 CPU-hours. The divider's configuration gave SIGNOFF PASS: no DRC violation under the kit's
+KLayout deck and Magic's full rules, LVS matched, the extracted divider counted all eight moduli at
+its corners, and its planted layout fault was caught. The loop's configuration gave SIGNOFF OPEN, so
+the design is not signed off. It met 47 of its 50 spec items. The three others are listed with their
+attempts in `signoff/pending`: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold and
+divider_delay_spread at every corner. Its three planted faults were caught.
 
-The flow rows of the table were routed with fb high for 1.567 ns, the DTC output's high time at
-ss_hot in an earlier run. CI-9 measured it down to 1.109 ns at ff_hot, so `flow/constraint.sdc` now
-takes that, and the flow bench then meets every flow row (setup slack 0.291 and 0.321 ns and hold
-slack 0.524 and 0.126 ns at the slow and fast library corners, no DRC or antenna violation;
-`signoff sim` of the flow on the logic of commit 950e6ae). The model's drift case has since carried
-its loop and LMS state across its walk windows, and drift_rate_gain_error then reads 0.235, 0.772 and
-0.614 % at tt, ss_cold and ff_hot (`signoff sim` of the model bench on commit 0b96de5). It now reads the
-settled gain against the drifted DTC's own line, fitted over the codes that the gain uses, and the row
-is met at all five corners (0.185, 0.187, 0.072, 0.481 and 0.387 %, `signoff sim` of the model bench
-at each corner on commit bf40f30). At ss_cold it has under 0.02 % to spare (Design notes, Drift gain error read
-against the undrifted line).
+Since CI-9 (commit 950e6ae) the flow has timed fb with its narrowest high time over the five corners,
+1.109 ns, and the model's drift case carries its loop and LMS state across its walk windows and reads
+the settled gain against the drifted DTC's own line, fitted over the codes that the gain uses. That
+gain error, drift_rate_gain_error, is now met at all five corners, at ss_cold with under 0.02 % to
+spare (Design notes, Drift gain error read against the undrifted line). The transistor loop's
+figures are those of CI-9 to the last digit.
 
-| Planted fault (`tests/faults/`) | Slip | Caught in CI-9 by |
+| Planted fault (`tests/faults/`) | Slip | Caught in CI-10 by |
 |---|---|---|
 | `divider_rail_via.patch` | the divider's rail stubs lose their via1 | LVS of the divider |
-| `filter_resistor_long.patch` | the loop filter resistor drawn twice as long | loop_gain_margin, 29.4 to 38.5° at the five corners (loop_gain bench, the model bench's filter, ring and pump part) |
+| `filter_resistor_long.patch` | the loop filter resistor drawn twice as long | loop_gain_margin, 29.4° at ss_hot (loop_gain bench at ss_hot alone, `signoff sim` as the fault's command) |
 | `ring_lsb_capacitor.patch` | the ring bank's least capacitor drawn at the next bit's size | band_overlap_fast_bands, −27.8 % at ff_hot and under 10 % at three corners (ring_hold bench, bands 0 to 2 at the hold levels) |
-| `lms_sign_reversed.patch` | the sign-LMS update's sign reversed | logic_failures, 92 failed checks (logic bench) |
+| `lms_sign_reversed.patch` | the sign-LMS update's sign reversed | 4 of 11 checks of the logic bench's test_fractional_lock, the gain 100 % off (the logic bench's two calibration cases alone, `--strict`) |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with the
 divider extracted and `pll_ctrl` in the loop through ngspice's d_cosim on Icarus. It starts in run
 from its preset registers with at least 1 ns of phase error, reads the lock rows on the 20 cycles
 before 1.4 µs, then delays the reference by 1 ns and runs 500 ns more. The model starts from the
 settled loop, takes the same step, and both responses are averaged over the five edges of the
-fractional sequence. In CI-9 they agree on the zero crossing (111.1, 132.0 and 117.0 ns for the
+fractional sequence. In CI-10 they agree on the zero crossing (111.1, 132.0 and 117.0 ns for the
 transistors, 115.6, 132.4 and 119.8 ns for the model, at tt, ss_hot and ff_cold), and the largest
 difference is the undershoot at tt (200.6 against 164.8 ps). The mean phase error of the five
 positions of the fractional sequence over the 40 cycles before the step spans −9.9 to −7.4 ps at tt, −16.5 to
@@ -177,7 +172,8 @@ positions of the fractional sequence over the 40 cycles before the step spans �
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-All three plots are drawn from CI-9: the lock transient from its loop runs, the ring's bands from its
+All three plots are drawn from CI-9, whose loop, ring and model figures CI-10 repeats: the lock
+transient from its loop runs, the ring's bands from its
 ring bench runs (schematic) and the phase noise by source from its model bench runs (an estimate from
 simulated sensitivities and device noise).
 
@@ -188,28 +184,28 @@ Figures that no row holds, each from the run it names:
 | Highest input at which the extracted divider counts all eight moduli, ss_hot, 25 MHz steps | 1.450 GHz (the schematic reached 1.875 GHz) | divider bench `--sweep`, `signoff sim` on commit b33ee9e |
 | Transistor loop at ss_cold and ff_hot: lock error over the last 20 cycles, model against transistors on the step | 17.04 and 15.78 ps, 15.25 and 11.27 % | loop bench, `signoff sim` on commit 950e6ae outside sign-off |
 | Free-running ring phase noise at 1 MHz near 1.2 GHz (an estimate) | −88.1, −89.6 and −86.6 dBc/Hz at tt, ss_hot and ff_cold | ISF and .noise on the ring of commit a51aa6d, before its lvt inverters, outside CI |
-| Routed `pll_ctrl` | 14,602 cells, 257,625 µm² core | flow bench, CI-9 |
+| Routed `pll_ctrl` | 14,653 cells, 257,625 µm² core | flow bench, CI-10 |
 
-The sign-off's CPU in CI-9, from each run's own count (the machine ran the sign-off alone, with eight
-cores):
+The sign-off's CPU in CI-10, from each run's own count (the machine ran the sign-off alone, with
+eight cores):
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | 3 | 2,562 to 4,280 s | 10,509 s |
-| dtc_timing | 5 | 1,164 to 1,270 s | 6,129 s |
-| flow | 1 | 3,387 s | 3,387 s |
-| model | 5 | 538 to 692 s | 3,152 s |
-| pump | 5 | 547 to 654 s | 2,925 s |
-| dtc | 15 (five corners, ten mismatch samples at tt) | 156 to 210 s | 2,702 s |
-| ring | 5 | 284 to 399 s | 1,683 s |
-| loop_gain | 5 | 162 to 242 s | 985 s |
-| bbpd, bias, divider, p_window, ring_hold | 5 each | 22 to 137 s | 1,990 s |
-| power, logic | 1 each | 366 and 338 s | 704 s |
-| the loop's planted faults | 3 | | 502 s of wall time |
+| loop | 3 | 2,631 to 4,178 s | 10,461 s |
+| dtc_timing | 5 | 887 to 1,055 s | 4,765 s |
+| model | 5 | 566 to 697 s | 3,132 s |
+| flow | 1 (two threads) | 2,927 s | 2,927 s |
+| dtc | 15 (five corners, ten mismatch samples at tt) | 157 to 211 s | 2,691 s |
+| pump | 5 | 453 to 563 s | 2,479 s |
+| ring | 5 | 233 to 363 s | 1,480 s |
+| loop_gain | 5 | 151 to 183 s | 826 s |
+| bbpd, bias, divider, p_window, ring_hold | 5 each | 16 to 159 s | 2,166 s |
+| power, logic | 1 each | 436 and 353 s | 789 s |
+| the loop's planted faults | 3 | | 269 s of wall time |
 
-The loop's spec runs took 4,621 s of wall time, set by the ff_cold loop's 71 CPU minutes on one
-thread. The whole run is over the sign-off's budget of 75 minutes and 6 CPU-hours, which stands in
-`signoff/pending` as ci_cpu.
+The loop's spec runs took 4,419 s of wall time, and the ff_cold loop alone ran 4,417 s (4,178 s of
+CPU on one thread), so it sets the wall time whatever the other benches cost. The whole run is over
+the sign-off's budget of 75 minutes and 6 CPU-hours, which stands in `signoff/pending` as ci_cpu.
 
 `signoff run --release` applies the release bars, under which nothing may stay open, so the loop's
 configuration can't pass it while `signoff/pending` holds open items, and it has not been run with
