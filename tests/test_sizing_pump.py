@@ -205,7 +205,7 @@ def test_band_walk_finds_the_band_a_binary_search_finds(scale):
 
 
 def test_band_walk_at_tt_runs_the_bands_of_the_log():
-    print("band walk on the ci-9 tt frequencies: bands 7, 4, 3 at the lo end and 7, 6 at the hi end")
+    print("band walk on the tt frequencies of CI-9: bands 7, 4, 3 at the lo end and 7, 6 at the hi end")
     lo = {3: 1.2535e9, 4: 1.1513e9, 5: 1.0622e9, 7: 0.9141e9}
     hi = {6: 1.2696e9, 7: 1.1853e9, 3: 1.5818e9, 5: 1.3615e9}
     for table, band, order in ((lo, 4, [7, 4, 3]), (hi, 7, [7, 6])):
