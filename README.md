@@ -153,7 +153,7 @@ figures are those of CI-9 to the last digit.
 | `divider_rail_via.patch` | the divider's rail stubs lose their via1 | LVS of the divider |
 | `filter_resistor_long.patch` | the loop filter resistor drawn twice as long | loop_gain_margin, 29.4° at ss_hot (loop_gain bench at ss_hot alone, `signoff sim` as the fault's command) |
 | `ring_lsb_capacitor.patch` | the ring bank's least capacitor drawn at the next bit's size | band_overlap_fast_bands, −27.8 % at ff_hot and under 10 % at three corners (ring_hold bench, bands 0 to 2 at the hold levels) |
-| `lms_sign_reversed.patch` | the sign-LMS update's sign reversed | 4 of 11 checks of the logic bench's test_fractional_lock, the gain 100 % off (the logic bench's two calibration cases alone, `--strict`) |
+| `lms_sign_reversed.patch` | the sign-LMS update's sign reversed | 5 failed checks, 4 of 11 in test_fractional_lock with the gain 100 % off and cal_fail never set in test_calibration_cannot_succeed (the logic bench's two calibration cases alone, `--strict`) |
 
 The loop bench runs every analog block as transistors at N = 10, F = 0x3333 (1.02 GHz), with the
 divider extracted and `pll_ctrl` in the loop through ngspice's d_cosim on Icarus. It starts in run
