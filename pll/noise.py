@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from pll import kitcells, measure, spice
+from pll.benches import ring as ring_bench
 
 BOLTZMANN = 1.380649e-23
 
@@ -800,28 +801,9 @@ def _dtc_current(header, netlist, folder, vdd, span_trim, code, stem, level, ext
     return found["tail_current"]
 
 
-def nearest_band(header, netlist, folder, target, vctrl, vdd, bands=16, ratio=3.5):
-    """Band whose frequency at vctrl lies nearest the target.
-
-    Band 0 is measured, the band is predicted from the bank ratio across the bands, and the
-    prediction is walked one band at a time until the target lies between two measured bands.
-    """
-    found = {0: ring_frequency(header, netlist, folder, 0, vctrl, vdd)}
-    band = round((bands - 1) * (found[0] / target - 1) / (ratio - 1))
-    band = min(max(band, 0), bands - 1)
-    while True:
-        if band not in found:
-            found[band] = ring_frequency(header, netlist, folder, band, vctrl, vdd)
-        step = 1 if found[band] > target else -1
-        neighbour = band + step
-        if not 0 <= neighbour < bands:
-            break
-        if neighbour not in found:
-            found[neighbour] = ring_frequency(header, netlist, folder, neighbour, vctrl, vdd)
-        if (found[neighbour] > target) != (found[band] > target):
-            break
-        band = neighbour
-    return min(found, key=lambda b: abs(math.log(found[b] / target)))
+def nearest_band(header, netlist, folder, target, vctrl, vdd, ratio=3.5):
+    """Band whose frequency at vctrl lies nearest the target, walked from band 0."""
+    return ring_bench.walk_to_band(lambda band: ring_frequency(header, netlist, folder, band, vctrl, vdd), target, 0, ratio)
 
 
 def main():

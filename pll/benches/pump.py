@@ -245,38 +245,9 @@ def ring_gain(header, netlist, folder, vdd):
     return found
 
 
-def predicted_band(band, frequency, target):
-    """The band whose frequency the bank ratio puts nearest the target, from one band's measured frequency."""
-    if frequency <= 0 or target <= 0:
-        raise ValueError("frequencies must be positive")
-    top = frequency * (1 + (ring.BANK_RATIO - 1) * band / (ring.BANDS - 1))
-    guess = round((ring.BANDS - 1) * (top / target - 1) / (ring.BANK_RATIO - 1))
-    return min(max(guess, 0), ring.BANDS - 1)
-
-
 def nearest_band(frequency, target):
-    """The band whose frequency(band) lies nearest the target, frequency falling as the code rises.
-
-    The middle band is run first, the bank ratio predicts the band from it, and the walk goes on a band
-    at a time until the target lies between two measured bands. The nearest band is one of those two,
-    the same band that a binary search finds, in two or three runs where that took four.
-    """
-    measured = {}
-
-    def at(band):
-        if band not in measured:
-            measured[band] = frequency(band)
-        return measured[band]
-
-    first = ring.BANDS // 2 - 1
-    band = predicted_band(first, at(first), target)
-    while True:
-        faster = at(band) > target
-        neighbour = band + 1 if faster else band - 1
-        if not 0 <= neighbour < ring.BANDS or (at(neighbour) > target) != faster:
-            break
-        band = neighbour
-    return min(measured, key=lambda b: abs(math.log(measured[b] / target)))
+    """The band nearest the target, walked from the middle band, in two or three runs where bisection took four."""
+    return ring.walk_to_band(frequency, target, ring.BANDS // 2 - 1)
 
 
 def spur_deck(header, netlist, cells, vdd, bands, advances, trim=False, later=0):

@@ -53,6 +53,32 @@ def guess(band, fastest):
     return fastest / (1 + (BANK_RATIO - 1) * band / (BANDS - 1))
 
 
+def walk_to_band(frequency, target, first, ratio=BANK_RATIO):
+    """The band whose frequency(band) lies nearest the target, frequency falling as the code rises.
+
+    The first band is run, the bank ratio predicts the band from it, and the walk goes on a band at a
+    time until the target lies between two measured bands, so the nearest band is one of those two.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = frequency(band)
+            if measured[band] <= 0:
+                raise ValueError(f"band {band} gave no positive frequency")
+        return measured[band]
+
+    fastest = at(first) * (1 + (ratio - 1) * first / (BANDS - 1))
+    band = min(max(round((BANDS - 1) * (fastest / target - 1) / (ratio - 1)), 0), BANDS - 1)
+    while True:
+        faster = at(band) > target
+        neighbour = band + 1 if faster else band - 1
+        if not 0 <= neighbour < BANDS or (at(neighbour) > target) != faster:
+            break
+        band = neighbour
+    return min(measured, key=lambda b: abs(math.log(measured[b] / target)))
+
+
 def time_step(band, fastest=None):
     return 1 / (STEPS_PER_CYCLE * (fastest or guess(band, FASTEST)))
 
