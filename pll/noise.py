@@ -26,6 +26,13 @@ KICK_WIDTH = 0.02
 SNAPSHOTS = 18
 MODULUS = 10
 
+# bias current steps
+BIAS_NODES = ("vbp", "vbn")
+BIAS_CURRENT = 1e-6
+BIAS_CYCLES = 20
+BIAS_STEPS_PER_CYCLE = 50
+TRANSFER_FREQUENCY = 1e6
+
 # noise grids
 OFFSETS = np.logspace(4, 8, 17)
 WHITE_FREQUENCY = 10e6
@@ -251,6 +258,24 @@ def ring_terms(sensitivity, noise):
     return white, flicker
 
 
+def snapshot_sums(sensitivity, noise, device):
+    """dphi/dq times the device's root density, summed over the nodes at each snapshot.
+
+    Returns the white sums (one a snapshot) and the flicker sums (one array at the offsets a snapshot).
+    """
+    nodes = len(sensitivity)
+    shots = len(sensitivity[0])
+    white = np.zeros(shots)
+    flicker = [0.0] * shots
+    for j in range(nodes):
+        for i in range(shots):
+            if device in noise[j][i]:
+                psd_white, psd_flicker = noise[j][i][device]
+                white[i] += sensitivity[j][i] * math.sqrt(psd_white)
+                flicker[i] = flicker[i] + sensitivity[j][i] * np.sqrt(psd_flicker)
+    return white, flicker
+
+
 def device_terms(sensitivity, noise):
     """The white and flicker terms of ring_terms, device by device."""
     nodes = len(sensitivity)
@@ -258,16 +283,21 @@ def device_terms(sensitivity, noise):
     devices = sorted({d for j in range(nodes) for i in range(shots) for d in noise[j][i]})
     terms = {}
     for device in devices:
-        w = np.zeros(shots)
-        f = 0.0
-        for j in range(nodes):
-            for i in range(shots):
-                if device in noise[j][i]:
-                    psd_white, psd_flicker = noise[j][i][device]
-                    w[i] += sensitivity[j][i] * math.sqrt(psd_white)
-                    f = f + sensitivity[j][i] * np.sqrt(psd_flicker)
-        terms[device] = (float(np.mean(w ** 2)), (f / shots) ** 2)
+        white, flicker = snapshot_sums(sensitivity, noise, device)
+        terms[device] = (float(np.mean(white ** 2)), (sum(flicker) / shots) ** 2)
     return terms
+
+
+def current_shift(sensitivity, transfer):
+    """Ring frequency shift per ampere of DC current into a node, by the sum that the noise terms take.
+
+    transfer[j][i] is the current into held node j per ampere into the node at snapshot i. The
+    frequency moves by the cycle mean of the summed dphi/dq times that current, over 2 pi.
+    """
+    shots = len(sensitivity[0])
+    entries = [[{"current": (t ** 2, np.array([t ** 2]))} for t in row] for row in transfer]
+    _, flicker = snapshot_sums(sensitivity, entries, "current")
+    return float(np.sum(flicker)) / shots / (2 * np.pi)
 
 
 # decks
@@ -335,6 +365,16 @@ def ring_nodes(netlist):
     return [n if n in ports else f"xring.{n}" for n in order]
 
 
+def bias_nets(netlist):
+    """Top-level names of the ring's starving bias nets, which every stage shares."""
+    _, body = _subcircuit(netlist, "ring_osc")
+    nets = {w for line in body.splitlines() for w in line.split("$")[0].split()[1:]}
+    missing = [n for n in BIAS_NODES if n not in nets]
+    if missing:
+        raise NoiseError(f"ring_osc has no bias nets {missing}, which the current step reads")
+    return [f"xring.{n}" for n in BIAS_NODES]
+
+
 def _ring_pins(netlist):
     return _pins(netlist, "ring_osc", {"vdd": "vdd", "vss": "vss", "vctrl": "vctrl", "b0": "b0", "b1": "b1",
                                        "b2": "b2", "b3": "b3", "osc": "osc"})
@@ -349,8 +389,11 @@ def _drivers(bits, vdd):
     return lines
 
 
-def ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data, kicks=()):
-    """Ring, buffer, divider and clock driver at a fixed vctrl, with charge kicks (time, node, C)."""
+def ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data, kicks=(), current=None):
+    """Ring, buffer, divider and clock driver at a fixed vctrl, with charge kicks (time, node, C).
+
+    current, a (node, A) pair, feeds that DC current into the node from the start.
+    """
     bits = [(f"b{k}", (band >> k) & 1) for k in range(4)]
     bits += [(f"p{k}", ((MODULUS - 8) >> k) & 1) for k in range(3)]
     lines = ["* ring impulse sensitivity", *_includes(header, netlist),
@@ -374,6 +417,8 @@ def ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data, kicks=
                 points += [f"{time - half:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + half:.6e} 0"]
         if len(points) > 1:
             lines.append(f"ikick{j} 0 {node} pwl({' '.join(points)})")
+    if current is not None:
+        lines.append(f"ibias_step 0 {current[0]} dc {current[1]:.6e}")
 
     vectors = " ".join(f"v({n})" for n in nodes)
     lines += [".options method=trap", ".control", "set num_threads=1",
@@ -382,8 +427,12 @@ def ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data, kicks=
     return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
 
 
-def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem):
-    """The ring with every stage output held at each snapshot's voltages, for .noise and C."""
+def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, injected=()):
+    """The ring with every stage output held at each snapshot's voltages, for .noise and C.
+
+    For each net in injected, an AC run with a unit current into it gives the current into each held
+    node, printed as transfer_SNAPSHOT_NET_NODE.
+    """
     bits = [(f"b{k}", (band >> k) & 1) for k in range(4)]
     lines = ["* ring noise at frozen bias points", *_includes(header, netlist),
              f"vsup vdd 0 {vdd}", "vss vss 0 0", f"vctl vctrl 0 {vctrl}"]
@@ -392,6 +441,7 @@ def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem):
     for j, node in enumerate(nodes):
         ac = " ac 1" if j == 0 else ""
         lines += [f"vfz{j} {node} 0 dc {snapshots[0][j]:.6f}{ac}", f"hm{j} m{j} 0 vfz{j} 1"]
+    lines += [f"iinject{k} 0 {net} dc 0 ac 0" for k, net in enumerate(injected)]
 
     # alter, then ac and one noise run a node, at each snapshot
     # ngspice numbers a new plot after the highest number in use, so every noise run starts from no
@@ -403,6 +453,16 @@ def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem):
         for j in range(len(nodes)):
             lines += ["destroy all", f"noise v(m{j}) vfz0 dec 4 {OFFSETS[0]:.0f} {OFFSETS[-1]:.0f} 1",
                       "setplot noise1", f"write {stem}_{i}_{j}.raw"]
+
+        # one unit current at a time, with vfz0's own AC source off
+        if injected:
+            lines += ["destroy all", "alter @vfz0[acmag] = 0"]
+            for k in range(len(injected)):
+                lines += [f"alter @iinject{k}[acmag] = 1", f"ac lin 1 {TRANSFER_FREQUENCY:.0f} {TRANSFER_FREQUENCY:.0f}"]
+                for j in range(len(nodes)):
+                    lines += [f"let transfer = real(i(vfz{j}))", f"echo transfer_{i}_{k}_{j} = $&transfer"]
+                lines += [f"alter @iinject{k}[acmag] = 0", "destroy all"]
+            lines.append("alter @vfz0[acmag] = 1")
     lines += ["echo frozen_done = 1", ".endc", ".end"]
     return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
 
@@ -460,6 +520,44 @@ def free_run(header, netlist, folder, band, vctrl, vdd, nodes):
     return time, waves, rises, period
 
 
+def current_shift_transient(header, netlist, folder, band, vctrl, vdd, net, period):
+    """Ring frequency shift per ampere of DC current into net, from two transients at plus and minus BIAS_CURRENT.
+
+    Both runs take the same time step and length, and the period is fitted to the rising edges of
+    osc after the ring has settled.
+    """
+    nodes = ring_nodes(netlist)
+    step = period / BIAS_STEPS_PER_CYCLE
+    start = START_TIME + SETTLE_START * period
+    stop = start + BIAS_CYCLES * period
+    frequencies = []
+    for sign, label in ((1, "plus"), (-1, "minus")):
+        name = f"ring_step_{net.split('.')[-1]}_{label}"
+        data = Path(folder) / f"{name}.dat"
+        data.unlink(missing_ok=True)
+        _run(ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data.name,
+                       current=(net, sign * BIAS_CURRENT)), folder, name, "ring_done")
+        time, waves = _waves(data, len(nodes))
+        rises = measure.crossings(time, waves[0], vdd / 2, "rising")
+        rises = rises[rises > start]
+        if rises.size < BIAS_CYCLES // 2:
+            raise spice.SimulationError(f"{name}: {rises.size} settled edges, {BIAS_CYCLES // 2} at least")
+        frequencies.append(edge_frequency(rises))
+    return (frequencies[0] - frequencies[1]) / (2 * BIAS_CURRENT)
+
+
+def edge_frequency(rises):
+    """Frequency of an edge train from a straight line through its edge times; a missing edge raises."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 3 or np.any(np.diff(rises) <= 0):
+        raise NoiseError("need at least three rising edges in time order")
+    periods = np.diff(rises)
+    if np.ptp(periods) > 0.2 * np.median(periods):
+        raise NoiseError("an edge is missing or doubled: periods differ by more than a fifth")
+    slope, _ = np.polyfit(np.arange(rises.size), rises, 1)
+    return float(1 / slope)
+
+
 def ring_frequency(header, netlist, folder, band, vctrl, vdd):
     """Ring frequency in Hz from a short free run, about 0.5 % below a run at 100 steps a cycle."""
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -493,8 +591,10 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
     stem = "frozen"
     for old in folder.glob(f"{stem}_*"):
         old.unlink()
-    _run(frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem), folder, "ring_frozen",
-         "frozen_done")
+    injected = bias_nets(netlist)
+    output = _run(frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, injected), folder,
+                  "ring_frozen", "frozen_done")
+    transfers = _transfers(output, injected, len(nodes))
     capacitance = float(np.mean([_capacitance(folder / f"{stem}_c{i}.txt") for i in range(SNAPSHOTS)]))
     charge_max = capacitance * vdd
     noise = []
@@ -562,6 +662,13 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
     flicker = sum(f for _, f in terms.values())
     l_dbc = phase_noise(OFFSETS, white, flicker)
 
+    # predict the shift for a DC current into each bias net by that sum, and run it
+    shifts = {}
+    for net in injected:
+        predicted = current_shift(sensitivity, transfers[net])
+        measured = current_shift_transient(header, netlist, folder, band, vctrl, vdd, net, fitted)
+        shifts[net.split(".")[-1]] = (predicted, measured)
+
     # rank the devices at 1 MHz
     at = int(np.argmin(np.abs(OFFSETS - 1e6)))
     total = white + flicker[at]
@@ -574,7 +681,25 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
             "offsets_hz": OFFSETS.copy(), "l_dbc_hz": l_dbc,
             "l_1mhz_dbc_hz": float(np.interp(6.0, np.log10(OFFSETS), l_dbc)),
             "flicker_corner_hz": corner, "isf_phase": phases, "isf": gamma,
-            "share_1mhz": dict(ranked[:8])}
+            "share_1mhz": dict(ranked[:8]), "current_shift_hz_a": shifts}
+
+
+def _transfers(output, injected, nodes):
+    """transfer[net][j][i] from the frozen run's transfer_SNAPSHOT_NET_NODE lines; a missing one raises."""
+    found = spice.values(output)
+    transfers = {}
+    for k, net in enumerate(injected):
+        rows = []
+        for j in range(nodes):
+            row = []
+            for i in range(SNAPSHOTS):
+                value = found.get(f"transfer_{i}_{k}_{j}")
+                if value is None or not math.isfinite(value):
+                    raise spice.SimulationError(f"frozen run printed no transfer from {net} to node {j} at snapshot {i}")
+                row.append(value)
+            rows.append(row)
+        transfers[net] = rows
+    return transfers
 
 
 def _logic(name, source, out):

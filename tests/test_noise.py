@@ -134,6 +134,49 @@ def test_hajimiri_flicker_follows_the_isf_mean():
     assert separate == pytest.approx(2 * flicker, rel=1e-6)
 
 
+@pytest.mark.xfail(strict=True, reason="the ring sum takes the magnitude of each transfer and drops its sign")
+def test_shared_bias_current_adds_over_rising_and_falling_phases():
+    print("a bias current that feeds +1 into a node while it rises and -1 while it falls")
+    shots = (np.arange(36) + 0.5) / 36
+    rising = shots < 0.5
+    isf = np.where(rising, 2e13, -2e13)
+    transfer = np.where(rising, 1.0, -1.0)
+    assert noise.current_shift([isf], [transfer]) == pytest.approx(2e13 / (2 * np.pi), rel=1e-9)
+    assert noise.current_shift([isf], [-transfer]) == pytest.approx(-2e13 / (2 * np.pi), rel=1e-9)
+    assert noise.current_shift([isf, isf], [transfer, transfer]) == pytest.approx(2 * 2e13 / (2 * np.pi), rel=1e-9)
+
+
+def test_edge_frequency_of_a_train_and_its_faults():
+    print("frequency from an edge train, and a train with an edge missing")
+    edges = 0.3e-9 + PERIOD * np.arange(40)
+    assert noise.edge_frequency(edges) == pytest.approx(1 / PERIOD, rel=1e-9)
+    assert noise.edge_frequency(edges * 1.01) == pytest.approx(1 / (1.01 * PERIOD), rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_frequency(np.delete(edges, 20))
+    with pytest.raises(noise.NoiseError):
+        noise.edge_frequency(edges[::-1])
+
+
+def test_bias_nets_of_the_ring(tmp_path):
+    print("the ring's starving bias nets, and a ring without them")
+    assert noise.bias_nets(spice.ROOT / "circuits/ring_osc.spice") == ["xring.vbp", "xring.vbn"]
+    netlist = tmp_path / "ring.spice"
+    netlist.write_text(".subckt ring_osc vdd vss vctrl b0 b1 b2 b3 osc\nxmbp vbp vbp vdd vdd pfet\n.ends\n")
+    with pytest.raises(noise.NoiseError):
+        noise.bias_nets(netlist)
+
+
+def test_transfers_read_every_snapshot_and_node():
+    print("transfer lines of the frozen run, and a run with one line missing")
+    lines = [f"transfer_{i}_{k}_{j} = {0.1 * k - 0.01 * j + 0.001 * i:.6e}"
+             for i in range(noise.SNAPSHOTS) for k in range(2) for j in range(3)]
+    found = noise._transfers("\n".join(lines), ["xring.vbp", "xring.vbn"], 3)
+    assert found["xring.vbn"][2][5] == pytest.approx(0.1 - 0.02 + 0.005)
+    assert found["xring.vbp"][0][0] == pytest.approx(0.0)
+    with pytest.raises(spice.SimulationError):
+        noise._transfers("\n".join(lines[:-1]), ["xring.vbp", "xring.vbn"], 3)
+
+
 def test_flicker_corner():
     offsets = np.logspace(4, 8, 17)
     assert noise.flicker_corner(offsets, 2.0, 2.0 * 3e5 / offsets) == pytest.approx(3e5, rel=1e-6)

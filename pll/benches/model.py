@@ -681,6 +681,13 @@ def main(argv=None):
         measured = None
     spent["noise"] = cpu() - before
 
+    # Ring frequency shift for a DC current into each bias net, by the noise sum and by transients
+    if measured:
+        for net, (predicted, transient) in measured["ring"]["current_shift_hz_a"].items():
+            print(f"ring_{net}_shift_isf_mhz_ua = {predicted * 1e-12:.4f}")
+            print(f"ring_{net}_shift_transient_mhz_ua = {transient * 1e-12:.4f}")
+            print(f"ring_{net}_shift_error_pct = {abs(predicted / transient - 1) * 100:.2f}")
+
     # Random edge noise at the PFD, which also dithers the bbpd
     duty = pump["lo"]["overlap"] * F_REF
     dither = 0.0
