@@ -6,7 +6,7 @@ specification, the locked limits and the tool facts (R1 to R10). A second readin
 to S5, a review of the first closed loop on transistors added L1 to L7, and a review of the control
 logic, model, corners and divider layout added V1 to V6. A review of the five-corner design added W1 to W6
 and a note on the load on vctrl: W1 to W3 concern a die whose temperature moves after lock, W4 to W6 and the
-vctrl load the ring, the divider and the model. Each finding below carries its failing case, its severity, the fix as built (or the reason there
+vctrl load the ring, the divider and the model. A check of the model's ring noise sum added W7. Each finding below carries its failing case, its severity, the fix as built (or the reason there
 is none yet) and the test or run that covers it. Where the covering part is not built or not met, the
 entry names its key in ``signoff/pending``.
 
@@ -340,6 +340,12 @@ Review of the five-corner design
        51.3, 56.2, 51.9 and 56.5 degrees at tt, ss_hot, ff_cold, ss_cold and ff_hot in CI-9 with the
        lvt ring, against 56.0, 52.6, 57.9, 53.5 and 57.6 degrees with the filter alone in the
        clean-clone CI run of commit 13a0fcd. The loop bench's model takes the same load.
+   * - W7
+     - The ring noise sum dropped each transfer's sign, so the vbp side's bias noise cancelled over
+       the cycle (at ss_cold −85.9 against −84.3 dBc/Hz at 1 MHz).
+     - Jitter understated
+     - Signed transfers from AC runs at each snapshot.
+     - Model bench rows ring_isf_bias_vbp and ring_isf_bias_vbn.
 
    * - W1
      - The span trim was chosen once in CALIBRATE. Calibrated at ff_hot (trim 15) and then cooled to

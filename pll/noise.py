@@ -249,8 +249,9 @@ def ring_terms(sensitivity, noise):
     """White and flicker terms for phase_noise from sensitivities and device noise.
 
     sensitivity[j][i] is dphi/dq (rad/C) of node j at snapshot i, noise[j][i] the dict of
-    (white PSD, flicker PSD array) by device into node j at snapshot i. A device that reaches
-    several nodes (the shared starving bias) is summed coherently with one sign.
+    (white PSD, flicker PSD array, sign) by device into node j at snapshot i, the sign being that of
+    the device's transfer into the node there. A device that reaches several nodes or phases (the
+    shared starving bias) is summed coherently with those signs.
     """
     terms = device_terms(sensitivity, noise)
     white = sum(w for w, _ in terms.values())
@@ -259,9 +260,10 @@ def ring_terms(sensitivity, noise):
 
 
 def snapshot_sums(sensitivity, noise, device):
-    """dphi/dq times the device's root density, summed over the nodes at each snapshot.
+    """dphi/dq times the device's signed root density, summed over the nodes at each snapshot.
 
-    Returns the white sums (one a snapshot) and the flicker sums (one array at the offsets a snapshot).
+    The sign is that of the device's transfer into the node at that snapshot. Returns the white sums
+    (one a snapshot) and the flicker sums (one array at the offsets a snapshot).
     """
     nodes = len(sensitivity)
     shots = len(sensitivity[0])
@@ -270,9 +272,9 @@ def snapshot_sums(sensitivity, noise, device):
     for j in range(nodes):
         for i in range(shots):
             if device in noise[j][i]:
-                psd_white, psd_flicker = noise[j][i][device]
-                white[i] += sensitivity[j][i] * math.sqrt(psd_white)
-                flicker[i] = flicker[i] + sensitivity[j][i] * np.sqrt(psd_flicker)
+                psd_white, psd_flicker, sign = noise[j][i][device]
+                white[i] += sign * sensitivity[j][i] * math.sqrt(psd_white)
+                flicker[i] = flicker[i] + sign * sensitivity[j][i] * np.sqrt(psd_flicker)
     return white, flicker
 
 
@@ -295,7 +297,7 @@ def current_shift(sensitivity, transfer):
     frequency moves by the cycle mean of the summed dphi/dq times that current, over 2 pi.
     """
     shots = len(sensitivity[0])
-    entries = [[{"current": (t ** 2, np.array([t ** 2]))} for t in row] for row in transfer]
+    entries = [[{"current": (t ** 2, np.array([t ** 2]), math.copysign(1.0, t))} for t in row] for row in transfer]
     _, flicker = snapshot_sums(sensitivity, entries, "current")
     return float(np.sum(flicker)) / shots / (2 * np.pi)
 
@@ -375,6 +377,18 @@ def bias_nets(netlist):
     return [f"xring.{n}" for n in BIAS_NODES]
 
 
+def channel_nets(listing):
+    """Drain and source net of each MOSFET in an ngspice 'listing e', by the name that .noise gives it."""
+    nets = {}
+    for line in listing.splitlines():
+        match = re.match(r"\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s", line, re.I)
+        if match:
+            nets[match[1].lower()] = (match[2].lower(), match[3].lower())
+    if not nets:
+        raise NoiseError("the listing names no MOSFET")
+    return nets
+
+
 def _ring_pins(netlist):
     return _pins(netlist, "ring_osc", {"vdd": "vdd", "vss": "vss", "vctrl": "vctrl", "b0": "b0", "b1": "b1",
                                        "b2": "b2", "b3": "b3", "osc": "osc"})
@@ -427,11 +441,12 @@ def ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data, kicks=
     return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
 
 
-def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, injected=()):
+def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, injected=(), listing=False):
     """The ring with every stage output held at each snapshot's voltages, for .noise and C.
 
     For each net in injected, an AC run with a unit current into it gives the current into each held
-    node, printed as transfer_SNAPSHOT_NET_NODE.
+    node, printed as transfer_SNAPSHOT_NET_NODE. With listing, the deck only prints its flattened
+    netlist.
     """
     bits = [(f"b{k}", (band >> k) & 1) for k in range(4)]
     lines = ["* ring noise at frozen bias points", *_includes(header, netlist),
@@ -446,6 +461,9 @@ def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, 
     # alter, then ac and one noise run a node, at each snapshot
     # ngspice numbers a new plot after the highest number in use, so every noise run starts from no
     # plots and its spectrum is always noise1.
+    if listing:
+        lines += [".control", "set num_threads=1", "op", "listing e", "echo listing_done = 1", ".endc", ".end"]
+        return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
     lines += [".control", "set num_threads=1", "set filetype=ascii"]
     for i, levels in enumerate(snapshots):
         lines += [f"alter vfz{j} = {v:.6f}" for j, v in enumerate(levels)]
@@ -571,6 +589,9 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
     (ring, buffer, divider and clock driver), the device noise from .noise with the stage outputs
     held at snapshots through the cycle, and L(f) from Hajimiri's formula with the cyclostationary
     noise: white sources weighted by the effective ISF rms (1/f^2) and flicker by its mean (1/f^3).
+    Each device's part at a node and snapshot takes the sign of its transfer there, from AC runs of
+    the held ring with a unit current into each net, since a shared bias device feeds a node with one
+    sign while it rises and the other while it falls.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -587,11 +608,15 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
     shots = edge + (np.arange(SNAPSHOTS) + 0.5) * period / SNAPSHOTS
     snapshots = [[float(np.interp(t, time, w)) for w in waves] for t in shots]
 
-    # hold the bias points and run .noise
+    # hold the bias points, run .noise and take every channel net's transfer into the held nodes
     stem = "frozen"
     for old in folder.glob(f"{stem}_*"):
         old.unlink()
-    injected = bias_nets(netlist)
+    bias = bias_nets(netlist)
+    listing = _run(frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, listing=True),
+                   folder, "ring_listing", "listing_done")
+    channels = channel_nets(listing)
+    injected = bias + sorted({n for pair in channels.values() for n in pair} - {"0", *bias})
     output = _run(frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, injected), folder,
                   "ring_frozen", "frozen_done")
     transfers = _transfers(output, injected, len(nodes))
@@ -604,7 +629,8 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
             frequency, psd = device_noise(read_raw(folder / f"{stem}_{i}_{j}.raw"))
             if frequency.size != OFFSETS.size or not np.allclose(frequency, OFFSETS, rtol=1e-6):
                 raise spice.SimulationError("noise grid differs from the offsets")
-            row.append({d: (float(np.interp(WHITE_FREQUENCY, frequency, w)), f) for d, (w, f) in psd.items()})
+            row.append({d: (float(np.interp(WHITE_FREQUENCY, frequency, w)), f,
+                            channel_sign(channels, transfers, d, j, i)) for d, (w, f) in psd.items()})
         noise.append(row)
 
     # plan kicks at even phases of each node, interleaved between nodes
@@ -664,7 +690,7 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
 
     # predict the shift for a DC current into each bias net by that sum, and run it
     shifts = {}
-    for net in injected:
+    for net in bias:
         predicted = current_shift(sensitivity, transfers[net])
         measured = current_shift_transient(header, netlist, folder, band, vctrl, vdd, net, fitted)
         shifts[net.split(".")[-1]] = (predicted, measured)
@@ -682,6 +708,19 @@ def ring_noise(header, netlist, folder, band, vctrl, vdd):
             "l_1mhz_dbc_hz": float(np.interp(6.0, np.log10(OFFSETS), l_dbc)),
             "flicker_corner_hz": corner, "isf_phase": phases, "isf": gamma,
             "share_1mhz": dict(ranked[:8]), "current_shift_hz_a": shifts}
+
+
+def channel_sign(channels, transfers, device, node, shot):
+    """Sign of the current into a held node for a unit channel current from drain to source.
+
+    That current leaves the drain net and enters the source net, so the node takes the source's
+    transfer less the drain's. Ground has no transfer.
+    """
+    if device not in channels:
+        raise NoiseError(f"the listing gives no drain and source for {device}")
+    drain, source = channels[device]
+    into = [0.0 if net == "0" else transfers[net][node][shot] for net in (source, drain)]
+    return math.copysign(1.0, into[0] - into[1])
 
 
 def _transfers(output, injected, nodes):

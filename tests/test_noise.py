@@ -101,7 +101,7 @@ def test_hajimiri_white_noise():
     psd = 1e-22
     shots = (np.arange(400) + 0.5) / 400
     sensitivity = [sine_isf(shots) / charge_max]
-    sources = [[{"m1": (psd, np.zeros(1))} for _ in shots]]
+    sources = [[{"m1": (psd, np.zeros(1), 1.0)} for _ in shots]]
     white, flicker = noise.ring_terms(sensitivity, sources)
     gamma_rms = math.sqrt(0.2 ** 2 + 0.6 ** 2 / 2)
     expected = 10 * math.log10(gamma_rms ** 2 * psd / (2 * charge_max ** 2 * (2 * math.pi * 1e6) ** 2))
@@ -113,7 +113,7 @@ def test_hajimiri_cyclostationary_noise():
     print("noise present for half of each cycle only")
     shots = (np.arange(400) + 0.5) / 400
     sensitivity = [np.cos(2 * np.pi * shots)]
-    on = [{"m1": (1.0 if x < 0.5 else 0.0, np.zeros(1))} for x in shots]
+    on = [{"m1": (1.0 if x < 0.5 else 0.0, np.zeros(1), 1.0)} for x in shots]
     white, _ = noise.ring_terms(sensitivity, [on])
     assert white == pytest.approx(0.25, rel=1e-3)
 
@@ -123,18 +123,17 @@ def test_hajimiri_flicker_follows_the_isf_mean():
     shots = (np.arange(200) + 0.5) / 200
     offsets = np.array([1e4, 1e5, 1e6])
     flicker_psd = 1e-18 / offsets
-    one = [{"mb": (1e-24, flicker_psd)} for _ in shots]
+    one = [{"mb": (1e-24, flicker_psd, 1.0)} for _ in shots]
     white, flicker = noise.ring_terms([sine_isf(shots)], [one])
     assert flicker == pytest.approx(0.2 ** 2 * flicker_psd, rel=1e-6)
     shared_white, shared = noise.ring_terms([sine_isf(shots), sine_isf(shots)], [one, one])
     assert shared == pytest.approx(4 * flicker, rel=1e-6)
     assert shared_white == pytest.approx(4 * white, rel=1e-6)
-    apart = [{"m1": (1e-24, flicker_psd)} for _ in shots], [{"m2": (1e-24, flicker_psd)} for _ in shots]
+    apart = [{"m1": (1e-24, flicker_psd, 1.0)} for _ in shots], [{"m2": (1e-24, flicker_psd, 1.0)} for _ in shots]
     _, separate = noise.ring_terms([sine_isf(shots), sine_isf(shots)], list(apart))
     assert separate == pytest.approx(2 * flicker, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="the ring sum takes the magnitude of each transfer and drops its sign")
 def test_shared_bias_current_adds_over_rising_and_falling_phases():
     print("a bias current that feeds +1 into a node while it rises and -1 while it falls")
     shots = (np.arange(36) + 0.5) / 36
@@ -144,6 +143,51 @@ def test_shared_bias_current_adds_over_rising_and_falling_phases():
     assert noise.current_shift([isf], [transfer]) == pytest.approx(2e13 / (2 * np.pi), rel=1e-9)
     assert noise.current_shift([isf], [-transfer]) == pytest.approx(-2e13 / (2 * np.pi), rel=1e-9)
     assert noise.current_shift([isf, isf], [transfer, transfer]) == pytest.approx(2 * 2e13 / (2 * np.pi), rel=1e-9)
+
+
+def test_shared_bias_device_adds_where_transfer_and_isf_change_sign_together():
+    print("a bias device that feeds +1 into a node while it rises and -1 while it falls, where the ISF changes sign")
+    shots = (np.arange(36) + 0.5) / 36
+    rising = shots < 0.5
+    isf = np.where(rising, 2e13, -2e13)
+    offsets = np.array([1e4, 1e6])
+    flicker_psd = 1e-18 / offsets
+    signed = [{"mbp": (1e-24, flicker_psd, 1.0 if up else -1.0)} for up in rising]
+    white, flicker = noise.ring_terms([isf], [signed])
+    assert white == pytest.approx(2e13 ** 2 * 1e-24, rel=1e-9)
+    assert flicker == pytest.approx(2e13 ** 2 * flicker_psd, rel=1e-9)
+
+    # one sign throughout cancels over the cycle, as such a device does at a single polarity
+    same = [{"mbn": (1e-24, flicker_psd, 1.0)} for _ in rising]
+    _, cancelled = noise.ring_terms([isf], [same])
+    assert cancelled == pytest.approx(np.zeros(2), abs=1e-12 * flicker[0])
+
+    # two nodes at one snapshot with opposite ISF and opposite transfer add in the white term
+    up, down = [{"m": (1e-24, np.zeros(1), 1.0)}], [{"m": (1e-24, np.zeros(1), -1.0)}]
+    white, _ = noise.ring_terms([[1e13], [-1e13]], [up, down])
+    assert white == pytest.approx(4e26 * 1e-24, rel=1e-9)
+
+
+def test_channel_nets_and_signs():
+    print("drain and source of each MOSFET from a listing, and the sign of its channel current into a node")
+    listing = ("  3060 : m.xring.xmbp.msky130_fd_pr__pfet_01v8_lvt xring.vbp xring.vbp vdd vdd xring.xmbp:plowvt_model l=1\n"
+               "  3060 : m.xring.xs1.xmns.msky130_fd_pr__nfet_01v8 xring.xs1.sn xring.vbn vss vss xring.xs1.xmns:nshort l=1\n"
+               "  3870 : r.xring.xrf.x0.rhead xring.vbp xring.xrf.x0.rb xring.xrf.x0:rhead_model w=1\n")
+    nets = noise.channel_nets(listing)
+    assert nets == {"m.xring.xmbp.msky130_fd_pr__pfet_01v8_lvt": ("xring.vbp", "vdd"),
+                    "m.xring.xs1.xmns.msky130_fd_pr__nfet_01v8": ("xring.xs1.sn", "vss")}
+    with pytest.raises(noise.NoiseError):
+        noise.channel_nets("  3870 : r.xring.xrf.x0.rhead xring.vbp xring.xrf.x0.rb model w=1\n")
+
+    # the channel current leaves the drain and enters the source
+    transfers = {"xring.vbp": [[-0.3, 0.2]], "vdd": [[0.0, 0.0]], "xring.xs1.sn": [[0.0, -0.9]], "vss": [[0.0, 0.0]]}
+    pfet = "m.xring.xmbp.msky130_fd_pr__pfet_01v8_lvt"
+    nfet = "m.xring.xs1.xmns.msky130_fd_pr__nfet_01v8"
+    assert noise.channel_sign(nets, transfers, pfet, 0, 0) == 1.0
+    assert noise.channel_sign(nets, transfers, pfet, 0, 1) == -1.0
+    assert noise.channel_sign(nets, transfers, nfet, 0, 1) == 1.0
+    with pytest.raises(noise.NoiseError):
+        noise.channel_sign(nets, transfers, "m.xring.xmv.msky130_fd_pr__nfet_01v8_lvt", 0, 0)
 
 
 def test_edge_frequency_of_a_train_and_its_faults():

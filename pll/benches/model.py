@@ -681,9 +681,16 @@ def main(argv=None):
         measured = None
     spent["noise"] = cpu() - before
 
-    # Ring frequency shift for a DC current into each bias net, by the noise sum and by transients
+    # Ring phase noise and its largest sources, then the frequency shift for a DC current into each
+    # bias net by the noise sum and by transients
     if measured:
-        for net, (predicted, transient) in measured["ring"]["current_shift_hz_a"].items():
+        ring = measured["ring"]
+        print(f"ring_l_1mhz_dbc_hz = {ring['l_1mhz_dbc_hz']:.3f}")
+        print(f"ring_top_source_pct = {100 * max(ring['share_1mhz'].values()):.2f}")
+        log(f"ring noise at band {low[0].band}, vctrl {low[0].vctrl:.3f} V, {ring['f_osc_hz'] / 1e9:.4f} GHz "
+            "free-running: " + ", ".join(f"{device} {100 * share:.1f} %" for device, share in ring["share_1mhz"].items())
+            + " of L at 1 MHz")
+        for net, (predicted, transient) in ring["current_shift_hz_a"].items():
             print(f"ring_{net}_shift_isf_mhz_ua = {predicted * 1e-12:.4f}")
             print(f"ring_{net}_shift_transient_mhz_ua = {transient * 1e-12:.4f}")
             print(f"ring_{net}_shift_error_pct = {abs(predicted / transient - 1) * 100:.2f}")
