@@ -457,13 +457,13 @@ def frozen_ring_deck(header, netlist, band, vctrl, vdd, nodes, snapshots, stem, 
         ac = " ac 1" if j == 0 else ""
         lines += [f"vfz{j} {node} 0 dc {snapshots[0][j]:.6f}{ac}", f"hm{j} m{j} 0 vfz{j} 1"]
     lines += [f"iinject{k} 0 {net} dc 0 ac 0" for k, net in enumerate(injected)]
+    if listing:
+        lines += [".control", "set num_threads=1", "op", "listing e", "echo listing_done = 1", ".endc", ".end"]
+        return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
 
     # alter, then ac and one noise run a node, at each snapshot
     # ngspice numbers a new plot after the highest number in use, so every noise run starts from no
     # plots and its spectrum is always noise1.
-    if listing:
-        lines += [".control", "set num_threads=1", "op", "listing e", "echo listing_done = 1", ".endc", ".end"]
-        return _with_kit_cells("\n".join(lines) + "\n", header, netlist)
     lines += [".control", "set num_threads=1", "set filetype=ascii"]
     for i, levels in enumerate(snapshots):
         lines += [f"alter vfz{j} = {v:.6f}" for j, v in enumerate(levels)]
