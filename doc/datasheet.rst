@@ -604,8 +604,8 @@ Conditions
 
 Every block row and model row is signed off at all five corners, and the transistor loop's rows
 (lock_start, lock_typical, lock_corners and model_agreement) at tt, ss_hot and ff_cold, because a
-transistor loop took 44 to 70 CPU minutes a corner in CI-10 (2,631 s at ss_hot, 3,652 s at tt and
-4,178 s at ff_cold).
+transistor loop took 45 to 70 CPU minutes a corner in CI-11 (2,687 s at ss_hot, 3,658 s at tt and
+4,214 s at ff_cold).
 
 Runs
 ~~~~
@@ -621,6 +621,15 @@ whose parameters come from the block benches of the same run at the same corner.
 
    * - Run
      - What was run
+   * - CI-11
+     - ``.ci/run`` on a clean clone of commit ca1974d, extracted divider (84.3 minutes on eight
+       cores, 9.8 CPU-hours with 34,865 s user and 335 s system). It exited 0. The divider's
+       configuration gave SIGNOFF PASS, with DRC, LVS, extraction and divider_moduli at tt, ss_hot
+       and ff_cold met and its layout fault (the divider's rail vias) caught. The loop's
+       configuration gave SIGNOFF OPEN. It met 47 of its 52 spec items, the other five stand in the
+       pending list, and its three planted faults (ring bank, filter resistor and LMS sign) were
+       caught. Its model signs each device's part of the ring noise by its transfer, and every
+       block and transistor-loop row reads as in CI-10 to the last digit.
    * - CI-10
      - ``.ci/run`` on a clean clone of commit 1e932d4, extracted divider (81.1 minutes on eight
        cores, 9.0 CPU-hours with 32,219 s user and 328 s system). It exited 0. The divider's
@@ -644,10 +653,6 @@ whose parameters come from the block benches of the same run at the same corner.
    * - SIM-T
      - ``signoff sim signoff/pll.toml dtc_timing --corner ss_hot --samples 0 -j 1`` outside CI on
        commit 1f897d7, whose circuits are those of CI-6, extracted divider
-   * - SIM-R
-     - ``signoff sim`` of the ring bench at all five corners outside CI, on the ring of commit a51aa6d
-       (bank on lvt transmission gates, idle plates held at vss) with every other circuit as in
-       commit 5088fe5, extracted divider
    * - SIM-D
      - ``signoff sim signoff/pll.toml BENCH --corner CORNER`` outside CI on commit b33ee9e, whose
        divider has the modulus gate's xmod_2 on vss: the p_window bench at all five corners, the
@@ -666,7 +671,7 @@ Results
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The table below is generated from CI-10 by ``python3 -m pll.results``, with the transistor loop's
+The table below is generated from CI-11 by ``python3 -m pll.results``, with the transistor loop's
 rows at tt, ss_hot and ff_cold only, and its source column says what each row simulates (the
 schematic, the extracted divider with every other block as schematic, the model, the RTL or the
 routed logic), where the model's jitter and phase noise are estimates from simulated sensitivities
@@ -674,7 +679,7 @@ and device noise.
 
 .. results begin: written by python3 -m pll.results, do not edit by hand
 
-.. list-table:: Every row of the loop's sign-off at five corners, CI-10, commit 1e932d4
+.. list-table:: Every row of the loop's sign-off at five corners, CI-11, commit ca1974d
    :header-rows: 1
    :widths: 30 12 9 9 9 9 9 13
 
@@ -816,15 +821,15 @@ and device noise.
      - model
    * - integrated rms jitter, 10 kHz to 50 MHz, estimate from simulated sensitivities and device noise (jitter)
      - at most 12.0 ps
-     - 7.38
-     - 6.66
-     - 7.85
-     - 9.71
-     - 6.83
+     - 8.06
+     - 7.49
+     - 8.42
+     - 11.2
+     - 7.22
      - model
    * - integrated rms jitter at the typical corner (stretch) (jitter_typical)
      - at most 9.00 ps
-     - 7.38
+     - 8.06
      - –
      - –
      - –
@@ -832,27 +837,27 @@ and device noise.
      - model
    * - worst fractional spur after calibration, DTC nonlinearity from the transistor bench (fractional_spur)
      - at most −30.0 dBc
-     - −46.9
+     - −46.6
      - −36.4
      - −45.5
-     - −38.9
+     - −38.8
      - −42.7
      - model
    * - worst fractional spur after calibration (stretch) (fractional_spur_stretch)
      - at most −35.0 dBc
-     - −46.9
+     - −46.6
      - −36.4
      - −45.5
-     - −38.9
+     - −38.8
      - −42.7
      - model
    * - DTC gain error after 20,000 reference cycles of calibration (dtc_gain_error)
      - at most 0.500 %
-     - 0.239
-     - 0.168
-     - 0.392
-     - 0.359
-     - 0.201
+     - 0.190
+     - 0.145
+     - 0.357
+     - 0.305
+     - 0.236
      - model
    * - DTC delay span from code 0 to code 127 (dtc_span)
      - at least 1.40 ns
@@ -1064,35 +1069,35 @@ and device noise.
      - schematic
    * - worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur)
      - at most −30.0 dBc
-     - −52.5
-     - −56.4
-     - −53.4
-     - −42.7
-     - −46.0
+     - −52.4
+     - −56.6
+     - −53.9
+     - −42.8
+     - −46.2
      - model
-   * - DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error)
+   * - DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error, pending)
      - at most 0.500 %
-     - 0.185
-     - 0.187
-     - 0.072
-     - 0.481
-     - 0.387
+     - 0.196
+     - 0.172
+     - 0.121
+     - 0.518 (unmet)
+     - 0.389
      - model
    * - worst fractional spur at (10, 600) and (10, 64936) with the bbpd decision point moved by its hot to cold difference, centring running, model (drift_bbpd_spur)
      - at most −30.0 dBc
      - −52.8
-     - −47.0
-     - −49.7
+     - −47.1
+     - −49.6
      - −43.1
      - −46.3
      - model
    * - DTC gain error once settled after that bbpd move, model (drift_bbpd_gain_error)
      - at most 0.500 %
-     - 0.040
-     - 0.102
-     - 0.086
-     - 0.096
-     - 0.071
+     - 0.025
+     - 0.099
+     - 0.105
+     - 0.132
+     - 0.052
      - model
    * - least phase margin over the tuning range, from the model bench's filter, ring curves and pump alone (loop_gain_margin)
      - at least 50.0 deg
@@ -1102,16 +1107,34 @@ and device noise.
      - 51.9
      - 56.5
      - model
+   * - error of the ring frequency shift per uA into vbp by the sum of ISF and frozen transfers that the ring noise takes, against transients at plus and minus 1 uA, at the jitter's lock point (ring_isf_bias_vbp, pending)
+     - at most 15.0 %
+     - 14.9
+     - 21.1 (unmet)
+     - 8.71
+     - 27.1 (unmet)
+     - 4.59
+     - model
+   * - the same for a DC current into vbn, which reaches the nfet starvers alone (ring_isf_bias_vbn)
+     - at most 15.0 %
+     - 6.38
+     - 11.3
+     - 2.33
+     - 6.30
+     - 3.58
+     - model
 
 .. results end
 
-In CI-10 the loop's configuration missed three rows, each of them in the pending list and described
-under Open items: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold and divider_delay_spread at all
-five corners. Every other row was met at each corner it applies to, the two stretch rows included.
-drift_rate_gain_error, which CI-9 missed at ss_cold and ff_hot, has been read since commit bf40f30
-against the drifted DTC's own line, fitted over the codes that the gain uses. It is met at all five
-corners in CI-10, at ss_cold with 0.481 % against 0.5 % (Design notes, Drift gain error read against
-the undrifted line). The flow rows come from the routed ``pll_ctrl`` and are
+In CI-11 the loop's configuration missed five rows, each of them in the pending list and described
+under Open items: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold, divider_delay_spread at all
+five corners, drift_rate_gain_error at ss_cold (0.518 % against 0.5 %) and ring_isf_bias_vbp at
+ss_hot and ss_cold. Every other row was met at each corner it applies to, the two stretch rows
+included. drift_rate_gain_error is read against the drifted DTC's own line, fitted over the codes
+that the gain uses, with 11.83 ps of the model's random edge noise dithering the bbpd at ss_cold
+(Design notes, Drift gain error read against the undrifted line). ring_isf_bias_vbp and ring_isf_bias_vbn set the
+frequency shift that the model's ring noise sum predicts for a DC current into the bias nets vbp and
+vbn beside transients of the same ring. The flow rows come from the routed ``pll_ctrl`` and are
 described under Logic implementation. The logic and flow rows have no corner and stand in the tt
 column. band_overlap_fast_bands is read on the ring_hold bench, which runs the ring's bands 0 to 2
 alone.
@@ -1120,7 +1143,7 @@ The loop bench locks the transistor loop at 1.02 GHz (N = 10, F = 0x3333) from i
 1.4 µs and then delays the reference by 1 ns. model_agreement compares the model's response to that
 step with the transistors' response from the settled loop, both averaged over the five positions of
 the fractional sequence, and takes the largest difference of the zero crossing, the undershoot and
-the undershoot's time. In CI-10 that is the undershoot at tt and ff_cold, where the model gives 165
+the undershoot's time. In CI-11, as in CI-10, that is the undershoot at tt and ff_cold, where the model gives 165
 and 173 ps against the transistors' 201 and 195 ps, and the undershoot's time at ss_hot (223 against
 230 ns).
 
@@ -1196,15 +1219,24 @@ Other figures
      - 10.4 ps
      - 3.1 ps
      - Schematic, pump bench, CI-10
-   * - Free-running ring phase noise at 1 MHz near 1.2 GHz
-     - −88.1 dBc/Hz
-     - −89.6 dBc/Hz
-     - −86.6 dBc/Hz
-     - –
-     - –
-     - Schematic, an estimate from the charge-kick ISF and .noise on the ring of SIM-R with its
-       buffer and the extracted divider, outside CI (−88.9, −89.8 and −88.1 dBc/Hz before the
-       transmission-gate bank)
+   * - Free-running ring phase noise at 1 MHz at the jitter's lock point (1.15, 1.124, 1.1, 1.2 and
+       0.8 GHz)
+     - −87.9 dBc/Hz
+     - −89.4 dBc/Hz
+     - −87.9 dBc/Hz
+     - −84.4 dBc/Hz
+     - −93.6 dBc/Hz
+     - Schematic ring with its buffer and the extracted divider, an estimate from the charge-kick ISF
+       and .noise at 18 held bias points with each device's part signed by its transfer, model
+       bench, CI-11
+   * - Ring frequency shift for 1 µA into vbp, noise sum against transients
+     - −5.02, −4.37 MHz
+     - −5.88, −4.86 MHz
+     - −3.57, −3.28 MHz
+     - −7.91, −6.22 MHz
+     - −2.59, −2.48 MHz
+     - Schematic ring, model bench, CI-11 (vbn: +3.30, +3.11; +3.21, +2.89; +2.64, +2.58; +5.26,
+       +4.95; +1.82, +1.76 MHz)
    * - DTC delay jitter from device noise from 10 kHz, code 127, trim 0
      - 8.2 ps rms
      - 3.1 ps rms
@@ -1222,8 +1254,9 @@ Slow cold and fast hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The results table gives ss_cold and ff_hot beside the three main corners. At these two corners every
-block row and model row is met in CI-10 except divider_delay_spread (65.5 and 19.1 ps), which is in
-the pending list. drift_rate_gain_error, which CI-9 missed there, reads 0.481 and 0.387 %. The DTC
+block row and model row is met in CI-11 except divider_delay_spread (65.5 and 19.1 ps), and at
+ss_cold drift_rate_gain_error (0.518 %, 0.389 % at ff_hot) and ring_isf_bias_vbp (27.15 %), which
+are in the pending list. The DTC
 keeps its span there at trims 1 and 15 (dtc bench, schematic, CI-10). The transistor loop's rows are not signed off at these
 two corners. The loop bench run once at each of them on the commit of CI-9, outside sign-off (SIM-C),
 locks to 17.04 and 15.78 ps, and the model agrees with the 1 ns step within 15.25 and 11.27 % (see
@@ -1259,7 +1292,7 @@ Plots
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at each corner and the model's response to a 1.2 ns phase step. Model bench
-   runs of CI-9, five corners. Phase noise is an estimate from simulated sensitivities and device
+   runs of CI-11, five corners. Phase noise is an estimate from simulated sensitivities and device
    noise. Drawn by ``pll/plot_noise.py``.
 
 .. figure:: plots/cold_start.png
@@ -1437,7 +1470,8 @@ and print a given line. The filter fault runs the loop-gain bench at ss_hot alon
 signoff/pll.toml loop_gain --corner ss_hot``), which must report loop_gain_margin missed. The LMS
 fault runs the logic bench's two calibration cases (``python3 -m pll.benches.logic --cases
 test_fractional_lock,test_calibration_cannot_succeed --strict``), where the gain check of
-test_fractional_lock must fail. Every fault was caught in CI-10, and the figures below are CI-10's.
+test_fractional_lock must fail. Every fault was caught in CI-11, and the figures below are CI-11's,
+the same as CI-10's.
 The loop's three faults took 269 s after its spec runs.
 
 .. list-table:: Planted faults
@@ -1501,18 +1535,30 @@ in it is given below.
        than that can take vctrl out of the control window at some rates, and no run has simulated
        the loop there.
    * - Ring phase noise
-     - The free-running ring's phase noise is −88.1, −89.6 and −86.6 dBc/Hz at 1 MHz near 1.2 GHz at
-       tt, ss_hot and ff_cold (schematic, an estimate on the ring of SIM-R, see Other figures), up to
-       2.4 dB over the −89 dBc/Hz that the jitter budget gives the ring, and it has not been rerun on
-       the present ring. The jitter row is met with the present ring, 6.7 to 9.7 ps over the five
-       corners, with the ring's part 5.5 to 8.6 ps (model estimate from simulated sensitivities
-       and device noise, CI-10).
+     - At the jitter's lock point the free-running ring's phase noise is −87.9, −89.4, −87.9, −84.4
+       and −93.6 dBc/Hz at 1 MHz at tt, ss_hot, ff_cold, ss_cold and ff_hot (model bench, CI-11,
+       schematic ring, an estimate from simulated sensitivities and device noise, see Other figures),
+       up to 4.6 dB over the −89 dBc/Hz that the jitter budget gives the ring. The largest single
+       source is the ring's pfet bias diode xmbp, whose noise reaches every stage. The jitter row is
+       met, 7.2 to 11.2 ps over the five corners with 0.8 ps to spare at ss_cold, and the ring's part
+       is 5.9 to 10.2 ps (model estimate, CI-11).
+   * - Ring noise sum against transients (ring_isf_bias_vbp)
+     - The model predicts the ring's frequency shift for a DC current into its bias nets from the
+       same ISF and held-node transfers as its phase noise. For vbn it agrees with transients within
+       2.3 to 11.3 %, for vbp within 4.6 to 27.15 %, over 15 % at ss_hot and ss_cold (model bench,
+       CI-11). The prediction is the larger, so the model reads the noise of the vbp side high there
+       and its jitter errs high. The cause has not been found.
+   * - DTC gain error after drift at ss_cold (drift_rate_gain_error)
+     - After a rate change with the DTC then 15 % faster, the calibrated gain settles 0.518 % off the
+       DTC's line at ss_cold against 0.5 % (model, CI-11). The other corners read 0.12 to 0.39 %.
+       The case reads the last value of a gain word that moves by up to 0.2 % from one walk window
+       to the next. The fractional spur after that drift is −42.8 dBc there, against −30 dBc.
    * - DTC noise
      - The DTC's delay jitter from device noise was 8.2, 3.1 and 9.1 ps rms at tt, ss_hot and ff_cold
        with the former 2-bit trim (schematic, an estimate, see Other figures), over the 1.5 ps line
        of the jitter budget, and it has not been rerun on the 4-bit trim. Most of it is the bias
        block's noise. The model counts the DTC's delay noise through the loop, which gives the DTC a
-       share of 1.2 to 4.7 ps rms over the five corners (model estimate, CI-10), and the jitter row is
+       share of 1.2 to 4.7 ps rms over the five corners (model estimate, CI-11), and the jitter row is
        met.
    * - DTC power
      - The DTC draws 0.96 to 1.28 mW over the five corners (dtc bench, schematic, CI-10), more than its
@@ -1526,8 +1572,8 @@ in it is given below.
      - The bbpd draws 155 to 170 µW over the five corners (bbpd bench, mean over its 64-code scan,
        schematic, CI-10), more than its 0.1 mW share of the power budget. The analog power row is met.
    * - Sign-off run time
-     - CI-10 took 81.1 minutes on eight cores and 9.0 CPU-hours (87.8 minutes and 9.9 CPU-hours in
-       CI-9), under the 90-minute limit by 8.9 minutes but over the sign-off's budget of 75 minutes
+     - CI-11 took 84.3 minutes on eight cores and 9.8 CPU-hours (81.1 minutes and 9.0 CPU-hours in
+       CI-10), under the 90-minute limit by 5.7 minutes but over the sign-off's budget of 75 minutes
        and 6 CPU-hours. The ff_cold transistor loop alone runs 70 CPU minutes on one thread and sets
        the wall time. This bears on how long a
        sign-off run takes, not on your use of the IP.

@@ -66,7 +66,7 @@ inside the present band's bracket the loop slews there; otherwise band search ru
 The table below holds every row of the loop's sign-off configuration at the five sign-off corners:
 tt, ss_hot (slow devices, 1.71 V, 125 °C, high R and C), ff_cold (fast devices, 1.89 V, −40 °C, low R
 and C), ss_cold (slow, 1.71 V, −40 °C, high R and C) and ff_hot (fast, 1.89 V, 125 °C, low R and C).
-Every figure in it comes from CI-10, the `.ci/run` on a clean clone of commit 1e932d4. The source column
+Every figure in it comes from CI-11, the `.ci/run` on a clean clone of commit ca1974d. The source column
 says what was simulated: the schematic (transistors with junction areas and estimated wire loads),
 the extracted divider (its drawn layout's capacitance, with every other block as schematic) or the
 phase-domain model, whose parameters come from the block benches of the same run and corner. Jitter
@@ -95,11 +95,11 @@ figures.
 | least closed-loop bandwidth over the tuning range (bandwidth_low) | at least 1.50 MHz | 3.72 | 2.92 | 3.52 | 3.49 | 2.79 | model |
 | greatest closed-loop bandwidth over the tuning range (bandwidth_high) | at most 5.00 MHz | 4.21 | 4.01 | 4.08 | 4.16 | 3.73 | model |
 | least phase margin over the tuning range (phase_margin) | at least 50.0 deg | 54.0 | 51.3 | 56.2 | 51.9 | 56.5 | model |
-| integrated rms jitter, 10 kHz to 50 MHz, estimate from simulated sensitivities and device noise (jitter) | at most 12.0 ps | 7.38 | 6.66 | 7.85 | 9.71 | 6.83 | model |
-| integrated rms jitter at the typical corner (stretch) (jitter_typical) | at most 9.00 ps | 7.38 | – | – | – | – | model |
-| worst fractional spur after calibration, DTC nonlinearity from the transistor bench (fractional_spur) | at most −30.0 dBc | −46.9 | −36.4 | −45.5 | −38.9 | −42.7 | model |
-| worst fractional spur after calibration (stretch) (fractional_spur_stretch) | at most −35.0 dBc | −46.9 | −36.4 | −45.5 | −38.9 | −42.7 | model |
-| DTC gain error after 20,000 reference cycles of calibration (dtc_gain_error) | at most 0.500 % | 0.239 | 0.168 | 0.392 | 0.359 | 0.201 | model |
+| integrated rms jitter, 10 kHz to 50 MHz, estimate from simulated sensitivities and device noise (jitter) | at most 12.0 ps | 8.06 | 7.49 | 8.42 | 11.2 | 7.22 | model |
+| integrated rms jitter at the typical corner (stretch) (jitter_typical) | at most 9.00 ps | 8.06 | – | – | – | – | model |
+| worst fractional spur after calibration, DTC nonlinearity from the transistor bench (fractional_spur) | at most −30.0 dBc | −46.6 | −36.4 | −45.5 | −38.8 | −42.7 | model |
+| worst fractional spur after calibration (stretch) (fractional_spur_stretch) | at most −35.0 dBc | −46.6 | −36.4 | −45.5 | −38.8 | −42.7 | model |
+| DTC gain error after 20,000 reference cycles of calibration (dtc_gain_error) | at most 0.500 % | 0.190 | 0.145 | 0.357 | 0.305 | 0.236 | model |
 | DTC delay span from code 0 to code 127 (dtc_span) | at least 1.40 ns | 1.42 | 1.47 | 1.41 | 1.42 | 1.59 | schematic |
 | DTC INL before calibration, nominal devices (dtc_inl) | at most 1.00 LSB | 0.209 | 0.165 | 0.272 | 0.626 | 0.445 | schematic |
 | DTC INL before calibration under device mismatch (dtc_inl_mismatch) | at most 1.00 LSB | 0.284 (worst of 10) | – | – | – | – | schematic |
@@ -126,29 +126,34 @@ figures.
 | DTC delay error stepping from code 0 to the largest code in use at 0.8 GHz, real divider pulse (dtc_step_0g8, pending) | at most 0.500 LSB | 0.276 | 0.410 | 0.662 (unmet) | 0.460 | 0.092 | extracted divider |
 | spread of the delay from fin to out over the modulus changes 8 to 15 and back and N to N + 1 and back (N 8 to 12), extracted divider at 1.35 GHz (divider_delay_spread, pending) | at most 5.00 ps | 22.4 (unmet) | 104 (unmet) | 18.9 (unmet) | 65.5 (unmet) | 19.1 (unmet) | extracted divider |
 | least overlap of adjacent bands among bands 0 to 2 between the band search's hold levels vdd/3 and 2 vdd/3, where one bank unit moves the frequency most (band_overlap_fast_bands) | at least 10.0 % | 52.1 | 44.8 | 56.2 | 60.6 | 33.8 | schematic |
-| worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur) | at most −30.0 dBc | −52.5 | −56.4 | −53.4 | −42.7 | −46.0 | model |
-| DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error) | at most 0.500 % | 0.185 | 0.187 | 0.072 | 0.481 | 0.387 | model |
-| worst fractional spur at (10, 600) and (10, 64936) with the bbpd decision point moved by its hot to cold difference, centring running, model (drift_bbpd_spur) | at most −30.0 dBc | −52.8 | −47.0 | −49.7 | −43.1 | −46.3 | model |
-| DTC gain error once settled after that bbpd move, model (drift_bbpd_gain_error) | at most 0.500 % | 0.040 | 0.102 | 0.086 | 0.096 | 0.071 | model |
+| worst fractional spur after LOAD (10, 0xF8F8) then (8, 0x0800) with the DTC then 15 % faster or slower, model (drift_rate_spur) | at most −30.0 dBc | −52.4 | −56.6 | −53.9 | −42.8 | −46.2 | model |
+| DTC gain error once settled after that rate change and drift, model (drift_rate_gain_error, pending) | at most 0.500 % | 0.196 | 0.172 | 0.121 | 0.518 (unmet) | 0.389 | model |
+| worst fractional spur at (10, 600) and (10, 64936) with the bbpd decision point moved by its hot to cold difference, centring running, model (drift_bbpd_spur) | at most −30.0 dBc | −52.8 | −47.1 | −49.6 | −43.1 | −46.3 | model |
+| DTC gain error once settled after that bbpd move, model (drift_bbpd_gain_error) | at most 0.500 % | 0.025 | 0.099 | 0.105 | 0.132 | 0.052 | model |
 | least phase margin over the tuning range, from the model bench's filter, ring curves and pump alone (loop_gain_margin) | at least 50.0 deg | 54.0 | 51.3 | 56.2 | 51.9 | 56.5 | model |
+| error of the ring frequency shift per uA into vbp by the sum of ISF and frozen transfers that the ring noise takes, against transients at plus and minus 1 uA, at the jitter's lock point (ring_isf_bias_vbp, pending) | at most 15.0 % | 14.9 | 21.1 (unmet) | 8.71 | 27.1 (unmet) | 4.59 | model |
+| the same for a DC current into vbn, which reaches the nfet starvers alone (ring_isf_bias_vbn) | at most 15.0 % | 6.38 | 11.3 | 2.33 | 6.30 | 3.58 | model |
 <!-- results end -->
 
-CI-10, the clean-clone `.ci/run` of commit 1e932d4, exited 0 after 81.1 minutes on eight cores and
-9.0 CPU-hours. The divider's configuration gave SIGNOFF PASS: no DRC violation under the kit's
+CI-11, the clean-clone `.ci/run` of commit ca1974d, exited 0 after 84.3 minutes on eight cores and
+9.8 CPU-hours. The divider's configuration gave SIGNOFF PASS: no DRC violation under the kit's
 KLayout deck and Magic's full rules, LVS matched, the extracted divider counted all eight moduli at
 its corners, and its planted layout fault was caught. The loop's configuration gave SIGNOFF OPEN, so
-the design is not signed off. It met 47 of its 50 spec items. The three others are listed with their
-attempts in `signoff/pending`: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold and
-divider_delay_spread at every corner. Its three planted faults were caught.
+the design is not signed off. It met 47 of its 52 spec items. The five others are listed in
+`signoff/pending`: band_drift_span at ff_cold, dtc_step_0g8 at ff_cold, divider_delay_spread at
+every corner, drift_rate_gain_error at ss_cold and ring_isf_bias_vbp at ss_hot and ss_cold. Its
+three planted faults were caught.
 
-Since CI-9 (commit 950e6ae) the flow has timed fb with its narrowest high time over the five corners,
-1.109 ns, and the model's drift case carries its loop and LMS state across its walk windows and reads
-the settled gain against the drifted DTC's own line, fitted over the codes that the gain uses. That
-gain error, drift_rate_gain_error, is now met at all five corners, at ss_cold with under 0.02 % to
-spare (Design notes, Drift gain error read against the undrifted line). The transistor loop's
-figures are those of CI-9 to the last digit.
+The model's ring noise gives each device's part at each ring node the sign of its transfer there,
+from AC runs of the held ring (Design notes, Ring noise of the shared bias cancelled over the cycle),
+so the noise of the bias that every stage shares, the pfet diode xmbp above all, adds over each
+node's rising and falling phases. Two rows set the noise sum's frequency shift for a DC current into
+the bias nets vbp and vbn beside transients of the same ring. The vbn row is met at every corner.
+The vbp row reads the shift up to 27 % high, so the jitter errs high there, and it is over its 15 %
+at ss_hot and ss_cold. Every block and transistor-loop row reads as in CI-10 to the last digit,
+since only the model bench runs the noise code.
 
-| Planted fault (`tests/faults/`) | Slip | Caught in CI-10 by |
+| Planted fault (`tests/faults/`) | Slip | Caught in CI-11 by |
 |---|---|---|
 | `divider_rail_via.patch` | the divider's rail stubs lose their via1 | LVS of the divider |
 | `filter_resistor_long.patch` | the loop filter resistor drawn twice as long | loop_gain_margin, 29.4° at ss_hot (loop_gain bench at ss_hot alone, `signoff sim` as the fault's command) |
@@ -160,7 +165,7 @@ divider extracted and `pll_ctrl` in the loop through ngspice's d_cosim on Icarus
 from its preset registers with at least 1 ns of phase error, reads the lock rows on the 20 cycles
 before 1.4 µs, then delays the reference by 1 ns and runs 500 ns more. The model starts from the
 settled loop, takes the same step, and both responses are averaged over the five edges of the
-fractional sequence. In CI-10 they agree on the zero crossing (111.1, 132.0 and 117.0 ns for the
+fractional sequence. In CI-11, as in CI-10, they agree on the zero crossing (111.1, 132.0 and 117.0 ns for the
 transistors, 115.6, 132.4 and 119.8 ns for the model, at tt, ss_hot and ff_cold), and the largest
 difference is the undershoot at tt (200.6 against 164.8 ps). The mean phase error of the five
 positions of the fractional sequence over the 40 cycles before the step spans −9.9 to −7.4 ps at tt, −16.5 to
@@ -172,9 +177,9 @@ positions of the fractional sequence over the 40 cycles before the step spans �
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-All three plots are drawn from CI-9, whose loop, ring and model figures CI-10 repeats: the lock
-transient from its loop runs, the ring's bands from its
-ring bench runs (schematic) and the phase noise by source from its model bench runs (an estimate from
+The lock transient and the ring's bands are drawn from CI-9, whose loop and ring figures CI-10 and
+CI-11 repeat: the lock transient from its loop runs and the ring's bands from its ring bench runs
+(schematic). The phase noise by source is drawn from the model bench runs of CI-11 (an estimate from
 simulated sensitivities and device noise).
 
 Figures that no row holds, each from the run it names:
@@ -183,28 +188,31 @@ Figures that no row holds, each from the run it names:
 |---|---|---|
 | Highest input at which the extracted divider counts all eight moduli, ss_hot, 25 MHz steps | 1.450 GHz (the schematic reached 1.875 GHz) | divider bench `--sweep`, `signoff sim` on commit b33ee9e |
 | Transistor loop at ss_cold and ff_hot: lock error over the last 20 cycles, model against transistors on the step | 17.04 and 15.78 ps, 15.25 and 11.27 % | loop bench, `signoff sim` on commit 950e6ae outside sign-off |
-| Free-running ring phase noise at 1 MHz near 1.2 GHz (an estimate) | −88.1, −89.6 and −86.6 dBc/Hz at tt, ss_hot and ff_cold | ISF and .noise on the ring of commit a51aa6d, before its lvt inverters, outside CI |
+| Free-running ring phase noise at 1 MHz at the jitter's lock point (an estimate) | −87.9, −89.4, −87.9, −84.4 and −93.6 dBc/Hz at tt, ss_hot, ff_cold, ss_cold and ff_hot | model bench (ISF and .noise on the schematic ring), CI-11 |
 | Routed `pll_ctrl` | 14,653 cells, 257,625 µm² core | flow bench, CI-10 |
 
-The sign-off's CPU in CI-10, from each run's own count (the machine ran the sign-off alone, with
+The sign-off's CPU in CI-11, from each run's own count (the machine ran the sign-off alone, with
 eight cores):
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| loop | 3 | 2,631 to 4,178 s | 10,461 s |
-| dtc_timing | 5 | 887 to 1,055 s | 4,765 s |
-| model | 5 | 566 to 697 s | 3,132 s |
-| flow | 1 (two threads) | 2,927 s | 2,927 s |
-| dtc | 15 (five corners, ten mismatch samples at tt) | 157 to 211 s | 2,691 s |
-| pump | 5 | 453 to 563 s | 2,479 s |
-| ring | 5 | 233 to 363 s | 1,480 s |
-| loop_gain | 5 | 151 to 183 s | 826 s |
-| bbpd, bias, divider, p_window, ring_hold | 5 each | 16 to 159 s | 2,166 s |
-| power, logic | 1 each | 436 and 353 s | 789 s |
-| the loop's planted faults | 3 | | 269 s of wall time |
+| loop | 3 | 2,687 to 4,214 s | 10,559 s |
+| model | 5 | 756 to 942 s | 4,275 s |
+| dtc_timing | 5 | 720 to 927 s | 3,930 s |
+| flow | 1 (two threads) | 3,557 s | 3,557 s |
+| dtc | 15 (five corners, ten mismatch samples at tt) | 189 to 250 s | 3,323 s |
+| pump | 5 | 516 to 564 s | 2,711 s |
+| ring | 5 | 265 to 369 s | 1,546 s |
+| loop_gain | 5 | 139 to 199 s | 895 s |
+| bbpd, bias, divider, p_window, ring_hold | 5 each | 22 to 174 s | 2,392 s |
+| power, logic | 1 each | 341 and 616 s | 957 s |
+| the loop's planted faults | 3 | | 333 s of wall time |
 
-The loop's spec runs took 4,419 s of wall time, and the ff_cold loop alone ran 4,417 s (4,178 s of
-CPU on one thread), so it sets the wall time whatever the other benches cost. The whole run is over
+The loop's spec runs took 4,513 s of wall time, and the ff_cold loop alone ran 4,511 s (4,214 s of
+CPU on one thread), so it sets the wall time whatever the other benches cost. The model bench's
+noise part took 187 to 215 s of CPU a corner, against 103 s at ss_cold before the noise sum was
+signed (`signoff sim` alone on the machine), for the transfer runs of the held ring and the four
+transients on its bias nets. The whole run is over
 the sign-off's budget of 75 minutes and 6 CPU-hours, which stands in `signoff/pending` as ci_cpu.
 
 `signoff run --release` applies the release bars, under which nothing may stay open, so the loop's
