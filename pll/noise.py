@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pll import kitcells, measure, spice
+from pll import edges, kitcells, measure, spice
 from pll.benches import ring as ring_bench
 
 BOLTZMANN = 1.380649e-23
@@ -541,8 +541,8 @@ def free_run(header, netlist, folder, band, vctrl, vdd, nodes):
 def current_shift_transient(header, netlist, folder, band, vctrl, vdd, net, period):
     """Ring frequency shift per ampere of DC current into net, from two transients at plus and minus BIAS_CURRENT.
 
-    Both runs take the same time step and length, and the period is fitted to the rising edges of
-    osc after the ring has settled.
+    Both runs take the same time step and length, and the frequency is read from the rising edges of
+    osc after the ring has settled, as the ring bench reads it.
     """
     nodes = ring_nodes(netlist)
     step = period / BIAS_STEPS_PER_CYCLE
@@ -556,24 +556,9 @@ def current_shift_transient(header, netlist, folder, band, vctrl, vdd, net, peri
         _run(ring_deck(header, netlist, band, vctrl, vdd, step, stop, nodes, data.name,
                        current=(net, sign * BIAS_CURRENT)), folder, name, "ring_done")
         time, waves = _waves(data, len(nodes))
-        rises = measure.crossings(time, waves[0], vdd / 2, "rising")
-        rises = rises[rises > start]
-        if rises.size < BIAS_CYCLES // 2:
-            raise spice.SimulationError(f"{name}: {rises.size} settled edges, {BIAS_CYCLES // 2} at least")
-        frequencies.append(edge_frequency(rises))
+        frequencies.append(edges.frequency(time, waves[0], 0.2 * vdd, 0.8 * vdd, start=start,
+                                           cycles=BIAS_CYCLES // 2))
     return (frequencies[0] - frequencies[1]) / (2 * BIAS_CURRENT)
-
-
-def edge_frequency(rises):
-    """Frequency of an edge train from a straight line through its edge times; a missing edge raises."""
-    rises = np.asarray(rises, dtype=float)
-    if rises.ndim != 1 or rises.size < 3 or np.any(np.diff(rises) <= 0):
-        raise NoiseError("need at least three rising edges in time order")
-    periods = np.diff(rises)
-    if np.ptp(periods) > 0.2 * np.median(periods):
-        raise NoiseError("an edge is missing or doubled: periods differ by more than a fifth")
-    slope, _ = np.polyfit(np.arange(rises.size), rises, 1)
-    return float(1 / slope)
 
 
 def ring_frequency(header, netlist, folder, band, vctrl, vdd):

@@ -190,17 +190,6 @@ def test_channel_nets_and_signs():
         noise.channel_sign(nets, transfers, "m.xring.xmv.msky130_fd_pr__nfet_01v8_lvt", 0, 0)
 
 
-def test_edge_frequency_of_a_train_and_its_faults():
-    print("frequency from an edge train, and a train with an edge missing")
-    edges = 0.3e-9 + PERIOD * np.arange(40)
-    assert noise.edge_frequency(edges) == pytest.approx(1 / PERIOD, rel=1e-9)
-    assert noise.edge_frequency(edges * 1.01) == pytest.approx(1 / (1.01 * PERIOD), rel=1e-9)
-    with pytest.raises(noise.NoiseError):
-        noise.edge_frequency(np.delete(edges, 20))
-    with pytest.raises(noise.NoiseError):
-        noise.edge_frequency(edges[::-1])
-
-
 def test_bias_nets_of_the_ring(tmp_path):
     print("the ring's starving bias nets, and a ring without them")
     assert noise.bias_nets(spice.ROOT / "circuits/ring_osc.spice") == ["xring.vbp", "xring.vbn"]
