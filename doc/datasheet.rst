@@ -630,6 +630,11 @@ whose parameters come from the block benches of the same run at the same corner.
        pending list, and its three planted faults (ring bank, filter resistor and LMS sign) were
        caught. Its model signs each device's part of the ring noise by its transfer, and every
        block and transistor-loop row reads as in CI-10 to the last digit.
+   * - SIM-N
+     - ``signoff sim signoff/pll.toml model -j 5`` outside CI on commit 5afae5a, which reads the bias
+       transients' frequency with the ring bench's ``edges.frequency`` in place of a fit, schematic
+       blocks and extracted divider. Only the transient shifts and the two shift errors differ from
+       CI-11's, by at most 0.19 points (vbn at ss_hot, 11.45 against 11.26 %)
    * - CI-10
      - ``.ci/run`` on a clean clone of commit 1e932d4, extracted divider (81.1 minutes on eight
        cores, 9.0 CPU-hours with 32,219 s user and 328 s system). It exited 0. The divider's
@@ -1546,7 +1551,7 @@ in it is given below.
      - The model predicts the ring's frequency shift for a DC current into its bias nets from the
        same ISF and held-node transfers as its phase noise. For vbn it agrees with transients within
        2.3 to 11.3 %, for vbp within 4.6 to 27.15 %, over 15 % at ss_hot and ss_cold (model bench,
-       CI-11). The prediction is the larger, so the model reads the noise of the vbp side high there
+       CI-11; 2.3 to 11.5 % and 4.6 to 27.2 % in SIM-N). The prediction is the larger, so the model reads the noise of the vbp side high there
        and its jitter errs high. The cause has not been found.
    * - DTC gain error after drift at ss_cold (drift_rate_gain_error)
      - After a rate change with the DTC then 15 % faster, the calibrated gain settles 0.518 % off the
