@@ -146,8 +146,8 @@ def integrate_psd(frequency, psd, low, high):
 
     # clip the grid to the band on log-log interpolation
     inside = (frequency > low) & (frequency < high)
-    edges = np.log([low, high])
-    ends = np.interp(edges, np.log(frequency), np.log(psd))
+    limits = np.log([low, high])
+    ends = np.interp(limits, np.log(frequency), np.log(psd))
     f = np.concatenate([[low], frequency[inside], [high]])
     s = np.concatenate([[math.exp(ends[0])], psd[inside], [math.exp(ends[1])]])
 
